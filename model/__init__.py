@@ -1,0 +1,1 @@
+"""acasampleclock: measurement code, the ISF budget and the bench drivers' shared helpers."""

@@ -1,0 +1,176 @@
+"""Run ngspice decks for the project's benches.
+
+One folder a run and one thread a run. Under signoff, a command bench gets SIGNOFF_HEADER (models,
+.temp, .param vdd kr kc cwire), SIGNOFF_NETLIST (the bench's cells) and SPICE_USERINIT_DIR (the
+start-up file that loads the BSIM-CMG OSDI module). Run by hand while designing, the same three are
+made here from the corner table of signoff/pll.limits.toml, so a deck is the same either way.
+
+A run's exit code is not trusted (ASAP7 runs can abort with exit 0): the log is read for errors and
+for the last time point reached.
+"""
+
+import os
+import re
+import subprocess
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+KIT_CELLS = "asap7/netlist/asap7sc7p5t_28_L.sp"
+
+_ERROR = re.compile(
+    r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|"
+    r"Timestep too small|no such command|Unable to open input file|^Undefined parameter|"
+    r"Too (few|many) parameters for subcircuit|Unable to find definition of model", re.M)
+
+
+class SpiceError(RuntimeError):
+    """A simulation that failed, aborted or stopped short. Never a result."""
+
+
+def pdk_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root or not Path(root, "asap7").is_dir():
+        raise SpiceError("PDK_ROOT does not hold asap7")
+    return Path(root)
+
+
+def corners():
+    """The corner table of the locked limits file, by name."""
+    table = tomllib.loads((ROOT / "signoff/pll.limits.toml").read_text())
+    return {c["name"]: c for c in table["corner"]}
+
+
+def corner_name():
+    return os.environ.get("SIGNOFF_CORNER", "tt")
+
+
+def corner_values():
+    """vdd, temp, kr, kc, cwire of the run's corner (signoff's environment first, else the table)."""
+    c = corners()[corner_name()]
+    env = os.environ
+    return {
+        "vdd": float(env.get("SIGNOFF_VDD", c["vdd"])),
+        "temp": float(env.get("SIGNOFF_TEMP", c["temp"])),
+        "kr": float(env.get("SIGNOFF_KR", c["params"]["kr"])),
+        "kc": float(env.get("SIGNOFF_KC", c["params"]["kc"])),
+        "cwire": float(env.get("SIGNOFF_CWIRE", c["params"]["cwire"])),
+    }
+
+
+def run_folder(name):
+    """The run's own folder: SIGNOFF_DIR under signoff, else build/runs/NAME."""
+    folder = Path(os.environ["SIGNOFF_DIR"]) if "SIGNOFF_DIR" in os.environ else ROOT / "build/runs" / name
+    folder.mkdir(parents=True, exist_ok=True)
+    return folder
+
+
+def header(folder):
+    """The header file to .include: signoff's, or one written here for the corner."""
+    if "SIGNOFF_HEADER" in os.environ:
+        return Path(os.environ["SIGNOFF_HEADER"])
+    c, v = corners()[corner_name()], corner_values()
+    path = Path(folder) / "header.spice"
+    path.write_text(
+        f"* {c['name']} (written by model/spice.py for a run outside signoff)\n"
+        f".include {pdk_root()}/asap7/models/ngspice/7nm_{c['process'].upper()}.pm\n"
+        f".option seed=1\n.temp {v['temp']:g}\n.param vdd={v['vdd']:g}\n"
+        f".param kr={v['kr']:g}\n.param kc={v['kc']:g}\n.param cwire={v['cwire']:g}\n")
+    return path
+
+
+def netlist(folder, cells):
+    """The cells' file to .include: signoff's, or the project's spice/CELL.sp joined here."""
+    if "SIGNOFF_NETLIST" in os.environ:
+        return Path(os.environ["SIGNOFF_NETLIST"])
+    path = Path(folder) / "cells.spice"
+    path.write_text("".join((ROOT / "spice" / f"{cell}.sp").read_text() + "\n" for cell in cells))
+    return path
+
+
+def kit_cells(folder, names):
+    """A copy of the kit's standard cells NAMES (e.g. BUFx2_ASAP7_75t_L), made runnable in ngspice:
+    devices renamed M -> N for the OSDI model, W dropped (BSIM-CMG sizes by nfin), layout comments cut.
+    The copy is written in the run folder, never in the repository."""
+    text = (pdk_root() / KIT_CELLS).read_text()
+    blocks = dict(re.findall(r"(?ims)^\.subckt\s+(\S+)(.*?)^\.ends", text))
+    want, out = list(names), []
+    seen = set()
+    while want:
+        name = want.pop()
+        if name in seen:
+            continue
+        if name not in blocks:
+            raise SpiceError(f"the kit's cell netlist has no .subckt {name}")
+        seen.add(name)
+        lines = []
+        for line in re.sub(r"\n\+", " ", blocks[name]).split("\n"):
+            line = line.split("$")[0].rstrip()
+            if re.match(r"(?i)^m\w*\s", line):
+                line = "N" + line
+                line = re.sub(r"(?i)\s+w=\S+", "", line)
+            if re.match(r"(?i)^x", line):
+                want.append(line.split()[-1])
+            lines.append(line)
+        out.append(f".subckt {name}" + "\n".join(lines) + f"\n.ends {name}\n")
+    path = Path(folder) / "kitcells.spice"
+    path.write_text("* The kit's standard cells, made runnable in ngspice by model/spice.py (generated)\n" + "\n".join(out))
+    return path
+
+
+def _userinit(folder):
+    if "SPICE_USERINIT_DIR" in os.environ:
+        return {}
+    init = Path(folder) / ".spiceinit"
+    init.write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
+                    f"osdi {pdk_root()}/asap7/models/osdi/bsimcmg.osdi\n")
+    return {"SPICE_USERINIT_DIR": str(folder)}
+
+
+def run(deck_text, folder, name, stop_time=None, timeout=3600):
+    """Write FOLDER/NAME.sp, run ngspice in batch in FOLDER, return the log text.
+
+    Raises SpiceError on any error line, a crash, a time-out, or (with stop_time) a transient that
+    did not reach stop_time."""
+    folder = Path(folder)
+    deck = folder / f"{name}.sp"
+    deck.write_text(deck_text)
+    log = folder / f"{name}.log"
+    env = dict(os.environ) | _userinit(folder)
+    try:
+        proc = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=env, capture_output=True,
+                              text=True, timeout=timeout)
+    except subprocess.TimeoutExpired as exc:
+        raise SpiceError(f"{name}: ngspice ran past {timeout} s") from exc
+    text = proc.stdout + proc.stderr
+    log.write_text(text)
+    bad = [m.group(0) for m in _ERROR.finditer(text)]
+    if proc.returncode != 0 or bad:
+        raise SpiceError(f"{name}: ngspice failed (exit {proc.returncode}): {bad[:3]}; see {log}")
+    if stop_time is not None:
+        reached = last_time(text)
+        if reached is None or reached < stop_time * (1 - 1e-6):
+            raise SpiceError(f"{name}: transient stopped at {reached} s of {stop_time} s; see {log}")
+    return text
+
+
+def last_time(log_text):
+    """The last transient time point a log reports, from the deck's own 'echo tend = ...' or ngspice's summary."""
+    hits = re.findall(r"(?m)^\s*tend\s*=\s*(\S+)", log_text)
+    if hits:
+        return float(hits[-1])
+    return None
+
+
+def read_wrdata(path):
+    """Columns of an ngspice 'wrdata' file written with wr_singlescale and wr_vecnames: {name: array}."""
+    import numpy as np
+    path = Path(path)
+    if not path.is_file():
+        raise SpiceError(f"no data file {path}")
+    lines = path.read_text().split("\n")
+    names = lines[0].split()
+    data = np.loadtxt(lines[1:], ndmin=2)
+    if data.size == 0 or data.shape[1] != len(names):
+        raise SpiceError(f"{path}: {data.shape[1] if data.size else 0} columns for {len(names)} names")
+    return {n: data[:, i] for i, n in enumerate(names)}
