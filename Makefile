@@ -12,8 +12,23 @@ unit:
 	$(PYTHON) -m pytest -q tests
 
 # The loop's logic as a Verilator library for ngspice's d_cosim (rule written with rtl/).
-cosim:
-	@echo "cosim: not built yet"
+# `ngspice vlnggen` (ngspice's own script) runs Verilator and links the d_cosim shim. It names the
+# library after the first argument ending in .v, so the wrapper goes in through a link of that name
+# (Verilator reads every file as SystemVerilog). --x-initial-edge: rstb held low from time 0 resets
+# the registers of the two-state model.
+COSIM_DIR := $(BUILD)/cosim
+COSIM_SO  := $(COSIM_DIR)/pll_ctrl_cosim.so
+COSIM_SRC := rtl/pll_ctrl_cosim.sv rtl/pll_ctrl.sv
+
+cosim: $(COSIM_SO)
+
+$(COSIM_SO): $(COSIM_SRC) Makefile
+	rm -rf $(COSIM_DIR) && mkdir -p $(COSIM_DIR)
+	ln -s $(CURDIR)/rtl/pll_ctrl_cosim.sv $(COSIM_DIR)/pll_ctrl_cosim.v
+	cd $(COSIM_DIR) && HOME=$${HOME:-/tmp} ngspice vlnggen -- --top-module pll_ctrl_cosim \
+	  --x-initial-edge --build-jobs 2 pll_ctrl_cosim.v $(CURDIR)/rtl/pll_ctrl.sv \
+	  </dev/null > vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
+	test -f $@ || { cat $(COSIM_DIR)/vlnggen.log; echo "cosim: vlnggen made no $@"; exit 1; }
 
 clean:
 	rm -rf $(BUILD)
