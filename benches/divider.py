@@ -1,0 +1,292 @@
+#!/usr/bin/env python3
+"""Divider bench: div2 -> divn -> retime, clocked from loc, at one corner.
+
+Cells: div2, divn, retime (signoff: cell = ["div2", "divn", "retime"]). The loc clock comes from a
+source with real edges through a kit inverter (INVx4, the L flavour); n0, n1 and rstb reach divn
+through kit BUFx2 cells on vdd, as in the top. Each cell has its own vdd source, so its power is
+read alone. Edge times: model/measure.py, linear interpolation at half the measured vdd.
+
+Runs (each its own deck in the run folder; at most two ngspice runs at once):
+  count_nNN  the chain at 4.0 GHz for N = 12, 14, 16, 18 from a reset: loc rising edges between
+             retime.q rising edges over the last four fb periods (must equal N); the N = 16 run
+             also gives retime's clock-to-q, divn's output delay and the power of each cell.
+  stair_div2 div2 (loaded by divn's clock gates) on a staircase of loc frequencies: the highest step below the
+             first step at which two loc edges no longer make one q period.
+  stair_divn divn clocked straight from a kit inverter, N/2 = 9, on a staircase: the highest step
+             below the first wrong count.
+The N = 12 run goes on at 9.9 GHz (1.1 x 9 GHz, the first target for the fast corner's top band):
+count_n12_top is the whole chain's count there (div2, divn and retime's setup together).
+*_at_top = 1 says the staircase's top step still counted right (the true fmax is higher).
+
+Prints `name = number` lines; exits non-zero if any simulation fails or a figure can't be measured.
+"""
+
+import math
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from model import measure, spice  # noqa: E402
+
+CELLS = ["div2", "divn", "retime"]
+KIT = ["INVx4_ASAP7_75t_L", "BUFx2_ASAP7_75t_L"]
+F_LOC = 4.0e9          # Hz, the chain's count runs and power
+EDGE_FRAC = 0.08       # source edge (0-100 %) as a share of the period: 20 ps at 4 GHz, before the kit inverter
+EDGE_MIN = 3e-12       # s, shortest source edge on the staircases
+F_TOP = 9.9e9          # Hz, 1.1 x 9 GHz: the first target for the fast corner's top band
+T_RESET = 0.5e-9       # s, rstb low from the start
+SETTLE_PERIODS = 1     # fb periods after reset before counting
+COUNT_PERIODS = 3      # fb periods counted
+TOP_PERIODS = 2        # fb periods counted at F_TOP (after one to settle)
+
+
+def clock_pwl(freqs_cycles, t0=0.0, vname="{vdd}"):
+    """PWL points of a square wave: list of (frequency Hz, cycles). Rising edge first at t0 + T/4.
+    The edge time scales with the period (EDGE_FRAC), no shorter than EDGE_MIN. Returns (text,
+    list of (t_start, t_end, f) of each step)."""
+    pts = [(0.0, 0.0)]
+    t = t0
+    steps = []
+    for f, n in freqs_cycles:
+        T = 1.0 / f
+        tr = max(EDGE_FRAC * T, EDGE_MIN)
+        start = t
+        for _ in range(n):
+            a = t + T / 4 - tr / 2
+            b = t + 3 * T / 4 - tr / 2
+            pts += [(a, 0.0), (a + tr, 1.0), (b, 1.0), (b + tr, 0.0)]
+            t += T
+        steps.append((start, t, f))
+    body = " ".join(f"{p[0]:.6e} {'{vdd}' if p[1] else '0'}" for p in pts)
+    return body, steps
+
+
+def deck_head(folder, title):
+    return (f"* {title}\n.include {spice.header(folder)}\n.include {spice.netlist(folder, CELLS)}\n"
+            f".include {spice.kit_cells(folder, KIT)}\n"
+            "Vdd vdd 0 {vdd}\nVd2 vd2 0 {vdd}\nVdn vdn 0 {vdd}\nVrt vrt 0 {vdd}\n"
+            "* 10 Gohm from every node to ground (70 pA): without it the operating point of the kit\n"
+            "* cells' extracted networks fails at the cold corner (gmin and source stepping both fail)\n"
+            ".option rshunt=1e10\n")
+
+
+def deck_tail(stop, tmax, data, vectors):
+    # a round step: with a step such as 2.02 ps the run crawled on tiny steps for many minutes
+    # (ngspice, the PWL's breakpoints); 2.00 ps ran the same deck in 30 s
+    tmax = max(0.25e-12, math.floor(tmax / 0.25e-12 + 1e-9) * 0.25e-12)
+    return (f".tran {tmax:.3e} {stop:.6e} 0 {tmax:.3e}\n.control\nset wr_singlescale\nset wr_vecnames\n"
+            "run\n"
+            f"wrdata {data} {' '.join(vectors)}\n"
+            "let tend = time[length(time)-1]\nprint tend\n.endc\n.end\n")
+
+
+def selects(n):
+    k = n // 2 - 6
+    if n % 2 or not 0 <= k <= 3:
+        raise ValueError(f"N = {n} is not one of 12, 14, 16, 18")
+    return k & 1, (k >> 1) & 1
+
+
+def count_deck(folder, n, top=False):
+    """The chain from a reset at F_LOC; with top, loc then steps to F_TOP for TOP_PERIODS fb periods."""
+    n0, n1 = selects(n)
+    t_base = T_RESET + (SETTLE_PERIODS + COUNT_PERIODS + 1.2) * n / F_LOC
+    base = int(math.ceil(t_base * F_LOC))
+    steps = [(F_LOC, base)] + ([(F_TOP, (TOP_PERIODS + 2) * n)] if top else [])
+    pwl, st = clock_pwl(steps)
+    stop = st[-1][1]
+    text = deck_head(folder, f"divider chain, N = {n}, loc {F_LOC / 1e9:g} GHz" + (f" then {F_TOP / 1e9:g} GHz" if top else ""))
+    text += (f"Vsrc src 0 PWL({pwl})\n"
+             "Xinv 0 vdd src loc INVx4_ASAP7_75t_L\n"
+             f"Vn0 n0s 0 {'{vdd}' if n0 else 0}\nVn1 n1s 0 {'{vdd}' if n1 else 0}\n"
+             f"Vrs rsts 0 PWL(0 0 {T_RESET:.3e} 0 {T_RESET + 20e-12:.3e} {{vdd}})\n"
+             "Xb0 0 vdd n0s n0 BUFx2_ASAP7_75t_L\nXb1 0 vdd n1s n1 BUFx2_ASAP7_75t_L\n"
+             "Xbr 0 vdd rsts rstb BUFx2_ASAP7_75t_L\n"
+             "Xd2 loc locb d2q d2qb vd2 0 div2\n"
+             "Xdn d2q rstb n0 n1 out vdn 0 divn\n"
+             "Xrt loc out fb fbb vrt 0 retime\n"
+             "* the detector's input pair as the retime's load: 8 fins of gate a side, as inverters\n"
+             "Nlfbn xfb fb 0 0 nmos_lvt l=20n nfin=4\nNlfbp xfb fb vdd vdd pmos_lvt l=20n nfin=4\nClfb xfb 0 0.5f\n"
+             "Nlfbbn xfbb fbb 0 0 nmos_lvt l=20n nfin=4\nNlfbbp xfbb fbb vdd vdd pmos_lvt l=20n nfin=4\nClfbb xfbb 0 0.5f\n")
+    # 4 ps (62 steps a 4 GHz cycle): 5 ps, on the same grid as the PWL's corners, stopped at ff with
+    # "timestep too small" at loc on one of them
+    text += deck_tail(stop, 0.02 / F_TOP if top else 4e-12, f"count_n{n}.txt",
+                      ["v(vdd)", "v(loc)", "v(d2q)", "v(out)", "v(fb)", "v(fbb)", "i(Vd2)", "i(Vdn)", "i(Vrt)"])
+    return text, stop, st
+
+
+def stair(f_lo, f_hi, ratio):
+    f, out = f_lo, []
+    while f <= f_hi * (1 + 1e-9):
+        out.append(f)
+        f *= ratio
+    return out
+
+
+def div2_stair_deck(folder, freqs, cycles):
+    pwl, steps = clock_pwl([(f, cycles) for f in freqs])
+    stop = steps[-1][1]
+    text = deck_head(folder, "div2 on a staircase of loc frequencies")
+    text += (f"Vsrc src 0 PWL({pwl})\nXinv 0 vdd src loc INVx4_ASAP7_75t_L\n"
+             "Xd2 loc locb d2q d2qb vd2 0 div2\n"
+             "* divn's clock load: 15 + 15 fins of gate (five flops, 6 fins of clock gates each), as an inverter\n"
+             "Nlqn xq d2q 0 0 nmos_lvt l=20n nfin=15\nNlqp xq d2q vdd vdd pmos_lvt l=20n nfin=15\nClq xq 0 1f\n")
+    text += deck_tail(stop, 0.02 / freqs[-1], "stair_div2.txt", ["v(vdd)", "v(loc)", "v(d2q)", "v(d2qb)"])
+    return text, stop, steps
+
+
+def divn_stair_deck(folder, freqs, cycles):
+    pwl, steps = clock_pwl([(f, cycles) for f in freqs])
+    stop = steps[-1][1]
+    text = deck_head(folder, "divn on a staircase of clock frequencies, N/2 = 9")
+    text += (f"Vsrc src 0 PWL({pwl})\nXinv 0 vdd src ckn INVx4_ASAP7_75t_L\n"
+             "Vrs rsts 0 PWL(0 0 0.2n 0 0.22n {vdd})\n"
+             "Xbr 0 vdd rsts rstb BUFx2_ASAP7_75t_L\n"
+             "Xb1 0 vdd vdd nhi BUFx2_ASAP7_75t_L\n"
+             "Xdn9 ckn rstb nhi nhi out9 vdn 0 divn\n"
+             "* retime's data input as divn's load (two 1-fin inverters and two 1-fin gates), as an inverter\n"
+             "Nlon xo out9 0 0 nmos_lvt l=20n nfin=2\nNlop xo out9 vdd vdd pmos_lvt l=20n nfin=2\nClo xo 0 0.3f\n")
+    text += deck_tail(stop, 0.02 / freqs[-1], "stair_divn.txt", ["v(vdd)", "v(ckn)", "v(out9)"])
+    return text, stop, steps
+
+
+def counts_between(ck_rise, out_rise):
+    """Clock rising edges in [out_rise[k], out_rise[k+1]) for each k."""
+    idx = np.searchsorted(ck_rise, out_rise)
+    return np.diff(idx)
+
+
+def stair_fmax(ck_rise, out_rise, steps, want):
+    """Highest staircase frequency below the first step holding a wrong count. Each output period
+    is charged to the fastest step it overlaps. Returns (fmax Hz, all_pass)."""
+    n = counts_between(ck_rise, out_rise)
+    starts = np.array([s[0] for s in steps])
+    fs = np.array([s[2] for s in steps])
+    worst_f = []
+    for k in range(len(n)):
+        a = np.searchsorted(starts, out_rise[k], side="right") - 1
+        b = np.searchsorted(starts, out_rise[k + 1], side="right") - 1
+        worst_f.append(fs[max(a, 0):b + 1].max())
+    worst_f = np.array(worst_f)
+    # the first periods after power-up (or reset) may be short: skip the first step
+    use = out_rise[:-1] >= steps[1][0]
+    bad = use & (n != want)
+    if not bad.any():
+        return fs[-1], True
+    f_bad = worst_f[bad].min()
+    below = fs[fs < f_bad]
+    if below.size == 0 or below.max() < fs[1]:
+        raise ValueError(f"wrong count already at the staircase's first steps ({f_bad / 1e9:.3g} GHz)")
+    return below.max(), False
+
+
+def run_all():
+    folder = spice.run_folder(f"div/{spice.corner_name()}")
+    vdd = spice.corner_values()["vdd"]
+    jobs = {}
+    for n in (12, 14, 16, 18):
+        text, stop, steps = count_deck(folder, n, top=(n == 12))
+        jobs[f"count_n{n}"] = (text, stop, steps)
+    f2 = stair(6e9, 30e9, 1.08)
+    text, stop, steps2 = div2_stair_deck(folder, f2, 10)
+    jobs["stair_div2"] = (text, stop, steps2)
+    fn = stair(4e9, 16e9, 1.08)
+    text, stop, stepsn = divn_stair_deck(folder, fn, 19)
+    jobs["stair_divn"] = (text, stop, stepsn)
+
+    def go(name):
+        text, stop, _ = jobs[name]
+        spice.run(text, folder, name, stop_time=stop, timeout=1800)
+        return name
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        list(pool.map(go, ["stair_divn", "count_n16", "count_n12", "stair_div2", "count_n14", "count_n18"]))
+    out = {}
+
+    for n in (12, 14, 16, 18):
+        w = spice.read_wrdata(folder / f"count_n{n}.txt")
+        t = w["time"]
+        vth = measure.half_supply(w["v(vdd)"], t)
+        loc = measure.crossings(t, w["v(loc)"], vth, "rise", min_count=10)
+        fb = measure.crossings(t, w["v(fb)"], vth, "rise", min_count=SETTLE_PERIODS + COUNT_PERIODS + 1)
+        c = counts_between(loc, fb[SETTLE_PERIODS:SETTLE_PERIODS + COUNT_PERIODS + 1])
+        bad = c[c != n]
+        out[f"count_n{n}"] = int(bad[0]) if bad.size else int(c[0])
+        base_end = jobs[f"count_n{n}"][2][0][1]
+        win = (t >= fb[SETTLE_PERIODS]) & (t <= base_end)
+        out[f"duty_n{n}_pct"] = measure.duty(t[win], w["v(out)"][win], vth)
+        if n == 12:
+            # the top burst: fb periods wholly at F_TOP, the first one skipped
+            top = fb[fb > base_end + n / F_TOP]
+            if top.size < TOP_PERIODS + 1:
+                raise ValueError(f"{top.size} fb edges in the {F_TOP / 1e9:g} GHz burst, {TOP_PERIODS + 1} needed")
+            c = counts_between(loc, top[:TOP_PERIODS + 1])
+            bad = c[c != n]
+            out["count_n12_top"] = int(bad[0]) if bad.size else int(c[0])
+            out["f_top_ghz"] = F_TOP / 1e9
+        if n == 16:
+            fbf = measure.crossings(t, w["v(fb)"], vth, "fall", min_count=SETTLE_PERIODS + 1)
+            fbb_r = measure.crossings(t, w["v(fbb)"], vth, "rise", min_count=SETTLE_PERIODS + 1)
+            fbb_f = measure.crossings(t, w["v(fbb)"], vth, "fall", min_count=SETTLE_PERIODS + 1)
+
+            def after(edges):   # delay from the last loc rise before each edge
+                k = np.searchsorted(loc, edges) - 1
+                return edges[k >= 0] - loc[k[k >= 0]]
+            out["clk_to_q_rise_ps"] = float(after(fb[SETTLE_PERIODS:]).mean()) * 1e12
+            out["clk_to_q_fall_ps"] = float(after(fbf[SETTLE_PERIODS:]).mean()) * 1e12
+            out["clk_to_q_ps"] = max(out["clk_to_q_rise_ps"], out["clk_to_q_fall_ps"])
+            # fb against fbb: the detector times their crossing, so each edge of fb against fbb's opposite edge
+            def nearest(a, b):   # |a - the nearest of b| for each of a
+                j = np.clip(np.searchsorted(b, a), 1, b.size - 1)
+                return np.minimum(np.abs(a - b[j - 1]), np.abs(a - b[j]))
+            sk = np.concatenate([nearest(fb[SETTLE_PERIODS:], fbb_f), nearest(fbf[SETTLE_PERIODS:], fbb_r)])
+            out["fb_skew_ps"] = float(sk.max()) * 1e12
+            # divn's output edge after the loc edge that launched it: retime's setup margin is T - this - setup
+            o_r = measure.crossings(t, w["v(out)"], vth, "rise", min_count=SETTLE_PERIODS + 1)
+            out["out_delay_ps"] = float(after(o_r[SETTLE_PERIODS:]).mean()) * 1e12
+            # power over whole fb periods after settling
+            a, b = fb[SETTLE_PERIODS], fb[SETTLE_PERIODS + COUNT_PERIODS]
+            k = (t >= a) & (t <= b)
+            for cell, src in (("div2", "i(Vd2)"), ("divn", "i(Vdn)"), ("retime", "i(Vrt)")):
+                p = -vdd * np.trapezoid(w[src][k], t[k]) / (t[k][-1] - t[k][0])
+                out[f"power_{cell}_mw"] = p * 1e3
+            out["power_mw"] = out["power_div2_mw"] + out["power_divn_mw"] + out["power_retime_mw"]
+
+    w = spice.read_wrdata(folder / "stair_div2.txt")
+    t = w["time"]
+    vth = measure.half_supply(w["v(vdd)"], t)
+    ck = measure.crossings(t, w["v(loc)"], vth, "rise", min_count=10)
+    q = measure.crossings(t, w["v(d2q)"], vth, "rise", min_count=10)
+    f, allpass = stair_fmax(ck, q, steps2, 2)
+    out["fmax_div2_ghz"] = f / 1e9
+    out["fmax_div2_at_top"] = int(allpass)
+
+    w = spice.read_wrdata(folder / "stair_divn.txt")
+    t = w["time"]
+    vth = measure.half_supply(w["v(vdd)"], t)
+    ck = measure.crossings(t, w["v(ckn)"], vth, "rise", min_count=10)
+    o = measure.crossings(t, w["v(out9)"], vth, "rise", min_count=4)
+    f, allpass = stair_fmax(ck, o, stepsn, 9)
+    out["fmax_divn_ghz"] = f / 1e9
+    out["fmax_divn_at_top"] = int(allpass)
+    return out
+
+
+def main():
+    try:
+        out = run_all()
+    except (spice.SpiceError, ValueError, KeyError, OSError) as exc:
+        print(f"divider bench failed: {exc}", file=sys.stderr)
+        return 1
+    for k, v in out.items():
+        print(f"{k} = {v:.6g}" if isinstance(v, float) else f"{k} = {v}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
