@@ -89,30 +89,34 @@ def netlist(folder, cells):
 
 
 def kit_cells(folder, names):
-    """A copy of the kit's standard cells NAMES (e.g. BUFx2_ASAP7_75t_L), made runnable in ngspice:
-    devices renamed M -> N for the OSDI model, W dropped (BSIM-CMG sizes by nfin), layout comments cut.
-    The copy is written in the run folder, never in the repository."""
-    text = (pdk_root() / KIT_CELLS).read_text()
-    blocks = dict(re.findall(r"(?ims)^\.subckt\s+(\S+)(.*?)^\.ends", text))
-    want, out = list(names), []
-    seen = set()
-    while want:
-        name = want.pop()
-        if name in seen:
-            continue
-        if name not in blocks:
-            raise SpiceError(f"the kit's cell netlist has no .subckt {name}")
-        seen.add(name)
+    """A copy of the kit's standard cells NAMES (e.g. BUFx2_ASAP7_75t_L), made runnable in ngspice.
+
+    The body is the kit's schematic view (the .cdl: transistors, no parasitics), under the port order of
+    the kit's SPICE view (the .sp, e.g. VSS VDD A Y), so instances read as in the kit's .sp. Devices are
+    renamed M -> N for the OSDI model and W is dropped (BSIM-CMG sizes by nfin). The extracted .sp view
+    was tried first: a dozen such cells held static drove ngspice's step to femtoseconds (its milliohm
+    resistor meshes), see docs/failures.md. The copy is written in the run folder, never in the repository."""
+    root = pdk_root()
+    spice_text = (root / KIT_CELLS).read_text()
+    cdl_text = (root / KIT_CELLS.replace(".sp", ".cdl")).read_text()
+    out = []
+    for name in dict.fromkeys(names):
+        head = re.search(rf"(?im)^\.subckt\s+{re.escape(name)}\s+(.*)$", spice_text)
+        body = re.search(rf"(?ims)^\.subckt\s+{re.escape(name)}\s+(.*?)$(.*?)^\.ends", cdl_text)
+        if not head or not body:
+            raise SpiceError(f"the kit's cell netlists have no .subckt {name}")
+        ports, cdl_ports = head.group(1).split(), body.group(1).split()
+        if sorted(p.upper() for p in ports) != sorted(p.upper() for p in cdl_ports):
+            raise SpiceError(f"{name}: the kit's two views disagree on its ports ({ports} against {cdl_ports})")
         lines = []
-        for line in re.sub(r"\n\+", " ", blocks[name]).split("\n"):
-            line = line.split("$")[0].rstrip()
+        for line in body.group(2).split("\n"):
+            line = line.strip()
             if re.match(r"(?i)^m\w*\s", line):
-                line = "N" + line
-                line = re.sub(r"(?i)\s+w=\S+", "", line)
-            if re.match(r"(?i)^x", line):
-                want.append(line.split()[-1])
-            lines.append(line)
-        out.append(f".subckt {name}" + "\n".join(lines) + f"\n.ends {name}\n")
+                line = re.sub(r"(?i)\s+w=\S+", "", "N" + line)
+                lines.append(line)
+            elif line and not line.startswith("*"):
+                raise SpiceError(f"{name}: an unexpected line in the kit's schematic view: {line}")
+        out.append(f".subckt {name} {' '.join(ports)}\n" + "\n".join(lines) + f"\n.ends {name}\n")
     path = Path(folder) / "kitcells.spice"
     path.write_text("* The kit's standard cells, made runnable in ngspice by model/spice.py (generated)\n" + "\n".join(out))
     return path
@@ -173,4 +177,8 @@ def read_wrdata(path):
     data = np.loadtxt(lines[1:], ndmin=2)
     if data.size == 0 or data.shape[1] != len(names):
         raise SpiceError(f"{path}: {data.shape[1] if data.size else 0} columns for {len(names)} names")
+    if names[0] == "time" and len(data) > 1:
+        # XSPICE event passes can write one time point twice; keep the last row of each time.
+        keep = np.append(np.diff(data[:, 0]) != 0, True)
+        data = data[keep]
     return {n: data[:, i] for i, n in enumerate(names)}

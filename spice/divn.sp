@@ -1,7 +1,10 @@
 * divn: loadable synchronous counter, divides div2.q by N/2 = 6 + {n1 n0} (6, 7, 8, 9).
 *
 * Ports: ck   in   div2.q (fout/2)
-*        rstb in   active-low asynchronous reset (all flops to 0, a legal state of every count)
+*        rstb in   active-low asynchronous reset to q0 = q1 = 1, q2 = q3 = q4 = 0: in every count that is
+*                  the state just after out (q1) rises, so after release out falls and then rises one
+*                  whole output period (N/2 clocks) later: the loop's first fb edge comes within the
+*                  divider's latency of a reference edge, not at a random phase
 *        n0   in   count select, LSB  } N/2 = 6 + 2 n1 + n0; n0, n1, rstb come from kit buffers at
 *        n1   in   count select, MSB  } vdd level and may change at any time (see self-correction)
 *        out  out  fout/N = 250 MHz: q1, high for 3 of 6, 3 of 7, 4 of 8 or 4 of 9 input cycles
@@ -108,7 +111,7 @@ Nna1 e4b n0 a1 vss nmos_lvt l=20n nfin=1     $ smallest
 Nna2 a1 n1 vss vss nmos_lvt l=20n nfin=1     $ smallest
 Npe4 e4 e4b vdd vdd pmos_lvt l=20n nfin=1    $ e4 = n0 and n1
 Nne4 e4 e4b vss vss nmos_lvt l=20n nfin=1    $ smallest
-* feedback: d0 = nand3(t1, t2, t3) inverted
+* feedback: d0 = not d0b, d0b = nand3(t1, t2, t3); X0 takes d0b and stores the complement
 Xt1 e2 q2 e3 q3 t1 vdd vss divn_aoi22            $ not(e2 q2 + e3 q3)
 Xt2 e4 q4 q0b q1 t2 vdd vss divn_aoi22           $ not(e4 q4 + q0b q1)
 Npt3a t3 q1b vdd vdd pmos_lvt l=20n nfin=1   $ t3 = nand(q1b, q2), smallest
@@ -121,11 +124,10 @@ Npd3 d0b t3 vdd vdd pmos_lvt l=20n nfin=1    $ smallest
 Nnd1 d0b t1 a4 vss nmos_lvt l=20n nfin=2     $ 2 fins in the 3-high stack: d0b falls in time at ss
 Nnd2 a4 t2 a5 vss nmos_lvt l=20n nfin=2      $ as Nnd1
 Nnd3 a5 t3 vss vss nmos_lvt l=20n nfin=2     $ as Nnd1
-Npd d0 d0b vdd vdd pmos_lvt l=20n nfin=1     $ d0 = not d0b, drives one transmission gate
-Nnd d0 d0b vss vss nmos_lvt l=20n nfin=1     $ smallest
 * the ring
-X0 d0 ck rstb rst q0 q0b vdd vss divn_dff
-X1 q0 ck rstb rst q1 q1b vdd vss divn_dff
+* X0 and X1 store their complements (input and outputs swapped), so the clear sets q0 = q1 = 1
+X0 d0b ck rstb rst q0b q0 vdd vss divn_dff
+X1 q0b ck rstb rst q1b q1 vdd vss divn_dff
 X2 q1 ck rstb rst q2 q2b vdd vss divn_dff
 X3 q2 ck rstb rst q3 q3b vdd vss divn_dff
 X4 q3 ck rstb rst q4 q4b vdd vss divn_dff
@@ -149,7 +151,6 @@ Ca3 a3 vss {cwire*kc}
 Ca4 a4 vss {cwire*kc}
 Ca5 a5 vss {cwire*kc}
 Cd0b d0b vss {cwire*kc}
-Cd0 d0 vss {cwire*kc}
 Cq0 q0 vss {cwire*kc}
 Cq0b q0b vss {cwire*kc}
 Cq1 q1 vss {cwire*kc}
