@@ -72,7 +72,9 @@ module pll_ctrl (
   localparam logic [5:0] D_BAND   = 6'd32;     // middle of the 64-band bank
   localparam logic [6:0] D_FINE   = 7'd64;     // middle of the 7-bit fine DAC
   localparam logic [7:0] D_KP_HI  = 8'h40;     // 8.0 LSB: 2 x FREQ's 4 LSB residual at 1 MHz/LSB
-  localparam logic [7:0] D_KI_HI  = 8'h40;     // 0.25 LSB: Kp_hi / 32
+  localparam logic [7:0] D_KI_HI  = 8'h40;     // 0.25 LSB: Kp_hi / 32; the divider's reset aligns fb with
+                                               // ref at the entry to tracking, so no large phase error
+                                               // winds the integral up (a start at random phase does)
   localparam logic [7:0] D_KP_LO  = 8'h03;     // 0.375 LSB: final-gear bandwidth 9 MHz at 1.5 MHz/LSB
   localparam logic [7:0] D_KI_LO  = 8'h03;     // 3/256 LSB: Kp_lo / 32
   localparam logic [7:0] D_HI_LEN = 8'd128;    // 0.51 us: pulls in half a fb period of phase
