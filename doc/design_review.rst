@@ -14,9 +14,10 @@ The ring's pushing at 4 GHz is 25.0 MHz per mV of vreg at tt (schematic, static 
 run, ``build/runs/isf/tt``), and the fine LSB at the loop's 4 GHz code is 1.56 MHz (schematic, loop
 bench's band search at tt). A settled 10 mV fall of vdd therefore moves the ring by about
 0.659 x 10 x 25.0 = 165 MHz, or about 106 fine codes (estimate from those three figures), while the
-fine code has at most 64 codes of room from mid-scale: the loop loses lock. The case stands as the
-project's row ``dc_supply_step`` (pending until the bench prints it) and is listed in
-``signoff/pending``. The fix is not built: a slow tracking capacitor DAC driven by the integral path's
+fine code has at most 64 codes of room from mid-scale: the loop loses lock. The case stands open in
+``signoff/pending`` as ``dc_supply_step``, with that estimate; it is not yet a row of the project's
+configuration, because no bench prints the settled code shift in one run (the range bench's pushing
+step and the sfreg bench's line regulation are separate runs). The fix is not built: a slow tracking capacitor DAC driven by the integral path's
 overflow, sized to cover the supply and temperature drift without leaving TRACK, with a ramp case in
 the model bench.
 

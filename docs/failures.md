@@ -1,0 +1,288 @@
+# acasampleclock: design failures
+
+Every design failure met so far, one short note each, grouped by block: symptom, cause, and the fix,
+or "Open" where it is not fixed. The longer form of each note, with its design context, sizes and
+the runs around it, is in the block's design notes, `docs/notes/<block>.md` (dco, sfreg, obuf,
+refrx, bbpd, dividers, logic, measure, isf, loop); the open cases of the two design-review readings
+come from the review table and the second reading's cases. Run folders (`build/runs/...`, not
+committed) are named as `block/run`; a note that names no run was met while building a bench.
+
+## DCO
+
+**Transient stalled at the first control edge.**
+- Symptom: a 22 ns staircase ran over 10 minutes without finishing; the same deck with ideal sources on the control pins took 1 s.
+- Cause: the kit's extracted BUFx2 view (milliohm meshes, attofarad capacitors) cost the default sparse solver about 10 Newton iterations a point.
+- Fix: `.options klu`; the kit-cell helper now takes the kit's schematic view, which has no such meshes.
+
+**vreg kicked 16 mV at the start of every staircase run.**
+- Symptom: bands 0 to 6 read flat and out of order, a 180 MHz jump between bands 31 and 32, vreg relaxing over 200 ns.
+- Cause: runs started from the start run's state with `uic`; `wrnodev` writes only circuit nodes, so BSIM-CMG internal nodes started at 0 and 60 mA flowed.
+- Fix: keep the `.ic` lines, drop `uic`: the operating point holds every node and sets the internal nodes to match.
+
+**First sizing missed both range rows with the real regulator** (range bench start runs, ss and ff).
+- Symptom: band 63 fine 127 at 4.37 GHz at ss, band 0 fine 0 at 3.19 GHz at ff.
+- Cause: the sizing assumed vreg 0.428 V (ss) and 0.473 V (ff); sfreg gives 0.412 and 0.495 V, and d ln f / d ln vreg is 2 to 3.8.
+- Fix: Cfix 127 -> 113 fF, bank and fine DAC scaled by 1.137, switch fins with them; the tt LSB rose from 1.34 to 1.59 MHz.
+
+**Fine LSB, fine-to-band ratio and band span short of their budgets** (range bench, `dco/range_tt`, `range_ss`, `range_ff`).
+- Symptom: LSB 1.59 MHz at tt and 3.38 MHz at ss (budget 1.0 at tt, 1.5 anywhere); fine range / band step 1.27 to 1.30 (R9 asks 1.6); span at ff 4.45 against 1.65 x the corner spread (4.95, R5).
+- Cause: both steps grow as f^2 / K, and the range rows force the bank to cover a 3.0x spread of the top code from ss to ff, much of it from sfreg's vreg rising from ss to ff.
+- Open: the fine range is kept at 1.3 band steps for overlap and the LSB gives; a vreg that falls from ss to ff (a threshold-tracking reference in sfreg) would shrink the spread.
+
+**Start-up judged settled too early at ss.**
+- Symptom: "vreg still moving at 290 ns (0.4068 -> 0.4096 V)".
+- Cause: at ss, -40 C, sfreg's follower gate runs near vdd and vreg creeps up over several hundred ns.
+- Fix: the start run settles to 450 ns and checks under 0.3 mV of movement in its last 40 ns.
+
+**Band 32 read 2 MHz high at ss; fine MSB step read twice the LSB.**
+- Symptom: a 12% larger step from band 31 to 32 at ss; fine 63 -> 64 read 2.6 MHz against a 1.34 MHz LSB at tt.
+- Cause: vreg moves by up to 0.4 mV for about 30 ns after a run's first operating point and after a large code change (1 nF decap against the follower's output resistance).
+- Fix: 30 ns of settling for each run's first code and before fine 63; the fine MSB step read over 10 ns.
+
+**Time step collapsed to femtoseconds at ff** (range bench, ff, high-band run).
+- Symptom: not finished after 30 minutes; 0.15 ns took 190000 iterations at 1.0, 1.2 and 1.6 ps steps.
+- Cause: the default abstol of 1 pA against 1024-fin switches and sfreg's large follower, whose currents never settled to it.
+- Fix: abstol 10 pA (a fine LSB's charge in 20 ps is 4.5 uA); 3 ns of the same run then took 2 s.
+
+**"Timestep too small" at random times at ss** (range bench, ss, low-band run).
+- Symptom: stopped at 111 to 242 ns depending on tolerances, at a static kit-buffer node; gear stopped at 4 ns.
+- Cause: 16 ps steps, far longer than those nodes' time constants: trap rang point to point on lightly loaded nodes and Newton failed at the next edge.
+- Fix: no run steps over 5 ps.
+
+## Regulator (sfreg)
+
+**Ripple -37.5 dB at tt with the first cut.**
+- Symptom: -37.5 dB at 100 MHz with a 10 pF gate filter and a 40000-fin follower.
+- Cause: two paths of about equal size: the divider's ripple through a short RC, and the follower's Cgd (0.45 pF) into the 10 pF gate node.
+- Fix: Cf 36 pF, a filter capacitor on the tap (Ct) and one across the replica (Cdt), a 30000-fin follower.
+
+**Start-up 0.48 us at ss.**
+- Symptom: vreg still 2% short 0.4 us after en at ss, -40 C, and still creeping at 0.6 us.
+- Cause: the replica starves at ss, so the gate charges through R1 alone (1.15 kohm into 48 pF).
+- Fix: R1 0.8 kohm (replica current and fins raised with it), Rf 1.0 kohm; start now 0.387 us at ss (`sfreg/ss`).
+
+**Line regulation read 1.44 at ss.**
+- Symptom: d vreg / d vdd above 1 from the slow step.
+- Cause: vreg had not settled before the step (the start-up failure above), and the drift read as regulation.
+- Fix: the start-up fix, and the step moved to 0.7 us.
+
+**vreg above the tap at ff, below it at ss.**
+- Symptom: vreg 0.495 to 0.506 V at ff (design 0.473 V) and 0.41 V at ss (0.428 V).
+- Cause: the replica's current comes from the headroom vdd - t - Vgs, which grows at ff and vanishes at ss, where the gate is pinned just under vdd.
+- Open: reported to the DCO's band plan as the measured spread (see the DCO's budget note above).
+
+**Trap aborts or plods at tt.**
+- Symptom: "timestep too small" at 46 ps at the regulator's vdd pin; with 10 mohm of rail resistance it ran but took over 30 minutes once the ring started.
+- Cause: trap's step control with an ideal source straight onto the 30000-fin drain and the 1 nF decap, ring switching (not traced further).
+- Fix: the bench keeps 10 mohm of rail resistance and runs Gear (400 ns at tt in 52 s).
+
+**Line regulation about 0.66 to 0.85, not the tap's 0.643.**
+- Cause: at DC the gate filter gives no rejection, and the replica's subthreshold resistance passes part of a vdd change through R1; at ss the gate is pinned under vdd.
+- Open: held as measured; its effect on the loop is the open dc supply step case under the loop bench below.
+
+## Output buffer (obuf)
+
+**Duty read 39 to 47% in the first nanoseconds.**
+- Symptom: the first bench run read a duty far below 50% that crept up over 15 ns.
+- Cause: the source started at a rail, so the operating point biased the self-biased input for 0 V; its time constant (about 5 ns) then re-centred it.
+- Fix: the source starts at its own mid level; figures are read after 15 ns.
+
+**0.8% duty offset that was not obuf's.**
+- Symptom: 49.2% at `out` at tt.
+- Cause: the bench's driver at 0.45 V has unequal edges, so `in` itself had 49.2% duty.
+- Fix: a calibration run sets the source's high time for 50% at `in`; the bench prints `in_duty_pct` beside `duty_pct`.
+
+**Supply sensitivity over its share at ss** (`obuf/ss`; explore runs `obuf/explore`).
+- Symptom: 1.00 ps pp (rising) and 1.48 ps pp (falling) for 10 mV peak at 100 MHz at ss, against a share of about 0.8 ps.
+- Cause: the delay's elasticity to vdd is about -0.9 at every corner, so the delay (35 ps at ss) sets the sensitivity; a larger taper, three stages or another Rfb did not lower the mean.
+- Open: left as measured; the supply prediction uses the sensitivity of the edge its bench times.
+
+**Bench crashed on numpy 2.**
+- Symptom: `np.trapz` missing. Cause: numpy 2 removed it. Fix: `np.trapezoid`; a crash exits non-zero.
+
+## Reference receiver (refrx)
+
+**First cut's jitter estimate 0.72 ps at tt.**
+- Symptom: 1.6 mV rms at n1 against a slope of only 2.3 mV/ps there (s1 8 + 8 fins, 40 fF on n1, Cc 100 fF).
+- Cause: the capacitor on n1 cut the slope as much as the noise, and Rfb's noise reached n1 as kT (1 + A) / Cc.
+- Fix: no capacitor on n1 (s2 is the band limit), s1 64 + 64 fins, Cc 1 pF, s2 8 + 8: 0.18 ps at tt (estimate, `refrx/tt`).
+
+**Added jitter 0.34 ps at ff** (`refrx/ff`, estimate).
+- Symptom: over the 0.3 ps budget at ff only.
+- Cause: hot, s1's gain falls, the slope at n1 halves (6 mV/ps) and Rt = 40 ohm leaves 0.27 V peak at `refin`.
+- Open: the random-jitter row binds at tt only (0.18 ps there); a wider s1 is the next step if the budget must hold at ff.
+
+**ngspice would not echo an AC phasor's parts.**
+- Symptom: `$&vr(node)` gave "no such variable" and the run was failed. Fix: `let a2r = real(v(x1.n2))` first.
+
+## Detector (bbpd)
+
+**Sampling lag: the R1 case read backwards.**
+- Symptom: at tt, fb 5.9 ps late gave q = 0 on every cycle; a staircase up to +4 ps never flipped.
+- Cause: the StrongARM decides about 9 ps after ck crosses vdd/2, when fb's 8 ps edge has already crossed.
+- Fix: two inverters before the pair on each input, sized to match the lag; zero-phase point now -1.8 to +0.3 ps over the corners (`bbpd/tt`, `ss`, `ff`).
+
+**Offset copies on one clock driver.**
+- Symptom: in the offset run the nominal copy read fb 5 ps late as early, though the single-copy run read it right.
+- Cause: nine copies on one kit inverter slowed ck's edge. Fix: each copy has its own kit inverter on ck.
+
+**Operating point at the cold corner.**
+- Symptom: at ss every deck stopped with "Timestep too small; initial timepoint" inside a kit cell; gmin and source stepping failed.
+- Cause: the kit cells' extracted networks at -40 C (tiny coupling capacitors, no DC path to ground at some nodes).
+- Fix: `.option rshunt=1e10` (70 pA at 0.7 V); 1e12 and 1e11 were not enough.
+
+**Offsets quantised by the staircase.**
+- Symptom: the first offsets came out as multiples of 0.5 ps (worst "1.0 ps" at ss).
+- Cause: the staircase's 0.5 ps steps. Fix: the offset run uses a 0.125 ps staircase centred on the nominal flip point.
+
+**First fb edge missing** (`bbpd_tt.out`, calibration run).
+- Symptom: "3 rise edge(s), fewer than the 4 needed".
+- Cause: the retime flops start in an arbitrary state at the operating point, and fb started high.
+- Fix: the first cycle of every run is a warm-up; edges are matched to their cycle within +/- 200 ps.
+
+## Dividers (div2, divn, retime)
+
+**Johnson counter not self-correcting.**
+- Symptom: over all 32 start states the plain ring kept an illegal 2-cycle at N/2 = 6; with only q0b q1 added, 10 states at N/2 = 8 and 6 at N/2 = 9 settled into a wrong period.
+- Cause: a twisted ring has more than one cycle, and a tap-selected Johnson counter keeps some.
+- Fix: the feedback also holds q0b q1 and q1b q2; all 32 start states reach the right period for each count.
+
+**Dummy gates made the runs crawl.**
+- Symptom: the 20 ns chain run took 230 s, with stretches of about 8000 steps of 2 fs.
+- Cause: dummy gates with source, drain and bulk on one rail leave BSIM-CMG internal nodes without a DC path.
+- Fix: the dummy loads are working inverters into their own small node; the run takes 26 s.
+
+**A step of 2.02 ps made a run crawl** (N = 12 at 9.9 GHz).
+- Symptom: ran past 15 minutes; the same deck with a 2.00 ps maximum step ran in 30 s.
+- Cause: ngspice's step control against the PWL source's breakpoints. Fix: every maximum step rounded down to a multiple of 0.25 ps.
+
+**A step of 5 ps stopped a run at ff** (N = 16, ff).
+- Symptom: stopped at 1.19 ns with "Timestep too small ... trouble with node loc".
+- Cause: the 5 ps maximum step lay on the grid of the loc PWL's corners. Fix: 4 ps; all four counts pass at all three corners (`div/tt`, `ss`, `ff`).
+
+**Operating point at the cold corner.**
+- Symptom and cause as in the detector's note. Fix: the divider bench's decks carry `.option rshunt=1e10`.
+
+## Logic (rtl)
+
+**vlnggen made a library named `.so`.**
+- Symptom: `make cosim` found no `pll_ctrl_cosim.so`. Cause: vlnggen names its output after the first argument ending in `.v`.
+- Fix: the wrapper goes in through a link `build/cosim/pll_ctrl_cosim.v`.
+
+**A comment was read as a Verilator pragma.**
+- Symptom: `%Error-BADVLTPRAGMA` on a header comment. Cause: a `//` comment whose first word is `Verilator`. Fix: reworded.
+
+**wrdata refused to write.**
+- Symptom: "Vectors fine and lock have different lengths! No data written".
+- Cause: `lock` is also a digital node; ngspice resolves the name to the node's events. Fix: vectors named apart from every digital node.
+
+**Combinational loop in the first lock detector** (found on reading, before any tool).
+- Cause: loss of lock at a window's end fed the restart, which ended the window. Fix: the loss test uses the window position alone (`win_last`).
+
+**`up` changing on a ref edge in the smoke deck.**
+- Symptom: none seen, but the first deck changed `up` exactly on the falling edge where the logic samples it.
+- Fix: `up` changes 1 ns after a rising edge, as the detector's latch does.
+
+**The lock detector cannot see a slip** (design review R3).
+- Symptom: a loop slipping with a beat of 8 to 48 cycles may be called locked if the integral stays within 4 LSB.
+- Cause: fb and div2.q do not reach the logic yet, so there is no fb-ref slip count.
+- Open: the slip count comes with the sequencer; the loop bench reads lock from measured fb-to-ref edges.
+
+**FREQ can never finish for a fifth of tunings** (second reading, case 2; plan, nothing simulated).
+- Cause: "step the band until the fine code lies in the middle half" has no solution where neither of two adjacent bands puts the code in 32 to 95.
+- Open: the rule is rewritten for the sequencer (nearest mid-scale, never step back), which is not built.
+
+**The third change of N puts a healthy PLL into ERROR** (second reading, case 3; plan).
+- Cause: every return to SEARCH was counted, so the third write to N flags ERROR.
+- Open: count only consecutive failed attempts, clear on lock and on a write to N; in the sequencer, not built.
+
+## Measurement code (model/measure.py)
+
+**Kick at an edge.**
+- Symptom: the ISF at kicks that fell on a crossing read 0.12 to 0.14 low.
+- Cause: the edge before the kick was interpolated across the sample that held the kick. Fix: each settled interval ends a quarter period before the next kick.
+
+**Spur read low.**
+- Symptom: a known beta = 0.05 read -32.12 dBc against -32.04.
+- Cause: the TIE's fitted line absorbs part of the spur sine. Fix: `spur_dbc` fits the sine jointly with a straight line.
+
+**Glitch passed as a cycle.**
+- Symptom: a short dip inside a high phase left `duty` running.
+- Cause: the dip adds a rise and a fall, so each "cycle" still holds one falling edge. Fix: `duty` refuses a cycle more than 25% off the median period.
+
+## ISF technique and supply bench
+
+**Kit buffers driven straight from an ideal 0 V source stall the solver** (`isf/ftest`, `isf/speed`).
+- Symptom: 2 ns of a DCO with 13 buffered controls took 17 s (0.7 s with ideal sources); the operating point of 13 buffers never finished.
+- Cause: an ideal source pinning a kit cell's input net at exactly 0 V; Newton does not settle at Vgs = 0 on the first stage.
+- Fix: every DC control reaches its buffer through 1 kohm, the logic's output resistance (`isf/speed`, r1k_trap: 1.5 s).
+
+**A ring's operating point fails gmin and source stepping** (`isf/ftest`).
+- Symptom: every stepping method failed on decks holding the ring; `.ic v(p0)=0` made it worse.
+- Cause: the ring's only DC point is the metastable one near vreg/2.
+- Fix: no `.ic` on ring nodes; the transient operating point finds the metastable point and the ring leaves it by itself.
+
+**`.noise` plots restart their names.**
+- Symptom: a deck with many `noise` analyses must read each spectrum. Cause: after `destroy all` plot names restart at noise1.
+- Fix: after each analysis, `setplot noise1`, `wrdata`, `destroy all`.
+
+**Kick phases scrambled by the ring's start-up edges** (`isf/tt`, first extraction).
+- Symptom: the p0 ISF jumped between +1.35 and -1.0 from one phase sample to the next.
+- Cause: the period came from a mean that held start-up edges, a 0.36% error that grew to 0.7 of a cycle by the last kick.
+- Fix: edges read from 1.5 ns before the first kick on; kicks spaced from a short twin run's measured period.
+
+**A ring that never starts** (supply bench probe, first try; `supply/ss` probe).
+- Symptom: one probe DCO stayed at 0.2237 V for the whole run; at ss a slow band started only after 5 ns.
+- Cause: the transient operating point puts every ring at its metastable point; a slow ring grows out of it slowly.
+- Fix: every DCO copy gets the same 80 fC start kick into p0; runs from a saved state get none.
+
+**The twin's TIE bent by the regulator's slow mode** (`supply/tt_first`).
+- Symptom: sj_floor_ps 0.44 ps against sj_pp_ps 0.66 ps; pred_err_pct read 31%.
+- Cause: vreg falls from 476 to 450 mV as the ring starts, and the gate filter then creeps back: 1.5 MHz of drift, a bend in any TIE.
+- Fix: a 300 ns settle run; ripple runs start from its state: floor 0.019 ps, prediction error 2% (`supply/tt`).
+
+**The loop's code is not band 32 fine 64** (`isf/tt`, `supply/ff` before its retune).
+- Symptom: band 32 fine 64 runs at 2.48 GHz at tt; at ff the probe put 4 GHz below its lowest band.
+- Cause: the band bank spans 1.4 to 8.5 GHz at tt (range bench, tt); 4 GHz sits near band 49 at tt, 62 at ss, 21 at ff, and vreg at ff is 22 mV above the design tap.
+- Fix: the supply bench finds the code at each corner (probe, one retune, a second settle); the ISF extraction runs at the tt code found.
+
+## Loop bench and top level
+
+**Behavioural loop slipped after the high gear** (`loop/beh`; `loop/tt` first attempt).
+- Symptom: entering the high gear with the divider running free, the phase error overshot and wrapped: a slip every 200 reference cycles.
+- Cause: 1 to 2 ns of phase error at entry; Ki_hi = Kp/32 gathered about 31 LSB, more than the 16 LSB the proportional step takes back (Kp/128 drifted instead).
+- Fix: the divider is released at the entry to tracking, so the high gear starts within tens of ps of phase; Ki_hi stays Kp/32.
+
+**A dozen static kit buffers stalled ngspice.**
+- Symptom: 4 ns of a deck with 13 BUFx2 cells at fixed inputs took over a minute, with femtosecond steps.
+- Cause: the kit's extracted view's milliohm meshes. Fix: `model/spice.py` builds kit cells from their schematic view; 4 ns in 0.7 s.
+
+**The co-simulation bridge into a kit buffer stopped the run.**
+- Symptom: "timestep too small" between a dac_bridge and a BUFx2 input about 20 ps after a code change.
+- Cause: a 20 ps ramp into a nearly bare gate node under trap at a large step.
+- Fix: largest step 1 to 2 ps and Gear integration.
+
+**The whole deck's operating point failed.**
+- Symptom: "Transient op failed, timestep too small" at the first time point.
+- Cause: TSPC and latch nodes of the divider and detector have no DC path in some states. Fix: `rshunt=1e10` (1e12 did not converge).
+
+**Reference net with no capacitance stalled the run.**
+- Symptom: "timestep too small, trouble with node refin" at the first falling zero crossing.
+- Cause: `refin` had no wire load, unlike every other net. Fix: `{cwire*kc}` on refin in `spice/pll_top.sp`.
+
+**Divider released at a random phase** (found reading the design, before the first closed run).
+- Symptom: fb's first edge came two div2 cycles after release, about 1.1 ns out of phase at 4 GHz.
+- Cause: divn reset to all zeros, two clocks before out rises.
+- Fix: divn resets to the state just after out rises; the divider bench still counts 12, 14, 16 and 18 at tt.
+
+**The bridge's branch stalled the run under Gear too.**
+- Symptom: "trouble with node adac#branch_1_4" (the divider-reset bridge) at 248 ns, with Gear and a 1 ps step.
+- Cause: the bridge's branch current, a spike into a buffer's gate, had to meet the default 1 pA abstol.
+- Fix: `abstol=1e-9` in the loop's runs.
+
+**A settled 10 mV fall of vdd exhausts the fine DAC** (second reading, case 1; estimate from schematic figures).
+- Cause: line regulation 0.659 at tt x 25.0 MHz/mV of pushing x 10 mV = 165 MHz, about 106 fine codes at 1.56 MHz, against 64 codes of room from mid-scale.
+- Open: a slow tracking capacitor DAC fed by the integral path's overflow is not built.
+
+**Benches tuned gains per corner, but the part has one set of reset values** (second reading, case 4).
+- Fix: the loop bench runs with the logic's reset gains at every corner and writes only the preset codes, the high gear's length and the jump to tracking.
