@@ -62,8 +62,9 @@ HI_LEN = 64                  # high-gear length written for the run (a length, n
 LOCK_CYCLES = 64             # the window that judges the settled phase error
 STEP_PS = 20.0               # the reference phase step
 STEP_AFTER = 40              # reference cycles after the step
-LO_CYCLES = 168              # final-gear cycles before the step: the lock detector's two 64-cycle
-                             # windows, then 40 cycles of margin
+LO_CYCLES = 216              # final-gear cycles before the step: the lock detector's first window
+                             # holds the gear change's transient, so its flag rises after the third
+                             # 64-cycle window (cycle 192 of the final gear at tt), then 24 of margin
 MAX_TRACK_CYCLES = HI_LEN + LO_CYCLES
 LATENCY_CYCLES = 1           # ref edge to code change, from the logic (up sampled mid-cycle)
 KP_LO = 3 / 8                # the logic's reset final-gear Kp, fine LSBs (rtl/pll_ctrl.sv D_KP_LO)
@@ -289,6 +290,8 @@ def ref_edges_of(d, key="v(ref)"):
 
 def phase_errors(ref_edges, fb_edges):
     """For each ref rising edge, fb's nearest rising edge minus it (s): positive = fb late."""
+    if len(ref_edges) == 0 or len(fb_edges) == 0:
+        raise ValueError("phase error: no ref or no fb edges")
     j = np.searchsorted(fb_edges, ref_edges)
     lo = np.clip(j - 1, 0, len(fb_edges) - 1)
     hi = np.clip(j, 0, len(fb_edges) - 1)
@@ -297,8 +300,14 @@ def phase_errors(ref_edges, fb_edges):
 
 
 def slips(ref_edges, fb_edges):
-    """Reference intervals holding other than exactly one fb rising edge."""
-    counts = np.histogram(fb_edges, bins=ref_edges)[0]
+    """Reference cycles holding other than exactly one fb rising edge, each cycle centred on its ref
+    edge (from half a period before it to half a period after), so an fb edge that moves across the
+    ref edge in lock counts once."""
+    if len(ref_edges) < 2:
+        raise ValueError("slips: fewer than two ref edges")
+    half = np.diff(ref_edges) / 2
+    bins = np.concatenate([[ref_edges[0] - half[0]], ref_edges[:-1] + half, [ref_edges[-1] + half[-1]]])
+    counts = np.histogram(fb_edges, bins=bins)[0]
     return int(np.sum(counts != 1))
 
 

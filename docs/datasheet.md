@@ -56,7 +56,7 @@ fast-hot-low-supply, passives against transistors) has not been run.
 ## 3. The specification's binding rows
 
 Limits exactly as the locked limits file gives them. "pending" means that no run has made the
-figure yet; "LOOP_TT_PENDING" marks a figure of the transistor loop run at tt, which is running.
+figure yet. The loop figures at tt come from the loop bench's first whole transistor run at tt by hand (`python3 benches/loop.py`, 17.7 min of ngspice; run folder `build/runs/loop/tt`), with 168 final-gear cycles before the reference step; the bench now runs 216, so that the logic's lock flag, which rose at cycle 256 after the jump in that run, is read before the step. ss and ff loop runs come from CI.
 
 | row | figure | limit | tt | ss | ff | run and kind |
 |---|---|---|---|---|---|---|
@@ -66,15 +66,15 @@ figure yet; "LOOP_TT_PENDING" marks a figure of the transistor loop run at tt, w
 | random_jitter | integrated random jitter, 10 kHz to 100 MHz, rms (tt only) | max 4.0 ps | 2.25 ps (estimate); through the model: pending | not bound | not bound | ISF budget on the ISF run, tt; estimate from ISFs and device noise (`.noise`), final-gear Kp 0.5 LSB, the worse of Kp 0.5 and 1; the row's figure read through the model bench: pending |
 | supply_jitter | supply-induced jitter, pp, 10 mV peak 100 MHz on vdd | max 6.0 ps | 0.465 ps | 0.908 ps | 0.496 ps | supply bench, tt / ss / ff; schematic |
 | supply_prediction | \|predicted - simulated\| / simulated | max 25 % | 1.9 % | 4.3 % | 13.0 % | supply bench, tt / ss / ff; ISF prediction (estimate) against the schematic figure of the same run |
-| reference_spur | reference spur, final gear | max -32 dBc | LOOP_TT_PENDING | pending | pending | loop bench, tt (running); ss, ff not run; schematic |
+| reference_spur | reference spur, final gear | max -32 dBc | -59.5 | pending | pending | loop bench, tt, run whole (TIE of out over the 8 cycles before the step); ss, ff from CI; schematic |
 | lock_time | lock after reset release, band search included | max 4.0 us | pending | pending | pending | model bench, not built; model |
-| lock_typical | closed loop on transistors reaches and holds lock (1), tt only | min 1 | LOOP_TT_PENDING | not bound | not bound | loop bench, tt (running); schematic, logic co-simulated |
-| lock_every_corner | closed loop on transistors locks (1) | min 1 | LOOP_TT_PENDING | pending | pending | loop bench, tt (running); ss, ff not run; schematic |
+| lock_typical | closed loop on transistors reaches and holds lock (1), tt only | min 1 | measured edges: settled 91 cycles after the jump, phase error 3.9 ps pp over the last 64 cycles (limit 3 x 2.3 ps), no slip; the logic's flag rose at cycle 256, after that run's judging point (so it printed 0) | not bound | not bound | loop bench, tt, run whole; schematic, logic co-simulated |
+| lock_every_corner | closed loop on transistors locks (1) | min 1 | as lock_typical | pending | pending | loop bench, tt, run whole; ss, ff from CI; schematic |
 | duty_low | output duty, least over the mismatch run | min 46 % | pending | pending | pending | duty bench, not built; schematic |
 | duty_high | output duty, greatest over the mismatch run | max 54 % | pending | pending | pending | duty bench, not built; schematic |
 | duty_samples | mismatch samples in the duty run | min 16 | pending | pending | pending | duty bench, not built |
 | duty_sigma | sigma of the threshold offsets the duty run draws | min 15 mV | pending | pending | pending | duty bench, not built |
-| power | power in lock at 4.0 GHz from vdd, all blocks as transistors (tt only) | max 20 mW | LOOP_TT_PENDING | not bound | not bound | loop bench, tt (running); schematic |
+| power | power in lock at 4.0 GHz from vdd, all blocks as transistors (tt only) | max 20 mW | 3.19 | not bound | not bound | loop bench, tt, run whole (8 cycles before the step; the logic and the bridges not counted); schematic |
 
 Notes on the rows:
 
