@@ -51,8 +51,9 @@ NSEL = (N // 2) - 6          # N/2 = 6 + nsel
 EDGE = 20e-12                # control edges of the bench's own sources
 TMAX_START = 2e-12           # ngspice's largest step: 10 ps stalls on ASAP7 (docs/failures.md)
 TMAX_LOOP = 1.25e-12         # 200 steps a 4 GHz cycle, for the phase error and the spur
-T_EN, T_FAST_OFF, T_START = 1e-9, 100e-9, 452e-9   # T_START: whole reference cycles, so the
-                             # reference's phase at the start state's end is its phase at time 0
+T_EN, T_FAST_OFF, T_START = 1e-9, 250e-9, 600e-9   # T_START: whole reference cycles, so the
+                             # reference's phase at the start state's end is its phase at time 0;
+                             # at ss, with fast off at 100 ns, vreg was still 2 mV short at 450 ns
 T_FIRST = 0.5e-9             # ref's first rising edge: the logic leaves reset there (regulator on)
 T_ADV = 2e-9 - T_FIRST       # the sine's first falling zero crossing moved from 2 ns to T_FIRST
 VREG_SETTLED = 0.5e-3        # vreg may move at most this much over the start run's last 40 ns

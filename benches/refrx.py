@@ -32,7 +32,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from model import spice  # noqa: E402
+from model import measure, spice  # noqa: E402
 
 FREQ = 250e6
 PERIOD = 1.0 / FREQ
@@ -44,11 +44,8 @@ CLOAD = 3e-15
 
 
 def crossings(t, v, thr, rising):
-    """Times where v crosses thr (rising or falling), by linear interpolation."""
-    above = v > thr
-    idx = np.nonzero((~above[:-1] & above[1:]) if rising else (above[:-1] & ~above[1:]))[0]
-    t0, t1, v0, v1 = t[idx], t[idx + 1], v[idx], v[idx + 1]
-    return t0 + (thr - v0) * (t1 - t0) / (v1 - v0)
+    """Edge times by linear interpolation at thr (model/measure.py)."""
+    return measure.crossings(t, v, thr, "rise" if rising else "fall")
 
 
 def slope_at(t, v, thr, t_from):
@@ -63,18 +60,11 @@ def slope_at(t, v, thr, t_from):
 
 
 def duty(t, v, thr, t_from):
-    r = crossings(t, v, thr, True)
-    f = crossings(t, v, thr, False)
-    r = r[r >= t_from]
-    if len(r) < 2:
-        raise spice.SpiceError("too few edges to read a duty cycle")
-    highs = []
-    for a, b in zip(r[:-1], r[1:]):
-        ff = f[(f > a) & (f < b)]
-        if len(ff) != 1:
-            raise spice.SpiceError("edges out of order while reading a duty cycle")
-        highs.append((ff[0] - a) / (b - a))
-    return float(np.mean(highs)), float(np.mean(np.diff(r)))
+    """Mean high fraction over whole cycles after t_from, and the mean period (model/measure.py)."""
+    m = t >= t_from
+    pct = measure.duty(t[m], v[m], thr)
+    r = measure.crossings(t[m], v[m], thr, "rise", min_count=2)
+    return pct / 100, float(np.mean(np.diff(r)))
 
 
 def deck(folder, cells):
