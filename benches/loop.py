@@ -114,7 +114,10 @@ def head(title, files):
 
 
 def tail(name, tstop, tmax, vectors, state=True):
-    return f""".tran {tmax:.4g} {tstop:.12g} 0 {tmax:.4g}
+    # .save keeps only the vectors read: with every node saved, a whole run at ss held 8.8 GB and
+    # three corners side by side ran the machine out of memory (wrnodev still writes every node)
+    return f""".save {' '.join(vectors)}
+.tran {tmax:.4g} {tstop:.12g} 0 {tmax:.4g}
 .control
 set wr_singlescale
 set wr_vecnames
@@ -171,8 +174,11 @@ def start_run(folder, files, vdd):
     spice.run(deck, folder, "start", stop_time=T_START, timeout=3000)
     d = load(folder, "start")
     t = d["time"]
-    late = float(np.mean(d["v(vreg)"][t >= T_START - 10e-9]))
-    early = float(np.mean(d["v(vreg)"][(t >= T_START - 50e-9) & (t <= T_START - 40e-9)]))
+    late_w, early_w = t >= T_START - 10e-9, (t >= T_START - 50e-9) & (t <= T_START - 40e-9)
+    if late_w.sum() < 10 or early_w.sum() < 10:
+        raise BenchError(f"start: too few samples to judge vreg's settling (run of {T_START:g} s)")
+    late = float(np.mean(d["v(vreg)"][late_w]))
+    early = float(np.mean(d["v(vreg)"][early_w]))
     if abs(late - early) > VREG_SETTLED:
         raise BenchError(f"start: vreg still moving at {T_START:g} s ({early:.4f} -> {late:.4f} V)")
     state = Path(folder) / "start_state.ic"

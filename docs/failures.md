@@ -286,3 +286,7 @@ committed) are named as `block/run`; a note that names no run was met while buil
 
 **Benches tuned gains per corner, but the part has one set of reset values** (second reading, case 4).
 - Fix: the loop bench runs with the logic's reset gains at every corner and writes only the preset codes, the high gear's length and the jump to tracking.
+
+**Loop runs ran the machine out of memory.** Symptom: the CI run's loop bench at ss ended with ngspice
+exit -9 after 47 min (out-of-memory killer, 8.8 GB resident). Cause: every node of the top level saved
+for a million time points, three corners at once. Fix: the loop decks `.save` only what they read.

@@ -60,3 +60,10 @@ too small, trouble with node adac#branch_1_4" (the bridge output that drives the
 whose branch current, a spike into a buffer's gate, had to meet the default 1 pA absolute tolerance.
 Fix: `abstol=1e-9` in the loop's runs (four variants of the first 260 ns were run side by side: trap
 without KLU and a slower bridge edge still stalled; abstol 1e-9 with or without chgtol ran through).
+
+**Three loop runs side by side ran the machine out of memory.** Symptom: in the clean-clone CI run the
+loop bench at ss died with ngspice's exit -9 after 47 minutes; the kernel's log named the out-of-memory
+killer (ngspice at 8.8 GB resident). Cause: the decks saved every node of the whole top level, a
+million time points each, while three corners (and a fourth run by hand) ran at once. Fix: each loop
+deck saves only the vectors it reads (`.save`); `wrnodev` still writes every node's state. A 28 ns
+whole deck was run with it to check that every vector the bench reads is there.
