@@ -33,7 +33,6 @@ Figures (printed as `name = number`):
 Exit non-zero when any simulation fails or any figure can't be read.
 """
 
-import os
 import sys
 import time
 from pathlib import Path
