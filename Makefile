@@ -2,7 +2,7 @@
 PYTHON ?= python3
 BUILD  := build
 
-.PHONY: all test unit cosim clean
+.PHONY: all test unit cosim loop-whole clean
 
 all: cosim
 
@@ -29,6 +29,13 @@ $(COSIM_SO): $(COSIM_SRC) Makefile
 	  --x-initial-edge --build-jobs 2 pll_ctrl_cosim.v $(CURDIR)/rtl/pll_ctrl.sv \
 	  </dev/null > vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
 	test -f $@ || { cat $(COSIM_DIR)/vlnggen.log; echo "cosim: vlnggen made no $@"; exit 1; }
+
+# The loop's whole transistor run (design review R10): over 30 minutes a corner, so CI runs the
+# split (benches/loop.py without --whole) and this run is recorded by hand in docs/runs/loop-whole.md.
+# Run folder build/runs/loop-whole/CORNER; CORNER is tt, ss or ff.
+CORNER ?= tt
+loop-whole: cosim
+	SIGNOFF_CORNER=$(CORNER) $(PYTHON) benches/loop.py --whole
 
 clean:
 	rm -rf $(BUILD)

@@ -1,38 +1,62 @@
-"""Loop bench: the closed loop on transistors at one corner (signoff command bench `loop`).
+"""Loop bench: the closed loop at one corner (signoff command bench `loop`).
 
 Cells: all eight leaves, joined by spice/pll_top.sp, with the logic (rtl/, built by `make cosim`)
 co-simulated in ngspice through d_cosim. Every control from the logic reaches its block through a kit
 BUFx2_ASAP7_75t_L on vdd inside pll_top, driven by the bridge (10 ps delays, 20 ps edges). The
 reference is a 250 MHz sine of 0.6 V peak (open circuit) from 50 ohm into refrx. The logic runs with
-its reset gains (Kp and Ki of both gears as they ship); the bench writes only the preset codes, the
-high gear's length and the jump to tracking, through the logic's register port.
+its reset gains and high-gear length (as they ship); the bench writes only the preset codes, the
+high gear's length (its reset value again) and the jump to tracking, through the logic's register port.
 
-Runs, each in this bench's run folder, one ngspice thread each (R10: each figure names its run):
-  start   the regulator's start-up with the codes held at the logic's reset values (band 32, fine 64)
-          and the divider in reset, as at the logic's reset; its last state, written by wrnodev, is
-          the preset voltages of every later run.
-  band    the band search: binary over b5..b0 at fine 64 (as the sequencer's will be), each trial a
-          short run from the start state, reading the frequency at loc; then the fine code's gain
-          at the chosen band (fine 32 and 96). These give the preset codes for N x fref.
-  whole   the closed loop on transistors from the start state and the preset codes: logic reset,
-          preset writes, the jump to tracking in the high gear (the divider is released there),
-          the high gear for HI_LEN cycles, the final gear to lock, then a 20 ps step of the
-          reference's phase. Timed: its wall time is printed (loop_wall_s).
+Path (R10). The whole transistor settling run took 17.7 minutes at tt on an idle machine, 31 minutes
+beside the other benches in CI, and did not finish in 90 minutes in a later CI run (the records are
+in docs/runs/loop-whole.md): over the 30-minute line, so this bench runs the split by default, and
+the whole run is `make loop-whole` (this script with --whole), recorded by hand.
+
+Runs, each in this bench's run folder, one ngspice thread each; each figure names its run:
+  start   transistors: the regulator's start-up with the codes held at the logic's reset values (band
+          32, fine 64) and the divider in reset; its last state, written by wrnodev, is the preset
+          voltages of every later transistor run.
+  band    transistors: the band search, binary over b5..b0 at fine 64 (as the sequencer's will be),
+          each trial a short run from the start state, reading the frequency at loc; the fine law at
+          the chosen band (fine 32, 64, 96); then the fine code nearest N x fref (the code from the
+          law and its two neighbours, measured).
+  probe   transistors: the preset writes and the jump, to fb's first rising edge after the divider's
+          release. Its time, against the reference edge it meets, is the phase error at the start of
+          tracking; the split's transistor runs cancel it by delaying the reference in the first
+          cycle after the jump (a smooth shift at the sine's trough, far from its zero crossings), so
+          they start in lock. The settling run's divider model is fitted to it.
+  split path (default):
+  settle  (a) the settling run: DCO, regulator, output buffer and dividers behavioural
+          (model/split_blocks.sp), fitted at the corner from start, band and probe; refrx, bbpd, the
+          control buffers as transistors; the logic co-simulated. From the preset codes and the
+          probe's phase error: the high gear for HI_LEN cycles, the final gear for LO_CYCLES.
+  ten     (b) transistors, started in lock in the high gear, ten reference cycles: the count of DCO
+          cycles in each fb cycle, and the sign of the correction.
+  step    (c) transistors, started in lock in the final gear, 40 reference cycles with a 20 ps
+          reference phase step after cycle 8: cycles 1 to 8 give the spur and the power, the rest the
+          step response that the model must match (written to step.csv in the run folder).
+  whole path (--whole): one transistor run from the preset codes: the high gear for HI_LEN cycles, the
+          final gear for LO_CYCLES, then the 20 ps step and STEP_AFTER cycles. Timed (loop_wall_s).
 
 Figures (printed as `name = number`):
-  locked        1 when the measured fb-to-ref edge times settle (the phase error's peak-to-peak over the
-                last 64 reference cycles before the step within 3 x the bang-bang limit cycle, no slip
-                in the final gear) and the logic's lock flag agrees at the same time; else 0. The run:
-                whole.
-  whole         1: lock came from one whole transistor run (the split path of R10 is not built).
-  spur_dbc      reference spur at `out`, from the TIE of out's rising edges over the final gear's last
-                whole reference cycles before the step (narrow-band PM), run whole.
-  power_mw      power from vdd (every block and the control buffers) over the same cycles, run whole.
-  step_*        the 20 ps phase-step response (the first cycles after it), for the model's comparison.
-  and diagnostics: preset codes, fref-cycles to lock, the final limit cycle, wall times.
+  locked        split: 1 when run settle's measured fb-to-ref edge times settle (the phase error's
+                peak-to-peak over its last 64 reference cycles within 3 x the bang-bang limit cycle, no
+                slip in the final gear) and the logic's lock flag agrees, run ten counts N in every fb
+                cycle and corrects with the right sign, and run step holds lock (no slip, peak-to-peak
+                within 3 x the limit cycle) over its 8 cycles before the step; else 0.
+                whole: the same test on the whole run's last 64 cycles before the step.
+  whole         0 for the split, 1 for the whole run.
+  spur_dbc      reference spur at `out`, from the TIE of out's rising edges over 8 reference cycles in
+                lock (narrow-band PM): run step's cycles 1 to 8, or the whole run's last 8 before the step.
+  power_mw      power from vdd (every block and the control buffers) over the same cycles.
+  step_*        the 20 ps phase-step response, for the model's comparison (step_err_pct needs the model
+                bench and is not printed yet).
+  and diagnostics: preset codes, the fine law, the probe's phase error, settling, wall times.
 Exit non-zero when any simulation fails or any figure can't be read.
 """
 
+import argparse
+import re
 import sys
 import time
 from pathlib import Path
@@ -44,30 +68,51 @@ sys.path.insert(0, str(ROOT))
 from model import measure, spice  # noqa: E402
 
 CELLS = ["refrx", "bbpd", "dco", "sfreg", "div2", "divn", "retime", "obuf"]
+# the split's settling run: the blocks made behavioural, and the ports each drives
+BEHAVIOURAL = {"sfreg": ["vreg"], "dco": ["p0", "p1", "p2"], "obuf": ["out", "loc"], "div2": ["ckb", "q", "qb"],
+               "divn": ["out"], "retime": ["q", "qb"]}
 FREF = 250e6
+T = 1 / FREF
 N = 16                       # rows at 4.0 GHz
 NSEL = (N // 2) - 6          # N/2 = 6 + nsel
 EDGE = 20e-12                # control edges of the bench's own sources
 TMAX_START = 2e-12           # ngspice's largest step: 10 ps stalls on ASAP7 (docs/failures.md)
-TMAX_LOOP = 1.25e-12         # 200 steps a 4 GHz cycle, for the phase error and the spur
-T_EN, T_FAST_OFF, T_START = 1e-9, 250e-9, 600e-9   # T_START: whole reference cycles, so the
-                             # reference's phase at the start state's end is its phase at time 0;
-                             # at ss, with fast off at 100 ns, vreg was still 2 mV short at 450 ns
-T_FIRST = 0.5e-9             # ref's first rising edge: the logic leaves reset there (regulator on)
-T_ADV = 2e-9 - T_FIRST       # the sine's first falling zero crossing moved from 2 ns to T_FIRST
+TMAX_LOOP = 2e-12            # 125 steps a 4 GHz cycle; edges are interpolated between points (the
+                             # first whole runs took 1.25 ps, at about 7 ms of ngspice a point)
+T_START = 160e-9             # whole reference cycles, so the reference's phase at the start state's
+                             # end is its phase at time 0; the regulator starts from its operating
+                             # point (the gate filter there at once), and after the ring starts, the
+                             # follower's Cgd step into the 36 pF filter decays with its 50 ns
+                             # (72 ns at ss) time constant: at ss vreg was within 0.1 mV of its
+                             # 240 ns value from 110 ns on
+T_FIRST = 2e-9               # ref's first rising edge, at the sine's first falling zero crossing: the
+                             # sine starts at 0, its mean, so the operating point charges refrx's
+                             # input capacitor to its running value (started at 0.42 V, refrx's
+                             # output stuck high for hundreds of ns while the 1 Mohm bias recovered)
+SHIFT_TAU = 0.1e-9           # time constant of the reference's phase shifts (alignment, step), at
+                             # the sine's trough: within +/- 0.3 ns of it the sine stays below -0.5 V
 VREG_SETTLED = 0.5e-3        # vreg may move at most this much over the start run's last 40 ns
+T_PRESET = 100e-9            # the preset codes held this long before the loop's state is taken: the
+                             # ring's current, so vreg, moves a little with the band, and the
+                             # follower's Cgd carries 1 % of that into the gate filter (50 ns, 72 ns
+                             # at ss); from the start run's band 32, the final gear at ff saw that
+                             # creep as a frequency drift it could not follow (whole run, estimate)
 BAND_SETTLE, BAND_MEAS = 3e-9, 8e-9     # 8 ns: at least 9 edges at ss's 1.2 GHz (band 32, fine 64)
-HI_LEN = 64                  # high-gear length written for the run (a length, not a gain): two
-                             # of the integral's time constants, Kp_hi / Ki_hi = 32 cycles
+HI_LEN = 128                 # the high gear's length as the logic ships it (rtl D_HI_LEN, checked
+                             # below), written so that every run makes the same four writes; with 64
+                             # written, a start 255 ps off at ff left the integral mid-swing at the
+                             # gear change and the final gear walked to -160 ps (split settle at ff)
 LOCK_CYCLES = 64             # the window that judges the settled phase error
 STEP_PS = 20.0               # the reference phase step
-STEP_AFTER = 40              # reference cycles after the step
+STEP_AFTER = 40              # whole path: reference cycles after the step
 LO_CYCLES = 216              # final-gear cycles before the step: the lock detector's first window
                              # holds the gear change's transient, so its flag rises after the third
                              # 64-cycle window (cycle 192 of the final gear at tt), then 24 of margin
-MAX_TRACK_CYCLES = HI_LEN + LO_CYCLES
-LATENCY_CYCLES = 1           # ref edge to code change, from the logic (up sampled mid-cycle)
-KP_LO = 3 / 8                # the logic's reset final-gear Kp, fine LSBs (rtl/pll_ctrl.sv D_KP_LO)
+TEN_CYCLES = 10              # run ten
+STEP_PRE, STEP_CYCLES = 8, 40   # run step: the step after cycle 8 of 40
+SPUR_CYCLES = 8
+LATENCY_CYCLES = 1           # ref edge to code change: the logic samples up on ref's falling edge and
+                             # moves the code on the next rising edge (rtl/pll_ctrl.sv, header)
 BRIDGE = "10p"
 
 
@@ -75,41 +120,118 @@ class BenchError(RuntimeError):
     pass
 
 
+def rtl_reset_value(name, path=ROOT / "rtl/pll_ctrl.sv"):
+    """An integer localparam of the logic (e.g. D_KP_LO = 8'h03 -> 3), read from its source."""
+    text = Path(path).read_text()
+    m = re.search(rf"localparam\s+logic\s*\[[^\]]*\]\s*{re.escape(name)}\s*=\s*\d+'([hdb])([0-9a-fA-F_]+)\s*;", text)
+    if not m:
+        raise BenchError(f"no localparam {name} in {path}")
+    return int(m.group(2).replace("_", ""), {"h": 16, "d": 10, "b": 2}[m.group(1)])
+
+
+KP_LO = rtl_reset_value("D_KP_LO") / 8      # the logic's reset final-gear Kp, fine LSBs (Q5.3)
+if rtl_reset_value("D_HI_LEN") != HI_LEN:
+    raise BenchError(f"HI_LEN {HI_LEN} is not the logic's reset value {rtl_reset_value('D_HI_LEN')}")
+
+MAX_TRACK_CYCLES = HI_LEN + LO_CYCLES
+
+
 def pwl(points):
     return "pwl(" + " ".join(f"{t:.12g} {v:.6g}" for t, v in points) + ")"
 
 
-def level_sources(band, fine, vdd, extra=""):
-    """Sources on the logic-side control nets (pll_top buffers them): fixed codes."""
-    lines = []
-    for i in range(6):
-        lines.append(f"Vcb{i} c_b{i} 0 {vdd if (band >> i) & 1 else 0}")
-    for i in range(7):
-        lines.append(f"Vcf{i} c_f{i} 0 {vdd if (fine >> i) & 1 else 0}")
-    lines.append(f"Vcn0 c_n0 0 {vdd if NSEL & 1 else 0}")
-    lines.append(f"Vcn1 c_n1 0 {vdd if NSEL & 2 else 0}")
-    return "\n".join(lines) + "\n" + extra
+def code_source(name, net, bit, codes, starts, reset_code, vdd):
+    """A PWL source on one control net: bit `bit` of each code in turn, from its start time on."""
+    lvl = (reset_code >> bit) & 1
+    pts = [(0, lvl)]
+    for t0, code in zip(starts, codes):
+        new = (code >> bit) & 1
+        if new != lvl:
+            pts += [(t0 + 0.1e-9, lvl), (t0 + 0.1e-9 + EDGE, new)]
+            lvl = new
+    if len(pts) == 1:
+        return f"{name} {net} 0 {pts[0][1] * vdd}"
+    return f"{name} {net} 0 " + pwl([(t, v * vdd) for t, v in pts])
 
 
-def top(vdd_src, ref_src):
+def top(vdd_src, ref_src, top_name="pll_top"):
     return f"""Vdd vdd 0 {vdd_src}
 {ref_src}
 Rrin rin refin 50
 Xtop refin out vdd 0 c_b0 c_b1 c_b2 c_b3 c_b4 c_b5 c_f0 c_f1 c_f2 c_f3 c_f4 c_f5 c_f6
-+ c_en c_fast c_n0 c_n1 c_rstb ref up fb loc vreg pll_top
++ c_en c_fast c_n0 c_n1 c_rstb ref up fb loc vreg {top_name}
 Cout out 0 {{100f*kc}}
 """
 
 
-def head(title, files):
+def split_top(folder):
+    """The split's top level: spice/pll_top.sp with the behavioural blocks' instances renamed to
+    their _beh models (model/split_blocks.sp), written in the run folder as pll_top_split."""
+    text = (ROOT / "spice/pll_top.sp").read_text()
+    out = []
+    for line in text.split("\n"):
+        words = line.split()
+        if words and words[0].lower().startswith("x") and words[-1] in BEHAVIOURAL:
+            line = " ".join(words[:-1] + [words[-1] + "_beh"])
+        elif words and words[0].lower().startswith("x") and words[-1] == "BUFx2_ASAP7_75t_L":
+            line = " ".join(words[:-1] + ["buf_beh"])
+        elif words[:2] == [".subckt", "pll_top"]:
+            line = line.replace("pll_top", "pll_top_split", 1)
+        elif words[:2] == [".ends", "pll_top"]:
+            line = ".ends pll_top_split"
+        out.append(line)
+    renamed = sum(1 for line in out if line.split() and line.split()[-1].endswith("_beh"))
+    # the dummies on p1 and p2 are obuf instances too: six blocks, two dummies, 18 control buffers
+    if renamed != len(BEHAVIOURAL) + 2 + 18:
+        raise BenchError(f"split top: renamed {renamed} instances, expected {len(BEHAVIOURAL) + 2 + 18}")
+    path = Path(folder) / "pll_top_split.sp"
+    path.write_text("* generated by benches/loop.py from spice/pll_top.sp (behavioural blocks renamed)\n" + "\n".join(out))
+    return path
+
+
+def split_state(folder, state):
+    """The start state for the split's transistor parts: the start run's .ic lines less every node
+    inside a behavioural block and every net that one drives (their values there are numbers, not
+    the transistors' voltages). The operating point needs it: with refrx's output at its trip point
+    (its DC state) and the detector's inputs at the rails, the detector's latch has no unique point."""
+    ports = {}
+    for cell in BEHAVIOURAL:
+        m = re.search(rf"(?im)^\.subckt\s+{cell}\s+(.*)$", (ROOT / f"spice/{cell}.sp").read_text())
+        if not m:
+            raise BenchError(f"split state: no .subckt {cell} in spice/{cell}.sp")
+        ports[cell] = m.group(1).split()
+    inst, driven = set(), set()
+    for line in (ROOT / "spice/pll_top.sp").read_text().split("\n"):
+        words = line.split()
+        if words and words[0].lower().startswith("x") and words[-1] in BEHAVIOURAL:
+            cell, nets = words[-1], words[1:-1]
+            inst.add(words[0].lower())
+            driven |= {nets[ports[cell].index(p)] for p in BEHAVIOURAL[cell]}
+    drop = driven | {f"xtop.{n}" for n in driven}
+    kept = []
+    for node, value in re.findall(r"(?im)^\.ic\s+v\(([^)\s]+)\)\s*=\s*(\S+)", Path(state).read_text()):
+        name = node.lower()
+        if name in drop or any(name.startswith(f"xtop.{i}.") for i in inst):
+            continue
+        kept.append(f"v({node}) = {value}")
+    if not kept:
+        raise BenchError(f"split state: no node of {state} is left")
+    path = Path(folder) / "split_state.ic"
+    path.write_text("* generated by benches/loop.py from the start run's state (behavioural nets removed)\n"
+                    + "".join(f".ic {w}\n" for w in kept))
+    return path
+
+
+def head(title, files, params=None):
     inc = "\n".join(f".include {f}" for f in files)
+    par = "".join(f".param {k}={v:.12g}\n" for k, v in (params or {}).items())
     # rshunt: the dynamic (TSPC) and latch nodes of the digital blocks leave the operating point
     # singular without a path to ground (1e12 did not converge); 10 Gohm on a 0.1 fF node at 0.35 V
     # moves it by 0.04 mV in a 4 GHz half cycle
     # gear and abstol: the bridge that drives the divider's reset stalled ngspice ("timestep too
     # small" at its branch current) with trap at the first register write, and with gear and the
     # default 1 pA abstol at 248 ns; 1 nA is far below every current the loop's figures read
-    return f"* loop bench: {title}\n{inc}\n.options klu method=gear rshunt=1e10 abstol=1e-9\n"
+    return f"* loop bench: {title}\n{par}{inc}\n.options klu method=gear rshunt=1e10 abstol=1e-9\n"
 
 
 def tail(name, tstop, tmax, vectors, state=True):
@@ -130,12 +252,13 @@ print tend
 """
 
 
-def ref_source(step_at=None):
-    """The reference: a 250 MHz sine of 0.6 V peak, advanced by T_ADV so that its first falling zero
-    crossing (refrx's output rises there: three inversions) comes at T_FIRST; from step_at on, its
-    phase is delayed by STEP_PS (a 2 ps tanh, so the source stays smooth)."""
-    step = "0" if step_at is None else f"{STEP_PS * 1e-12:g}*(0.5+0.5*tanh((time-{step_at:.12g})/2p))"
-    return f"Brin rin 0 v = 0.6*sin(6.283185307179586*{FREF:g}*(time + {T_ADV:g} - {step}))"
+def ref_source(shifts=()):
+    """The reference: a 250 MHz sine of 0.6 V peak from 0 at time 0, so that its first falling zero
+    crossing (refrx's output rises there: three inversions) comes at T_FIRST. Each shift (centre,
+    delay) delays its phase by `delay` seconds from `centre` on, through a tanh of SHIFT_TAU, so the
+    source stays smooth; centres lie at the sine's trough, a quarter period after a rising ref edge."""
+    delay = "".join(f" + {d:.6g}*(0.5+0.5*tanh((time-{tc:.12g})/{SHIFT_TAU:g}))" for tc, d in shifts)
+    return f"Brin rin 0 v = 0.6*sin(6.283185307179586*{FREF:g}*(time - (0{delay})))"
 
 
 def load(folder, name):
@@ -162,137 +285,7 @@ def freq_at_loc(d, a, b, what):
     return measure.frequency(edges)
 
 
-# ---------------------------------------------------------------------------------------------
-
-def start_run(folder, files, vdd):
-    en = pwl([(0, 0), (T_EN, 0), (T_EN + EDGE, vdd)])
-    fast = pwl([(0, 0), (T_EN, 0), (T_EN + EDGE, vdd), (T_FAST_OFF, vdd), (T_FAST_OFF + EDGE, 0)])
-    deck = head("start", files) + top(f"{vdd}", ref_source()) + level_sources(
-        32, 64, vdd, f"Ven c_en 0 {en}\nVfa c_fast 0 {fast}\nVrs c_rstb 0 0\n")
-    deck += tail("start", T_START, TMAX_START, ["v(loc)", "v(vreg)", "v(vdd)"])
-    spice.run(deck, folder, "start", stop_time=T_START, timeout=3000)
-    d = load(folder, "start")
-    t = d["time"]
-    late_w, early_w = t >= T_START - 10e-9, (t >= T_START - 50e-9) & (t <= T_START - 40e-9)
-    if late_w.sum() < 10 or early_w.sum() < 10:
-        raise BenchError(f"start: too few samples to judge vreg's settling (run of {T_START:g} s)")
-    late = float(np.mean(d["v(vreg)"][late_w]))
-    early = float(np.mean(d["v(vreg)"][early_w]))
-    if abs(late - early) > VREG_SETTLED:
-        raise BenchError(f"start: vreg still moving at {T_START:g} s ({early:.4f} -> {late:.4f} V)")
-    state = Path(folder) / "start_state.ic"
-    if not state.is_file():
-        raise BenchError("start: ngspice wrote no state file")
-    return state, late
-
-
-def code_run(folder, files, vdd, state, name, codes):
-    """Frequencies at loc for a staircase of (band, fine) codes, from the start state."""
-    seg = BAND_SETTLE + BAND_MEAS
-    tstop = seg * len(codes)
-    lines = []
-    for i in range(6):
-        pts, lvl = [(0, (32 >> i) & 1)], (32 >> i) & 1
-        for k, (b, _) in enumerate(codes):
-            new = (b >> i) & 1
-            if new != lvl:
-                pts += [(k * seg + 0.1e-9, lvl), (k * seg + 0.1e-9 + EDGE, new)]
-                lvl = new
-        lines.append(f"Vcb{i} c_b{i} 0 " + pwl([(t, v * vdd) for t, v in pts]))
-    for i in range(7):
-        pts, lvl = [(0, (64 >> i) & 1)], (64 >> i) & 1
-        for k, (_, f) in enumerate(codes):
-            new = (f >> i) & 1
-            if new != lvl:
-                pts += [(k * seg + 0.1e-9, lvl), (k * seg + 0.1e-9 + EDGE, new)]
-                lvl = new
-        lines.append(f"Vcf{i} c_f{i} 0 " + pwl([(t, v * vdd) for t, v in pts]))
-    lines += [f"Vcn0 c_n0 0 {vdd if NSEL & 1 else 0}", f"Vcn1 c_n1 0 {vdd if NSEL & 2 else 0}",
-              f"Ven c_en 0 {vdd}", "Vfa c_fast 0 0", "Vrs c_rstb 0 0"]
-    deck = head(name, files) + top(f"{vdd}", ref_source()) + "\n".join(lines) + f"\n.include {state}\n"
-    deck += tail(name, tstop, TMAX_START, ["v(loc)", "v(vreg)", "v(vdd)"], state=False)
-    spice.run(deck, folder, name, stop_time=tstop, timeout=3000)
-    d = load(folder, name)
-    return [freq_at_loc(d, k * seg + BAND_SETTLE, (k + 1) * seg, f"{name} code {c}") for k, c in enumerate(codes)]
-
-
-def band_search(folder, files, vdd, state, f_target):
-    """Binary search over b5..b0 at fine 64: the highest band whose frequency is at most the target,
-    then the fine gain there; returns band, fine preset, the fine LSB (Hz) and the fitted law."""
-    band = 0
-    for bit in range(5, -1, -1):
-        trial = band | (1 << bit)
-        (f,) = code_run(folder, files, vdd, state, f"band_b{bit}", [(trial, 64)])
-        print(f"# band search: band {trial} fine 64 -> {f / 1e9:.4f} GHz", flush=True)
-        if f <= f_target:
-            band = trial
-    f32, f64, f96 = code_run(folder, files, vdd, state, "fine_gain", [(band, 32), (band, 64), (band, 96)])
-    lsb = (f96 - f32) / 64
-    if lsb <= 0:
-        raise BenchError(f"fine gain at band {band} is not positive ({lsb:g} Hz a code)")
-    fine = int(round(64 + (f_target - f64) / lsb))
-    if not 16 <= fine <= 111:
-        # the next band up takes it nearer the middle
-        if fine > 111 and band < 63:
-            band += 1
-            f32, f64, f96 = code_run(folder, files, vdd, state, "fine_gain_next", [(band, 32), (band, 64), (band, 96)])
-            lsb = (f96 - f32) / 64
-            fine = int(round(64 + (f_target - f64) / lsb))
-        if not 0 <= fine <= 127:
-            raise BenchError(f"no band reaches {f_target / 1e9:.3f} GHz with the fine code in range (band {band})")
-    return band, fine, lsb, (f32, f64, f96)
-
-
-# ---------------------------------------------------------------------------------------------
-
-OUTS = ["st2", "st1", "st0", "lock", "div_rstb", "n1", "n0", "reg_fast", "reg_en",
-        "f6", "f5", "f4", "f3", "f2", "f1", "f0", "b5", "b4", "b3", "b2", "b1", "b0"]
-# logic output -> pll_top control net
-TO_TOP = {"reg_en": "c_en", "reg_fast": "c_fast", "n0": "c_n0", "n1": "c_n1", "div_rstb": "c_rstb",
-          **{f"f{i}": f"c_f{i}" for i in range(7)}, **{f"b{i}": f"c_b{i}" for i in range(6)}}
-
-
-def register_writes(writes, t_first_edge, vdd):
-    """PWL sources for wr, addr[3:0], wdata[7:0]: write k is held across reference edge k+1 (the
-    logic samples the port on ref's rising edge), changing mid-cycle."""
-    T = 1 / FREF
-    names = ["wr"] + [f"a{i}" for i in range(4)] + [f"wd{i}" for i in range(8)]
-    series = {n: [(0.0, 0)] for n in names}
-    for k, (addr, data) in enumerate(writes):
-        t0 = t_first_edge + (k + 0.5) * T
-        vals = {"wr": 1, **{f"a{i}": (addr >> i) & 1 for i in range(4)}, **{f"wd{i}": (data >> i) & 1 for i in range(8)}}
-        for n in names:
-            last = series[n][-1][1]
-            if vals[n] != last:
-                series[n] += [(t0, last), (t0 + EDGE, vals[n])]
-    t_end = t_first_edge + (len(writes) + 0.5) * T
-    for n in names:
-        last = series[n][-1][1]
-        if last:
-            series[n] += [(t_end, 1), (t_end + EDGE, 0)]
-    return "\n".join(f"V{n} s_{n} 0 " + pwl([(t, v * vdd) for t, v in series[n]]) for n in names)
-
-
-def cosim_block(lib, vdd):
-    ins = ["wd7", "wd6", "wd5", "wd4", "wd3", "wd2", "wd1", "wd0", "a3", "a2", "a1", "a0", "wr", "up", "rstb", "ref"]
-    analog_in = {"up": "up", "ref": "ref", "rstb": "s_rstb"}
-    adc_in = " ".join(analog_in.get(n, f"s_{n}") for n in ins)
-    top_nets = " ".join(TO_TOP.get(o, f"o_{o}") for o in OUTS)
-    return f"""* the logic, co-simulated (rtl/pll_ctrl_cosim.sv); bridges with explicit delays
-.model adcb adc_bridge(in_low={{vdd/2}} in_high={{vdd/2}} rise_delay={BRIDGE} fall_delay={BRIDGE})
-.model dacb dac_bridge(out_low=0 out_high={{vdd}} out_undef={{vdd/2}} t_rise=20p t_fall=20p)
-.model pll_ctrl d_cosim simulation="{lib}" delay={BRIDGE}
-Aadc [{adc_in}] [{' '.join('d_' + n for n in ins)}] adcb
-Actrl [{' '.join('d_' + n for n in ins)}] [{' '.join('d_' + o for o in OUTS)}] pll_ctrl
-Adac [{' '.join('d_' + o for o in OUTS)}] [{top_nets}] dacb
-"""
-
-
-def ref_edges_of(d, key="v(ref)"):
-    t = d["time"]
-    thr = measure.half_supply(d["v(vdd)"], t)
-    return measure.crossings(t, d[key], thr, "rise", min_count=3)
-
+# --- measurements of the loop's runs (tests/test_loop_measure.py) ------------------------------
 
 def phase_errors(ref_edges, fb_edges):
     """For each ref rising edge, fb's nearest rising edge minus it (s): positive = fb late."""
@@ -317,43 +310,315 @@ def slips(ref_edges, fb_edges):
     return int(np.sum(counts != 1))
 
 
-def whole_run(folder, files, vdd, state, band, fine, lib, lsb, f_out):
-    T = 1 / FREF
-    t_first = T_FIRST
-    writes = [(0x2, band), (0x3, fine), (0x8, HI_LEN), (0x0, 0b11)]   # BAND, FINE, HI_LEN, CTRL: jump, high gear
-    t_jump = t_first + len(writes) * T
-    t_track_end = t_jump + MAX_TRACK_CYCLES * T
-    t_step = t_track_end
-    tstop = t_step + STEP_AFTER * T
+def counts_per_cycle(fb_edges, clk_edges):
+    """The DCO's rising edges in each fb cycle [fb_k, fb_k+1): the divider's count, one per fb cycle."""
+    fb_edges, clk_edges = np.asarray(fb_edges, float), np.asarray(clk_edges, float)
+    if len(fb_edges) < 2:
+        raise ValueError("count: fewer than two fb edges")
+    if len(clk_edges) == 0 or clk_edges[0] > fb_edges[0] or clk_edges[-1] < fb_edges[-1]:
+        raise ValueError("count: the DCO's edges do not span the fb cycles")
+    if np.any(np.diff(fb_edges) <= 0) or np.any(np.diff(clk_edges) <= 0):
+        raise ValueError("count: edge times not increasing")
+    return np.histogram(clk_edges, bins=fb_edges)[0]
+
+
+def correction(e, latency=LATENCY_CYCLES):
+    """The loop's correction, from the phase errors e_k at consecutive reference edges (s): the mean
+    change of the phase error over the fb cycle that the decision at edge k governs (e[k+lat+1] -
+    e[k+lat], the code set at edge k+lat), after a late decision (e_k > 0) minus after an early one,
+    halved. A loop that corrects reads negative (about -Kp in seconds a cycle, with no frequency
+    error: the drift cancels in the difference). ValueError when either kind of decision is absent:
+    a run that never decided both ways does not show the sign."""
+    e = np.asarray(e, float)
+    if e.ndim != 1 or not np.all(np.isfinite(e)):
+        raise ValueError("correction: phase errors must be a finite series")
+    if len(e) < latency + 3:
+        raise ValueError(f"correction: {len(e)} phase errors are too few")
+    k = np.arange(len(e) - latency - 1)
+    de = e[k + latency + 1] - e[k + latency]
+    late, early = e[k] > 0, e[k] < 0
+    if not late.any() or not early.any():
+        raise ValueError("correction: the run decided only one way; the sign is undecided")
+    return float((np.mean(de[late]) - np.mean(de[early])) / 2)
+
+
+def step_response(e, k_step, size):
+    """The response to a reference phase step of `size` (s; positive = the reference delayed, so fb
+    reads early: the error falls by `size`) entering at e[k_step]. Returns the error against its mean
+    before the step, in units of the step (starts near -1 and returns towards 0), the cycles until it
+    first comes within half a step of 0, and its mean over the last quarter of the run."""
+    e = np.asarray(e, float)
+    if size == 0 or not np.isfinite(size):
+        raise ValueError("step response: the step size must be finite and not zero")
+    if k_step < 2 or len(e) < k_step + 4 or not np.all(np.isfinite(e)):
+        raise ValueError("step response: too few phase errors before or after the step")
+    rel = (e - np.mean(e[:k_step])) / size
+    after = rel[k_step:]
+    if after[0] > -0.5:
+        raise ValueError(f"step response: the error moved by {after[0]:.2f} steps at the step, not about -1")
+    back = np.nonzero(after > -0.5)[0]
+    half_cycles = int(back[0]) if len(back) else -1
+    tail_mean = float(np.mean(after[-max(1, len(after) // 4):]))
+    return rel, half_cycles, tail_mean
+
+
+# --- runs --------------------------------------------------------------------------------------
+
+def start_run(folder, files, vdd):
+    """The preset voltages: from the operating point with the regulator on (en = 1, fast = 0; the ring
+    leaves its metastable point by itself in its first cycles), the codes at the logic's reset values
+    and the divider in reset, as at the logic's reset. The regulator's start-up itself is the sfreg
+    bench's: a start from en = 0 took 600 ns to settle to 0.5 mV at ss, and 34 minutes of ngspice at
+    tt. With the divider counting at the operating point, that point failed to converge at ff."""
+    codes = [code_source(f"Vcb{i}", f"c_b{i}", i, [], [], 32, vdd) for i in range(6)]
+    codes += [code_source(f"Vcf{i}", f"c_f{i}", i, [], [], 64, vdd) for i in range(7)]
+    deck = head("start", files) + top(f"{vdd}", ref_source()) + "\n".join(codes) + "\n" + fixed_controls(vdd) + (
+        f"Ven c_en 0 {vdd}\nVfa c_fast 0 0\nVrs c_rstb 0 0\n")
+    deck += tail("start", T_START, TMAX_START, ["v(loc)", "v(vreg)", "v(vdd)"])
+    spice.run(deck, folder, "start", stop_time=T_START, timeout=3000)
+    d = load(folder, "start")
+    t = d["time"]
+    late_w, early_w = t >= T_START - 10e-9, (t >= T_START - 50e-9) & (t <= T_START - 40e-9)
+    if late_w.sum() < 10 or early_w.sum() < 10:
+        raise BenchError(f"start: too few samples to judge vreg's settling (run of {T_START:g} s)")
+    late = float(np.mean(d["v(vreg)"][late_w]))
+    early = float(np.mean(d["v(vreg)"][early_w]))
+    if abs(late - early) > VREG_SETTLED:
+        raise BenchError(f"start: vreg still moving at {T_START:g} s ({early:.4f} -> {late:.4f} V)")
+    state = Path(folder) / "start_state.ic"
+    if not state.is_file():
+        raise BenchError("start: ngspice wrote no state file")
+    f32 = freq_at_loc(d, T_START - BAND_MEAS, T_START, "start, band 32 fine 64")   # the search's first trial
+    return state, late, f32
+
+
+def fixed_controls(vdd):
+    return f"Vcn0 c_n0 0 {vdd if NSEL & 1 else 0}\nVcn1 c_n1 0 {vdd if NSEL & 2 else 0}\n"
+
+
+def code_run(folder, files, vdd, state, name, codes, hold=0.0):
+    """Frequencies at loc for a staircase of (band, fine) codes, from the start state, each measured
+    over the last BAND_MEAS of its segment. With hold > 0 the last code's segment lasts at least
+    `hold`, ending on a whole reference cycle, and the run writes its last state (NAME_state.ic)."""
+    seg = BAND_SETTLE + BAND_MEAS
+    ends = [seg * (k + 1) for k in range(len(codes))]
+    if hold > 0:
+        ends[-1] = float(np.ceil((seg * (len(codes) - 1) + hold) / T - 1e-9) * T)
+    starts = [0.0] + ends[:-1]
+    tstop = ends[-1]
+    lines = [code_source(f"Vcb{i}", f"c_b{i}", i, [b for b, _ in codes], starts, 32, vdd) for i in range(6)]
+    lines += [code_source(f"Vcf{i}", f"c_f{i}", i, [f for _, f in codes], starts, 64, vdd) for i in range(7)]
+    lines += [fixed_controls(vdd), f"Ven c_en 0 {vdd}", "Vfa c_fast 0 0", "Vrs c_rstb 0 0"]
+    deck = head(name, files) + top(f"{vdd}", ref_source()) + "\n".join(lines) + f"\n.include {state}\n"
+    deck += tail(name, tstop, TMAX_START, ["v(loc)", "v(vreg)", "v(vdd)"], state=hold > 0)
+    spice.run(deck, folder, name, stop_time=tstop, timeout=3000)
+    d = load(folder, name)
+    if hold > 0 and not (Path(folder) / f"{name}_state.ic").is_file():
+        raise BenchError(f"{name}: ngspice wrote no state file")
+    return [freq_at_loc(d, e - BAND_MEAS, e, f"{name} code {c}") for e, c in zip(ends, codes)]
+
+
+def band_search(folder, files, vdd, state, f_target, f_band32):
+    """Binary search over b5..b0 at fine 64: the highest band whose frequency is at most the target,
+    then the fine law there, then the code nearest the target from the law's code held until settled.
+    Returns band, fine, the fine LSB (Hz), the law (f at fine 32, 64, 96), the frequency at the chosen
+    code (measured at the law's code, moved by the LSB) and the preset state (the regulator settled
+    with the ring at the law's code, a code or two from the chosen one)."""
+    band = 0
+    for bit in range(5, -1, -1):
+        trial = band | (1 << bit)
+        if trial == 32:              # the start run's own code, read over its last BAND_MEAS
+            f = f_band32
+        else:
+            (f,) = code_run(folder, files, vdd, state, f"band_b{bit}", [(trial, 64)])
+        print(f"# band search: band {trial} fine 64 -> {f / 1e9:.4f} GHz", flush=True)
+        if f <= f_target:
+            band = trial
+    law = code_run(folder, files, vdd, state, "fine_gain", [(band, 32), (band, 64), (band, 96)])
+    lsb = (law[2] - law[0]) / 64
+    if lsb <= 0:
+        raise BenchError(f"fine gain at band {band} is not positive ({lsb:g} Hz a code)")
+    fine = int(round(64 + (f_target - law[1]) / lsb))
+    if not 16 <= fine <= 111:
+        # the next band up takes it nearer the middle
+        if fine > 111 and band < 63:
+            band += 1
+            law = code_run(folder, files, vdd, state, "fine_gain_next", [(band, 32), (band, 64), (band, 96)])
+            lsb = (law[2] - law[0]) / 64
+            fine = int(round(64 + (f_target - law[1]) / lsb))
+        if not 1 <= fine <= 126:
+            raise BenchError(f"no band reaches {f_target / 1e9:.3f} GHz with the fine code in range (band {band})")
+    # the law's code held for T_PRESET: its end state is the preset state of the loop's transistor
+    # runs, and its settled frequency moves the code to the nearest (the search's runs read 3 ns after
+    # each change, while vreg still drifts: at ss the frequency fell 3.6 MHz, a code, over 100 ns)
+    (f_held,) = code_run(folder, files, vdd, state, "preset", [(band, fine)], hold=T_PRESET)
+    moved = int(np.clip(fine + round((f_target - f_held) / lsb), 0, 127))
+    f_meas = f_held + (moved - fine) * lsb
+    print(f"# preset: band {band} fine {fine} settled at {f_held / 1e9:.5f} GHz: fine {moved}", flush=True)
+    return band, moved, lsb, law, f_meas, Path(folder) / "preset_state.ic"
+
+
+OUTS = ["st2", "st1", "st0", "lock", "div_rstb", "n1", "n0", "reg_fast", "reg_en",
+        "f6", "f5", "f4", "f3", "f2", "f1", "f0", "b5", "b4", "b3", "b2", "b1", "b0"]
+# logic output -> pll_top control net
+TO_TOP = {"reg_en": "c_en", "reg_fast": "c_fast", "n0": "c_n0", "n1": "c_n1", "div_rstb": "c_rstb",
+          **{f"f{i}": f"c_f{i}" for i in range(7)}, **{f"b{i}": f"c_b{i}" for i in range(6)}}
+
+
+def register_writes(writes, t_first_edge, vdd):
+    """PWL sources for wr, addr[3:0], wdata[7:0]: write k is held across reference edge k (edge 0 at
+    t_first_edge; the logic samples the port on ref's rising edge), changing mid-cycle; the first is
+    there from time 0, so the logic's reset codes drive the DCO for one edge only."""
+    names = ["wr"] + [f"a{i}" for i in range(4)] + [f"wd{i}" for i in range(8)]
+    series = {n: [(0.0, 0)] for n in names}
+    for k, (addr, data) in enumerate(writes):
+        t0 = t_first_edge + (k - 0.5) * T
+        vals = {"wr": 1, **{f"a{i}": (addr >> i) & 1 for i in range(4)}, **{f"wd{i}": (data >> i) & 1 for i in range(8)}}
+        for n in names:
+            last = series[n][-1][1]
+            if vals[n] != last:
+                series[n] = [(0.0, vals[n])] if t0 <= 0 else series[n] + [(t0, last), (t0 + EDGE, vals[n])]
+    t_end = t_first_edge + (len(writes) - 0.5) * T
+    for n in names:
+        last = series[n][-1][1]
+        if last:
+            series[n] += [(t_end, 1), (t_end + EDGE, 0)]
+    return "\n".join(f"V{n} s_{n} 0 " + pwl([(t, v * vdd) for t, v in series[n]]) for n in names)
+
+
+# control nets that the bench holds at their tracking values until T_HAND, then hands to the logic
+HANDED = [f"c_b{i}" for i in range(6)] + [f"c_f{i}" for i in range(7)] + ["c_en", "c_fast"]
+
+
+def handover(writes, vdd):
+    """Sources on the handed control nets: the preset band and fine codes (from the writes), en = 1 and
+    fast = 0 until T_HAND, then the logic's outputs (bridged onto l_* nets), which are equal there.
+    A run starts from the preset voltages; the logic's reset and REG_ON values before the jump (en 0
+    until the first edge, fast 1 until the jump, the reset codes until the writes) took vreg down
+    2.6 mV, 65 MHz at the ring, for tens of ns (run loop/tt ten, first try)."""
+    vals = dict(writes)
+    if 0x2 not in vals or 0x3 not in vals:
+        raise BenchError("handover: the writes hold no BAND or FINE")
+    level = {**{f"c_b{i}": (vals[0x2] >> i) & 1 for i in range(6)}, **{f"c_f{i}": (vals[0x3] >> i) & 1 for i in range(7)},
+             "c_en": 1, "c_fast": 0}
+    w = f"0.5*(1-tanh((time-{T_HAND:.12g})/20p))"
+    return "\n".join(f"Bh_{n} {n} 0 v = {w}*{level[n] * vdd:g} + (1-{w})*v(l_{n[2:]})" for n in HANDED)
+
+
+def cosim_block(lib, vdd):
+    ins = ["wd7", "wd6", "wd5", "wd4", "wd3", "wd2", "wd1", "wd0", "a3", "a2", "a1", "a0", "wr", "up", "rstb", "ref"]
+    analog_in = {"up": "up", "ref": "ref", "rstb": "s_rstb"}
+    adc_in = " ".join(analog_in.get(n, f"s_{n}") for n in ins)
+    nets = [TO_TOP.get(o, f"o_{o}") for o in OUTS]
+    top_nets = " ".join(f"l_{n[2:]}" if n in HANDED else n for n in nets)
+    return f"""* the logic, co-simulated (rtl/pll_ctrl_cosim.sv); bridges with explicit delays
+.model adcb adc_bridge(in_low={{vdd/2}} in_high={{vdd/2}} rise_delay={BRIDGE} fall_delay={BRIDGE})
+.model dacb dac_bridge(out_low=0 out_high={{vdd}} out_undef={{vdd/2}} t_rise=20p t_fall=20p)
+.model pll_ctrl d_cosim simulation="{lib}" delay={BRIDGE}
+Aadc [{adc_in}] [{' '.join('d_' + n for n in ins)}] adcb
+Actrl [{' '.join('d_' + n for n in ins)}] [{' '.join('d_' + o for o in OUTS)}] pll_ctrl
+Adac [{' '.join('d_' + o for o in OUTS)}] [{top_nets}] dacb
+"""
+
+
+def preset_writes(band, fine, high_gear):
+    """BAND, FINE, HI_LEN, then CTRL: the jump to tracking (bit 0), in the high gear (bit 1) or the
+    final one. Every run writes the same four, so the jump comes at the same reference edge."""
+    return [(0x2, band), (0x3, fine), (0x8, HI_LEN), (0x0, 0b11 if high_gear else 0b01)]
+
+
+T_JUMP = T_FIRST + 3 * T     # the reference edge that samples the fourth write: the jump
+T_HAND = T_JUMP + T / 2      # the bench hands the control nets to the logic (handover)
+
+
+def loop_run(folder, files, vdd, lib, name, writes, shifts, tstop, vectors, state=None, top_name="pll_top",
+             params=None, timeout=4 * 3600):
+    """A closed-loop run: the logic from reset, the register writes from the first reference edge,
+    the reference with its phase shifts. Returns the data and the wall time."""
     lines = [f"Vrs s_rstb 0 {pwl([(0, 0), (0.1e-9, 0), (0.1e-9 + EDGE, vdd)])}",
-             register_writes(writes, t_first, vdd), cosim_block(lib, vdd), f".include {state}"]
-    deck = head("whole", files) + top(f"{vdd}", ref_source(t_step)) + "\n".join(lines) + "\n"
-    deck += tail("whole", tstop, TMAX_LOOP, ["v(ref)", "v(fb)", "v(out)", "v(loc)", "v(vreg)", "v(vdd)",
-                                            "i(Vdd)", "v(o_lock)", "v(c_f0)"], state=False)
+             register_writes(writes, T_FIRST, vdd), cosim_block(lib, vdd), handover(writes, vdd)]
+    if state is not None:
+        lines.append(f".include {state}")
+    deck = head(name, files, params) + top(f"{vdd}", ref_source(shifts), top_name) + "\n".join(lines) + "\n"
+    deck += tail(name, tstop, TMAX_LOOP, vectors, state=False)
     t0 = time.time()
-    spice.run(deck, folder, "whole", stop_time=tstop, timeout=4 * 3600)
+    spice.run(deck, folder, name, stop_time=tstop, timeout=timeout)
     wall = time.time() - t0
-    d = load(folder, "whole")
-    return d, wall, dict(t_first=t_first, t_jump=t_jump, t_step=t_step, tstop=tstop)
+    print(f"# run {name}: {wall:.0f} s of ngspice, {tstop * 1e9:.1f} ns", flush=True)
+    return load(folder, name), wall
 
 
-def judge(d, times, lsb, f_out, vdd):
-    T = 1 / FREF
+def edges(d, key, vdd, min_count=3):
+    """Rising edges of a vdd-level node at vdd/2."""
+    return measure.crossings(d["time"], d[key], vdd / 2, "rise", min_count=min_count)
+
+
+def ref_edges_of(d):
+    t = d["time"]
+    thr = measure.half_supply(d["v(vdd)"], t)
+    return measure.crossings(t, d["v(ref)"], thr, "rise", min_count=3)
+
+
+def compare_edges(ref_e, first, count):
+    """The reference edges of compares 1..count after the jump (compare k at T_JUMP + k T)."""
+    want = T_JUMP + T * np.arange(first, first + count)
+    j = np.searchsorted(ref_e, want - T / 2)
+    if np.any(j >= len(ref_e)) or np.any(np.abs(ref_e[np.minimum(j, len(ref_e) - 1)] - want) > T / 4):
+        raise BenchError(f"reference edges of compares {first}..{first + count - 1} not found")
+    return ref_e[j]
+
+
+def probe_run(folder, files, vdd, lib, state, band, fine):
+    """Transistors: fb's first rising edge after the release, against the reference edge it meets."""
+    tstop = T_JUMP + 1.6 * T
+    d, _ = loop_run(folder, files, vdd, lib, "probe", preset_writes(band, fine, True), [], tstop,
+                    ["v(ref)", "v(fb)", "v(vdd)", "v(xtop.rstb)"], state=state)
+    t = d["time"]
+    rel = measure.crossings(t, d["v(xtop.rstb)"], vdd / 2, "rise", min_count=1)
+    rel = rel[rel > T_JUMP - T / 2]
+    if len(rel) != 1:
+        raise BenchError(f"probe: {len(rel)} releases of the divider after the jump, not one")
+    fb = edges(d, "v(fb)", vdd, min_count=1)
+    fb = fb[fb > rel[0]]
+    if len(fb) == 0:
+        raise BenchError("probe: no fb edge after the divider's release")
+    (r1,) = compare_edges(ref_edges_of(d), 1, 1)
+    return dict(t_rel=float(rel[0]), t_fb1=float(fb[0]), e0=float(fb[0] - r1))
+
+
+def law_params(law, fine, f_meas, vreg, probe):
+    """The split's behavioural DCO and divider, fitted: the parabola through fine 32, 64, 96, moved to
+    pass through the frequency measured at the preset code; the divider's reset phase so that fb's
+    first edge comes as long after the release as the probe's did."""
+    f32, f64, f96 = law
+    k1 = (f96 - f32) / 64
+    k2 = (f96 - 2 * f64 + f32) / (2 * 32 ** 2)
+    x = fine - 64
+    f64_fit = f64 + (f_meas - (f64 + k1 * x + k2 * x * x))
+    phr = 1 - (probe["t_fb1"] - probe["t_rel"]) * f_meas / N
+    if not -1 < phr < 0.25:
+        raise BenchError(f"split: the divider's reset phase {phr:.3f} is outside (-1, 0.25): fb's first edge "
+                         f"came {(probe['t_fb1'] - probe['t_rel']) * 1e9:.3f} ns after the release")
+    return {"beh_vreg": vreg, "beh_f64": f64_fit, "beh_k1": k1, "beh_k2": k2, "beh_phr": phr}
+
+
+def judge_settle(d, t_jump, t_end, lsb, vdd):
+    """Lock at the end of a settling run: the last LOCK_CYCLES compares before t_end."""
     t = d["time"]
     ref_e = ref_edges_of(d)
-    fb_e = measure.crossings(t, d["v(fb)"], vdd / 2, "rise", min_count=3)
-    # the final gear's window before the step: the last LOCK_CYCLES whole ref cycles
-    a, b = times["t_step"] - LOCK_CYCLES * T - T / 4, times["t_step"] - T / 4
+    fb_e = edges(d, "v(fb)", vdd)
+    a, b = t_end - LOCK_CYCLES * T - T / 4, t_end - T / 4
     sel = (ref_e >= a) & (ref_e <= b)
     if sel.sum() < LOCK_CYCLES - 1:
         raise BenchError(f"only {sel.sum()} ref edges in the lock window")
     e = phase_errors(ref_e[sel], fb_e)
-    t_lsb = lsb / (f_out * FREF)                  # one LSB held a ref cycle moves the phase this much
-    limit_pp = 2 * (LATENCY_CYCLES + 1) * KP_LO * t_lsb
+    limit_pp = limit_cycle_pp(lsb)
     e_pp = measure.peak_to_peak(e)
     # slips: over the final gear, from the jump plus HI_LEN
-    track = (ref_e >= times["t_jump"] + (HI_LEN + 2) * T) & (ref_e <= b)
-    n_slip = slips(ref_e[track], fb_e) if track.sum() > 2 else -1
+    track = (ref_e >= t_jump + (HI_LEN + 2) * T) & (ref_e <= b)
+    if track.sum() <= 2:
+        raise BenchError("too few reference edges in the final gear to count slips")
+    n_slip = slips(ref_e[track], fb_e)
     lock_flag = float(np.mean(d["v(o_lock)"][(t >= b - T) & (t <= b)])) > vdd / 2
     measured = (e_pp <= 3 * limit_pp) and n_slip == 0
     # cycles to settle: from the jump to the first ref edge after which the phase error stays within
@@ -363,19 +628,24 @@ def judge(d, times, lsb, f_out, vdd):
     inside = np.abs(all_e - center) <= 1.5 * limit_pp
     last = int(np.searchsorted(ref_e, b))
     settle_t = None
-    for i in range(int(np.searchsorted(ref_e, times["t_jump"])), last):
+    for i in range(int(np.searchsorted(ref_e, t_jump)), last):
         if inside[i:last].all():
-            settle_t = ref_e[i] - times["t_jump"]
+            settle_t = ref_e[i] - t_jump
             break
-    return dict(e=e, e_pp=e_pp, e_mean=center, limit_pp=limit_pp, n_slip=n_slip, lock_flag=lock_flag,
-                measured=measured, settle_t=settle_t,
-                ref_e=ref_e, fb_e=fb_e, window=(a, b))
+    return dict(e_pp=e_pp, e_mean=center, limit_pp=limit_pp, n_slip=n_slip, lock_flag=lock_flag,
+                measured=measured, settle_t=settle_t)
 
 
-def spur_and_power(d, times, vdd):
-    T = 1 / FREF
+def limit_cycle_pp(lsb):
+    """The final gear's bang-bang limit cycle, peak to peak (s): Kp_lo held for latency + 1 cycles each
+    way, one LSB held a reference cycle moving fb by lsb / (N fref) / fref."""
+    t_lsb = lsb / (N * FREF * FREF)
+    return 2 * (LATENCY_CYCLES + 1) * KP_LO * t_lsb
+
+
+def spur_and_power(d, a, b, vdd):
+    """Reference spur at out and power from vdd over [a, b]."""
     t = d["time"]
-    a, b = times["t_step"] - 8 * T, times["t_step"]
     m = window(d, a - T, b + T)
     out_e = measure.crossings(t[m], d["v(out)"][m], vdd / 2, "rise", min_count=10)
     out_e = out_e[(out_e >= a) & (out_e <= b)]
@@ -386,10 +656,96 @@ def spur_and_power(d, times, vdd):
     return spur, p
 
 
-def main():
+# --- the two paths -------------------------------------------------------------------------------
+
+def split_path(folder, files, vdd, lib, state, vreg, band, fine, lsb, law, f_meas, probe):
+    fig = {"whole": 0}
+    # (a) settle: behavioural DCO and dividers
+    params = law_params(law, fine, f_meas, vreg, probe)
+    beh_files = [files[0], files[1], files[2], ROOT / "model/split_blocks.sp", split_top(folder)]
+    t_end = T_JUMP + MAX_TRACK_CYCLES * T + T / 4
+    d, wall_a = loop_run(folder, beh_files, vdd, lib, "settle", preset_writes(band, fine, True), [], t_end,
+                         ["v(ref)", "v(fb)", "v(vdd)", "v(o_lock)"], state=split_state(folder, state),
+                         top_name="pll_top_split", params=params)
+    j = judge_settle(d, T_JUMP, t_end, lsb, vdd)
+    e_start = phase_errors(compare_edges(ref_edges_of(d), 1, 1), edges(d, "v(fb)", vdd))[0]
+    if j["measured"] != j["lock_flag"]:
+        print(f"# settle: measured lock {int(j['measured'])} but the logic's flag {int(j['lock_flag'])}: they disagree", flush=True)
+    fig.update({"settle_locked": int(j["measured"] and j["lock_flag"]), "settle_phase_err_pp_ps": j["e_pp"] * 1e12,
+                "settle_phase_err_mean_ps": j["e_mean"] * 1e12, "settle_limit_cycle_pp_ps": j["limit_pp"] * 1e12,
+                "settle_slips": j["n_slip"], "settle_lock_flag": int(j["lock_flag"]),
+                "settle_start_err_ps": e_start * 1e12,
+                "settle_ns": j["settle_t"] * 1e9 if j["settle_t"] is not None else -1, "settle_wall_s": wall_a})
+    fig.update({k: v for k, v in params.items() if k != "beh_vreg"})
+
+    align = [(T_JUMP + T / 4, probe["e0"])]     # delays the reference onto fb's first edge
+    # (b) ten: transistors, started in lock, high gear
+    tstop = T_JUMP + (TEN_CYCLES + 1.25) * T
+    d, wall_b = loop_run(folder, files, vdd, lib, "ten", preset_writes(band, fine, True), align, tstop,
+                         ["v(ref)", "v(fb)", "v(loc)", "v(vdd)"], state=state)
+    ref_c = compare_edges(ref_edges_of(d), 1, TEN_CYCLES + 1)
+    fb_e = edges(d, "v(fb)", vdd)
+    e = phase_errors(ref_c, fb_e)
+    fb_c = ref_c + e
+    cnt = counts_per_cycle(fb_c, edges(d, "v(loc)", vdd, min_count=N))
+    try:
+        corr = correction(e)
+    except ValueError as exc:            # undecided: not a pass
+        print(f"# ten: {exc}", flush=True)
+        corr = None
+    ten_ok = bool(np.all(cnt == N)) and corr is not None and corr < 0 and slips(ref_c, fb_e) == 0
+    fig.update({"ten_count_min": int(cnt.min()), "ten_count_max": int(cnt.max()),
+                "ten_start_err_ps": e[0] * 1e12, "ten_ok": int(ten_ok), "ten_wall_s": wall_b})
+    if corr is not None:
+        fig["ten_correction_ps"] = corr * 1e12
+
+    # (c) step: transistors, started in lock, final gear, 20 ps step after cycle 8
+    shifts = align + [(T_JUMP + (STEP_PRE + 1) * T + T / 4, STEP_PS * 1e-12)]   # enters at compare 10
+    tstop = T_JUMP + (STEP_CYCLES + 1.25) * T
+    d, wall_c = loop_run(folder, files, vdd, lib, "step", preset_writes(band, fine, False), shifts, tstop,
+                         ["v(ref)", "v(fb)", "v(out)", "v(vdd)", "i(Vdd)"], state=state)
+    ref_c = compare_edges(ref_edges_of(d), 1, STEP_CYCLES + 1)
+    fb_e = edges(d, "v(fb)", vdd)
+    e = phase_errors(ref_c, fb_e)
+    pre = e[:STEP_PRE + 1]                       # compares 1..9: cycles 1 to 8, before the step
+    limit_pp = limit_cycle_pp(lsb)
+    hold = measure.peak_to_peak(pre) <= 3 * limit_pp and slips(ref_c[:STEP_PRE + 1], fb_e) == 0
+    spur, power = spur_and_power(d, ref_c[0], ref_c[STEP_PRE], vdd)
+    rel, half, tail_mean = step_response(e, STEP_PRE + 1, STEP_PS * 1e-12)
+    rows = ["compare,ref_edge_s,phase_error_s,response_steps"] + [
+        f"{k + 1},{ref_c[k]:.12e},{e[k]:.6e},{rel[k]:.5f}" for k in range(len(e))]
+    (Path(folder) / "step.csv").write_text("\n".join(rows) + "\n")
+    fig.update({"step_hold_pp_ps": measure.peak_to_peak(pre) * 1e12, "step_start_err_ps": e[0] * 1e12,
+                "step_half_cycles": half, "step_tail": tail_mean, "step_wall_s": wall_c,
+                "spur_dbc": spur, "power_mw": power * 1e3})
+    fig["locked"] = int(fig["settle_locked"] == 1 and ten_ok and hold)
+    return fig
+
+
+def whole_path(folder, files, vdd, lib, state, band, fine, lsb):
+    t_step = T_JUMP + MAX_TRACK_CYCLES * T + T / 4
+    tstop = T_JUMP + (MAX_TRACK_CYCLES + STEP_AFTER + 0.25) * T
+    d, wall = loop_run(folder, files, vdd, lib, "whole", preset_writes(band, fine, True), [(t_step, STEP_PS * 1e-12)],
+                       tstop, ["v(ref)", "v(fb)", "v(out)", "v(loc)", "v(vreg)", "v(vdd)", "i(Vdd)", "v(o_lock)", "v(c_f0)"],
+                       state=state)
+    j = judge_settle(d, T_JUMP, t_step, lsb, vdd)
+    ref_c = compare_edges(ref_edges_of(d), MAX_TRACK_CYCLES - SPUR_CYCLES, SPUR_CYCLES + 1)
+    spur, power = spur_and_power(d, ref_c[0], ref_c[-1], vdd)
+    if j["measured"] != j["lock_flag"]:
+        print(f"# whole: measured lock {int(j['measured'])} but the logic's flag {int(j['lock_flag'])}: they disagree", flush=True)
+    return {"locked": int(j["measured"] and j["lock_flag"]), "whole": 1, "spur_dbc": spur, "power_mw": power * 1e3,
+            "phase_err_pp_ps": j["e_pp"] * 1e12, "phase_err_mean_ps": j["e_mean"] * 1e12,
+            "limit_cycle_pp_ps": j["limit_pp"] * 1e12, "slips": j["n_slip"], "lock_flag": int(j["lock_flag"]),
+            "settle_ns": j["settle_t"] * 1e9 if j["settle_t"] is not None else -1, "loop_wall_s": wall}
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap.add_argument("--whole", action="store_true", help="the whole transistor run instead of the split")
+    args = ap.parse_args(argv)
     t_all = time.time()
     corner = spice.corner_name()
-    folder = spice.run_folder(f"loop/{corner}")
+    folder = spice.run_folder(f"loop{'-whole' if args.whole else ''}/{corner}")
     lib = ROOT / "build/cosim/pll_ctrl_cosim.so"
     if not lib.is_file():
         raise BenchError(f"no logic library {lib}: run `make cosim` first")
@@ -399,28 +755,30 @@ def main():
     f_out = N * FREF
 
     t0 = time.time()
-    state, vreg = start_run(folder, files, vdd)
+    state, vreg, f32 = start_run(folder, files, vdd)
     print(f"# run start: {time.time() - t0:.0f} s, vreg {vreg:.4f} V", flush=True)
     t0 = time.time()
-    band, fine, lsb, law = band_search(folder, files, vdd, state, f_out)
-    print(f"# run band: {time.time() - t0:.0f} s, band {band} fine {fine}, LSB {lsb / 1e6:.3f} MHz", flush=True)
-
-    d, wall, times = whole_run(folder, files, vdd, state, band, fine, str(lib), lsb, f_out)
-    print(f"# run whole: {wall:.0f} s", flush=True)
-    j = judge(d, times, lsb, f_out, vdd)
-    spur, power = spur_and_power(d, times, vdd)
-    locked = int(j["measured"] and j["lock_flag"])
-    if j["measured"] != j["lock_flag"]:
-        print(f"# lock: measured {int(j['measured'])} but the logic's flag {int(j['lock_flag'])}: they disagree", flush=True)
-
-    figures = {
-        "locked": locked, "whole": 1, "spur_dbc": spur, "power_mw": power * 1e3,
-        "preset_band": band, "preset_fine": fine, "lsb_mhz": lsb / 1e6, "vreg_v": vreg,
-        "phase_err_pp_ps": j["e_pp"] * 1e12, "phase_err_mean_ps": j["e_mean"] * 1e12,
-        "limit_cycle_pp_ps": j["limit_pp"] * 1e12, "slips": j["n_slip"], "lock_flag": int(j["lock_flag"]),
-        "settle_ns": (j["settle_t"] * 1e9) if j["settle_t"] is not None else -1,
-        "loop_wall_s": wall, "bench_wall_s": time.time() - t_all,
-    }
+    band, fine, lsb, law, f_meas, state = band_search(folder, files, vdd, state, f_out, f32)
+    print(f"# run band: {time.time() - t0:.0f} s, band {band} fine {fine} ({f_meas / 1e9:.5f} GHz), "
+          f"LSB {lsb / 1e6:.3f} MHz", flush=True)
+    figures = {"preset_band": band, "preset_fine": fine, "preset_err_lsb": (f_meas - f_out) / lsb,
+               "lsb_mhz": lsb / 1e6, "vreg_v": vreg}
+    if args.whole:
+        figures.update(whole_path(folder, files, vdd, lib, state, band, fine, lsb))
+    else:
+        probe = probe_run(folder, files, vdd, lib, state, band, fine)
+        print(f"# run probe: fb's first edge {probe['e0'] * 1e12:.1f} ps after its reference edge", flush=True)
+        figures["probe_err_ps"] = probe["e0"] * 1e12
+        figures.update(split_path(folder, files, vdd, lib, state, vreg, band, fine, lsb, law, f_meas, probe))
+    figures["bench_wall_s"] = time.time() - t_all
+    if args.whole:
+        print("# figures' runs: locked, spur_dbc, power_mw and the rest from run whole; presets from runs start, band_*, "
+              "fine_gain*, preset", flush=True)
+    else:
+        print("# figures' runs: locked from runs settle (behavioural DCO and dividers), ten and step (transistors); "
+              "spur_dbc and power_mw from run step, cycles 1 to 8; step_* from run step; settle_* from run settle; "
+              "ten_* from run ten; probe_err_ps from run probe; presets from runs start, band_*, fine_gain*, preset",
+              flush=True)
     lines = [f"{k} = {v:.6g}" for k, v in figures.items()]
     (Path(folder) / "figures.txt").write_text("\n".join(lines) + "\n")
     print("\n".join(lines))

@@ -1,10 +1,12 @@
 """Generates docs/lock-transient-tt.png: the closed loop's lock transient on transistors at tt.
 
-Reads the waveforms that benches/loop.py's whole run wrote (default build/runs/loop/tt/whole.dat, the
-run folder of a by-hand run: `python3 benches/loop.py`) and plots, against reference cycles from the
-jump to tracking, the phase error (fb's nearest rising edge minus ref's rising edge, both at vdd/2)
-and the fine code that the logic drove. Schematic figures from that run. Needs matplotlib.
-Usage: python3 benches/plot_lock.py [DATA] [OUT]
+Reads the waveforms that benches/loop.py's whole run wrote (default build/runs/loop-whole/tt/whole.dat,
+the run folder of `make loop-whole`) and plots, against reference cycles from the jump to tracking, the
+phase error (fb's nearest rising edge minus ref's rising edge, both at vdd/2) and its running mean.
+Schematic figures from that run. Needs matplotlib.
+Usage: python3 benches/plot_lock.py [DATA] [OUT] [T_JUMP]
+T_JUMP is the jump's reference edge in seconds, the bench's T_JUMP by default; the committed PNG came
+from the whole run of 2026-12-21, whose bench wrote its first register one edge later: 16.5e-9.
 """
 
 import sys
@@ -24,14 +26,14 @@ from model import measure, spice  # noqa: E402
 
 
 def main():
-    data = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build/runs/loop/tt/whole.dat"
+    data = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build/runs/loop-whole/tt/whole.dat"
     out = Path(sys.argv[2]) if len(sys.argv) > 2 else ROOT / "docs/lock-transient-tt.png"
+    t_jump = float(sys.argv[3]) if len(sys.argv) > 3 else loop.T_JUMP
     d = spice.read_wrdata(data)
     t = d["time"]
     vdd = float(np.mean(d["v(vdd)"]))
     ref = measure.crossings(t, d["v(ref)"], vdd / 2, "rise", min_count=3)
     fb = measure.crossings(t, d["v(fb)"], vdd / 2, "rise", min_count=3)
-    t_jump = loop.T_FIRST + 4 / loop.FREF
     ref = ref[ref > t_jump]
     e = loop.phase_errors(ref, fb)
     cyc = (ref - t_jump) * loop.FREF

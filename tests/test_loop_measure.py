@@ -42,3 +42,139 @@ def test_empty_input_fails():
         loop.phase_errors(REF, np.array([]))
     with pytest.raises(ValueError):
         loop.slips(np.array([]), REF)
+
+
+# --- the divider's count in each fb cycle ---------------------------------------------------------
+
+CLK = 1e-9 + 250e-12 * np.arange(16 * 12 + 4) - 10e-12   # 4 GHz, starting just before the first fb edge
+FB = 1e-9 + T * np.arange(12)
+
+
+def test_count_reads_sixteen_in_every_cycle():
+    cnt = loop.counts_per_cycle(FB, CLK)
+    assert len(cnt) == 11 and np.all(cnt == 16)
+
+
+def test_count_sees_a_missing_and_an_extra_clock_edge():
+    cnt = loop.counts_per_cycle(FB, np.delete(CLK, 40))
+    assert sorted(cnt.tolist()).count(15) == 1 and cnt.sum() == 16 * 11 - 1
+    every_other = FB[::2]                                       # fb at half the rate: 32 a cycle
+    assert np.all(loop.counts_per_cycle(every_other, CLK) == 32)
+
+
+def test_count_fails_when_the_clock_does_not_span_fb():
+    with pytest.raises(ValueError):
+        loop.counts_per_cycle(FB, CLK[CLK > 2e-9])
+    with pytest.raises(ValueError):
+        loop.counts_per_cycle(FB[:1], CLK)
+    with pytest.raises(ValueError):
+        loop.counts_per_cycle(FB[::-1], CLK)
+
+
+# --- the sign of the correction ------------------------------------------------------------------
+
+def bang_bang(kp, drift, sign=1, n=12, start=(3e-12,), latency=1):
+    """Phase errors of a bang-bang loop: the decision at edge k sets the code at edge k + latency,
+    which moves the fb cycle ending at edge k + latency + 1 by -sign * kp, on top of a drift."""
+    e = list(start)
+    for k in range(len(e) - 1, n - 1):
+        j = k - latency
+        e.append(e[-1] + drift - (sign * kp * np.sign(e[j]) if j >= 0 else 0))
+    return np.array(e)
+
+
+def test_correction_reads_minus_kp_for_a_loop_that_corrects():
+    kp = 12e-12
+    for drift in (1e-12, -2e-12):
+        c = loop.correction(bang_bang(kp, drift))
+        assert c == pytest.approx(-kp, rel=1e-9)
+
+
+def test_correction_reads_plus_kp_for_a_swapped_sign():
+    kp = 12e-12
+    # a wrong sign runs away from any start; from these two it still decides both ways for 8 cycles
+    e = bang_bang(kp, 0.5e-12, sign=-1, n=8, start=(3e-12, -4e-12))
+    assert (e > 0).any() and (e < 0).any()
+    assert loop.correction(e) == pytest.approx(kp, rel=1e-9)
+
+
+def test_correction_counts_the_latency():
+    # with no latency in the loop, reading it with one cycle of latency gives another figure
+    kp = 12e-12
+    e = bang_bang(kp, 1e-12, latency=0, n=12)
+    assert loop.correction(e, latency=0) == pytest.approx(-kp, rel=1e-9)
+    assert loop.correction(e, latency=1) != pytest.approx(-kp, rel=0.1)
+
+
+def test_correction_undecided_and_garbled_inputs_fail():
+    with pytest.raises(ValueError):
+        loop.correction(np.full(10, 2e-12))          # only late decisions
+    with pytest.raises(ValueError):
+        loop.correction(np.array([1e-12, -1e-12]))
+    with pytest.raises(ValueError):
+        loop.correction(np.array([1e-12, np.nan, -1e-12, 2e-12, -3e-12]))
+
+
+# --- the step response ---------------------------------------------------------------------------
+
+def test_step_response_of_a_known_decay():
+    pre = np.full(9, 1e-12)
+    post = 1e-12 - 20e-12 * 0.8 ** np.arange(32)
+    rel, half, tail = loop.step_response(np.concatenate([pre, post]), 9, 20e-12)
+    assert rel[9] == pytest.approx(-1.0) and rel[0] == pytest.approx(0.0)
+    assert half == 4                                  # 0.8^4 = 0.41 is the first within half a step
+    assert tail == pytest.approx(-np.mean(0.8 ** np.arange(24, 32)), rel=1e-9)
+
+
+def test_step_response_refuses_a_step_of_the_wrong_sign_or_none():
+    pre = np.zeros(9)
+    post = 20e-12 * 0.8 ** np.arange(32)             # the error rose: the step went the other way
+    with pytest.raises(ValueError):
+        loop.step_response(np.concatenate([pre, post]), 9, 20e-12)
+    with pytest.raises(ValueError):
+        loop.step_response(np.concatenate([pre, -post]), 9, 0.0)
+    with pytest.raises(ValueError):
+        loop.step_response(np.zeros(5), 9, 20e-12)
+
+
+# --- the logic's reset values, read from its source -------------------------------------------------
+
+def test_reset_value_read_from_the_rtl():
+    assert loop.rtl_reset_value("D_KP_LO") == 3
+    assert loop.rtl_reset_value("D_HI_LEN") == 128
+    assert loop.KP_LO == pytest.approx(0.375)
+
+
+def test_reset_value_missing_fails(tmp_path):
+    f = tmp_path / "x.sv"
+    f.write_text("localparam logic [7:0] D_KP_LO = 8'h03;\n")
+    with pytest.raises(loop.BenchError):
+        loop.rtl_reset_value("D_KP_HI", f)
+    f.write_text("localparam logic [7:0] D_KP_LO = three;\n")
+    with pytest.raises(loop.BenchError):
+        loop.rtl_reset_value("D_KP_LO", f)
+
+
+# --- the split's top level and start state -----------------------------------------------------------
+
+def test_split_top_renames_the_behavioural_blocks_only(tmp_path):
+    text = loop.split_top(tmp_path).read_text()
+    inst = {l.split()[0]: l.split()[-1] for l in text.split("\n") if l.lower().startswith("x")}
+    assert inst["xdco"] == "dco_beh" and inst["xdivn"] == "divn_beh" and inst["xdum1"] == "obuf_beh"
+    assert inst["xrefrx"] == "refrx" and inst["xbbpd"] == "bbpd" and inst["xbb0"] == "buf_beh"
+    assert ".subckt pll_top_split " in text and ".ends pll_top_split" in text
+
+
+def test_split_state_keeps_the_transistor_nodes_only(tmp_path):
+    case = Path(__file__).resolve().parent / "cases/split_state.ic"
+    kept = loop.split_state(tmp_path, case).read_text()
+    names = {l.split()[1].split("=")[0] for l in kept.split("\n") if l.startswith(".ic")}
+    assert names == {"v(vdd)", "v(ref)", "v(xtop.xbbpd.a)", "v(xtop.b3)", "v(xtop.rstb)", "v(xtop.xbb3.an)"}
+
+
+def test_split_state_of_nothing_fails(tmp_path):
+    f = tmp_path / "empty.ic"
+    f.write_text(".ic v(xtop.xdco.n1)=0.3\n")
+    with pytest.raises(loop.BenchError):
+        loop.split_state(tmp_path, f)
+

@@ -290,3 +290,59 @@ committed) are named as `block/run`; a note that names no run was met while buil
 **Loop runs ran the machine out of memory.** Symptom: the CI run's loop bench at ss ended with ngspice
 exit -9 after 47 min (out-of-memory killer, 8.8 GB resident). Cause: every node of the top level saved
 for a million time points, three corners at once. Fix: the loop decks `.save` only what they read.
+
+**The whole loop run ran past CI's 90 minutes** (CI run of the loop bench at tt). Symptom: the
+command had not finished after 90 minutes; the CI run before it had taken 31 minutes for the same run
+(17.7 alone), and ss and ff 30 to 35 minutes by hand. Cause: a million time points of the whole top
+level at about 1 ms each, beside 23 other bench runs. Fix: design review R10's split is the bench's
+path (a settling run with behavioural DCO and dividers, ten cycles and a 40-cycle step run on
+transistors started in lock); the whole run is `make loop-whole`, recorded in `docs/runs/`.
+
+**The start run took 34 minutes at tt** (`loop/tt`, the whole run's own start). Symptom: 600 ns of the
+whole top level, the regulator started from en = 0, in 2029 s of ngspice. Cause: the 600 ns that the
+regulator's gate filter needs to settle to 0.5 mV from a cold start at ss. Fix: the start run begins at
+the operating point with the regulator on, so the filter starts at its DC value; at ss vreg came
+within 0.1 mV of its final value in 110 ns (a trial start of 240 ns at ss), and the run is 160 ns
+(about 10 minutes of ngspice a corner beside three other loop runs).
+
+**Split's operating point had no solution** (first split settling deck, tt). Symptom: NaN on refin and
+refrx's nodes, gmin and source stepping failed. Cause: at DC refrx's output sits at its trip point and
+clocks the detector's latch at mid-rail, while the behavioural retime drives the latch's data inputs to
+the rails. Fix: the split's transistor parts start from the start run's state (the behavioural nets
+taken out of it, `split_state` in the loop bench); its operating point then converges.
+
+**refrx's output stuck high after an operating-point start** (split settling run, tt). Symptom: ref sat
+at vdd for about 400 ns; the logic never saw an edge, missed the register writes and started on its
+own after REG_ON. Cause: the reference sine was at 0.42 V at time 0, so the operating point charged
+refrx's 1 pF input capacitor to that level; once the sine ran about 0 V, the self-biased input sat
+0.42 V below its trip point until the 1 Mohm feedback recovered. Fix: the sine starts at 0, its mean,
+with its first falling zero crossing (ref's first rising edge) at 2 ns.
+
+**The control buffers took 90 % of the split's settling run** (split settling run, tt). Symptom: 60 ns
+of the behavioural deck in 49 s. Cause: the 18 kit BUFx2 cells, static, are 72 BSIM-CMG devices at
+about 5 us an evaluation (18 buffers alone: 41 s for 60 ns; the deck without them: 5 s). Fix: in the
+split's settling run, where they drive only behavioural blocks, each is a 15 ps RC delay
+(`model/split_blocks.sp`); the transistor runs keep the kit cells.
+
+**The split's transistor runs did not start in lock** (`loop/tt` ten, first try). Symptom: started
+5.7 ps from the reference, the phase error ran to +68 ps after one cycle and kept growing in the high
+gear at every corner, so the correction's sign was undecided at ff. Cause: before the jump the logic
+drives its reset and REG_ON values: en = 0 until the first reference edge, fast = 1 until the jump,
+band 32 and fine 64 until the writes; vreg fell 2.6 mV (65 MHz at the ring) and recovered over tens of
+ns (diagnostic rerun with vreg and the controls saved). Fix: the bench holds en, fast and the preset
+codes on the control nets until half a cycle after the jump and then hands them to the logic, whose
+outputs are equal there.
+
+**The band search's last code was a code off at ss** (`loop/ss` band, first try). Symptom: of fine 58,
+60 and 59 at band 62, 59 read lowest. Cause: each search run reads the frequency 3 ns after its code
+change, while the regulator still drifts after the change from the start run's band 32 (the last code,
+held 100 ns, had fallen 3.6 MHz, a code). Fix: the law's code is held 100 ns (its end state is the
+preset state of the transistor runs) and its settled frequency moves the code to the nearest.
+
+**The final gear walked off at ff after a short high gear** (`loop/ff` settle, split, HI_LEN written
+as 64). Symptom: started 255 ps late, the loop pulled in within 40 cycles, but after the gear change
+at cycle 64 the phase error ran steadily to -160 ps; the flag stayed low. Cause: the high gear's
+integral was still mid-swing after the pull-in (Kp_hi / Ki_hi = 32 cycles), and the frequency error
+it left was more than the final gear's Kp of 0.375 LSB holds. This is also the likely cause of the
+whole run's failure at ff (2026-12-21). Fix: the bench runs the logic's own high-gear length, 128
+cycles (it had written 64 to save simulation time); the same start then settled, 2.8 ps pp, flag high.

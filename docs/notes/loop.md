@@ -10,6 +10,39 @@
 - The logic runs with its reset gains; the bench writes only the preset codes, the high gear's length
   and the jump to tracking.
 
+## The split (design review R10)
+
+The whole transistor settling run is over 30 minutes a corner (17.7 minutes at tt alone, 31 in the
+first CI run, past 90 in the second), so the bench's default path is the split, and the whole run is
+`make loop-whole CORNER=tt` (recorded in `docs/runs/loop-whole.md`).
+
+- **Preset state.** The start run begins at the operating point with the regulator on (its gate filter
+  then starts at its DC value) and runs 160 ns at the logic's reset codes; the band search follows;
+  its last run holds the chosen code for 100 ns and writes the preset state that every later
+  transistor run starts from, so the regulator has settled to the ring's current at the preset band.
+  The register writes begin at the first reference edge, so the logic's reset codes drive the DCO
+  for one reference cycle only.
+- **Probe.** A short transistor run to fb's first edge after the divider's release gives the phase
+  error at the start of tracking (e0) and the release-to-first-edge time.
+- **(a) settle.** DCO, regulator, output buffer, dividers and the control buffers behavioural
+  (`model/split_blocks.sp`: the nets between them carry frequency and phase as numbers), refrx and
+  bbpd as transistors from the preset state, the logic co-simulated. The DCO's law is the parabola
+  through the transistors' frequencies at fine 32, 64 and 96 at the preset band, moved through the
+  frequency measured at the preset code; the divider's reset phase puts fb's first edge where the
+  probe's came. It runs the high gear and the final gear as the whole run does and is judged the
+  same way (the last 64 cycles within 3 x the limit cycle, no slip in the final gear, the logic's
+  flag agreeing).
+- **(b) ten.** Transistors, from the preset state, with the reference delayed by e0 in the first cycle
+  after the jump (a smooth shift at the sine's trough), so the loop starts in lock, in the high gear:
+  the count of DCO cycles in each of ten fb cycles, and the sign of the correction (the phase error's
+  change over the cycle that a late decision governs, less that after an early one, halved: about
+  -Kp for a loop that corrects).
+- **(c) step.** The same start in the final gear, 40 reference cycles, a 20 ps delay of the reference
+  after cycle 8: cycles 1 to 8 give the spur and the power, the rest the step response (step.csv in
+  the run folder) that the model bench will compare.
+- `loop.locked` is 1 when (a) settles with the flag agreeing, (b) counts N in every cycle and corrects
+  with the right sign, and (c) holds lock over its first 8 cycles; `loop.whole` is 0.
+
 ## Failures met (symptom, cause, fix)
 
 **Behavioural loop slipped after the high gear.** Symptom: the all-behavioural loop at tt (XSPICE
