@@ -43,6 +43,9 @@ to N leave ERROR; the logic bench will change N four times in a row.
 
 Held for the plan. The loop bench now runs with the logic's reset gains at every corner and writes
 only the preset codes, the high gear's length and the jump to tracking (``benches/loop.py``). The
+length it writes is now the logic's reset value too (128 cycles): with the 64 it wrote before, the
+split's settling run at ff, started 255 ps late, left the integral mid-swing at the gear change and the
+final gear walked off to -160 ps; with 128 it locked. The
 final-gear Kp at reset is 0.375 LSB (``rtl/pll_ctrl.sv``), chosen for a bandwidth of 8.9 MHz at a
 1.5 MHz LSB with 2 ps rms of detector-input jitter (estimate, linearised bang-bang gain). The measured
 LSB at tt is 1.56 MHz, which puts it near 9.3 MHz (estimate). The check of the bandwidth in the model

@@ -56,7 +56,7 @@ fast-hot-low-supply, passives against transistors) has not been run.
 ## 3. The specification's binding rows
 
 Limits exactly as the locked limits file gives them. "pending" means that no run has made the
-figure yet. The loop figures at tt come from the loop bench's first whole transistor run at tt by hand (`python3 benches/loop.py`, 17.7 min of ngspice; run folder `build/runs/loop/tt`), with 168 final-gear cycles before the reference step; the bench now runs 216, so that the logic's lock flag, which rose at cycle 256 after the jump in that run, is read before the step. ss and ff loop runs come from CI.
+figure yet. The loop figures come from the loop bench's split (design review R10) by hand on 2026-12-22 at each corner (`python3 benches/loop.py`, run folders `build/runs/loop/CORNER`, about 55 min of ngspice a corner beside two other corners), with the 64-cycle high gear that the bench then wrote; it now writes the logic's 128. The whole transistor runs of 2026-12-21 are in `docs/runs/loop-whole.md`.
 
 | row | figure | limit | tt | ss | ff | run and kind |
 |---|---|---|---|---|---|---|
@@ -66,15 +66,15 @@ figure yet. The loop figures at tt come from the loop bench's first whole transi
 | random_jitter | integrated random jitter, 10 kHz to 100 MHz, rms (tt only) | max 4.0 ps | 2.25 ps (estimate); through the model: pending | not bound | not bound | ISF budget on the ISF run, tt; estimate from ISFs and device noise (`.noise`), final-gear Kp 0.5 LSB, the worse of Kp 0.5 and 1; the row's figure read through the model bench: pending |
 | supply_jitter | supply-induced jitter, pp, 10 mV peak 100 MHz on vdd | max 6.0 ps | 0.465 ps | 0.908 ps | 0.496 ps | supply bench, tt / ss / ff; schematic |
 | supply_prediction | \|predicted - simulated\| / simulated | max 25 % | 1.9 % | 4.3 % | 13.0 % | supply bench, tt / ss / ff; ISF prediction (estimate) against the schematic figure of the same run |
-| reference_spur | reference spur, final gear | max -32 dBc | -59.5 | pending | pending | loop bench, tt, run whole (TIE of out over the 8 cycles before the step); ss, ff from CI; schematic |
+| reference_spur | reference spur, final gear | max -32 dBc | -81.3 | -50.1 (step run drifting) | -65.0 (step run drifting) | loop bench, run step: TIE of out over its first 8 final-gear cycles, transistors started in lock; schematic |
 | lock_time | lock after reset release, band search included | max 4.0 us | pending | pending | pending | model bench, not built; model |
-| lock_typical | closed loop on transistors reaches and holds lock (1), tt only | min 1 | measured edges: settled 91 cycles after the jump, phase error 3.9 ps pp over the last 64 cycles (limit 3 x 2.3 ps), no slip; the logic's flag rose at cycle 256, after that run's judging point (so it printed 0) | not bound | not bound | loop bench, tt, run whole; schematic, logic co-simulated |
-| lock_every_corner | closed loop on transistors locks (1) | min 1 | as lock_typical | pending | pending | loop bench, tt, run whole; ss, ff from CI; schematic |
+| lock_typical | closed loop on transistors reaches and holds lock (1), tt only | min 1 | 1: run settle (behavioural DCO and dividers) 3.5 ps pp over its last 64 cycles against 3 x 2.3 ps, no slip, flag agrees; run ten 16 counts a cycle, correction -12.3 ps a cycle; run step 2.9 ps pp over its first 8 cycles | not bound | not bound | loop bench, split; schematic, logic co-simulated |
+| lock_every_corner | closed loop on transistors locks (1) | min 1 | 1 | 0: settle and ten pass; run step drifts 24.3 ps pp in 8 cycles (against 3 x 5.0) | 0: ten passes; settle locks with the 128-cycle high gear (rerun), not with 64; run step drifts 22.6 ps pp (against 3 x 1.1) | loop bench, split; schematic |
 | duty_low | output duty, least over the mismatch run | min 46 % | pending | pending | pending | duty bench, not built; schematic |
 | duty_high | output duty, greatest over the mismatch run | max 54 % | pending | pending | pending | duty bench, not built; schematic |
 | duty_samples | mismatch samples in the duty run | min 16 | pending | pending | pending | duty bench, not built |
 | duty_sigma | sigma of the threshold offsets the duty run draws | min 15 mV | pending | pending | pending | duty bench, not built |
-| power | power in lock at 4.0 GHz from vdd, all blocks as transistors (tt only) | max 20 mW | 3.19 | not bound | not bound | loop bench, tt, run whole (8 cycles before the step; the logic and the bridges not counted); schematic |
+| power | power in lock at 4.0 GHz from vdd, all blocks as transistors (tt only) | max 20 mW | 3.19 | not bound (2.03) | not bound (5.38) | loop bench, run step, cycles 1 to 8 (the logic and the bridges not counted); schematic |
 
 Notes on the rows:
 
@@ -97,7 +97,7 @@ Stretch rows (printed, gate nothing):
 |---|---|---|---|---|---|
 | random_jitter_stretch | max 3.0 ps | 2.25 ps (estimate) | not bound | not bound | ISF budget on the ISF run, tt; estimate |
 | supply_jitter_20mv (20 mV peak) | max 6.0 ps | 1.215 ps | 2.067 ps | 0.951 ps | supply bench, tt / ss / ff; schematic |
-| lock_whole_run | min 1 | pending | pending | pending | loop bench (running at tt); schematic |
+| lock_whole_run | min 1 | 0 (split) | 0 (split) | 0 (split) | loop bench; the whole run is `make loop-whole` (records in `docs/runs/loop-whole.md`); stretch row |
 | lock_time_3g0, lock_time_4g5 | max 4.0 us | pending | pending | pending | model bench, not built; model |
 | range_low_2x_wire (cwire 0.30 fF) | max 3.0 GHz | not run | 0.6533 GHz | 2.9040 GHz | range bench at doubled wire, ss / ff; schematic |
 | range_high_2x_wire | min 4.5 GHz | not run | 4.5743 GHz | 13.7858 GHz | range bench at doubled wire, ss / ff; schematic |

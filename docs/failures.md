@@ -346,3 +346,11 @@ integral was still mid-swing after the pull-in (Kp_hi / Ki_hi = 32 cycles), and 
 it left was more than the final gear's Kp of 0.375 LSB holds. This is also the likely cause of the
 whole run's failure at ff (2026-12-21). Fix: the bench runs the logic's own high-gear length, 128
 cycles (it had written 64 to save simulation time); the same start then settled, 2.8 ps pp, flag high.
+
+**The final gear does not pull back a 20 ps reference step** (`loop/tt`, `loop/ss`, `loop/ff` step,
+split). Symptom: in the 32 final-gear cycles after the step the phase error is not pulled back at any
+corner; at tt it jumps to -23 ps and dithers there in steps of about 1 ps, drifting to -26 ps; at ss and
+ff (whose step runs already drifted before the step) it drifts on. Cause: not found. The fine DAC
+follows a dithered code (a DCO run at tt with fine 30 and 31 alternating every 4 ns: 4.001235 GHz
+against 4.000527 and 4.002025 static), so the delta-sigma's dither reaches the ring. Open
+(`final_gear_response` in `signoff/pending`).
