@@ -352,5 +352,8 @@ split). Symptom: in the 32 final-gear cycles after the step the phase error is n
 corner; at tt it jumps to -23 ps and dithers there in steps of about 1 ps, drifting to -26 ps; at ss and
 ff (whose step runs already drifted before the step) it drifts on. Cause: not found. The fine DAC
 follows a dithered code (a DCO run at tt with fine 30 and 31 alternating every 4 ns: 4.001235 GHz
-against 4.000527 and 4.002025 static), so the delta-sigma's dither reaches the ring. Open
-(`final_gear_response` in `signoff/pending`).
+against 4.000527 and 4.002025 static), so the delta-sigma's dither reaches the ring. A rerun of run step
+at tt with the logic's code and up saved: up = 0 (fb early) in all 40 cycles, before the step too, and
+the code dithering 29/30 with its 30s thinning as the integral fell, as the logic should; yet the phase
+error held near -25 ps instead of ramping back, so the ring's frequency or refrx's edge timing moved
+against the code by about 0.5 ps a cycle. Open (`final_gear_response` in `signoff/pending`).
