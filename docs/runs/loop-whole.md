@@ -15,3 +15,4 @@ the register writes one edge later, 1.25 ps steps); they are copied from that da
 | 2026-12-21 | before 57e84de | tt | CI (clean clone), beside the other benches | locked = 1; 31 min of ngspice for the whole run |
 | 2026-12-21 | 57e84de | tt | CI (clean clone), beside the other benches | did not finish: signoff's 90-minute limit for the bench |
 | 2026-12-22 | 57e84de | tt | `signoff sim` by hand, beside 3 to 6 other ngspice runs | did not finish in 90 minutes: the start run alone took 2029 s (600 ns from a cold regulator start), then the band search, then the whole run was cut off |
+| 2026-12-22 | working tree before 3e4820a (the split's bench) | tt | `make loop-whole CORNER=tt` | stopped by hand during its band search, to free the machine for the split's runs: no result |
