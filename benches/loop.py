@@ -568,6 +568,14 @@ def compare_edges(ref_e, first, count):
     return ref_e[j]
 
 
+def compare_errors(d, vdd, first, count):
+    """The reference edges of compares first..first+count-1, fb's rising edges, and the phase error at
+    each of those compares (fb's nearest edge minus the reference edge)."""
+    ref_c = compare_edges(ref_edges_of(d), first, count)
+    fb_e = edges(d, "v(fb)", vdd)
+    return ref_c, fb_e, phase_errors(ref_c, fb_e)
+
+
 def probe_run(folder, files, vdd, lib, state, band, fine):
     """Transistors: fb's first rising edge after the release, against the reference edge it meets."""
     tstop = T_JUMP + 1.6 * T
@@ -668,7 +676,7 @@ def split_path(folder, files, vdd, lib, state, vreg, band, fine, lsb, law, f_mea
                          ["v(ref)", "v(fb)", "v(vdd)", "v(o_lock)"], state=split_state(folder, state),
                          top_name="pll_top_split", params=params)
     j = judge_settle(d, T_JUMP, t_end, lsb, vdd)
-    e_start = phase_errors(compare_edges(ref_edges_of(d), 1, 1), edges(d, "v(fb)", vdd))[0]
+    e_start = compare_errors(d, vdd, 1, 1)[2][0]
     if j["measured"] != j["lock_flag"]:
         print(f"# settle: measured lock {int(j['measured'])} but the logic's flag {int(j['lock_flag'])}: they disagree", flush=True)
     fig.update({"settle_locked": int(j["measured"] and j["lock_flag"]), "settle_phase_err_pp_ps": j["e_pp"] * 1e12,
@@ -683,9 +691,7 @@ def split_path(folder, files, vdd, lib, state, vreg, band, fine, lsb, law, f_mea
     tstop = T_JUMP + (TEN_CYCLES + 1.25) * T
     d, wall_b = loop_run(folder, files, vdd, lib, "ten", preset_writes(band, fine, True), align, tstop,
                          ["v(ref)", "v(fb)", "v(loc)", "v(vdd)"], state=state)
-    ref_c = compare_edges(ref_edges_of(d), 1, TEN_CYCLES + 1)
-    fb_e = edges(d, "v(fb)", vdd)
-    e = phase_errors(ref_c, fb_e)
+    ref_c, fb_e, e = compare_errors(d, vdd, 1, TEN_CYCLES + 1)
     fb_c = ref_c + e
     cnt = counts_per_cycle(fb_c, edges(d, "v(loc)", vdd, min_count=N))
     try:
@@ -704,9 +710,7 @@ def split_path(folder, files, vdd, lib, state, vreg, band, fine, lsb, law, f_mea
     tstop = T_JUMP + (STEP_CYCLES + 1.25) * T
     d, wall_c = loop_run(folder, files, vdd, lib, "step", preset_writes(band, fine, False), shifts, tstop,
                          ["v(ref)", "v(fb)", "v(out)", "v(vdd)", "i(Vdd)"], state=state)
-    ref_c = compare_edges(ref_edges_of(d), 1, STEP_CYCLES + 1)
-    fb_e = edges(d, "v(fb)", vdd)
-    e = phase_errors(ref_c, fb_e)
+    ref_c, fb_e, e = compare_errors(d, vdd, 1, STEP_CYCLES + 1)
     pre = e[:STEP_PRE + 1]                       # compares 1..9: cycles 1 to 8, before the step
     limit_pp = limit_cycle_pp(lsb)
     hold = measure.peak_to_peak(pre) <= 3 * limit_pp and slips(ref_c[:STEP_PRE + 1], fb_e) == 0
