@@ -370,10 +370,7 @@ def start_run(folder, files, vdd):
     and the divider in reset, as at the logic's reset. The regulator's start-up itself is the sfreg
     bench's: a start from en = 0 took 600 ns to settle to 0.5 mV at ss, and 34 minutes of ngspice at
     tt. With the divider counting at the operating point, that point failed to converge at ff."""
-    codes = [code_source(f"Vcb{i}", f"c_b{i}", i, [], [], 32, vdd) for i in range(6)]
-    codes += [code_source(f"Vcf{i}", f"c_f{i}", i, [], [], 64, vdd) for i in range(7)]
-    deck = head("start", files) + top(f"{vdd}", ref_source()) + "\n".join(codes) + "\n" + fixed_controls(vdd) + (
-        f"Ven c_en 0 {vdd}\nVfa c_fast 0 0\nVrs c_rstb 0 0\n")
+    deck = head("start", files) + top(f"{vdd}", ref_source()) + held_controls([], [], vdd)
     deck += tail("start", T_START, TMAX_START, ["v(loc)", "v(vreg)", "v(vdd)"])
     spice.run(deck, folder, "start", stop_time=T_START, timeout=3000)
     d = load(folder, "start")
@@ -392,8 +389,14 @@ def start_run(folder, files, vdd):
     return state, late, f32
 
 
-def fixed_controls(vdd):
-    return f"Vcn0 c_n0 0 {vdd if NSEL & 1 else 0}\nVcn1 c_n1 0 {vdd if NSEL & 2 else 0}\n"
+def held_controls(codes, starts, vdd):
+    """The control nets held by the bench (no logic): band and fine from each code's start on (the
+    logic's reset codes before), nsel, the regulator on (en 1, fast 0), the divider in reset."""
+    lines = [code_source(f"Vcb{i}", f"c_b{i}", i, [b for b, _ in codes], starts, 32, vdd) for i in range(6)]
+    lines += [code_source(f"Vcf{i}", f"c_f{i}", i, [f for _, f in codes], starts, 64, vdd) for i in range(7)]
+    lines += [f"Vcn0 c_n0 0 {vdd if NSEL & 1 else 0}", f"Vcn1 c_n1 0 {vdd if NSEL & 2 else 0}",
+              f"Ven c_en 0 {vdd}", "Vfa c_fast 0 0", "Vrs c_rstb 0 0"]
+    return "\n".join(lines) + "\n"
 
 
 def code_run(folder, files, vdd, state, name, codes, hold=0.0):
@@ -406,10 +409,7 @@ def code_run(folder, files, vdd, state, name, codes, hold=0.0):
         ends[-1] = float(np.ceil((seg * (len(codes) - 1) + hold) / T - 1e-9) * T)
     starts = [0.0] + ends[:-1]
     tstop = ends[-1]
-    lines = [code_source(f"Vcb{i}", f"c_b{i}", i, [b for b, _ in codes], starts, 32, vdd) for i in range(6)]
-    lines += [code_source(f"Vcf{i}", f"c_f{i}", i, [f for _, f in codes], starts, 64, vdd) for i in range(7)]
-    lines += [fixed_controls(vdd), f"Ven c_en 0 {vdd}", "Vfa c_fast 0 0", "Vrs c_rstb 0 0"]
-    deck = head(name, files) + top(f"{vdd}", ref_source()) + "\n".join(lines) + f"\n.include {state}\n"
+    deck = head(name, files) + top(f"{vdd}", ref_source()) + held_controls(codes, starts, vdd) + f".include {state}\n"
     deck += tail(name, tstop, TMAX_START, ["v(loc)", "v(vreg)", "v(vdd)"], state=hold > 0)
     spice.run(deck, folder, name, stop_time=tstop, timeout=3000)
     d = load(folder, name)
