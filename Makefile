@@ -26,7 +26,7 @@ $(COSIM_SO): $(COSIM_SRC) Makefile
 	rm -rf $(COSIM_DIR) && mkdir -p $(COSIM_DIR)
 	ln -s $(CURDIR)/rtl/pll_ctrl_cosim.sv $(COSIM_DIR)/pll_ctrl_cosim.v
 	cd $(COSIM_DIR) && HOME=$${HOME:-/tmp} ngspice vlnggen -- --top-module pll_ctrl_cosim \
-	  --x-initial-edge --build-jobs 2 pll_ctrl_cosim.v $(CURDIR)/rtl/pll_ctrl.sv \
+	  --x-initial-edge --build-jobs 2 pll_ctrl_cosim.v $(addprefix $(CURDIR)/,$(filter-out rtl/pll_ctrl_cosim.sv,$(COSIM_SRC))) \
 	  </dev/null > vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
 	test -f $@ || { cat $(COSIM_DIR)/vlnggen.log; echo "cosim: vlnggen made no $@"; exit 1; }
 

@@ -32,9 +32,12 @@ module pll_ctrl (
   input  logic       ref_clk,   // ref, the reference clock, 250 MHz (`ref` is a keyword of SystemVerilog)
   input  logic       rstb,      // asynchronous reset, active low
   input  logic       up,        // bbpd q: 1 = fb late, raise the code
+  input  logic       fb,        // retime q: the fb edges (slow count, slip count)
+  input  logic       ckdiv,     // div2 q, fout/2: the fast frequency counter's clock
   input  logic       wr,        // register write strobe
   input  logic [3:0] addr,      // register address
   input  logic [7:0] wdata,     // register write data
+  output logic [7:0] rdata,     // read-back of the register at addr (combinational from addr)
   output logic [5:0] band,      // DCO band code
   output logic [6:0] fine,      // DCO fine code (delta-sigma dithered)
   output logic       reg_en,    // regulator enable
@@ -42,6 +45,7 @@ module pll_ctrl (
   output logic [1:0] nsel,      // divider select, N/2 = 6 + nsel
   output logic       div_rstb,  // divider reset, active low
   output logic       lock,      // lock flag
+  output logic       error,     // error flag
   output logic [2:0] state      // sequencer state (codes below)
 );
 
@@ -302,5 +306,27 @@ module pll_ctrl (
   assign reg_fast = (st == S_REG_ON) && (reg_cnt < 7'(REG_FAST_CYC));
   assign div_rstb = (st != S_RESET) && (st != S_REG_ON);
   assign lock     = lock_q;
+  assign error    = 1'b0;
+
+  // ---- read-back (first cut of the new ports; fb and ckdiv not used yet) ----------------------
+  /* verilator lint_off UNUSEDSIGNAL */
+  wire unused_in = fb ^ ckdiv;
+  /* verilator lint_on UNUSEDSIGNAL */
+  always_comb begin
+    case (addr)
+      A_NSEL:   rdata = {6'd0, r_nsel};
+      A_BAND:   rdata = {2'd0, r_band};
+      A_FINE:   rdata = {1'b0, r_fine};
+      A_KP_HI:  rdata = r_kp_hi;
+      A_KI_HI:  rdata = r_ki_hi;
+      A_KP_LO:  rdata = r_kp_lo;
+      A_KI_LO:  rdata = r_ki_lo;
+      A_HI_LEN: rdata = r_hi_len;
+      4'hA:     rdata = {3'd0, 1'b0, lock_q, st};
+      4'hB:     rdata = {2'd0, band};
+      4'hC:     rdata = {1'b0, fine};
+      default:  rdata = 8'd0;
+    endcase
+  end
 
 endmodule

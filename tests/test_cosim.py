@@ -78,6 +78,7 @@ def test_defaults_in_reset(run):
         assert at(run, "reg_fast_flag", t) == 0
         assert at(run, "div_rstb_flag", t) == 0
         assert at(run, "lock_flag", t) == 0
+        assert at(run, "error_flag", t) == 0
 
 
 def test_defaults_hold_with_no_write(run):

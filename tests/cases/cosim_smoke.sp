@@ -22,6 +22,9 @@
 Vref   ref_a  0 PULSE(0 0.7 2n 20p 20p 1.98n 4n)
 Vrstb  rstb_a 0 PWL(0 0 21n 0 21.02n 0.7)
 Vsq    sq_a   0 PULSE(0 0.7 3n 20p 20p 3.98n 8n)
+* fb: 250 MHz, rising 1 ns after each ref edge; ckdiv: 2 GHz (fout/2 at N = 16, 4.0 GHz)
+Vfb    fb_a   0 PULSE(0 0.7 3n 20p 20p 1.98n 4n)
+Vck    ckdiv_a 0 PULSE(0 0.7 0.1n 20p 20p 0.23n 0.5n)
 Bup    up_a   0 V = time < 623n ? 0.7 : time < 1223n ? 0 : time < 2103n ? v(sq_a) : 0.7
 Vwr  wr_a  0 PWL(0 0 300n 0 300.02n 0.7 304n 0.7 304.02n 0 308n 0 308.02n 0.7 312n 0.7 312.02n 0 316n 0 316.02n 0.7 320n 0.7 320.02n 0 1228n 0 1228.02n 0.7 1232n 0.7 1232.02n 0 2512n 0 2512.02n 0.7 2516n 0.7 2516.02n 0 2520n 0 2520.02n 0.7 2524n 0.7 2524.02n 0)
 Va0  a0_a  0 PWL(0 0 300n 0 300.02n 0.7 304n 0.7 304.02n 0 308n 0 308.02n 0.7 312n 0.7 312.02n 0 1228n 0 1228.02n 0.7 1232n 0.7 1232.02n 0)
@@ -37,19 +40,19 @@ Vwd5 wd5_a 0 PWL(0 0 300n 0 300.02n 0.7 304n 0.7 304.02n 0 308n 0 308.02n 0.7 31
 Vwd6 wd6_a 0 PWL(0 0 300n 0 300.02n 0.7 304n 0.7 304.02n 0 308n 0 308.02n 0.7 312n 0.7 312.02n 0 316n 0 316.02n 0.7 320n 0.7 320.02n 0 1228n 0 1228.02n 0.7 1232n 0.7 1232.02n 0)
 Vwd7 wd7_a 0 PWL(0 0 308n 0 308.02n 0.7 312n 0.7 312.02n 0 316n 0 316.02n 0.7 320n 0.7 320.02n 0)
 
-Ain [wd7_a wd6_a wd5_a wd4_a wd3_a wd2_a wd1_a wd0_a a3_a a2_a a1_a a0_a wr_a up_a rstb_a ref_a]
-+   [wd7 wd6 wd5 wd4 wd3 wd2 wd1 wd0 a3 a2 a1 a0 wr up rstb ref] inbr
+Ain [ckdiv_a fb_a wd7_a wd6_a wd5_a wd4_a wd3_a wd2_a wd1_a wd0_a a3_a a2_a a1_a a0_a wr_a up_a rstb_a ref_a]
++   [ckdiv fb wd7 wd6 wd5 wd4 wd3 wd2 wd1 wd0 a3 a2 a1 a0 wr up rstb ref] inbr
 .model inbr adc_bridge in_low=0.35 in_high=0.35 rise_delay=10p fall_delay=10p
 
-* ---- the logic: din[15:0] and dout[21:0], each listed MSB first (see rtl/pll_ctrl_cosim.sv) ----
-Actrl [wd7 wd6 wd5 wd4 wd3 wd2 wd1 wd0 a3 a2 a1 a0 wr up rstb ref]
-+     [st2 st1 st0 lock div_rstb n1 n0 reg_fast reg_en f6 f5 f4 f3 f2 f1 f0 b5 b4 b3 b2 b1 b0]
+* ---- the logic: din[17:0] and dout[22:0], each listed MSB first (see rtl/pll_ctrl_cosim.sv) ----
+Actrl [ckdiv fb wd7 wd6 wd5 wd4 wd3 wd2 wd1 wd0 a3 a2 a1 a0 wr up rstb ref]
++     [err st2 st1 st0 lock div_rstb n1 n0 reg_fast reg_en f6 f5 f4 f3 f2 f1 f0 b5 b4 b3 b2 b1 b0]
 +     pll_ctrl
 .model pll_ctrl d_cosim simulation="../../cosim/pll_ctrl_cosim.so" delay=10p
 
 * ---- outputs to levels of 0 and 1 V, read back as codes ----
-Aout [st2 st1 st0 lock div_rstb n1 n0 reg_fast reg_en f6 f5 f4 f3 f2 f1 f0 b5 b4 b3 b2 b1 b0]
-+    [vst2 vst1 vst0 vlock vdivr vn1 vn0 vfast ven vf6 vf5 vf4 vf3 vf2 vf1 vf0 vb5 vb4 vb3 vb2 vb1 vb0]
+Aout [err st2 st1 st0 lock div_rstb n1 n0 reg_fast reg_en f6 f5 f4 f3 f2 f1 f0 b5 b4 b3 b2 b1 b0]
++    [verr vst2 vst1 vst0 vlock vdivr vn1 vn0 vfast ven vf6 vf5 vf4 vf3 vf2 vf1 vf0 vb5 vb4 vb3 vb2 vb1 vb0]
 +    outbr
 .model outbr dac_bridge out_low=0 out_high=1 out_undef=0.5 t_rise=10p t_fall=10p
 
@@ -61,13 +64,14 @@ let band_code = v(vb0) + 2*v(vb1) + 4*v(vb2) + 8*v(vb3) + 16*v(vb4) + 32*v(vb5)
 let nsel_code = v(vn0) + 2*v(vn1)
 let state_code = v(vst0) + 2*v(vst1) + 4*v(vst2)
 let lock_flag = v(vlock)
+let error_flag = v(verr)
 let reg_en_flag = v(ven)
 let reg_fast_flag = v(vfast)
 let div_rstb_flag = v(vdivr)
 let up_in = v(up_a)/0.7
 set wr_singlescale
 set wr_vecnames
-wrdata cosim_smoke.txt fine_code band_code nsel_code state_code lock_flag reg_en_flag reg_fast_flag div_rstb_flag up_in
+wrdata cosim_smoke.txt fine_code band_code nsel_code state_code lock_flag error_flag reg_en_flag reg_fast_flag div_rstb_flag up_in
 let tend = time[length(time)-1]
 print tend
 .endc
