@@ -2,7 +2,7 @@
 PYTHON ?= python3
 BUILD  := build
 
-.PHONY: all test unit cosim loop-whole clean
+.PHONY: all test unit cosim loop-whole model clean
 
 all: cosim
 
@@ -36,6 +36,17 @@ $(COSIM_SO): $(COSIM_SRC) Makefile
 CORNER ?= tt
 loop-whole: cosim
 	SIGNOFF_CORNER=$(CORNER) $(PYTHON) benches/loop.py --whole
+
+# The real-number model (model/*.sv around the logic in rtl/*.sv), Icarus; top pll_rnm (plusargs in
+# model/pll_rnm.sv); model/rnm.py drives it.
+MODEL_VVP := $(BUILD)/model/pll_rnm.vvp
+MODEL_SRC := $(wildcard model/*.sv) $(wildcard rtl/*.sv)
+
+model: $(MODEL_VVP)
+
+$(MODEL_VVP): $(MODEL_SRC) Makefile
+	mkdir -p $(dir $@)
+	iverilog -g2012 -s pll_rnm -o $@ $(MODEL_SRC)
 
 clean:
 	rm -rf $(BUILD)
