@@ -93,8 +93,24 @@ module reg_rnm (
     if (ramp_mv != 0.0 && ramp_t0_s + ramp_dur_s > t && ramp_t0_s + ramp_dur_s < tn)
       tn = ramp_t0_s + ramp_dur_s;
     if (sine_mv != 0.0 && sine_t0_s > t && sine_t0_s < tn) tn = sine_t0_s;
+    // a breakpoint closer than the simulator's resolution (1 fs) is taken as reached
+    if (tn - t < 2.0e-15) tn = t + dt;
     return tn;
   endfunction
+
+  // the state now: the regulator's output while en, 0 otherwise
+  task automatic update();
+    t_now = $realtime * 1.0e-12;
+    if (!en) begin
+      a = 0.0; y = 0.0; vreg = 0.0;
+      t_last = t_now; u_last = u_at(t_now);
+    end else begin
+      advance(t_now);
+      vs   = reg_vreg0_v * (1.0 - $exp(-(t_now - t_en) / tau_s));
+      vreg = vs + y;
+    end
+    vdd = vdd_v + u_last;
+  endtask
 
   initial begin
     vreg = 0.0;
@@ -108,37 +124,22 @@ module reg_rnm (
     a = 0.0;
     y = 0.0;
     t_en = t_last;                // en already high when the parameters arrive (a unit bench)
-    vdd = vdd_v + u_last;
     forever begin
-      t_now = $realtime * 1.0e-12;
-      if (!en) begin
-        // off: vreg = 0, states reset; the rail still moves
-        a = 0.0; y = 0.0; vreg = 0.0;
-        t_last = t_now; u_last = u_at(t_now); vdd = vdd_v + u_last;
-        t_tick = next_tick(t_now);
-        fork
-          @(posedge en);
-          #((t_tick - t_now) * 1.0e12);
-        join_any
-        disable fork;
-        if (en) begin
-          // start from the rail as it is: the states at their settled values for u now
-          t_en = $realtime * 1.0e-12;
-          t_last = t_en; u_last = u_at(t_en);
-          a = reg_gdc * u_last; y = (reg_gdc + reg_ghf) * u_last;
-        end
-      end else begin
-        advance(t_now);
-        vs   = reg_vreg0_v * (1.0 - $exp(-(t_now - t_en) / tau_s));
-        vreg = vs + y;
-        vdd  = vdd_v + u_last;
-        t_tick = next_tick(t_now);
-        fork
-          @(negedge en);
-          #((t_tick - t_now) * 1.0e12);
-        join_any
-        disable fork;
-      end
+      update();
+      t_tick = next_tick(t_now);
+      #((t_tick - t_now) * 1.0e12);
     end
+  end
+
+  // en's edges take effect at once, between the ticks
+  always @(en) if (ready) begin
+    t_now = $realtime * 1.0e-12;
+    if (en) begin
+      // start from the rail as it is: the states at their settled values for u now
+      t_en = t_now;
+      t_last = t_now; u_last = u_at(t_now);
+      a = reg_gdc * u_last; y = (reg_gdc + reg_ghf) * u_last;
+    end
+    update();
   end
 endmodule
