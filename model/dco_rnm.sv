@@ -21,7 +21,9 @@
 //
 // Knob inputs (set on pll_rnm_core): shift_x adds to x (moves the law by whole bands: a start error
 // or a corner the fit did not see); offset_hz is added to f (a frequency error the loop must hold);
-// dead = 1 stops the ring for good (a calibration that can't succeed).
+// dead = 1 stops the ring for good (a calibration that can't succeed). An unknown band or fine
+// code (x or z from the logic) stops the ring too, rather than giving it a made-up frequency; the
+// core's seq_known assertion reports it.
 `timescale 1ps/1fs
 
 module dco_rnm (
@@ -63,7 +65,7 @@ module dco_rnm (
   endfunction
 
   function automatic logic running();
-    return ready && en && !dead && (push(vreg) >= RUN_MIN);
+    return ready && en === 1'b1 && !dead && ((^{band, fine}) !== 1'bx) && (push(vreg) >= RUN_MIN);
   endfunction
 
   // one standard normal draw from the seeded stream (resolution 1e-6)
@@ -82,7 +84,7 @@ module dco_rnm (
       while (!running()) begin
         f_hz = 0.0;
         loc  = 1'b0;
-        @(en, dead, vreg, ready);
+        @(en, dead, vreg, ready, band, fine);
       end
       // rising edge: the period's jitter draw
       loc = 1'b1;

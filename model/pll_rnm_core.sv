@@ -57,6 +57,14 @@
 //   lock_window     when lock rises: each of the last 64 phase errors within LOCK_BOUND_S (20 ps,
 //                   about a twelfth of a DCO period at 4 GHz: a loop that slips or slews further
 //                   than that in a window is not in lock), and both detector decisions among them
+//
+// Summary (print_summary, `name = value`): t_release_s (rstb's rise); lock_time_s (from the release
+// to the reference edge at which lock last rose, when it is still set at the end; nan otherwise);
+// locked; final_state, final_band, final_fine, final_nsel; error; states (the sequence of states
+// from the release, e.g. 0-1-2-3-4-5); state_changes; assert_failures; lock_checks (lock_window
+// evaluations); slips_lo (cycles in TRACK_LO where fb's nearest edge jumped by over half a
+// reference period from the edge before: a cycle slip); ref_edges; dco_cycles; pd_decisions;
+// sim_time_s.
 `timescale 1ps/1fs
 
 module pll_rnm_core (
