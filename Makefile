@@ -2,7 +2,7 @@
 PYTHON ?= python3
 BUILD  := build
 
-.PHONY: all test unit cosim loop-whole model clean
+.PHONY: all test unit cosim loop-whole model logic-bench clean
 
 all: cosim
 
@@ -47,6 +47,11 @@ model: $(MODEL_VVP)
 $(MODEL_VVP): $(MODEL_SRC) Makefile
 	mkdir -p $(dir $@)
 	iverilog -g2012 -s pll_rnm -o $@ $(MODEL_SRC)
+
+# The logic's self-checking bench around the model, and the reset test (benches/logic.py; run
+# folder build/runs/logic_bench).
+logic-bench:
+	$(PYTHON) benches/logic.py
 
 clean:
 	rm -rf $(BUILD)
