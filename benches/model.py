@@ -790,6 +790,7 @@ def characterise(folder, files=None, corner=None, log=print):
     t0 = time.time()
     f16 = N_MAIN * FREF
     fine16 = int(np.clip(round(64 + (f16 - ffi[(b16, 64)]) / ((ffi[(b16, 127)] - ffi[(b16, 0)]) / 127)), 0, 127))
+    (c.folder / "isf").mkdir(exist_ok=True)
     ex = isf.extract(c.folder / "isf", vreg0, b16, fine16, n_kicks=ISF_KICKS, n_phases=ISF_PHASES, workers=2)
     isf_wall = time.time() - t0
     log(f"# isf extraction: band {b16} fine {fine16}, {ex['f0_hz'] / 1e9:.4f} GHz ({isf_wall:.0f} s)")
