@@ -76,9 +76,11 @@ T = 1 / FREF
 N = 16                       # rows at 4.0 GHz
 NSEL = (N // 2) - 6          # N/2 = 6 + nsel
 EDGE = 20e-12                # control edges of the bench's own sources
-TMAX_START = 2e-12           # ngspice's largest step: 10 ps stalls on ASAP7 (docs/failures.md)
-TMAX_LOOP = 2e-12            # 125 steps a 4 GHz cycle; edges are interpolated between points (the
-                             # first whole runs took 1.25 ps, at about 7 ms of ngspice a point)
+TMAX_START = 1.25e-12       # ngspice's largest step, the same in every transistor run (200 a 4 GHz
+TMAX_LOOP = 1.25e-12         # cycle): 5 and 4 ps stalled at refin on ASAP7, and 2.5 ps read the ring
+                             # 2.5 MHz (1.5 LSB at tt) below a 1.25 ps run of the same deck, so a code
+                             # measured at one step is off by more than Kp_lo in a run at another
+                             # (docs/failures.md); 1.25 ps ran at 6.3 ms of ngspice a point at tt
 T_START = 160e-9             # whole reference cycles, so the reference's phase at the start state's
                              # end is its phase at time 0; the regulator starts from its operating
                              # point (the gate filter there at once), and after the ring starts, the
@@ -120,20 +122,30 @@ class BenchError(RuntimeError):
     pass
 
 
-def rtl_reset_value(name, path=ROOT / "rtl/pll_ctrl.sv"):
-    """An integer localparam of the logic (e.g. D_KP_LO = 8'h03 -> 3), read from its source."""
-    text = Path(path).read_text()
-    m = re.search(rf"localparam\s+logic\s*\[[^\]]*\]\s*{re.escape(name)}\s*=\s*\d+'([hdb])([0-9a-fA-F_]+)\s*;", text)
-    if not m:
-        raise BenchError(f"no localparam {name} in {path}")
-    return int(m.group(2).replace("_", ""), {"h": 16, "d": 10, "b": 2}[m.group(1)])
+def rtl_reset_value(name, path=None):
+    """An integer localparam of the logic (e.g. D_KP_LO = 8'h03 -> 3), read from its source: the file
+    `path`, or every rtl/*.sv (the logic is split into modules; every definition found must agree)."""
+    paths = [Path(path)] if path is not None else sorted((ROOT / "rtl").glob("*.sv"))
+    found = set()
+    for f in paths:
+        for m in re.finditer(rf"localparam\s+logic\s*\[[^\]]*\]\s*{re.escape(name)}\s*=\s*\d+'([hdb])([0-9a-fA-F_]+)\s*;",
+                             Path(f).read_text()):
+            found.add(int(m.group(2).replace("_", ""), {"h": 16, "d": 10, "b": 2}[m.group(1)]))
+    if len(found) != 1:
+        raise BenchError(f"localparam {name}: {len(found)} values in {[str(f) for f in paths]}, not one")
+    return found.pop()
 
 
 KP_LO = rtl_reset_value("D_KP_LO") / 8      # the logic's reset final-gear Kp, fine LSBs (Q5.3)
 if rtl_reset_value("D_HI_LEN") != HI_LEN:
     raise BenchError(f"HI_LEN {HI_LEN} is not the logic's reset value {rtl_reset_value('D_HI_LEN')}")
 
+if not any(re.search(r"A_FRAC\s*=\s*4'h9", f.read_text()) for f in (ROOT / "rtl").glob("*.sv")):
+    raise BenchError("the logic has no FRAC register at 0x9 (R13): the preset's fraction could not be written")
+KI_LO = rtl_reset_value("D_KI_LO") / 256    # the final-gear Ki, fine LSBs a cycle (Q0.8)
+
 MAX_TRACK_CYCLES = HI_LEN + LO_CYCLES
+UP_BAND = 12 / 64            # the lock detector's window: up counted 32 +/- 12 of 64, scaled
 
 
 def pwl(points):
@@ -159,7 +171,7 @@ def top(vdd_src, ref_src, top_name="pll_top"):
 {ref_src}
 Rrin rin refin 50
 Xtop refin out vdd 0 c_b0 c_b1 c_b2 c_b3 c_b4 c_b5 c_f0 c_f1 c_f2 c_f3 c_f4 c_f5 c_f6
-+ c_en c_fast c_n0 c_n1 c_rstb ref up fb loc vreg {top_name}
++ c_en c_fast c_n0 c_n1 c_rstb ref up fb loc vreg ckdiv {top_name}
 Cout out 0 {{100f*kc}}
 """
 
@@ -362,6 +374,77 @@ def step_response(e, k_step, size):
     return rel, half_cycles, tail_mean
 
 
+def up_decisions(t, v_up, ref_edges, vdd):
+    """The detector's decision at each reference edge: v(up) read a quarter period after the edge (the
+    latch holds its decision from tens of ps after the edge to the next one; the logic samples it at
+    ref's falling edge): 1 = fb late. ValueError for a level within a quarter of vdd of vdd/2
+    (undecided) or an edge outside the saved time."""
+    t, v_up, ref_edges = (np.asarray(x, float) for x in (t, v_up, ref_edges))
+    at = ref_edges + T / 4
+    if len(at) == 0 or at[0] < t[0] or at[-1] > t[-1]:
+        raise ValueError("decisions: reference edges outside the run")
+    v = np.interp(at, t, v_up)
+    if np.any(np.abs(v - vdd / 2) < vdd / 4) or not np.all(np.isfinite(v)):
+        raise ValueError("decisions: an undecided level of up")
+    return (v > vdd / 2).astype(int)
+
+
+def lock_window(e, ups, n_slip, limit_pp):
+    """R12: a window of phase errors e (s) and decisions ups (1 = fb late) is locked only when both
+    decisions occur, the count of up is within W/2 +/- (12/64) W (the lock detector's 32 +/- 12 of 64,
+    scaled to the window's W decisions), nothing slips, and the phase error's peak to peak is within
+    3 x the limit cycle. Returns the figures and the verdict."""
+    ups = np.asarray(ups, int)
+    w = len(ups)
+    if w < 4 or len(e) < 2:
+        raise ValueError("lock window: fewer than 4 decisions")
+    n_up = int(ups.sum())
+    lo, hi = w / 2 - UP_BAND * w, w / 2 + UP_BAND * w
+    both = 0 < n_up < w
+    pp = measure.peak_to_peak(e)
+    ok = both and lo <= n_up <= hi and n_slip == 0 and pp <= 3 * limit_pp
+    return dict(n_up=n_up, w=w, up_lo=lo, up_hi=hi, both=both, pp=pp, ok=bool(ok))
+
+
+def linear_step(size, t_lsb, kp, ki, n_pre, n_post, latency=LATENCY_CYCLES):
+    """The linearised expectation of run step: a noiseless bang-bang loop at zero frequency error (the
+    preset's fraction right), its phase error e_k (s) at n_pre + 1 + n_post edges; the decision at
+    edge k (1 if e_k > 0) sets the code at edge k + latency (integral += ki s, code = integral + kp s,
+    s = +/-1), which moves the cycle ending at edge k + latency + 1 by -t_lsb x code; the reference's
+    delay `size` enters at edge n_pre + 1. t_lsb: one LSB held a cycle, in seconds of fb."""
+    n = n_pre + 1 + n_post
+    e = np.zeros(n)
+    e[0] = 0.25 * kp * t_lsb
+    s, integ, code = [], 0.0, np.zeros(n)
+    for k in range(n - 1):
+        s.append(1.0 if e[k] > 0 else -1.0)
+        j = k - latency
+        if j >= 0:
+            integ += ki * s[j]
+            code[k] = integ + kp * s[j]
+        e[k + 1] = e[k] - t_lsb * code[k] - (size if k + 1 == n_pre + 1 else 0.0)
+    return e
+
+
+def step_err_pct(r_tr, r_model, block=4):
+    """loop.step_err_pct: the model's step response against the transistors', over the cycles after the
+    step: both responses in units of the step (the error less its mean before the step, over the step's
+    size; -1 at the step, 0 when pulled back), averaged over blocks of `block` cycles (the bang-bang
+    limit cycle's period at one cycle of latency, so the blocks read the response, not the limit
+    cycle's dither), and the mean absolute difference of the block means, in percent of the step.
+    Both series start at the first cycle after the step; the shorter sets the length (at least one
+    block). ValueError for non-finite values or fewer than `block` cycles."""
+    a, b = np.asarray(r_tr, float), np.asarray(r_model, float)
+    if a.ndim != 1 or b.ndim != 1 or not (np.all(np.isfinite(a)) and np.all(np.isfinite(b))):
+        raise ValueError("step error: responses must be finite series")
+    n = (min(len(a), len(b)) // block) * block
+    if n < block:
+        raise ValueError(f"step error: fewer than {block} cycles after the step")
+    ma = a[:n].reshape(-1, block).mean(axis=1)
+    mb = b[:n].reshape(-1, block).mean(axis=1)
+    return float(100 * np.mean(np.abs(ma - mb)))
+
+
 # --- runs --------------------------------------------------------------------------------------
 
 def start_run(folder, files, vdd):
@@ -458,7 +541,7 @@ def band_search(folder, files, vdd, state, f_target, f_band32):
     return band, moved, lsb, law, f_meas, Path(folder) / "preset_state.ic"
 
 
-OUTS = ["st2", "st1", "st0", "lock", "div_rstb", "n1", "n0", "reg_fast", "reg_en",
+OUTS = ["err", "st2", "st1", "st0", "lock", "div_rstb", "n1", "n0", "reg_fast", "reg_en",
         "f6", "f5", "f4", "f3", "f2", "f1", "f0", "b5", "b4", "b3", "b2", "b1", "b0"]
 # logic output -> pll_top control net
 TO_TOP = {"reg_en": "c_en", "reg_fast": "c_fast", "n0": "c_n0", "n1": "c_n1", "div_rstb": "c_rstb",
@@ -505,13 +588,18 @@ def handover(writes, vdd):
     return "\n".join(f"Bh_{n} {n} 0 v = {w}*{level[n] * vdd:g} + (1-{w})*v(l_{n[2:]})" for n in HANDED)
 
 
-def cosim_block(lib, vdd):
-    ins = ["wd7", "wd6", "wd5", "wd4", "wd3", "wd2", "wd1", "wd0", "a3", "a2", "a1", "a0", "wr", "up", "rstb", "ref"]
-    analog_in = {"up": "up", "ref": "ref", "rstb": "s_rstb"}
+def cosim_block(lib, vdd, ckdiv="ckdiv"):
+    """The logic through d_cosim (din 18 bits, dout 23, MSB first). ckdiv: the net that clocks the
+    logic's fast counter; the split's settling run ties it low (s_ckdiv0): there div2's q carries the
+    frequency as a number, not a clock, and the jump skips the search, so nothing reads the fast count."""
+    ins = ["ckdiv", "fb", "wd7", "wd6", "wd5", "wd4", "wd3", "wd2", "wd1", "wd0", "a3", "a2", "a1", "a0", "wr", "up",
+           "rstb", "ref"]
+    analog_in = {"up": "up", "ref": "ref", "rstb": "s_rstb", "fb": "fb", "ckdiv": ckdiv}
     adc_in = " ".join(analog_in.get(n, f"s_{n}") for n in ins)
     nets = [TO_TOP.get(o, f"o_{o}") for o in OUTS]
     top_nets = " ".join(f"l_{n[2:]}" if n in HANDED else n for n in nets)
-    return f"""* the logic, co-simulated (rtl/pll_ctrl_cosim.sv); bridges with explicit delays
+    tie = "Vck0 s_ckdiv0 0 0\n" if ckdiv == "s_ckdiv0" else ""
+    return tie + f"""* the logic, co-simulated (rtl/pll_ctrl_cosim.sv); bridges with explicit delays
 .model adcb adc_bridge(in_low={{vdd/2}} in_high={{vdd/2}} rise_delay={BRIDGE} fall_delay={BRIDGE})
 .model dacb dac_bridge(out_low=0 out_high={{vdd}} out_undef={{vdd/2}} t_rise=20p t_fall=20p)
 .model pll_ctrl d_cosim simulation="{lib}" delay={BRIDGE}
@@ -521,10 +609,30 @@ Adac [{' '.join('d_' + o for o in OUTS)}] [{top_nets}] dacb
 """
 
 
-def preset_writes(band, fine, high_gear):
-    """BAND, FINE, HI_LEN, then CTRL: the jump to tracking (bit 0), in the high gear (bit 1) or the
-    final one. Every run writes the same four, so the jump comes at the same reference edge."""
-    return [(0x2, band), (0x3, fine), (0x8, HI_LEN), (0x0, 0b11 if high_gear else 0b01)]
+def preset_writes(band, fine, high_gear, frac=0):
+    """BAND, FRAC (the integral's fraction, Q0.8: R13), FINE (which loads the integral with {FINE, FRAC}),
+    then CTRL: the jump to tracking (bit 0), in the high gear (bit 1) or the final one. The high gear's
+    length is the logic's reset value (checked above) and is not written. Every run writes the same
+    four, so the jump comes at the same reference edge."""
+    if not (0 <= frac <= 255 and 0 <= fine <= 127 and 0 <= band <= 63):
+        raise BenchError(f"preset writes: band {band}, fine {fine}, frac {frac} out of range")
+    return [(0x2, band), (0x9, frac), (0x3, fine), (0x0, 0b11 if high_gear else 0b01)]
+
+
+def preset_fraction(fine, f_code, lsb, f_target):
+    """The integral's preset {fine, frac} (frac Q0.8) whose dithered code gives f_target, from the
+    frequency f_code measured at code `fine` and the LSB (Hz a code): x = fine + (f_target - f_code) / lsb,
+    split into its whole part and 256ths. ValueError for a non-positive LSB or a code out of 0..127."""
+    if not (np.isfinite(f_code) and np.isfinite(lsb) and np.isfinite(f_target)) or lsb <= 0:
+        raise ValueError(f"preset fraction: LSB {lsb!r} must be positive and finite")
+    x = fine + (f_target - f_code) / lsb
+    whole = int(np.floor(x))
+    frac = int(round((x - whole) * 256))
+    if frac == 256:
+        whole, frac = whole + 1, 0
+    if not 0 <= whole <= 127 or (whole == 127 and frac > 0):
+        raise ValueError(f"preset fraction: code {x:.3f} is outside the fine range")
+    return whole, frac
 
 
 T_JUMP = T_FIRST + 3 * T     # the reference edge that samples the fourth write: the jump
@@ -536,7 +644,8 @@ def loop_run(folder, files, vdd, lib, name, writes, shifts, tstop, vectors, stat
     """A closed-loop run: the logic from reset, the register writes from the first reference edge,
     the reference with its phase shifts. Returns the data and the wall time."""
     lines = [f"Vrs s_rstb 0 {pwl([(0, 0), (0.1e-9, 0), (0.1e-9 + EDGE, vdd)])}",
-             register_writes(writes, T_FIRST, vdd), cosim_block(lib, vdd), handover(writes, vdd)]
+             register_writes(writes, T_FIRST, vdd),
+             cosim_block(lib, vdd, "s_ckdiv0" if top_name == "pll_top_split" else "ckdiv"), handover(writes, vdd)]
     if state is not None:
         lines.append(f".include {state}")
     deck = head(name, files, params) + top(f"{vdd}", ref_source(shifts), top_name) + "\n".join(lines) + "\n"
@@ -576,10 +685,10 @@ def compare_errors(d, vdd, first, count):
     return ref_c, fb_e, phase_errors(ref_c, fb_e)
 
 
-def probe_run(folder, files, vdd, lib, state, band, fine):
+def probe_run(folder, files, vdd, lib, state, band, fine, frac=0):
     """Transistors: fb's first rising edge after the release, against the reference edge it meets."""
     tstop = T_JUMP + 1.6 * T
-    d, _ = loop_run(folder, files, vdd, lib, "probe", preset_writes(band, fine, True), [], tstop,
+    d, _ = loop_run(folder, files, vdd, lib, "probe", preset_writes(band, fine, True, frac), [], tstop,
                     ["v(ref)", "v(fb)", "v(vdd)", "v(xtop.rstb)"], state=state)
     t = d["time"]
     rel = measure.crossings(t, d["v(xtop.rstb)"], vdd / 2, "rise", min_count=1)
@@ -628,7 +737,8 @@ def judge_settle(d, t_jump, t_end, lsb, vdd):
         raise BenchError("too few reference edges in the final gear to count slips")
     n_slip = slips(ref_e[track], fb_e)
     lock_flag = float(np.mean(d["v(o_lock)"][(t >= b - T) & (t <= b)])) > vdd / 2
-    measured = (e_pp <= 3 * limit_pp) and n_slip == 0
+    win = lock_window(e, up_decisions(t, d["v(up)"], ref_e[sel], vdd), n_slip, limit_pp)   # R12
+    measured = win["ok"]
     # cycles to settle: from the jump to the first ref edge after which the phase error stays within
     # 1.5 limit cycles of its mean over the judged window
     all_e = phase_errors(ref_e, fb_e)
@@ -641,7 +751,7 @@ def judge_settle(d, t_jump, t_end, lsb, vdd):
             settle_t = ref_e[i] - t_jump
             break
     return dict(e_pp=e_pp, e_mean=center, limit_pp=limit_pp, n_slip=n_slip, lock_flag=lock_flag,
-                measured=measured, settle_t=settle_t)
+                measured=measured, settle_t=settle_t, n_up=win["n_up"])
 
 
 def limit_cycle_pp(lsb):
@@ -666,14 +776,22 @@ def spur_and_power(d, a, b, vdd):
 
 # --- the two paths -------------------------------------------------------------------------------
 
-def split_path(folder, files, vdd, lib, state, vreg, band, fine, lsb, law, f_meas, probe):
+CONTROL_NETS = ["v(up)", "v(vreg)"] + [f"v(c_f{i})" for i in range(7)]   # saved in every transistor run (R12)
+
+
+def codes_at(d, at, vdd):
+    """The fine code on the control nets at the times `at`."""
+    return sum((np.interp(at, d["time"], d[f"v(c_f{i})"]) > vdd / 2).astype(int) << i for i in range(7))
+
+
+def split_path(folder, files, vdd, lib, state, vreg, band, fine, lsb, law, f_meas, probe, frac=0, fine_m=None):
     fig = {"whole": 0}
-    # (a) settle: behavioural DCO and dividers
-    params = law_params(law, fine, f_meas, vreg, probe)
+    # (a) settle: behavioural DCO and dividers; the law passes through f_meas at the measured code fine_m
+    params = law_params(law, fine if fine_m is None else fine_m, f_meas, vreg, probe)
     beh_files = [files[0], files[1], files[2], ROOT / "model/split_blocks.sp", split_top(folder)]
     t_end = T_JUMP + MAX_TRACK_CYCLES * T + T / 4
-    d, wall_a = loop_run(folder, beh_files, vdd, lib, "settle", preset_writes(band, fine, True), [], t_end,
-                         ["v(ref)", "v(fb)", "v(vdd)", "v(o_lock)"], state=split_state(folder, state),
+    d, wall_a = loop_run(folder, beh_files, vdd, lib, "settle", preset_writes(band, fine, True, frac), [], t_end,
+                         ["v(ref)", "v(fb)", "v(vdd)", "v(o_lock)"] + CONTROL_NETS, state=split_state(folder, state),
                          top_name="pll_top_split", params=params)
     j = judge_settle(d, T_JUMP, t_end, lsb, vdd)
     e_start = compare_errors(d, vdd, 1, 1)[2][0]
@@ -681,7 +799,7 @@ def split_path(folder, files, vdd, lib, state, vreg, band, fine, lsb, law, f_mea
         print(f"# settle: measured lock {int(j['measured'])} but the logic's flag {int(j['lock_flag'])}: they disagree", flush=True)
     fig.update({"settle_locked": int(j["measured"] and j["lock_flag"]), "settle_phase_err_pp_ps": j["e_pp"] * 1e12,
                 "settle_phase_err_mean_ps": j["e_mean"] * 1e12, "settle_limit_cycle_pp_ps": j["limit_pp"] * 1e12,
-                "settle_slips": j["n_slip"], "settle_lock_flag": int(j["lock_flag"]),
+                "settle_slips": j["n_slip"], "settle_up_count": j["n_up"], "settle_lock_flag": int(j["lock_flag"]),
                 "settle_start_err_ps": e_start * 1e12,
                 "settle_ns": j["settle_t"] * 1e9 if j["settle_t"] is not None else -1, "settle_wall_s": wall_a})
     fig.update({k: v for k, v in params.items() if k != "beh_vreg"})
@@ -689,8 +807,8 @@ def split_path(folder, files, vdd, lib, state, vreg, band, fine, lsb, law, f_mea
     align = [(T_JUMP + T / 4, probe["e0"])]     # delays the reference onto fb's first edge
     # (b) ten: transistors, started in lock, high gear
     tstop = T_JUMP + (TEN_CYCLES + 1.25) * T
-    d, wall_b = loop_run(folder, files, vdd, lib, "ten", preset_writes(band, fine, True), align, tstop,
-                         ["v(ref)", "v(fb)", "v(loc)", "v(vdd)"], state=state)
+    d, wall_b = loop_run(folder, files, vdd, lib, "ten", preset_writes(band, fine, True, frac), align, tstop,
+                         ["v(ref)", "v(fb)", "v(loc)", "v(vdd)"] + CONTROL_NETS, state=state)
     ref_c, fb_e, e = compare_errors(d, vdd, 1, TEN_CYCLES + 1)
     fb_c = ref_c + e
     cnt = counts_per_cycle(fb_c, edges(d, "v(loc)", vdd, min_count=N))
@@ -708,29 +826,58 @@ def split_path(folder, files, vdd, lib, state, vreg, band, fine, lsb, law, f_mea
     # (c) step: transistors, started in lock, final gear, 20 ps step after cycle 8
     shifts = align + [(T_JUMP + (STEP_PRE + 1) * T + T / 4, STEP_PS * 1e-12)]   # enters at compare 10
     tstop = T_JUMP + (STEP_CYCLES + 1.25) * T
-    d, wall_c = loop_run(folder, files, vdd, lib, "step", preset_writes(band, fine, False), shifts, tstop,
-                         ["v(ref)", "v(fb)", "v(out)", "v(vdd)", "i(Vdd)"], state=state)
+    d, wall_c = loop_run(folder, files, vdd, lib, "step", preset_writes(band, fine, False, frac), shifts, tstop,
+                         ["v(ref)", "v(fb)", "v(out)", "v(vdd)", "i(Vdd)"] + CONTROL_NETS, state=state)
     ref_c, fb_e, e = compare_errors(d, vdd, 1, STEP_CYCLES + 1)
+    ups = up_decisions(d["time"], d["v(up)"], ref_c, vdd)
+    codes = codes_at(d, ref_c + T / 2, vdd)
+    vreg_c = np.interp(ref_c + T / 2, d["time"], d["v(vreg)"])
     pre = e[:STEP_PRE + 1]                       # compares 1..9: cycles 1 to 8, before the step
     limit_pp = limit_cycle_pp(lsb)
-    hold = measure.peak_to_peak(pre) <= 3 * limit_pp and slips(ref_c[:STEP_PRE + 1], fb_e) == 0
+    # R12: the window of cycles 1 to 8 (decisions at compares 1..8) judged as the lock detector would
+    win = lock_window(pre, ups[:STEP_PRE], slips(ref_c[:STEP_PRE + 1], fb_e), limit_pp)
+    hold = win["ok"]
+    print(f"# step: cycles 1 to 8: up {win['n_up']} of {win['w']} (locked within {win['up_lo']:.1f}..{win['up_hi']:.1f}, "
+          f"both decisions {int(win['both'])}), {win['pp'] * 1e12:.2f} ps pp against 3 x {limit_pp * 1e12:.2f}: "
+          f"{'locked' if hold else 'NOT locked'}", flush=True)
     spur, power = spur_and_power(d, ref_c[0], ref_c[STEP_PRE], vdd)
     rel, half, tail_mean = step_response(e, STEP_PRE + 1, STEP_PS * 1e-12)
-    rows = ["compare,ref_edge_s,phase_error_s,response_steps"] + [
-        f"{k + 1},{ref_c[k]:.12e},{e[k]:.6e},{rel[k]:.5f}" for k in range(len(e))]
+    rows = ["compare,ref_edge_s,phase_error_s,response_steps,up,fine,vreg_v"] + [
+        f"{k + 1},{ref_c[k]:.12e},{e[k]:.6e},{rel[k]:.5f},{ups[k]},{codes[k]},{vreg_c[k]:.6f}" for k in range(len(e))]
     (Path(folder) / "step.csv").write_text("\n".join(rows) + "\n")
-    fig.update({"step_hold_pp_ps": measure.peak_to_peak(pre) * 1e12, "step_start_err_ps": e[0] * 1e12,
+    # the expected slew after the step at this corner: Kp_lo x LSB a cycle, plus the integral's ramp of
+    # Ki_lo x LSB a cycle per cycle, in ps of fb (one LSB held a cycle moves fb by t_lsb)
+    t_lsb = lsb / (N * FREF * FREF)
+    k0 = STEP_PRE + 1
+    slew = -float(np.polyfit(np.arange(8), e[k0:k0 + 8], 1)[0])       # measured: the pull-back a cycle
+    lin = linear_step(STEP_PS * 1e-12, t_lsb, KP_LO, KI_LO, STEP_PRE, STEP_CYCLES - STEP_PRE)
+    r_lin = (lin - np.mean(lin[:k0])) / (STEP_PS * 1e-12)
+    err_lin = step_err_pct(rel[k0:], r_lin[k0:])
+    print(f"# step: expected slew {KP_LO * t_lsb * 1e12:.3f} ps a cycle (Kp_lo x LSB) plus {KI_LO * t_lsb * 1e12:.4f} ps "
+          f"a cycle per cycle (Ki_lo x LSB); measured {slew * 1e12:.3f} ps a cycle over the 8 cycles after the step; "
+          f"against the linearised expectation (not the row's figure: the model bench's step_response is not "
+          f"wired in) {err_lin:.1f} %; code mean before the step {np.mean(codes[:k0]):.3f} against the preset "
+          f"{fine + frac / 256:.3f}", flush=True)
+    fig.update({"step_hold_pp_ps": win["pp"] * 1e12, "step_up_count": win["n_up"], "step_start_err_ps": e[0] * 1e12,
                 "step_half_cycles": half, "step_tail": tail_mean, "step_wall_s": wall_c,
-                "spur_dbc": spur, "power_mw": power * 1e3})
+                "step_slew_ps": slew * 1e12, "step_expect_slew_ps": KP_LO * t_lsb * 1e12,
+                "step_expect_ramp_ps": KI_LO * t_lsb * 1e12, "step_err_lin_pct": err_lin,
+                "step_code_mean_pre": float(np.mean(codes[:k0]))})
+    if hold:
+        fig.update({"spur_dbc": spur, "power_mw": power * 1e3})
+    else:   # R12: never a row's figure from an unlocked window
+        print(f"# spur {spur:.1f} dBc and power {power * 1e3:.2f} mW are from an UNLOCKED window: "
+              "printed as spur_unlocked_dbc and power_unlocked_mw, not as the rows' figures", flush=True)
+        fig.update({"spur_unlocked_dbc": spur, "power_unlocked_mw": power * 1e3})
     fig["locked"] = int(fig["settle_locked"] == 1 and ten_ok and hold)
     return fig
 
 
-def whole_path(folder, files, vdd, lib, state, band, fine, lsb):
+def whole_path(folder, files, vdd, lib, state, band, fine, lsb, frac=0):
     t_step = T_JUMP + MAX_TRACK_CYCLES * T + T / 4
     tstop = T_JUMP + (MAX_TRACK_CYCLES + STEP_AFTER + 0.25) * T
-    d, wall = loop_run(folder, files, vdd, lib, "whole", preset_writes(band, fine, True), [(t_step, STEP_PS * 1e-12)],
-                       tstop, ["v(ref)", "v(fb)", "v(out)", "v(loc)", "v(vreg)", "v(vdd)", "i(Vdd)", "v(o_lock)", "v(c_f0)"],
+    d, wall = loop_run(folder, files, vdd, lib, "whole", preset_writes(band, fine, True, frac), [(t_step, STEP_PS * 1e-12)],
+                       tstop, ["v(ref)", "v(fb)", "v(out)", "v(loc)", "v(vdd)", "i(Vdd)", "v(o_lock)"] + CONTROL_NETS,
                        state=state)
     j = judge_settle(d, T_JUMP, t_step, lsb, vdd)
     ref_c = compare_edges(ref_edges_of(d), MAX_TRACK_CYCLES - SPUR_CYCLES, SPUR_CYCLES + 1)
@@ -765,15 +912,20 @@ def main(argv=None):
     band, fine, lsb, law, f_meas, state = band_search(folder, files, vdd, state, f_out, f32)
     print(f"# run band: {time.time() - t0:.0f} s, band {band} fine {fine} ({f_meas / 1e9:.5f} GHz), "
           f"LSB {lsb / 1e6:.3f} MHz", flush=True)
-    figures = {"preset_band": band, "preset_fine": fine, "preset_err_lsb": (f_meas - f_out) / lsb,
+    # R13: the integral's fraction, so that the dithered code gives N x fref (written before FINE)
+    fine_w, frac = preset_fraction(fine, f_meas, lsb, f_out)
+    print(f"# preset: measured code {fine} at {f_meas / 1e9:.6f} GHz, LSB {lsb / 1e6:.3f} MHz: integral "
+          f"{{FINE, FRAC}} = {{{fine_w}, {frac}}} ({fine_w + frac / 256:.3f})", flush=True)
+    figures = {"preset_band": band, "preset_fine": fine_w, "preset_frac": frac, "preset_err_lsb": (f_meas - f_out) / lsb,
                "lsb_mhz": lsb / 1e6, "vreg_v": vreg}
     if args.whole:
-        figures.update(whole_path(folder, files, vdd, lib, state, band, fine, lsb))
+        figures.update(whole_path(folder, files, vdd, lib, state, band, fine_w, lsb, frac))
     else:
-        probe = probe_run(folder, files, vdd, lib, state, band, fine)
+        probe = probe_run(folder, files, vdd, lib, state, band, fine_w, frac)
         print(f"# run probe: fb's first edge {probe['e0'] * 1e12:.1f} ps after its reference edge", flush=True)
         figures["probe_err_ps"] = probe["e0"] * 1e12
-        figures.update(split_path(folder, files, vdd, lib, state, vreg, band, fine, lsb, law, f_meas, probe))
+        figures.update(split_path(folder, files, vdd, lib, state, vreg, band, fine_w, lsb, law, f_meas, probe, frac,
+                                  fine_m=fine))
     figures["bench_wall_s"] = time.time() - t_all
     if args.whole:
         print("# figures' runs: locked, spur_dbc, power_mw and the rest from run whole; presets from runs start, band_*, "

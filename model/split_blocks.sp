@@ -6,7 +6,7 @@
 * (18 static buffers: 41 s for 60 ns, the rest of the deck 5 s): here each is a delay.
 *
 * Between these blocks the nets carry numbers, not clocks:
-*   p0, loc, h   the DCO's instantaneous frequency in GHz, as a voltage (h: after the divide by 2)
+*   p0, loc, ckdiv the DCO's instantaneous frequency in GHz, as a voltage (ckdiv: after the divide by 2)
 *   dout         the feedback divider's phase, in fb cycles, as a voltage
 * and retime_beh turns that phase into fb's edges. p1, p2, out and the complements carry 0.
 *

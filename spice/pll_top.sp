@@ -15,6 +15,8 @@
 *   fb               retime.q, the feedback edge the detector compares with ref (observed)
 *   loc              obuf's local clock (observed)
 *   vreg             the ring's supply (observed)
+*   ckdiv            div2's q, fout/2: the clock of the logic's fast frequency counter (it was the
+*                    internal net h; its wire load is the net's {cwire*kc} below)
 *
 * Every control from the logic reaches its block through a kit BUFx2_ASAP7_75t_L on vdd (architecture,
 * section 2); the dco re-buffers each on vreg inside (R11). The detector gets d = fbb and db = fb (R1).
@@ -23,7 +25,7 @@
 * {cwire*kc}; the dummies' loads are ideal capacitors scaled by kc.
 
 .subckt pll_top refin out vdd vss c_b0 c_b1 c_b2 c_b3 c_b4 c_b5 c_f0 c_f1 c_f2 c_f3 c_f4 c_f5 c_f6
-+ c_en c_fast c_n0 c_n1 c_rstb ref up fb loc vreg
++ c_en c_fast c_n0 c_n1 c_rstb ref up fb loc vreg ckdiv
 
 * control buffers: kit cells on vdd (ports VSS VDD A Y)
 xbb0 vss vdd c_b0 b0 BUFx2_ASAP7_75t_L
@@ -51,8 +53,8 @@ xbbpd ref fbb fb up upb vdd vss bbpd
 xsfreg vdd vss en fast vreg sfreg
 xdco vreg vdd vss b0 b1 b2 b3 b4 b5 f0 f1 f2 f3 f4 f5 f6 p0 p1 p2 dco
 xobuf p0 out loc vdd vss obuf
-xdiv2 loc locb h hb vdd vss div2
-xdivn h rstb n0 n1 dout vdd vss divn
+xdiv2 loc locb ckdiv hb vdd vss div2
+xdivn ckdiv rstb n0 n1 dout vdd vss divn
 xretime loc dout fb fbb vdd vss retime
 
 * matched dummy loads on p1 and p2
@@ -94,7 +96,7 @@ cw_p1 p1 vss {cwire*kc}
 cw_p2 p2 vss {cwire*kc}
 cw_loc loc vss {cwire*kc}
 cw_lb locb vss {cwire*kc}
-cw_h h vss {cwire*kc}
+cw_h ckdiv vss {cwire*kc}
 cw_hb hb vss {cwire*kc}
 cw_do dout vss {cwire*kc}
 cw_out out vss {cwire*kc}

@@ -141,7 +141,7 @@ def test_step_response_refuses_a_step_of_the_wrong_sign_or_none():
 
 def test_reset_value_read_from_the_rtl():
     assert loop.rtl_reset_value("D_KP_LO") == 3
-    assert loop.rtl_reset_value("D_HI_LEN") == 128
+    assert loop.rtl_reset_value("D_HI_LEN") == 128 and loop.rtl_reset_value("D_KI_LO") == 3
     assert loop.KP_LO == pytest.approx(0.375)
 
 
@@ -178,3 +178,75 @@ def test_split_state_of_nothing_fails(tmp_path):
     with pytest.raises(loop.BenchError):
         loop.split_state(tmp_path, f)
 
+
+
+# --- R12: a locked window; R13: the preset's fraction; loop.step_err_pct -----------------------------
+
+def test_lock_window_needs_both_decisions_and_a_count_near_half():
+    e = np.array([1, 2, -1, -2, 1, 2, -1, -2]) * 1e-12
+    ok = loop.lock_window(e, [1, 1, 0, 0, 1, 1, 0, 0], 0, 2e-12)
+    assert ok["ok"] and ok["n_up"] == 4 and ok["up_lo"] == pytest.approx(2.5) and ok["up_hi"] == pytest.approx(5.5)
+    slewing = loop.lock_window(e, [0] * 8, 0, 2e-12)            # fb early in every cycle: slewing
+    assert not slewing["ok"] and not slewing["both"]
+    assert not loop.lock_window(e, [1, 1, 1, 1, 1, 1, 1, 0], 0, 2e-12)["ok"]   # 7 of 8: outside 3..5
+    assert not loop.lock_window(e, [1, 1, 0, 0, 1, 1, 0, 0], 1, 2e-12)["ok"]   # a slip
+    assert not loop.lock_window(e * 4, [1, 1, 0, 0, 1, 1, 0, 0], 0, 2e-12)["ok"]   # 12 ps pp > 3 x 2
+
+
+def test_lock_window_scales_the_detectors_band_to_64():
+    w = loop.lock_window(np.zeros(64), [1] * 20 + [0] * 44, 0, 1e-12)
+    assert w["up_lo"] == pytest.approx(20) and w["up_hi"] == pytest.approx(44) and w["ok"]
+    assert not loop.lock_window(np.zeros(64), [1] * 19 + [0] * 45, 0, 1e-12)["ok"]
+
+
+def test_up_decisions_read_the_latch_and_refuse_an_undecided_level():
+    t = np.linspace(0, 10 * T, 2001)
+    ref = T * np.arange(1, 9)
+    level = np.where((t // T) % 2 == 1, 0.7, 0.0)                 # high in odd periods
+    assert loop.up_decisions(t, level, ref, 0.7).tolist() == [1, 0, 1, 0, 1, 0, 1, 0]
+    with pytest.raises(ValueError):
+        loop.up_decisions(t, np.full_like(t, 0.35), ref, 0.7)
+    with pytest.raises(ValueError):
+        loop.up_decisions(t, level, ref + 5 * T, 0.7)
+
+
+def test_preset_fraction_known_answers_and_bad_inputs():
+    assert loop.preset_fraction(30, 4.0e9 - 0.25 * 1.6e6, 1.6e6, 4.0e9) == (30, 64)
+    assert loop.preset_fraction(30, 4.0e9 + 0.25 * 1.6e6, 1.6e6, 4.0e9) == (29, 192)   # above: one code down
+    with pytest.raises(ValueError):
+        loop.preset_fraction(30, 4.0e9, -1.6e6, 4.0e9)                                 # swapped LSB sign
+    with pytest.raises(ValueError):
+        loop.preset_fraction(127, 4.0e9 - 2e6, 1.6e6, 4.0e9)                           # past the top code
+    with pytest.raises(ValueError):
+        loop.preset_fraction(30, float("nan"), 1.6e6, 4.0e9)
+
+
+def test_linear_step_slews_at_kp_and_comes_back():
+    t_lsb, kp, ki = 1.58e-12, 0.375, 3 / 256
+    e = loop.linear_step(20e-12, t_lsb, kp, ki, 8, 32)
+    assert len(e) == 41 and np.ptp(e[:9]) < 3 * loop.limit_cycle_pp(1.58e6)
+    assert e[9] - e[8] == pytest.approx(-20e-12, abs=2 * kp * t_lsb)
+    slope = np.polyfit(np.arange(6), e[11:17], 1)[0]
+    assert slope == pytest.approx(kp * t_lsb, rel=0.35)          # pulled back at about Kp x LSB a cycle
+    assert e[-1] > e[9] + 15e-12                                    # and most of the way back in 32 cycles
+
+
+def test_step_err_pct_known_answer_factor_two_and_sign():
+    r = -0.9 ** np.arange(32)
+    assert loop.step_err_pct(r, r) == pytest.approx(0.0)
+    assert loop.step_err_pct(r + 0.1, r) == pytest.approx(10.0)     # an offset of a tenth of the step
+    assert loop.step_err_pct(r, 2 * r) == pytest.approx(100 * np.mean(np.abs(r.reshape(8, 4).mean(1))))
+    assert loop.step_err_pct(r, 2 * r) > 20                          # a factor 2 is caught
+    assert loop.step_err_pct(r, -r) == pytest.approx(2 * loop.step_err_pct(r, 0 * r))   # a swapped sign: twice the response
+    assert loop.step_err_pct(r, -r) > 50
+    dither = r + np.tile([0.1, 0.1, -0.1, -0.1], 8)                  # the limit cycle's dither averages out
+    assert loop.step_err_pct(dither, r) == pytest.approx(0.0, abs=1e-12)
+
+
+def test_step_err_pct_garbled_input_fails():
+    with pytest.raises(ValueError):
+        loop.step_err_pct(np.array([-1.0, np.nan, 0, 0]), np.zeros(4))
+    with pytest.raises(ValueError):
+        loop.step_err_pct(np.zeros(3), np.zeros(3))
+    with pytest.raises(ValueError):
+        loop.step_err_pct(np.zeros((4, 4)), np.zeros(16))

@@ -357,3 +357,13 @@ at tt with the logic's code and up saved: up = 0 (fb early) in all 40 cycles, be
 the code dithering 29/30 with its 30s thinning as the integral fell, as the logic should; yet the phase
 error held near -25 ps instead of ramping back, so the ring's frequency or refrx's edge timing moved
 against the code by about 0.5 ps a cycle. Open (`final_gear_response` in `signoff/pending`).
+
+**The ring's frequency depends on ngspice's largest step** (loop preset trials at tt, band 49 fine 30,
+from the operating point, run folders `h5explore/tt_49_30_*`). Symptom: a 5 ps and a 4 ps largest
+step stopped with "timestep too small, trouble with node refin" (at 2.1 and 22 ns); at 2.5 ps the ring
+read 4.015296 GHz over 32..40 ns against 4.017744 GHz at 1.25 ps in the same deck (2.4 MHz, 1.5 LSB at
+tt; 2.6 MHz over 24..32 ns). Cause: Gear integration's truncation error in the ring's phase at the
+larger step; refin's 25 ohm node with refrx's 1 pF coupling is too stiff for 4 ps and more. Fix: every
+transistor run of the loop bench takes the same 1.25 ps step (6.3 ms of ngspice a point at tt, against
+8.8 ms at 2.5 ps), so a code measured in one run holds in the next; the 50-steps-a-cycle reading of
+frequency is not used.
