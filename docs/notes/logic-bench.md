@@ -64,8 +64,13 @@ counted check).
 
 ## The logic fault
 
-`tests/faults/logic_lockdet_window.patch` (see its header) is a slip in the logic that a designer
-could make; applied to a copy, `benches/logic.py` must print `failures` above 0.
+`tests/faults/logic_lockdet_no_slip.patch` (a deliberate test bug; its header says so) leaves the
+slip count out of the lock detector's good-window test in `rtl/pll_lockdet.sv`, as before design
+review R3. Applied to a copy, the bench must print `failures` above 0: case 4 (a loop slipping
+with a beat of about 13 cycles, half its decisions up) and the `no_lock_while_slipping` checks are
+the ones aimed at it. Not yet shown by a run against a logic that passes the bench (the logic's
+sequencer was still being built when the bench was written: its FREQ state left band unknown at
+N = 12, so every case that needs lock failed with and without the patch alike).
 
 ## Failure notes
 
