@@ -13,8 +13,20 @@ The load is the DCO (spice/dco.sp, band 32 and fine 64 set through kit BUFx2 cel
 vdd). If the netlist holds no dco yet, a stand-in 3-inverter ring (about 3.5 mA at 0.45 V, 4 GHz at tt)
 plus a 0.5 mA DC sink is written into the run folder and used; a note on stderr says so.
 
-Prints: ripple_db, start_us, vreg_v, line_reg, iload_ma, power_mw (and load_is_dco). Exits
-non-zero if the simulation fails or any figure can't be measured.
+Then a small-signal run (.op, .dc, .ac) of sfreg alone with en = 1, fast = 0 and the ring replaced by
+a DC current sink equal to the ring's mean current in the transient: the settled vreg (vreg_dc_v),
+the DC line regulation (line_dc, vdd +/- 10 mV), the drop across Rf from the gate node's leakage
+(g_drop_uv), the vdd -> vreg transfer at each decade from 100 Hz to 100 MHz (tf_db_100 ... tf_db_100m),
+the gate's pole (fg_hz: |v(g)/v(vdd)| 3 dB under its 10 Hz value), and the transfer at 100 MHz
+against the transient's ripple_db (ac_minus_tran_db; more than 3 dB apart fails the bench). In the
+same deck, apart from the regulator: the start switch alone (64-fin NMOS off, gate 0, drain at vdd,
+source at g's voltage: sw_off_pa) and the former 64-fin PMOS fast switch (gate at vdd, 1 mV across
+at g's voltage: pmos_off_ns, its off-conductance).
+
+The transient's line_reg is now the vdd step's effect 400 ns later (the gate filter's corner is far
+below, so it reads the follower's drain and Cgd paths, not the DC regulation).
+Prints: ripple_db, start_us, vreg_v, line_reg, iload_ma, power_mw (and load_is_dco), and the
+small-signal figures above. Exits non-zero if a simulation fails or any figure can't be measured.
 """
 
 import math
@@ -88,6 +100,101 @@ def window_mean(t, x, t0, t1):
     if m.sum() < 10:
         raise ValueError(f"window {t0:g}..{t1:g} s holds {m.sum()} samples")
     return float(np.trapezoid(x[m], t[m]) / (t[m][-1] - t[m][0]))
+
+
+AC_DECADES = [(100.0, "100"), (1e3, "1k"), (1e4, "10k"), (1e5, "100k"), (1e6, "1m"), (1e7, "10m"),
+              (1e8, "100m")]
+
+
+def ac_figures(freq, h_vreg, h_g):
+    """Transfer at each decade (dB, log-interpolated) and the gate pole: the first frequency where
+    |h_g| falls 3 dB under its value at the lowest frequency. Raises on a missing, unsorted or short
+    sweep, or when the pole is not inside it."""
+    freq, h_vreg, h_g = (np.asarray(a, float) for a in (freq, h_vreg, h_g))
+    if freq.size < 10 or freq.shape != h_vreg.shape or freq.shape != h_g.shape:
+        raise ValueError("ac sweep missing or of unequal lengths")
+    if np.any(np.diff(freq) <= 0) or np.any(~np.isfinite(h_vreg)) or np.any(~np.isfinite(h_g)) \
+            or np.any(h_vreg <= 0) or np.any(h_g <= 0):
+        raise ValueError("ac sweep not increasing or not finite and positive")
+    lf = np.log10(freq)
+    out = {}
+    for f, name in AC_DECADES:
+        if not freq[0] <= f <= freq[-1]:
+            raise ValueError(f"ac sweep does not reach {f:g} Hz")
+        out[f"tf_db_{name}"] = float(np.interp(math.log10(f), lf, 20 * np.log10(h_vreg)))
+    g_db = 20 * np.log10(h_g / h_g[0])
+    below = np.flatnonzero(g_db <= -3.0)
+    if below.size == 0 or below[0] == 0:
+        raise ValueError("the gate's pole is not inside the ac sweep")
+    k = below[0]
+    out["fg_hz"] = float(10 ** np.interp(-3.0, [g_db[k], g_db[k - 1]], [lf[k], lf[k - 1]]))
+    return out
+
+
+def small_signal_deck(hdr, cells, kit, vdd, iload):
+    return f"""* sfreg small-signal run: en = 1, fast = 0, the ring as a DC current sink (written by benches/sfreg.py)
+.include {hdr}
+.include {cells}
+.include {kit}
+vsup vdd 0 dc {vdd:.6g} ac 1
+vhi en_in 0 dc {vdd:.6g}
+vlo fast_in 0 dc 0
+xbuf_en 0 vdd en_in en BUFx2_ASAP7_75t_L
+xbuf_fast 0 vdd fast_in fast BUFx2_ASAP7_75t_L
+xreg vdd 0 en fast vreg sfreg
+iload vreg 0 dc {iload:.6g}
+* apart: the start switch alone, off as in sfreg (gate 0, drain at vdd, source at g's voltage), and
+* the former fast switch (64-fin PMOS, gate at vdd) with 1 mV across it at g's voltage
+vgs1 gs1 0 dc 0.65
+vam1 gs1 s1 dc 0
+nsw1 vdd 0 s1 0 nmos_lvt l=20n nfin=64
+vgs2 gs2 0 dc 0.65
+vgs3 gs3 0 dc 0.649
+vam2 gs2 s2 dc 0
+npsw s2 vdd gs3 vdd pmos_lvt l=20n nfin=64
+.control
+set wr_singlescale
+set wr_vecnames
+op
+let vg = v(xreg.g)
+alter vgs1 dc = vg
+alter vgs2 dc = vg
+alter vgs3 dc = vg - 1m
+op
+print v(vreg) v(xreg.g) v(xreg.d) i(vam1) i(vam2)
+dc vsup {vdd - 0.01:.6g} {vdd + 0.01:.6g} 0.01
+print v(vreg)
+ac dec 20 10 1e9
+let hv = mag(v(vreg))
+let hg = mag(v(xreg.g))
+wrdata sfreg_ac.txt hv hg
+.endc
+.end
+"""
+
+
+def small_signal(folder, hdr, cells, kit, vdd, iload):
+    log = spice.run(small_signal_deck(hdr, cells, kit, vdd, iload), folder, "sfreg_ac", timeout=600)
+    def val(name, text=log):
+        hits = re.findall(rf"(?m)^\s*{re.escape(name)}\s*=\s*(\S+)", text)
+        if not hits:
+            raise spice.SpiceError(f"sfreg_ac: no {name} in the log")
+        return [float(h) for h in hits]
+    vreg_dc = val("v(vreg)")[0]
+    g, d = val("v(xreg.g)")[0], val("v(xreg.d)")[0]
+    sw, pm = val("i(vam1)")[0], val("i(vam2)")[0]
+    sweep = re.search(r"(?s)Index\s+v-sweep\s+v\(vreg\)\s*-+\s*(.*?)(\n\s*\n|$)", log)
+    if not sweep:
+        raise spice.SpiceError("sfreg_ac: no dc sweep table in the log")
+    rows = [r.split() for r in sweep.group(1).strip().splitlines() if r.split()[:1] and r.split()[0].isdigit()]
+    if len(rows) != 3:
+        raise spice.SpiceError(f"sfreg_ac: dc sweep has {len(rows)} points, not 3")
+    vs, vr = [float(r[1]) for r in rows], [float(r[2]) for r in rows]
+    w = spice.read_wrdata(folder / "sfreg_ac.txt")
+    out = ac_figures(w["frequency"], w["hv"], w["hg"])
+    out.update(vreg_dc_v=vreg_dc, line_dc=(vr[2] - vr[0]) / (vs[2] - vs[0]), g_drop_uv=(d - g) * 1e6,
+               sw_off_pa=abs(sw) * 1e12, pmos_off_ns=abs(pm) / 1e-3 * 1e9)
+    return out
 
 
 def deck(hdr, cells, kit, standin, vdd):
@@ -214,6 +321,16 @@ def main():
     print(f"power_mw = {power * 1e3:.3f}")
     print(f"f_ring_ghz = {f_ring * 1e-9:.3f}")
     print(f"load_is_dco = {int(has_dco)}")
+
+    ss = small_signal(folder, hdr, cells, kit, vdd, iload)
+    for k, v in ss.items():
+        print(f"{k} = {v:.6g}")
+    diff = ss["tf_db_100m"] - ripple_db
+    print(f"ac_minus_tran_db = {diff:.3f}")
+    print(f"vreg_creep_mv = {(vreg_v - ss['vreg_dc_v']) * 1e3:.3f}")
+    if abs(diff) > 3.0:
+        raise spice.SpiceError(f"ac transfer at 100 MHz ({ss['tf_db_100m']:.1f} dB) and the transient's "
+                               f"({ripple_db:.1f} dB) differ by more than 3 dB")
 
 
 if __name__ == "__main__":

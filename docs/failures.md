@@ -367,3 +367,13 @@ larger step; refin's 25 ohm node with refrx's 1 pF coupling is too stiff for 4 p
 transistor run of the loop bench takes the same 1.25 ps step (6.3 ms of ngspice a point at tt, against
 8.8 ms at 2.5 ps), so a code measured in one run holds in the next; the 50-steps-a-cycle reading of
 frequency is not used.
+
+## sfreg: a 1 kHz gate filter cannot be started by a plain switch across Rf
+Symptom: the 64-fin PMOS fast switch across Rf reads 845 nS off at ff, 125 C (regulator bench, run
+`sfreg/ff`, pmos_off_ns), 1.2 Mohm against the 7.5 Mohm that a 0.4 kHz corner needs; device runs give
+Ron 8.3 kohm a fin at ss and 23 nS a fin off at ff, so no size or stack of it meets a 0.4 us start
+and a corner near 1 kHz at once (Ron x Goff about 2e-4, against about 1e-5 needed).
+Cause: the switch's S/D sit near 0.65 V with its gate at vdd: only 0.05 to 0.09 V of reverse Vgs.
+Fix: a bootstrapped NMOS start switch (off at Vgs = -0.65 V) fed by an 8 x copy of the divider and
+replica during fast; the en pull-down's source lifted to vdd when on. Gear then stalled at en's edge
+until every new net carried its cwire.
