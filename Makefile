@@ -2,7 +2,7 @@
 PYTHON ?= python3
 BUILD  := build
 
-.PHONY: all test unit cosim loop-whole model logic-bench clean
+.PHONY: all test unit cosim loop-whole model logic-bench reset-test clean
 
 all: cosim
 
@@ -18,7 +18,7 @@ unit:
 # the registers of the two-state model.
 COSIM_DIR := $(BUILD)/cosim
 COSIM_SO  := $(COSIM_DIR)/pll_ctrl_cosim.so
-COSIM_SRC := rtl/pll_ctrl_cosim.sv rtl/pll_ctrl.sv
+COSIM_SRC := rtl/pll_ctrl_cosim.sv $(filter-out rtl/pll_ctrl_cosim.sv,$(wildcard rtl/*.sv))
 
 cosim: $(COSIM_SO)
 
@@ -52,6 +52,18 @@ $(MODEL_VVP): $(MODEL_SRC) Makefile
 # folder build/runs/logic_bench).
 logic-bench:
 	$(PYTHON) benches/logic.py
+
+# The logic's reset test (tb/pll_ctrl_reset_tb.sv), Icarus four-state: prints `reset_x = N`, the
+# unknown output bits after reset (0 to pass); benches/logic.py reads it.
+RESET_VVP := $(BUILD)/reset/pll_ctrl_reset_tb.vvp
+RTL_SRC   := $(filter-out rtl/pll_ctrl_cosim.sv,$(wildcard rtl/*.sv))
+
+reset-test: $(RESET_VVP)
+	vvp -n $(RESET_VVP)
+
+$(RESET_VVP): tb/pll_ctrl_reset_tb.sv $(RTL_SRC) Makefile
+	mkdir -p $(dir $@)
+	iverilog -g2012 -s pll_ctrl_reset_tb -o $@ tb/pll_ctrl_reset_tb.sv $(RTL_SRC)
 
 clean:
 	rm -rf $(BUILD)

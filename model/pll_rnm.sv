@@ -28,7 +28,7 @@
 `timescale 1ps/1fs
 
 module pll_rnm;
-  logic       rstb = 1'b0, wr = 1'b0;
+  logic       rstb = 1'b1, wr = 1'b0;   // rstb falls at 1 ps (below): an edge, see there
   logic [3:0] addr = 4'h0;
   logic [7:0] wdata = 8'h00;
   logic [7:0] rdata;
@@ -201,8 +201,10 @@ module pll_rnm;
   end
 
   // ---- reset release and the timed knobs ----
+  // rstb falls at 1 ps, a real edge: a variable's initial value makes no event, and the fast
+  // counter's flops see no clock while the DCO is off, so only the asynchronous edge resets them
   initial begin
-    #1;
+    #1 rstb = 1'b0;
     #((rstb_release_s * 1.0e12) - 1.0) rstb = 1'b1;
   end
   initial begin

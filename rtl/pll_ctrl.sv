@@ -1,77 +1,83 @@
 // pll_ctrl: the loop's logic, clocked by ref (250 MHz), asynchronous active-low reset rstb.
 //
-// First cut. It holds the register block, the proportional-integral filter with its first-order
-// delta-sigma modulator, a first-cut lock detector and the sequence
-//   RESET -> REG_ON -> TRACK_HI -> TRACK_LO.
-// The band search (SEARCH), the frequency-count acquisition (FREQ), the fb-ref slip count and the
-// ERROR state come later; their state codes are reserved below and the places they fit are marked
-// "later:".
+// Blocks, one a file: pll_regs (registers and read-back), pll_fcount (a Gray counter in a foreign
+// clock domain, synchronised into ref: one on ckdiv, one on fb), pll_acq (band search and
+// frequency acquisition), pll_pi (proportional-integral filter, delta-sigma, the fine code
+// register), pll_lockdet (lock detector). The sequencer is here.
 //
-// Register map (write only in this cut; wr, addr, wdata sampled on ref's rising edge):
-//   addr  name    bits   default        meaning
-//   0x0   CTRL    [1:0]  -              an action, not stored: bit 0 TRK = 1 jumps at once to tracking
-//                                       from the preset codes (regulator on, divider released), for
-//                                       short transistor runs started from preset codes and voltages;
-//                                       bit 1 TRK_HI: that jump enters the high gear, else the final
-//   0x1   NSEL    [1:0]  2              N/2 = 6 + nsel (N = 12, 14, 16, 18); default N = 16, 4.0 GHz
-//   0x2   BAND    [5:0]  32             preset band code (mid bank)
-//   0x3   FINE    [6:0]  64             preset fine code (mid DAC); a write also reloads the integral
-//   0x4   KP_HI   [7:0]  0x40 = 8.0     high-gear Kp, fine LSBs, unsigned Q5.3
-//   0x5   KI_HI   [7:0]  0x40 = 0.25    high-gear Ki, fine LSBs, unsigned Q0.8 (Kp_hi / 32)
-//   0x6   KP_LO   [7:0]  0x03 = 0.375   final-gear Kp, fine LSBs, unsigned Q5.3
-//   0x7   KI_LO   [7:0]  0x03 = 3/256   final-gear Ki, fine LSBs, unsigned Q0.8 (Kp_lo / 32)
-//   0x8   HI_LEN  [7:0]  128            high-gear length in ref cycles (0: straight to the final gear)
-//   0x9..0xF             reserved (later: lock-window thresholds, error and state read-back)
+// ---- Sequence and cycle counts (ref cycles, 4 ns each) ---------------------------------------
+//   RESET     1 cycle after rstb rises: codes at their presets, regulator off, divider in reset
+//   REG_ON    100 cycles (0.4 us): reg_en = 1, reg_fast = 1 for the first 25 (100 ns); divider held
+//   SEARCH    6 trials x 37 = 222 cycles (0.89 us), + 37 for an end test at the bank's ends
+//             (pll_acq): binary band search by frequency count, divider running (fb feeds the slow
+//             count); ERROR when no band reaches the target (end tests)
+//   FREQ      11 + 133 = 144 cycles (0.58 us) when the first window passes, + 48 to 144 for each
+//             window that does not, + 133 for each band step (pll_acq); divider running; ERROR at the
+//             outward rail of an end band. Its fine code loads the integral.
+//   TRACK_HI  HI_LEN cycles (128, 0.51 us) in the high gear. Entered from FREQ, the divider is held
+//             in reset for the first cycle and released (div_rstb = 0 for one reference cycle), so fb
+//             starts aligned with ref; the filter holds for 2 cycles (until the detector sees the
+//             first aligned fb edge), then runs.
+//   TRACK_LO  the final gear; lock after two good 64-cycle windows: 128 cycles (0.51 us) at the least,
+//             192 when the gear change spoils the first window (pll_lockdet)
+//   ERROR     holds, error = 1, until a write to NSEL (-> SEARCH)
+// Reset release to lock: 1 + 100 + 222 + 144 + 128 + 128 = 723 cycles (2.89 us) when FREQ passes its
+// first window and lock comes with the first two windows; 723 + 48 + 64 = 835 (3.34 us) with one
+// failed FREQ window at cycle 32 and a spoilt first lock window. Against the limit of 4 us.
+//
+// Restarts at SEARCH (lock cleared): a write to NSEL in any state after REG_ON; a failed attempt:
+// loss of lock (pll_lockdet: a slip, a window outside 32 +/- 24, the fine code at a rail), no lock in
+// 8 final-gear windows or the fine code at a rail before lock, FREQ without an end in 8 windows or
+// an outward rail that would step the band back. The third failed attempt running is ERROR (cause 4);
+// the integral at the outward rail of an end band in the final gear is ERROR at once (cause 1 or 2);
+// the count clears on lock and on each write to NSEL. A write to NSEL leaves ERROR.
+//
+// CTRL bit 0 (any state but ERROR) jumps at once to TRACK_HI (bit 1 = 1) or TRACK_LO from the
+// preset codes (BAND, {FINE, FRAC} into the integral), with the regulator on (no fast start) and the
+// divider released at once (no reset pulse): for transistor runs started from preset codes.
 //
 // Detector sense: up = bbpd q = 1 when fb was low at ref's rising edge (fb late): raise the code.
 // up is sampled on ref's falling edge, mid-cycle, clear of the detector's decision that follows each
 // rising edge; the code then changes on the next rising edge: one ref cycle from the detector's ref
-// edge to the code change.
+// edge to the code change. That path, from the falling-edge flop through the filter's adders to the
+// fine register, is a half-cycle (2 ns) path.
+//
+// Register map: pll_regs (header). Reset values are set here (loop benches read D_KP_LO and D_HI_LEN
+// from this file).
 
-module pll_ctrl (
-  input  logic       ref_clk,   // ref, the reference clock, 250 MHz (`ref` is a keyword of SystemVerilog)
-  input  logic       rstb,      // asynchronous reset, active low
-  input  logic       up,        // bbpd q: 1 = fb late, raise the code
-  input  logic       fb,        // retime q: the fb edges (slow count, slip count)
-  input  logic       ckdiv,     // div2 q, fout/2: the fast frequency counter's clock
-  input  logic       wr,        // register write strobe
-  input  logic [3:0] addr,      // register address
-  input  logic [7:0] wdata,     // register write data
-  output logic [7:0] rdata,     // read-back of the register at addr (combinational from addr)
-  output logic [5:0] band,      // DCO band code
-  output logic [6:0] fine,      // DCO fine code (delta-sigma dithered)
-  output logic       reg_en,    // regulator enable
-  output logic       reg_fast,  // regulator fast start (filter R shorted)
-  output logic [1:0] nsel,      // divider select, N/2 = 6 + nsel
-  output logic       div_rstb,  // divider reset, active low
-  output logic       lock,      // lock flag
-  output logic       error,     // error flag
-  output logic [2:0] state      // sequencer state (codes below)
+module pll_ctrl #(
+  parameter int unsigned FW = 7     // fine word width (the DCO's fine DAC)
+) (
+  input  logic          ref_clk,   // ref, the reference clock, 250 MHz (`ref` is a keyword of SystemVerilog)
+  input  logic          rstb,      // asynchronous reset, active low
+  input  logic          up,        // bbpd q: 1 = fb late, raise the code
+  input  logic          fb,        // retime q: the fb edges (slow count, slip count)
+  input  logic          ckdiv,     // div2 q, fout/2: the fast frequency counter's clock
+  input  logic          wr,        // register write strobe
+  input  logic [3:0]    addr,      // register address
+  input  logic [7:0]    wdata,     // register write data
+  output logic [7:0]    rdata,     // read-back of the register at addr (combinational from addr)
+  output logic [5:0]    band,      // DCO band code
+  output logic [FW-1:0] fine,      // DCO fine code (delta-sigma dithered while tracking)
+  output logic          reg_en,    // regulator enable
+  output logic          reg_fast,  // regulator fast start (filter R shorted)
+  output logic [1:0]    nsel,      // divider select, N/2 = 6 + nsel
+  output logic          div_rstb,  // divider reset, active low
+  output logic          lock,      // lock flag
+  output logic          error,     // error flag
+  output logic [2:0]    state      // sequencer state (codes below)
 );
 
-  // ---- state codes ------------------------------------------------------------------------
-  /* verilator lint_off UNUSEDPARAM */
+  // ---- state codes ----------------------------------------------------------------------------
   localparam logic [2:0] S_RESET    = 3'd0;
   localparam logic [2:0] S_REG_ON   = 3'd1;
-  localparam logic [2:0] S_SEARCH   = 3'd2;  // later: binary band search (R2, R4)
-  localparam logic [2:0] S_FREQ     = 3'd3;  // later: frequency-count acquisition (R2, R4)
+  localparam logic [2:0] S_SEARCH   = 3'd2;
+  localparam logic [2:0] S_FREQ     = 3'd3;
   localparam logic [2:0] S_TRACK_HI = 3'd4;
   localparam logic [2:0] S_TRACK_LO = 3'd5;
-  localparam logic [2:0] S_ERROR    = 3'd7;  // later: ERROR (R4)
-  /* verilator lint_on UNUSEDPARAM */
+  localparam logic [2:0] S_ERROR    = 3'd7;
 
-  // ---- register addresses -----------------------------------------------------------------
-  localparam logic [3:0] A_CTRL   = 4'h0;
-  localparam logic [3:0] A_NSEL   = 4'h1;
-  localparam logic [3:0] A_BAND   = 4'h2;
-  localparam logic [3:0] A_FINE   = 4'h3;
-  localparam logic [3:0] A_KP_HI  = 4'h4;
-  localparam logic [3:0] A_KI_HI  = 4'h5;
-  localparam logic [3:0] A_KP_LO  = 4'h6;
-  localparam logic [3:0] A_KI_LO  = 4'h7;
-  localparam logic [3:0] A_HI_LEN = 4'h8;
-
-  // ---- reset defaults (reasons in the design notes) -----------------------------------------
+  // ---- reset values (reasons in the design notes) -----------------------------------------------
   localparam logic [1:0] D_NSEL   = 2'd2;      // N = 16: 4.0 GHz from 250 MHz
   localparam logic [5:0] D_BAND   = 6'd32;     // middle of the 64-band bank
   localparam logic [6:0] D_FINE   = 7'd64;     // middle of the 7-bit fine DAC
@@ -82,251 +88,198 @@ module pll_ctrl (
   localparam logic [7:0] D_KP_LO  = 8'h03;     // 0.375 LSB: final-gear bandwidth 9 MHz at 1.5 MHz/LSB
   localparam logic [7:0] D_KI_LO  = 8'h03;     // 3/256 LSB: Kp_lo / 32
   localparam logic [7:0] D_HI_LEN = 8'd128;    // 0.51 us: pulls in half a fb period of phase
+  localparam logic [7:0] D_FRAC   = 8'h00;     // the integral's preset fraction (R13): none
 
-  // ---- sequencer timing -----------------------------------------------------------------------
+  // ---- sequencer timing ---------------------------------------------------------------------------
   localparam int unsigned REG_FAST_CYC = 25;   // 100 ns of fast regulator start
   localparam int unsigned REG_ON_CYC   = 100;  // 0.4 us regulator start in all (budget)
+  localparam logic [1:0]  HOLD_CYC     = 2'd2; // filter holds after the divider's restart
 
-  // ---- filter word: fine LSBs with FB fractional bits ----------------------------------------
-  localparam int unsigned FB = 8;              // fractional bits below the fine LSB
-  localparam int unsigned WW = 7 + FB;         // unsigned word width: 0 .. 127 + 255/256
-  localparam int unsigned SW = WW + 2;         // signed width for sums before the clamp
-  localparam logic signed [SW-1:0] WMAX = SW'((1 << WW) - 1);
+  // ---- counter widths -----------------------------------------------------------------------------
+  localparam int unsigned FCW = 12;  // fast count: at most 28 counts a ref cycle (7 GHz), 3584 in 128
+  localparam int unsigned SCW = 10;  // slow count: at most 4.6 fb edges a ref cycle, 593 in 128
 
-  // ---- lock detector (R3, first cut; later: thresholds from registers, the fb-ref slip count) --
-  localparam logic [6:0] UP_LO_LOCK = 7'd20;   // 32 - 12
-  localparam logic [6:0] UP_HI_LOCK = 7'd44;   // 32 + 12
-  localparam logic [6:0] UP_LO_LOSS = 7'd8;    // 32 - 24
-  localparam logic [6:0] UP_HI_LOSS = 7'd56;   // 32 + 24
-  localparam logic [6:0] MOVE_MAX   = 7'd4;    // integral code spread in a window, LSB
+  // ---- registers ------------------------------------------------------------------------------------
+  logic [1:0]    r_nsel;
+  logic [5:0]    r_band;
+  logic [FW-1:0] r_fine;
+  logic [7:0]    r_kp_hi, r_ki_hi, r_kp_lo, r_ki_lo, r_hi_len, r_frac;
+  logic          w_ctrl, w_nsel, w_band, w_fine;
 
-  // ---- registers ------------------------------------------------------------------------------
-  logic [1:0] r_nsel;
-  logic [5:0] r_band;
-  logic [6:0] r_fine;
-  logic [7:0] r_kp_hi, r_ki_hi, r_kp_lo, r_ki_lo;
-  logic [7:0] r_hi_len;
+  logic [2:0]    st, st_n;
+  logic [1:0]    fails;
+  logic [2:0]    cause_q;
+  logic [FW-1:0] freq_code;
+  logic          freq_done;
+  logic          lock_d;
+  logic [5:0]    band_q;
+  logic [FW-1:0] fine_pi;
+  logic [FW-1:0] icode;          // the integral's integer code
 
-  wire w_ctrl = wr && (addr == A_CTRL);
-  wire w_nsel = wr && (addr == A_NSEL);
-  wire w_fine = wr && (addr == A_FINE);
+  pll_regs #(
+    .FW(FW), .D_NSEL(D_NSEL), .D_BAND(D_BAND), .D_FINE(FW'(D_FINE)), .D_KP_HI(D_KP_HI),
+    .D_KI_HI(D_KI_HI), .D_KP_LO(D_KP_LO), .D_KI_LO(D_KI_LO), .D_HI_LEN(D_HI_LEN), .D_FRAC(D_FRAC)
+  ) u_regs (
+    .ref_clk, .rstb, .wr, .addr, .wdata, .rdata,
+    .r_nsel, .r_band, .r_fine, .r_kp_hi, .r_ki_hi, .r_kp_lo, .r_ki_lo, .r_hi_len, .r_frac,
+    .w_ctrl, .w_nsel, .w_band, .w_fine,
+    .st_state(st), .st_lock(lock_d), .st_error(st == S_ERROR), .st_band(band_q), .st_fine(fine_pi),
+    .st_fails(fails), .st_cause(cause_q), .st_freq_code(freq_code), .st_freq_done(freq_done)
+  );
 
-  always_ff @(posedge ref_clk or negedge rstb) begin
-    if (!rstb) begin
-      r_nsel   <= D_NSEL;
-      r_band   <= D_BAND;
-      r_fine   <= D_FINE;
-      r_kp_hi  <= D_KP_HI;
-      r_ki_hi  <= D_KI_HI;
-      r_kp_lo  <= D_KP_LO;
-      r_ki_lo  <= D_KI_LO;
-      r_hi_len <= D_HI_LEN;
-    end else if (wr) begin
-      case (addr)
-        A_CTRL:   ;                    // an action, not stored (later: read-back)
-        A_NSEL:   r_nsel   <= wdata[1:0];
-        A_BAND:   r_band   <= wdata[5:0];
-        A_FINE:   r_fine   <= wdata[6:0];
-        A_KP_HI:  r_kp_hi  <= wdata;
-        A_KI_HI:  r_ki_hi  <= wdata;
-        A_KP_LO:  r_kp_lo  <= wdata;
-        A_KI_LO:  r_ki_lo  <= wdata;
-        A_HI_LEN: r_hi_len <= wdata;
-        default: ;
-      endcase
-    end
-  end
-
-  // ---- detector sample: ref's falling edge, mid-cycle ----------------------------------------
+  // ---- detector sample: ref's falling edge, mid-cycle ------------------------------------------------
   logic up_s;
   always_ff @(negedge ref_clk or negedge rstb) begin
     if (!rstb) up_s <= 1'b0;
     else       up_s <= up;
   end
 
-  // ---- sequencer --------------------------------------------------------------------------------
-  logic [2:0] st, st_n;
+  // ---- frequency counts (R2) ------------------------------------------------------------------------
+  logic [FCW-1:0] fast_cnt;
+  logic [SCW-1:0] slow_cnt;
+
+  pll_fcount #(.W(FCW), .NEG_FIRST(1'b0)) u_fast (
+    .cnt_clk(ckdiv), .ref_clk, .rstb, .bin(fast_cnt));
+  pll_fcount #(.W(SCW), .NEG_FIRST(1'b1)) u_slow (
+    .cnt_clk(fb), .ref_clk, .rstb, .bin(slow_cnt));
+
+  // ---- acquisition ------------------------------------------------------------------------------------
+  logic          acq_start, acq_in_freq, acq_done, acq_fail, acq_err;
+  logic [5:0]    acq_band;
+  logic [FW-1:0] acq_code;
+  logic [2:0]    acq_cause;
+
+  wire acquiring = (st == S_SEARCH) || (st == S_FREQ);
+
+  pll_acq #(.FW(FW), .FCW(FCW), .SCW(SCW)) u_acq (
+    .ref_clk, .rstb, .start(acq_start), .en(acquiring), .half(4'd6 + {2'd0, r_nsel}),
+    .fast(fast_cnt), .slow(slow_cnt), .band(acq_band), .code(acq_code), .in_freq(acq_in_freq),
+    .done(acq_done), .fail(acq_fail), .err(acq_err), .cause(acq_cause)
+  );
+
+  // ---- sequencer ---------------------------------------------------------------------------------------
   logic [6:0] reg_cnt;        // cycles in REG_ON
   logic [7:0] hi_cnt;         // cycles left in TRACK_HI
-  logic       lock_q;
-  logic       lock_loss;      // from the lock detector: lost lock this cycle
-  logic       restart;        // later: back to SEARCH; in this cut, back to the high gear
+  logic [1:0] hold_cnt;       // filter hold cycles left after the divider's restart
+  logic       div_rstb_q;
+  logic       ld_loss, ld_fail;
 
-  wire tracking = (st == S_TRACK_HI) || (st == S_TRACK_LO);
-  wire jump     = w_ctrl && wdata[0];
-  wire jump_hi  = wdata[1];
-  assign restart = tracking && ((w_nsel && (wdata[1:0] != r_nsel)) || lock_loss);
+  wire tracking  = (st == S_TRACK_HI) || (st == S_TRACK_LO);
+  wire after_reg = acquiring || tracking || (st == S_ERROR);
+  wire jump      = w_ctrl && wdata[0] && (st != S_ERROR);
+  wire jump_hi   = wdata[1];
+  wire nsel_rst  = w_nsel && after_reg;                 // a write to NSEL: restart at SEARCH
+  // the integral at the outward rail of an end band in the final gear: the loop wants a code beyond
+  // the bank's last, so no band reaches the target (causes 1 and 2, as the search's end tests). The
+  // frequency count can't see this when the target lies within FREQ's +/- 1 count of the end code.
+  wire end_rail  = (st == S_TRACK_LO) && (((band_q == 6'd63) && (icode == '1)) ||
+                                          ((band_q == 6'd0)  && (icode == '0)));
+  wire att_fail  = !end_rail &&
+                   ((acquiring && acq_fail) || ((st == S_TRACK_LO) && (ld_loss || ld_fail)));
+  wire third     = att_fail && (fails == 2'd2);
+  wire to_track  = (r_hi_len != 8'd0);                  // HI_LEN = 0 skips the high gear
 
   always_comb begin
     st_n = st;
     case (st)
       S_RESET:    st_n = S_REG_ON;
-      S_REG_ON:   if (reg_cnt == 7'(REG_ON_CYC - 1))
-                    st_n = (r_hi_len == 8'd0) ? S_TRACK_LO : S_TRACK_HI;  // later: S_SEARCH
-      S_TRACK_HI: if (restart) st_n = S_TRACK_HI;
-                  else if (hi_cnt <= 8'd1) st_n = S_TRACK_LO;
-      S_TRACK_LO: if (restart) st_n = (r_hi_len == 8'd0) ? S_TRACK_LO : S_TRACK_HI;
-      default:    st_n = S_RESET;  // reserved codes: SEARCH, FREQ, ERROR (later)
+      S_REG_ON:   if (reg_cnt == 7'(REG_ON_CYC - 1)) st_n = S_SEARCH;
+      S_SEARCH,
+      S_FREQ:     if (acq_err || third)   st_n = S_ERROR;
+                  else if (acq_fail)      st_n = S_SEARCH;
+                  else if (acq_done)      st_n = to_track ? S_TRACK_HI : S_TRACK_LO;
+                  else if (acq_in_freq)   st_n = S_FREQ;
+      S_TRACK_HI: if (hi_cnt <= 8'd1) st_n = S_TRACK_LO;
+      S_TRACK_LO: if (third || end_rail) st_n = S_ERROR;
+                  else if (att_fail) st_n = S_SEARCH;
+      S_ERROR:    st_n = S_ERROR;
+      default:    st_n = S_RESET;                    // code 6 is not used
     endcase
-    if (jump) st_n = jump_hi ? S_TRACK_HI : S_TRACK_LO;
+    if (nsel_rst) st_n = S_SEARCH;
+    if (jump)     st_n = jump_hi ? S_TRACK_HI : S_TRACK_LO;
   end
+
+  // a new search on every entry to SEARCH, and on a restart from SEARCH itself
+  assign acq_start = (st_n == S_SEARCH) && ((st != S_SEARCH) || nsel_rst || acq_fail);
+  wire   from_freq = (st == S_FREQ) && (st_n == S_TRACK_HI || st_n == S_TRACK_LO) && !jump;
 
   always_ff @(posedge ref_clk or negedge rstb) begin
     if (!rstb) begin
-      st      <= S_RESET;
-      reg_cnt <= 7'd0;
-      hi_cnt  <= 8'd0;
+      st         <= S_RESET;
+      reg_cnt    <= '0;
+      hi_cnt     <= '0;
+      hold_cnt   <= '0;
+      div_rstb_q <= 1'b0;
+      fails      <= '0;
+      cause_q    <= '0;
+      freq_code  <= D_FINE;
+      freq_done  <= 1'b0;
+      band_q     <= D_BAND;
     end else begin
-      st      <= st_n;
-      reg_cnt <= (st == S_REG_ON) ? reg_cnt + 7'd1 : 7'd0;
-      if (st_n == S_TRACK_HI && (st != S_TRACK_HI || restart || jump))
+      st         <= st_n;
+      reg_cnt    <= (st == S_REG_ON) ? reg_cnt + 7'd1 : 7'd0;
+      if (st_n == S_TRACK_HI && (st != S_TRACK_HI || jump))
         hi_cnt <= r_hi_len;
       else if (st == S_TRACK_HI && hi_cnt != 8'd0)
         hi_cnt <= hi_cnt - 8'd1;
-    end
-  end
-
-  // ---- proportional-integral filter and first-order delta-sigma --------------------------------
-  // integral += sign * Ki; word = integral + sign * Kp; both clamped to 0 .. 127 + 255/256;
-  // the fractional byte of the word is dithered into the 7-bit fine code by a first-order
-  // error-feedback modulator (carry out of acc + frac) at fref.
-  logic [WW-1:0] integ;       // integral, Q7.8 fine LSBs
-  logic [FB-1:0] dsm_acc;     // delta-sigma accumulator
-  logic [6:0]    fine_q;
-
-  wire        hi_gear = (st == S_TRACK_HI);
-  wire [7:0]  kp_sel  = hi_gear ? r_kp_hi : r_kp_lo;   // Q5.3
-  wire [7:0]  ki_sel  = hi_gear ? r_ki_hi : r_ki_lo;   // Q0.8
-  wire signed [SW-1:0] kp_w = $signed({{(SW-8-(FB-3)){1'b0}}, kp_sel, {(FB-3){1'b0}}});
-  wire signed [SW-1:0] ki_w = $signed({{(SW-8){1'b0}}, ki_sel});
-
-  function automatic logic [WW-1:0] clamp_w(input logic signed [SW-1:0] x);
-    if (x < 0)          return '0;
-    else if (x > WMAX)  return WW'(WMAX);
-    else                return x[WW-1:0];
-  endfunction
-
-  wire signed [SW-1:0] integ_s = $signed({2'b00, integ});
-  wire [WW-1:0] integ_n = clamp_w(up_s ? integ_s + ki_w : integ_s - ki_w);
-  wire [WW-1:0] word    = clamp_w(up_s ? $signed({2'b00, integ_n}) + kp_w
-                                       : $signed({2'b00, integ_n}) - kp_w);
-  wire [FB:0]   dsm_sum = {1'b0, dsm_acc} + {1'b0, word[FB-1:0]};
-  wire [7:0]    code_n  = {1'b0, word[WW-1:FB]} + {7'd0, dsm_sum[FB]};
-  wire [6:0]    fine_n  = code_n[7] ? 7'd127 : code_n[6:0];
-
-  always_ff @(posedge ref_clk or negedge rstb) begin
-    if (!rstb) begin
-      integ   <= {D_FINE, {FB{1'b0}}};
-      dsm_acc <= '0;
-      fine_q  <= D_FINE;
-    end else if (w_fine) begin                   // preset fine: takes effect at once, any state
-      integ   <= {wdata[6:0], {FB{1'b0}}};
-      dsm_acc <= '0;
-      fine_q  <= wdata[6:0];
-    end else if (tracking && !jump) begin
-      integ   <= integ_n;
-      dsm_acc <= dsm_sum[FB-1:0];
-      fine_q  <= fine_n;
-    end else begin                               // before tracking, and at a jump: the preset
-      integ   <= {r_fine, {FB{1'b0}}};
-      dsm_acc <= '0;
-      fine_q  <= r_fine;
-    end
-  end
-
-  // ---- lock detector (R3, first cut) ------------------------------------------------------------
-  // 64-cycle windows in the final gear. A window is good when the count of up is within 32 +/- 12,
-  // the integral code spread over the window is <= 4 LSB and the code never sat at a rail; two good
-  // windows running set lock. Lost lock: a window with the count outside 32 +/- 24, or the integral
-  // code at a rail. later: the fb-ref slip count (R3) joins both tests with the sequencer.
-  logic [5:0] win_cnt;
-  logic [6:0] up_cnt;
-  logic [6:0] code_min, code_max;
-  logic       rail_seen;
-  logic       good_one;       // the previous window was good
-
-  wire [6:0] icode    = integ[WW-1:FB];
-  wire       at_rail  = (icode == 7'd0) || (icode == 7'd127);
-  wire       lo       = (st == S_TRACK_LO);
-  wire       in_lo    = lo && !restart && !jump;
-  wire       win_last = lo && (win_cnt == 6'd63);
-  wire       win_end  = in_lo && win_last;
-  wire [6:0] up_tot   = up_cnt + {6'd0, up_s};
-  wire [6:0] min_tot  = (icode < code_min) ? icode : code_min;
-  wire [6:0] max_tot  = (icode > code_max) ? icode : code_max;
-  wire       rail_tot = rail_seen || at_rail;
-  wire       win_good = (up_tot >= UP_LO_LOCK) && (up_tot <= UP_HI_LOCK)
-                        && ((max_tot - min_tot) <= MOVE_MAX) && !rail_tot;
-  wire       win_bad  = (up_tot < UP_LO_LOSS) || (up_tot > UP_HI_LOSS);
-
-  assign lock_loss = lock_q && lo && (at_rail || (win_last && win_bad));
-
-  always_ff @(posedge ref_clk or negedge rstb) begin
-    if (!rstb) begin
-      win_cnt   <= '0;
-      up_cnt    <= '0;
-      code_min  <= 7'd127;
-      code_max  <= 7'd0;
-      rail_seen <= 1'b0;
-      good_one  <= 1'b0;
-      lock_q    <= 1'b0;
-    end else if (!in_lo) begin
-      win_cnt   <= '0;
-      up_cnt    <= '0;
-      code_min  <= 7'd127;
-      code_max  <= 7'd0;
-      rail_seen <= 1'b0;
-      good_one  <= 1'b0;
-      lock_q    <= 1'b0;
-    end else begin
-      win_cnt <= win_cnt + 6'd1;
-      if (win_end) begin
-        up_cnt    <= '0;
-        code_min  <= 7'd127;
-        code_max  <= 7'd0;
-        rail_seen <= 1'b0;
-        good_one  <= win_good;
-        if (win_good && good_one) lock_q <= 1'b1;
-      end else begin
-        up_cnt    <= up_tot;
-        code_min  <= min_tot;
-        code_max  <= max_tot;
-        rail_seen <= rail_tot;
+      hold_cnt   <= from_freq ? HOLD_CYC : (hold_cnt != 2'd0 && !jump) ? hold_cnt - 2'd1 : 2'd0;
+      // the divider: held in RESET and REG_ON, and for the first cycle of tracking after FREQ
+      div_rstb_q <= !((st_n == S_RESET) || (st_n == S_REG_ON) || from_freq);
+      // failed attempts running
+      if (nsel_rst || lock_d)  fails <= '0;
+      else if (att_fail)       fails <= third ? 2'd2 : fails + 2'd1;
+      if (nsel_rst)                  cause_q <= '0;
+      else if (acquiring && acq_err) cause_q <= acq_cause;
+      else if (end_rail)             cause_q <= (band_q == 6'd0) ? 3'd2 : 3'd1;
+      else if (third)                cause_q <= 3'd4;
+      if (from_freq) begin
+        freq_code <= acq_code;
+        freq_done <= 1'b1;
+      end else if (acq_start) begin
+        freq_done <= 1'b0;
       end
-      if (lock_loss) lock_q <= 1'b0;
+      // the band code: the preset in RESET and REG_ON and at a jump, the acquisition's while it owns it
+      if (jump)                                  band_q <= r_band;
+      else if (acquiring)                        band_q <= acq_band;
+      else if (w_band)                           band_q <= wdata[5:0];
+      else if (st == S_RESET || st == S_REG_ON)  band_q <= r_band;
     end
   end
 
-  // ---- outputs ----------------------------------------------------------------------------------
+  // ---- proportional-integral filter, delta-sigma and the fine register -----------------------------
+  // The gear change loads the mean of the integral over the high gear's last 32 cycles (pll_pi), when
+  // the high gear lasts 32 cycles or more and runs undisturbed to its end (no jump, no write, no hold).
+  wire avg_on   = (st == S_TRACK_HI) && (r_hi_len >= 8'd32) && (hold_cnt == 2'd0) && !jump && !nsel_rst
+                  && !w_fine;
+  wire avg_acc  = avg_on && (hi_cnt <= 8'd32) && (hi_cnt > 8'd1);
+  wire avg_load = avg_on && (hi_cnt == 8'd1) && (st_n == S_TRACK_LO);
+  wire pi_preset = (st == S_RESET) || (st == S_REG_ON) || jump || (w_fine && !acquiring);
+
+  pll_pi #(.FW(FW), .D_FINE(FW'(D_FINE))) u_pi (
+    .ref_clk, .rstb, .up_s, .hi_gear(st == S_TRACK_HI),
+    .kp_hi(r_kp_hi), .ki_hi(r_ki_hi), .kp_lo(r_kp_lo), .ki_lo(r_ki_lo),
+    .preset(pi_preset), .preset_code(w_fine ? wdata[FW-1:0] : r_fine), .preset_frac(r_frac),
+    .force_en(acquiring), .force_code(acq_code),
+    .run(tracking && (hold_cnt == 2'd0) && !nsel_rst),
+    .avg_acc(avg_acc), .avg_load(avg_load),
+    .fine(fine_pi), .icode(icode)
+  );
+
+  // ---- lock detector (R3) ------------------------------------------------------------------------------
+  pll_lockdet #(.FW(FW), .SW(SCW), .TMO_WIN(8)) u_lock (
+    .ref_clk, .rstb, .run(st == S_TRACK_LO), .clr(nsel_rst || jump), .up_s, .icode,
+    .slow(slow_cnt), .lock(lock_d), .loss(ld_loss), .fail(ld_fail)
+  );
+
+  // ---- outputs ---------------------------------------------------------------------------------------------
   assign state    = st;
-  assign band     = r_band;                        // later: the band search drives it
-  assign fine     = fine_q;
+  assign band     = band_q;
+  assign fine     = fine_pi;
   assign nsel     = r_nsel;
   assign reg_en   = (st != S_RESET);
   assign reg_fast = (st == S_REG_ON) && (reg_cnt < 7'(REG_FAST_CYC));
-  assign div_rstb = (st != S_RESET) && (st != S_REG_ON);
-  assign lock     = lock_q;
-  assign error    = 1'b0;
-
-  // ---- read-back (first cut of the new ports; fb and ckdiv not used yet) ----------------------
-  /* verilator lint_off UNUSEDSIGNAL */
-  wire unused_in = fb ^ ckdiv;
-  /* verilator lint_on UNUSEDSIGNAL */
-  always_comb begin
-    case (addr)
-      A_NSEL:   rdata = {6'd0, r_nsel};
-      A_BAND:   rdata = {2'd0, r_band};
-      A_FINE:   rdata = {1'b0, r_fine};
-      A_KP_HI:  rdata = r_kp_hi;
-      A_KI_HI:  rdata = r_ki_hi;
-      A_KP_LO:  rdata = r_kp_lo;
-      A_KI_LO:  rdata = r_ki_lo;
-      A_HI_LEN: rdata = r_hi_len;
-      4'hA:     rdata = {3'd0, 1'b0, lock_q, st};
-      4'hB:     rdata = {2'd0, band};
-      4'hC:     rdata = {1'b0, fine};
-      default:  rdata = 8'd0;
-    endcase
-  end
+  assign div_rstb = div_rstb_q;
+  assign lock     = lock_d;
+  assign error    = (st == S_ERROR);
 
 endmodule

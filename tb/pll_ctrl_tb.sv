@@ -74,7 +74,7 @@ module pll_ctrl_tb;
                          S_ERROR = 3'd7;
 
   // ---- the core ----
-  logic       rstb = 1'b0, wr = 1'b0;
+  logic       rstb = 1'b1, wr = 1'b0;   // high until start(): its fall is an edge (see there)
   logic [3:0] addr = 4'h0;
   logic [7:0] wdata = 8'h00;
   wire  [7:0] rdata;
@@ -294,6 +294,9 @@ module pll_ctrl_tb;
 
   // reset with every knob cleared, then release; the monitors start afresh
   task automatic start(input int seed);
+    // a real falling edge of rstb, after time 0: the fast counter's flops see no clock while the
+    // DCO is off, so only the asynchronous edge resets them (a variable's initial value is no event)
+    if ($realtime == 0.0) #1;
     rstb = 1'b0;
     wr = 1'b0;
     offset_in_tracking = 0;

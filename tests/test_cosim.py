@@ -147,16 +147,17 @@ def test_final_gear_and_lock(run):
     before = span(run, "fine_code", 1700, 2100).mean()
     after = span(run, "fine_code", 2380, 2460).mean()
     assert 0.5 < after - before < 3
-    # a window of 64 ups (outside 32 +/- 24) loses lock and restarts in the high gear
+    # a window of 64 ups (outside 32 +/- 24) loses lock and restarts the band search
     assert at(run, "lock_flag", 2500) == 0
-    assert at(run, "state_code", 2500) == 4
+    assert at(run, "state_code", 2500) == 2
 
 
 def test_band_write_and_jump_to_tracking(run):
-    # BAND written at 2514 ns while in the high gear; CTRL bit 0 at 2522 ns: final gear at once
-    assert at(run, "band_code", 2513) == 32
-    assert np.all(span(run, "band_code", 2518, 2600) == 10)
-    assert at(run, "state_code", 2521) == 4
+    # BAND written at 2514 ns during the search that follows the loss of lock: a preset, which the
+    # band output takes only at the jump (CTRL bit 0 at 2522 ns: final gear at once)
+    assert np.all(span(run, "band_code", 2513, 2521) == 32)
+    assert np.all(span(run, "band_code", 2526, 2600) == 10)
+    assert at(run, "state_code", 2521) == 2
     assert np.all(span(run, "state_code", 2526, 2600) == 5)
     assert np.all(span(run, "reg_en_flag", 2518, 2600) == 1)
     assert np.all(span(run, "div_rstb_flag", 2518, 2600) == 1)

@@ -248,8 +248,6 @@ def test_assertion_failure_raises(tmp_path):
     assert s["assert_failures"] >= 1
 
 
-@pytest.mark.xfail(reason="waiting for the logic's band search and FREQ (rtl/, in progress)",
-                   strict=False)
 def test_closed_loop_tt_locks_from_reset(tmp_path):
     """Cold start at tt with the typed-in parameters and the logic's reset values: locks within
     the specification's 4 us, band search included, with every assertion passing."""

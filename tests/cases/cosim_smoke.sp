@@ -6,14 +6,16 @@
 * between a rising edge and the falling edge where the logic samples it):
 *    0 to  21 ns  rstb low: registers at their defaults, state RESET
 *   21 ns         rstb released: REG_ON for 100 cycles (reg_fast for the first 25), to 422 ns
+*                 (the band search that would follow is the logic bench's; this deck jumps past it)
 *  302 ns         write FINE = 100 (preset fine code; must show at the fine output at once)
 *  310 ns         write KI_HI = 0xFF (about 1 LSB a cycle, so the rails are reached in a short run)
 *  318 ns         write HI_LEN = 255 (the high gear lasts to 1442 ns)
-*  422 ns         TRACK_HI; up held at 1 to 623 ns: the code rises and clamps at 127
+*  422 ns         write CTRL = 3 (jump to the high gear from the preset codes, the divider released)
+*                 TRACK_HI; up held at 1 to 623 ns: the code rises and clamps at 127
 *  623 ns         up held at 0 to 1223 ns: the code falls and clamps at 0
 * 1230 ns         write FINE = 64 (reloads the integral while tracking); up alternates 1, 0
 * 1442 ns         TRACK_LO (defaults Kp_lo 0.375, Ki_lo 3/256); alternating up: lock after two windows
-* 2103 ns         up held at 1: the fine code drifts up; a window of 64 ups loses lock (to TRACK_HI)
+* 2103 ns         up held at 1: the fine code drifts up; a window of 64 ups loses lock (to SEARCH)
 * 2514 ns         write BAND = 10 (preset band code)
 * 2522 ns         write CTRL = 1: jump at once to the final gear from the preset codes
 
@@ -26,13 +28,13 @@ Vsq    sq_a   0 PULSE(0 0.7 3n 20p 20p 3.98n 8n)
 Vfb    fb_a   0 PULSE(0 0.7 3n 20p 20p 1.98n 4n)
 Vck    ckdiv_a 0 PULSE(0 0.7 0.1n 20p 20p 0.23n 0.5n)
 Bup    up_a   0 V = time < 623n ? 0.7 : time < 1223n ? 0 : time < 2103n ? v(sq_a) : 0.7
-Vwr  wr_a  0 PWL(0 0 300n 0 300.02n 0.7 304n 0.7 304.02n 0 308n 0 308.02n 0.7 312n 0.7 312.02n 0 316n 0 316.02n 0.7 320n 0.7 320.02n 0 1228n 0 1228.02n 0.7 1232n 0.7 1232.02n 0 2512n 0 2512.02n 0.7 2516n 0.7 2516.02n 0 2520n 0 2520.02n 0.7 2524n 0.7 2524.02n 0)
+Vwr  wr_a  0 PWL(0 0 300n 0 300.02n 0.7 304n 0.7 304.02n 0 308n 0 308.02n 0.7 312n 0.7 312.02n 0 316n 0 316.02n 0.7 320n 0.7 320.02n 0 420n 0 420.02n 0.7 424n 0.7 424.02n 0 1228n 0 1228.02n 0.7 1232n 0.7 1232.02n 0 2512n 0 2512.02n 0.7 2516n 0.7 2516.02n 0 2520n 0 2520.02n 0.7 2524n 0.7 2524.02n 0)
 Va0  a0_a  0 PWL(0 0 300n 0 300.02n 0.7 304n 0.7 304.02n 0 308n 0 308.02n 0.7 312n 0.7 312.02n 0 1228n 0 1228.02n 0.7 1232n 0.7 1232.02n 0)
 Va1  a1_a  0 PWL(0 0 300n 0 300.02n 0.7 304n 0.7 304.02n 0 1228n 0 1228.02n 0.7 1232n 0.7 1232.02n 0 2512n 0 2512.02n 0.7 2516n 0.7 2516.02n 0)
 Va2  a2_a  0 PWL(0 0 308n 0 308.02n 0.7 312n 0.7 312.02n 0)
 Va3  a3_a  0 PWL(0 0 316n 0 316.02n 0.7 320n 0.7 320.02n 0)
-Vwd0 wd0_a 0 PWL(0 0 308n 0 308.02n 0.7 312n 0.7 312.02n 0 316n 0 316.02n 0.7 320n 0.7 320.02n 0 2520n 0 2520.02n 0.7 2524n 0.7 2524.02n 0)
-Vwd1 wd1_a 0 PWL(0 0 308n 0 308.02n 0.7 312n 0.7 312.02n 0 316n 0 316.02n 0.7 320n 0.7 320.02n 0 2512n 0 2512.02n 0.7 2516n 0.7 2516.02n 0)
+Vwd0 wd0_a 0 PWL(0 0 308n 0 308.02n 0.7 312n 0.7 312.02n 0 316n 0 316.02n 0.7 320n 0.7 320.02n 0 420n 0 420.02n 0.7 424n 0.7 424.02n 0 2520n 0 2520.02n 0.7 2524n 0.7 2524.02n 0)
+Vwd1 wd1_a 0 PWL(0 0 308n 0 308.02n 0.7 312n 0.7 312.02n 0 316n 0 316.02n 0.7 320n 0.7 320.02n 0 420n 0 420.02n 0.7 424n 0.7 424.02n 0 2512n 0 2512.02n 0.7 2516n 0.7 2516.02n 0)
 Vwd2 wd2_a 0 PWL(0 0 300n 0 300.02n 0.7 304n 0.7 304.02n 0 308n 0 308.02n 0.7 312n 0.7 312.02n 0 316n 0 316.02n 0.7 320n 0.7 320.02n 0)
 Vwd3 wd3_a 0 PWL(0 0 308n 0 308.02n 0.7 312n 0.7 312.02n 0 316n 0 316.02n 0.7 320n 0.7 320.02n 0 2512n 0 2512.02n 0.7 2516n 0.7 2516.02n 0)
 Vwd4 wd4_a 0 PWL(0 0 308n 0 308.02n 0.7 312n 0.7 312.02n 0 316n 0 316.02n 0.7 320n 0.7 320.02n 0)
