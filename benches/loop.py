@@ -13,13 +13,15 @@ in docs/runs/loop-whole.md): over the 30-minute line, so this bench runs the spl
 the whole run is `make loop-whole` (this script with --whole), recorded by hand.
 
 Runs, each in this bench's run folder, one ngspice thread each; each figure names its run:
-  start   transistors: the regulator's start-up with the codes held at the logic's reset values (band
-          32, fine 64) and the divider in reset; its last state, written by wrnodev, is the preset
-          voltages of every later transistor run.
-  band    transistors: the band search, binary over b5..b0 at fine 64 (as the sequencer's will be),
-          each trial a short run from the start state, reading the frequency at loc; the fine law at
-          the chosen band (fine 32, 64, 96); then the fine code nearest N x fref (the code from the
-          law and its two neighbours, measured).
+  model   the model bench's characterisation at the corner (benches/model.py, its own runs in the
+          subfolder model/, two at a time): the DCO law, regulator, detector and divider fitted. The
+          band search and calibration are the model's (R17): the band whose code for N x fref is
+          nearest mid-scale, and that code, from the fitted law.
+  start   transistors: from the operating point with the regulator on and the model's code held, the
+          ring's own start; its last state, written by wrnodev, is the preset voltages of every later
+          transistor run, and its last two 20 ns windows give the frequency at the code at this
+          bench's time step (R13: settled when they agree within Ki_lo x LSB a cycle); the integral's
+          fraction is set from it.
   probe   transistors: the preset writes and the jump, to fb's first rising edge after the divider's
           release. Its time, against the reference edge it meets, is the phase error at the start of
           tracking; the split's transistor runs cancel it by delaying the reference in the first
@@ -49,13 +51,18 @@ Figures (printed as `name = number`):
   spur_dbc      reference spur at `out`, from the TIE of out's rising edges over 8 reference cycles in
                 lock (narrow-band PM): run step's cycles 1 to 8, or the whole run's last 8 before the step.
   power_mw      power from vdd (every block and the control buffers) over the same cycles.
-  step_*        the 20 ps phase-step response, for the model's comparison (step_err_pct needs the model
-                bench and is not printed yet).
+  step_*        the 20 ps phase-step response (run step), and step_err_pct: the model's response (fitted
+                at the corner, its law moved onto the frequency run start measured) from the same preset
+                through the same step, against the transistors': the mean absolute difference of
+                4-cycle block means over the cycles after the step, in % of the step (model_agreement).
+  preset_settled  1 when run start's two frequency windows agree within Ki_lo x LSB a cycle (R13);
+                locked needs it.
   and diagnostics: preset codes, the fine law, the probe's phase error, settling, wall times.
 Exit non-zero when any simulation fails or any figure can't be read.
 """
 
 import argparse
+import importlib.util
 import re
 import sys
 import time
@@ -100,6 +107,8 @@ T_PRESET = 100e-9            # the preset codes held this long before the loop's
                              # at ss); from the start run's band 32, the final gear at ff saw that
                              # creep as a frequency drift it could not follow (whole run, estimate)
 BAND_SETTLE, BAND_MEAS = 3e-9, 8e-9     # 8 ns: at least 9 edges at ss's 1.2 GHz (band 32, fine 64)
+PRESET_WIN = 20e-9           # R13: the start run's two frequency windows at its end (5 reference
+                             # cycles each; the integral follows Ki_lo x LSB a cycle, 93 kHz over 5 at tt)
 HI_LEN = 128                 # the high gear's length as the logic ships it (rtl D_HI_LEN, checked
                              # below), written so that every run makes the same four writes; with 64
                              # written, a start 255 ps off at ff left the integral mid-swing at the
@@ -447,13 +456,14 @@ def step_err_pct(r_tr, r_model, block=4):
 
 # --- runs --------------------------------------------------------------------------------------
 
-def start_run(folder, files, vdd):
-    """The preset voltages: from the operating point with the regulator on (en = 1, fast = 0; the ring
-    leaves its metastable point by itself in its first cycles), the codes at the logic's reset values
-    and the divider in reset, as at the logic's reset. The regulator's start-up itself is the sfreg
-    bench's: a start from en = 0 took 600 ns to settle to 0.5 mV at ss, and 34 minutes of ngspice at
-    tt. With the divider counting at the operating point, that point failed to converge at ff."""
-    deck = head("start", files) + top(f"{vdd}", ref_source()) + held_controls([], [], vdd)
+def start_run(folder, files, vdd, band, fine):
+    """The preset state: from the operating point with the regulator on (en = 1, fast = 0; the ring
+    leaves its metastable point by itself in its first cycles) and the code (band, fine) held from the
+    operating point on (the model's calibration at the corner), the divider in reset. The regulator's
+    start-up itself is the sfreg bench's and the model's (R17). Its end state is every later transistor
+    run's start. Returns the state, vreg, and the frequency at loc in two windows of PRESET_WIN at its
+    end (R13: the preset holds only when they agree within Ki_lo x LSB a cycle, judged by the caller)."""
+    deck = head("start", files) + top(f"{vdd}", ref_source()) + held_controls([], [], vdd, first=(band, fine))
     deck += tail("start", T_START, TMAX_START, ["v(loc)", "v(vreg)", "v(vdd)"])
     spice.run(deck, folder, "start", stop_time=T_START, timeout=3000)
     d = load(folder, "start")
@@ -468,77 +478,31 @@ def start_run(folder, files, vdd):
     state = Path(folder) / "start_state.ic"
     if not state.is_file():
         raise BenchError("start: ngspice wrote no state file")
-    f32 = freq_at_loc(d, T_START - BAND_MEAS, T_START, "start, band 32 fine 64")   # the search's first trial
-    return state, late, f32
+    f_a = freq_at_loc(d, T_START - 2 * PRESET_WIN, T_START - PRESET_WIN, f"start, band {band} fine {fine}, window 1")
+    f_b = freq_at_loc(d, T_START - PRESET_WIN, T_START, f"start, band {band} fine {fine}, window 2")
+    return state, late, f_a, f_b
 
 
-def held_controls(codes, starts, vdd):
-    """The control nets held by the bench (no logic): band and fine from each code's start on (the
-    logic's reset codes before), nsel, the regulator on (en 1, fast 0), the divider in reset."""
-    lines = [code_source(f"Vcb{i}", f"c_b{i}", i, [b for b, _ in codes], starts, 32, vdd) for i in range(6)]
-    lines += [code_source(f"Vcf{i}", f"c_f{i}", i, [f for _, f in codes], starts, 64, vdd) for i in range(7)]
+def preset_settled(f_a, f_b, lsb, window=None):
+    """R13: the two frequency windows of the start run agree when their difference, per reference cycle
+    between their centres, is within Ki_lo x LSB (what the final gear's integral follows a cycle).
+    Returns (drift in Hz a cycle, verdict). ValueError for a non-positive LSB or non-finite input."""
+    window = PRESET_WIN if window is None else window
+    if not (np.isfinite(f_a) and np.isfinite(f_b) and np.isfinite(lsb)) or lsb <= 0:
+        raise ValueError("preset settled: frequencies and a positive LSB needed")
+    drift = (f_b - f_a) / (window / T)
+    return drift, bool(abs(drift) <= KI_LO * lsb)
+
+
+def held_controls(codes, starts, vdd, first=(32, 64)):
+    """The control nets held by the bench (no logic): band and fine from each code's start on (`first`,
+    by default the logic's reset codes, before and at the operating point), nsel, the regulator on
+    (en 1, fast 0), the divider in reset."""
+    lines = [code_source(f"Vcb{i}", f"c_b{i}", i, [b for b, _ in codes], starts, first[0], vdd) for i in range(6)]
+    lines += [code_source(f"Vcf{i}", f"c_f{i}", i, [f for _, f in codes], starts, first[1], vdd) for i in range(7)]
     lines += [f"Vcn0 c_n0 0 {vdd if NSEL & 1 else 0}", f"Vcn1 c_n1 0 {vdd if NSEL & 2 else 0}",
               f"Ven c_en 0 {vdd}", "Vfa c_fast 0 0", "Vrs c_rstb 0 0"]
     return "\n".join(lines) + "\n"
-
-
-def code_run(folder, files, vdd, state, name, codes, hold=0.0):
-    """Frequencies at loc for a staircase of (band, fine) codes, from the start state, each measured
-    over the last BAND_MEAS of its segment. With hold > 0 the last code's segment lasts at least
-    `hold`, ending on a whole reference cycle, and the run writes its last state (NAME_state.ic)."""
-    seg = BAND_SETTLE + BAND_MEAS
-    ends = [seg * (k + 1) for k in range(len(codes))]
-    if hold > 0:
-        ends[-1] = float(np.ceil((seg * (len(codes) - 1) + hold) / T - 1e-9) * T)
-    starts = [0.0] + ends[:-1]
-    tstop = ends[-1]
-    deck = head(name, files) + top(f"{vdd}", ref_source()) + held_controls(codes, starts, vdd) + f".include {state}\n"
-    deck += tail(name, tstop, TMAX_START, ["v(loc)", "v(vreg)", "v(vdd)"], state=hold > 0)
-    spice.run(deck, folder, name, stop_time=tstop, timeout=3000)
-    d = load(folder, name)
-    if hold > 0 and not (Path(folder) / f"{name}_state.ic").is_file():
-        raise BenchError(f"{name}: ngspice wrote no state file")
-    return [freq_at_loc(d, e - BAND_MEAS, e, f"{name} code {c}") for e, c in zip(ends, codes)]
-
-
-def band_search(folder, files, vdd, state, f_target, f_band32):
-    """Binary search over b5..b0 at fine 64: the highest band whose frequency is at most the target,
-    then the fine law there, then the code nearest the target from the law's code held until settled.
-    Returns band, fine, the fine LSB (Hz), the law (f at fine 32, 64, 96), the frequency at the chosen
-    code (measured at the law's code, moved by the LSB) and the preset state (the regulator settled
-    with the ring at the law's code, a code or two from the chosen one)."""
-    band = 0
-    for bit in range(5, -1, -1):
-        trial = band | (1 << bit)
-        if trial == 32:              # the start run's own code, read over its last BAND_MEAS
-            f = f_band32
-        else:
-            (f,) = code_run(folder, files, vdd, state, f"band_b{bit}", [(trial, 64)])
-        print(f"# band search: band {trial} fine 64 -> {f / 1e9:.4f} GHz", flush=True)
-        if f <= f_target:
-            band = trial
-    law = code_run(folder, files, vdd, state, "fine_gain", [(band, 32), (band, 64), (band, 96)])
-    lsb = (law[2] - law[0]) / 64
-    if lsb <= 0:
-        raise BenchError(f"fine gain at band {band} is not positive ({lsb:g} Hz a code)")
-    fine = int(round(64 + (f_target - law[1]) / lsb))
-    if not 16 <= fine <= 111:
-        # the next band up takes it nearer the middle
-        if fine > 111 and band < 63:
-            band += 1
-            law = code_run(folder, files, vdd, state, "fine_gain_next", [(band, 32), (band, 64), (band, 96)])
-            lsb = (law[2] - law[0]) / 64
-            fine = int(round(64 + (f_target - law[1]) / lsb))
-        if not 1 <= fine <= 126:
-            raise BenchError(f"no band reaches {f_target / 1e9:.3f} GHz with the fine code in range (band {band})")
-    # the law's code held for T_PRESET: its end state is the preset state of the loop's transistor
-    # runs, and its settled frequency moves the code to the nearest (the search's runs read 3 ns after
-    # each change, while vreg still drifts: at ss the frequency fell 3.6 MHz, a code, over 100 ns)
-    (f_held,) = code_run(folder, files, vdd, state, "preset", [(band, fine)], hold=T_PRESET)
-    moved = int(np.clip(fine + round((f_target - f_held) / lsb), 0, 127))
-    f_meas = f_held + (moved - fine) * lsb
-    print(f"# preset: band {band} fine {fine} settled at {f_held / 1e9:.5f} GHz: fine {moved}", flush=True)
-    return band, moved, lsb, law, f_meas, Path(folder) / "preset_state.ic"
 
 
 OUTS = ["err", "st2", "st1", "st0", "lock", "div_rstb", "n1", "n0", "reg_fast", "reg_en",
@@ -873,6 +837,45 @@ def split_path(folder, files, vdd, lib, state, vreg, band, fine, lsb, law, f_mea
     return fig
 
 
+def model_bench():
+    """benches/model.py as a module (its characterisation, calibration, law and step response)."""
+    spec = importlib.util.spec_from_file_location("bench_model", ROOT / "benches/model.py")
+    mod = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(mod)
+    return mod
+
+
+def scaled_law(params, k):
+    """The model's parameters with the DCO's law scaled by k in frequency (1/f's coefficients over k)."""
+    if not (np.isfinite(k) and k > 0):
+        raise ValueError(f"law scale {k!r} must be positive")
+    out = dict(params)
+    for name in ("dco_p0_s", "dco_p1_s", "dco_p2_s"):
+        out[name] = params[name] / k
+    return out
+
+
+def model_step(mb, params, k_f, band, fine, frac, folder):
+    """loop.step_err_pct: the model's response to run step's 20 ps reference step, from the same preset,
+    against the transistors' (run step's step.csv in the folder)."""
+    rows = (Path(folder) / "step.csv").read_text().splitlines()
+    if not rows or not rows[0].startswith("compare,ref_edge_s,phase_error_s,response_steps"):
+        raise BenchError("model step: step.csv from run step is missing or garbled")
+    rel_tr = np.array([float(r.split(",")[3]) for r in rows[1:]])
+    k0 = STEP_PRE + 1
+    e_m = mb.step_response(scaled_law(params, k_f), band, fine, frac, STEP_PS * 1e-12, k0,
+                           len(rel_tr) - k0, folder=Path(folder) / "model_step", n=N)
+    rel_m, half_m, _ = step_response(e_m, k0, STEP_PS * 1e-12)
+    err = step_err_pct(rel_tr[k0:], rel_m[k0:])
+    rows = ["compare,model_phase_error_s,model_response_steps"] + [f"{k + 1},{e_m[k]:.6e},{rel_m[k]:.5f}"
+                                                                  for k in range(len(e_m))]
+    (Path(folder) / "step_model.csv").write_text("\n".join(rows) + "\n")
+    print(f"# model step: the model's response (model, fitted at the corner) against run step's (schematic): "
+          f"{err:.1f} % of the step, mean absolute difference of 4-cycle block means over the "
+          f"{len(rel_tr) - k0} cycles after the step; model back within half a step after {half_m} cycles", flush=True)
+    return {"step_err_pct": err, "step_model_half_cycles": half_m}
+
+
 def whole_path(folder, files, vdd, lib, state, band, fine, lsb, frac=0):
     t_step = T_JUMP + MAX_TRACK_CYCLES * T + T / 4
     tstop = T_JUMP + (MAX_TRACK_CYCLES + STEP_AFTER + 0.25) * T
@@ -905,19 +908,33 @@ def main(argv=None):
              ROOT / "spice/pll_top.sp"]
     f_out = N * FREF
 
+    # R17: the band search and calibration are the model's; the model bench's characterisation runs
+    # here at the corner (its own runs, in a subfolder) for the law and for the model's step response
+    mb = model_bench()
     t0 = time.time()
-    state, vreg, f32 = start_run(folder, files, vdd)
-    print(f"# run start: {time.time() - t0:.0f} s, vreg {vreg:.4f} V", flush=True)
+    params, info = mb.characterise(Path(folder) / "model", files=files[:2], corner=corner,
+                                   log=lambda s: print(s, flush=True))
+    print(f"# run model characterisation: {time.time() - t0:.0f} s", flush=True)
+    band, fine, _ = mb.calibration(params, N)
+    lsb = float(mb.law_freq(params, band, fine + 1) - mb.law_freq(params, band, fine))
     t0 = time.time()
-    band, fine, lsb, law, f_meas, state = band_search(folder, files, vdd, state, f_out, f32)
-    print(f"# run band: {time.time() - t0:.0f} s, band {band} fine {fine} ({f_meas / 1e9:.5f} GHz), "
-          f"LSB {lsb / 1e6:.3f} MHz", flush=True)
+    state, vreg, f_a, f_b = start_run(folder, files, vdd, band, fine)
+    drift, settled = preset_settled(f_a, f_b, lsb)
+    f_meas = f_b
+    print(f"# run start: {time.time() - t0:.0f} s, band {band} fine {fine} (model calibration), vreg {vreg:.4f} V, "
+          f"{f_a / 1e9:.6f} then {f_b / 1e9:.6f} GHz in two {PRESET_WIN * 1e9:.0f} ns windows: drift "
+          f"{drift / 1e3:.1f} kHz a cycle against Ki_lo x LSB {KI_LO * lsb / 1e3:.1f} kHz "
+          f"({'settled' if settled else 'NOT settled'})", flush=True)
+    # the law at the band, the model's shape through the frequency measured here at this bench's step
+    k_f = f_meas / float(mb.law_freq(params, band, fine))
+    law = [k_f * float(mb.law_freq(params, band, c)) for c in (32, 64, 96)]
     # R13: the integral's fraction, so that the dithered code gives N x fref (written before FINE)
     fine_w, frac = preset_fraction(fine, f_meas, lsb, f_out)
-    print(f"# preset: measured code {fine} at {f_meas / 1e9:.6f} GHz, LSB {lsb / 1e6:.3f} MHz: integral "
+    print(f"# preset: measured code {fine} at {f_meas / 1e9:.6f} GHz, LSB {lsb / 1e6:.3f} MHz (model law): integral "
           f"{{FINE, FRAC}} = {{{fine_w}, {frac}}} ({fine_w + frac / 256:.3f})", flush=True)
     figures = {"preset_band": band, "preset_fine": fine_w, "preset_frac": frac, "preset_err_lsb": (f_meas - f_out) / lsb,
-               "lsb_mhz": lsb / 1e6, "vreg_v": vreg}
+               "preset_drift_khz": drift / 1e3, "preset_settled": int(settled), "lsb_mhz": lsb / 1e6, "vreg_v": vreg,
+               "model_law_scale": k_f}
     if args.whole:
         figures.update(whole_path(folder, files, vdd, lib, state, band, fine_w, lsb, frac))
     else:
@@ -926,14 +943,19 @@ def main(argv=None):
         figures["probe_err_ps"] = probe["e0"] * 1e12
         figures.update(split_path(folder, files, vdd, lib, state, vreg, band, fine_w, lsb, law, f_meas, probe, frac,
                                   fine_m=fine))
+        # model_agreement: the model, fitted at this corner and moved onto this bench's measured
+        # frequency, from the same preset, through the same 20 ps step
+        figures.update(model_step(mb, params, k_f, band, fine_w, frac, folder))
+        figures["locked"] = int(figures["locked"] == 1 and settled)
     figures["bench_wall_s"] = time.time() - t_all
     if args.whole:
-        print("# figures' runs: locked, spur_dbc, power_mw and the rest from run whole; presets from runs start, band_*, "
-              "fine_gain*, preset", flush=True)
+        print("# figures' runs: locked, spur_dbc, power_mw and the rest from run whole; presets from the model's calibration and run start",
+              flush=True)
     else:
         print("# figures' runs: locked from runs settle (behavioural DCO and dividers), ten and step (transistors); "
               "spur_dbc and power_mw from run step, cycles 1 to 8; step_* from run step; settle_* from run settle; "
-              "ten_* from run ten; probe_err_ps from run probe; presets from runs start, band_*, fine_gain*, preset",
+              "ten_* from run ten; probe_err_ps from run probe; presets from the model's calibration and run start; "
+              "step_err_pct from run step and the model",
               flush=True)
     lines = [f"{k} = {v:.6g}" for k, v in figures.items()]
     (Path(folder) / "figures.txt").write_text("\n".join(lines) + "\n")

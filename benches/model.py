@@ -639,25 +639,36 @@ echo noise done
 
 
 def input_noise_jitter(f, gain, s_in_v, slope, f_lo=FLICKER_LO):
-    """Timing noise (s rms) of an edge: the input-referred noise density s_in_v (V/sqrt(Hz)) integrated
-    from f_lo to the stage's -3 dB bandwidth (where |gain| falls to 1/sqrt(2) of its low-frequency
-    value), over the input's slope (V/s). Returns (sigma_t, f_3db, sigma_v)."""
+    """Timing noise (s rms) of an edge through a stage: the output noise, s_in_v x |gain| (s_in_v the
+    input-referred density, V/sqrt(Hz)), integrated from f_lo to the stage's upper -3 dB point (where
+    |gain| first falls below 1/sqrt(2) of its peak, above the peak), referred back to the input by the
+    peak gain (the gain that a fast edge sees), over the input's slope (V/s). For a low-pass stage the
+    peak is the low-frequency gain; for an AC-coupled stage (obuf's input) the coupling's high-pass
+    keeps the input noise below its corner out, as it does in the circuit. Returns (sigma_t, f_3db,
+    sigma_v at the input)."""
     f = np.asarray(f, float)
     g = np.abs(np.asarray(gain))
     s = np.asarray(s_in_v, float)
-    if f.size < 10 or g.size != f.size or s.size != f.size or not np.all(np.isfinite(s)) or np.any(s < 0):
+    if f.size < 10 or g.size != f.size or s.size != f.size or not np.all(np.isfinite(s)) or np.any(s < 0) \
+            or not np.all(np.isfinite(g)):
         raise BenchError("edge noise: a garbled spectrum")
     if slope <= 0 or not math.isfinite(slope):
         raise BenchError("edge noise: the slope must be positive")
-    g0 = g[np.argmin(np.abs(f - f_lo))]
-    drop = np.flatnonzero((f > f_lo) & (g < g0 / math.sqrt(2)))
+    band = f >= f_lo
+    if band.sum() < 3:
+        raise BenchError("edge noise: the grid does not reach above f_lo")
+    i_pk = int(np.flatnonzero(band)[np.argmax(g[band])])
+    g_pk = float(g[i_pk])
+    if g_pk <= 0:
+        raise BenchError("edge noise: the gain is zero")
+    drop = np.flatnonzero((np.arange(f.size) > i_pk) & (g < g_pk / math.sqrt(2)))
     if drop.size == 0:
-        raise BenchError("edge noise: the gain never falls 3 dB on the grid")
+        raise BenchError("edge noise: the gain never falls 3 dB below its peak on the grid")
     f3 = float(f[drop[0]])
     m = (f >= f_lo) & (f <= f3)
     if m.sum() < 3:
         raise BenchError("edge noise: too few points below the bandwidth")
-    sv = math.sqrt(float(np.trapezoid(s[m] ** 2, f[m])))
+    sv = math.sqrt(float(np.trapezoid((s[m] * g[m]) ** 2, f[m]))) / g_pk
     return sv / slope, f3, sv
 
 
@@ -977,15 +988,18 @@ def model_figures(params, folder, log=print):
             fig[key] = lock_run(n, f"lock_n{n}")
         except (BenchError, rnm.RnmError) as exc:
             fig[key], failed[key] = None, str(exc).split("\n")[0][:300]
-    # the noisy run in lock: from the calibrated preset in the final gear, 110 us
+    # the noisy run in lock: a cold start (the search, FREQ and the gains that the logic scales from
+    # the search's measure of the DCO's gain, rtl/pll_gain.sv), read from 2 us after lock for 100 us
     try:
-        band, fine, frac = calibration(params, N_MAIN)
-        tstop = 112e-6
-        s, arr = rnm.run(params, preset_case(N_MAIN, band, fine, frac, True, tstop, noise=1),
+        s, arr = rnm.run(params, {"n": N_MAIN, "tstop_s": 110e-6, "seed": 1, "noise": 1},
                          folder / "noisy", build_first=False)
-        sel = arr["t_ref_s"] > 2e-6
-        if not held_lock(arr, 2e-6, N_MAIN):
-            raise BenchError("the noisy run did not hold lock after 2 us")
+        if s.get("locked") != 1 or not math.isfinite(s.get("lock_time_s", float("nan"))):
+            raise BenchError("the noisy run did not lock")
+        band, fine = int(s["final_band"]), int(s["final_fine"])
+        t_from = s["t_release_s"] + s["lock_time_s"] + 2e-6
+        sel = arr["t_ref_s"] > t_from
+        if not held_lock(arr, t_from, N_MAIN):
+            raise BenchError("the noisy run did not hold lock after 2 us in lock")
         f0 = N_MAIN * params["fref_hz"]
         rj_model = phase_noise_of_series(fb_edges(arr)[sel], f0)
         sigma_t = float(np.std(arr["phase_err_s"][sel]))
@@ -993,23 +1007,16 @@ def model_figures(params, folder, log=print):
         fig["sigma_det_ps"] = sigma_t * 1e12
         lsb = float(law_freq(params, band, fine + 1) - law_freq(params, band, fine))
         dt_lsb = lsb / f0 / params["fref_hz"]
-        kp_lo = _rtl_int("D_KP_LO") / 8
+        kp_lo = float(s["final_kp_lo"]) / 8            # as the logic scaled it (Q5.3)
+        fig["kp_lo_eff"] = kp_lo
         fig["bw_mhz"] = budget.bb_bandwidth(kp_lo, dt_lsb, sigma_t, params["fref_hz"]) / 1e6
         fig["lsb_model_mhz"] = lsb / 1e6
     except (BenchError, rnm.RnmError, ValueError) as exc:
         for k in ("rj_model_ps", "bw_mhz"):
             fig[k], failed[k] = None, str(exc).split("\n")[0][:300]
-    # R15's supply cases, noiseless, from the calibrated preset in the high gear
-    try:
-        band, fine, frac = calibration(params, N_MAIN)
-    except BenchError as exc:
-        band = None
-        failed["supply"] = str(exc)
+    # R15's supply cases, noiseless, each from a cold start (locked by 4 us; the disturbance at 8 us)
     for name, dist in SUPPLY_CASES:
         key = f"sup_{name}"
-        if band is None:
-            fig[key + "_held"] = None
-            continue
         try:
             hz = dist.get("vdd_sine_hz")
             dur = max(12e-6, 1.5 / hz if hz else 0, dist.get("vdd_ramp_dur_s", 0) + 4e-6)
@@ -1018,15 +1025,22 @@ def model_figures(params, folder, log=print):
                 if k.split("_t")[0] + "_mv" in d or (k == "vdd_step_t_s" and "vdd_step_mv" in d):
                     d[k] = T_DISTURB
             d = {k: v for k, v in d.items() if k in rnm.CASE_OPTIONAL}
-            case = preset_case(N_MAIN, band, fine, frac, True, T_DISTURB + dur, noise=0, **d)
+            case = {"n": N_MAIN, "tstop_s": T_DISTURB + dur, "seed": 1, "noise": 0, **d}
             s, arr = rnm.run(params, case, folder / key, build_first=False)
             held = held_lock(arr, T_DISTURB - 1e-6, N_MAIN)
             sel = arr["t_ref_s"] >= T_DISTURB
             fig[key + "_held"] = int(held)
-            fig[key + "_pp_ps"] = measure.peak_to_peak(measure.tie(fb_edges(arr)[sel])) * 1e12
-            fig[key + "_phase_err_pp_ps"] = measure.peak_to_peak(arr["phase_err_s"][sel]) * 1e12
-            if not held:
-                failed[key] = "lock not held"
+            if held:
+                fig[key + "_pp_ps"] = measure.peak_to_peak(measure.tie(fb_edges(arr)[sel])) * 1e12
+                fig[key + "_phase_err_pp_ps"] = measure.peak_to_peak(arr["phase_err_s"][sel]) * 1e12
+            else:   # lock lost: no jitter figure; where it went is printed instead
+                ok_e = np.isfinite(arr["phase_err_s"]) & sel
+                lost = arr["t_ref_s"][sel & ((arr["lock"] != 1) | ~np.isfinite(arr["phase_err_s"]))]
+                fig[key + "_lost_after_us"] = float((lost[0] - T_DISTURB) * 1e6) if lost.size else -1.0
+                fig[key + "_final_state"] = int(s["final_state"])
+                fig[key + "_final_fine"] = int(s["final_fine"])
+                log(f"# {key}: lock NOT held ({int(ok_e.sum())} finite phase errors after the disturbance; "
+                    f"final state {int(s['final_state'])}, fine {int(s['final_fine'])})")
         except (BenchError, rnm.RnmError, ValueError) as exc:
             fig[key + "_held"], failed[key] = None, str(exc).split("\n")[0][:300]
     return fig, failed

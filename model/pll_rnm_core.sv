@@ -60,7 +60,8 @@
 //
 // Summary (print_summary, `name = value`): t_release_s (rstb's rise); lock_time_s (from the release
 // to the reference edge at which lock last rose, when it is still set at the end; nan otherwise);
-// locked; final_state, final_band, final_fine, final_nsel; error; states (the sequence of states
+// locked; final_state, final_band, final_fine, final_nsel, final_kp_lo, final_ki_lo (the final gear's
+// gains as rtl/pll_gain.sv scaled them, Q5.3 and Q0.8); error; states (the sequence of states
 // from the release, e.g. 0-1-2-3-4-5); state_changes; assert_failures; lock_checks (lock_window
 // evaluations); slips_lo (cycles in TRACK_LO where fb's nearest edge jumped by over half a
 // reference period from the edge before: a cycle slip); ref_edges; dco_cycles; pd_decisions;
@@ -514,6 +515,9 @@ module pll_rnm_core (
     $display("final_band = %0d", band);
     $display("final_fine = %0d", fine);
     $display("final_nsel = %0d", nsel);
+    // the final gear's gains as the logic scaled them (rtl/pll_gain.sv; read inside the logic)
+    $display("final_kp_lo = %0d", u_ctrl.kp_lo_eff);
+    $display("final_ki_lo = %0d", u_ctrl.ki_lo_eff);
     $display("error = %0d", error);
     $display("states = %s", states);
     $display("state_changes = %0d", state_changes);

@@ -74,7 +74,9 @@ module pll_acq #(
   output logic           done,      // FREQ ended: band and code hold the result
   output logic           fail,      // pulse: a failed attempt
   output logic           err,       // pulse: ERROR
-  output logic [2:0]     cause      // with err: 1 below range, 2 above range, 3 outward rail at an end
+  output logic [2:0]     cause,     // with err: 1 below range, 2 above range, 3 outward rail at an end
+  output logic [7:0]     g_dc,      // the search's two points (FREQ's start): codes apart, LSB
+  output logic [12:0]    g_de       //   and errors apart (magnitude, counts over 128 cycles): pll_gain
 );
 
   // ---- constants ---------------------------------------------------------------------------------
@@ -203,6 +205,8 @@ module pll_acq #(
       fail      <= 1'b0;
       err       <= 1'b0;
       cause     <= 3'd0;
+      g_dc      <= '0;
+      g_de      <= '0;
     end else begin
       fast_prev <= fast;
       slow_prev <= slow;
@@ -377,6 +381,11 @@ module pll_acq #(
             end
           end
           Q_NEXT: begin                          // start the divide for the next code
+            if (finit) begin                     // the search's points: the DCO's gain (pll_gain)
+              g_dc <= (dc > (CW+1)'(255)) ? 8'd255 : (dc < -(CW+1)'(255)) ? 8'd255
+                    : dc[CW] ? 8'(-dc) : 8'(dc);
+              g_de <= (de_m > 14'(E_MAX)) ? 13'(E_MAX) : de_m[12:0];
+            end
             d_rem <= num_m + 24'(de_m >> 1);
             d_den <= de_m[12:0];
             d_q   <= '0;

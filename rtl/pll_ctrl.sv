@@ -148,13 +148,15 @@ module pll_ctrl #(
   logic [5:0]    acq_band;
   logic [FW-1:0] acq_code;
   logic [2:0]    acq_cause;
+  logic [7:0]    acq_g_dc;
+  logic [12:0]   acq_g_de;
 
   wire acquiring = (st == S_SEARCH) || (st == S_FREQ);
 
   pll_acq #(.FW(FW), .FCW(FCW), .SCW(SCW)) u_acq (
     .ref_clk, .rstb, .start(acq_start), .en(acquiring), .half(4'd6 + {2'd0, r_nsel}),
     .fast(fast_cnt), .slow(slow_cnt), .band(acq_band), .code(acq_code), .in_freq(acq_in_freq),
-    .done(acq_done), .fail(acq_fail), .err(acq_err), .cause(acq_cause)
+    .done(acq_done), .fail(acq_fail), .err(acq_err), .cause(acq_cause), .g_dc(acq_g_dc), .g_de(acq_g_de)
   );
 
   // ---- sequencer ---------------------------------------------------------------------------------------
@@ -246,6 +248,15 @@ module pll_ctrl #(
     end
   end
 
+  // ---- the final gear's gains, scaled by the DCO's gain measured by the search (pll_gain) ----------
+  logic [7:0] kp_lo_eff, ki_lo_eff;
+  /* verilator lint_off PINCONNECTEMPTY */   // r: for the benches, read by hierarchy
+  pll_gain #(.EW(13)) u_gain (
+    .ref_clk, .rstb, .calc(from_freq), .keep(jump), .dc(acq_g_dc), .de(acq_g_de),
+    .kp_lo(r_kp_lo), .ki_lo(r_ki_lo), .kp_eff(kp_lo_eff), .ki_eff(ki_lo_eff), .r()
+  );
+  /* verilator lint_on PINCONNECTEMPTY */
+
   // ---- proportional-integral filter, delta-sigma and the fine register -----------------------------
   // The gear change loads the mean of the integral over the high gear's last 32 cycles (pll_pi), when
   // the high gear lasts 32 cycles or more and runs undisturbed to its end (no jump, no write, no hold).
@@ -257,7 +268,7 @@ module pll_ctrl #(
 
   pll_pi #(.FW(FW), .D_FINE(FW'(D_FINE))) u_pi (
     .ref_clk, .rstb, .up_s, .hi_gear(st == S_TRACK_HI),
-    .kp_hi(r_kp_hi), .ki_hi(r_ki_hi), .kp_lo(r_kp_lo), .ki_lo(r_ki_lo),
+    .kp_hi(r_kp_hi), .ki_hi(r_ki_hi), .kp_lo(kp_lo_eff), .ki_lo(ki_lo_eff),
     .preset(pi_preset), .preset_code(w_fine ? wdata[FW-1:0] : r_fine), .preset_frac(r_frac),
     .force_en(acquiring), .force_code(acq_code),
     .run(tracking && (hold_cnt == 2'd0) && !nsel_rst),

@@ -250,3 +250,35 @@ def test_step_err_pct_garbled_input_fails():
         loop.step_err_pct(np.zeros(3), np.zeros(3))
     with pytest.raises(ValueError):
         loop.step_err_pct(np.zeros((4, 4)), np.zeros(16))
+
+
+# ---- R13's preset check and the model's law scale (R17: the calibration is the model's) ----------
+
+def test_preset_settled_known_answer_and_sign():
+    lsb = 1.58e6
+    limit = loop.KI_LO * lsb                       # Hz a cycle
+    cycles = loop.PRESET_WIN / loop.T
+    drift, ok = loop.preset_settled(4.0e9, 4.0e9 + 0.5 * limit * cycles, lsb)
+    assert drift == pytest.approx(0.5 * limit) and ok
+    drift, ok = loop.preset_settled(4.0e9, 4.0e9 - 2.0 * limit * cycles, lsb)   # falling: sign kept
+    assert drift == pytest.approx(-2.0 * limit) and not ok
+    # a factor of 2 in the window would pass the second; the window is the bench's own
+    _, ok = loop.preset_settled(4.0e9, 4.0e9 + 1.5 * limit * cycles, lsb)
+    assert not ok
+
+
+@pytest.mark.parametrize("bad", [(float("nan"), 4e9, 1e6), (4e9, 4e9, 0.0), (4e9, 4e9, -1e6)])
+def test_preset_settled_bad_input_fails(bad):
+    with pytest.raises(ValueError):
+        loop.preset_settled(*bad)
+
+
+def test_scaled_law_moves_frequency_by_k():
+    params = {"dco_p0_s": 100e-12, "dco_p1_s": 5e-12, "dco_p2_s": 1e-14, "dco_rf": 0.01, "other": 3.0}
+    out = loop.scaled_law(params, 1.25)
+    for name in ("dco_p0_s", "dco_p1_s", "dco_p2_s"):
+        assert out[name] == pytest.approx(params[name] / 1.25)
+    assert out["dco_rf"] == params["dco_rf"] and out["other"] == params["other"]
+    assert params["dco_p0_s"] == 100e-12            # the input is not changed
+    with pytest.raises(ValueError):
+        loop.scaled_law(params, 0.0)

@@ -116,8 +116,19 @@ def test_input_noise_jitter_known_answer_and_refusals():
     s = np.full(f.size, 1e-9)                    # 1 nV/sqrt(Hz)
     sig, f3, sv = mb.input_noise_jitter(f, g, s, 70e9)
     assert f3 == pytest.approx(1e9, rel=0.3)
-    assert sv == pytest.approx(1e-9 * math.sqrt(f3 - 1e4), rel=1e-6)
+    # one pole at 1 GHz: the output noise over the peak gain integrates to s^2 fc atan(f3 / fc)
+    assert sv == pytest.approx(1e-9 * math.sqrt(1e9 * math.atan(f3 / 1e9)), rel=0.05)
     assert sig == pytest.approx(sv / 70e9)
+    # an AC-coupled stage (high-pass at 100 MHz, low-pass at 10 GHz): the noise below the coupling's
+    # corner is kept out, so the answer is about that of the band from 100 MHz up, not of 10 kHz up
+    f = np.logspace(3, 12, 361)
+    g = 5 * (1j * f / 1e8) / (1 + 1j * f / 1e8) / (1 + 1j * f / 1e10)
+    sig, f3, sv = mb.input_noise_jitter(f, g, np.full(f.size, 1e-9), 70e9)
+    assert f3 == pytest.approx(1e10, rel=0.1)
+    # |g / 5|^2 = x^2 / (1 + x^2) / (1 + y^2) (x = f / 100 MHz, y = f / 10 GHz), about
+    # 1 / (1 + y^2) - 1 / (1 + x^2) with the poles two decades apart
+    want = 1e-9 * math.sqrt(1e10 * math.atan(f3 / 1e10) - 1e8 * (math.atan(f3 / 1e8) - math.atan(1e4 / 1e8)))
+    assert sv == pytest.approx(want, rel=0.1)
     with pytest.raises(mb.BenchError):
         mb.input_noise_jitter(f, g, s, -1.0)
     with pytest.raises(mb.BenchError):

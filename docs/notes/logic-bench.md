@@ -68,9 +68,10 @@ counted check).
 slip count out of the lock detector's good-window test in `rtl/pll_lockdet.sv`, as before design
 review R3. Applied to a copy, the bench must print `failures` above 0: case 4 (a loop slipping
 with a beat of about 13 cycles, half its decisions up) and the `no_lock_while_slipping` checks are
-the ones aimed at it. Not yet shown by a run against a logic that passes the bench (the logic's
-sequencer was still being built when the bench was written: its FREQ state left band unknown at
-N = 12, so every case that needs lock failed with and without the patch alike).
+the ones aimed at it. Run by hand on a copy of the tree (2026-12-22, the logic of this commit):
+without the patch `failures = 0` of 245 checks; with it `failures = 3`, all in case 4 (lock set 6
+times in 20 us with 148 slips, `no_lock_while_slipping` and the model's assertions). The
+`[[fault]]` of `signoff/pll.toml` repeats this on every sign-off run (`fails = "spec:logic_bench"`).
 
 ## Failure notes
 
