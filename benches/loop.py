@@ -14,7 +14,8 @@ the whole run is `make loop-whole` (this script with --whole), recorded by hand.
 
 Runs, each in this bench's run folder, one ngspice thread each; each figure names its run:
   model   the model bench's characterisation at the corner (benches/model.py, its own runs in the
-          subfolder model/, two at a time): the DCO law, regulator, detector and divider fitted. The
+          subfolder model/, two at a time, without its noise runs: the step runs are noiseless and
+          hold vdd): the DCO law, regulator, detector and divider fitted. The
           band search and calibration are the model's (R17): the band whose code for N x fref is
           nearest mid-scale, and that code, from the fitted law.
   start   transistors: from the operating point with the regulator on and the model's code held, the
@@ -913,7 +914,7 @@ def main(argv=None):
     mb = model_bench()
     t0 = time.time()
     params, info = mb.characterise(Path(folder) / "model", files=files[:2], corner=corner,
-                                   log=lambda s: print(s, flush=True))
+                                   log=lambda s: print(s, flush=True), noise=False)
     print(f"# run model characterisation: {time.time() - t0:.0f} s", flush=True)
     band, fine, _ = mb.calibration(params, N)
     lsb = float(mb.law_freq(params, band, fine + 1) - mb.law_freq(params, band, fine))

@@ -748,11 +748,13 @@ def run_obuf_noise(c, ring_slope, vreg):
     return run_block_noise(c, "obufnoise", deck, ring_slope)
 
 
-def characterise(folder, files=None, corner=None, log=print):
+def characterise(folder, files=None, corner=None, log=print, noise=True):
     """Measure the blocks at the corner and fit the model's parameters. folder: the run folder;
     files: (header, netlist[, ...]) as the loop bench builds them (default: model/spice.py's for the
-    corner); corner: its name, for the record. Returns (params: every model parameter, info: the
-    characterisation's own figures). Raises on any failed run or fit."""
+    corner); corner: its name, for the record. noise=False (the loop bench, whose model runs are
+    noiseless and hold vdd, so vreg, constant) leaves out the ISF extraction and the blocks' .noise
+    runs: dco_kv_per_v, dco_wfm_jit_s, pd_sigma_s and ref_jit_s are then 0. Returns (params: every
+    model parameter, info: the characterisation's own figures). Raises on any failed run or fit."""
     t_all = time.time()
     c = Corner(folder, files)
     info = {"corner": corner or spice.corner_name()}
@@ -797,6 +799,9 @@ def characterise(folder, files=None, corner=None, log=print):
     log(f"# fine run: law worst {law_err * 100:.2f} % ({fine_err * 100:.2f} % at band {b16}), vreg "
         f"{vreg0:.4f} V, {i_load * 1e3:.3f} mA; start {st['reg_tstart_s'] * 1e9:.0f} ns ({time.time() - t0:.0f} s)")
 
+    if not noise:
+        return _characterise_plain(c, info, law, law_err, fine_err, b16, ffi, vreg0, i_load, tf_tran, st,
+                                   f_lo, f_hi, det, t_all, log)
     # the ISF extraction at the 4 GHz code and vreg (two ngspice runs at once inside)
     t0 = time.time()
     f16 = N_MAIN * FREF
@@ -848,6 +853,34 @@ def characterise(folder, files=None, corner=None, log=print):
     (c.folder / "params.txt").write_text(
         f"# model parameters fitted at corner {info['corner']} by benches/model.py (generated)\n"
         + "".join(f"{k} = {v!r}\n" for k, v in params.items()))
+    return params, info
+
+
+def _characterise_plain(c, info, law, law_err, fine_err, b16, ffi, vreg0, i_load, tf_tran, st, f_lo, f_hi,
+                        det, t_all, log):
+    """characterise's end without the noise runs: the regulator's .ac fit and the divider chain."""
+    t0 = time.time()
+    f_top = 1.1 * f_hi
+    (reg, reg_err, vreg_op, f_ac, h_ac), chain = _run_par([
+        lambda: run_reg_ac(c, i_load, vreg0), lambda: run_chain(c, N_MAIN, f_top)])
+    if chain["count"] != N_MAIN or chain["count_top"] != N_MAIN:
+        raise BenchError(f"chain: counted {chain['count']} at 4 GHz and {chain['count_top']} at "
+                         f"{f_top / 1e9:.2f} GHz, not {N_MAIN}")
+    log(f"# blocks: regulator fit worst {reg_err:.2f} dB; chain {chain['count']}/{chain['count_top']}; no "
+        f"noise runs (dco_kv_per_v, dco_wfm_jit_s, pd_sigma_s, ref_jit_s set to 0) ({time.time() - t0:.0f} s)")
+    params = {"fref_hz": FREF, "vdd_v": c.vdd, **law, "dco_kv_per_v": 0.0, "dco_vreg0_v": vreg0,
+              "dco_wfm_jit_s": 0.0, "reg_vreg0_v": vreg0, **reg, "reg_tstart_s": st["reg_tstart_s"],
+              "div_delay_s": chain["div_delay_s"], "div_fmax_hz": f_top, "cnt_fmax_hz": cnt_fmax(),
+              "pd_offset_s": det["pd_offset_s"], "pd_tdec_s": det["pd_tdec_s"], "pd_sigma_s": 0.0,
+              "ref_jit_s": 0.0}
+    info.update({"law_worst_pct": law_err * 100, "law_fine_worst_pct": fine_err * 100, "band_4g": b16,
+                 "lsb_mhz": (ffi[(b16, 127)] - ffi[(b16, 0)]) / 127 / 1e6, "f_lo_ghz": f_lo / 1e9,
+                 "f_hi_ghz": f_hi / 1e9, "i_ring_ma": i_load * 1e3, "reg_fit_worst_db": reg_err,
+                 "reg_tf_100mhz_tran_db": 20 * math.log10(tf_tran), "reg_vreg_op_v": vreg_op,
+                 "characterise_wall_s": time.time() - t_all})
+    (c.folder / "params.txt").write_text(
+        f"# model parameters fitted at corner {info['corner']} by benches/model.py without its noise runs "
+        "(generated)\n" + "".join(f"{k} = {v!r}\n" for k, v in params.items()))
     return params, info
 
 
