@@ -21,8 +21,11 @@ Runs, each in this bench's run folder, one ngspice thread each; each figure name
   start   transistors: from the operating point with the regulator on and the model's code held, the
           ring's own start; its last state, written by wrnodev, is the preset voltages of every later
           transistor run, and its last two 20 ns windows give the frequency at the code at this
-          bench's time step (R13: settled when they agree within Ki_lo x LSB a cycle); the integral's
-          fraction is set from it.
+          bench's time step.
+  hold    transistors, when the model's law moved onto that frequency gives another code: from the
+          start state, that code held for 80 ns; its end state replaces the start state, and its last
+          two 20 ns windows give the frequency (R13: settled when they agree within Ki_lo x LSB a
+          cycle); the integral's fraction is set from it.
   probe   transistors: the preset writes and the jump, to fb's first rising edge after the divider's
           release. Its time, against the reference edge it meets, is the phase error at the start of
           tracking; the split's transistor runs cancel it by delaying the reference in the first
@@ -110,6 +113,8 @@ T_PRESET = 100e-9            # the preset codes held this long before the loop's
 BAND_SETTLE, BAND_MEAS = 3e-9, 8e-9     # 8 ns: at least 9 edges at ss's 1.2 GHz (band 32, fine 64)
 PRESET_WIN = 20e-9           # R13: the start run's two frequency windows at its end (5 reference
                              # cycles each; the integral follows Ki_lo x LSB a cycle, 93 kHz over 5 at tt)
+T_HOLD = 80e-9               # the hold run at the moved code: the model's law read the loop deck's ring
+                             # 0.65 % fast at tt and ff (17 and 30 codes), vreg 1.1 mV apart at tt
 HI_LEN = 128                 # the high gear's length as the logic ships it (rtl D_HI_LEN, checked
                              # below), written so that every run makes the same four writes; with 64
                              # written, a start 255 ps off at ff left the integral mid-swing at the
@@ -482,6 +487,24 @@ def start_run(folder, files, vdd, band, fine):
     f_a = freq_at_loc(d, T_START - 2 * PRESET_WIN, T_START - PRESET_WIN, f"start, band {band} fine {fine}, window 1")
     f_b = freq_at_loc(d, T_START - PRESET_WIN, T_START, f"start, band {band} fine {fine}, window 2")
     return state, late, f_a, f_b
+
+
+def hold_run(folder, files, vdd, state, first, code):
+    """From the start state, the code moved from `first` to `code` (band, fine) and held for T_HOLD:
+    the preset state at the code the model's law gives once moved onto run start's frequency. Returns
+    the state, vreg over its last 10 ns, and the frequency in its last two PRESET_WIN windows."""
+    name = "hold"
+    deck = head(name, files) + top(f"{vdd}", ref_source()) + held_controls([code], [0.0], vdd, first=first)
+    deck += f".include {state}\n" + tail(name, T_HOLD, TMAX_START, ["v(loc)", "v(vreg)", "v(vdd)"])
+    spice.run(deck, folder, name, stop_time=T_HOLD, timeout=3000)
+    d = load(folder, name)
+    new = Path(folder) / f"{name}_state.ic"
+    if not new.is_file():
+        raise BenchError(f"{name}: ngspice wrote no state file")
+    vreg = float(np.mean(d["v(vreg)"][window(d, T_HOLD - 10e-9, T_HOLD)]))
+    f_a = freq_at_loc(d, T_HOLD - 2 * PRESET_WIN, T_HOLD - PRESET_WIN, f"hold, code {code}, window 1")
+    f_b = freq_at_loc(d, T_HOLD - PRESET_WIN, T_HOLD, f"hold, code {code}, window 2")
+    return new, vreg, f_a, f_b
 
 
 def preset_settled(f_a, f_b, lsb, window=None):
@@ -916,19 +939,30 @@ def main(argv=None):
     params, info = mb.characterise(Path(folder) / "model", files=files[:2], corner=corner,
                                    log=lambda s: print(s, flush=True), noise=False)
     print(f"# run model characterisation: {time.time() - t0:.0f} s", flush=True)
-    band, fine, _ = mb.calibration(params, N)
-    lsb = float(mb.law_freq(params, band, fine + 1) - mb.law_freq(params, band, fine))
+    band0, fine0, _ = mb.calibration(params, N)
     t0 = time.time()
-    state, vreg, f_a, f_b = start_run(folder, files, vdd, band, fine)
+    state, vreg, f_a, f_b = start_run(folder, files, vdd, band0, fine0)
+    k_f = f_b / float(mb.law_freq(params, band0, fine0))
+    print(f"# run start: {time.time() - t0:.0f} s, band {band0} fine {fine0} (model calibration), vreg {vreg:.4f} V, "
+          f"{f_a / 1e9:.6f} then {f_b / 1e9:.6f} GHz: the model's law times {k_f:.5f}", flush=True)
+    # the model's law moved onto the frequency measured here, at this bench's step; its code for
+    # N x fref, held and measured again when it is another code
+    band, fine, _ = mb.calibration(scaled_law(params, k_f), N)
+    if (band, fine) != (band0, fine0):
+        t0 = time.time()
+        state, vreg, f_a, f_b = hold_run(folder, files, vdd, state, (band0, fine0), (band, fine))
+        k_f = f_b / float(mb.law_freq(params, band, fine))
+        print(f"# run hold: {time.time() - t0:.0f} s, band {band} fine {fine}, vreg {vreg:.4f} V, {f_a / 1e9:.6f} "
+              f"then {f_b / 1e9:.6f} GHz: the model's law times {k_f:.5f}", flush=True)
+    params_k = scaled_law(params, k_f)
+    lsb = float(mb.law_freq(params_k, band, fine + 1) - mb.law_freq(params_k, band, fine))
     drift, settled = preset_settled(f_a, f_b, lsb)
     f_meas = f_b
-    print(f"# run start: {time.time() - t0:.0f} s, band {band} fine {fine} (model calibration), vreg {vreg:.4f} V, "
-          f"{f_a / 1e9:.6f} then {f_b / 1e9:.6f} GHz in two {PRESET_WIN * 1e9:.0f} ns windows: drift "
-          f"{drift / 1e3:.1f} kHz a cycle against Ki_lo x LSB {KI_LO * lsb / 1e3:.1f} kHz "
+    print(f"# preset state: band {band} fine {fine}, drift {drift / 1e3:.1f} kHz a cycle between the last two "
+          f"{PRESET_WIN * 1e9:.0f} ns windows against Ki_lo x LSB {KI_LO * lsb / 1e3:.1f} kHz "
           f"({'settled' if settled else 'NOT settled'})", flush=True)
-    # the law at the band, the model's shape through the frequency measured here at this bench's step
-    k_f = f_meas / float(mb.law_freq(params, band, fine))
-    law = [k_f * float(mb.law_freq(params, band, c)) for c in (32, 64, 96)]
+    # the law at the band for the split's behavioural DCO
+    law = [float(mb.law_freq(params_k, band, c)) for c in (32, 64, 96)]
     # R13: the integral's fraction, so that the dithered code gives N x fref (written before FINE)
     fine_w, frac = preset_fraction(fine, f_meas, lsb, f_out)
     print(f"# preset: measured code {fine} at {f_meas / 1e9:.6f} GHz, LSB {lsb / 1e6:.3f} MHz (model law): integral "

@@ -79,6 +79,7 @@ LAW_BANDS_LO = (0, 9, 18, 27)
 LAW_BANDS_HI = (36, 45, 54, 63)
 FINE_STEPS = tuple(range(0, 128, 16)) + (127,)
 STEPS_PER_CYCLE = 54          # planned; measure.frequency windows check 50 (the range bench's rule)
+PROBE_TMAX = 1.4e-12          # the probe's step (run_probe)
 TMAX_CAP = 5e-12              # the range bench's cap (trap rang on lightly loaded nodes above it)
 FIRST_SETTLE = 40e-9          # a run's first code: the ring leaves its metastable operating point and
                               # vreg settles through the follower (about 12 ns at tt, longer at ss)
@@ -387,7 +388,9 @@ def run_probe(c):
     codes = [(0, 0), (63, FINE_MAX)]
     steps = [(0.0, codes[0], 25e-9, 33e-9), (33.0137e-9, codes[1], 36e-9, 40e-9)]
     # the code changes off the time step's grid: at 33 ns exactly the step collapsed at a control source
-    text = c.dco_deck("probe", [(0.0, codes[0]), (33.0137e-9, codes[1])], codes[0], 40e-9, 2e-12)
+    # 1.4 ps: 50 steps a cycle up to 14.3 GHz (the top code at ff reads 13.9 GHz; at 2 ps the frequency
+    # read refused it: fewer than 50 steps a cycle)
+    text = c.dco_deck("probe", [(0.0, codes[0]), (33.0137e-9, codes[1])], codes[0], 40e-9, PROBE_TMAX)
     spice.run(text, c.folder, "probe", stop_time=40e-9, timeout=1800)
     d = c.range.load(c.folder, "probe")
     return {code: c.range.window_freq(d, a, b, f"probe {code}") for _, code, a, b in steps}

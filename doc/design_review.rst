@@ -18,35 +18,44 @@ fine code has at most 64 codes of room from mid-scale: the loop loses lock. The 
 ``signoff/pending`` as ``dc_supply_step``, with that estimate; it is not yet a row of the project's
 configuration, because no bench prints the settled code shift in one run (the range bench's pushing
 step and the sfreg bench's line regulation are separate runs). The fix is not built: a slow tracking capacitor DAC driven by the integral path's
-overflow, sized to cover the supply and temperature drift without leaving TRACK, with a ramp case in
-the model bench.
+overflow, sized to cover the supply and temperature drift without leaving TRACK. The gate filter now
+sits near 0.4 kHz (``docs/attempts/dc-supply-step-1.md`` and ``-2.md``), which slows vreg's response
+but not where it settles. The model bench now runs the cases (fitted at the corner, cold start,
+disturbance at 8 us): at tt a settled +10 mV and -10 mV step both lose lock 0.29 us after the step,
+a 10 mV ramp over 10 us and 10 mV sines at 10 and 100 kHz hold lock (5.1 to 5.8 ps pp), a 10 mV sine
+at 1 MHz loses lock, at 10 MHz it holds with 51 ps pp and at 100 MHz with 3.5 ps pp (model bench,
+2026-12-22, model). The case stays listed.
 
 2. FREQ can never finish for a fifth of tunings
 -----------------------------------------------
 
-Held for the plan. The rule "step the band until the fine code lies in the middle half" has no
-solution when the target falls where neither of two adjacent bands puts the code in 32 to 95. The
-FREQ state is not built yet (the sequencer is listed in ``signoff/pending`` with this rule): FREQ ends
-on the band whose fine code is nearest mid-scale, never steps back, and repeats the frequency check
-after each band step; the logic bench will hold a case in the gap.
+Held for the plan; fixed in the logic. FREQ (``rtl/pll_acq.sv``) ends on the band whose fine code is
+nearest mid-scale (one band step when the passing code is at or above 114 or at or below 14), never
+steps back (a step opposite to an earlier one of the same FREQ is not made), and repeats the
+frequency check after each band step. The logic bench (``benches/logic.py``, model) checks at every
+cold start that FREQ stepped the band back 0 times (``freq_one_way``) and that the final band is the
+law's best (``band``, a tie within 3 LSB allowed); cases 1, 2, 5 and 8 hold targets across the bands,
+N = 12 to 18, and the tt and ff laws: 0 failures of 245 checks (2026-12-22).
 
 3. The third change of N puts a healthy PLL into ERROR
 ------------------------------------------------------
 
-Held for the plan. Counting every return to SEARCH flags ERROR on the third write to N. The ERROR
-state is not built yet; the rule is written into the sequencer's pending entry: count only
-consecutive failed attempts, clear the count on reaching lock and on each write to N, and let a write
-to N leave ERROR; the logic bench will change N four times in a row.
+Held for the plan; fixed in the logic. ``rtl/pll_ctrl.sv`` counts only consecutive failed attempts,
+clears the count on lock and on each write to N, and a write to N leaves ERROR. The logic bench's
+case 5 changes N while locked and then four times in a row (each relocks, no ERROR), and case 6 (a
+calibration that can't succeed) reaches ERROR and leaves it on a write to N: all checks pass
+(logic bench, model, 2026-12-22).
 
 4. Benches may tune gains per corner, but the part has one set of reset values
 -------------------------------------------------------------------------------
 
-Held for the plan. The loop bench now runs with the logic's reset gains at every corner and writes
-only the preset codes, the high gear's length and the jump to tracking (``benches/loop.py``). The
-length it writes is now the logic's reset value too (128 cycles): with the 64 it wrote before, the
-split's settling run at ff, started 255 ps late, left the integral mid-swing at the gear change and the
-final gear walked off to -160 ps; with 128 it locked. The
-final-gear Kp at reset is 0.375 LSB (``rtl/pll_ctrl.sv``), chosen for a bandwidth of 8.9 MHz at a
-1.5 MHz LSB with 2 ps rms of detector-input jitter (estimate, linearised bang-bang gain). The measured
-LSB at tt is 1.56 MHz, which puts it near 9.3 MHz (estimate). The check of the bandwidth in the model
-at every corner waits for the model bench (pending).
+Held for the plan. The loop bench runs with the logic's reset gains at every corner and writes only
+the preset codes (band, FINE and its fraction) and the jump to tracking (``benches/loop.py``). The
+logic now scales the final gear's gains after a cold start by the DCO's gain that the band search
+measures (``rtl/pll_gain.sv``: x 1 at the tt 4 GHz code's 1.59 MHz LSB, x 0.25 to x 4), so one set of
+reset values serves every corner. The model bench prints the final gear's bandwidth with the gains
+the logic chose (``model.bw_mhz``, linearised bang-bang gain over the model's noisy run): 19.8 MHz at
+tt (model bench, 2026-12-22; Kp_eff 0.375 LSB, detector-input jitter 0.93 ps rms in the model),
+against the 10 MHz this case asks for. The case stands open: the reset Kp_lo (0.375 LSB) was chosen
+for 2 ps of detector-input jitter, and the model's jitter is less than half of that; a lower Kp_lo
+changes the lock detector's windows and the step run's start tolerance and has not been tried.

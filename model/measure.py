@@ -320,6 +320,13 @@ def _phase_shifts(edges_kicked, edges_twin, kick_times, t_ref_edge, settle_cycle
     if int(settle_cycles) != settle_cycles or settle_cycles < 0:
         raise ValueError(f"settle_cycles must be an integer >= 0, got {settle_cycles!r}")
     T = 1 / frequency(et)
+    # Only kicked edges whose partner can lie in the twin's record: at the run's end a kicked copy
+    # whose phase has advanced has an edge before the stop whose twin edge comes after it (ff, model
+    # bench: d = T at the last edge). A kicked edge beyond the twin's last edge by T/4 or more, or
+    # before its first by as much, has no partner and is left out.
+    ek = ek[(ek >= et[0] - T / 4) & (ek <= et[-1] + T / 4)]
+    if ek.size < 3:
+        raise ValueError("edges_kicked: fewer than 3 edges within the twin's record")
     # Each kicked edge against the nearest twin edge; a kick must move an edge well under T/4.
     i = np.clip(np.searchsorted(et, ek), 1, et.size - 1)
     i = np.where(np.abs(ek - et[i - 1]) < np.abs(ek - et[i]), i - 1, i)

@@ -379,6 +379,22 @@ def test_isf_from_kicks_refuses():
         m.isf_from_kicks(ek, et, kicks + 1e-6, q, q_max, **good)
 
 
+def test_isf_from_kicks_kicked_edge_past_the_twins_record():
+    # the twin's record ends just before its partner of the kicked copy's last edge: that edge has
+    # no partner and is left out; the answer is that of both records whole (the period, read from the
+    # twin, moves by one edge fewer)
+    ek, et, kicks, q, q_max = isf_run()
+    theta, gamma = m.isf_from_kicks(ek, et, kicks, q, q_max, t_ref_edge=et[0])
+    last = ek[-1]
+    cut = et[et < last - 10 * PS]                  # the twin's edge near `last` is beyond its record
+    assert cut.size == et.size - 1 or cut.size == et.size - 2
+    theta2, gamma2 = m.isf_from_kicks(ek, cut, kicks, q, q_max, t_ref_edge=et[0])
+    assert np.allclose(theta2, theta, atol=1e-3) and np.allclose(gamma2, gamma, atol=1e-3)
+    # a kicked record moved by a third of a period is still refused
+    with pytest.raises(ValueError, match="T/4"):
+        m.isf_from_kicks(ek + 83 * PS, cut, kicks, q, q_max, t_ref_edge=et[0])
+
+
 def test_isf_from_supply_pulses_sensitivity_and_sign():
     # Edges built from a known sensitivity S(theta) = 1e9 (0.4 + cos theta) rad/(V s).
     T, count = 250 * PS, 20

@@ -377,3 +377,32 @@ Cause: the switch's S/D sit near 0.65 V with its gate at vdd: only 0.05 to 0.09 
 Fix: a bootstrapped NMOS start switch (off at Vgs = -0.65 V) fed by an 8 x copy of the divider and
 replica during fast; the en pull-down's source lifted to vdd when on. Gear then stalled at en's edge
 until every new net carried its cwire.
+
+## Model: the band search's result unknown in Icarus
+Symptom: the model's cold start (`make model`, tests/test_rnm.py) read band = X from the first search
+decision on, every assertion of a known output failing. Cause: rstb started low through a variable's
+initial value, which is no event, so the fast frequency counter's flops (clocked by ckdiv, which
+does not run while the DCO is off) never saw their asynchronous reset, and their unknown count
+reached the search. Fix: the model's top and the logic bench hold rstb high at time 0 and drop it at
+1 ps, a real edge. The reset test (`make reset-test`) drops rstb with an edge before any clock and
+counts unknown outputs; `tests/faults/reset_fcount_no_reset.patch` (the counter without its reset)
+is caught by it.
+
+## Logic: a target near the top of the range never locked
+Symptom: logic bench case 3, top_inside (6 LSB below band 63's top code): the final gear failed at
+its first cycle three times running, then ERROR. Cause: the high gear's last proportional kick (8 LSB,
+clipped at 127) was still on the fine code when the final gear began, and the lock detector's rail
+test read the driven code. Fix: the rail test reads the integral, and the final gear starts from the
+mean driven code of the high gear's last 32 cycles (docs/attempts/logic-bench-1.md).
+
+## Model bench: the probe refused the top code at ff
+Symptom: `model bench failed: probe (63, 127): time step 2e-12 s is over 1/50 of the period 7.254e-11
+s` (loop bench at ff, which runs the model's characterisation). Cause: the probe's fixed 2 ps step
+gives 36 steps a cycle at ff's 13.8 GHz top code. Fix: the probe steps at 1.4 ps (50 a cycle up to
+14.3 GHz).
+
+## Model bench: obuf's edge noise had no bandwidth
+Symptom: `edge noise: the gain never falls 3 dB on the grid` at tt. Cause: obuf's input is AC-coupled,
+so its gain from `in` rises from 1e-5 at 1 kHz to a peak near 1 GHz; the bandwidth was taken against
+the gain at 10 kHz. Fix: the output noise is integrated to the upper -3 dB point of the peak gain and
+referred to the input by that peak (the gain a fast edge sees); a band-pass known answer is tested.
