@@ -38,8 +38,9 @@ Runs, each in this bench's run folder, one ngspice thread each; each figure name
           probe's phase error: the high gear for HI_LEN cycles, the final gear for LO_CYCLES.
   ten     (b) transistors, started in lock in the high gear, ten reference cycles: the count of DCO
           cycles in each fb cycle, and the sign of the correction.
-  step    (c) transistors, started in lock in the final gear, 40 reference cycles with a 20 ps
-          reference phase step after cycle 8: cycles 1 to 8 give the spur and the power, the rest the
+  step    (c) transistors, started in lock in the final gear, 48 reference cycles with a 20 ps
+          reference phase step after cycle 16: cycles 1 to 16 give the lock window (R12), the spur and
+          the power, the rest the
           step response that the model must match (written to step.csv in the run folder).
   whole path (--whole): one transistor run from the preset codes: the high gear for HI_LEN cycles, the
           final gear for LO_CYCLES, then the 20 ps step and STEP_AFTER cycles. Timed (loop_wall_s).
@@ -48,12 +49,14 @@ Figures (printed as `name = number`):
   locked        split: 1 when run settle's measured fb-to-ref edge times settle (the phase error's
                 peak-to-peak over its last 64 reference cycles within 3 x the bang-bang limit cycle, no
                 slip in the final gear) and the logic's lock flag agrees, run ten counts N in every fb
-                cycle and corrects with the right sign, and run step holds lock (no slip, peak-to-peak
-                within 3 x the limit cycle) over its 8 cycles before the step; else 0.
+                cycle and corrects with the right sign, run step holds lock over its 16 cycles before
+                the step (R12: both decisions, up 8 +/- 3 of 16, no slip, peak-to-peak within 3 x the
+                limit cycle), and the preset state settled (R13); else 0.
                 whole: the same test on the whole run's last 64 cycles before the step.
   whole         0 for the split, 1 for the whole run.
-  spur_dbc      reference spur at `out`, from the TIE of out's rising edges over 8 reference cycles in
-                lock (narrow-band PM): run step's cycles 1 to 8, or the whole run's last 8 before the step.
+  spur_dbc      reference spur at `out`, from the TIE of out's rising edges over the reference cycles of
+                a locked window (narrow-band PM): run step's cycles 1 to 16, or the whole run's last 8
+                before the step; from an unlocked window it is printed as spur_unlocked_dbc only.
   power_mw      power from vdd (every block and the control buffers) over the same cycles.
   step_*        the 20 ps phase-step response (run step), and step_err_pct: the model's response (fitted
                 at the corner, its law moved onto the frequency run start measured) from the same preset
@@ -126,7 +129,9 @@ LO_CYCLES = 216              # final-gear cycles before the step: the lock detec
                              # holds the gear change's transient, so its flag rises after the third
                              # 64-cycle window (cycle 192 of the final gear at tt), then 24 of margin
 TEN_CYCLES = 10              # run ten
-STEP_PRE, STEP_CYCLES = 8, 40   # run step: the step after cycle 8 of 40
+STEP_PRE, STEP_CYCLES = 16, 48  # run step: the step after cycle 16 of 48; 16 cycles before it, so that
+                                # the lock window's up count (8 +/- 3 of 16) is not decided by chance:
+                                # with 8 (4 +/- 1.5) a locked loop's 6 of 8 read as unlocked at tt
 SPUR_CYCLES = 8
 LATENCY_CYCLES = 1           # ref edge to code change: the logic samples up on ref's falling edge and
                              # moves the code on the next rising edge (rtl/pll_ctrl.sv, header)
@@ -812,7 +817,7 @@ def split_path(folder, files, vdd, lib, state, vreg, band, fine, lsb, law, f_mea
         fig["ten_correction_ps"] = corr * 1e12
 
     # (c) step: transistors, started in lock, final gear, 20 ps step after cycle 8
-    shifts = align + [(T_JUMP + (STEP_PRE + 1) * T + T / 4, STEP_PS * 1e-12)]   # enters at compare 10
+    shifts = align + [(T_JUMP + (STEP_PRE + 1) * T + T / 4, STEP_PS * 1e-12)]   # enters at compare STEP_PRE + 2
     tstop = T_JUMP + (STEP_CYCLES + 1.25) * T
     d, wall_c = loop_run(folder, files, vdd, lib, "step", preset_writes(band, fine, False, frac), shifts, tstop,
                          ["v(ref)", "v(fb)", "v(out)", "v(vdd)", "i(Vdd)"] + CONTROL_NETS, state=state)
@@ -820,12 +825,12 @@ def split_path(folder, files, vdd, lib, state, vreg, band, fine, lsb, law, f_mea
     ups = up_decisions(d["time"], d["v(up)"], ref_c, vdd)
     codes = codes_at(d, ref_c + T / 2, vdd)
     vreg_c = np.interp(ref_c + T / 2, d["time"], d["v(vreg)"])
-    pre = e[:STEP_PRE + 1]                       # compares 1..9: cycles 1 to 8, before the step
+    pre = e[:STEP_PRE + 1]                       # compares 1..STEP_PRE + 1: the cycles before the step
     limit_pp = limit_cycle_pp(lsb)
-    # R12: the window of cycles 1 to 8 (decisions at compares 1..8) judged as the lock detector would
+    # R12: the window of cycles 1 to STEP_PRE (decisions at compares 1..STEP_PRE) judged as the lock detector would
     win = lock_window(pre, ups[:STEP_PRE], slips(ref_c[:STEP_PRE + 1], fb_e), limit_pp)
     hold = win["ok"]
-    print(f"# step: cycles 1 to 8: up {win['n_up']} of {win['w']} (locked within {win['up_lo']:.1f}..{win['up_hi']:.1f}, "
+    print(f"# step: cycles 1 to {STEP_PRE}: up {win['n_up']} of {win['w']} (locked within {win['up_lo']:.1f}..{win['up_hi']:.1f}, "
           f"both decisions {int(win['both'])}), {win['pp'] * 1e12:.2f} ps pp against 3 x {limit_pp * 1e12:.2f}: "
           f"{'locked' if hold else 'NOT locked'}", flush=True)
     spur, power = spur_and_power(d, ref_c[0], ref_c[STEP_PRE], vdd)
@@ -887,9 +892,17 @@ def model_step(mb, params, k_f, band, fine, frac, folder):
         raise BenchError("model step: step.csv from run step is missing or garbled")
     rel_tr = np.array([float(r.split(",")[3]) for r in rows[1:]])
     k0 = STEP_PRE + 1
-    e_m = mb.step_response(scaled_law(params, k_f), band, fine, frac, STEP_PS * 1e-12, k0,
-                           len(rel_tr) - k0, folder=Path(folder) / "model_step", n=N)
-    rel_m, half_m, _ = step_response(e_m, k0, STEP_PS * 1e-12)
+    e_m = np.asarray(mb.step_response(scaled_law(params, k_f), band, fine, frac, STEP_PS * 1e-12, k0,
+                                      len(rel_tr) - k0, folder=Path(folder) / "model_step", n=N), float)
+    # the model's first compares after the jump may have no fb edge near them (nan): the mean before
+    # the step is taken over the finite ones; every compare after the step must be finite
+    pre = e_m[:k0][np.isfinite(e_m[:k0])]
+    if pre.size < 2 or not np.all(np.isfinite(e_m[k0:])):
+        raise BenchError(f"model step: {pre.size} finite phase errors before the step, "
+                         f"{int(np.sum(~np.isfinite(e_m[k0:])))} not finite after it")
+    rel_m = (e_m - pre.mean()) / (STEP_PS * 1e-12)
+    back = np.nonzero(rel_m[k0:] > -0.5)[0]
+    half_m = int(back[0]) if back.size else -1
     err = step_err_pct(rel_tr[k0:], rel_m[k0:])
     rows = ["compare,model_phase_error_s,model_response_steps"] + [f"{k + 1},{e_m[k]:.6e},{rel_m[k]:.5f}"
                                                                   for k in range(len(e_m))]
@@ -988,7 +1001,7 @@ def main(argv=None):
               flush=True)
     else:
         print("# figures' runs: locked from runs settle (behavioural DCO and dividers), ten and step (transistors); "
-              "spur_dbc and power_mw from run step, cycles 1 to 8; step_* from run step; settle_* from run settle; "
+              f"spur_dbc and power_mw from run step, cycles 1 to {STEP_PRE}; step_* from run step; settle_* from run settle; "
               "ten_* from run ten; probe_err_ps from run probe; presets from the model's calibration and run start; "
               "step_err_pct from run step and the model",
               flush=True)
