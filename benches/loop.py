@@ -816,9 +816,10 @@ def split_path(folder, files, vdd, lib, state, vreg, band, fine, lsb, law, f_mea
     if corr is not None:
         fig["ten_correction_ps"] = corr * 1e12
 
-    # (c) step: transistors, started in lock, final gear, 20 ps step after cycle 8
+    # (c) step: transistors, started in lock, final gear, 20 ps step after cycle STEP_PRE
     shifts = align + [(T_JUMP + (STEP_PRE + 1) * T + T / 4, STEP_PS * 1e-12)]   # enters at compare STEP_PRE + 2
-    tstop = T_JUMP + (STEP_CYCLES + 1.25) * T
+    tstop = T_JUMP + (STEP_CYCLES + 2) * T     # the last compare's ref edge (refrx's delay and the step
+                                                 # after it) plus the T/4 and T/2 at which up and the code are read
     d, wall_c = loop_run(folder, files, vdd, lib, "step", preset_writes(band, fine, False, frac), shifts, tstop,
                          ["v(ref)", "v(fb)", "v(out)", "v(vdd)", "i(Vdd)"] + CONTROL_NETS, state=state)
     ref_c, fb_e, e = compare_errors(d, vdd, 1, STEP_CYCLES + 1)

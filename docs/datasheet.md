@@ -280,11 +280,56 @@ Supply bench, runs `supply/tt`, `supply/ss`, `supply/ff`; 10 mV peak at 100 MHz 
 
 The ring and obuf terms partly cancel at every corner, so the total is below the larger term.
 
-### 4.8 Logic
+### 4.8 Logic (rtl/, SystemVerilog; logic bench and reset test, model)
 
-No figure at a corner: the logic's bench, its reset test and the flow are not built. Its only
-checks so far are the co-simulation smoke test's (one ngspice run of 2.6 us, run `logic/`). Yosys's generic mapping of the logic
-(run `logic/`) holds 840 generic cells, 133 of them flops (not the kit's cells; no timing, no area).
+The sequencer RESET -> REG_ON -> SEARCH -> FREQ -> TRACK_HI -> TRACK_LO, and ERROR, one module a
+file: `pll_ctrl.sv` (sequencer, reset values), `pll_regs.sv` (registers 0x0 to 0x9, read-back 0xA to
+0xF), `pll_fcount.sv` (Gray counters on ckdiv and fb, synchronised into ref), `pll_acq.sv` (binary
+band search by frequency count with end tests; FREQ by a secant on measured counts), `pll_pi.sv`
+(proportional-integral filter, first-order delta-sigma, the gear change from the mean driven code of
+the high gear's last 32 cycles), `pll_gain.sv` (the final gear's gains scaled by the DCO's gain the
+search measured, x 0.25 to x 4), `pll_lockdet.sv` (lock from the up count, the integral's movement
+and an fb slip count).
+
+| figure | value | run; kind |
+|---|---|---|
+| logic bench: checks executed | 245 | `python3 benches/logic.py` (signoff bench `logic`), 2026-12-22; model (tests/cases/model_params_tt.txt, the ff law of tests/cases/logic_ff_law.txt) |
+| logic bench: failed checks | 0 | same |
+| reset test: unknown output bits after reset | 0 | `make reset-test` (Icarus, four-state); RTL |
+| slowest cold start in the bench (reset release to lock, N = 16, tt set) | 3.728 us | logic bench case 1; model |
+| cold starts at N = 12, 14, 16, 18 (tt set) | 2.896, 2.896, 3.728, 3.664 us | logic bench case 1; model |
+| ERROR after reset release, target 6 LSB above the top code / below the bottom code | 1.44 / 2.54 us | logic bench case 3; model |
+| lock with the target 6 LSB inside the top / bottom code | 3.876 / 3.044 us | logic bench case 3; model |
+| search trials whose fast count ran above 2.4 GHz at ff (never used for a decision) | 38 cycles a cold start | logic bench case 8; model |
+| final-gear gain scale r (x 1 = 64): tt set at N = 12, 14, 16, 18 | 92, 80, 64, 50 | debug read of the bench's runs; model |
+
+The fast frequency counter counts right up to 2.4 GHz of ckdiv (its design note); the search decides
+on it only within 2 counts in 32 cycles of the target (6 %), so no decision rests on a count above
+that: case 8 ran the ff law, whose top band reaches 13.9 GHz (ckdiv 6.9 GHz), and the search ended in
+the law's bracket. Yosys's generic mapping of the earlier logic held 840 generic cells; the flow
+(kit cells, timing, area) is not run.
+
+### 4.9 Real-number model (model/, fitted at each corner by the model bench)
+
+The model bench (`benches/model.py`, signoff bench `model`) measures the blocks at the corner with
+short transistor runs, fits the model and runs it around the real logic from reset. At tt
+(`signoff sim signoff/pll.toml model --corner tt`, 12 minutes) and ss (`--corner ss,ff`, 16 minutes beside
+other runs; ff then failed in the ISF extraction, since mended), 2026-12-22:
+
+| figure | tt | ss | run; kind |
+|---|---|---|---|
+| DCO law worst error over 34 codes | 0.58 % | 3.95 % | model bench, characterisation; schematic runs, fit |
+| fine LSB at the 4 GHz code | 1.494 MHz | 1.412 MHz | same; schematic |
+| pushing at 4 GHz | 25.1 MHz/mV | 38.9 MHz/mV | ISF twin, static steps; schematic |
+| regulator fit: gate pole, follower pole, high-frequency feedthrough | 433 Hz, 19.4 MHz, 0.018 | 298 Hz, 10.8 MHz, 0.014 | sfreg .ac with the ring's mean current; schematic, fit |
+| lock_us (N = 16) / lock_us_3g0 (N = 12) / lock_us_4g5 (N = 18) | 3.15 / 3.47 / 3.73 us | 2.89 / 4.05 / 3.81 us | model, cold start with band search |
+| random jitter 10 kHz to 100 MHz (rj_ps) | 0.90 ps | 1.21 ps | model's noisy run RSS the lines it does not carry; estimate |
+| final gear's bandwidth (bw_mhz), Kp_eff | 19.8 MHz, 0.375 LSB | 13.8 MHz, 0.25 LSB | model's noisy run, linearised bang-bang gain; estimate |
+| settled +/- 10 mV step of vdd | lock lost (both) | lock lost (both) | model supply cases |
+| 10 mV sines: 10 kHz, 100 kHz, 1 MHz, 10 MHz, 100 MHz | held 5.4 ps pp, held 5.8, lost, held 51, held 3.5 | held, lost, lost, held, held | model supply cases (pp jitter of fb) |
+| 10 mV ramp over 10 us | held, 5.1 ps pp | held | model supply cases |
+
+Every corner's figures of the last CI run are in its report (`build/signoff/pll/report.json`).
 
 ## 5. Area
 
