@@ -395,16 +395,17 @@ def step_response(e, k_step, size):
 
 
 def up_decisions(t, v_up, ref_edges, vdd):
-    """The detector's decision at each reference edge: v(up) read a quarter period after the edge (the
-    latch holds its decision from tens of ps after the edge to the next one; the logic samples it at
-    ref's falling edge): 1 = fb late. ValueError for a level within a quarter of vdd of vdd/2
-    (undecided) or an edge outside the saved time."""
+    """The detector's decision at each reference edge: v(up) read 50 ps before ref's falling edge, half
+    a period after the rising one, where the logic samples it (its bridge's threshold is vdd/2):
+    1 = fb late. ValueError for a level within 5 % of vdd of vdd/2 there (undecided) or an edge outside
+    the saved time. (Read a quarter period after the edge, up was still within vdd/4 of vdd/2 in a
+    settle run at ss, near zero phase error: the detector's latch resolving slowly.)"""
     t, v_up, ref_edges = (np.asarray(x, float) for x in (t, v_up, ref_edges))
-    at = ref_edges + T / 4
+    at = ref_edges + T / 2 - 50e-12
     if len(at) == 0 or at[0] < t[0] or at[-1] > t[-1]:
         raise ValueError("decisions: reference edges outside the run")
     v = np.interp(at, t, v_up)
-    if np.any(np.abs(v - vdd / 2) < vdd / 4) or not np.all(np.isfinite(v)):
+    if np.any(np.abs(v - vdd / 2) < 0.05 * vdd) or not np.all(np.isfinite(v)):
         raise ValueError("decisions: an undecided level of up")
     return (v > vdd / 2).astype(int)
 

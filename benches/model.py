@@ -887,7 +887,8 @@ def _characterise_plain(c, info, law, law_err, fine_err, b16, ffi, vreg0, i_load
     return params, info
 
 
-ISF_KICKS, ISF_PHASES = 20, 8
+ISF_KICKS, ISF_PHASES = 28, 8       # 28: the budget resolves 6 harmonics, so no phase gap may reach pi / 6;
+                                     # with 20 kicks one gap at ff was 0.546 rad
 
 
 def cnt_fmax():
