@@ -33,7 +33,8 @@ overlap of adjacent bands over the larger of their fine ranges, percent), bandN_
 bandN_hi_ghz for every band, and at the band nearest 4 GHz: lsb_mhz (fine range / 127),
 fine_msb_step_mhz (fine 63 to 64), fine_range_mhz, band_step_mhz; span (the lesser of band 63 over
 band 0 at fine 0 and at fine 127), vreg_v, ring_power_mw (vdd times the regulator's supply current at
-the 4 GHz code), pushing_mhz_per_mv and pushing_kv (d ln f / d ln vreg); the same lines go to
+the 4 GHz code), pushing_mhz_per_mv and pushing_kv (d ln f / d ln vreg; only when the 20 mV vdd
+step moves vreg by 3 mV or more, which the 0.4 kHz gate filter no longer lets it); the same lines go to
 figures.txt in the run folder (benches/plot_range.py reads them). Exits non-zero if any
 simulation fails or any figure can't be read.
 """
@@ -313,10 +314,13 @@ def main():
         fk.append(window_freq(d, a, a + PUSH_WINDOW, f"pushing window at {a:.4g} s"))
         vk.append(mean_over(d, "v(vreg)", a, a + PUSH_WINDOW))
     fk, vk = np.array(fk), np.array(vk)
-    if vk.max() - vk.min() < 3e-3:
-        raise BenchError(f"pushing: vreg moved only {1e3 * (vk.max() - vk.min()):.2f} mV")
-    slope = np.polyfit(vk, fk, 1)[0]                      # Hz / V
-    kv = slope * vk.mean() / fk.mean()
+    # The pushing figure needs vreg to move: with the regulator's gate filter near 0.4 kHz (R15) a
+    # 20 mV step of vdd moves vreg by a fraction of a mV within the run (0.31 mV at tt), too little for
+    # a slope. It is then not printed here; the model bench's ISF twin gives it (static steps of vreg).
+    pushed = vk.max() - vk.min() >= 3e-3
+    if pushed:
+        slope = np.polyfit(vk, fk, 1)[0]                  # Hz / V
+        kv = slope * vk.mean() / fk.mean()
     vreg = mean_over(jobs["low"][-1], "v(vreg)", 0, jobs["low"][1])
 
     out = []
@@ -337,9 +341,13 @@ def main():
     out.append(f"span = {min(lo[-1] / lo[0], hi[-1] / hi[0]):.3f}")
     out.append(f"vreg_v = {vreg:.4f}")
     out.append(f"ring_power_mw = {ring_power * 1e3:.3f}")
-    out.append(f"pushing_mhz_per_mv = {slope / 1e9:.3f}")
-    out.append(f"pushing_kv = {kv:.3f}")
-    out.append(f"pushing_f_ghz = {fk.mean() / 1e9:.4f}")
+    if pushed:
+        out.append(f"pushing_mhz_per_mv = {slope / 1e9:.3f}")
+        out.append(f"pushing_kv = {kv:.3f}")
+        out.append(f"pushing_f_ghz = {fk.mean() / 1e9:.4f}")
+    else:
+        out.append(f"# pushing: not measured (vreg moved {1e3 * (vk.max() - vk.min()):.2f} mV after the vdd "
+                   "step; the gate filter holds it): the model bench's ISF twin gives it")
     for name in jobs:
         out.append(f"run_{name}_s = {secs[name]:.0f}")
     out.append(f"wall_s = {time.time() - t_wall:.0f}")

@@ -56,35 +56,33 @@ fast-hot-low-supply, passives against transistors) has not been run.
 ## 3. The specification's binding rows
 
 Limits exactly as the locked limits file gives them. "pending" means that no run has made the
-figure yet. The loop figures come from the loop bench's split (design review R10) by hand on 2026-12-22 at each corner (`python3 benches/loop.py`, run folders `build/runs/loop/CORNER`, about 55 min of ngspice a corner beside two other corners), with the 64-cycle high gear that the bench then wrote; it now writes the logic's 128. The whole transistor runs of 2026-12-21 are in `docs/runs/loop-whole.md`.
+figure yet. The loop figures come from the loop bench's split (design review R10) in the clean-clone CI run of 2026-12-22 (`docs/runs/ci-2026-12-22.md`): at tt its saved data re-read with the committed reading of the detector's decision (the run itself stopped at that reading), at ff complete, at ss not shown. The model figures come from the model bench by `signoff sim` at each corner the same day. The whole transistor runs of 2026-12-21 are in `docs/runs/loop-whole.md`.
 
 | row | figure | limit | tt | ss | ff | run and kind |
 |---|---|---|---|---|---|---|
 | range_low | lowest frequency, band 0 fine 0 | max 3.0 GHz | 1.4165 GHz | 0.6515 GHz | 2.9045 GHz | range bench, tt / ss / ff; schematic |
 | range_high | highest frequency, band 63 fine 127 | min 4.5 GHz | 8.5397 GHz | 4.6149 GHz | 13.8613 GHz | range bench, tt / ss / ff; schematic |
 | band_overlap | least overlap of adjacent bands, share of a fine range | min 10 % | 22.16 % | 21.08 % | 20.93 % | range bench, tt / ss / ff; schematic |
-| random_jitter | integrated random jitter, 10 kHz to 100 MHz, rms (tt only) | max 4.0 ps | 2.25 ps (estimate); through the model: pending | not bound | not bound | ISF budget on the ISF run, tt; estimate from ISFs and device noise (`.noise`), final-gear Kp 0.5 LSB, the worse of Kp 0.5 and 1; the row's figure read through the model bench: pending |
+| random_jitter | integrated random jitter, 10 kHz to 100 MHz, rms (tt only) | max 4.0 ps | 0.90 ps | not bound (1.21) | not bound (0.78) | model bench (`signoff sim`, 2026-12-22): the model's noisy run from a cold start (white FM of the ring from its ISFs, reference, detector and obuf lines from `.noise` at the corner, limit cycle and quantisation) RSS the ring's flicker FM, the regulator's noise and obuf's out branch; estimate through the model |
 | supply_jitter | supply-induced jitter, pp, 10 mV peak 100 MHz on vdd | max 6.0 ps | 0.465 ps | 0.908 ps | 0.496 ps | supply bench, tt / ss / ff; schematic |
 | supply_prediction | \|predicted - simulated\| / simulated | max 25 % | 1.9 % | 4.3 % | 13.0 % | supply bench, tt / ss / ff; ISF prediction (estimate) against the schematic figure of the same run |
-| reference_spur | reference spur, final gear | max -32 dBc | -81.3 | -50.1 (step run drifting) | -65.0 (step run drifting) | loop bench, run step: TIE of out over its first 8 final-gear cycles, transistors started in lock; schematic |
-| lock_time | lock after reset release, band search included | max 4.0 us | pending | pending | pending | model bench, not built; model |
-| lock_typical | closed loop on transistors reaches and holds lock (1), tt only | min 1 | 1: run settle (behavioural DCO and dividers) 3.5 ps pp over its last 64 cycles against 3 x 2.3 ps, no slip, flag agrees; run ten 16 counts a cycle, correction -12.3 ps a cycle; run step 2.9 ps pp over its first 8 cycles | not bound | not bound | loop bench, split; schematic, logic co-simulated |
-| lock_every_corner | closed loop on transistors locks (1) | min 1 | 1 | 0: settle and ten pass; run step drifts 24.3 ps pp in 8 cycles (against 3 x 5.0) | 0: ten passes; settle locks with the 128-cycle high gear (rerun), not with 64; run step drifts 22.6 ps pp (against 3 x 1.1) | loop bench, split; schematic |
+| reference_spur | reference spur, final gear, locked window only (R12) | max -32 dBc | -58.2 dBc | not shown | not locked (-78.0 read from the unlocked window) | loop bench in the clean-clone CI run of 2026-12-22, run step's 16 cycles before the step (tt: its data re-read, `docs/runs/ci-2026-12-22.md`); schematic |
+| lock_time | lock after reset release, band search included | max 4.0 us | 3.15 us | 2.89 us | 3.53 us | model bench (`signoff sim ... model --corner C`, 2026-12-22); model, cold start around the real logic |
+| lock_typical | closed loop on transistors reaches and holds lock (1), tt only | min 1 | 1: preset {80, 3} settled; settle 3.48 ps pp against 3 x 2.35, flag agrees; ten 16 counts a cycle; step 7 of 16 up, 5.48 ps pp | not bound | not bound | loop bench, CI run of 2026-12-22, tt data re-read with the committed reading of up; schematic, logic co-simulated |
+| lock_every_corner | closed loop on transistors locks (1) | min 1 | 1 | not shown (the run stopped at an undecided read of up, since mended) | 0: preset settled, settle and ten pass; run step 0 of 16 up, 5.48 ps pp against 3 x 1.17 | loop bench, CI run of 2026-12-22; schematic |
 | duty_low | output duty, least over the mismatch run | min 46 % | pending | pending | pending | duty bench, not built; schematic |
 | duty_high | output duty, greatest over the mismatch run | max 54 % | pending | pending | pending | duty bench, not built; schematic |
 | duty_samples | mismatch samples in the duty run | min 16 | pending | pending | pending | duty bench, not built |
 | duty_sigma | sigma of the threshold offsets the duty run draws | min 15 mV | pending | pending | pending | duty bench, not built |
-| power | power in lock at 4.0 GHz from vdd, all blocks as transistors (tt only) | max 20 mW | 3.19 | not bound (2.03) | not bound (5.38) | loop bench, run step, cycles 1 to 8 (the logic and the bridges not counted); schematic |
+| power | power in lock at 4.0 GHz from vdd, all blocks as transistors (tt only) | max 20 mW | 3.14 | not bound | not bound (5.33 from an unlocked window) | loop bench, run step's locked window (tt data re-read); schematic |
+| model_agreement | model against transistors on the 20 ps step, mean absolute difference of 4-cycle block means | max 20 % | 69.6 % | not shown | 48.7 % | loop bench (tt data re-read, ff complete), CI run of 2026-12-22; model against schematic |
 
 Notes on the rows:
 
-- The random-jitter figure is an estimate: the DCO's phase noise from its ISFs times device noise
-  (`.noise` at 24 frozen phases of the ring) and the regulator's output noise through the vreg
-  ISF, high-passed by a linearised bang-bang loop, summed in quadrature with the architecture's
-  stated allocations for the lines the budget does not compute (limit cycle and DAC quantisation
-  1.5 ps, reference path 1.0 ps, divider, retime and detector 0.5 ps, obuf 0.3 ps). At Kp = 1 LSB
-  it is 1.99 ps. The supply bench's figures are deterministic (a noiseless transient with a sine on
-  vdd) and are not random jitter.
+- The random-jitter figure is an estimate read through the model (design review R16): every line is
+  computed at the corner, none typed in. The plan's budget of 2.25 ps (ISF and `.noise`, with typed-in
+  allocations for four lines) is superseded. The supply bench's figures are deterministic (a
+  noiseless transient with a sine on vdd) and are not random jitter.
 - The duty rows need the duty bench (dco and obuf together over 16 fixed mismatch seeds). The
   output buffer alone, fed a 50% source, reads 48.10 to 50.71% over its own 16 seeds (obuf bench,
   section 4.3); that is a block figure, not the row's.
@@ -95,16 +93,16 @@ Stretch rows (printed, gate nothing):
 
 | row | limit | tt | ss | ff | run and kind |
 |---|---|---|---|---|---|
-| random_jitter_stretch | max 3.0 ps | 2.25 ps (estimate) | not bound | not bound | ISF budget on the ISF run, tt; estimate |
+| random_jitter_stretch | max 3.0 ps | 0.90 ps (estimate) | not bound | not bound | model bench, tt; estimate through the model |
 | supply_jitter_20mv (20 mV peak) | max 6.0 ps | 1.215 ps | 2.067 ps | 0.951 ps | supply bench, tt / ss / ff; schematic |
 | lock_whole_run | min 1 | 0 (split) | 0 (split) | 0 (split) | loop bench; the whole run is `make loop-whole` (records in `docs/runs/loop-whole.md`); stretch row |
-| lock_time_3g0, lock_time_4g5 | max 4.0 us | pending | pending | pending | model bench, not built; model |
+| lock_time_3g0, lock_time_4g5 | max 4.0 us | 3.47, 3.73 us | 4.05 (missed), 3.81 us | 3.53, 3.47 us | model bench; model |
 | range_low_2x_wire (cwire 0.30 fF) | max 3.0 GHz | not run | 0.6533 GHz | 2.9040 GHz | range bench at doubled wire, ss / ff; schematic |
 | range_high_2x_wire | min 4.5 GHz | not run | 4.5743 GHz | 13.7858 GHz | range bench at doubled wire, ss / ff; schematic |
 | band_overlap_2x_wire | min 10 % | not run | 19.21 % | 16.33 % | range bench at doubled wire, ss / ff; schematic |
 | supply_jitter_2x_wire | max 6.0 ps | 0.475 ps | not run | not run | supply bench at doubled wire, tt (through `signoff sim`); schematic |
 | duty_low_2x_wire, duty_high_2x_wire | min 46 %, max 54 % | pending | pending | pending | duty bench, not built |
-| lock_time_2x_wire | max 4.0 us | pending | pending | pending | model bench, not built; model |
+| lock_time_2x_wire | max 4.0 us | 3.15 us | 3.47 us | 2.89 us | model bench at doubled wire (ss: CI run of 2026-12-22); model |
 
 ## 4. The blocks' own figures
 
@@ -343,22 +341,16 @@ fine capacitors) have no area figure yet.
 
 ## 6. Not yet shown
 
-- The closed loop on transistors: the run at tt is in progress (lock, reference spur, power); the
-  runs at ss and ff have not been made.
-- The model bench: real-number models of the DCO, divider and detector fitted at each corner, which
-  gives the lock time (band search included, also at 3.0 and 4.5 GHz and at doubled wire), the
-  random jitter read through the model, and the model's agreement with the transistor loop's
-  response to a reference phase step.
-- The duty bench: dco and obuf together over 16 fixed mismatch seeds at every corner, for the duty
-  rows.
-- The logic's self-checking bench around the model (with the calibration-failure case), and the
-  Icarus reset test.
-- The logic through the kit's stock OpenROAD flow: routed, setup slack at the slow corner and hold
-  slack at the fast corner with a 5% derate, routing violations.
-- The start-up sequencer: binary band search, the FREQ state with its frequency counter, the fb-ref
-  slip count and the ERROR flag.
-- The faults: two circuit faults, one logic fault and one layout fault.
+- Lock on transistors at ss and ff: at ff run step's window before the step slews (0 of 16 up); at ss
+  the committed bench has not yet run (`lock_every_corner`, `reference_spur`).
+- The model's agreement with the transistors on the 20 ps step (69.6 % at tt, 48.7 % at ff, against
+  20 %): the model pulls the step back about six times faster than the transistors.
+- The duty bench: dco and obuf together over 16 fixed mismatch seeds at every corner.
+- The logic through the kit's stock OpenROAD flow: routed, setup and hold slack with a 5% derate.
+- The faults: two circuit faults and one layout fault (the logic fault is built and caught).
 - The crossings run: slow-cold, fast-hot-low-supply, and passives against transistors.
+- R14 (the split's behavioural regulator and DCO blind to vreg), R15's fine range for a settled
+  10 mV step and the 1 MHz supply sine, and the final gear's bandwidth (second reading, case 4).
 
 Open design failures (the DCO's LSB and band ratio, sfreg's vreg spread, obuf's supply share at ss,
 refrx's added jitter at ff, the lock detector's blindness to slips, a settled 10 mV supply step) are

@@ -17,9 +17,9 @@ first loop; the plan carries each fix. A second reading's cases are in `doc/desi
 | R9 | 32 bands x 7-bit DAC can't give both overlap and 1 MHz LSB | 64 bands; `benches/range.py` prints every band's ends, the LSB, the fine range and the band step at each corner | run at tt, ss, ff; the plan's fine budget is missed (LSB 1.58 MHz at tt, 3.38 at ss against 1 and 1.5; fine range 1.28 band steps against 1.6), listed in `signoff/pending` as `fine_dac_budget`; the locked overlap row is met |
 | R10 | whole transistor loop over 30 min; split had no step run | `benches/loop.py` runs the split by default: (a) settling with behavioural DCO, dividers, regulator and control buffers fitted at the corner (`model/split_blocks.sp`), refrx and bbpd as transistors, the logic co-simulated; (b) ten transistor cycles started in lock (count and correction sign); (c) 40 transistor cycles started in lock in the final gear with a 20 ps reference step after cycle 8 (spur, power, step response); each figure names its run and `loop.whole` = 0; `make loop-whole` is the whole run, recorded in `docs/runs/loop-whole.md` | split run at tt, ss and ff by hand and in CI; the whole run timed at tt (17.7 min alone, over 90 min beside other runs); model_agreement waits for the model bench |
 | R11 | vdd ripple reaches the ring through the DCO's control levels | every control re-buffered on vreg inside `spice/dco.sp`; `benches/supply.py` drives the controls through kit buffers on the rippled vdd, prints `sj_ctrl_ps`, and a diagnostic case with ripple on the buffers' rail alone (`sj_ctrl_sim_ps`) | run at tt, ss, ff |
-| R12 | the step run's hold test passes a slewing loop | `benches/loop.py`: `lock_window` (both decisions, up within W/2 +/- 12/64 W, no slip, peak-to-peak within 3 x the limit cycle) and `up_decisions`; v(up), v(vreg) and the code saved in every transistor run (`CONTROL_NETS`, step.csv); the spur and power printed as the rows' figures only from a locked window (else `spur_unlocked_dbc`); tests in `tests/test_loop_measure.py` | RUN_R12 |
-| R13 | "started in lock" is not in lock | FRAC register (0x9) in `rtl/pll_regs.sv`, loaded with FINE into the integral; the loop bench's start run holds the model's code and reads two 20 ns frequency windows at its end at the loop runs' own 1.25 ps step (`preset_settled`: they agree within Ki_lo x LSB a cycle, and `loop.locked` needs it); the integral's fraction is set from that frequency; the expected slew printed beside the step | RUN_R13 |
+| R12 | the step run's hold test passes a slewing loop | `benches/loop.py`: `lock_window` (both decisions, up within W/2 +/- 12/64 W, no slip, peak-to-peak within 3 x the limit cycle) and `up_decisions`; v(up), v(vreg) and the code saved in every transistor run (`CONTROL_NETS`, step.csv); the spur and power printed as the rows' figures only from a locked window (else `spur_unlocked_dbc`); tests in `tests/test_loop_measure.py` | run: the clean-clone CI run of 2026-12-22 at tt, re-read with the committed measurement (`docs/runs/ci-2026-12-22.md`): run step's 16 cycles before the step 7 up, both decisions, 5.5 ps pp against 3 x 2.35, no slip: locked, spur -58.2 dBc from that window; ss not shown (the run stopped at an undecided read of up, since mended); schematic |
+| R13 | "started in lock" is not in lock | FRAC register (0x9) in `rtl/pll_regs.sv`, loaded with FINE into the integral; the loop bench's start run holds the model's code at the loop runs' own 1.25 ps step, the model's law moved onto its frequency picks the code, a hold run holds that code 80 ns and reads two 20 ns frequency windows (`preset_settled`: they agree within Ki_lo x LSB a cycle, and `loop.locked` needs it); the integral's fraction is set from that frequency; the expected slew printed beside the step | run: same; tt: the model's code (band 49, fine 63) read 3.9736 GHz in the loop deck, the law moved by 0.99345 gave fine 79, held 80 ns: 3.998430 then 3.998417 GHz (drift -2.6 kHz a cycle against 18.3), preset {80, 3}; the step pulled back at 0.53 ps a cycle against the expected 0.59 (6.2 % from the linearised expectation); ss: the hold run read 4.067 GHz 30 codes off (law 4 % off at ss), so the preset is extrapolated; schematic |
 | R14 | the split's behavioural regulator and DCO can't see vreg | not built: `model/split_blocks.sp` still holds vreg at its settled value and its DCO has no pushing term | open |
-| R15 | supply noise below the gate filter's corner | the gate filter at 7.5 Mohm / 50 pF with a bootstrapped start switch (`spice/sfreg.sp`; sfreg bench: gate pole 433 Hz at tt, 686 at ff, switch leakage counted); the model bench's supply cases at every corner (settled +/- 10 mV, a 10 mV ramp over 10 us, 10 mV sines 10 kHz to 100 MHz: lock held or not, pp jitter); the fine range is not widened | listed: RUN_R15 |
-| R16 | four random-jitter lines typed in | `benches/model.py`: the limit cycle and quantisation from the model's noisy run (seeded noise), the reference from refrx's `.noise`, the detector's and obuf's lines from `.noise` of their input stages at the corner, the ring's white FM from the ISF extraction; `model.rj_ps` reads the total | RUN_R16 |
-| R17 | CI over its 30-minute aim | the loop bench's transistor band search removed: the band and code come from the model's calibration at the corner (the model bench's characterisation, without its noise runs); the start run holds the model's code; every transistor run still at 1.25 ps (4 and 5 ps stalled, 2.5 ps moved the ring 2.4 MHz: `docs/failures.md`); each bench's minutes in the README | partly: RUN_R17 |
+| R15 | supply noise below the gate filter's corner | the gate filter at 7.5 Mohm / 50 pF with a bootstrapped start switch (`spice/sfreg.sp`; sfreg bench: gate pole 433 Hz at tt, 686 at ff, switch leakage counted); the model bench's supply cases at every corner (settled +/- 10 mV, a 10 mV ramp over 10 us, 10 mV sines 10 kHz to 100 MHz: lock held or not, pp jitter); the fine range is not widened | listed: model bench at tt, ss, ff (2026-12-22): the settled +/- 10 mV steps lose lock at every corner, the 10 mV sine at 1 MHz loses lock at every corner (and at 100 kHz at ss); ramp and the other sines hold; `dc_supply_step` and `supply_tracking` in `signoff/pending` |
+| R16 | four random-jitter lines typed in | `benches/model.py`: the limit cycle and quantisation from the model's noisy run (seeded noise), the reference from refrx's `.noise`, the detector's and obuf's lines from `.noise` of their input stages at the corner, the ring's white FM from the ISF extraction; `model.rj_ps` reads the total | run: model bench, rj_ps 0.90 ps at tt (0.78 at ff, 1.21 at ss, not bound); estimate through the model |
+| R17 | CI over its 30-minute aim | the loop bench's transistor band search removed: the band and code come from the model's calibration at the corner (the model bench's characterisation, without its noise runs); the start run holds the model's code; every transistor run still at 1.25 ps (4 and 5 ps stalled, 2.5 ps moved the ring 2.4 MHz: `docs/failures.md`); each bench's minutes in the README | partly: the loop bench took about 100 minutes a corner in the clean-clone CI run beside the other benches (model characterisation 12 to 18 min, start 19 to 24, hold 9 to 13, step 22 at tt); CI's wall time in the README; `ci_time` in `signoff/pending` |
