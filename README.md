@@ -31,9 +31,9 @@ list with reasons is `signoff/pending`. Runs were made with `signoff sim signoff
 
 | row (limit) | tt | ss | ff | run; kind |
 |---|---|---|---|---|
-| range_low: lowest band, fine 0 (<= 3.0 GHz) | 1.417 | 0.652 | 2.905 | range bench by hand, each corner; schematic |
-| range_high: highest band, fine 127 (>= 4.5 GHz) | 8.540 | 4.615 | 13.861 | range bench by hand; schematic |
-| band_overlap (>= 10 %) | 22.2 | 21.1 | 20.9 | range bench by hand; schematic |
+| range_low: lowest band, fine 0 (<= 3.0 GHz) | 1.416 | 0.652 | 2.905 | range bench: tt by `signoff sim ... range --corner tt` on 2026-12-22 with the 0.4 kHz gate filter; ss and ff by hand before that filter; schematic |
+| range_high: highest band, fine 127 (>= 4.5 GHz) | 8.538 | 4.615 | 13.861 | as above; schematic |
+| band_overlap (>= 10 %) | 22.3 | 21.1 | 20.9 | as above; schematic |
 | random_jitter, 10 kHz to 100 MHz (<= 4 ps rms, tt) | 0.90 | (1.21) | - | model bench, `signoff sim ... model --corner tt` (ss: `--corner ss,ff`), 2026-12-22: the model's noisy run (white FM of the ring from its ISFs, reference, detector and obuf lines from `.noise` at the corner, limit cycle and quantisation) RSS the ring's flicker FM, the regulator's noise and obuf's out branch; **estimate** through the model |
 | supply_jitter, 10 mV at 100 MHz (<= 6 ps pp) | 0.465 | 0.908 | 0.496 | supply bench by hand; schematic |
 | supply_prediction (<= 25 %) | 1.9 | 4.3 | 13.0 | supply bench by hand; ISF prediction (estimate) against the transistor bench |
@@ -73,7 +73,7 @@ cores, so each bench ran beside others): minutes a corner, taken from each run f
 CI in all (install, `make test`, `signoff run`): 105.5 minutes (6330 s), against its 30-minute aim
 (R17; `ci_time` in `signoff/pending`). Its verdict was SIGNOFF FAIL: the range bench stopped at its
 pushing figure (vreg no longer follows a vdd step through the 0.4 kHz gate filter; the figure is now
-left out), the model bench at ff on an ISF phase gap (28 kicks now; the model bench at ff then passed
+left out; the range bench at tt then passed alone in 10 minutes: 1.416 and 8.538 GHz, 22.3 % overlap), the model bench at ff on an ISF phase gap (28 kicks now; the model bench at ff then passed
 alone: lock 3.53 us), and the loop bench at tt and ss on an undecided read of up (now read where the
 logic samples it; tt's saved data re-read with it: locked). Those mends are not yet run by a whole CI.
 
