@@ -946,12 +946,17 @@ def calibration(params, n):
     return band, whole, frac
 
 
-JUMP_EDGE = 4                 # the jump's write lands at this reference edge after the release
+JUMP_EDGE = 40                # the jump's write lands at this reference edge after the release: the
+                              # model's regulator starts with the logic's REG_ON and settles with a
+                              # time constant of reg_tstart_s / ln 100 (10 ns at tt); at edge 4 vreg
+                              # was still 67 mV low at tt and the DCO ran away from the preset (the
+                              # model's step response then read a loop that was not in lock)
 
 
 def preset_case(n, band, fine, frac, high_gear, tstop, seed=1, noise=0, **extra):
-    """A model case that starts tracking from preset codes: FRAC, BAND, FINE, then CTRL's jump."""
-    writes = [f"@1 0x9 {frac}", f"@2 0x2 {band}", f"@3 0x3 {fine}",
+    """A model case that starts tracking from preset codes: FRAC, BAND, FINE, then CTRL's jump, the
+    jump at JUMP_EDGE (the regulator settled by then)."""
+    writes = [f"@{JUMP_EDGE - 3} 0x9 {frac}", f"@{JUMP_EDGE - 2} 0x2 {band}", f"@{JUMP_EDGE - 1} 0x3 {fine}",
               f"@{JUMP_EDGE} 0x0 {0b11 if high_gear else 0b01}"]
     case = {"n": n, "tstop_s": tstop, "seed": seed, "noise": noise, "write": writes}
     case.update(extra)

@@ -29,3 +29,8 @@ GHz), settle locked, ten passed; run step 0 of 16 up, 5.48 ps pp against 3 x 1.1
 (`loop.locked` = 0); spur -78.0 dBc printed only as spur_unlocked_dbc; step_err_pct 48.7 %.
 
 Minutes a bench and corner are in the README (Bench minutes).
+
+After the run: the model's step run was found not in lock before the step (its regulator still
+rising at the jump, then its divider restarting 85 ps from the reference at tt); the jump now comes
+at the 40th reference edge, after the model's regulator settles (68.1 % at tt on the same transistor
+data); the divider's phase is not yet aligned (model_agreement in `signoff/pending`).
