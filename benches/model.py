@@ -976,12 +976,28 @@ def step_response(params, band, fine, frac, step_s, pre_cycles, post_cycles, fol
     t_step = t_jump + (pre_cycles + 0.75) * T
     tstop = t_jump + (pre_cycles + post_cycles + 3) * T
     folder = Path(folder or ROOT / "build/runs/model/step")
-    case = preset_case(n, band, fine, frac, False, tstop, ref_phase_step_s=step_s, ref_phase_step_t_s=t_step)
-    _, arr = rnm.run(params, case, folder)
-    sel = np.flatnonzero(arr["t_ref_s"] > t_jump + T / 2)
-    if sel.size < pre_cycles + post_cycles:
-        raise BenchError(f"step response: {sel.size} compares after the jump, {pre_cycles + post_cycles} needed")
-    return arr["phase_err_s"][sel[:pre_cycles + post_cycles]]
+    # Started in lock, as the loop bench's run step is (it delays the reference onto fb's first edge):
+    # the divider restarts at the jump at whatever phase the DCO has, so a first run reads fb's error
+    # at the first compare after the jump, and the second shifts the reference by that error from a
+    # quarter period after the jump (before the first compare), then steps it by step_s.
+    e_first = None
+    for attempt in ("align", "step"):
+        extra = {}
+        if attempt == "step":
+            extra = {"ref_phase_step_s": step_s, "ref_phase_step_t_s": t_step,
+                     "ref_align_s": e_first, "ref_align_t_s": t_jump + T / 4}
+        case = preset_case(n, band, fine, frac, False, tstop, **extra)
+        _, arr = rnm.run(params, case, folder / attempt)
+        sel = np.flatnonzero(arr["t_ref_s"] > t_jump + T / 2)
+        if sel.size < pre_cycles + post_cycles:
+            raise BenchError(f"step response: {sel.size} compares after the jump, {pre_cycles + post_cycles} needed")
+        e = arr["phase_err_s"][sel[:pre_cycles + post_cycles]]
+        if attempt == "align":
+            first = e[:4][np.isfinite(e[:4])]
+            if first.size == 0 or abs(first[0]) > T / 4:
+                raise BenchError("step response: no fb edge near the first compares after the jump")
+            e_first = float(first[0])
+    return e
 
 
 SUPPLY_CASES = (("step_p10mv", {"vdd_step_mv": 10.0}), ("step_m10mv", {"vdd_step_mv": -10.0}),

@@ -16,7 +16,7 @@
 //             dco_shift_x, dco_shift_t_s          the knob and the time it is set (0)
 //             dco_offset_hz, dco_offset_t_s       the same
 //             dco_dead                            0 or 1, from the start
-//             ref_phase_step_s, ref_phase_step_t_s
+//             ref_phase_step_s, ref_phase_step_t_s, ref_align_s, ref_align_t_s
 //             ref_freq_ppm, ref_freq_t_s
 //             vdd_step_mv, vdd_step_t_s, vdd_ramp_mv, vdd_ramp_t0_s, vdd_ramp_dur_s,
 //             vdd_sine_mv, vdd_sine_hz, vdd_sine_t0_s
@@ -79,6 +79,8 @@ module pll_rnm;
     if (name == "vdd_sine_mv") return 20;
     if (name == "vdd_sine_hz") return 21;
     if (name == "vdd_sine_t0_s") return 22;
+    if (name == "ref_align_s") return 23;
+    if (name == "ref_align_t_s") return 24;
     return -1;
   endfunction
 
@@ -169,6 +171,8 @@ module pll_rnm;
         20: core.vdd_sine_mv = x;
         21: core.vdd_sine_hz = x;
         22: core.vdd_sine_t0_s = x;
+        23: core.ref_align_s = x;
+        24: core.ref_align_t_s = x;
         default: $fatal(1, "%s:%0d: case setting '%s'", fname, lineno, name);
       endcase
     end

@@ -28,6 +28,7 @@
 //   dco_offset_hz      added to the DCO's frequency (0)
 //   dco_dead           1: the ring never runs, a calibration that can't succeed (0)
 //   ref_phase_step_s   reference phase step, s, + = later (0); ref_phase_step_t_s its time (0)
+//   ref_align_s        a second reference phase shift, s, + = later (0); ref_align_t_s its time (0)
 //   ref_freq_ppm       reference frequency offset, ppm (0)
 //   vdd_step_mv, vdd_step_t_s                    a step of vdd
 //   vdd_ramp_mv, vdd_ramp_t0_s, vdd_ramp_dur_s   a ramp of vdd (mV in all, over dur)
@@ -105,6 +106,7 @@ module pll_rnm_core (
   real  dco_shift_x = 0.0, dco_offset_hz = 0.0;
   logic dco_dead = 1'b0;
   real  ref_phase_step_s = 0.0, ref_phase_step_t_s = 0.0, ref_freq_ppm = 0.0;
+  real  ref_align_s = 0.0, ref_align_t_s = 0.0;    // a second phase shift (aligns a preset run)
   real  vdd_step_mv = 0.0, vdd_step_t_s = 0.0;
   real  vdd_ramp_mv = 0.0, vdd_ramp_t0_s = 0.0, vdd_ramp_dur_s = 0.0;
   real  vdd_sine_mv = 0.0, vdd_sine_hz = 0.0, vdd_sine_t0_s = 0.0;
@@ -301,6 +303,7 @@ module pll_rnm_core (
     real t;
     t = ti;
     if (ref_phase_step_s != 0.0 && ti >= ref_phase_step_t_s) t = t + ref_phase_step_s;
+    if (ref_align_s != 0.0 && ti >= ref_align_t_s) t = t + ref_align_s;
     if (noise_on && ref_jit_s > 0.0) t = t + ref_jit_s * ($dist_normal(ref_seed, 0, 1000000) / 1.0e6);
     return t;
   endfunction
@@ -318,6 +321,7 @@ module pll_rnm_core (
       t_edge_now = t_rise;
       t_fall  = t_ideal + 0.5 / (fref_hz * (1.0 + ref_freq_ppm * 1.0e-6));
       if (ref_phase_step_s != 0.0 && t_ideal >= ref_phase_step_t_s) t_fall = t_fall + ref_phase_step_s;
+      if (ref_align_s != 0.0 && t_ideal >= ref_align_t_s) t_fall = t_fall + ref_align_s;
       t_ideal = t_ideal + 1.0 / (fref_hz * (1.0 + ref_freq_ppm * 1.0e-6));
       t_rise  = ref_edge(t_ideal);
       if (t_rise <= t_fall) $fatal(1, "pll_rnm_core: reference edges out of order");

@@ -40,7 +40,7 @@ CASE_OPTIONAL = (
     "dco_shift_x", "dco_shift_t_s", "dco_offset_hz", "dco_offset_t_s", "dco_dead",
     "ref_phase_step_s", "ref_phase_step_t_s", "ref_freq_ppm", "ref_freq_t_s",
     "vdd_step_mv", "vdd_step_t_s", "vdd_ramp_mv", "vdd_ramp_t0_s", "vdd_ramp_dur_s",
-    "vdd_sine_mv", "vdd_sine_hz", "vdd_sine_t0_s",
+    "vdd_sine_mv", "vdd_sine_hz", "vdd_sine_t0_s", "ref_align_s", "ref_align_t_s",
 )
 LOG_COLUMNS = ("t_ref_s", "phase_err_s", "up", "state", "lock", "error", "band", "fine",
                "vreg_v", "f_dco_hz")

@@ -259,3 +259,26 @@ def test_closed_loop_tt_locks_from_reset(tmp_path):
     assert s["states"].startswith("0-1-2-3-4-5")
     last = a["phase_err_s"][-64:]
     assert np.all(np.isfinite(last)) and np.max(np.abs(last)) < 20e-12
+
+
+def test_reference_shifts_add_and_keep_their_sign(tmp_path):
+    """ref_align_s and ref_phase_step_s each move every later reference edge by their amount (positive
+    later, so fb reads earlier: the phase error falls by it), and they add."""
+    params = rnm.read_params(PARAMS_TT)
+    # tracking from preset codes (the jump at the 40th reference edge after the release, about 182 ns)
+    base = _short_case(tstop_s=320e-9, write=["@37 0x9 0", "@38 0x2 49", "@39 0x3 28", "@40 0x0 1"])
+    _, a0 = rnm.run(params, base, tmp_path / "none")
+    _, a1 = rnm.run(params, dict(base, ref_align_s=30e-12, ref_align_t_s=241e-9), tmp_path / "align")
+    _, a2 = rnm.run(params, dict(base, ref_align_s=30e-12, ref_align_t_s=241e-9, ref_phase_step_s=-10e-12,
+                                 ref_phase_step_t_s=241e-9), tmp_path / "both")
+    t = a0["t_ref_s"]
+    before, after = (t > 190e-9) & (t < 238e-9), (t > 242e-9) & (t < 300e-9)
+    ok = np.isfinite(a0["phase_err_s"]) & np.isfinite(a1["phase_err_s"]) & np.isfinite(a2["phase_err_s"])
+    assert (after & ok).sum() >= 5
+    d1 = a1["phase_err_s"] - a0["phase_err_s"]
+    d2 = a2["phase_err_s"] - a0["phase_err_s"]
+    assert np.allclose(d1[before & ok], 0.0, atol=1e-15)
+    # the first edges after the shift, before the loop has answered it (one cycle of latency)
+    k = np.flatnonzero(after & ok)[0]
+    assert d1[k] == pytest.approx(-30e-12, abs=0.5e-12)
+    assert d2[k] == pytest.approx(-20e-12, abs=0.5e-12)

@@ -43,7 +43,7 @@ list with reasons is `signoff/pending`. Runs were made with `signoff sim signoff
 | duty cycle, mismatch run (50 +/- 4 %) | pending | pending | pending | duty bench not built (obuf alone: 48.7 to 50.6 % over 16 seeds at tt, obuf bench, schematic) |
 | power (<= 20 mW, tt) | 3.14 | - | - | same run and window; schematic |
 | lock on transistors (1) | 1: preset {80, 3} settled; settle 3.5 ps pp against 3 x 2.35, flag agrees; ten 16 counts a cycle; step 7 of 16 up, 5.5 ps pp | not shown: the bench stopped at an undecided read of up (since mended) | **0**: preset settled, settle and ten pass; run step 0 of 16 up (fb early every cycle), 5.5 ps pp against 3 x 1.17 | same; schematic, logic co-simulated |
-| model_agreement: model against transistors on the 20 ps step (<= 20 %) | 69.6 (missed) | not shown | 48.7 (missed) | same; the transistors follow the linearised expectation within 6.2 %, the model pulls back 6 x faster; model and schematic |
+| model_agreement: model against transistors on the 20 ps step (<= 20 %) | 5.0 | not shown | 16.8 | the CI run's transistor data (re-read) against the model run with the committed code (jump after its regulator settles, reference aligned onto fb's first edge; the CI run's own figures, before those mends, were 69.6 and 48.7); model and schematic |
 
 The loop bench runs the split of design review R10 (the whole transistor run is over 30 minutes a
 corner; it is `make loop-whole`, its records in `docs/runs/loop-whole.md`). Its band and code come

@@ -75,7 +75,7 @@ figure yet. The loop figures come from the loop bench's split (design review R10
 | duty_samples | mismatch samples in the duty run | min 16 | pending | pending | pending | duty bench, not built |
 | duty_sigma | sigma of the threshold offsets the duty run draws | min 15 mV | pending | pending | pending | duty bench, not built |
 | power | power in lock at 4.0 GHz from vdd, all blocks as transistors (tt only) | max 20 mW | 3.14 | not bound | not bound (5.33 from an unlocked window) | loop bench, run step's locked window (tt data re-read); schematic |
-| model_agreement | model against transistors on the 20 ps step, mean absolute difference of 4-cycle block means | max 20 % | 69.6 % | not shown | 48.7 % | loop bench (tt data re-read, ff complete), CI run of 2026-12-22; model against schematic |
+| model_agreement | model against transistors on the 20 ps step, mean absolute difference of 4-cycle block means | max 20 % | 5.0 % | not shown | 16.8 % | the CI run of 2026-12-22's transistor step data (re-read) against the model run with the committed code (jump after the model's regulator settles, reference aligned onto fb's first edge); before those mends the CI run printed 69.6 and 48.7 %; model against schematic |
 
 Notes on the rows:
 
@@ -343,8 +343,8 @@ fine capacitors) have no area figure yet.
 
 - Lock on transistors at ss and ff: at ff run step's window before the step slews (0 of 16 up); at ss
   the committed bench has not yet run (`lock_every_corner`, `reference_spur`).
-- The model's agreement with the transistors on the 20 ps step (69.6 % at tt, 48.7 % at ff, against
-  20 %): the model pulls the step back about six times faster than the transistors.
+- The model's agreement with the transistors on the 20 ps step at ss (tt 5.0 %, ff 16.8 % on the CI
+  run's data with the committed model run).
 - The duty bench: dco and obuf together over 16 fixed mismatch seeds at every corner.
 - The logic through the kit's stock OpenROAD flow: routed, setup and hold slack with a 5% derate.
 - The faults: two circuit faults and one layout fault (the logic fault is built and caught).

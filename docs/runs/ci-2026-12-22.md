@@ -33,4 +33,7 @@ Minutes a bench and corner are in the README (Bench minutes).
 After the run: the model's step run was found not in lock before the step (its regulator still
 rising at the jump, then its divider restarting 85 ps from the reference at tt); the jump now comes
 at the 40th reference edge, after the model's regulator settles (68.1 % at tt on the same transistor
-data); the divider's phase is not yet aligned (model_agreement in `signoff/pending`).
+data), and a first model run reads fb's error at the first compare, the second shifts the model's
+reference by it (a second reference shift, `ref_align_s`, tested in tests/test_rnm.py), as the
+transistor run aligns its reference: step_err_pct 5.0 % at tt and 16.8 % at ff on the CI run's
+transistor data (model against schematic).
