@@ -108,13 +108,7 @@ T_FIRST = 2e-9               # ref's first rising edge, at the sine's first fall
 SHIFT_TAU = 0.1e-9           # time constant of the reference's phase shifts (alignment, step), at
                              # the sine's trough: within +/- 0.3 ns of it the sine stays below -0.5 V
 VREG_SETTLED = 0.5e-3        # vreg may move at most this much over the start run's last 40 ns
-T_PRESET = 100e-9            # the preset codes held this long before the loop's state is taken: the
-                             # ring's current, so vreg, moves a little with the band, and the
-                             # follower's Cgd carries 1 % of that into the gate filter (50 ns, 72 ns
-                             # at ss); from the start run's band 32, the final gear at ff saw that
-                             # creep as a frequency drift it could not follow (whole run, estimate)
-BAND_SETTLE, BAND_MEAS = 3e-9, 8e-9     # 8 ns: at least 9 edges at ss's 1.2 GHz (band 32, fine 64)
-PRESET_WIN = 20e-9           # R13: the start run's two frequency windows at its end (5 reference
+PRESET_WIN = 20e-9           # R13: the start and hold runs' two frequency windows at their end (5 reference
                              # cycles each; the integral follows Ki_lo x LSB a cycle, 93 kHz over 5 at tt)
 T_HOLD = 80e-9               # the hold run at the moved code: the model's law read the loop deck's ring
                              # 0.65 % fast at tt and ff (17 and 30 codes), vreg 1.1 mV apart at tt
@@ -490,9 +484,14 @@ def start_run(folder, files, vdd, band, fine):
     state = Path(folder) / "start_state.ic"
     if not state.is_file():
         raise BenchError("start: ngspice wrote no state file")
-    f_a = freq_at_loc(d, T_START - 2 * PRESET_WIN, T_START - PRESET_WIN, f"start, band {band} fine {fine}, window 1")
-    f_b = freq_at_loc(d, T_START - PRESET_WIN, T_START, f"start, band {band} fine {fine}, window 2")
+    f_a, f_b = end_windows(d, T_START, f"start, band {band} fine {fine}")
     return state, late, f_a, f_b
+
+
+def end_windows(d, t_end, what):
+    """The frequency at loc in the two PRESET_WIN windows that end a run at t_end (R13)."""
+    return (freq_at_loc(d, t_end - 2 * PRESET_WIN, t_end - PRESET_WIN, f"{what}, window 1"),
+            freq_at_loc(d, t_end - PRESET_WIN, t_end, f"{what}, window 2"))
 
 
 def hold_run(folder, files, vdd, state, first, code):
@@ -508,13 +507,12 @@ def hold_run(folder, files, vdd, state, first, code):
     if not new.is_file():
         raise BenchError(f"{name}: ngspice wrote no state file")
     vreg = float(np.mean(d["v(vreg)"][window(d, T_HOLD - 10e-9, T_HOLD)]))
-    f_a = freq_at_loc(d, T_HOLD - 2 * PRESET_WIN, T_HOLD - PRESET_WIN, f"hold, code {code}, window 1")
-    f_b = freq_at_loc(d, T_HOLD - PRESET_WIN, T_HOLD, f"hold, code {code}, window 2")
+    f_a, f_b = end_windows(d, T_HOLD, f"hold, code {code}")
     return new, vreg, f_a, f_b
 
 
 def preset_settled(f_a, f_b, lsb, window=None):
-    """R13: the two frequency windows of the start run agree when their difference, per reference cycle
+    """R13: the two frequency windows at the end of the start or hold run agree when their difference, per reference cycle
     between their centres, is within Ki_lo x LSB (what the final gear's integral follows a cycle).
     Returns (drift in Hz a cycle, verdict). ValueError for a non-positive LSB or non-finite input."""
     window = PRESET_WIN if window is None else window
