@@ -406,3 +406,29 @@ Symptom: `edge noise: the gain never falls 3 dB on the grid` at tt. Cause: obuf'
 so its gain from `in` rises from 1e-5 at 1 kHz to a peak near 1 GHz; the bandwidth was taken against
 the gain at 10 kHz. Fix: the output noise is integrated to the upper -3 dB point of the peak gain and
 referred to the input by that peak (the gain a fast edge sees); a band-pass known answer is tested.
+
+## Range bench: the pushing figure stopped the bench
+Symptom: `range: pushing: vreg moved only 0.31 mV` at every corner (clean-clone CI run of
+2026-12-22). Cause: the regulator's gate filter, now near 0.4 kHz, keeps vreg still against the
+bench's 20 mV vdd step for the run's 80 ns, so no slope could be read. Fix: the pushing figure is
+left out when vreg moves under 3 mV (the model bench's ISF twin gives it); range at tt then passed.
+
+## Model bench: an ISF phase gap at ff
+Symptom: `a phase gap of 0.546 rad is pi / 6 or more: harmonic 6 not resolved` (model bench at ff,
+CI run). Cause: 20 kicks left one gap over pi / 6, and the budget resolves six harmonics. Fix: 28
+kicks; ff then passed. Before it, a kicked edge past the twin's record (its partner beyond the
+stop) read as a whole period off; such edges are now left out (`model/measure.py`, tested).
+
+## Loop bench: the detector's decision read undecided
+Symptom: `decisions: an undecided level of up` (CI run: tt in run step, ss in run settle); at ff run
+step also stopped once with `reference edges outside the run`. Cause: up was read a quarter period
+after the reference edge, where the latch was still resolving near zero phase error; run step
+ended a quarter period after its last compare. Fix: up read 50 ps before ref's falling edge, where
+the logic samples it; run step runs two cycles past its last compare.
+
+## Model bench: the model's step run was not in lock before the step
+Symptom: step_err_pct 69.6 % at tt, the model "pulling back" the step in 3 cycles. Cause: the
+model's jump came 4 edges after reset release, with its regulator still 67 mV low, and its divider
+restarted 85 ps from the reference, so the model slewed through the step. Fix: the jump at the
+40th edge, and a second reference shift (`ref_align_s`) aligns the model's reference onto fb's first
+edge as the transistor run does: 5.0 % at tt, 16.8 % at ff on the CI run's transistor data.
