@@ -2,7 +2,7 @@
 PYTHON ?= python3
 BUILD  := build
 
-.PHONY: all test unit cosim loop-whole model logic-bench reset-test clean
+.PHONY: all test unit cosim loop-whole model logic-bench reset-test clean crossings start
 
 all: cosim
 
@@ -65,5 +65,35 @@ $(RESET_VVP): tb/pll_ctrl_reset_tb.sv $(RTL_SRC) Makefile
 	mkdir -p $(dir $@)
 	iverilog -g2012 -s pll_ctrl_reset_tb -o $@ tb/pll_ctrl_reset_tb.sv $(RTL_SRC)
 
+# The logic through the kit's stock OpenROAD flow on ASAP7 (flow/run.sh, settings in flow/config.mk,
+# constraints in flow/pll_ctrl.sdc): routed block, logs and reports in build/flow. benches/flow.py
+# runs it and reads its reports; `$PYTHON_EXE flow/plot_layout.py` then draws docs/flow-layout.png.
+.PHONY: flow
+flow:
+	bash flow/run.sh
+
 clean:
 	rm -rf $(BUILD)
+
+# Start-up in minutes at one corner (CORNER, tt by default): the model bench's short transistor runs
+# without its noise runs, the model fitted to them, a cold start from reset release at N = 16 and its
+# plot in build/start/CORNER/ (benches/start.py).
+CORNER ?= tt
+start: model
+	$(PYTHON) benches/start.py --corner $(CORNER)
+
+# The crossings (specification section 11), outside CI: each block's shortest bench once at each
+# condition that the three corners don't name; the ss corner itself is slow and cold. Results in
+# build/crossings/NAME (signoff's table.md and values.csv), recorded by hand in docs/runs/crossings.md,
+# misses too. Blocks: refrx (refrx), bbpd and retime (bbpd), div2, divn and retime (divider), obuf
+# (obuf), sfreg (sfreg), dco (duty and range: the range rows are the ones a crossing moves most).
+# Each condition runs even when the one before it failed (`-`): the misses are results to record.
+# A run's time-outs are wall-clock: run it on a machine that is otherwise idle, not niced beside CI.
+CROSS_BENCHES := refrx bbpd divider obuf sfreg duty range
+CROSS_JOBS    ?= 4
+crossings:
+	-signoff sim signoff/pll.toml $(CROSS_BENCHES) --corner ss --at temp=125 -j $(CROSS_JOBS) --out $(BUILD)/crossings/ss_0v665_125c
+	-signoff sim signoff/pll.toml $(CROSS_BENCHES) --corner ff --at vdd=0.665 -j $(CROSS_JOBS) --out $(BUILD)/crossings/ff_0v665_125c
+	-signoff sim signoff/pll.toml $(CROSS_BENCHES) --corner ff --at temp=-40 -j $(CROSS_JOBS) --out $(BUILD)/crossings/ff_0v735_m40c
+	-signoff sim signoff/pll.toml $(CROSS_BENCHES) --corner ss --at kr=0.8 --at kc=0.8 -j $(CROSS_JOBS) --out $(BUILD)/crossings/ss_passives_0v8
+	-signoff sim signoff/pll.toml $(CROSS_BENCHES) --corner ff --at kr=1.2 --at kc=1.2 -j $(CROSS_JOBS) --out $(BUILD)/crossings/ff_passives_1v2

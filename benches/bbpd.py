@@ -176,12 +176,15 @@ def decisions(t, q, vth, marks, periods):
 
 
 def flip_point(dec, deltas):
-    """The fb delay at which decisions turn from 0 (early) to 1 (late) on a rising staircase; a
-    staircase that is not monotonic or never flips can't give one."""
-    if dec[0] != 0 or dec[-1] != 1:
+    """The fb delay at which decisions turn on a rising staircase: from 0 (early) to 1 (late), or, for
+    a detector whose sense is inverted, from 1 to 0 (the flip point is its offset all the same; the
+    sense rows, late_q and early_q, judge the direction). A staircase that is not monotonic or never
+    flips can't give one."""
+    dec = np.asarray(dec)
+    if dec[0] == dec[-1] or {int(dec[0]), int(dec[-1])} != {0, 1}:
         raise ValueError(f"staircase from {deltas[0] * 1e12:g} to {deltas[-1] * 1e12:g} ps does not flip: {dec.tolist()}")
-    k = int(np.argmax(dec == 1))
-    if not (dec[k:] == 1).all():
+    k = int(np.argmax(dec == dec[-1]))
+    if not (dec[k:] == dec[-1]).all():
         raise ValueError(f"staircase decisions not monotonic: {dec.tolist()}")
     return 0.5 * (deltas[k - 1] + deltas[k])
 
@@ -261,8 +264,10 @@ def run_all():
     out["stair_step_ps"] = float(STAIR[1] - STAIR[0]) * 1e12
 
     # offset with mismatch
-    # a finer staircase about the nominal flip point, so each copy's offset is read to FINE / 2
-    fine = out["systematic_ps"] * 1e-12 + np.round(np.arange(-2.5, 2.5001, 0.125), 4) * 1e-12
+    # a finer staircase about the main run's flip point, so each copy's offset is read to FINE / 2;
+    # +/- 5 ps: this deck's sources flip the nominal copy up to 2.4 ps from the main run's real driver
+    # (ss, 0.665 V, 125 C), so +/- 2.5 ps left copies outside it
+    fine = out["systematic_ps"] * 1e-12 + np.round(np.arange(-5.0, 5.0001, 0.125), 4) * 1e-12
     cycles = [(T_FAST, -LATE), (T_FAST, LATE)] + [(T_FAST, d) for d in fine]
     text, stop, marks = offset_deck(folder, cycles, d_ref, edge_fb)
     spice.run(text, folder, "offset", stop_time=stop)
@@ -275,10 +280,15 @@ def run_all():
     periods = [c[0] for c in cycles]
     i_st = np.arange(2, len(cycles))
     flips = {}
+    sense = None
     for s in [0] + SEEDS:
         dec = decisions(t, w[f"v(q{s})"], vth, marks, periods)
-        if dec[0] != 0 or dec[1] != 1:
-            raise ValueError(f"copy {s}: -5 ps gave {dec[0]}, +5 ps gave {dec[1]}")
+        # each copy must decide -5 ps and +5 ps apart, the same way round as the nominal copy 0 (whose
+        # direction the sense rows judge on the main run); else its offset is beyond the staircase
+        if dec[0] == dec[1] or (sense is not None and (dec[0], dec[1]) != sense):
+            raise ValueError(f"copy {s}: -5 ps gave {dec[0]}, +5 ps gave {dec[1]}"
+                             + (f", copy 0 gave {sense[0]} and {sense[1]}" if sense else ""))
+        sense = sense or (int(dec[0]), int(dec[1]))
         flips[s] = flip_point(dec[i_st], placed[i_st])
     off = np.array([flips[s] - flips[0] for s in SEEDS])
     out["offset_rms_ps"] = float(np.sqrt(np.mean(off ** 2))) * 1e12

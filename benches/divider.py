@@ -113,9 +113,10 @@ def count_deck(folder, n, top=False):
              "* the detector's input pair as the retime's load: 8 fins of gate a side, as inverters\n"
              "Nlfbn xfb fb 0 0 nmos_lvt l=20n nfin=4\nNlfbp xfb fb vdd vdd pmos_lvt l=20n nfin=4\nClfb xfb 0 0.5f\n"
              "Nlfbbn xfbb fbb 0 0 nmos_lvt l=20n nfin=4\nNlfbbp xfbb fbb vdd vdd pmos_lvt l=20n nfin=4\nClfbb xfbb 0 0.5f\n")
-    # 4 ps (62 steps a 4 GHz cycle): 5 ps, on the same grid as the PWL's corners, stopped at ff with
-    # "timestep too small" at loc on one of them
-    text += deck_tail(stop, 0.02 / F_TOP if top else 4e-12, f"count_n{n}.txt",
+    # 2 ps (125 steps a 4 GHz cycle): 5 ps, on the same grid as the PWL's corners, stopped at ff with
+    # "timestep too small" at loc on one of them, and 4 ps did at ff, 0.735 V, -40 C (count_n16, at
+    # the first edge: the crossings run of 2026-12-23)
+    text += deck_tail(stop, 0.02 / F_TOP if top else 2e-12, f"count_n{n}.txt",
                       ["v(vdd)", "v(loc)", "v(d2q)", "v(out)", "v(fb)", "v(fbb)", "i(Vd2)", "i(Vdn)", "i(Vrt)"])
     return text, stop, st
 

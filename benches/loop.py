@@ -12,35 +12,41 @@ beside the other benches in CI, and did not finish in 90 minutes in a later CI r
 in docs/runs/loop-whole.md): over the 30-minute line, so this bench runs the split by default, and
 the whole run is `make loop-whole` (this script with --whole), recorded by hand.
 
-Runs, each in this bench's run folder, one ngspice thread each; each figure names its run:
+Runs, each in this bench's run folder, one ngspice thread each (at most three at once); each figure
+names its run:
   model   the model bench's characterisation at the corner (benches/model.py, its own runs in the
-          subfolder model/, two at a time, without its noise runs: the step runs are noiseless and
-          hold vdd): the DCO law, regulator, detector and divider fitted. The
-          band search and calibration are the model's (R17): the band whose code for N x fref is
-          nearest mid-scale, and that code, from the fitted law.
-  start   transistors: from the operating point with the regulator on and the model's code held, the
-          ring's own start; its last state, written by wrnodev, is the preset voltages of every later
-          transistor run, and its last two 20 ns windows give the frequency at the code at this
-          bench's time step.
-  hold    transistors, when the model's law moved onto that frequency gives another code: from the
-          start state, that code held for 80 ns; its end state replaces the start state, and its last
-          two 20 ns windows give the frequency (R13: settled when they agree within Ki_lo x LSB a
-          cycle); the integral's fraction is set from it.
+          subfolder model/, two at a time, without its noise runs and its regulator start: the step
+          runs are noiseless, hold vdd and start from preset codes): the DCO law, regulator, detector
+          and divider fitted, and the fine curve (fine 0 to 127 in steps of 16) at the band nearest
+          N x fref. The band search and calibration are the model's (R17).
+  start   transistors, beside the characterisation as soon as its law runs' first fit gives the band
+          nearest N x fref and its code there: from the operating point with the regulator on and
+          that code held, the ring's own start; its last state, written by wrnodev, is the preset
+          voltages of every later transistor run, and its last two 20 ns windows give the frequency
+          at the code at this bench's time step.
+  hold    transistors: from the start state, a code held for 80 ns, then the code above it for 60 ns;
+          the first code is where the fine curve, scaled onto run start's frequency, meets N x fref
+          (in the band that the model's law, moved onto run start, picks by the logic's rule);
+          each code's last two 20 ns windows give its frequency (R13: settled when they agree
+          within Ki_lo x LSB a cycle) and the two give the local LSB; another hold run follows
+          only when N x fref lies more than 4 codes outside them. The integral's fraction is set
+          from the last one.
+  pushing the ring alone at the code (model/isf.py's static deck): R14's pushing; beside the probe.
   probe   transistors: the preset writes and the jump, to fb's first rising edge after the divider's
           release. Its time, against the reference edge it meets, is the phase error at the start of
           tracking; the split's transistor runs cancel it by delaying the reference in the first
           cycle after the jump (a smooth shift at the sine's trough, far from its zero crossings), so
           they start in lock. The settling run's divider model is fitted to it.
-  split path (default):
+  split path (default): settle, ten and step side by side, each from the preset state:
   settle  (a) the settling run: DCO, regulator, output buffer and dividers behavioural
           (model/split_blocks.sp), fitted at the corner from start, band and probe; refrx, bbpd, the
           control buffers as transistors; the logic co-simulated. From the preset codes and the
           probe's phase error: the high gear for HI_LEN cycles, the final gear for LO_CYCLES.
   ten     (b) transistors, started in lock in the high gear, ten reference cycles: the count of DCO
           cycles in each fb cycle, and the sign of the correction.
-  step    (c) transistors, started in lock in the final gear, 48 reference cycles with a 20 ps
-          reference phase step after cycle 16: cycles 1 to 16 give the lock window (R12), the spur and
-          the power, the rest the
+  step    (c) transistors, started in lock in the final gear, 68 reference cycles with a 20 ps
+          reference phase step after cycle 36: cycles 21 to 36 give the lock window (R12), the spur and
+          the power (cycles 1 to 20 hold the start's transient, the first 4 printed), the rest the
           step response that the model must match (written to step.csv in the run folder).
   whole path (--whole): one transistor run from the preset codes: the high gear for HI_LEN cycles, the
           final gear for LO_CYCLES, then the 20 ps step and STEP_AFTER cycles. Timed (loop_wall_s).
@@ -49,17 +55,17 @@ Figures (printed as `name = number`):
   locked        split: 1 when run settle's measured fb-to-ref edge times settle (the phase error's
                 peak-to-peak over its last 64 reference cycles within 3 x the bang-bang limit cycle, no
                 slip in the final gear) and the logic's lock flag agrees, run ten counts N in every fb
-                cycle and corrects with the right sign, run step holds lock over its 16 cycles before
-                the step (R12: both decisions, up 8 +/- 3 of 16, no slip, peak-to-peak within 3 x the
+                cycle and corrects with the right sign, run step holds lock over the 16 cycles just
+                before the step (R12: both decisions, up 8 +/- 3 of 16, no slip, peak-to-peak within 3 x the
                 limit cycle), and the preset state settled (R13); else 0.
                 whole: the same test on the whole run's last 64 cycles before the step.
   whole         0 for the split, 1 for the whole run.
   spur_dbc      reference spur at `out`, from the TIE of out's rising edges over the reference cycles of
-                a locked window (narrow-band PM): run step's cycles 1 to 16, or the whole run's last 8
+                a locked window (narrow-band PM): run step's cycles 21 to 36, or the whole run's last 8
                 before the step; from an unlocked window it is printed as spur_unlocked_dbc only.
   power_mw      power from vdd (every block and the control buffers) over the same cycles.
   step_*        the 20 ps phase-step response (run step), and step_err_pct: the model's response (fitted
-                at the corner, its law moved onto the frequency run start measured) from the same preset
+                at the corner, its law moved onto the frequency and LSB the last hold run measured) from the same preset
                 through the same step, against the transistors': the mean absolute difference of
                 4-cycle block means over the cycles after the step, in % of the step (model_agreement).
   preset_settled  1 when run start's two frequency windows agree within Ki_lo x LSB a cycle (R13);
@@ -73,6 +79,7 @@ import importlib.util
 import re
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -90,7 +97,7 @@ T = 1 / FREF
 N = 16                       # rows at 4.0 GHz
 NSEL = (N // 2) - 6          # N/2 = 6 + nsel
 EDGE = 20e-12                # control edges of the bench's own sources
-TMAX_START = 1.25e-12       # ngspice's largest step, the same in every transistor run (200 a 4 GHz
+TMAX_START = 1.25e-12       # ngspice's largest step, the same in every transistor run read (200 a 4 GHz
 TMAX_LOOP = 1.25e-12         # cycle): 5 and 4 ps stalled at refin on ASAP7, and 2.5 ps read the ring
                              # 2.5 MHz (1.5 LSB at tt) below a 1.25 ps run of the same deck, so a code
                              # measured at one step is off by more than Kp_lo in a run at another
@@ -100,18 +107,41 @@ T_START = 160e-9             # whole reference cycles, so the reference's phase 
                              # point (the gate filter there at once), and after the ring starts, the
                              # follower's Cgd step into the 36 pF filter decays with its 50 ns
                              # (72 ns at ss) time constant: at ss vreg was within 0.1 mV of its
-                             # 240 ns value from 110 ns on
+                             # 240 ns value from 110 ns on; 120 ns failed VREG_SETTLED at ss (0.4108
+                             # then 0.4087 V in the windows 40 ns apart, loop bench run of 2026-12-23)
 T_FIRST = 2e-9               # ref's first rising edge, at the sine's first falling zero crossing: the
                              # sine starts at 0, its mean, so the operating point charges refrx's
                              # input capacitor to its running value (started at 0.42 V, refrx's
                              # output stuck high for hundreds of ns while the 1 Mohm bias recovered)
 SHIFT_TAU = 0.1e-9           # time constant of the reference's phase shifts (alignment, step), at
                              # the sine's trough: within +/- 0.3 ns of it the sine stays below -0.5 V
+T_PRE = 100e-9               # the start's first part, run on its own at TMAX_PRE: the regulator's and
+TMAX_PRE = 2.5e-12           # the ring's start-up, where nothing is read but vreg's creep (2.5 ps reads
+                             # the ring 2.5 MHz low, above); the last T_START - T_PRE (60 ns) runs from
+                             # its state at TMAX_START, and every figure of the start is read there. Half
+                             # the points of 1.25 ps: the start took 2123 s of ngspice at tt in CI's load
+                             # (2026-12-23), on the loop's critical path. Whole reference cycles (25).
+                             # With the ring kicked at the operating point (start_run) the gate filter
+                             # starts from another point: at ss vreg rose from 0.4017 V to 0.40898 V by
+                             # 100 ns and held it to 160 ns (0.40854 V unkicked), its two windows 0.7 kHz
+                             # apart (1.1 MHz unkicked); 572 s of ngspice in all against 906 s (by hand,
+                             # 2026-12-23); vreg was continuous across the change of step
 VREG_SETTLED = 0.5e-3        # vreg may move at most this much over the start run's last 40 ns
 PRESET_WIN = 20e-9           # R13: the start and hold runs' two frequency windows at their end (5 reference
                              # cycles each; the integral follows Ki_lo x LSB a cycle, 93 kHz over 5 at tt)
 T_HOLD = 80e-9               # the hold run at the moved code: the model's law read the loop deck's ring
                              # 0.65 % fast at tt and ff (17 and 30 codes), vreg 1.1 mV apart at tt
+T_NEXT = 60e-9               # then one code up: after a code step the ring's frequency settles with the
+                             # regulator's time constant (8 ns at ff: a 3.4-code jump still read 2.4 ps
+                             # a cycle off 4 ns after it), so 20 ns of settling before the two windows
+HOLD_RUNS = 3                # at most this many hold runs move the measured code onto the preset's
+HOLD_REACH = (-4.0, 5.0)     # a preset x is taken from codes c and c + 1 measured when c - 4 <= x < c + 5:
+                             # interpolated between them or extrapolated at most 4 codes. The local LSB
+                             # is nearly uniform: 3.417 and 3.337 MHz at fine 114 and 94 (ss), 0.725 and
+                             # 0.717 MHz at 32 and 28 across the bit-5 carry (ff), hold runs of the loop
+                             # bench in the clean-clone CI run of 2026-12-22; so 4 codes out the preset
+                             # is off by under 0.1 LSB, against Kp_lo = 3 LSB (with a quarter code, ff
+                             # and ss needed a second hold run, 13 minutes each)
 HI_LEN = 128                 # the high gear's length as the logic ships it (rtl D_HI_LEN, checked
                              # below), written so that every run makes the same four writes; with 64
                              # written, a start 255 ps off at ff left the integral mid-swing at the
@@ -123,9 +153,18 @@ LO_CYCLES = 216              # final-gear cycles before the step: the lock detec
                              # holds the gear change's transient, so its flag rises after the third
                              # 64-cycle window (cycle 192 of the final gear at tt), then 24 of margin
 TEN_CYCLES = 10              # run ten
-STEP_PRE, STEP_CYCLES = 16, 48  # run step: the step after cycle 16 of 48; 16 cycles before it, so that
-                                # the lock window's up count (8 +/- 3 of 16) is not decided by chance:
-                                # with 8 (4 +/- 1.5) a locked loop's 6 of 8 read as unlocked at tt
+STEP_SKIP = 20               # run step's first compares hold the start's transient: the alignment shift
+                             # (-3.9, -5.9 and -9.0 ps at compare 1 at tt, ss, ff, 2026-12-22, from refrx's
+                             # input coupling; about 2 ps since the shift is made in two halves) and the
+                             # loop's answer to it. At ff the final gear slews 0.27 ps a cycle: after 1 ps
+                             # left at compares 2 to 4 (up, the code up 2) it ran early, down at every
+                             # compare from 6 to 21, back across zero at compare 19 (loop bench run of
+                             # 2026-12-23): a window of cycles 5 to 20 read it as unlocked. The window
+                             # starts after 20 cycles
+STEP_PRE = STEP_SKIP + 16    # run step: the lock window is the 16 cycles just before the step, so that
+                             # its up count (8 +/- 3 of 16) is not decided by chance (with 8, 4 +/- 1.5,
+                             # a locked loop's 6 of 8 read as unlocked at tt)
+STEP_CYCLES = STEP_PRE + 32  # and 32 cycles after it
 SPUR_CYCLES = 8
 LATENCY_CYCLES = 1           # ref edge to code change: the logic samples up on ref's falling edge and
                              # moves the code on the next rising edge (rtl/pll_ctrl.sv, header)
@@ -278,12 +317,27 @@ print tend
 """
 
 
+def shift_halves(shifts):
+    """Each reference shift (centre at the sine's trough, delay d) made in two halves: d/2 at the trough
+    and d/2 at the crest that follows, half a period (and the first half) later. Stretching the sine
+    at its trough alone adds -0.6 V x d of area in that cycle, and refrx's 1 pF input coupling turned
+    it into an error of about 6.6 % of d at the next compare, halving each cycle (+8.4 ps after a
+    +128 ps shift, -9.0 after -136, run step at ff, loop bench runs of 2026-12-22 and -23); the crest's
+    half puts the area back, so the cycle's mean is unchanged. Returns [(centre, delay)]."""
+    out = []
+    for tc, d in shifts:
+        out += [(tc, d / 2), (tc + T / 2 + d / 2, d / 2)]
+    return out
+
+
 def ref_source(shifts=()):
     """The reference: a 250 MHz sine of 0.6 V peak from 0 at time 0, so that its first falling zero
     crossing (refrx's output rises there: three inversions) comes at T_FIRST. Each shift (centre,
-    delay) delays its phase by `delay` seconds from `centre` on, through a tanh of SHIFT_TAU, so the
-    source stays smooth; centres lie at the sine's trough, a quarter period after a rising ref edge."""
-    delay = "".join(f" + {d:.6g}*(0.5+0.5*tanh((time-{tc:.12g})/{SHIFT_TAU:g}))" for tc, d in shifts)
+    delay) delays its phase by `delay` seconds from `centre` on, in the two halves of shift_halves,
+    each through a tanh of SHIFT_TAU, so the source stays smooth; centres lie at the sine's trough, a
+    quarter period after a rising ref edge, and the second half at the next crest, a quarter period
+    before the next rising ref edge."""
+    delay = "".join(f" + {d:.6g}*(0.5+0.5*tanh((time-{tc:.12g})/{SHIFT_TAU:g}))" for tc, d in shift_halves(shifts))
     return f"Brin rin 0 v = 0.6*sin(6.283185307179586*{FREF:g}*(time - (0{delay})))"
 
 
@@ -368,17 +422,18 @@ def correction(e, latency=LATENCY_CYCLES):
     return float((np.mean(de[late]) - np.mean(de[early])) / 2)
 
 
-def step_response(e, k_step, size):
+def step_response(e, k_step, size, pre_from=0):
     """The response to a reference phase step of `size` (s; positive = the reference delayed, so fb
     reads early: the error falls by `size`) entering at e[k_step]. Returns the error against its mean
-    before the step, in units of the step (starts near -1 and returns towards 0), the cycles until it
-    first comes within half a step of 0, and its mean over the last quarter of the run."""
+    before the step (over e[pre_from:k_step]), in units of the step (starts near -1 and returns
+    towards 0), the cycles until it first comes within half a step of 0, and its mean over the last
+    quarter of the run."""
     e = np.asarray(e, float)
     if size == 0 or not np.isfinite(size):
         raise ValueError("step response: the step size must be finite and not zero")
-    if k_step < 2 or len(e) < k_step + 4 or not np.all(np.isfinite(e)):
+    if k_step - pre_from < 2 or pre_from < 0 or len(e) < k_step + 4 or not np.all(np.isfinite(e)):
         raise ValueError("step response: too few phase errors before or after the step")
-    rel = (e - np.mean(e[:k_step])) / size
+    rel = (e - np.mean(e[pre_from:k_step])) / size
     after = rel[k_step:]
     if after[0] > -0.5:
         raise ValueError(f"step response: the error moved by {after[0]:.2f} steps at the step, not about -1")
@@ -394,14 +449,24 @@ def up_decisions(t, v_up, ref_edges, vdd):
     1 = fb late. ValueError for a level within 5 % of vdd of vdd/2 there (undecided) or an edge outside
     the saved time. (Read a quarter period after the edge, up was still within vdd/4 of vdd/2 in a
     settle run at ss, near zero phase error: the detector's latch resolving slowly.)"""
+    ups = up_levels(t, v_up, ref_edges, vdd)
+    if np.any(ups < 0):
+        raise ValueError("decisions: an undecided level of up")
+    return ups
+
+
+def up_levels(t, v_up, ref_edges, vdd):
+    """up_decisions for a listing of every compare: 1, 0, or -1 where the level was undecided (within
+    5 % of vdd of vdd/2 where the logic samples it, or not a number). Judged windows use up_decisions,
+    which refuses an undecided level; a compare outside them is listed, not judged. ValueError for an
+    edge outside the saved time."""
     t, v_up, ref_edges = (np.asarray(x, float) for x in (t, v_up, ref_edges))
     at = ref_edges + T / 2 - 50e-12
     if len(at) == 0 or at[0] < t[0] or at[-1] > t[-1]:
         raise ValueError("decisions: reference edges outside the run")
     v = np.interp(at, t, v_up)
-    if np.any(np.abs(v - vdd / 2) < 0.05 * vdd) or not np.all(np.isfinite(v)):
-        raise ValueError("decisions: an undecided level of up")
-    return (v > vdd / 2).astype(int)
+    undecided = (np.abs(v - vdd / 2) < 0.05 * vdd) | ~np.isfinite(v)
+    return np.where(undecided, -1, (v > vdd / 2).astype(int))
 
 
 def lock_window(e, ups, n_slip, limit_pp):
@@ -467,16 +532,30 @@ def start_run(folder, files, vdd, band, fine):
     leaves its metastable point by itself in its first cycles) and the code (band, fine) held from the
     operating point on (the model's calibration at the corner), the divider in reset. The regulator's
     start-up itself is the sfreg bench's and the model's (R17). Its end state is every later transistor
-    run's start. Returns the state, vreg, and the frequency at loc in two windows of PRESET_WIN at its
-    end (R13: the preset holds only when they agree within Ki_lo x LSB a cycle, judged by the caller)."""
-    deck = head("start", files) + top(f"{vdd}", ref_source()) + held_controls([], [], vdd, first=(band, fine))
-    deck += tail("start", T_START, TMAX_START, ["v(loc)", "v(vreg)", "v(vdd)"])
-    spice.run(deck, folder, "start", stop_time=T_START, timeout=3000)
+    run's start. Two runs: start_pre, the first T_PRE at TMAX_PRE, then start from its state. Returns the state, vreg, the frequency at loc in two windows of PRESET_WIN at its
+    end (R13: the preset holds only when they agree within Ki_lo x LSB a cycle, judged by the caller),
+    and its vreg trace (time, v)."""
+    vectors = ["v(loc)", "v(vreg)", "v(vdd)"]
+    body = top(f"{vdd}", ref_source()) + held_controls([], [], vdd, first=(band, fine))
+    # the first T_PRE at the coarser step (nothing of it is read but vreg's creep), then the rest from
+    # its state at TMAX_START: the code and the regulator's controls are the same in both
+    # the ring kicked out of its metastable operating point (p0 held at 0 for it): at TMAX_PRE it left
+    # that point by itself only after about 45 ns at ss, 8 ns at TMAX_START, and vreg's settling with it
+    kick = ".ic v(xtop.p0)=0\n"
+    spice.run(head("start_pre", files) + body + kick + tail("start_pre", T_PRE, TMAX_PRE, vectors), folder,
+              "start_pre", stop_time=T_PRE, timeout=3000)
+    pre_state = Path(folder) / "start_pre_state.ic"
+    if not pre_state.is_file():
+        raise BenchError("start_pre: ngspice wrote no state file")
+    d0 = load(folder, "start_pre")
+    t_end = T_START - T_PRE
+    deck = head("start", files) + body + f".include {pre_state}\n" + tail("start", t_end, TMAX_START, vectors)
+    spice.run(deck, folder, "start", stop_time=t_end, timeout=3000)
     d = load(folder, "start")
     t = d["time"]
-    late_w, early_w = t >= T_START - 10e-9, (t >= T_START - 50e-9) & (t <= T_START - 40e-9)
+    late_w, early_w = t >= t_end - 10e-9, (t >= t_end - 50e-9) & (t <= t_end - 40e-9)
     if late_w.sum() < 10 or early_w.sum() < 10:
-        raise BenchError(f"start: too few samples to judge vreg's settling (run of {T_START:g} s)")
+        raise BenchError(f"start: too few samples to judge vreg's settling (run of {t_end:g} s after {T_PRE:g} s)")
     late = float(np.mean(d["v(vreg)"][late_w]))
     early = float(np.mean(d["v(vreg)"][early_w]))
     if abs(late - early) > VREG_SETTLED:
@@ -484,8 +563,11 @@ def start_run(folder, files, vdd, band, fine):
     state = Path(folder) / "start_state.ic"
     if not state.is_file():
         raise BenchError("start: ngspice wrote no state file")
-    f_a, f_b = end_windows(d, T_START, f"start, band {band} fine {fine}")
-    return state, late, f_a, f_b
+    f_a, f_b = end_windows(d, t_end, f"start, band {band} fine {fine}")
+    # vreg on one time axis from the start's operating point (for the creep's fit)
+    t_all = np.concatenate([d0["time"], d0["time"][-1] + t])
+    v_all = np.concatenate([d0["v(vreg)"], d["v(vreg)"]])
+    return state, late, f_a, f_b, (t_all, v_all)
 
 
 def end_windows(d, t_end, what):
@@ -494,21 +576,83 @@ def end_windows(d, t_end, what):
             freq_at_loc(d, t_end - PRESET_WIN, t_end, f"{what}, window 2"))
 
 
-def hold_run(folder, files, vdd, state, first, code):
-    """From the start state, the code moved from `first` to `code` (band, fine) and held for T_HOLD:
-    the preset state at the code the model's law gives once moved onto run start's frequency. Returns
-    the state, vreg over its last 10 ns, and the frequency in its last two PRESET_WIN windows."""
-    name = "hold"
-    deck = head(name, files) + top(f"{vdd}", ref_source()) + held_controls([code], [0.0], vdd, first=first)
-    deck += f".include {state}\n" + tail(name, T_HOLD, TMAX_START, ["v(loc)", "v(vreg)", "v(vdd)"])
-    spice.run(deck, folder, name, stop_time=T_HOLD, timeout=3000)
+def hold_run(folder, files, vdd, state, first, code, name="hold"):
+    """From the previous run's state, the code moved from `first` to `code` (band, fine) and held for
+    T_HOLD, then moved one fine code up and held for T_NEXT (R13: the local LSB measured on transistors,
+    not read from the model's law, whose binary DAC has no carries). Returns the state, vreg over its
+    last 10 ns, and for each of the two codes the frequency in its last two PRESET_WIN windows. The
+    fine code must leave room for the code above it."""
+    band, fine = code
+    if not 0 <= fine <= 126:
+        raise BenchError(f"{name}: fine code {fine} leaves no code above it")
+    t_end = T_HOLD + T_NEXT
+    deck = head(name, files) + top(f"{vdd}", ref_source()) + held_controls([code, (band, fine + 1)], [0.0, T_HOLD],
+                                                                         vdd, first=first)
+    deck += f".include {state}\n" + tail(name, t_end, TMAX_START, ["v(loc)", "v(vreg)", "v(vdd)"])
+    spice.run(deck, folder, name, stop_time=t_end, timeout=3000)
     d = load(folder, name)
     new = Path(folder) / f"{name}_state.ic"
     if not new.is_file():
         raise BenchError(f"{name}: ngspice wrote no state file")
-    vreg = float(np.mean(d["v(vreg)"][window(d, T_HOLD - 10e-9, T_HOLD)]))
-    f_a, f_b = end_windows(d, T_HOLD, f"hold, code {code}")
-    return new, vreg, f_a, f_b
+    vreg = float(np.mean(d["v(vreg)"][window(d, t_end - 10e-9, t_end)]))
+    lower = end_windows(d, T_HOLD, f"{name}, code {code}")
+    upper = end_windows(d, t_end, f"{name}, code {(band, fine + 1)}")
+    vref = float(np.mean(d["v(vreg)"][window(d, T_HOLD - PRESET_WIN, T_HOLD)]))
+    return new, vreg, lower, upper, (d["time"], d["v(vreg)"]), vref
+
+
+def next_hold(fine, f_c, f_c1, f_target, reach=HOLD_REACH):
+    """From the frequencies measured at fine codes c and c + 1 of one band: the local LSB (Hz a code),
+    the code x that gives f_target by it, and the fine code the next hold run should measure (None when
+    x lies within `reach` of c and the preset may be taken from these two). The next code is x's whole
+    part, kept within 0..126 so that its code above exists. ValueError for a non-positive LSB (the two
+    codes swapped or the DAC not monotonic there) or non-finite input."""
+    if not (np.isfinite(f_c) and np.isfinite(f_c1) and np.isfinite(f_target)):
+        raise ValueError("next hold: frequencies must be finite")
+    lsb = f_c1 - f_c
+    if lsb <= 0:
+        raise ValueError(f"next hold: code {fine + 1} reads {lsb / 1e6:.3f} MHz from code {fine}: not above it")
+    x = fine + (f_target - f_c) / lsb
+    if fine + reach[0] <= x < fine + reach[1]:
+        return lsb, x, None
+    return lsb, x, int(min(126, max(0, np.floor(x))))
+
+
+def curve_freq(curve, fine):
+    """The frequency at `fine` on a band's measured fine curve ({fine code: f in Hz}, the model bench's
+    fine run at its band nearest N fref), linear between measured codes. ValueError for fewer than two
+    points, a curve that does not rise with the code, non-finite values, or a code outside its span."""
+    xs = np.array(sorted(curve), float)
+    fs = np.array([curve[k] for k in sorted(curve)], float)
+    if xs.size < 2 or not np.all(np.isfinite(fs)) or not np.all(np.diff(fs) > 0):
+        raise ValueError("fine curve: at least two finite points rising with the code are needed")
+    if not (np.isfinite(fine) and xs[0] <= fine <= xs[-1]):
+        raise ValueError(f"fine curve: code {fine!r} is outside the measured {xs[0]:g}..{xs[-1]:g}")
+    return float(np.interp(fine, xs, fs))
+
+
+def curve_code(curve, k, f_target):
+    """The code x at which k x curve(x) = f_target (the curve scaled by k, the ratio of this deck's
+    frequency to the curve's at one code), linear between measured codes; None when f_target lies
+    outside the scaled curve's span. ValueError as curve_freq, and for a non-positive k."""
+    curve_freq(curve, min(curve))                    # the curve's own checks
+    if not (np.isfinite(k) and k > 0 and np.isfinite(f_target)):
+        raise ValueError(f"fine curve: scale {k!r} and target {f_target!r} must be finite, the scale positive")
+    xs = np.array(sorted(curve), float)
+    fs = k * np.array([curve[c] for c in sorted(curve)], float)
+    if not fs[0] <= f_target <= fs[-1]:
+        return None
+    return float(np.interp(f_target, fs, xs))
+
+
+def law_code(mb, params, band, f_target):
+    """The fine code (0..126) at which the model's law gives f_target in `band`, rounded down and
+    clamped: the start run's code."""
+    fines = np.arange(128)
+    f = np.asarray(mb.law_freq(params, np.full(128, band), fines), float)
+    if not np.all(np.diff(f) > 0):
+        raise ValueError(f"law code: the law does not rise with the fine code in band {band}")
+    return int(min(126, max(0, np.floor(np.interp(f_target, f, fines)))))
 
 
 def preset_settled(f_a, f_b, lsb, window=None):
@@ -520,6 +664,72 @@ def preset_settled(f_a, f_b, lsb, window=None):
         raise ValueError("preset settled: frequencies and a positive LSB needed")
     drift = (f_b - f_a) / (window / T)
     return drift, bool(abs(drift) <= KI_LO * lsb)
+
+
+CREEP_FROM = 40e-9            # the start run's vreg counts in the creep's fit from here (the ring runs)
+CREEP_BIN = 5e-9             # vreg averaged over 5 ns bins: 20 ring cycles, its ripple averaged out
+CREEP_TAUS = np.geomspace(2e-9, 400e-9, 240)   # the time constants tried: the start and hold runs of
+                             # the clean-clone CI run of 2026-12-22 fit 8, 16 and 4 ns at tt, ss and ff
+                             # (re-read by hand), nothing left at the split's start
+
+
+def fit_creep(t, v, t_end):
+    """R14: vreg's creep as one pole, v(t) = v_inf + a exp(-t / tau), fitted to a trace (bin means of
+    CREEP_BIN, least squares in v_inf and a for each tau of CREEP_TAUS). Returns v_inf, tau and the
+    residual the fit leaves at t_end, v_inf - v(t_end) (what a run started there still has to
+    creep). ValueError for too short or non-finite input, and when the best tau is the longest tried
+    while its residual is not negligible (0.05 mV): a drift the window cannot resolve."""
+    t, v = np.asarray(t, float), np.asarray(v, float)
+    if t.ndim != 1 or t.shape != v.shape or not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise ValueError("creep: the trace must be two finite series of one length")
+    edges_ = np.arange(t[0], t[-1] + 1e-15, CREEP_BIN)
+    idx = np.digitize(t, edges_)
+    tb = np.array([t[idx == k].mean() for k in np.unique(idx) if (idx == k).sum() >= 4])
+    vb = np.array([v[idx == k].mean() for k in np.unique(idx) if (idx == k).sum() >= 4])
+    if tb.size < 8:
+        raise ValueError(f"creep: {tb.size} bins of {CREEP_BIN * 1e9:g} ns, at least 8 needed")
+    best = None
+    for tau in CREEP_TAUS:
+        a = np.column_stack([np.ones_like(tb), np.exp(-(tb - tb[0]) / tau)])
+        coef, *_ = np.linalg.lstsq(a, vb, rcond=None)
+        sse = float(np.sum((a @ coef - vb) ** 2))
+        if best is None or sse < best[0]:
+            best = (sse, tau, coef)
+    _, tau, (v_inf, amp) = best
+    residual = -amp * np.exp(-(t_end - tb[0]) / tau)
+    if tau >= CREEP_TAUS[-1] and abs(residual) > 0.05e-3:
+        raise ValueError(f"creep: the best time constant is the longest tried ({tau * 1e9:.0f} ns) with "
+                         f"{residual * 1e3:.3f} mV left: not resolved")
+    return float(v_inf), float(tau), float(residual)
+
+
+def creep_trace(traces):
+    """The start and hold runs' vreg traces joined end to end on one time axis (each run starts where
+    the one before ended), from CREEP_FROM on. Returns (t, v, t_end)."""
+    ts, vs, off = [], [], 0.0
+    for t, v in traces:
+        t = np.asarray(t, float)
+        ts.append(t + off)
+        vs.append(np.asarray(v, float))
+        off += float(t[-1])
+    t, v = np.concatenate(ts), np.concatenate(vs)
+    keep = t >= CREEP_FROM
+    return t[keep], v[keep], off
+
+
+def pushing_run(mb, folder, vreg, band, fine):
+    """R14: the DCO's static pushing at the preset code and the corner: four copies of the ring at
+    vreg +/- 5 mV and their control rail +/- 20 mV (model/isf.py's static deck, 20 ns). Returns
+    d ln f / d vreg (1/V)."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    spice.run(mb.isf.static_deck(folder, vreg, band, fine), folder, "static", 20e-9, 3600)
+    st = mb.isf.analyse_static(mb.isf.load(folder / "static.dat"), vreg, 5e-3, 20e-3)
+    f_mid = 0.5 * (st["f_vreg_plus"] + st["f_vreg_minus"])
+    kv = st["dfdv_vreg_hz_per_v"] / f_mid
+    if not (np.isfinite(kv) and kv > 0):
+        raise BenchError(f"pushing: d ln f / d vreg {kv!r} at band {band} fine {fine}, not positive")
+    return float(kv), f_mid
 
 
 def held_controls(codes, starts, vdd, first=(32, 64)):
@@ -695,10 +905,12 @@ def probe_run(folder, files, vdd, lib, state, band, fine, frac=0):
     return dict(t_rel=float(rel[0]), t_fb1=float(fb[0]), e0=float(fb[0] - r1))
 
 
-def law_params(law, fine, f_meas, vreg, probe):
-    """The split's behavioural DCO and divider, fitted: the parabola through fine 32, 64, 96, moved to
-    pass through the frequency measured at the preset code; the divider's reset phase so that fb's
-    first edge comes as long after the release as the probe's did."""
+def law_params(law, fine, f_meas, vreg, probe, creep=None, kv=0.0):
+    """The split's behavioural regulator, DCO and divider, fitted: the parabola through fine 32, 64,
+    96, moved to pass through the frequency measured at the preset code, at the vreg it was measured
+    at (`vreg`); the pushing kv (d ln f / d vreg); the regulator's creep (v_inf, tau, residual: the
+    run starts at v_inf - residual and relaxes to v_inf with tau; none: held at vreg); the divider's
+    reset phase so that fb's first edge comes as long after the release as the probe's did."""
     f32, f64, f96 = law
     k1 = (f96 - f32) / 64
     k2 = (f96 - 2 * f64 + f32) / (2 * 32 ** 2)
@@ -708,7 +920,9 @@ def law_params(law, fine, f_meas, vreg, probe):
     if not -1 < phr < 0.25:
         raise BenchError(f"split: the divider's reset phase {phr:.3f} is outside (-1, 0.25): fb's first edge "
                          f"came {(probe['t_fb1'] - probe['t_rel']) * 1e9:.3f} ns after the release")
-    return {"beh_vreg": vreg, "beh_f64": f64_fit, "beh_k1": k1, "beh_k2": k2, "beh_phr": phr}
+    v_inf, tau, res = creep if creep is not None else (vreg, 1e-9, 0.0)
+    return {"beh_vreg": vreg, "beh_f64": f64_fit, "beh_k1": k1, "beh_k2": k2, "beh_phr": phr,
+            "beh_kv": kv, "beh_vinf": v_inf, "beh_vres": res, "beh_tau": tau}
 
 
 def judge_settle(d, t_jump, t_end, lsb, vdd):
@@ -776,15 +990,41 @@ def codes_at(d, at, vdd):
     return sum((np.interp(at, d["time"], d[f"v(c_f{i})"]) > vdd / 2).astype(int) << i for i in range(7))
 
 
-def split_path(folder, files, vdd, lib, state, vreg, band, fine, lsb, law, f_meas, probe, frac=0, fine_m=None):
+def split_path(folder, files, vdd, lib, state, vreg, band, fine, lsb, law, f_meas, probe, frac=0, fine_m=None,
+               creep=None, kv=0.0):
     fig = {"whole": 0}
-    # (a) settle: behavioural DCO and dividers; the law passes through f_meas at the measured code fine_m
-    params = law_params(law, fine if fine_m is None else fine_m, f_meas, vreg, probe)
+    # (a) settle: behavioural regulator, DCO and dividers; the law passes through f_meas at the measured
+    # code fine_m and at vreg (where f_meas was read); R14: the regulator creeps and the DCO pushes
+    params = law_params(law, fine if fine_m is None else fine_m, f_meas, vreg, probe, creep, kv)
     beh_files = [files[0], files[1], files[2], ROOT / "model/split_blocks.sp", split_top(folder)]
     t_end = T_JUMP + MAX_TRACK_CYCLES * T + T / 4
-    d, wall_a = loop_run(folder, beh_files, vdd, lib, "settle", preset_writes(band, fine, True, frac), [], t_end,
-                         ["v(ref)", "v(fb)", "v(vdd)", "v(o_lock)"] + CONTROL_NETS, state=split_state(folder, state),
-                         top_name="pll_top_split", params=params)
+    align = [(T_JUMP + T / 4, probe["e0"])]     # delays the reference onto fb's first edge
+    t_ten = T_JUMP + (TEN_CYCLES + 1.25) * T
+    # run step's 20 ps step after cycle STEP_PRE enters at compare STEP_PRE + 2; it stops at the last
+    # compare's ref edge (refrx's delay and the step after it) plus the T/4 and T/2 at which up and the
+    # code are read
+    shifts = align + [(T_JUMP + (STEP_PRE + 1) * T + T / 4, STEP_PS * 1e-12)]
+    t_step = T_JUMP + (STEP_CYCLES + 2) * T
+    # the three runs are independent (each from the preset state): side by side, one thread each
+    sst = split_state(folder, state)
+    with ThreadPoolExecutor(max_workers=3) as three:
+        f_settle = three.submit(loop_run, folder, beh_files, vdd, lib, "settle", preset_writes(band, fine, True, frac),
+                                [], t_end, ["v(ref)", "v(fb)", "v(vdd)", "v(o_lock)"] + CONTROL_NETS, state=sst,
+                                top_name="pll_top_split", params=params)
+        f_ten = three.submit(loop_run, folder, files, vdd, lib, "ten", preset_writes(band, fine, True, frac), align,
+                             t_ten, ["v(ref)", "v(fb)", "v(loc)", "v(vdd)"] + CONTROL_NETS, state=state)
+        f_step = three.submit(loop_run, folder, files, vdd, lib, "step", preset_writes(band, fine, False, frac), shifts,
+                              t_step, ["v(ref)", "v(fb)", "v(out)", "v(vdd)", "i(Vdd)"] + CONTROL_NETS, state=state)
+        runs = {"settle": f_settle.result(), "ten": f_ten.result(), "step": f_step.result()}
+    return judge_split(folder, runs, vdd, fine, frac, lsb, params, t_end, fig)
+
+
+def judge_split(folder, runs, vdd, fine, frac, lsb, params, t_end, fig=None):
+    """The split's figures from its three runs: runs = {"settle", "ten", "step": (data, wall s)}, as
+    split_path ran them (or as loaded again from a run folder's .dat files, to read a run once more);
+    params: the settle run's behavioural parameters (listed among the figures). Writes step.csv."""
+    fig = {"whole": 0} if fig is None else fig
+    d, wall_a = runs["settle"]
     j = judge_settle(d, T_JUMP, t_end, lsb, vdd)
     e_start = compare_errors(d, vdd, 1, 1)[2][0]
     if j["measured"] != j["lock_flag"]:
@@ -796,11 +1036,8 @@ def split_path(folder, files, vdd, lib, state, vreg, band, fine, lsb, law, f_mea
                 "settle_ns": j["settle_t"] * 1e9 if j["settle_t"] is not None else -1, "settle_wall_s": wall_a})
     fig.update({k: v for k, v in params.items() if k != "beh_vreg"})
 
-    align = [(T_JUMP + T / 4, probe["e0"])]     # delays the reference onto fb's first edge
     # (b) ten: transistors, started in lock, high gear
-    tstop = T_JUMP + (TEN_CYCLES + 1.25) * T
-    d, wall_b = loop_run(folder, files, vdd, lib, "ten", preset_writes(band, fine, True, frac), align, tstop,
-                         ["v(ref)", "v(fb)", "v(loc)", "v(vdd)"] + CONTROL_NETS, state=state)
+    d, wall_b = runs["ten"]
     ref_c, fb_e, e = compare_errors(d, vdd, 1, TEN_CYCLES + 1)
     fb_c = ref_c + e
     cnt = counts_per_cycle(fb_c, edges(d, "v(loc)", vdd, min_count=N))
@@ -816,25 +1053,31 @@ def split_path(folder, files, vdd, lib, state, vreg, band, fine, lsb, law, f_mea
         fig["ten_correction_ps"] = corr * 1e12
 
     # (c) step: transistors, started in lock, final gear, 20 ps step after cycle STEP_PRE
-    shifts = align + [(T_JUMP + (STEP_PRE + 1) * T + T / 4, STEP_PS * 1e-12)]   # enters at compare STEP_PRE + 2
-    tstop = T_JUMP + (STEP_CYCLES + 2) * T     # the last compare's ref edge (refrx's delay and the step
-                                                 # after it) plus the T/4 and T/2 at which up and the code are read
-    d, wall_c = loop_run(folder, files, vdd, lib, "step", preset_writes(band, fine, False, frac), shifts, tstop,
-                         ["v(ref)", "v(fb)", "v(out)", "v(vdd)", "i(Vdd)"] + CONTROL_NETS, state=state)
+    d, wall_c = runs["step"]
     ref_c, fb_e, e = compare_errors(d, vdd, 1, STEP_CYCLES + 1)
-    ups = up_decisions(d["time"], d["v(up)"], ref_c, vdd)
+    # every compare's decision for the listing (-1: undecided); the lock window's are judged below
+    ups = up_levels(d["time"], d["v(up)"], ref_c, vdd)
+    n_undecided = int(np.sum(ups < 0))
+    if n_undecided:
+        print(f"# step: up undecided where the logic samples it at compare(s) "
+              f"{', '.join(str(k + 1) for k in np.nonzero(ups < 0)[0])} (listed as -1 in step.csv; the judged "
+              f"window is cycles {STEP_SKIP + 1} to {STEP_PRE})", flush=True)
     codes = codes_at(d, ref_c + T / 2, vdd)
     vreg_c = np.interp(ref_c + T / 2, d["time"], d["v(vreg)"])
-    pre = e[:STEP_PRE + 1]                       # compares 1..STEP_PRE + 1: the cycles before the step
+    pre = e[STEP_SKIP:STEP_PRE + 1]              # compares STEP_SKIP + 1..STEP_PRE + 1: the cycles before the step
     limit_pp = limit_cycle_pp(lsb)
-    # R12: the window of cycles 1 to STEP_PRE (decisions at compares 1..STEP_PRE) judged as the lock detector would
-    win = lock_window(pre, ups[:STEP_PRE], slips(ref_c[:STEP_PRE + 1], fb_e), limit_pp)
+    # R12: the window of cycles STEP_SKIP + 1 to STEP_PRE judged as the lock detector would; slips
+    # counted from compare 1
+    win = lock_window(pre, up_decisions(d["time"], d["v(up)"], ref_c[STEP_SKIP:STEP_PRE], vdd),
+                      slips(ref_c[:STEP_PRE + 1], fb_e), limit_pp)
     hold = win["ok"]
-    print(f"# step: cycles 1 to {STEP_PRE}: up {win['n_up']} of {win['w']} (locked within {win['up_lo']:.1f}..{win['up_hi']:.1f}, "
+    print(f"# step: compares 1 to {STEP_SKIP}: {', '.join(f'{x * 1e12:.2f}' for x in e[:STEP_SKIP])} ps (the alignment's "
+          f"transient, outside the window)", flush=True)
+    print(f"# step: cycles {STEP_SKIP + 1} to {STEP_PRE}: up {win['n_up']} of {win['w']} (locked within {win['up_lo']:.1f}..{win['up_hi']:.1f}, "
           f"both decisions {int(win['both'])}), {win['pp'] * 1e12:.2f} ps pp against 3 x {limit_pp * 1e12:.2f}: "
           f"{'locked' if hold else 'NOT locked'}", flush=True)
-    spur, power = spur_and_power(d, ref_c[0], ref_c[STEP_PRE], vdd)
-    rel, half, tail_mean = step_response(e, STEP_PRE + 1, STEP_PS * 1e-12)
+    spur, power = spur_and_power(d, ref_c[STEP_SKIP], ref_c[STEP_PRE], vdd)
+    rel, half, tail_mean = step_response(e, STEP_PRE + 1, STEP_PS * 1e-12, pre_from=STEP_SKIP)
     rows = ["compare,ref_edge_s,phase_error_s,response_steps,up,fine,vreg_v"] + [
         f"{k + 1},{ref_c[k]:.12e},{e[k]:.6e},{rel[k]:.5f},{ups[k]},{codes[k]},{vreg_c[k]:.6f}" for k in range(len(e))]
     (Path(folder) / "step.csv").write_text("\n".join(rows) + "\n")
@@ -844,18 +1087,19 @@ def split_path(folder, files, vdd, lib, state, vreg, band, fine, lsb, law, f_mea
     k0 = STEP_PRE + 1
     slew = -float(np.polyfit(np.arange(8), e[k0:k0 + 8], 1)[0])       # measured: the pull-back a cycle
     lin = linear_step(STEP_PS * 1e-12, t_lsb, KP_LO, KI_LO, STEP_PRE, STEP_CYCLES - STEP_PRE)
-    r_lin = (lin - np.mean(lin[:k0])) / (STEP_PS * 1e-12)
+    r_lin = (lin - np.mean(lin[STEP_SKIP:k0])) / (STEP_PS * 1e-12)
     err_lin = step_err_pct(rel[k0:], r_lin[k0:])
     print(f"# step: expected slew {KP_LO * t_lsb * 1e12:.3f} ps a cycle (Kp_lo x LSB) plus {KI_LO * t_lsb * 1e12:.4f} ps "
           f"a cycle per cycle (Ki_lo x LSB); measured {slew * 1e12:.3f} ps a cycle over the 8 cycles after the step; "
           f"against the linearised expectation (not the row's figure: the model bench's step_response is not "
-          f"wired in) {err_lin:.1f} %; code mean before the step {np.mean(codes[:k0]):.3f} against the preset "
+          f"wired in) {err_lin:.1f} %; code mean before the step {np.mean(codes[STEP_SKIP:k0]):.3f} against the preset "
           f"{fine + frac / 256:.3f}", flush=True)
-    fig.update({"step_hold_pp_ps": win["pp"] * 1e12, "step_up_count": win["n_up"], "step_start_err_ps": e[0] * 1e12,
+    fig.update({"step_hold_pp_ps": win["pp"] * 1e12, "step_up_count": win["n_up"], "step_up_undecided": n_undecided,
+                "step_start_err_ps": e[0] * 1e12,
                 "step_half_cycles": half, "step_tail": tail_mean, "step_wall_s": wall_c,
                 "step_slew_ps": slew * 1e12, "step_expect_slew_ps": KP_LO * t_lsb * 1e12,
                 "step_expect_ramp_ps": KI_LO * t_lsb * 1e12, "step_err_lin_pct": err_lin,
-                "step_code_mean_pre": float(np.mean(codes[:k0]))})
+                "step_code_mean_pre": float(np.mean(codes[STEP_SKIP:k0]))})
     if hold:
         fig.update({"spur_dbc": spur, "power_mw": power * 1e3})
     else:   # R12: never a row's figure from an unlocked window
@@ -884,19 +1128,40 @@ def scaled_law(params, k):
     return out
 
 
-def model_step(mb, params, k_f, band, fine, frac, folder):
+def local_law(mb, params, band, fine, f_c, lsb, iters=8):
+    """The model's law moved onto two transistor figures at one code: f_c at (band, fine) and the
+    local LSB, f(fine + 1) - f(fine). The fine step in band steps (dco_rf) is scaled by the LSB's
+    ratio and the law by f_c's, in turn, until both hold within 1e-4 (ValueError if they don't, or for
+    a non-positive input)."""
+    if not (np.isfinite(f_c) and np.isfinite(lsb)) or f_c <= 0 or lsb <= 0 or not 0 <= fine <= 126:
+        raise ValueError(f"local law: f {f_c!r}, LSB {lsb!r} at fine {fine} cannot be fitted")
+    out = dict(params)
+    for _ in range(iters):
+        out = scaled_law(out, f_c / float(mb.law_freq(out, band, fine)))
+        lsb_law = float(mb.law_freq(out, band, fine + 1) - mb.law_freq(out, band, fine))
+        if lsb_law <= 0:
+            raise ValueError("local law: the model's law does not rise with the fine code")
+        if abs(lsb_law / lsb - 1) < 1e-4 and abs(float(mb.law_freq(out, band, fine)) / f_c - 1) < 1e-6:
+            return out
+        out["dco_rf"] = out["dco_rf"] * lsb / lsb_law
+    raise ValueError(f"local law: not fitted to f {f_c:.6g} and LSB {lsb:.6g} in {iters} steps")
+
+
+def model_step(mb, params, band, fine, frac, folder):
     """loop.step_err_pct: the model's response to run step's 20 ps reference step, from the same preset,
-    against the transistors' (run step's step.csv in the folder)."""
+    against the transistors' (run step's step.csv in the folder); `params` are the model's, already
+    moved onto the bench's measured frequency and LSB (`local_law`)."""
     rows = (Path(folder) / "step.csv").read_text().splitlines()
     if not rows or not rows[0].startswith("compare,ref_edge_s,phase_error_s,response_steps"):
         raise BenchError("model step: step.csv from run step is missing or garbled")
     rel_tr = np.array([float(r.split(",")[3]) for r in rows[1:]])
     k0 = STEP_PRE + 1
-    e_m = np.asarray(mb.step_response(scaled_law(params, k_f), band, fine, frac, STEP_PS * 1e-12, k0,
+    e_m = np.asarray(mb.step_response(params, band, fine, frac, STEP_PS * 1e-12, k0,
                                       len(rel_tr) - k0, folder=Path(folder) / "model_step", n=N), float)
     # the model's first compares after the jump may have no fb edge near them (nan): the mean before
-    # the step is taken over the finite ones; every compare after the step must be finite
-    pre = e_m[:k0][np.isfinite(e_m[:k0])]
+    # the step is taken over the finite ones of the transistor run's window (from STEP_SKIP on);
+    # every compare after the step must be finite
+    pre = e_m[STEP_SKIP:k0][np.isfinite(e_m[STEP_SKIP:k0])]
     if pre.size < 2 or not np.all(np.isfinite(e_m[k0:])):
         raise BenchError(f"model step: {pre.size} finite phase errors before the step, "
                          f"{int(np.sum(~np.isfinite(e_m[k0:])))} not finite after it")
@@ -946,54 +1211,129 @@ def main(argv=None):
     f_out = N * FREF
 
     # R17: the band search and calibration are the model's; the model bench's characterisation runs
-    # here at the corner (its own runs, in a subfolder) for the law and for the model's step response
+    # here at the corner (its own runs, in a subfolder) for the law and for the model's step response.
+    # The start run needs only a code near N x fref: it starts as soon as the law runs' first fit gives
+    # the band nearest N x fref and its code there, beside the rest of the characterisation
     mb = model_bench()
+    pool = ThreadPoolExecutor(max_workers=1)
+    started = {}
+
+    def start_after_law(pre, b16):
+        fine0 = law_code(mb, pre, b16, f_out)
+        started.update(code=(b16, fine0), t0=time.time(),
+                       future=pool.submit(start_run, folder, files, vdd, b16, fine0))
+        print(f"# run start: band {b16} fine {fine0} (the model's first law fit), beside the characterisation", flush=True)
+
     t0 = time.time()
-    params, info = mb.characterise(Path(folder) / "model", files=files[:2], corner=corner,
-                                   log=lambda s: print(s, flush=True), noise=False)
-    print(f"# run model characterisation: {time.time() - t0:.0f} s", flush=True)
-    band0, fine0, _ = mb.calibration(params, N)
-    t0 = time.time()
-    state, vreg, f_a, f_b = start_run(folder, files, vdd, band0, fine0)
+    try:
+        params, info = mb.characterise(Path(folder) / "model", files=files[:2], corner=corner,
+                                       log=lambda s: print(s, flush=True), noise=False, after_law=start_after_law)
+        print(f"# run model characterisation: {time.time() - t0:.0f} s", flush=True)
+        if "future" not in started:
+            raise BenchError("the characterisation ended without starting the start run")
+        state, vreg, f_a, f_b, trace = started["future"].result()
+    finally:
+        pool.shutdown(wait=True)
+    band0, fine0 = started["code"]
+    if band0 != info["band_4g"]:
+        raise BenchError(f"the start run's band {band0} is not the fine run's {info['band_4g']}")
+    traces = [trace]
     k_f = f_b / float(mb.law_freq(params, band0, fine0))
-    print(f"# run start: {time.time() - t0:.0f} s, band {band0} fine {fine0} (model calibration), vreg {vreg:.4f} V, "
+    print(f"# run start: {time.time() - started['t0']:.0f} s, band {band0} fine {fine0}, vreg {vreg:.4f} V, "
           f"{f_a / 1e9:.6f} then {f_b / 1e9:.6f} GHz: the model's law times {k_f:.5f}", flush=True)
-    # the model's law moved onto the frequency measured here, at this bench's step; its code for
-    # N x fref, held and measured again when it is another code
-    band, fine, _ = mb.calibration(scaled_law(params, k_f), N)
-    if (band, fine) != (band0, fine0):
+    # the first hold run's code: the band that the model's law, moved onto the frequency measured here,
+    # gives (the logic's rule: fine code nearest mid-scale); in the band of the model's fine run, the
+    # code where that run's measured curve, scaled onto this deck's frequency at the start code, meets
+    # N x fref (the law's fine LSB was 35 % low at ss); each hold run measures its code c and c + 1 (the
+    # local LSB on transistors), and the next one holds the code that LSB gives, until the preset lies
+    # within HOLD_REACH of c
+    band, fine = mb.calibration(scaled_law(params, k_f), N)[:2]
+    curve = info["fine_curve"]
+    how = "the model's law moved onto run start"
+    if band == band0:                  # the start run's band is the fine run's (band_4g of the first fit)
+        try:
+            x0 = curve_code(curve, f_b / curve_freq(curve, fine0), f_out)
+        except ValueError as exc:      # a curve that does not rise: the law's code instead
+            print(f"# first hold code: the fine run's curve is not used ({exc}): "
+                  + ", ".join(f"{c} {curve[c] / 1e9:.4f}" for c in sorted(curve)) + " GHz", flush=True)
+            x0 = None
+        if x0 is not None:
+            fine, how = int(np.floor(x0)), f"the fine run's curve at band {band} scaled onto run start: code {x0:.2f}"
+    prev = (band0, fine0)
+    fine = min(max(fine, 0), 126)
+    print(f"# first hold code: band {band} fine {fine} ({how})", flush=True)
+    for i in range(HOLD_RUNS):
         t0 = time.time()
-        state, vreg, f_a, f_b = hold_run(folder, files, vdd, state, (band0, fine0), (band, fine))
+        name = f"hold{i + 1}"
+        state, vreg, (f_a, f_b), (f_a1, f_b1), trace, vref = hold_run(folder, files, vdd, state, prev, (band, fine),
+                                                                       name=name)
+        traces.append(trace)
+        lsb, x, nxt = next_hold(fine, f_b, f_b1, f_out)
         k_f = f_b / float(mb.law_freq(params, band, fine))
-        print(f"# run hold: {time.time() - t0:.0f} s, band {band} fine {fine}, vreg {vreg:.4f} V, {f_a / 1e9:.6f} "
-              f"then {f_b / 1e9:.6f} GHz: the model's law times {k_f:.5f}", flush=True)
-    params_k = scaled_law(params, k_f)
-    lsb = float(mb.law_freq(params_k, band, fine + 1) - mb.law_freq(params_k, band, fine))
-    drift, settled = preset_settled(f_a, f_b, lsb)
+        law_k = scaled_law(params, k_f)
+        law_lsb = float(mb.law_freq(law_k, band, fine + 1) - mb.law_freq(law_k, band, fine))
+        print(f"# run {name}: {time.time() - t0:.0f} s, band {band}: fine {fine} {f_a / 1e9:.6f} then {f_b / 1e9:.6f} GHz, "
+              f"fine {fine + 1} {f_a1 / 1e9:.6f} then {f_b1 / 1e9:.6f} GHz, vreg {vreg:.4f} V; LSB {lsb / 1e6:.3f} MHz "
+              f"(the model's law moved onto fine {fine}: {law_lsb / 1e6:.3f}); "
+              f"N x fref at code {x:.3f}", flush=True)
+        if nxt is None:
+            break
+        if i == HOLD_RUNS - 1:
+            print(f"# preset: after {HOLD_RUNS} hold runs N x fref lies at code {x:.3f}, outside {HOLD_REACH} of the "
+                  f"measured code {fine}: extrapolated", flush=True)
+            break
+        prev = (band, fine + 1)
+        if not 0 <= x <= 127:      # past this band's ends: the law, moved onto this run, picks the band
+            band, fine = mb.calibration(scaled_law(params, k_f), N)[:2]
+            fine = min(fine, 126)
+        else:
+            fine = nxt
+    # the model's law moved onto the last hold run's code and its measured LSB: the split's
+    # behavioural DCO and the model's step run both use it
+    params_k = local_law(mb, params, band, fine, f_b, lsb)
+    drift, settled_lo = preset_settled(f_a, f_b, lsb)
+    drift1, settled_hi = preset_settled(f_a1, f_b1, lsb)
+    settled = settled_lo and settled_hi
     f_meas = f_b
-    print(f"# preset state: band {band} fine {fine}, drift {drift / 1e3:.1f} kHz a cycle between the last two "
-          f"{PRESET_WIN * 1e9:.0f} ns windows against Ki_lo x LSB {KI_LO * lsb / 1e3:.1f} kHz "
+    print(f"# preset state: band {band} fine {fine} and {fine + 1}, drift {drift / 1e3:.1f} and {drift1 / 1e3:.1f} kHz a "
+          f"cycle between each code's last two {PRESET_WIN * 1e9:.0f} ns windows against Ki_lo x LSB {KI_LO * lsb / 1e3:.1f} kHz "
           f"({'settled' if settled else 'NOT settled'})", flush=True)
     # the law at the band for the split's behavioural DCO
     law = [float(mb.law_freq(params_k, band, c)) for c in (32, 64, 96)]
     # R13: the integral's fraction, so that the dithered code gives N x fref (written before FINE)
     fine_w, frac = preset_fraction(fine, f_meas, lsb, f_out)
-    print(f"# preset: measured code {fine} at {f_meas / 1e9:.6f} GHz, LSB {lsb / 1e6:.3f} MHz (model law): integral "
-          f"{{FINE, FRAC}} = {{{fine_w}, {frac}}} ({fine_w + frac / 256:.3f})", flush=True)
+    print(f"# preset: code {fine} at {f_meas / 1e9:.6f} GHz, LSB {lsb / 1e6:.3f} MHz (measured, codes {fine} and {fine + 1}): "
+          f"integral {{FINE, FRAC}} = {{{fine_w}, {frac}}} ({fine_w + frac / 256:.3f})", flush=True)
     figures = {"preset_band": band, "preset_fine": fine_w, "preset_frac": frac, "preset_err_lsb": (f_meas - f_out) / lsb,
-               "preset_drift_khz": drift / 1e3, "preset_settled": int(settled), "lsb_mhz": lsb / 1e6, "vreg_v": vreg,
-               "model_law_scale": k_f}
+               "preset_drift_khz": max(abs(drift), abs(drift1)) / 1e3, "preset_settled": int(settled), "lsb_mhz": lsb / 1e6,
+               "vreg_v": vreg, "preset_x": x, "hold_runs": i + 1,
+               "model_law_scale": k_f, "model_rf_scale": params_k["dco_rf"] / params["dco_rf"]}
     if args.whole:
         figures.update(whole_path(folder, files, vdd, lib, state, band, fine_w, lsb, frac))
     else:
-        probe = probe_run(folder, files, vdd, lib, state, band, fine_w, frac)
+        # R14: the split's regulator creeps as the start and hold runs' vreg did, and its DCO pushes as
+        # the transistor ring does at this code and corner
+        t_c, v_c, t_end = creep_trace(traces)
+        creep = fit_creep(t_c, v_c, t_end)
+        # the static pushing run and the probe, side by side (two ngspice runs, one thread each)
+        t0 = time.time()
+        with ThreadPoolExecutor(max_workers=2) as two:
+            f_pushing = two.submit(pushing_run, mb, Path(folder) / "pushing", vref, band, fine)
+            f_probe = two.submit(probe_run, folder, files, vdd, lib, state, band, fine_w, frac)
+            (kv, f_push), probe = f_pushing.result(), f_probe.result()
+        print(f"# run pushing: {time.time() - t0:.0f} s, {kv * f_push / 1e9:.2f} MHz/mV at band {band} fine {fine}, vreg "
+              f"{vref:.4f} V (the ring alone at {f_push / 1e9:.4f} GHz); creep over the start and hold runs: one pole "
+              f"of {creep[1] * 1e9:.1f} ns to {creep[0]:.5f} V, {creep[2] * 1e3:+.4f} mV left at the split's start",
+              flush=True)
+        figures.update({"pushing_mhz_per_mv": kv * f_push / 1e9, "creep_tau_ns": creep[1] * 1e9,
+                        "creep_left_mv": creep[2] * 1e3})
         print(f"# run probe: fb's first edge {probe['e0'] * 1e12:.1f} ps after its reference edge", flush=True)
         figures["probe_err_ps"] = probe["e0"] * 1e12
-        figures.update(split_path(folder, files, vdd, lib, state, vreg, band, fine_w, lsb, law, f_meas, probe, frac,
-                                  fine_m=fine))
+        figures.update(split_path(folder, files, vdd, lib, state, vref, band, fine_w, lsb, law, f_meas, probe, frac,
+                                  fine_m=fine, creep=creep, kv=kv))
         # model_agreement: the model, fitted at this corner and moved onto this bench's measured
-        # frequency, from the same preset, through the same 20 ps step
-        figures.update(model_step(mb, params, k_f, band, fine_w, frac, folder))
+        # frequency and LSB (the last hold run's), from the same preset, through the same 20 ps step
+        figures.update(model_step(mb, params_k, band, fine_w, frac, folder))
         figures["locked"] = int(figures["locked"] == 1 and settled)
     figures["bench_wall_s"] = time.time() - t_all
     if args.whole:
@@ -1001,7 +1341,7 @@ def main(argv=None):
               flush=True)
     else:
         print("# figures' runs: locked from runs settle (behavioural DCO and dividers), ten and step (transistors); "
-              f"spur_dbc and power_mw from run step, cycles 1 to {STEP_PRE}; step_* from run step; settle_* from run settle; "
+              f"spur_dbc and power_mw from run step, cycles {STEP_SKIP + 1} to {STEP_PRE}; step_* from run step; settle_* from run settle; "
               "ten_* from run ten; probe_err_ps from run probe; presets from the model's calibration and run start; "
               "step_err_pct from run step and the model",
               flush=True)

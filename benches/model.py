@@ -15,7 +15,8 @@ Characterisation (transistors, schematic; the decks are the block benches' decks
            127 in steps of 16 and the two neighbouring bands at fine 64, then the code held while
            vdd carries a 10 mV sine at 100 MHz (the regulator's transfer there, ring running).
            The DCO law x = (63 - band) + dco_rf (127 - fine), 1/f = p0 + p1 x + p2 x^2 is fitted to
-           all 34 codes (relative error, worst printed).
+           all 34 codes (relative error, worst printed). fine_step_min_lsb: the fine staircase's least
+           16-code step over its mean step (1 for an even DAC, below 0 for one that steps back).
   start    the same deck from en = 0: en rises with fast high for the logic's REG_FAST_CYC reference
            cycles: reg_tstart_s, the time from en until vreg stays within 1 % of its final value.
   regac    sfreg alone, .ac of vdd -> vreg from 1 Hz to 1 GHz with the ring's mean current (fine run)
@@ -81,15 +82,20 @@ FINE_STEPS = tuple(range(0, 128, 16)) + (127,)
 STEPS_PER_CYCLE = 54          # planned; measure.frequency windows check 50 (the range bench's rule)
 PROBE_TMAX = 1.4e-12          # the probe's step (run_probe)
 TMAX_CAP = 5e-12              # the range bench's cap (trap rang on lightly loaded nodes above it)
-FIRST_SETTLE = 40e-9          # a run's first code: the ring leaves its metastable operating point and
-                              # vreg settles through the follower (about 12 ns at tt, longer at ss)
+FIRST_SETTLE = 110e-9         # a run's first code: the ring leaves its metastable operating point and
+                              # vreg settles through the follower: at ss from 0.457 V to 0.410 V with
+                              # about 15 ns, within 0.1 mV from 100 ns on; with 40 ns the fine run's
+                              # staircase at ss rode on 6 mV of that settling and read fine 0 above
+                              # fine 16 and 32 (loop bench's characterisation, 2026-12-23)
 SETTLE_MIN, SETTLE_CYCLES = 1.0e-9, 4
 MEAS_MIN, MEAS_CYCLES = 1.6e-9, 16
 RIPPLE_HZ, RIPPLE_V = 100e6, 10e-3
 RIPPLE_SETTLE, RIPPLE_CYCLES = 20e-9, 8
 START_KICK = isf.START_KICK
 TSTART_BAND = 0.01            # vreg within 1 % of its final value
-START_RUN = 500e-9            # the start run's length (the regulator's row: within 0.4 us)
+START_RUN = 250e-9            # the start run's length: fast off at 101 ns, and 1 % settling came at 31, 48
+                              # and 76 ns at tt, ff and ss (model bench, clean-clone CI run of 2026-12-22,
+                              # 500 ns runs); a waveform still outside 1 % at the end fails (settle_time)
 REG_AC = (1.0, 1e9, 20)       # .ac from 1 Hz to 1 GHz, 20 points a decade
 FLICKER_LO = 1e4              # band of the random-jitter row
 BAND = (1e4, 1e8)
@@ -162,6 +168,32 @@ def fit_law(points):
     if np.any(inv <= 0) or np.any(np.diff(inv) <= 0):
         raise BenchError("law fit: the fitted law is not monotonic over the codes")
     return params, float(np.max(np.abs(fit / f - 1)))
+
+
+def fine_step_min(curve):
+    """The fine DAC's least step over a staircase {fine code: f}, in units of its mean step
+    (f(127) - f(0)) / 127: 1 for an even DAC, about 0.5 for a step of half its size, below 0 where
+    the frequency falls as the code rises (a DAC that is not monotonic). The staircase is read every
+    16 codes, so a bit whose weight is off by more than about 8 LSB shows at the step that turns it
+    on (the MSB's at 48 -> 64). Refuses fewer than three codes, a staircase without both ends, a
+    frequency that is not a positive number and ends that do not rise."""
+    try:
+        pts = sorted((int(k), float(v)) for k, v in curve.items())
+    except (AttributeError, TypeError, ValueError):
+        raise BenchError("fine step: the staircase is not a {code: frequency} table")
+    if len(pts) < 3:
+        raise BenchError(f"fine step: {len(pts)} codes, at least 3 needed")
+    codes = [c for c, _ in pts]
+    if codes[0] != 0 or codes[-1] != FINE_MAX or len(set(codes)) != len(codes):
+        raise BenchError(f"fine step: the staircase must run from 0 to {FINE_MAX} once each, not {codes}")
+    f = np.array([v for _, v in pts])
+    if not np.all(np.isfinite(f)) or np.any(f <= 0):
+        raise BenchError("fine step: a frequency that is not a positive number")
+    mean = (f[-1] - f[0]) / FINE_MAX
+    if mean <= 0:
+        raise BenchError("fine step: f(127) is not above f(0)")
+    steps = np.diff(f) / np.diff(np.array(codes, float))
+    return float(np.min(steps) / mean)
 
 
 def reg_h(params, f):
@@ -751,13 +783,17 @@ def run_obuf_noise(c, ring_slope, vreg):
     return run_block_noise(c, "obufnoise", deck, ring_slope)
 
 
-def characterise(folder, files=None, corner=None, log=print, noise=True):
+def characterise(folder, files=None, corner=None, log=print, noise=True, after_law=None):
     """Measure the blocks at the corner and fit the model's parameters. folder: the run folder;
     files: (header, netlist[, ...]) as the loop bench builds them (default: model/spice.py's for the
     corner); corner: its name, for the record. noise=False (the loop bench, whose model runs are
-    noiseless and hold vdd, so vreg, constant) leaves out the ISF extraction and the blocks' .noise
-    runs: dco_kv_per_v, dco_wfm_jit_s, pd_sigma_s and ref_jit_s are then 0. Returns (params: every
-    model parameter, info: the characterisation's own figures). Raises on any failed run or fit."""
+    noiseless, hold vdd, and start from preset codes after the regulator has settled) leaves out the
+    ISF extraction, the blocks' .noise runs and the regulator's start run: dco_kv_per_v, dco_wfm_jit_s,
+    pd_sigma_s and ref_jit_s are then 0, and reg_tstart_s is the logic's REG_ON wait (see
+    _characterise_plain). after_law: called with the first law fit (with fref_hz) and the band
+    nearest N fref as soon as the law runs end, so that a caller can start its own runs beside the
+    rest. Returns (params: every model parameter, info: the characterisation's own figures, with
+    fine_curve, {fine: f} of the fine run at band_4g). Raises on any failed run or fit."""
     t_all = time.time()
     c = Corner(folder, files)
     info = {"corner": corner or spice.corner_name()}
@@ -776,6 +812,8 @@ def characterise(folder, files=None, corner=None, log=print, noise=True):
     b16 = nearest_band(pre, N_MAIN * FREF)
     log(f"# law runs: {len(freq)} codes, first fit worst {pre_err * 100:.2f} %, band {b16} nearest "
         f"{N_MAIN * FREF / 1e9:g} GHz ({time.time() - t0:.0f} s)")
+    if after_law is not None:
+        after_law({**pre, "fref_hz": FREF}, b16)
     fine_codes = [(b16, x) for x in FINE_STEPS] + [(max(b16 - 1, 0), 64), (min(b16 + 1, 63), 64), (b16, 64)]
     vdd = c.vdd
     rip = {}
@@ -786,8 +824,12 @@ def characterise(folder, files=None, corner=None, log=print, noise=True):
         return rip["stop"], f"sin({vdd:g} {RIPPLE_V:g} {RIPPLE_HZ:g} {end:.9g})"
 
     t0 = time.time()
-    (ffi, vfi, dfi, steps_fi, end_fi, wall_fi), st = _run_par(
-        [lambda: run_law(c, "fine", fine_codes, period, extra=ripple), lambda: run_start(c, period)])
+    if noise:
+        (ffi, vfi, dfi, steps_fi, end_fi, wall_fi), st = _run_par(
+            [lambda: run_law(c, "fine", fine_codes, period, extra=ripple), lambda: run_start(c, period)])
+    else:
+        ffi, vfi, dfi, steps_fi, end_fi, wall_fi = run_law(c, "fine", fine_codes, period, extra=ripple)
+        st = None
     freq.update(ffi)
     law, law_err = fit_law([(b, f_, x) for (b, f_), x in freq.items()])
     fine_err = max(abs(float(law_freq(law, b, f_)) / x - 1) for (b, f_), x in ffi.items())
@@ -799,8 +841,13 @@ def characterise(folder, files=None, corner=None, log=print, noise=True):
     a_vreg, p_vreg = measure.sine_fit(t[m], dfi["v(vreg)"][m], RIPPLE_HZ, trend=True)
     a_vdd, p_vdd = measure.sine_fit(t[m], dfi["v(vdd)"][m], RIPPLE_HZ)
     tf_tran = a_vreg / a_vdd
+    start_txt = f"start {st['reg_tstart_s'] * 1e9:.0f} ns" if st else "no start run"
     log(f"# fine run: law worst {law_err * 100:.2f} % ({fine_err * 100:.2f} % at band {b16}), vreg "
-        f"{vreg0:.4f} V, {i_load * 1e3:.3f} mA; start {st['reg_tstart_s'] * 1e9:.0f} ns ({time.time() - t0:.0f} s)")
+        f"{vreg0:.4f} V, {i_load * 1e3:.3f} mA; {start_txt} ({time.time() - t0:.0f} s)")
+    info["fine_curve"] = {f_: x for (b, f_), x in ffi.items() if b == b16}
+    # the DAC's least step every 16 codes (the law's smooth fit can't show a code that steps back)
+    info["fine_step_min_lsb"] = fine_step_min(info["fine_curve"])
+    log(f"# fine DAC: least 16-code step {info['fine_step_min_lsb']:.3f} of its mean step at band {b16}")
 
     if not noise:
         return _characterise_plain(c, info, law, law_err, fine_err, b16, ffi, vreg0, i_load, tf_tran, st,
@@ -855,7 +902,7 @@ def characterise(folder, files=None, corner=None, log=print, noise=True):
     info["_pn"], info["_fgrid"], info["_f0"] = pn, fgrid, f0
     (c.folder / "params.txt").write_text(
         f"# model parameters fitted at corner {info['corner']} by benches/model.py (generated)\n"
-        + "".join(f"{k} = {v!r}\n" for k, v in params.items()))
+        + "".join(f"{k} = {float(v)!r}\n" for k, v in params.items()))
     return params, info
 
 
@@ -871,8 +918,12 @@ def _characterise_plain(c, info, law, law_err, fine_err, b16, ffi, vreg0, i_load
                          f"{f_top / 1e9:.2f} GHz, not {N_MAIN}")
     log(f"# blocks: regulator fit worst {reg_err:.2f} dB; chain {chain['count']}/{chain['count_top']}; no "
         f"noise runs (dco_kv_per_v, dco_wfm_jit_s, pd_sigma_s, ref_jit_s set to 0) ({time.time() - t0:.0f} s)")
+    # no start run: the caller's model runs start from preset codes after the regulator has settled,
+    # and with dco_kv_per_v = 0 vreg moves nothing they print; reg_tstart_s is the logic's own wait in
+    # REG_ON (REG_FAST_CYC reference cycles), a stated stand-in, not a measurement
+    t_start = st["reg_tstart_s"] if st else _rtl_int("REG_FAST_CYC") / FREF
     params = {"fref_hz": FREF, "vdd_v": c.vdd, **law, "dco_kv_per_v": 0.0, "dco_vreg0_v": vreg0,
-              "dco_wfm_jit_s": 0.0, "reg_vreg0_v": vreg0, **reg, "reg_tstart_s": st["reg_tstart_s"],
+              "dco_wfm_jit_s": 0.0, "reg_vreg0_v": vreg0, **reg, "reg_tstart_s": t_start,
               "div_delay_s": chain["div_delay_s"], "div_fmax_hz": f_top, "cnt_fmax_hz": cnt_fmax(),
               "pd_offset_s": det["pd_offset_s"], "pd_tdec_s": det["pd_tdec_s"], "pd_sigma_s": 0.0,
               "ref_jit_s": 0.0}
@@ -883,7 +934,7 @@ def _characterise_plain(c, info, law, law_err, fine_err, b16, ffi, vreg0, i_load
                  "characterise_wall_s": time.time() - t_all})
     (c.folder / "params.txt").write_text(
         f"# model parameters fitted at corner {info['corner']} by benches/model.py without its noise runs "
-        "(generated)\n" + "".join(f"{k} = {v!r}\n" for k, v in params.items()))
+        "(generated)\n" + "".join(f"{k} = {float(v)!r}\n" for k, v in params.items()))
     return params, info
 
 

@@ -6,7 +6,7 @@ matched dummy loads: an obuf each, loaded like the one on p0 (100 fF at out, 3 f
 control pin of the dco, and sfreg's en and fast, is driven by a kit BUFx2_ASAP7_75t_L on vdd fed by
 a PWL source with 20 ps edges. Schematic figures at the corner of model/spice.py's header.
 
-Runs (ngspice, one thread each, in this bench's run folder; at most two at once; each run's time
+Runs (ngspice, one thread each, in this bench's run folder; at most three at once; each run's time
 step is 1/54 of the shortest period it is planned to meet, and at most 5 ps):
   start     en rises at 1 ns with fast high (start-up), fast falls at 250 ns; vreg settles with the
             dco at band 32, fine 64 (the loop's start code), checked at 450 ns (under 0.3 mV of
@@ -279,7 +279,10 @@ def main():
         spice.run(text, folder, name, stop_time=end, timeout=3000)
         return time.time() - t0
 
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    # the three runs side by side (one ngspice thread each): with two at once the tail waited for a
+    # sweep and the bench took about 4 minutes more, in the first batch of a whole signoff run, whose
+    # first bench to end frees the slot that the loop bench at the next corner waits for
+    with ThreadPoolExecutor(max_workers=3) as pool:
         futs = {n: pool.submit(run, n) for n in jobs}
         secs = {n: f.result() for n, f in futs.items()}
 

@@ -11,7 +11,11 @@
 * and retime_beh turns that phase into fb's edges. p1, p2, out and the complements carry 0.
 *
 * Fitted at the corner by benches/loop.py from its transistor runs, as global parameters:
-*   beh_vreg   the regulator's settled output (start run), V
+*   beh_vreg   vreg where the preset code's frequency was read (the last hold run), V
+*   beh_vinf   vreg's settled value, one pole fitted to the start and hold runs' vreg (R14), V
+*   beh_vres   the creep that fit leaves at the split's start: vreg starts at beh_vinf - beh_vres, V
+*   beh_tau    that pole's time constant, s
+*   beh_kv     the ring's pushing at the preset code, d ln f / d vreg (static run of the ring), 1/V
 *   beh_f64    DCO frequency at the preset band and fine code 64, Hz   } the fine law at the preset
 *   beh_k1     its slope, Hz per fine code                             } band: a parabola through
 *   beh_k2     its curvature, Hz per code squared                      } fine 32, 64 and 96
@@ -28,18 +32,23 @@ Ra y0 Y 1k
 Ca Y VSS 15f
 .ends buf_beh
 
-* regulator: vreg at its settled value while enabled (the DCO below does not read it)
+* regulator (R14): while enabled, vreg creeps from the state the transistor runs left it in to its
+* settled value with the fitted pole: v = beh_vinf - beh_vres exp(-t / beh_tau). vdd is constant in
+* the settling run, so the vdd -> vreg transfer (the model's reg_* fit) does not enter; the ring's
+* load changes with the fine code only within the one code the hold runs measured, already in the law
 .subckt sfreg_beh vdd vss en fast vreg
-Bv vreg vss v = {beh_vreg} * 0.5 * (1 + tanh((v(en, vss) - {vdd / 2}) / 0.02))
+Bv vreg vss v = ({beh_vinf} - {beh_vres} * exp(-time / {beh_tau})) * 0.5 * (1 + tanh((v(en, vss) - {vdd / 2}) / 0.02))
 .ends sfreg_beh
 
 * DCO: the fine code read from its buffered controls (each 0 to vdd; a control in transition counts
-* in proportion), through the fitted parabola, in GHz on p0
+* in proportion), through the fitted parabola, pushed by vreg's distance from where the law was read
+* (R14), in GHz on p0
 .subckt dco_beh vreg vdd vss b0 b1 b2 b3 b4 b5 f0 f1 f2 f3 f4 f5 f6 p0 p1 p2
 Bfine code vss v = (v(f0, vss) + 2 * v(f1, vss) + 4 * v(f2, vss) + 8 * v(f3, vss) + 16 * v(f4, vss)
 + + 32 * v(f5, vss) + 64 * v(f6, vss)) / {vdd}
 Rcode code vss 1e6
-Bf p0 vss v = ({beh_f64} + {beh_k1} * (v(code, vss) - 64) + {beh_k2} * (v(code, vss) - 64) ^ 2) / 1e9
+Bf p0 vss v = ({beh_f64} + {beh_k1} * (v(code, vss) - 64) + {beh_k2} * (v(code, vss) - 64) ^ 2)
++ * (1 + {beh_kv} * (v(vreg, vss) - {beh_vreg})) / 1e9
 Bp1 p1 vss v = 0
 Bp2 p2 vss v = 0
 .ends dco_beh

@@ -85,7 +85,10 @@ module pll_ctrl #(
   localparam logic [7:0] D_KI_HI  = 8'h40;     // 0.25 LSB: Kp_hi / 32; the divider's reset aligns fb with
                                                // ref at the entry to tracking, so no large phase error
                                                // winds the integral up (a start at random phase does)
-  localparam logic [7:0] D_KP_LO  = 8'h03;     // 0.375 LSB: final-gear bandwidth 9 MHz at 1.5 MHz/LSB
+  localparam logic [7:0] D_KP_LO  = 8'h03;     // 0.375 LSB: planned for 9 MHz at 1.5 MHz/LSB; the model
+                                               // reads about 20 MHz at tt (the detector's jitter is
+                                               // smaller than planned); 0.125 keeps the logic bench's
+                                               // cases from holding lock (docs/attempts)
   localparam logic [7:0] D_KI_LO  = 8'h03;     // 3/256 LSB: Kp_lo / 32
   localparam logic [7:0] D_HI_LEN = 8'd128;    // 0.51 us: pulls in half a fb period of phase
   localparam logic [7:0] D_FRAC   = 8'h00;     // the integral's preset fraction (R13): none

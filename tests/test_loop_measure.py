@@ -282,3 +282,177 @@ def test_scaled_law_moves_frequency_by_k():
     assert params["dco_p0_s"] == 100e-12            # the input is not changed
     with pytest.raises(ValueError):
         loop.scaled_law(params, 0.0)
+
+
+def test_next_hold_interpolates_within_reach_and_moves_outside_it():
+    lsb, x, nxt = loop.next_hold(80, 4.0e9 - 0.4e6, 4.0e9 + 1.2e6, 4.0e9)        # 0.25 of a 1.6 MHz code up
+    assert lsb == pytest.approx(1.6e6) and x == pytest.approx(80.25) and nxt is None
+    lsb, x, nxt = loop.next_hold(114, 4.0671e9, 4.0671e9 + 3.4e6, 4.0e9)          # 19.7 codes too fast
+    assert x == pytest.approx(114 - 67.1 / 3.4) and nxt == 94
+    _, x, nxt = loop.next_hold(30, 4.0e9 - 3.2e6, 4.0e9 - 1.6e6, 4.0e9)           # 2 codes up: within reach
+    assert x == pytest.approx(32.0) and nxt is None
+    _, x, nxt = loop.next_hold(30, 4.0e9 - 9.6e6, 4.0e9 - 8.0e6, 4.0e9)           # 6 codes up: outside it
+    assert x == pytest.approx(36.0) and nxt == 36
+    _, x, nxt = loop.next_hold(30, 4.0e9 + 8.0e6, 4.0e9 + 9.6e6, 4.0e9)           # 5 codes down: outside it
+    assert x == pytest.approx(25.0) and nxt == 25
+    _, x, nxt = loop.next_hold(30, 4.0e9 + 6.4e6, 4.0e9 + 8.0e6, 4.0e9)           # 4 codes down: the edge, within
+    assert x == pytest.approx(26.0) and nxt is None
+    _, _, nxt = loop.next_hold(5, 3.8e9, 3.8e9 + 1e6, 4.0e9)                      # 200 codes up: past the top
+    assert nxt == 126
+
+
+@pytest.mark.parametrize("bad", [(80, 4.0e9 + 1.2e6, 4.0e9 - 0.4e6, 4.0e9),          # the two codes swapped
+                                 (80, 4.0e9, 4.0e9, 4.0e9), (80, float("nan"), 4.0e9, 4.0e9)])
+def test_next_hold_bad_input_fails(bad):
+    with pytest.raises(ValueError):
+        loop.next_hold(*bad)
+
+
+def test_local_law_meets_the_frequency_and_the_lsb():
+    mb = loop.model_bench()
+    params = {"dco_p0_s": 72e-12, "dco_p1_s": 4.0e-12, "dco_p2_s": 2e-14, "dco_rf": 0.045}
+    band, fine = 40, 70
+    f0 = float(mb.law_freq(params, band, fine))
+    lsb0 = float(mb.law_freq(params, band, fine + 1) - f0)
+    for ratio in (1.5, 0.6):                                           # a steeper and a shallower DAC
+        out = loop.local_law(mb, params, band, fine, 1.01 * f0, ratio * lsb0)
+        assert float(mb.law_freq(out, band, fine)) == pytest.approx(1.01 * f0, rel=1e-6)
+        got = float(mb.law_freq(out, band, fine + 1) - mb.law_freq(out, band, fine))
+        assert got == pytest.approx(ratio * lsb0, rel=2e-4)
+    with pytest.raises(ValueError):
+        loop.local_law(mb, params, band, fine, f0, -lsb0)
+    with pytest.raises(ValueError):
+        loop.local_law(mb, params, band, 127, f0, lsb0)
+
+
+def _trace(v_inf, amp, tau, t_end=300e-9, ripple=0.2e-3):
+    t = np.arange(0.0, t_end, 1.25e-12 * 20)
+    return t, v_inf + amp * np.exp(-t / tau) + ripple * np.sin(2 * np.pi * 4e9 * t)
+
+
+@pytest.mark.parametrize("amp", [2e-3, -2e-3])                    # a rising and a falling creep
+def test_fit_creep_known_pole_and_its_residual(amp):
+    t, v = _trace(0.45, amp, 50e-9)
+    v_inf, tau, res = loop.fit_creep(t, v, 200e-9)
+    assert v_inf == pytest.approx(0.45, abs=2e-6)
+    assert tau == pytest.approx(50e-9, rel=0.03)
+    assert res == pytest.approx(-amp * np.exp(-4), rel=0.05)      # 4 time constants after the start
+
+
+def test_fit_creep_of_a_flat_trace_leaves_nothing():
+    t, v = _trace(0.41, 0.0, 50e-9)
+    v_inf, _, res = loop.fit_creep(t, v, 300e-9)
+    assert v_inf == pytest.approx(0.41, abs=2e-6) and abs(res) < 1e-6
+
+
+def test_fit_creep_refuses_an_unresolved_drift_and_garbled_input():
+    t = np.arange(0.0, 300e-9, 25e-12)
+    with pytest.raises(ValueError):
+        loop.fit_creep(t, 0.45 + 2e-3 * t / 300e-9, 300e-9)          # a ramp: no pole within the window
+    with pytest.raises(ValueError):
+        loop.fit_creep(t[:100], np.full(100, 0.45), 1e-9)             # 2.5 ns: too short to fit
+    bad = np.full_like(t, 0.45)
+    bad[7] = np.nan
+    with pytest.raises(ValueError):
+        loop.fit_creep(t, bad, 300e-9)
+
+
+def test_creep_trace_joins_runs_end_to_end():
+    a = (np.array([0.0, 50e-9, 160e-9]), np.array([1.0, 2.0, 3.0]))
+    b = (np.array([0.0, 140e-9]), np.array([4.0, 5.0]))
+    t, v, t_end = loop.creep_trace([a, b])
+    assert t.tolist() == pytest.approx([50e-9, 160e-9, 160e-9, 300e-9]) and v.tolist() == [2.0, 3.0, 4.0, 5.0]
+    assert t_end == pytest.approx(300e-9)
+
+
+def test_step_response_mean_before_the_step_skips_the_start_transient():
+    pre = np.concatenate([[-9e-12, -4e-12, -1.6e-12, -0.1e-12], np.full(16, 1e-12)])
+    post = 1e-12 - 20e-12 * 0.8 ** np.arange(32)
+    e = np.concatenate([pre, post])
+    rel, _, _ = loop.step_response(e, 20, 20e-12, pre_from=4)
+    assert rel[20] == pytest.approx(-1.0) and rel[10] == pytest.approx(0.0)
+    rel_all, _, _ = loop.step_response(e, 20, 20e-12)                  # the transient in the mean moves it
+    assert rel_all[20] - rel[20] == pytest.approx((1e-12 - np.mean(pre)) / 20e-12)
+    with pytest.raises(ValueError):
+        loop.step_response(e, 20, 20e-12, pre_from=19)                   # one cycle left before the step
+
+
+CURVE = {0: 3.90e9, 16: 3.92e9, 32: 3.95e9, 48: 3.97e9}     # a band's fine curve, uneven steps
+
+
+def test_curve_freq_interpolates_between_measured_codes():
+    assert loop.curve_freq(CURVE, 16) == pytest.approx(3.92e9)
+    assert loop.curve_freq(CURVE, 24) == pytest.approx(3.935e9)          # half way in the 30 MHz segment
+    assert loop.curve_freq(CURVE, 8) == pytest.approx(3.91e9)            # half way in the 20 MHz one
+
+
+@pytest.mark.parametrize("curve, fine", [({0: 3.9e9}, 0), ({0: 3.9e9, 16: 3.9e9}, 8),
+                                         ({0: 3.92e9, 16: 3.90e9}, 8), ({0: 3.9e9, 16: float("nan")}, 8),
+                                         (CURVE, 60), (CURVE, -1)])
+def test_curve_freq_bad_curve_or_code_fails(curve, fine):
+    with pytest.raises(ValueError):
+        loop.curve_freq(curve, fine)
+
+
+def test_curve_code_scales_the_curve_and_finds_the_code():
+    # scaled by 1.0: 3.935 GHz lies half way between 16 and 32
+    assert loop.curve_code(CURVE, 1.0, 3.935e9) == pytest.approx(24.0)
+    # this deck runs 0.5 % slower than the curve: the code for 3.935 GHz moves up, into the next segment
+    k = 0.995
+    x = loop.curve_code(CURVE, k, 3.935e9)
+    assert k * loop.curve_freq(CURVE, x) == pytest.approx(3.935e9, rel=1e-12)
+    assert 32 < x < 48
+    assert loop.curve_code(CURVE, 1.0, 4.0e9) is None                   # above the measured span
+    assert loop.curve_code(CURVE, 1.0, 3.8e9) is None                   # below it
+    with pytest.raises(ValueError):
+        loop.curve_code(CURVE, 0.0, 3.935e9)
+    with pytest.raises(ValueError):
+        loop.curve_code({0: 3.95e9, 16: 3.92e9}, 1.0, 3.935e9)          # falls with the code
+
+
+class _Law:
+    """law_freq as the model bench has it, on a made-up law: 1 MHz a code from 3.9 GHz at fine 0."""
+    @staticmethod
+    def law_freq(params, band, fine):
+        return 3.9e9 + params["step"] * np.asarray(fine, float) + 0 * np.asarray(band, float)
+
+
+def test_law_code_rounds_down_and_clamps():
+    assert loop.law_code(_Law, {"step": 1e6}, 5, 3.9645e9) == 64        # 64.5 down to 64
+    assert loop.law_code(_Law, {"step": 1e6}, 5, 4.5e9) == 126          # past the top: 126, its code above exists
+    assert loop.law_code(_Law, {"step": 1e6}, 5, 3.0e9) == 0
+    with pytest.raises(ValueError):
+        loop.law_code(_Law, {"step": -1e6}, 5, 3.9645e9)                 # a law that falls with the code
+
+
+def test_shift_halves_split_each_shift_at_trough_and_crest():
+    T = loop.T
+    out = loop.shift_halves([(10e-9, 128e-12), (50e-9, -20e-12)])
+    assert out[0] == pytest.approx((10e-9, 64e-12))
+    assert out[1] == pytest.approx((10e-9 + T / 2 + 64e-12, 64e-12))      # the crest, after the first half
+    assert out[2] == pytest.approx((50e-9, -10e-12))
+    assert out[3] == pytest.approx((50e-9 + T / 2 - 10e-12, -10e-12))     # a negative shift keeps its sign
+    assert sum(d for _, d in out) == pytest.approx(108e-12)               # the whole delay is kept
+    assert loop.shift_halves([]) == []
+
+
+def test_ref_source_carries_both_halves():
+    src = loop.ref_source([(10e-9, 100e-12)])
+    assert src.count("tanh") == 2 and "5e-11" in src
+
+
+def test_up_levels_list_an_undecided_compare_that_up_decisions_refuses():
+    t = np.linspace(0, 10 * T, 2001)
+    ref = T * np.arange(1, 9)
+    level = np.where((t // T) % 2 == 1, 0.7, 0.0)
+    # the fourth compare's sampling point (ref + T/2 - 50 ps) held at 0.33 V: within 5 % of 0.35 V
+    k = 3
+    mid = (t > ref[k] + T / 4) & (t < ref[k] + 3 * T / 4)
+    level = np.where(mid, 0.33, level)
+    assert loop.up_levels(t, level, ref, 0.7).tolist() == [1, 0, 1, -1, 1, 0, 1, 0]
+    with pytest.raises(ValueError):
+        loop.up_decisions(t, level, ref, 0.7)
+    # a window that leaves the undecided compare out is judged
+    assert loop.up_decisions(t, level, ref[4:], 0.7).tolist() == [1, 0, 1, 0]
+    with pytest.raises(ValueError):
+        loop.up_levels(t, level, ref + 5 * T, 0.7)

@@ -145,3 +145,41 @@ def test_held_lock_needs_flag_gear_and_no_slip():
     arr["lock"][50] = 1
     arr["phase_err_s"][60] = 1.5e-9
     assert not mb.held_lock(arr, 0.0, 16)
+
+
+def _staircase(weights, f0=3.9e9, unit=1.5e6):
+    """f over the model bench's fine codes for a binary DAC with bit weights `weights` (in LSB)."""
+    codes = list(range(0, 128, 16)) + [127]
+    return {c: f0 + unit * sum(w for k, w in enumerate(weights) if c >> k & 1) for c in codes}
+
+
+def test_fine_step_of_an_even_dac_is_one():
+    assert mb.fine_step_min(_staircase([1, 2, 4, 8, 16, 32, 64])) == pytest.approx(1.0, abs=1e-9)
+
+
+def test_fine_step_sees_a_halved_bit_and_a_dac_that_steps_back():
+    # bit 4 at half weight: 16 -> 32 and 48 -> 64 are even, 0 -> 16 and 32 -> 48 half a step (in
+    # units of the mean step, which shrinks too: 8 / (119 / 127))
+    half = mb.fine_step_min(_staircase([1, 2, 4, 8, 8, 32, 64]))
+    assert half == pytest.approx((8 / 16) / (119 / 127), rel=1e-9)
+    # the MSB at bit 5's weight: 48 -> 64 goes from 48 to 32 LSB, a step of -1 over a mean of 95 / 127
+    back = mb.fine_step_min(_staircase([1, 2, 4, 8, 16, 32, 32]))
+    assert back == pytest.approx((-16 / 16) / (95 / 127), rel=1e-9)
+    assert back < 0 < half
+
+
+def test_fine_step_does_not_depend_on_the_table_order():
+    st = _staircase([1, 2, 4, 8, 16, 32, 32])
+    rev = dict(reversed(list(st.items())))
+    assert mb.fine_step_min(rev) == mb.fine_step_min(st)
+
+
+def test_fine_step_refuses_garbled_input():
+    good = _staircase([1, 2, 4, 8, 16, 32, 64])
+    for bad in ({k: v for k, v in good.items() if k != 127},               # no top end
+                {k: v for k, v in good.items() if k in (0, 127)},           # two codes
+                {**good, 64: float("nan")}, {**good, 16: -1.0},             # not a positive number
+                {k: good[127 - k] if k in (0, 127) else v for k, v in good.items()},  # ends fall
+                None, {"a": 1.0, "b": 2.0, "c": 3.0}):
+        with pytest.raises(mb.BenchError):
+            mb.fine_step_min(bad)

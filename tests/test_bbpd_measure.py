@@ -1,0 +1,37 @@
+"""The detector bench's flip point (benches/bbpd.py): the fb delay at which its decisions turn."""
+
+import importlib.util
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+_spec = importlib.util.spec_from_file_location("bench_bbpd", ROOT / "benches/bbpd.py")
+bbpd = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(bbpd)
+
+DELTAS = np.arange(-6, 7) * 1e-12          # a rising staircase of fb delays, 1 ps apart
+
+
+def test_flip_point_on_a_rising_staircase():
+    dec = (DELTAS > 1.2e-12).astype(int)    # decides late from +2 ps on
+    assert bbpd.flip_point(dec, DELTAS) == pytest.approx(1.5e-12)
+
+
+def test_flip_point_of_an_inverted_detector_is_the_same_point():
+    dec = (DELTAS <= 1.2e-12).astype(int)   # the same detector with its sense inverted
+    assert bbpd.flip_point(dec, DELTAS) == pytest.approx(1.5e-12)
+    dec = (DELTAS <= -3.5e-12).astype(int)  # a different point: not read off the other end
+    assert bbpd.flip_point(dec, DELTAS) == pytest.approx(-3.5e-12)
+
+
+@pytest.mark.parametrize("dec", [np.zeros(13, int), np.ones(13, int),          # never flips
+                                 np.array([0, 0, 0, 1, 0, 1, 1, 1, 1, 1, 1, 1, 1]),   # not monotonic
+                                 np.array([1, 1, 0, 0, 1, 0, 0, 0, 0, 0, 0, 0, 0]),   # nor this
+                                 np.array([0, 0, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2])])  # not a decision
+def test_flip_point_refuses_a_staircase_without_one_flip(dec):
+    with pytest.raises(ValueError):
+        bbpd.flip_point(dec, DELTAS)

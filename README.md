@@ -31,19 +31,21 @@ list with reasons is `signoff/pending`. Runs were made with `signoff sim signoff
 
 | row (limit) | tt | ss | ff | run; kind |
 |---|---|---|---|---|
-| range_low: lowest band, fine 0 (<= 3.0 GHz) | 1.416 | 0.652 | 2.905 | range bench: tt by `signoff sim ... range --corner tt` on 2026-12-22 with the 0.4 kHz gate filter; ss and ff by hand before that filter; schematic |
-| range_high: highest band, fine 127 (>= 4.5 GHz) | 8.538 | 4.615 | 13.861 | as above; schematic |
-| band_overlap (>= 10 %) | 22.3 | 21.1 | 20.9 | as above; schematic |
-| random_jitter, 10 kHz to 100 MHz (<= 4 ps rms, tt) | 0.90 | (1.21) | - | model bench, `signoff sim ... model --corner tt` (ss: `--corner ss,ff`), 2026-12-22: the model's noisy run (white FM of the ring from its ISFs, reference, detector and obuf lines from `.noise` at the corner, limit cycle and quantisation) RSS the ring's flicker FM, the regulator's noise and obuf's out branch; **estimate** through the model |
-| supply_jitter, 10 mV at 100 MHz (<= 6 ps pp) | 0.465 | 0.908 | 0.496 | supply bench by hand; schematic |
-| supply_prediction (<= 25 %) | 1.9 | 4.3 | 13.0 | supply bench by hand; ISF prediction (estimate) against the transistor bench |
-| reference_spur, run step's 16 final-gear cycles before the step, locked window only (<= -32 dBc) | -58.2 | not shown | not locked (-78.0 dBc read from the unlocked window, not the row's) | loop bench in the clean-clone CI run of 2026-12-22, its saved data re-read with the committed measurement (`docs/runs/ci-2026-12-22.md`); schematic |
-| lock_time, N = 16, band search included (<= 4 us) | 3.15 | 2.89 | 3.53 | model bench, `signoff sim signoff/pll.toml model --corner C`, 2026-12-22 (ff after the ISF kick count was raised to 28); **model** (cold start from reset release, the real logic around models fitted at the corner) |
-| logic bench: failed checks of 245 (0); reset test: unknown bits (0) | 0; 0 | - | - | logic bench, `python3 benches/logic.py`, 2026-12-22; **model** and RTL |
-| duty cycle, mismatch run (50 +/- 4 %) | pending | pending | pending | duty bench not built (obuf alone: 48.7 to 50.6 % over 16 seeds at tt, obuf bench, schematic) |
-| power (<= 20 mW, tt) | 3.14 | - | - | same run and window; schematic |
-| lock on transistors (1) | 1: preset {80, 3} settled; settle 3.5 ps pp against 3 x 2.35, flag agrees; ten 16 counts a cycle; step 7 of 16 up, 5.5 ps pp | not shown: the bench stopped at an undecided read of up (since mended) | **0**: preset settled, settle and ten pass; run step 0 of 16 up (fb early every cycle), 5.5 ps pp against 3 x 1.17 | same; schematic, logic co-simulated |
-| model_agreement: model against transistors on the 20 ps step (<= 20 %) | 5.0 | not shown | 16.8 | the CI run's transistor data (re-read) against the model run with the committed code (jump after its regulator settles, reference aligned onto fb's first edge; the CI run's own figures, before those mends, were 69.6 and 48.7); model and schematic |
+| range_low: lowest band, fine 0 (<= 3.0 GHz) | 1.416 | 0.652 | 2.904 | range bench in the clean-clone CI run of 2026-12-23, second (`docs/runs/ci-2026-12-23-b.md`); schematic |
+| range_high: highest band, fine 127 (>= 4.5 GHz) | 8.538 | 4.614 | 13.860 | as above; schematic |
+| band_overlap (>= 10 %) | 22.3 | 22.2 | 20.9 | as above; schematic |
+| random_jitter, 10 kHz to 100 MHz (<= 4 ps rms, tt) | 0.91 | (1.14) | (0.99) | model bench in the clean-clone CI run of 2026-12-23, second (`docs/runs/ci-2026-12-23-b.md`): the model's noisy run (white FM of the ring from its ISFs, reference, detector and obuf lines from `.noise` at the corner, limit cycle and quantisation) RSS the ring's flicker FM, the regulator's noise and obuf's out branch; **estimate** through the model |
+| supply_jitter, 10 mV at 100 MHz (<= 6 ps pp) | 0.782 | 0.939 | 1.039 | supply bench in the clean-clone CI run of 2026-12-23, second (`docs/runs/ci-2026-12-23-b.md`); schematic |
+| supply_prediction (<= 25 %) | 5.4 | 2.1 | 3.0 | same runs; ISF prediction (estimate) against the transistor bench |
+| reference_spur, run step's cycles 21 to 36, locked window only (<= -32 dBc) | -62.7 | -78.3 (read again by hand) | -66.3 | loop bench in the clean-clone CI run of 2026-12-23, second (`docs/runs/ci-2026-12-23-b.md`); at ss the bench stopped on an undecided detector level outside its judged window (`docs/failures.md`), and its saved waveforms were read again by hand with the fixed bench; schematic |
+| lock_time, N = 16, band search included (<= 4 us) | 3.15 | 3.15 | 2.894 | model bench in the clean-clone CI run of 2026-12-23, second (`docs/runs/ci-2026-12-23-b.md`); **model** (cold start from reset release, the real logic around models fitted at the corner) |
+| dco_fine_monotonic, project row: fine DAC's least 16-code step over its mean (>= 0.5) | 0.958 | 0.907 | 0.978 | model bench's fine run in the clean-clone CI run of 2026-12-23, second (`docs/runs/ci-2026-12-23-b.md`); schematic |
+| logic bench: failed checks of 245 (0); reset test: unknown bits (0) | 0; 0 | - | - | logic bench in the clean-clone CI run of 2026-12-23, second (`docs/runs/ci-2026-12-23-b.md`); **model** and RTL |
+| duty cycle, least and greatest over 16 mismatch seeds, 15 mV (50 +/- 4 %) | 48.71 / 52.49 | 48.00 / 53.11 | 49.15 / 52.26 | duty bench in the clean-clone CI run of 2026-12-23, second (`docs/runs/ci-2026-12-23-b.md`); schematic |
+| logic's routed layout: setup / hold slack (>= 0 ns), routing violations (0) | 0.038 / 0.017 ns, 0 | - | - | flow bench in the clean-clone CI run of 2026-12-23, second (`docs/runs/ci-2026-12-23-b.md`) (worst of the slow and fast corners, 5 % derate; 996 um2 of cells); routed layout |
+| power (<= 20 mW, tt) | 3.15 | (2.00, by hand) | (5.33) | loop bench, run step's judged window, same runs; schematic |
+| lock on transistors (1) | 1: preset {73, 42} after 1 hold run; settle 3.59 ps pp against 3 x 2.35; ten 16 counts; step 7 of 16 up, 2.79 ps pp | 1 (read again by hand): preset {89, 206}; settle 7.87 against 3 x 5.13; step 7 of 16 up, 6.91 ps pp | 1: preset {21, 166} in band 22; settle 2.47 against 3 x 1.08; step 7 of 16 up, 2.75 ps pp | loop bench in the clean-clone CI run of 2026-12-23, second (`docs/runs/ci-2026-12-23-b.md`); schematic, logic co-simulated (settle: behavioural regulator and DCO with R14's creep and pushing) |
+| model_agreement: model against transistors on the 20 ps step (<= 20 %) | 9.4 | 14.5 (by hand) | 1.1 | same runs: the model fitted at the corner, its law moved onto the hold run's measured frequency and LSB, from the same preset; model against schematic |
 
 The loop bench runs the split of design review R10 (the whole transistor run is over 30 minutes a
 corner; it is `make loop-whole`, its records in `docs/runs/loop-whole.md`). Its band and code come
@@ -55,29 +57,35 @@ and the logic's. Missed budgets of the plan and open review cases with no locked
 
 ### Bench minutes
 
-From the clean-clone CI run of 2026-12-22 (`docs/runs/ci-2026-12-22.md`; eight jobs at once on 8
-cores, so each bench ran beside others): minutes a corner, taken from each run folder's first and last files.
+Minutes a corner, from each run folder's first and last files (the loop bench: its own bench_wall_s),
+in the last clean-clone CI run, the second of 2026-12-23 (`docs/runs/ci-2026-12-23-b.md`: eight jobs
+on 8 cores; two `make start` runs beside its first 20 minutes and the crossings runs beside its last
+ten).
 
-| bench | tt | ss | ff | with doubled wire (tt / ss / ff) |
-|---|---|---|---|---|
-| loop | 92 (stopped at its last reading) | 57 (stopped after settle) | 88 | - |
-| model | 24 | 20 | 22 (stopped in the ISF; 17 alone after the fix) | 22 / 21 / 19 |
-| range | 16 | 18 | 16 | 14 / 15 / 14 |
-| supply | 19 | 24 | 24 | 17 / 21 / 21 |
-| sfreg | 9 | 9 | 9 | - |
-| bbpd | 4 | 4 | 4 | - |
-| divider | 2 | 2 | 2 | - |
-| obuf, refrx | 1, 0 | 1, 0 | 1, 0 | - |
-| logic (no corner) | 0.2 | - | - | - |
+| bench | tt / ss / ff | doubled wire, tt / ss / ff |
+|---|---|---|
+| loop | 92 / 82 (stopped after its runs, see the record) / 83 | - |
+| model | 27 / 23 / 25 | 22 / 21 / 22 |
+| range | 16 / 21 / 19 | 13 / 15 / 13 |
+| supply | 23 / 27 / 27 | 17 / 23 / 23 |
+| duty | 7 / 7 / 6 | 6 / 8 / 8 |
+| sfreg | 8 / 8 / 8 | - |
+| bbpd | 6 / 5 / 5 | - |
+| divider | 3 / 2 / 2 | - |
+| obuf, refrx | 1, 0 | - |
+| flow (no corner) | 12.8 | - |
+| logic (no corner) | 0.2 | - |
 
-CI in all (install, `make test`, `signoff run`): 105.5 minutes (6330 s), against its 30-minute aim
-(R17; `ci_time` in `signoff/pending`). Its verdict was SIGNOFF FAIL: the range bench stopped at its
-pushing figure (vreg no longer follows a vdd step through the 0.4 kHz gate filter; the figure is now
-left out; the range bench at tt then passed alone in 10 minutes: 1.416 and 8.538 GHz, 22.3 % overlap), the model bench at ff on an ISF phase gap (28 kicks now; the model bench at ff then passed
-alone: lock 3.53 us), and the loop bench at tt and ss on an undecided read of up (now read where the
-logic samples it; tt's saved data re-read with it: locked). Those mends are not yet run by a whole CI.
+CI in all (install, `make test` with 221 tests, `signoff run` with its spec check 102 minutes and its
+faults 8): 110.1 minutes, against CI's 30-minute aim and its 120-minute limit (`ci_time` in
+`signoff/pending`). The loop bench sets the length: its corners run 82 to 92 minutes each, the step
+run alone 34 to 43. signoff runs the faults after every row, so the layout fault's flow run (16
+minutes) and the fine DAC's fault (the model bench at every corner, about 25) are kept out of CI
+(`fault_layout`, `fault_circuit_a`).
 
 ![lock transient at tt](docs/lock-transient-tt.png)
+
+![cold start from reset, model, tt](docs/lock-from-reset-tt.png)
 
 
 ## Two commands on a fresh machine
@@ -85,10 +93,18 @@ logic samples it; tt's saved data re-read with it: locked). Those mends are not 
 The machine needs this kind of workplace's EDA tools (ngspice 45 with OSDI and d_cosim, Verilator 5,
 Icarus 13, Yosys, the ASAP7 kit under `$PDK_ROOT`) and the project's sign-off command `signoff`.
 
-- Run the closed loop at the typical corner (installs the Python packages, builds the logic library,
-  then runs the loop bench's split with the model's characterisation, about 65 minutes alone):
-  `python3 -m pip install -r requirements.txt && make cosim && signoff sim signoff/pll.toml loop --corner tt`
+- Start the clock at the typical corner (installs the Python packages, builds the model, then runs
+  the model bench's short transistor runs at tt without their noise runs, fits the real-number model
+  to them and starts it from reset release at N = 16; 15 minutes at tt beside a full CI on 8 cores,
+  2026-12-23): `python3 -m pip install -r requirements.txt && make start`. It prints the fitted
+  law's ends, the fine LSB and the fine DAC's least step, lock_us (model, noiseless: the start-up's
+  sequence and timing), the final band and fine codes, and writes the plot
+  `build/start/tt/lock-from-reset-tt.png` (states, codes, frequency and phase error against time;
+  the committed `docs/lock-from-reset-tt.png` is that run's). `make start CORNER=ss` for another corner.
 - Pass the tests: `python3 -m pip install -r requirements.txt && make test`
+
+The closed loop on transistors at tt is the loop bench (about an hour beside other runs):
+`make cosim && signoff sim signoff/pll.toml loop --corner tt`.
 
 CI (`.ci/run`) installs the Python packages in `requirements.txt`, runs `make test`, then
 `signoff run signoff/pll.toml -j $(nproc)` whole, and prints `signoff/pending`.

@@ -2,8 +2,8 @@
 
 Pre-layout figures on predictive models. Every figure names its run (bench and corner; run folders
 under `build/runs/`, not committed) and says its kind: **schematic** (transistors, ngspice),
-**estimate** (ISF and `.noise` budget, or arithmetic on schematic figures) or **model** (real-number
-models; none exists yet). No figure comes from a layout: none is drawn. Each run used the block
+**estimate** (ISF and `.noise` budget, or arithmetic on schematic figures) or **model** (the
+real-number models of `model/`, fitted at the corner by the model bench). No figure comes from a layout: none is drawn. Each run used the block
 netlists as they stood when it was made; where a block changed after its run, the table says so.
 The specification is not signed off: see "Not yet shown".
 
@@ -50,32 +50,41 @@ capacitors scale by kr and kc, and the wire load cwire (0.15 fF on every local n
 | ss | ss | 0.665 V | -40 C | 1.2 | 1.2 | 0.15 fF |
 | ff | ff | 0.735 V | 125 C | 0.8 | 0.8 | 0.15 fF |
 
-Rows are at 4.0 GHz (N = 16) unless they say otherwise. The crossings run (slow-cold,
-fast-hot-low-supply, passives against transistors) has not been run.
+Rows are at 4.0 GHz (N = 16) unless they say otherwise. The crossings (ss at 125 C, ff at 0.665 V,
+ff at -40 C, and passives against transistors: kr = kc = 0.8 at ss, 1.2 at ff) were run on the block
+benches on 2026-12-23 (`docs/runs/crossings.md`, schematic): every block row met at each; the least
+margins there were duty_high 53.14 % (ss, passives 0.8) and bbpd_offset 0.750 ps (ss, 125 C).
 
 ## 3. The specification's binding rows
 
-Limits exactly as the locked limits file gives them. "pending" means that no run has made the
-figure yet. The loop figures come from the loop bench's split (design review R10) in the clean-clone CI run of 2026-12-22 (`docs/runs/ci-2026-12-22.md`): at tt its saved data re-read with the committed reading of the detector's decision (the run itself stopped at that reading), at ff complete, at ss not shown. The model figures come from the model bench by `signoff sim` at each corner the same day. The whole transistor runs of 2026-12-21 are in `docs/runs/loop-whole.md`.
+Limits exactly as the locked limits file gives them. Every figure here comes from one run, the
+clean-clone CI run of 2026-12-23, second (`docs/runs/ci-2026-12-23-b.md`, commit 55c0842), unless it says otherwise. In that run the
+loop bench at ss stopped after all its runs on an undecided detector level outside the window it
+judges (`docs/failures.md`); its figures at ss were read again by hand from that run's saved
+waveforms with the fixed bench, and are marked so. Every row at tt, ss and ff, with 1x and 2x wire
+load and its margin, is in `docs/margins.md` (generated from the same run).
 
 | row | figure | limit | tt | ss | ff | run and kind |
 |---|---|---|---|---|---|---|
-| range_low | lowest frequency, band 0 fine 0 | max 3.0 GHz | 1.4165 GHz | 0.6515 GHz | 2.9045 GHz | range bench, tt / ss / ff; schematic |
-| range_high | highest frequency, band 63 fine 127 | min 4.5 GHz | 8.5397 GHz | 4.6149 GHz | 13.8613 GHz | range bench, tt / ss / ff; schematic |
-| band_overlap | least overlap of adjacent bands, share of a fine range | min 10 % | 22.16 % | 21.08 % | 20.93 % | range bench, tt / ss / ff; schematic |
-| random_jitter | integrated random jitter, 10 kHz to 100 MHz, rms (tt only) | max 4.0 ps | 0.90 ps | not bound (1.21) | not bound (0.78) | model bench (`signoff sim`, 2026-12-22): the model's noisy run from a cold start (white FM of the ring from its ISFs, reference, detector and obuf lines from `.noise` at the corner, limit cycle and quantisation) RSS the ring's flicker FM, the regulator's noise and obuf's out branch; estimate through the model |
-| supply_jitter | supply-induced jitter, pp, 10 mV peak 100 MHz on vdd | max 6.0 ps | 0.465 ps | 0.908 ps | 0.496 ps | supply bench, tt / ss / ff; schematic |
-| supply_prediction | \|predicted - simulated\| / simulated | max 25 % | 1.9 % | 4.3 % | 13.0 % | supply bench, tt / ss / ff; ISF prediction (estimate) against the schematic figure of the same run |
-| reference_spur | reference spur, final gear, locked window only (R12) | max -32 dBc | -58.2 dBc | not shown | not locked (-78.0 read from the unlocked window) | loop bench in the clean-clone CI run of 2026-12-22, run step's 16 cycles before the step (tt: its data re-read, `docs/runs/ci-2026-12-22.md`); schematic |
-| lock_time | lock after reset release, band search included | max 4.0 us | 3.15 us | 2.89 us | 3.53 us | model bench (`signoff sim ... model --corner C`, 2026-12-22); model, cold start around the real logic |
-| lock_typical | closed loop on transistors reaches and holds lock (1), tt only | min 1 | 1: preset {80, 3} settled; settle 3.48 ps pp against 3 x 2.35, flag agrees; ten 16 counts a cycle; step 7 of 16 up, 5.48 ps pp | not bound | not bound | loop bench, CI run of 2026-12-22, tt data re-read with the committed reading of up; schematic, logic co-simulated |
-| lock_every_corner | closed loop on transistors locks (1) | min 1 | 1 | not shown (the run stopped at an undecided read of up, since mended) | 0: preset settled, settle and ten pass; run step 0 of 16 up, 5.48 ps pp against 3 x 1.17 | loop bench, CI run of 2026-12-22; schematic |
-| duty_low | output duty, least over the mismatch run | min 46 % | pending | pending | pending | duty bench, not built; schematic |
-| duty_high | output duty, greatest over the mismatch run | max 54 % | pending | pending | pending | duty bench, not built; schematic |
-| duty_samples | mismatch samples in the duty run | min 16 | pending | pending | pending | duty bench, not built |
-| duty_sigma | sigma of the threshold offsets the duty run draws | min 15 mV | pending | pending | pending | duty bench, not built |
-| power | power in lock at 4.0 GHz from vdd, all blocks as transistors (tt only) | max 20 mW | 3.14 | not bound | not bound (5.33 from an unlocked window) | loop bench, run step's locked window (tt data re-read); schematic |
-| model_agreement | model against transistors on the 20 ps step, mean absolute difference of 4-cycle block means | max 20 % | 5.0 % | not shown | 16.8 % | the CI run of 2026-12-22's transistor step data (re-read) against the model run with the committed code (jump after the model's regulator settles, reference aligned onto fb's first edge); before those mends the CI run printed 69.6 and 48.7 %; model against schematic |
+| range_low | lowest frequency, band 0 fine 0 | max 3.0 GHz | 1.4161 GHz | 0.6524 GHz | 2.9041 GHz | range bench; schematic |
+| range_high | highest frequency, band 63 fine 127 | min 4.5 GHz | 8.538 GHz | 4.614 GHz | 13.86 GHz | range bench; schematic |
+| band_overlap | least overlap of adjacent bands, share of a fine range | min 10 % | 22.30 % | 22.15 % | 20.86 % | range bench; schematic |
+| random_jitter | integrated random jitter, 10 kHz to 100 MHz, rms (tt only) | max 4.0 ps | 0.91 ps | not bound (1.14) | not bound (0.99) | model bench: the model's noisy run from a cold start (white FM of the ring from its ISFs, reference, detector and obuf lines from `.noise` at the corner, limit cycle and quantisation) RSS the ring's flicker FM, the regulator's noise and obuf's out branch; estimate through the model |
+| supply_jitter | supply-induced jitter, pp, 10 mV peak 100 MHz on vdd | max 6.0 ps | 0.782 ps | 0.939 ps | 1.039 ps | supply bench; schematic |
+| supply_prediction | \|predicted - simulated\| / simulated | max 25 % | 5.4 % | 2.1 % | 3.0 % | supply bench; ISF prediction (estimate) against the schematic figure of the same run |
+| reference_spur | reference spur, final gear, locked window only (R12): run step's cycles 21 to 36 | max -32 dBc | -62.7 dBc | -78.3 dBc (read again by hand) | -66.3 dBc | loop bench; schematic, logic co-simulated |
+| lock_time | lock after reset release, band search included | max 4.0 us | 3.15 us | 3.15 us | 2.894 us | model bench; model, cold start around the real logic |
+| lock_typical | closed loop on transistors reaches and holds lock (1), tt only | min 1 | 1: preset {73, 42} settled; settle 3.59 ps pp against 3 x 2.35, flag agrees; ten 16 counts a cycle; step 7 of 16 up, 2.79 ps pp | not bound | not bound | loop bench; schematic, logic co-simulated |
+| lock_every_corner | closed loop on transistors locks (1) | min 1 | 1 | 1 (read again by hand): preset {89, 206}; settle 7.87 ps pp against 3 x 5.13; step 7 of 16 up, 6.91 ps pp | 1: preset {21, 166} in band 22; settle 2.47 ps pp against 3 x 1.08; step 7 of 16 up, 2.75 ps pp | loop bench; schematic, logic co-simulated |
+| duty_low | output duty, least over the mismatch run (16 seeds, 15 mV) | min 46 % | 48.71 % | 48.00 % | 49.15 % | duty bench; schematic |
+| duty_high | output duty, greatest over the mismatch run | max 54 % | 52.49 % | 53.11 % | 52.26 % | duty bench; schematic |
+| duty_samples | mismatch samples in the duty run | min 16 | 16 | 16 | 16 | same |
+| duty_sigma | sigma of the threshold offsets the duty run draws | min 15 mV | 15 | 15 | 15 | same (as set in the bench) |
+| power | power in lock at 4.0 GHz from vdd, all blocks as transistors (tt only) | max 20 mW | 3.15 mW | not bound (2.00, by hand) | not bound (5.33) | loop bench, run step's judged window; schematic, logic co-simulated |
+| model_agreement | model against transistors on the 20 ps step, mean absolute difference of 4-cycle block means | max 20 % | 9.4 % | 14.5 % (by hand) | 1.1 % | loop bench: the model fitted at the corner, its law moved onto the hold run's measured frequency and LSB, from the same preset; model against schematic |
+| logic_bench, logic_checks, logic_reset | failed checks, checks, unknown bits after reset | max 0, min 20, max 0 | 0, 245, 0 | - | - | logic bench and the Icarus reset test; model and RTL |
+| flow_setup, flow_hold | worst setup and hold slack of the routed logic, slow and fast corners, 5 % derate | min 0 ns | 0.0381 / 0.0171 ns | - | - | flow bench; routed layout |
+| flow_routing | detailed-routing violations | max 0 | 0 | - | - | same |
 
 Notes on the rows:
 
@@ -83,26 +92,30 @@ Notes on the rows:
   computed at the corner, none typed in. The plan's budget of 2.25 ps (ISF and `.noise`, with typed-in
   allocations for four lines) is superseded. The supply bench's figures are deterministic (a
   noiseless transient with a sine on vdd) and are not random jitter.
-- The duty rows need the duty bench (dco and obuf together over 16 fixed mismatch seeds). The
-  output buffer alone, fed a 50% source, reads 48.10 to 50.71% over its own 16 seeds (obuf bench,
-  section 4.3); that is a block figure, not the row's.
+- The duty bench runs dco and obuf together over 16 fixed seeds of 15 mV threshold mismatch on every
+  device, the ring's too; at ss the seeds' duty has a sigma of 1.5 points about 50.2 %, so a wider
+  sample would reach past 46 to 54 (the 16 fixed seeds all pass; duty bench, ss).
 - Power: the blocks' own power figures are in section 4; their sum is not the row's figure (the
   control buffers, the logic, the dummy buffers' loads and loc's gate load are outside them).
+- The detector's decision at ss: in 1 of 69 compares of run step and 1 of 344 cycles of run settle
+  the detector's output hung near vdd/2 for the whole high half of ref, near zero effective phase
+  error; the logic read it through its bridge's single threshold. In silicon that input would be
+  metastable: listed open (`bbpd_metastability`), not designed out yet.
 
-Stretch rows (printed, gate nothing):
+Stretch rows (printed, gate nothing), same run:
 
 | row | limit | tt | ss | ff | run and kind |
 |---|---|---|---|---|---|
-| random_jitter_stretch | max 3.0 ps | 0.90 ps (estimate) | not bound | not bound | model bench, tt; estimate through the model |
-| supply_jitter_20mv (20 mV peak) | max 6.0 ps | 1.215 ps | 2.067 ps | 0.951 ps | supply bench, tt / ss / ff; schematic |
-| lock_whole_run | min 1 | 0 (split) | 0 (split) | 0 (split) | loop bench; the whole run is `make loop-whole` (records in `docs/runs/loop-whole.md`); stretch row |
-| lock_time_3g0, lock_time_4g5 | max 4.0 us | 3.47, 3.73 us | 4.05 (missed), 3.81 us | 3.53, 3.47 us | model bench; model |
-| range_low_2x_wire (cwire 0.30 fF) | max 3.0 GHz | not run | 0.6533 GHz | 2.9040 GHz | range bench at doubled wire, ss / ff; schematic |
-| range_high_2x_wire | min 4.5 GHz | not run | 4.5743 GHz | 13.7858 GHz | range bench at doubled wire, ss / ff; schematic |
-| band_overlap_2x_wire | min 10 % | not run | 19.21 % | 16.33 % | range bench at doubled wire, ss / ff; schematic |
-| supply_jitter_2x_wire | max 6.0 ps | 0.475 ps | not run | not run | supply bench at doubled wire, tt (through `signoff sim`); schematic |
-| duty_low_2x_wire, duty_high_2x_wire | min 46 %, max 54 % | pending | pending | pending | duty bench, not built |
-| lock_time_2x_wire | max 4.0 us | 3.15 us | 3.47 us | 2.89 us | model bench at doubled wire (ss: CI run of 2026-12-22); model |
+| random_jitter_stretch | max 3.0 ps | 0.91 ps (estimate) | not bound | not bound | model bench; estimate through the model |
+| supply_jitter_20mv (20 mV peak) | max 6.0 ps | 1.559 ps | 1.897 ps | 2.073 ps | supply bench; schematic |
+| lock_whole_run | min 1 | no value (the split) | no value | no value | loop bench; the whole run is `make loop-whole` (records in `docs/runs/loop-whole.md`) |
+| lock_time_3g0, lock_time_4g5 | max 4.0 us | 3.47, 2.894 us | 3.47, 4.642 us (missed) | 3.534, 3.47 us | model bench; model |
+| range_low_2x_wire (cwire 0.30 fF) | max 3.0 GHz | 1.416 GHz | 0.6523 GHz | 2.9036 GHz | range bench at doubled wire; schematic |
+| range_high_2x_wire | min 4.5 GHz | 8.475 GHz | 4.5732 GHz | 13.784 GHz | same |
+| band_overlap_2x_wire | min 10 % | 17.87 % | 17.64 % | 16.41 % | same |
+| supply_jitter_2x_wire | max 6.0 ps | 0.805 ps | no value ("Timestep too small" in the static run) | 1.052 ps | supply bench at doubled wire; schematic |
+| duty_low_2x_wire, duty_high_2x_wire | min 46 %, max 54 % | 48.68 / 52.48 % | 47.98 / 53.09 % | 49.13 / 52.25 % | duty bench at doubled wire; schematic |
+| lock_time_2x_wire | max 4.0 us | 3.726 us | no value (the bench exited 1: no lock in 8 us at N = 18; it printed 4.174 us at N = 16) | no value (the bench exited 1 on a supply case; it printed 2.894 us at N = 16) | model bench at doubled wire; model |
 
 ## 4. The blocks' own figures
 
@@ -304,53 +317,169 @@ and an fb slip count).
 The fast frequency counter counts right up to 2.4 GHz of ckdiv (its design note); the search decides
 on it only within 2 counts in 32 cycles of the target (6 %), so no decision rests on a count above
 that: case 8 ran the ff law, whose top band reaches 13.9 GHz (ckdiv 6.9 GHz), and the search ended in
-the law's bracket. Yosys's generic mapping of the earlier logic held 840 generic cells; the flow
-(kit cells, timing, area) is not run.
+the law's bracket.
+
+### 4.10 The logic's layout (flow/, the kit's stock OpenROAD flow)
+
+`flow/run.sh` takes `rtl/` (top `pll_ctrl`) through Yosys (read_slang) and OpenROAD-flow-scripts on
+ASAP7 with the LVT cells: synthesis at the slow corner, placement, clock tree and routing repaired at
+the slow and fast corners together, a 5 % derate early and late. The constraints
+(`flow/pll_ctrl.sdc`, ps) name the logic's three clocks, unrelated to each other: ref_clk at 4000 ps
+(250 MHz), ckdiv (the fast frequency counter's clock) at 416 ps (2.4 GHz, the rate the logic states
+for its fast counter) and fb at 780 ps (1.1 x the ff top band's 13.9 GHz over N = 12); each counter's
+Gray crossing into ref is bounded by its own clock's period. `benches/flow.py` (signoff bench `flow`)
+reads the flow's own reports.
+
+| figure | slow corner | fast corner | run; kind |
+|---|---|---|---|
+| worst setup slack | 38.1 ps (ckdiv) | 213.9 ps | `signoff sim signoff/pll.toml flow`, 2026-12-23 (17 minutes); routed layout |
+| worst hold slack | 48.1 ps | 17.1 ps | same |
+| detailed-routing violations | 0 | | same |
+| standard-cell area (fill excluded) | 996 um2, 49 % of the core | | same |
+
+The stock adder mapping made the fast counter's incrementer a half-adder chain that missed ckdiv by
+131 ps at the slow corner; the flow maps for area without it (`flow/config.mk`, docs/failures.md).
+The flow's LVS (`make lvs`) is not run: it fails as installed.
+
+![routed logic](flow-layout.png)
+
+`docs/flow-layout.png` is drawn by `flow/plot_layout.py` (run with `$PYTHON_EXE`, which has KLayout)
+from the flow's routed block.
 
 ### 4.9 Real-number model (model/, fitted at each corner by the model bench)
 
 The model bench (`benches/model.py`, signoff bench `model`) measures the blocks at the corner with
-short transistor runs, fits the model and runs it around the real logic from reset. At tt
-(`signoff sim signoff/pll.toml model --corner tt`, 12 minutes) and ss (`--corner ss,ff`, 16 minutes beside
-other runs; ff then failed in the ISF extraction, since mended), 2026-12-22:
+short transistor runs, fits the model and runs it around the real logic from reset. Figures of the
+clean-clone CI run of 2026-12-23, second (`docs/runs/ci-2026-12-23-b.md`; 27 / 23 / 25 minutes a corner beside the rest of CI):
 
-| figure | tt | ss | run; kind |
+| figure | tt | ss | ff | kind |
+|---|---|---|---|---|
+| DCO law worst error over 34 codes | 0.58 % | 0.36 % | 1.04 % | schematic runs, fit |
+| fine LSB at the 4 GHz band (band) | 1.557 MHz (49) | 3.296 MHz (62) | 0.705 MHz (21) | schematic |
+| fine DAC's least 16-code step over its mean (row dco_fine_monotonic, at least 0.5) | 0.958 | 0.907 | 0.978 | schematic |
+| pushing at 4 GHz | 25.1 MHz/mV | 38.3 MHz/mV | 16.0 MHz/mV | ISF twin, static steps; schematic |
+| regulator fit: DC gain, gate pole, follower pole, high-frequency feedthrough | 0.743, 433 Hz, 19.4 MHz, 0.018 | 0.771, 298 Hz, 10.9 MHz, 0.014 | 0.722, 688 Hz, 33.5 MHz, 0.024 | sfreg .ac with the ring's mean current; schematic, fit |
+| lock_us (N = 16) / lock_us_3g0 (N = 12) / lock_us_4g5 (N = 18) | 3.15 / 3.47 / 2.894 us | 3.15 / 3.47 / 4.642 us | 2.894 / 3.534 / 3.47 us | model, cold start with band search |
+| random jitter 10 kHz to 100 MHz (rj_ps) | 0.911 ps | 1.136 ps | 0.989 ps | model's noisy run RSS the lines it does not carry; estimate |
+| final gear's bandwidth (bw_mhz), Kp_eff after the logic's gain scaling | 19.5 MHz, 0.375 LSB | 11.3 MHz, 0.125 LSB | 23.6 MHz, 1 LSB | model's noisy run, linearised bang-bang gain; estimate |
+
+Supply behaviour across frequency (R15; model, noiseless, 10 mV, pp jitter of fb where lock held):
+
+| disturbance on vdd | tt | ss | ff |
 |---|---|---|---|
-| DCO law worst error over 34 codes | 0.58 % | 3.95 % | model bench, characterisation; schematic runs, fit |
-| fine LSB at the 4 GHz code | 1.494 MHz | 1.412 MHz | same; schematic |
-| pushing at 4 GHz | 25.1 MHz/mV | 38.9 MHz/mV | ISF twin, static steps; schematic |
-| regulator fit: gate pole, follower pole, high-frequency feedthrough | 433 Hz, 19.4 MHz, 0.018 | 298 Hz, 10.8 MHz, 0.014 | sfreg .ac with the ring's mean current; schematic, fit |
-| lock_us (N = 16) / lock_us_3g0 (N = 12) / lock_us_4g5 (N = 18) | 3.15 / 3.47 / 3.73 us | 2.89 / 4.05 / 3.81 us | model, cold start with band search |
-| random jitter 10 kHz to 100 MHz (rj_ps) | 0.90 ps | 1.21 ps | model's noisy run RSS the lines it does not carry; estimate |
-| final gear's bandwidth (bw_mhz), Kp_eff | 19.8 MHz, 0.375 LSB | 13.8 MHz, 0.25 LSB | model's noisy run, linearised bang-bang gain; estimate |
-| settled +/- 10 mV step of vdd | lock lost (both) | lock lost (both) | model supply cases |
-| 10 mV sines: 10 kHz, 100 kHz, 1 MHz, 10 MHz, 100 MHz | held 5.4 ps pp, held 5.8, lost, held 51, held 3.5 | held, lost, lost, held, held | model supply cases (pp jitter of fb) |
-| 10 mV ramp over 10 us | held, 5.1 ps pp | held | model supply cases |
+| settled +10 mV / -10 mV step | lock lost / lost | lost / lost | lost / lost |
+| 10 mV ramp over 10 us | held, 5.09 ps | held, 7.55 ps | held, 4.58 ps |
+| sine 10 kHz | held, 5.62 ps | held, 7.95 ps | held, 4.90 ps |
+| sine 100 kHz | held, 5.62 ps | lost | held, 5.43 ps |
+| sine 1 MHz | lost | lost | lost |
+| sine 10 MHz | held, 51.4 ps | held, 59.4 ps | held, 39.8 ps |
+| sine 100 MHz | held, 4.15 ps | held, 5.52 ps | held, 4.83 ps |
+| sine 100 MHz, transistors (supply bench, DCO and obuf open loop) | 0.782 ps | 0.939 ps | 1.039 ps |
 
-Every corner's figures of the last CI run are in its report (`build/signoff/pll/report.json`).
+![jitter against supply ripple, model and schematic](supply-jitter-vs-ripple.png)
+
+`docs/supply-jitter-vs-ripple.png` is drawn by `benches/plot_supply.py` from the same run's bench
+logs. The settled steps and the 1 MHz sine lose lock because the fine range has too little room and
+the follower's high-frequency feedthrough times the pushing moves the ring faster than the final
+gear's integral slews (`dc_supply_step`, `supply_tracking` in `signoff/pending`). The 10 MHz sine
+sits near the final gear's bandwidth, where the loop follows the ring's pushed frequency with a
+lag: 40 to 59 ps pp of fb.
+
+### 4.11 Register map and start-up (for the ADC's designer)
+
+The logic (`rtl/pll_ctrl.sv`) is clocked by `ref` (refrx's output, 250 MHz) and reset by `rstb`
+(asynchronous, active low). Writes (`wr`, `addr[3:0]`, `wdata[7:0]`) are sampled on ref's rising
+edge; `rdata` is the register at `addr`, combinational. The reset values are the shipped ones: with
+no write, the loop starts itself after reset release and makes 4.0 GHz from 250 MHz. The table is
+the register block's own header (`rtl/pll_regs.sv`), which the logic bench exercises.
+
+| addr | name | bits | reset | meaning |
+|---|---|---|---|---|
+| 0x0 | CTRL | [1:0] | - | an action (reads 0): bit 0 jumps to tracking from the preset codes (regulator on, divider released); bit 1: the jump enters the high gear |
+| 0x1 | NSEL | [1:0] | 2 | N/2 = 6 + NSEL (N = 12, 14, 16, 18: 3.0, 3.5, 4.0, 4.5 GHz); a write after REG_ON restarts at SEARCH and leaves ERROR |
+| 0x2 | BAND | [5:0] | 32 | preset band (used by the jump) |
+| 0x3 | FINE | [6:0] | 64 | preset fine code; a write loads the integral with {FINE, FRAC} |
+| 0x4 | KP_HI | [7:0] | 0x40 (8.0 LSB) | high-gear Kp, fine LSBs, Q5.3 |
+| 0x5 | KI_HI | [7:0] | 0x40 (0.25 LSB) | high-gear Ki, Q0.8 |
+| 0x6 | KP_LO | [7:0] | 0x03 (0.375 LSB) | final-gear Kp, Q5.3 (scaled by the DCO gain the search measured, x 0.25 to x 4, `pll_gain.sv`) |
+| 0x7 | KI_LO | [7:0] | 0x03 (3/256 LSB) | final-gear Ki, Q0.8 |
+| 0x8 | HI_LEN | [7:0] | 128 | high-gear length in ref cycles (0: straight to the final gear) |
+| 0x9 | FRAC | [7:0] | 0 | the integral's fraction loaded with FINE, Q0.8 |
+| 0xA | STATUS | ro | - | [2:0] state (0 RESET, 1 REG_ON, 2 SEARCH, 3 FREQ, 4 TRACK_HI, 5 TRACK_LO, 7 ERROR), [3] lock, [4] error |
+| 0xB | BAND_NOW | ro | - | [5:0] the band driven now |
+| 0xC | FINE_NOW | ro | - | [6:0] the fine code driven now |
+| 0xD | FAILS | ro | - | [1:0] consecutive failed attempts (the third is ERROR) |
+| 0xE | CAUSE | ro | - | [2:0] why ERROR: 1 below range, 2 above range, 3 fine code at the outward rail of an end band, 4 three failed attempts |
+| 0xF | FREQ_CODE | ro | - | [6:0] the fine code FREQ ended on; [7] 1 once FREQ has ended |
+
+Start-up after reset release, in reference cycles of 4 ns (the RTL's constants; the figures of
+whole cold starts are the model's, section 4.9 and the lock rows):
+
+| phase | length | what happens |
+|---|---|---|
+| RESET | 1 cycle | codes at their presets, regulator off, divider in reset |
+| REG_ON | 100 cycles (0.4 us), the first 25 with the regulator's fast switch on | sfreg charges its gate filter; the ring starts on vreg |
+| SEARCH | 6 trials of 4 + 32 cycles (0.86 us) | binary band search at fine 64 by frequency count; end tests at bands 0 and 63 |
+| FREQ | 1 to 8 windows of up to 128 cycles | secant on measured counts to the fine code nearest mid-scale; a band step and a recheck where the code lies within 14 of a rail; never steps back |
+| TRACK_HI | HI_LEN = 128 cycles (0.51 us) after the divider's restart | high gear: pulls in the phase |
+| TRACK_LO | from then on | final gear; lock after two good 64-cycle windows (up count 32 +/- 12, the integral within 4 LSB, no slip), at the earliest 0.51 us in |
+
+The shortest cold start is therefore about 2.3 us plus the FREQ windows; the model's cold starts at
+N = 16 read 2.89 to 3.15 us over tt, ss and ff (clean-clone CI run of 2026-12-23; model). Lock is
+lost on a slip, on an up count outside 32 +/- 24 in a window, or on the integral at a rail; the loop
+then restarts at SEARCH. A write to NSEL restarts at SEARCH. ERROR (STATUS[4], CAUSE) is left only by
+a write to NSEL or by reset.
+
+![cold start from reset release at N = 16, tt, model](lock-from-reset-tt.png)
+
+`docs/lock-from-reset-tt.png`: the model's cold start at tt from `make start` (benches/start.py,
+2026-12-23): the model bench's short transistor runs at tt without their noise runs (law worst
+0.58 %, band 49 nearest 4 GHz, fine LSB 1.557 MHz there), the model fitted to them and run from
+reset release at N = 16 with no noise: REG_ON, the six search trials (band 32 -> 48 -> 56 -> 52 ->
+50 -> 49), FREQ at band 49, the high gear, and the lock flag at 3.15 us, final code {49, 64}. Model,
+noiseless: the sequence and its timing; the lock_time row's figures carry the ring's noise and its
+pushing.
 
 ## 5. Area
 
-Area is not bound by the specification. No layout exists: ASAP7's analog blocks are not drawn, and
-the logic has not been through the flow. The only area figure on disk is an estimate of the
-regulator's decap: 1 nF as nmos_lvt MOS capacitance (l = 100 nm, gate at 0.45 V) at 0.20 fF a fin
-(AC run at tt, schematic) is about 55 fF/um2 at the kit's 27 nm fin pitch and 134 nm gate pitch, so
-about 0.018 mm2 (estimate). The other ideal capacitors (refrx's 100 pF termination capacitor and
-1 pF coupling capacitor; sfreg's 36 pF, 20 pF and 5 pF filter capacitors; the DCO's fixed, band and
-fine capacitors) have no area figure yet.
+Area is not bound by the specification. The logic is drawn: 996 um2 of standard cells (49 % of
+its core), routed by the kit's stock OpenROAD flow (section 4.10; routed layout). ASAP7's analog
+blocks are not drawn: their areas below are estimates from their devices and capacitors, the table
+generated by `docs/area_estimate.py` from the block netlists (`python3 docs/area_estimate.py`). A
+device takes its fins at the 27 nm fin pitch times two gate pitches (l + 34 nm: 54 nm at l = 20 nm);
+a block takes twice its devices' area (wells, taps, local wiring) plus its capacitors drawn as
+nmos_lvt MOS capacitance at about 55 fF/um2 (0.20 fF a fin at l = 100 nm, gate at 0.45 V: AC run at
+tt, schematic). The wire load (cwire) is left out; resistors are listed with no area (ASAP7 has no
+resistor: the gate filter's 7.5 Mohm and refrx's 1 Mohm bias resistor would be long devices or
+pseudo-resistors, not estimated). All figures estimate.
+
+| block | devices | fins | devices (um2) | capacitors (pF) | capacitors as MOS (um2) | block, estimate (um2) | resistors (no area: ASAP7 has none) |
+|---|---|---|---|---|---|---|---|
+| refrx | 6 | 156 | 0.45 | 101.000 | 1836.4 | 1837.3 | 50 ohm, 1 Mohm |
+| bbpd | 41 | 68 | 0.20 | 0.000 | 0.0 | 0.4 | - |
+| dco | 71 | 10587 | 35.23 | 4.207 | 76.5 | 146.9 | - |
+| sfreg | 26 | 38438 | 131.20 | 1075.300 | 19550.9 | 19813.3 | 831 ohm, 1.23 kohm, 800 ohm, 7.5 Mohm, 104 ohm, 154 ohm, 100 ohm |
+| div2 | 28 | 50 | 0.15 | 0.000 | 0.0 | 0.3 | - |
+| divn | 176 | 211 | 0.62 | 0.000 | 0.0 | 1.2 | - |
+| retime | 40 | 58 | 0.17 | 0.000 | 0.0 | 0.3 | - |
+| obuf | 12 | 550 | 1.60 | 0.010 | 0.2 | 3.4 | 250 kohm |
+| all eight | | | | | | 21803 (0.0218 mm2) | |
+
+The area is capacitors: sfreg's 1 nF decap (about 0.018 mm2) and 50, 20 and 5 pF filter capacitors,
+and refrx's 100 pF termination capacitor; the devices of all eight blocks take about 170 um2 of fins
+and gates.
 
 ## 6. Not yet shown
 
-- Lock on transistors at ss and ff: at ff run step's window before the step slews (0 of 16 up); at ss
-  the committed bench has not yet run (`lock_every_corner`, `reference_spur`).
-- The model's agreement with the transistors on the 20 ps step at ss (tt 5.0 %, ff 16.8 % on the CI
-  run's data with the committed model run).
-- The duty bench: dco and obuf together over 16 fixed mismatch seeds at every corner.
-- The logic through the kit's stock OpenROAD flow: routed, setup and hold slack with a 5% derate.
-- The faults: two circuit faults and one layout fault (the logic fault is built and caught).
-- The crossings run: slow-cold, fast-hot-low-supply, and passives against transistors.
-- R14 (the split's behavioural regulator and DCO blind to vreg), R15's fine range for a settled
-  10 mV step and the 1 MHz supply sine, and the final gear's bandwidth (second reading, case 4).
+- A whole clean-clone CI with the loop bench's fix: at ss its figures were read again by hand from
+  the CI run's saved waveforms (`docs/runs/ci-2026-12-23-b.md`).
+- The detector's decision near zero phase error at ss, -40 C: it hung near vdd/2 for a half period
+  in 2 of about 410 cycles (`bbpd_metastability`).
+- The fine DAC's fault (`fault_circuit_a`) and the layout fault (`fault_layout`) are built and were
+  caught on patched copies by hand; neither runs in CI (its time limit).
+- R15's fine range for a settled 10 mV step and the 1 MHz supply sine; the final gear's bandwidth
+  (second reading, case 4: 19.5 / 11.3 / 23.6 MHz in the model against 10; three attempts
+  recorded); the fine DAC's LSB budget (one attempt recorded).
 
 Open design failures (the DCO's LSB and band ratio, sfreg's vreg spread, obuf's supply share at ss,
 refrx's added jitter at ff, the lock detector's blindness to slips, a settled 10 mV supply step) are

@@ -432,3 +432,149 @@ model's jump came 4 edges after reset release, with its regulator still 67 mV lo
 restarted 85 ps from the reference, so the model slewed through the step. Fix: the jump at the
 40th edge, and a second reference shift (`ref_align_s`) aligns the model's reference onto fb's first
 edge as the transistor run does: 5.0 % at tt, 16.8 % at ff on the CI run's transistor data.
+
+## Loop bench: the preset extrapolated with the model's LSB
+Symptom: at ff run step read 0 of 16 up (fb early every cycle) from a preset that had settled; at
+ss the preset lay 20 codes from the code the hold run measured (clean-clone CI run of 2026-12-22).
+Cause: the integral's fraction was set with the LSB of the model's law, which has no DAC carries
+and reads 0.78 MHz at ff where the transistors give 0.725, and 2.25 MHz at ss where they give 3.42:
+at ff the preset came 0.27 LSB high (Kp_lo is 0.375), at ss about 10 codes off. Fix: each hold run
+measures its code and the code above it; up to three hold runs move the measured code onto the
+preset, and the preset is read between the two measured codes (loop bench runs of 2026-12-22: tt
+{79, 248} after one hold run, ss {94, 220} and ff {28, 90} after two; tt and ss then locked).
+
+## Loop bench: run step's first compares after the alignment
+Symptom: run step at ff, preset within 0.4 LSB: 8 of 16 up and both decisions, but 10.7 ps pp
+against 3 x 1.08 (loop bench run of 2026-12-22). Cause: compares 1 to 3 read -9.0, -4.0 and -1.6 ps
+(tt -3.9, ss -5.9 at compare 1) and the error then stayed within -1.4..+1.7 ps: a transient that
+halves each cycle after the reference's alignment shift, with the code held within one LSB of the
+hold run's, so not the loop's acquisition; its source (the reference receiver's recovery from the
+shifted sine is the likely one) is not isolated. Fix: run step has 20 cycles before the step and its
+lock window is the 16 just before it; the first 4 compares are printed, and slips are still counted
+from compare 1.
+
+## Loop bench: the split's settle run missed its peak-to-peak at ff by 0.2 %
+Symptom: run settle at ff measured 3.235 ps pp against 3 x 1.076 while the logic flagged lock (35 of
+64 up, no slip). Cause: not isolated; the behavioural regulator held vreg still and the behavioural
+DCO had no pushing (R14). With R14 built (the creep fitted over the start and hold runs, 16.0
+MHz/mV of pushing measured at the code) the same deck read 2.67 ps pp (re-run by hand from that
+run's folder), and 2.67 ps pp again in the second clean-clone CI run of 2026-12-22. The margin
+at ff stays thin (17 %).
+
+## CI: the whole sign-off over its time limit
+Symptom: the clean-clone CI run of 2026-12-22 (second) took 126.5 minutes on 8 cores, and the CI
+that judges a submitted commit stopped it at its 120-minute limit. Cause: the loop bench ran every
+run one after another, about 100 to 110 minutes a corner beside the other benches: the model's
+characterisation (13 minutes, with a transistor start of the regulator that its model runs do not
+use), run start (23 minutes), one or two hold runs (16 and 13 minutes; a second one at ss and ff
+because the model's law, 35 % low in fine LSB at ss, put the first hold code 20 codes off), pushing,
+probe, settle, ten and step (23 minutes), and the loop benches at ss and ff start about 16 minutes
+after the others (signoff starts runs in the order of the locked rows). Fix: the loop bench's start
+run begins beside the characterisation as soon as the first law fit gives its band and code; the
+characterisation leaves out the regulator's start run; the first hold code comes from the model's
+measured fine curve scaled onto run start's frequency, and a preset may lie up to 4 codes outside
+the measured pair (the local LSB is uniform to 2.4 % over 20 codes); pushing and probe run side by
+side, and so do settle, ten and step. The model bench's regulator start run is 250 ns, not 500.
+A shorter start run (120 ns) failed its settling test at ss and was not taken.
+
+## Flow: the fast counter's incrementer as a half-adder chain
+Symptom: after routing, the fast frequency counter's clock (ckdiv, 416 ps: 2.4 GHz) missed setup by
+131 ps at the slow corner. Cause: the stock flow's adder mapping turned the counter's 12-bit
+incrementer into a ripple chain of half-adder cells. Fix: `flow/config.mk` turns that mapping off
+(ADDER_MAP_FILE empty) and maps for area (ABC_AREA = 1); the counter then met 2.4 GHz (flow bench,
+2026-12-23: setup slack 38.1 ps slow, 213.9 ps fast; hold 48.1 and 17.1 ps; 0 routing violations).
+
+## Detector bench: an inverted detector stopped the bench instead of failing its rows
+Symptom: with the detector's data pins swapped (tests/faults/circuit_bbpd_data_pins_swapped.patch)
+the bench exited with an error at its offset staircase ("does not flip") and printed no figure, so
+no row could fail on it. Cause: the flip point and the mismatch copies' sanity test assumed the
+decisions turn from 0 to 1. Fix: the flip point is read in either direction and each copy must turn
+the same way as the nominal one; the sense rows judge the direction. On the patched copy at tt the
+bench printed late_q = 0 and early_q = 1 and both sense rows missed.
+
+## Loop bench: the alignment shift's transient was refrx's input coupling
+Symptom: run step's first compares after the reference's alignment shift read -3.9 / -5.9 / -9.0 ps
+(tt, ss, ff, 2026-12-22) and +8.4 ps at ff on 2026-12-23, halving each cycle: about 6.6 % of the
+shift, with its sign (+128 ps gave +8.4, -136 ps gave -9.0). Cause: the shift stretched the sine at
+its trough alone, which adds -0.6 V x the shift of area in that cycle; refrx's 1 pF input coupling
+turns it into a shift of the next crossings that decays over a few cycles. Fix: each shift is made
+in two halves, at the trough and at the next crest (`shift_halves`), so the cycle's area is
+unchanged: compare 1 then read -2.01 / -1.55 / +0.56 ps after shifts of +272 / +262 / -49 ps (loop
+bench runs of 2026-12-23).
+
+## Loop bench: run step at ff read a slewing loop in its lock window
+Symptom: at ff run step's cycles 5 to 20 had 1 of 16 decisions up (0 of 16 in the run before),
+1.8 ps pp against 3 x 1.10: not locked, while tt and ss held 7 and 5 of 16 and run settle locked at
+ff (loop bench runs of 2026-12-23). Cause: the final gear at ff slews 0.27 ps a cycle (Kp_lo x
+0.73 MHz LSB); about 1 ps left at compares 2 to 4 drew three ups and the code up by 2, and the loop
+then ran early and came back over 15 cycles, down at every compare from 6 to 21. Fix: the window is
+the 16 cycles after 20 (run step 68 cycles, the step after cycle 36).
+
+## CI: the range and supply benches stopped at their 25-minute time-out
+Symptom: in a clean-clone CI run of 2026-12-23, run beside the loop bench's own runs (a load of about
+17 on 8 cores), the range and supply benches at tt, ss and ff wrote their last decks at 25 minutes
+and printed nothing: signoff stopped them at the bench's `minutes`. Cause: the bounds were set near
+the runs' times on a lighter load (supply took 19 to 24 minutes in the clean-clone CI run of
+2026-12-22). Fix: every bench's `minutes` is now at least twice the longest run seen.
+
+## Model bench: the fine run at ss rode on the regulator's settling
+Symptom: at ss the model's law fitted its 34 codes only to 3.95 % and read a fine LSB of 2.15 MHz
+where the transistors give 3.31; the fine run read fine 0 above fine 16 and 32 (loop bench's
+characterisation, 2026-12-23). Cause: each law run's first code settled 40 ns, while vreg at ss falls
+from 0.457 V to 0.410 V with about 15 ns after the ring starts and was still 6 mV high when the
+staircase began. Fix: FIRST_SETTLE 110 ns: the law's worst error 0.36 %, fine LSB 3.40 MHz (model
+bench at ss and the clean-clone CI run of 2026-12-23).
+
+## Duty bench: two faults of the bench while it was built
+- Symptom: at ff the first run stopped with "ring current 9.163 mA at 0.5911 V is outside sfreg's
+  sweep". Cause: the search for the ring's operating point ran past the end of sfreg's current
+  sweep. Fix: the search is held within the sweep (tt and ss re-read gave the same vreg and code).
+- Symptom: at ss a seed's duty drifted 0.12 points across its window when read from 6 ns. Cause:
+  obuf's self-bias re-centres with about 2.4 ns at ss after the ring starts. Fix: the window starts
+  at 8 ns (drift at most 0.05 points at every corner; duty bench runs of 2026-12-23).
+
+## Loop bench: the start's first part at 2.5 ps started the ring 37 ns late
+Symptom: with the start run cut in two (its first 100 ns at 2.5 ps, the last 60 ns at 1.25 ps from
+that state, to take the start off the loop's critical path), ss stopped with "start: vreg still
+moving at 1.6e-07 s (0.4100 -> 0.4086 V)" (by hand, 2026-12-23). Cause: the ring leaves its
+metastable operating point only by ngspice's own numerical error; at 2.5 ps that took about 45 ns
+against 8 ns at 1.25 ps, so vreg's settling began 37 ns later. Fix: p0 is held at 0 for the
+operating point (`.ic`), so the ring starts at once: vreg settled by 100 ns, the two windows 0.7 kHz
+apart. The kick moves the gate filter's starting point, so the start state's vreg is 0.44 mV higher
+than unkicked at ss (its 1 kHz pole holds the operating point's value through the run); every
+later run measures in that state.
+
+## Model: a fine DAC that steps back passed every row of the model
+Symptom: with the fine DAC's MSB capacitor written at bit 5's value (the DAC falls from code 63 to
+64), the model bench's law still fitted within 0.70 % and the model locked at tt in 2.894 us
+(by hand through `make start` on a patched copy, 2026-12-23); no row moved. Cause: the model's DCO
+law is smooth in the codes (1/f quadratic in x, x linear in band and fine), so it averages a step
+back away, and no row looked at the fine staircase it was fitted to. Fix: the model bench prints the
+staircase's least 16-code step over its mean step (`fine_step_min_lsb`: 0.958 at tt on the clean
+tree, -1.478 with the fault), held by the project row `dco_fine_monotonic` (at least 0.5). The
+staircase is read every 16 codes, so a bit off by less than about 8 LSB still passes it.
+
+## Loop bench: a detector decision that hung for half a period at ss stopped the bench
+Symptom: the clean-clone CI run of 2026-12-23 (second) stopped the loop bench at ss after all its
+runs: `decisions: an undecided level of up`. Cause, in two parts. The bench: run step lists every
+compare's decision, and refused an undecided level anywhere, also at compare 16, which lies in the
+alignment's transient and outside the window it judges (cycles 21 to 36). The circuit: at that
+compare the detector's output rose to 0.29 V and stayed between 0.29 and 0.30 V (vdd/2 = 0.33 V)
+until ref fell 2 ns later; the phase error was -2.11 ps at vdd/2, near the detector's own offset at
+ss (-1.90 ps), and the latch did not regenerate within the half period at ss, -40 C, 0.665 V. The
+settle run at ss shows one more such cycle in 344. Fix (bench): `up_levels` lists such a compare as
+-1 and the bench prints their count (`step_up_undecided`); the judged windows still refuse an
+undecided level. Read again by hand from that run's waveforms, ss is locked (docs/runs/ci-2026-12-23-b.md).
+Open (circuit): where the logic samples up, an undecided level would leave its input flop
+metastable in silicon; the detector's latch or a synchroniser at the logic's input must take it
+(`bbpd_metastability` in `signoff/pending`).
+
+## Crossings: two benches stopped without a figure
+Symptom: in the crossings run of 2026-12-23 the detector bench at ss, 0.665 V, 125 C stopped with
+"staircase ... does not flip", and the divider bench at ff, 0.735 V, -40 C with "Timestep too small"
+at loc at 66.5 ps. Cause: the detector bench's offset deck read each copy on a +/- 2.5 ps staircase
+about the main run's flip point, but its own sources flip the nominal copy 2.4 ps later there, so two
+seeds lay outside it; the divider's count runs stepped at 4 ps, and the kit inverter's first edge
+into loc did not converge at -40 C (2 ps did; gear integration and a looser abstol did not).
+Fix: the staircase at +/- 5 ps, the count runs at 2 ps; both run again at that crossing and at tt
+(docs/runs/crossings.md): met, and tt's figures as in CI.
