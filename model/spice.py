@@ -7,11 +7,17 @@ made here from the corner table of signoff/pll.limits.toml, so a deck is the sam
 
 A run's exit code is not trusted (ASAP7 runs can abort with exit 0): the log is read for errors and
 for the last time point reached.
+
+Cost is counted, not timed (architecture section 6): every deck's control block ends with `rusage all`
+(added here), and the run's `Transient iterations` are read from its log and added to this process's
+total; a run whose count can't be read fails. A bench prints the total as `iterations = N`
+(`iteration_line()`), and a row of the project's own bounds it at every corner.
 """
 
 import os
 import re
 import subprocess
+import threading
 import tomllib
 from pathlib import Path
 
@@ -26,6 +32,56 @@ _ERROR = re.compile(
 
 class SpiceError(RuntimeError):
     """A simulation that failed, aborted or stopped short. Never a result."""
+
+
+_ITERATIONS = re.compile(r"(?m)^\s*Transient iterations\s*=\s*(\S+)\s*$")
+_ENDC = re.compile(r"(?im)^\s*\.endc\b")
+_COUNT_LOCK = threading.Lock()
+_COUNT = {"iterations": 0, "runs": 0}
+
+
+def with_rusage(deck_text):
+    """The deck with `rusage all` as the last command of its control block (before its last .endc)."""
+    ends = list(_ENDC.finditer(deck_text))
+    if not ends:
+        raise SpiceError("the deck has no .control block, so its iterations can't be counted")
+    at = ends[-1].start()
+    return deck_text[:at] + "rusage all\n" + deck_text[at:]
+
+
+def transient_iterations(log_text):
+    """ngspice's `Transient iterations` from a log that ends with `rusage all` (its last report)."""
+    hits = _ITERATIONS.findall(log_text)
+    if not hits:
+        raise SpiceError("the log has no 'Transient iterations' line (rusage all)")
+    try:
+        n = int(hits[-1])
+    except ValueError as exc:
+        raise SpiceError(f"unreadable 'Transient iterations' value {hits[-1]!r}") from exc
+    if n < 0:
+        raise SpiceError(f"negative 'Transient iterations' {n}")
+    return n
+
+
+def count(n):
+    """Add one run's iterations to this process's total."""
+    with _COUNT_LOCK:
+        _COUNT["iterations"] += n
+        _COUNT["runs"] += 1
+
+
+def iterations():
+    """(transient iterations, runs) summed over every run this process made."""
+    with _COUNT_LOCK:
+        return _COUNT["iterations"], _COUNT["runs"]
+
+
+def iteration_line():
+    """The bench's cost figure, `iterations = N`, and the count of runs behind it as a comment."""
+    n, runs = iterations()
+    if runs == 0:
+        raise SpiceError("no ngspice run was counted")
+    return f"iterations = {n}\n# iterations: ngspice's transient Newton iterations summed over {runs} runs"
 
 
 def pdk_root():
@@ -134,11 +190,12 @@ def _userinit(folder):
 def run(deck_text, folder, name, stop_time=None, timeout=3600):
     """Write FOLDER/NAME.sp, run ngspice in batch in FOLDER, return the log text.
 
-    Raises SpiceError on any error line, a crash, a time-out, or (with stop_time) a transient that
-    did not reach stop_time."""
+    Raises SpiceError on any error line, a crash, a time-out, (with stop_time) a transient that
+    did not reach stop_time, or a log whose transient iterations can't be read; the count is added
+    to this process's total (iterations())."""
     folder = Path(folder)
     deck = folder / f"{name}.sp"
-    deck.write_text(deck_text)
+    deck.write_text(with_rusage(deck_text))
     log = folder / f"{name}.log"
     env = dict(os.environ) | _userinit(folder)
     try:
@@ -155,6 +212,10 @@ def run(deck_text, folder, name, stop_time=None, timeout=3600):
         reached = last_time(text)
         if reached is None or reached < stop_time * (1 - 1e-6):
             raise SpiceError(f"{name}: transient stopped at {reached} s of {stop_time} s; see {log}")
+    try:
+        count(transient_iterations(text))
+    except SpiceError as exc:
+        raise SpiceError(f"{name}: {exc}; see {log}") from exc
     return text
 
 
