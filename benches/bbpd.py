@@ -7,18 +7,27 @@ retime flop (q -> db, qb -> d, as in the top), whose clock and data come from so
 cells. Edge times: model/measure.py, linear interpolation at half the measured vdd. A ref cycle's
 decision is q sampled late in the cycle (the SR latch holds it).
 
-Runs (each its own deck in the run folder):
-  cal      a few cycles that measure the delay from each source edge to its edge at the detector's
+Runs (each its own deck in the run folder), at a time step of at most 2 ps (BENCH_TMAX) but the fine
+run's 1 ps (TMAX):
+  cal      three cycles that measure the delay from each source edge to its edge at the detector's
            pins (ck rising, fb rising), so the main run can place fb against ck to a small fraction
            of a ps. The main run measures the placed delays again and prints them.
-  main     at 250 MHz: fb 5 ps late and 5 ps early in turn (R1: late -> q = 1, early -> q = 0), so
-           q changes every cycle and each cycle gives a decision time; the detector's power over
-           those whole cycles; then, at 1 GHz, a staircase of fb delays from -3 to +3 ps (0.25 ps
-           steps) whose flip point is the detector's systematic offset with the real driver.
-  offset   the nominal detector and SEEDS copies with per-device threshold errors (BSIM-CMG
-           delvtrand, 15 mV sigma, fixed seeds, drawn here), all on one ck and one fb/fbb pair
-           from sources with the retime's measured edge time, on the same staircase: each copy's
-           flip point against the nominal one's is its timing offset.
+  main     one warm-up cycle, then at 250 MHz fb 5 ps late and 5 ps early (R1: late -> q = 1, early
+           -> q = 0), so q rises once and falls once, each change giving a decision time; the
+           detector's power over those two whole cycles; then, at 1 GHz, a coarse staircase of fb
+           delays from -4 to +4 ps in 1 ps steps. On the same ref source and the same cycles: the
+           nominal detector and SEEDS copies with per-device threshold errors (BSIM-CMG delvtrand,
+           15 mV sigma, fixed seeds, drawn here), each with its own kit inverter on ck, on one
+           fb/fbb pair from sources with the retime's measured edge time. Each copy must read the
+           R1 cases apart; the coarse staircase brackets each copy's flip point within 1 ps.
+  fine     every copy (the retime-driven detector, the nominal and the SEEDS copies) on its own
+           staircase of 0.125 ps steps across its coarse bracket (two steps beyond each end), after
+           one early warm-up cycle: each flip point to 0.0625 ps. The retime-driven detector's is
+           the systematic offset with the real driver; each mismatch copy's against the nominal
+           copy's is its timing offset.
+A staircase climbs one way only, so each flip is read with an early decision in the cycle before,
+as the single long staircase of 0.125 ps steps that this replaced read it; the two-stage staircase
+reads the same points in 23 cycles in place of 81 (and 49 for the retime-driven one).
 
 Prints `name = number` lines; exits non-zero if any simulation fails or a figure can't be measured.
 """
@@ -40,12 +49,28 @@ EDGE = 20e-12               # s, source edges (0-100 %)
 T_REF = 4e-9                # s, 250 MHz
 T_FAST = 1e-9               # s, staircase cycles (1 GHz: the detector resets in well under 0.5 ns)
 LATE = 5e-12                # s, R1 cases
-STAIR = np.round(np.arange(-12.0, 12.0001, 0.5), 4) * 1e-12
+STAIR = np.round(np.arange(-4.0, 4.0001, 1.0), 4) * 1e-12   # coarse staircase of the main run: the flips
+                            # read -1.8 to +1.1 ps over the corners, the copies within 0.7 ps of theirs
+FINE_STEP = 0.125e-12       # s, fine staircase step: each flip point read to half of it
+FINE_J = range(-2, 11)      # fine levels: the coarse 1 ps bracket in 0.125 ps steps, two beyond each end
+                            # (a flip read at tt lay 0.02 ps inside its coarse bracket's lower end, and the
+                            # placement errs by up to 0.12 ps)
+CAL_CYCLES = 3              # the first starts the flops; the delays are the mean of the other two
 SEEDS = list(range(1, 9))   # fixed seeds of the mismatch draws
 SIGMA_VT = 0.015            # V, threshold sigma per device
 T_SETUP = 250e-12           # s, retime data ahead of its clock edge
 LOC_HIGH = 100e-12          # s, width of each retime clock pulse
-TMAX = 1e-12                # s, max time step
+TMAX = 1e-12                # s, max time step of the decks that benches/model.py builds here, and of
+                            # the fine run: at ss its offsets read 0.505 / 0.293 ps (worst / rms) at 1 ps
+                            # against 0.630 / 0.321 at 2 ps (the single 0.125 ps staircase: 0.503 / 0.293)
+BENCH_TMAX = 2e-12          # s, max time step of the cal and main runs, whose figures hold at it (ss:
+                            # decision 35.5 against 35.2 ps, power within 0.5 %; the coarse brackets
+                            # are only bounds for the fine run); 3, 4, 5 and 10 ps each stopped with
+                            # "Timestep too small" at ck or refs (the kit inverter's nodes), at an
+                            # edge or in a static stretch, with trap and with gear
+T_FINE = T_FAST             # s, the fine run's cycle: with 0.5 ns cycles the offsets at ss read 0.620 /
+                            # 0.336 ps and the source-driven flip moved by 0.13 ps (the detector does
+                            # not reset alike in a 0.25 ns low phase)
 VDD = 0.7                   # V, the corner's (set in run_all)
 
 
@@ -85,13 +110,13 @@ def head(folder, title):
             ".option rshunt=1e10\n")
 
 
-def tail(stop, data, vectors):
-    return (f".tran {TMAX:.3e} {stop:.7e} 0 {TMAX:.3e}\n.control\nset wr_singlescale\nset wr_vecnames\nrun\n"
+def tail(stop, data, vectors, tmax=TMAX):
+    return (f".tran {tmax:.3e} {stop:.7e} 0 {tmax:.3e}\n.control\nset wr_singlescale\nset wr_vecnames\nrun\n"
             f"wrdata {data} {' '.join(vectors)}\n"
             "let tend = time[length(time)-1]\nprint tend\n.endc\n.end\n")
 
 
-def driven_deck(folder, name, cycles, d_ref, d_fb):
+def driven_deck(folder, name, cycles, d_ref, d_fb, tmax=TMAX):
     ref, loc, dat, marks, stop = schedule(cycles, d_ref, d_fb)
     text = head(folder, f"detector with the retime flop as its driver ({name})")
     text += (f"Vref refs 0 PWL({ramp_pwl(ref, 1)})\n"
@@ -104,7 +129,7 @@ def driven_deck(folder, name, cycles, d_ref, d_fb):
              "Xpd ck fbb fb q qb vpd 0 bbpd\n"
              "* the flops and latches are bistable: a start state helps the operating point (cold corner)\n"
              f".nodeset v(fb)=0 v(fbb)={VDD} v(q)=0 v(qb)={VDD} v(xrt.xa.s)={VDD} v(xrt.xb.s)=0\n")
-    text += tail(stop + 0.2e-9, f"{name}.txt", ["v(vdd)", "v(ck)", "v(fb)", "v(fbb)", "v(q)", "v(qb)", "i(Vpd)"])
+    text += tail(stop + 0.2e-9, f"{name}.txt", ["v(vdd)", "v(ck)", "v(fb)", "v(fbb)", "v(q)", "v(qb)", "i(Vpd)"], tmax)
     return text, stop + 0.2e-9, marks
 
 
@@ -133,28 +158,6 @@ def mismatch_cells(folder, n_seeds):
     path = Path(folder) / "bbpd_mismatch.spice"
     path.write_text("* the detector with drawn threshold errors (delvtrand, fixed seeds; generated)\n" + "\n".join(out) + "\n")
     return path
-
-
-def offset_deck(folder, cycles, d_ref, edge_fb):
-    """All copies on one ck (kit inverter) and one fb/fbb pair from sources with the retime's edge."""
-    ref, _, _, marks, stop = schedule(cycles, d_ref, 0.0)
-    fb_ev = []
-    for (T, delta), c in zip(cycles, marks):
-        fb_ev += [c + delta, c + T / 2]
-    mm = mismatch_cells(folder, len(SEEDS))
-    text = head(folder, "detector offset: nominal and mismatch copies on one fb/fbb pair")
-    text += f".include {mm}\n"
-    text += f"Vref refs 0 PWL({ramp_pwl(ref, 1)})\n"
-    for s in [0] + SEEDS:     # each copy its own ck inverter, so each sees the main run's ck edge
-        text += f"Xck{s} 0 vdd refs ck{s} INVx2_ASAP7_75t_L\n"
-    text += f"Vfb fb 0 PWL({ramp_pwl(fb_ev, 0, edge_fb)})\nVfbb fbb 0 PWL({ramp_pwl(fb_ev, 1, edge_fb)})\n"
-    text += "Xp0 ck0 fbb fb q0 qb0 vpd 0 bbpd\n"
-    text += ".nodeset " + " ".join(f"v(q{s})=0 v(qb{s})={VDD}" for s in [0] + SEEDS) + "\n"
-    for s in SEEDS:
-        text += f"Xp{s} ck{s} fbb fb q{s} qb{s} vpd 0 bbpd_s{s}\n"
-    vecs = ["v(vdd)", "v(ck0)", "v(fb)"] + [f"v(q{s})" for s in [0] + SEEDS]
-    text += tail(stop + 0.2e-9, "offset.txt", vecs)
-    return text, stop + 0.2e-9, marks
 
 
 def at_marks(edges, marks, window=200e-12):
@@ -189,6 +192,67 @@ def flip_point(dec, deltas):
     return 0.5 * (deltas[k - 1] + deltas[k])
 
 
+def flip_index(dec):
+    """The index of the first cycle of a staircase's final decision (flip_point's checks apply)."""
+    return int(round(flip_point(dec, np.arange(len(dec), dtype=float)) + 0.5))
+
+
+def main_deck(folder, cycles, d_ref, d_fb, edge_fb, tmax):
+    """The retime-driven detector on `cycles` (driven_deck's circuit, on its own supply Vpd), and
+    beside it on the same ref source the nominal copy and the SEEDS mismatch copies, each with its
+    own kit inverter on ck, on one fb/fbb pair from sources with the retime's measured edge, placed
+    on the same cycles (supply Vpc, so Vpd's current is the retime-driven detector's alone)."""
+    text, stop, marks = driven_deck(folder, "main", cycles, d_ref, d_fb, tmax=tmax)
+    fb_ev = []
+    for (T, delta), c in zip(cycles, marks):
+        fb_ev += [c + delta, c + T / 2]
+    mm = mismatch_cells(folder, len(SEEDS))
+    extra = [f".include {mm}", "Vpc vpc 0 {vdd}",
+             f"Vfbc fbc 0 PWL({ramp_pwl(fb_ev, 0, edge_fb)})", f"Vfbbc fbbc 0 PWL({ramp_pwl(fb_ev, 1, edge_fb)})"]
+    for s in [0] + SEEDS:
+        extra.append(f"Xck{s} 0 vdd refs ck{s} INVx2_ASAP7_75t_L")
+        extra.append(f"Xp{s} ck{s} fbbc fbc q{s} qb{s} vpc 0 " + ("bbpd" if s == 0 else f"bbpd_s{s}"))
+    extra.append(".nodeset " + " ".join(f"v(q{s})=0 v(qb{s})={VDD}" for s in [0] + SEEDS))
+    vecs = ["v(ck0)", "v(fbc)"] + [f"v(q{s})" for s in [0] + SEEDS]
+    text = text.replace("\n.tran ", "\n" + "\n".join(extra) + "\n.tran ", 1)
+    text = text.replace("wrdata main.txt ", f"wrdata main.txt {' '.join(vecs)} ", 1)
+    return text, stop, marks
+
+
+def fine_deck(folder, plans, d_ref, d_fb, edge_fb, tmax):
+    """Each copy on its own staircase of fb delays, all on one ref source and the same cycle times:
+    plans maps a copy (0 the nominal, s a seed, "r" the retime-driven detector) to its list of
+    (period, delta). Source-driven copies get their own fb/fbb pair (the retime's edge); copy r is
+    driven_deck's circuit (kit cells and retime on sources placed for its own deltas)."""
+    periods = [T for T, _ in plans[0]]
+    ref, _, _, marks, stop = schedule(plans[0], d_ref, 0.0)
+    mm = mismatch_cells(folder, len(SEEDS))
+    text = head(folder, "detector: each copy on its own fine fb-delay staircase")
+    text += f".include {mm}\n"
+    text += f"Vref refs 0 PWL({ramp_pwl(ref, 1)})\n"
+    vecs = ["v(vdd)", "v(ck0)", "v(ckr)", "v(fbr)"]
+    for s in [0] + SEEDS:
+        ev = []
+        for (T, delta), c in zip(plans[s], marks):
+            ev += [c + delta, c + T / 2]
+        text += (f"Xck{s} 0 vdd refs ck{s} INVx2_ASAP7_75t_L\n"
+                 f"Vfb{s} fb{s} 0 PWL({ramp_pwl(ev, 0, edge_fb)})\nVfbb{s} fbb{s} 0 PWL({ramp_pwl(ev, 1, edge_fb)})\n"
+                 f"Xp{s} ck{s} fbb{s} fb{s} q{s} qb{s} vpd 0 " + ("bbpd" if s == 0 else f"bbpd_s{s}") + "\n")
+        vecs += [f"v(fb{s})", f"v(q{s})"]
+    _, loc, dat, marks_r, _ = schedule(plans["r"], d_ref, d_fb)
+    if [T for T, _ in plans["r"]] != periods or not np.allclose(marks_r, marks):
+        raise ValueError("the retime-driven copy's cycles differ from the others'")
+    text += ("Xckr 0 vdd refs ckr INVx2_ASAP7_75t_L\n"
+             f"Vloc locs 0 PWL({ramp_pwl(loc, 1)})\nXloc 0 vdd locs loc INVx2_ASAP7_75t_L\n"
+             f"Vdat dats 0 PWL({ramp_pwl(dat, 0)})\nXdat 0 vdd dats dat BUFx2_ASAP7_75t_L\n"
+             "Xrt loc dat fbr fbbr vrt 0 retime\nXpr ckr fbbr fbr qr qbr vpd 0 bbpd\n")
+    vecs += ["v(qr)"]
+    text += (".nodeset " + " ".join(f"v(q{s})=0 v(qb{s})={VDD}" for s in [0] + SEEDS)
+             + f" v(fbr)=0 v(fbbr)={VDD} v(qr)=0 v(qbr)={VDD} v(xrt.xa.s)={VDD} v(xrt.xb.s)=0\n")
+    text += tail(stop + 0.2e-9, "fine.txt", vecs, tmax=tmax)
+    return text, stop + 0.2e-9, marks
+
+
 def run_all():
     global VDD
     VDD = spice.corner_values()["vdd"]
@@ -197,27 +261,28 @@ def run_all():
     out = {}
 
     # calibration: source edge -> pin edge
-    cal_cycles = [(T_FAST, 0.0)] * 5
+    cal_cycles = [(T_FAST, 0.0)] * CAL_CYCLES
     guess_ref, guess_fb = 10e-12, 25e-12
-    text, stop, marks = driven_deck(folder, "cal", cal_cycles, guess_ref, guess_fb)
+    text, stop, marks = driven_deck(folder, "cal", cal_cycles, guess_ref, guess_fb, tmax=BENCH_TMAX)
     spice.run(text, folder, "cal", stop_time=stop)
     w = spice.read_wrdata(folder / "cal.txt")
     t = w["time"]
     vth = measure.half_supply(w["v(vdd)"], t)
     mk = np.array(marks[1:])                                     # the first cycle starts the flops
-    ck = at_marks(measure.crossings(t, w["v(ck)"], vth, "rise", min_count=3), mk)
-    fb = at_marks(measure.crossings(t, w["v(fb)"], vth, "rise", min_count=3), mk)
+    ck = at_marks(measure.crossings(t, w["v(ck)"], vth, "rise", min_count=2), mk)
+    fb = at_marks(measure.crossings(t, w["v(fb)"], vth, "rise", min_count=2), mk)
     d_ref = guess_ref + float(np.mean(ck - mk))
     d_fb = guess_fb + float(np.mean(fb - mk))
-    r10 = at_marks(measure.crossings(t, w["v(fb)"], 0.1 * 2 * vth, "rise", min_count=3), mk)
-    r90 = at_marks(measure.crossings(t, w["v(fb)"], 0.9 * 2 * vth, "rise", min_count=3), mk)
+    r10 = at_marks(measure.crossings(t, w["v(fb)"], 0.1 * 2 * vth, "rise", min_count=2), mk)
+    r90 = at_marks(measure.crossings(t, w["v(fb)"], 0.9 * 2 * vth, "rise", min_count=2), mk)
     edge_fb = float(np.mean(r90 - r10)) / 0.8                    # 0-100 % of a linear ramp
     out["fb_edge_10_90_ps"] = edge_fb * 0.8e12
 
-    # main: R1 cases at 250 MHz, then the staircase at 1 GHz
-    r1 = [(T_REF, LATE), (T_REF, -LATE)] * 3
-    cycles = [(T_REF, -LATE)] + r1 + [(T_FAST, -LATE)] + [(T_FAST, d) for d in STAIR]
-    text, stop, marks = driven_deck(folder, "main", cycles, d_ref, d_fb)
+    # main: R1 cases at 250 MHz, then the coarse staircase at 1 GHz; the retime-driven detector and,
+    # on the same cycles, the nominal and mismatch copies on a source-driven fb pair
+    r1 = [(T_REF, LATE), (T_REF, -LATE)]
+    cycles = [(T_FAST, -LATE)] + r1 + [(T_FAST, d) for d in STAIR]
+    text, stop, marks = main_deck(folder, cycles, d_ref, d_fb, edge_fb, BENCH_TMAX)
     spice.run(text, folder, "main", stop_time=stop)
     w = spice.read_wrdata(folder / "main.txt")
     t = w["time"]
@@ -240,6 +305,7 @@ def run_all():
     out["early_placed_ps"] = float(placed[early].mean()) * 1e12
     out["placement_err_ps"] = float(max(np.abs(placed[late] - LATE).max(), np.abs(placed[early] + LATE).max())) * 1e12
     # decision time: ck's rise to the later of q and qb within 10 % of its rail, cycles where q changes
+    # (the warm-up's early decision, then late and early: q rises once and falls once)
     worst = 0.0
     for k in i_r1:
         if dec[k] == dec[k - 1]:
@@ -254,47 +320,65 @@ def run_all():
             t_done.append(e[0])
         worst = max(worst, max(t_done) - ck[k])
     out["decision_ps"] = worst * 1e12
-    # power over the whole 250 MHz cycles of the R1 cases
+    # power over the whole 250 MHz cycles of the R1 cases (Vpd feeds the retime-driven detector alone)
     a, b = marks[1], marks[1 + len(r1)]
     k = (t >= a) & (t <= b)
     out["power_mw"] = -vdd * np.trapezoid(w["i(Vpd)"][k], t[k]) / (t[k][-1] - t[k][0]) * 1e3
-    # systematic offset with the real driver: staircase flip point, in measured delays
     i_st = np.arange(len(cycles) - len(STAIR), len(cycles))
-    out["systematic_ps"] = flip_point(dec[i_st], placed[i_st]) * 1e12
-    out["stair_step_ps"] = float(STAIR[1] - STAIR[0]) * 1e12
+    k_r = i_st[flip_index(dec[i_st])]                            # coarse bracket: cycles k_r - 1, k_r
+    # the copies on the same cycles: each must decide the R1 cases apart, the same way round as the
+    # nominal copy 0 (whose direction the sense rows judge on the retime-driven detector); the
+    # coarse bracket of each copy's flip
+    ck0 = at_marks(measure.crossings(t, w["v(ck0)"], vth, "rise", min_count=len(cycles)), marks)
+    fbc = at_marks(measure.crossings(t, w["v(fbc)"], vth, "rise", min_count=len(cycles)), marks)
+    placed_c = fbc - ck0
+    bracket, sense = {"r": k_r}, None
+    for s in [0] + SEEDS:
+        dq = decisions(t, w[f"v(q{s})"], vth, marks, periods)
+        if dq[late[0]] == dq[early[0]] or (sense is not None and (dq[early[0]], dq[late[0]]) != sense):
+            raise ValueError(f"copy {s}: fb 5 ps early gave {dq[early[0]]}, 5 ps late gave {dq[late[0]]}"
+                             + (f", copy 0 gave {sense[0]} and {sense[1]}" if sense else ""))
+        sense = sense or (int(dq[early[0]]), int(dq[late[0]]))
+        try:
+            bracket[s] = i_st[flip_index(dq[i_st])]
+        except ValueError as exc:
+            raise ValueError(f"copy {s}, coarse staircase: {exc}") from None
+    out["coarse_systematic_ps"] = 0.5 * (placed[k_r - 1] + placed[k_r]) * 1e12
+    out["coarse_systematic_src_ps"] = 0.5 * (placed_c[bracket[0] - 1] + placed_c[bracket[0]]) * 1e12
 
-    # offset with mismatch
-    # a finer staircase about the main run's flip point, so each copy's offset is read to FINE / 2;
-    # +/- 5 ps: this deck's sources flip the nominal copy up to 2.4 ps from the main run's real driver
-    # (ss, 0.665 V, 125 C), so +/- 2.5 ps left copies outside it
-    fine = out["systematic_ps"] * 1e-12 + np.round(np.arange(-5.0, 5.0001, 0.125), 4) * 1e-12
-    cycles = [(T_FAST, -LATE), (T_FAST, LATE)] + [(T_FAST, d) for d in fine]
-    text, stop, marks = offset_deck(folder, cycles, d_ref, edge_fb)
-    spice.run(text, folder, "offset", stop_time=stop)
-    w = spice.read_wrdata(folder / "offset.txt")
+    # fine: each copy on its own staircase of FINE_STEP steps across its coarse bracket (one step
+    # beyond each end), after one early warm-up cycle; every flip in measured (placed) delays
+    plans = {}
+    for s, k in bracket.items():
+        lo = cycles[k - 1][1]
+        plans[s] = [(T_FINE, -LATE)] + [(T_FINE, lo + j * FINE_STEP) for j in FINE_J]
+    text, stop, marks = fine_deck(folder, plans, d_ref, d_fb, edge_fb, TMAX)
+    spice.run(text, folder, "fine", stop_time=stop)
+    w = spice.read_wrdata(folder / "fine.txt")
     t = w["time"]
     vth = measure.half_supply(w["v(vdd)"], t)
-    ck = at_marks(measure.crossings(t, w["v(ck0)"], vth, "rise", min_count=len(cycles)), marks)
-    fb = at_marks(measure.crossings(t, w["v(fb)"], vth, "rise", min_count=len(cycles)), marks)
-    placed = fb - ck
-    periods = [c[0] for c in cycles]
-    i_st = np.arange(2, len(cycles))
+    n = len(plans[0])
+    i_st = np.arange(1, n)
+    periods = [c[0] for c in plans[0]]
     flips = {}
-    sense = None
-    for s in [0] + SEEDS:
-        dec = decisions(t, w[f"v(q{s})"], vth, marks, periods)
-        # each copy must decide -5 ps and +5 ps apart, the same way round as the nominal copy 0 (whose
-        # direction the sense rows judge on the main run); else its offset is beyond the staircase
-        if dec[0] == dec[1] or (sense is not None and (dec[0], dec[1]) != sense):
-            raise ValueError(f"copy {s}: -5 ps gave {dec[0]}, +5 ps gave {dec[1]}"
-                             + (f", copy 0 gave {sense[0]} and {sense[1]}" if sense else ""))
-        sense = sense or (int(dec[0]), int(dec[1]))
-        flips[s] = flip_point(dec[i_st], placed[i_st])
+    for s, ck_node, fb_node, q_node in ([(s, "v(ck0)", f"v(fb{s})", f"v(q{s})") for s in [0] + SEEDS]
+                                        + [("r", "v(ckr)", "v(fbr)", "v(qr)")]):
+        ck = at_marks(measure.crossings(t, w[ck_node], vth, "rise", min_count=n), marks)
+        fbe = np.full(n, np.nan)                                 # copy r's warm-up fb may be missing
+        fbe[1:] = at_marks(measure.crossings(t, w[fb_node], vth, "rise", min_count=n - 1), marks[1:])
+        dq = decisions(t, w[q_node], vth, marks, periods)
+        try:
+            flips[s] = flip_point(dq[i_st], (fbe - ck)[i_st])
+        except ValueError as exc:
+            raise ValueError(f"copy {s}, fine staircase: {exc}") from None
+    # systematic offset with the real driver: its fine staircase's flip point, in measured delays
+    out["systematic_ps"] = flips["r"] * 1e12
+    out["stair_step_ps"] = FINE_STEP * 1e12
     off = np.array([flips[s] - flips[0] for s in SEEDS])
     out["offset_rms_ps"] = float(np.sqrt(np.mean(off ** 2))) * 1e12
     out["offset_max_ps"] = float(np.abs(off).max()) * 1e12
     out["offset_systematic_src_ps"] = flips[0] * 1e12
-    out["offset_step_ps"] = 0.125
+    out["offset_step_ps"] = FINE_STEP * 1e12
     out["samples"] = len(SEEDS)
     out["vth_sigma_mv"] = SIGMA_VT * 1e3
     return out
@@ -308,6 +392,7 @@ def main():
         return 1
     for k, v in out.items():
         print(f"{k} = {v:.6g}" if isinstance(v, float) else f"{k} = {v}")
+    print(spice.iteration_line())
     return 0
 
 

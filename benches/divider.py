@@ -7,15 +7,17 @@ through kit BUFx2 cells on vdd, as in the top. Each cell has its own vdd source,
 read alone. Edge times: model/measure.py, linear interpolation at half the measured vdd.
 
 Runs (each its own deck in the run folder; at most two ngspice runs at once):
-  count_nNN  the chain at 4.0 GHz for N = 12, 14, 16, 18 from a reset: loc rising edges between
-             retime.q rising edges over the last four fb periods (must equal N); the N = 16 run
-             also gives retime's clock-to-q, divn's output delay and the power of each cell.
-  stair_div2 div2 (loaded by divn's clock gates) on a staircase of loc frequencies: the highest step below the
-             first step at which two loc edges no longer make one q period.
-  stair_divn divn clocked straight from a kit inverter, N/2 = 9, on a staircase: the highest step
-             below the first wrong count.
-The N = 12 run goes on at 9.9 GHz (1.1 x 9 GHz, the first target for the fast corner's top band):
-count_n12_top is the whole chain's count there (div2, divn and retime's setup together).
+  count      three circuits on their own clock sources in one deck (count_deck): the four chains,
+             N = 12, 14, 16, 18, at 4.0 GHz from a reset: loc rising edges between retime.q rising
+             edges over COUNT_PERIODS fb periods after SETTLE_PERIODS (must equal N); the N = 16
+             chain also gives retime's clock-to-q, divn's output delay and the power of each cell.
+             A fifth chain, N = 12, goes on at 9.9 GHz (1.1 x 9 GHz, the first target for the fast
+             corner's top band): count_n12_top is its count there (div2, divn and retime's setup
+             together). And divn clocked straight from a kit inverter, N/2 = 9, on a staircase from
+             6.9 to 16.0 GHz: the highest step below the first wrong count.
+  stair_div2 div2 (loaded by divn's clock gates) on a staircase of loc frequencies from 14.0 to 28.0
+             GHz: the highest step below the first step at which two loc edges no longer make one q
+             period.
 *_at_top = 1 says the staircase's top step still counted right (the true fmax is higher).
 
 Prints `name = number` lines; exits non-zero if any simulation fails or a figure can't be measured.
@@ -43,6 +45,16 @@ T_RESET = 0.5e-9       # s, rstb low from the start
 SETTLE_PERIODS = 1     # fb periods after reset before counting
 COUNT_PERIODS = 3      # fb periods counted
 TOP_PERIODS = 2        # fb periods counted at F_TOP (after one to settle)
+# The staircases (this bench's own): each starts below what design review R5 asks at ff (15.2 GHz at
+# loc for div2, 7.6 GHz for divn) and climbs by 8 % a step; the first step is never judged
+# (the upper parts of the earlier staircases from 6 and 4 GHz, so fmax reads on the same grid)
+STAIR_DIV2 = (6e9 * 1.08 ** 11, 30e9, 1.08)   # 14.0 to 28.0 GHz
+STAIR_DIV2_CYCLES = 4  # loc cycles a step: two q periods
+STAIR_DIVN = (4e9 * 1.08 ** 7, 16e9, 1.08)    # 6.9 to 16.0 GHz
+STAIR_DIVN_CYCLES = 10 # clock cycles a step: an output period (9) and one more; a period that spans
+                       # two steps is charged to the faster (stair_fmax). It rides in the count deck,
+                       # whose chains set its length; every edge of its own costs that deck time
+                       # points (with 19 cycles a step the deck took 59.6k iterations at tt)
 
 
 def clock_pwl(freqs_cycles, t0=0.0, vname="{vdd}"):
@@ -92,33 +104,72 @@ def selects(n):
     return k & 1, (k >> 1) & 1
 
 
-def count_deck(folder, n, top=False):
-    """The chain from a reset at F_LOC; with top, loc then steps to F_TOP for TOP_PERIODS fb periods."""
+COUNT_NS = (12, 14, 16, 18)
+
+
+def chain_lines(tag, n, clock):
+    """One div2 -> divn -> retime chain for N = n on clock source node `clock`: its own kit inverter on
+    loc, its own kit buffers on n0, n1 and rstb (from the shared reset source), its own supply for
+    each cell (so a chain's power is read cell by cell), and the detector's input pair as its load."""
     n0, n1 = selects(n)
-    t_base = T_RESET + (SETTLE_PERIODS + COUNT_PERIODS + 1.2) * n / F_LOC
-    base = int(math.ceil(t_base * F_LOC))
-    steps = [(F_LOC, base)] + ([(F_TOP, (TOP_PERIODS + 2) * n)] if top else [])
-    pwl, st = clock_pwl(steps)
-    stop = st[-1][1]
-    text = deck_head(folder, f"divider chain, N = {n}, loc {F_LOC / 1e9:g} GHz" + (f" then {F_TOP / 1e9:g} GHz" if top else ""))
-    text += (f"Vsrc src 0 PWL({pwl})\n"
-             "Xinv 0 vdd src loc INVx4_ASAP7_75t_L\n"
-             f"Vn0 n0s 0 {'{vdd}' if n0 else 0}\nVn1 n1s 0 {'{vdd}' if n1 else 0}\n"
+    return (f"* chain {tag}: N = {n}\n"
+            f"Vd2_{tag} vd2_{tag} 0 {{vdd}}\nVdn_{tag} vdn_{tag} 0 {{vdd}}\nVrt_{tag} vrt_{tag} 0 {{vdd}}\n"
+            f"Xinv{tag} 0 vdd {clock} loc{tag} INVx4_ASAP7_75t_L\n"
+            f"Xb0_{tag} 0 vdd {'hi' if n0 else 0} n0_{tag} BUFx2_ASAP7_75t_L\n"
+            f"Xb1_{tag} 0 vdd {'hi' if n1 else 0} n1_{tag} BUFx2_ASAP7_75t_L\n"
+            f"Xbr{tag} 0 vdd rsts rstb{tag} BUFx2_ASAP7_75t_L\n"
+            f"Xd2_{tag} loc{tag} locb{tag} d2q{tag} d2qb{tag} vd2_{tag} 0 div2\n"
+            f"Xdn{tag} d2q{tag} rstb{tag} n0_{tag} n1_{tag} out{tag} vdn_{tag} 0 divn\n"
+            f"Xrt{tag} loc{tag} out{tag} fb{tag} fbb{tag} vrt_{tag} 0 retime\n"
+            "* the detector's input pair as the retime's load: 8 fins of gate a side, as inverters\n"
+            f"Nlfbn{tag} xfb{tag} fb{tag} 0 0 nmos_lvt l=20n nfin=4\n"
+            f"Nlfbp{tag} xfb{tag} fb{tag} vdd vdd pmos_lvt l=20n nfin=4\nClfb{tag} xfb{tag} 0 0.5f\n"
+            f"Nlfbbn{tag} xfbb{tag} fbb{tag} 0 0 nmos_lvt l=20n nfin=4\n"
+            f"Nlfbbp{tag} xfbb{tag} fbb{tag} vdd vdd pmos_lvt l=20n nfin=4\nClfbb{tag} xfbb{tag} 0 0.5f\n")
+
+
+def count_deck(folder):
+    """One deck of three circuits on three clock sources (they share only ideal sources, and ngspice
+    counts one iteration a time point of the whole circuit, so the deck costs what its longest
+    circuit alone would; it lasts as long as that one needs):
+      clock a  the four chains, N = 12, 14, 16, 18, at F_LOC from a reset, for as long as the N = 18
+               chain needs (SETTLE_PERIODS + COUNT_PERIODS and 1.2 periods more);
+      clock b  a fifth chain, N = 12 ("12t"), at F_LOC for as long as the N = 12 chain needs, then at
+               F_TOP for (TOP_PERIODS + 2) x 12 cycles;
+      clock s  divn alone, clocked straight from a kit inverter, N/2 = 9, on the staircase of
+               STAIR_DIVN with STAIR_DIVN_CYCLES cycles a step, from its own reset at 0.2 ns.
+    2 ps steps (125 a 4 GHz cycle, 31 at the staircase's top): 5 ps, on the same grid as the PWL's
+    corners, stopped at ff with "timestep too small" at loc on one of them, and 4 ps did at ff,
+    0.735 V, -40 C (count_n16, at the first edge: the crossings run of 2026-12-23). Returns the text,
+    the stop time and each clock's steps [(t_start, t_end, f)]."""
+    def base(n):
+        return int(math.ceil((T_RESET + (SETTLE_PERIODS + COUNT_PERIODS + 1.2) * n / F_LOC) * F_LOC))
+    pwl_a, st_a = clock_pwl([(F_LOC, base(max(COUNT_NS)))])
+    pwl_b, st_b = clock_pwl([(F_LOC, base(12)), (F_TOP, (TOP_PERIODS + 2) * 12)])
+    pwl_s, st_s = clock_pwl([(f, STAIR_DIVN_CYCLES) for f in stair(*STAIR_DIVN)])
+    stop = max(st_a[-1][1], st_b[-1][1], st_s[-1][1])
+    text = deck_head(folder, "divider chains N = 12, 14, 16, 18 at 4 GHz; N = 12 then at "
+                             f"{F_TOP / 1e9:g} GHz; divn alone on a staircase")
+    text += (f"Vsrca srca 0 PWL({pwl_a})\nVsrcb srcb 0 PWL({pwl_b})\nVsrcs srcs 0 PWL({pwl_s})\n"
              f"Vrs rsts 0 PWL(0 0 {T_RESET:.3e} 0 {T_RESET + 20e-12:.3e} {{vdd}})\n"
-             "Xb0 0 vdd n0s n0 BUFx2_ASAP7_75t_L\nXb1 0 vdd n1s n1 BUFx2_ASAP7_75t_L\n"
-             "Xbr 0 vdd rsts rstb BUFx2_ASAP7_75t_L\n"
-             "Xd2 loc locb d2q d2qb vd2 0 div2\n"
-             "Xdn d2q rstb n0 n1 out vdn 0 divn\n"
-             "Xrt loc out fb fbb vrt 0 retime\n"
-             "* the detector's input pair as the retime's load: 8 fins of gate a side, as inverters\n"
-             "Nlfbn xfb fb 0 0 nmos_lvt l=20n nfin=4\nNlfbp xfb fb vdd vdd pmos_lvt l=20n nfin=4\nClfb xfb 0 0.5f\n"
-             "Nlfbbn xfbb fbb 0 0 nmos_lvt l=20n nfin=4\nNlfbbp xfbb fbb vdd vdd pmos_lvt l=20n nfin=4\nClfbb xfbb 0 0.5f\n")
-    # 2 ps (125 steps a 4 GHz cycle): 5 ps, on the same grid as the PWL's corners, stopped at ff with
-    # "timestep too small" at loc on one of them, and 4 ps did at ff, 0.735 V, -40 C (count_n16, at
-    # the first edge: the crossings run of 2026-12-23)
-    text += deck_tail(stop, 0.02 / F_TOP if top else 2e-12, f"count_n{n}.txt",
-                      ["v(vdd)", "v(loc)", "v(d2q)", "v(out)", "v(fb)", "v(fbb)", "i(Vd2)", "i(Vdn)", "i(Vrt)"])
-    return text, stop, st
+             "Vhi hi 0 {vdd}\n")
+    vecs = ["v(vdd)"]
+    for n in COUNT_NS:
+        text += chain_lines(str(n), n, "srca")
+        vecs += [f"v(loc{n})", f"v(out{n})", f"v(fb{n})"]
+    text += chain_lines("12t", 12, "srcb")
+    vecs += ["v(loc12t)", "v(fb12t)", "v(fbb16)", "i(Vd2_16)", "i(Vdn_16)", "i(Vrt_16)"]
+    text += ("* divn alone on the staircase\n"
+             "Vdn9 vdn9 0 {vdd}\nXinvs 0 vdd srcs ckn INVx4_ASAP7_75t_L\n"
+             "Vrss rstss 0 PWL(0 0 0.2n 0 0.22n {vdd})\n"
+             "Xbrs 0 vdd rstss rstbs BUFx2_ASAP7_75t_L\n"
+             "Xb1s 0 vdd hi nhi BUFx2_ASAP7_75t_L\n"
+             "Xdn9 ckn rstbs nhi nhi out9 vdn9 0 divn\n"
+             "* retime's data input as divn's load (two 1-fin inverters and two 1-fin gates), as an inverter\n"
+             "Nlon xo out9 0 0 nmos_lvt l=20n nfin=2\nNlop xo out9 vdd vdd pmos_lvt l=20n nfin=2\nClo xo 0 0.3f\n")
+    vecs += ["v(ckn)", "v(out9)"]
+    text += deck_tail(stop, 2e-12, "count.txt", vecs)
+    return text, stop, {"a": st_a, "b": st_b, "s": st_s}
 
 
 def stair(f_lo, f_hi, ratio):
@@ -138,21 +189,6 @@ def div2_stair_deck(folder, freqs, cycles):
              "* divn's clock load: 15 + 15 fins of gate (five flops, 6 fins of clock gates each), as an inverter\n"
              "Nlqn xq d2q 0 0 nmos_lvt l=20n nfin=15\nNlqp xq d2q vdd vdd pmos_lvt l=20n nfin=15\nClq xq 0 1f\n")
     text += deck_tail(stop, 0.02 / freqs[-1], "stair_div2.txt", ["v(vdd)", "v(loc)", "v(d2q)", "v(d2qb)"])
-    return text, stop, steps
-
-
-def divn_stair_deck(folder, freqs, cycles):
-    pwl, steps = clock_pwl([(f, cycles) for f in freqs])
-    stop = steps[-1][1]
-    text = deck_head(folder, "divn on a staircase of clock frequencies, N/2 = 9")
-    text += (f"Vsrc src 0 PWL({pwl})\nXinv 0 vdd src ckn INVx4_ASAP7_75t_L\n"
-             "Vrs rsts 0 PWL(0 0 0.2n 0 0.22n {vdd})\n"
-             "Xbr 0 vdd rsts rstb BUFx2_ASAP7_75t_L\n"
-             "Xb1 0 vdd vdd nhi BUFx2_ASAP7_75t_L\n"
-             "Xdn9 ckn rstb nhi nhi out9 vdn 0 divn\n"
-             "* retime's data input as divn's load (two 1-fin inverters and two 1-fin gates), as an inverter\n"
-             "Nlon xo out9 0 0 nmos_lvt l=20n nfin=2\nNlop xo out9 vdd vdd pmos_lvt l=20n nfin=2\nClo xo 0 0.3f\n")
-    text += deck_tail(stop, 0.02 / freqs[-1], "stair_divn.txt", ["v(vdd)", "v(ckn)", "v(out9)"])
     return text, stop, steps
 
 
@@ -189,16 +225,10 @@ def stair_fmax(ck_rise, out_rise, steps, want):
 def run_all():
     folder = spice.run_folder(f"div/{spice.corner_name()}")
     vdd = spice.corner_values()["vdd"]
-    jobs = {}
-    for n in (12, 14, 16, 18):
-        text, stop, steps = count_deck(folder, n, top=(n == 12))
-        jobs[f"count_n{n}"] = (text, stop, steps)
-    f2 = stair(6e9, 30e9, 1.08)
-    text, stop, steps2 = div2_stair_deck(folder, f2, 10)
+    jobs = {"count": count_deck(folder)}
+    f2 = stair(*STAIR_DIV2)
+    text, stop, steps2 = div2_stair_deck(folder, f2, STAIR_DIV2_CYCLES)
     jobs["stair_div2"] = (text, stop, steps2)
-    fn = stair(4e9, 16e9, 1.08)
-    text, stop, stepsn = divn_stair_deck(folder, fn, 19)
-    jobs["stair_divn"] = (text, stop, stepsn)
 
     def go(name):
         text, stop, _ = jobs[name]
@@ -206,34 +236,29 @@ def run_all():
         return name
 
     with ThreadPoolExecutor(max_workers=2) as pool:
-        list(pool.map(go, ["stair_divn", "count_n16", "count_n12", "stair_div2", "count_n14", "count_n18"]))
+        list(pool.map(go, ["count", "stair_div2"]))
     out = {}
 
-    for n in (12, 14, 16, 18):
-        w = spice.read_wrdata(folder / f"count_n{n}.txt")
-        t = w["time"]
-        vth = measure.half_supply(w["v(vdd)"], t)
-        loc = measure.crossings(t, w["v(loc)"], vth, "rise", min_count=10)
-        fb = measure.crossings(t, w["v(fb)"], vth, "rise", min_count=SETTLE_PERIODS + COUNT_PERIODS + 1)
+    w = spice.read_wrdata(folder / "count.txt")
+    t = w["time"]
+    vth = measure.half_supply(w["v(vdd)"], t)
+    clocks = jobs["count"][2]
+    base_end = clocks["a"][0][1]
+    for n in COUNT_NS:
+        loc = measure.crossings(t, w[f"v(loc{n})"], vth, "rise", min_count=10)
+        fb = measure.crossings(t, w[f"v(fb{n})"], vth, "rise", min_count=SETTLE_PERIODS + COUNT_PERIODS + 1)
         c = counts_between(loc, fb[SETTLE_PERIODS:SETTLE_PERIODS + COUNT_PERIODS + 1])
         bad = c[c != n]
         out[f"count_n{n}"] = int(bad[0]) if bad.size else int(c[0])
-        base_end = jobs[f"count_n{n}"][2][0][1]
         win = (t >= fb[SETTLE_PERIODS]) & (t <= base_end)
-        out[f"duty_n{n}_pct"] = measure.duty(t[win], w["v(out)"][win], vth)
-        if n == 12:
-            # the top burst: fb periods wholly at F_TOP, the first one skipped
-            top = fb[fb > base_end + n / F_TOP]
-            if top.size < TOP_PERIODS + 1:
-                raise ValueError(f"{top.size} fb edges in the {F_TOP / 1e9:g} GHz burst, {TOP_PERIODS + 1} needed")
-            c = counts_between(loc, top[:TOP_PERIODS + 1])
-            bad = c[c != n]
-            out["count_n12_top"] = int(bad[0]) if bad.size else int(c[0])
-            out["f_top_ghz"] = F_TOP / 1e9
+        out[f"duty_n{n}_pct"] = measure.duty(t[win], w[f"v(out{n})"][win], vth)
         if n == 16:
-            fbf = measure.crossings(t, w["v(fb)"], vth, "fall", min_count=SETTLE_PERIODS + 1)
-            fbb_r = measure.crossings(t, w["v(fbb)"], vth, "rise", min_count=SETTLE_PERIODS + 1)
-            fbb_f = measure.crossings(t, w["v(fbb)"], vth, "fall", min_count=SETTLE_PERIODS + 1)
+            # the figures below from the fb periods of the base only, as in a run of this chain alone
+            fb = fb[fb <= base_end]
+            fbf = measure.crossings(t, w["v(fb16)"], vth, "fall", min_count=SETTLE_PERIODS + 1)
+            fbb_r = measure.crossings(t, w["v(fbb16)"], vth, "rise", min_count=SETTLE_PERIODS + 1)
+            fbb_f = measure.crossings(t, w["v(fbb16)"], vth, "fall", min_count=SETTLE_PERIODS + 1)
+            fbf, fbb_r, fbb_f = fbf[fbf <= base_end], fbb_r[fbb_r <= base_end], fbb_f[fbb_f <= base_end]
 
             def after(edges):   # delay from the last loc rise before each edge
                 k = np.searchsorted(loc, edges) - 1
@@ -248,15 +273,33 @@ def run_all():
             sk = np.concatenate([nearest(fb[SETTLE_PERIODS:], fbb_f), nearest(fbf[SETTLE_PERIODS:], fbb_r)])
             out["fb_skew_ps"] = float(sk.max()) * 1e12
             # divn's output edge after the loc edge that launched it: retime's setup margin is T - this - setup
-            o_r = measure.crossings(t, w["v(out)"], vth, "rise", min_count=SETTLE_PERIODS + 1)
+            o_r = measure.crossings(t, w["v(out16)"], vth, "rise", min_count=SETTLE_PERIODS + 1)
+            o_r = o_r[o_r <= base_end]
             out["out_delay_ps"] = float(after(o_r[SETTLE_PERIODS:]).mean()) * 1e12
             # power over whole fb periods after settling
             a, b = fb[SETTLE_PERIODS], fb[SETTLE_PERIODS + COUNT_PERIODS]
             k = (t >= a) & (t <= b)
-            for cell, src in (("div2", "i(Vd2)"), ("divn", "i(Vdn)"), ("retime", "i(Vrt)")):
+            for cell, src in (("div2", "i(Vd2_16)"), ("divn", "i(Vdn_16)"), ("retime", "i(Vrt_16)")):
                 p = -vdd * np.trapezoid(w[src][k], t[k]) / (t[k][-1] - t[k][0])
                 out[f"power_{cell}_mw"] = p * 1e3
             out["power_mw"] = out["power_div2_mw"] + out["power_divn_mw"] + out["power_retime_mw"]
+
+    # chain 12t: the top burst, fb periods wholly at F_TOP, the first one skipped
+    loc = measure.crossings(t, w["v(loc12t)"], vth, "rise", min_count=10)
+    fb = measure.crossings(t, w["v(fb12t)"], vth, "rise", min_count=SETTLE_PERIODS + COUNT_PERIODS + 1)
+    top = fb[fb > clocks["b"][0][1] + 12 / F_TOP]
+    if top.size < TOP_PERIODS + 1:
+        raise ValueError(f"{top.size} fb edges in the {F_TOP / 1e9:g} GHz burst, {TOP_PERIODS + 1} needed")
+    c = counts_between(loc, top[:TOP_PERIODS + 1])
+    bad = c[c != 12]
+    out["count_n12_top"] = int(bad[0]) if bad.size else int(c[0])
+    out["f_top_ghz"] = F_TOP / 1e9
+
+    ck = measure.crossings(t, w["v(ckn)"], vth, "rise", min_count=10)
+    o = measure.crossings(t, w["v(out9)"], vth, "rise", min_count=4)
+    f, allpass = stair_fmax(ck, o, clocks["s"], 9)
+    out["fmax_divn_ghz"] = f / 1e9
+    out["fmax_divn_at_top"] = int(allpass)
 
     w = spice.read_wrdata(folder / "stair_div2.txt")
     t = w["time"]
@@ -267,14 +310,6 @@ def run_all():
     out["fmax_div2_ghz"] = f / 1e9
     out["fmax_div2_at_top"] = int(allpass)
 
-    w = spice.read_wrdata(folder / "stair_divn.txt")
-    t = w["time"]
-    vth = measure.half_supply(w["v(vdd)"], t)
-    ck = measure.crossings(t, w["v(ckn)"], vth, "rise", min_count=10)
-    o = measure.crossings(t, w["v(out9)"], vth, "rise", min_count=4)
-    f, allpass = stair_fmax(ck, o, stepsn, 9)
-    out["fmax_divn_ghz"] = f / 1e9
-    out["fmax_divn_at_top"] = int(allpass)
     return out
 
 
@@ -286,6 +321,7 @@ def main():
         return 1
     for k, v in out.items():
         print(f"{k} = {v:.6g}" if isinstance(v, float) else f"{k} = {v}")
+    print(spice.iteration_line())
     return 0
 
 

@@ -470,6 +470,7 @@ def main():
         if not math.isfinite(float(v)):
             raise BenchError(f"{k} is not a number")
         print(f"{k} = {v:.6g}")
+    print(spice.iteration_line())
 
 
 if __name__ == "__main__":

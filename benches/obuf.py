@@ -6,25 +6,36 @@ of ring-node load beside obuf's input: `in` swings 0 to vreg with the edges and 
 resistance of a ring stage. `out` carries the ADC's 100 fF clock load, `loc` 3 fF (divider and
 retime clock inputs).
 
-Runs (each one ngspice run in this bench's run folder, at most two at once):
+Runs (ngspice, in this bench's run folder), at a time step of at most 1.25 ps (200 points a cycle):
+  source    3 ns of the driver with obuf as its load: the pulse's high time is set so that `in`
+            has 50 % duty at vreg / 2 in the run below.
+  all       every copy below in one deck, each with its own driver stage from the one pulse source
+            (the copies share only ideal sources, and ngspice counts one iteration a time point of
+            the whole circuit, so the run costs what its longest copy alone would), for SETTLE
+            (the self-bias) and then as long as the longest window:
   nominal   duty at out and loc (edges at vdd/2), delay in -> out (in at vreg/2, out at vdd/2),
-            power from obuf's vdd, and the capacitance obuf presents to the ring node (charge
-            that the source delivers into `in` over a rising edge / the swing of `in`).
-  ripple    vdd + 10 mV peak at 100 MHz; each rising (and falling) edge's delay in -> out is
-            fitted with c + A sin(wt) + B cos(wt) over two ripple periods. The sensitivity is
-            sqrt(A^2 + B^2) / 10 mV, signed by the in-phase part A: the obuf term of the supply
+            power from obuf's vdd (its own source), and the capacitance obuf presents to the ring
+            node (charge that the source delivers into `in` over a rising edge / the swing of `in`).
+  ripple    vdd + 10 mV peak at 100 MHz from SETTLE; each rising (and falling) edge's delay in -> out
+            is fitted with c + A sin(wt) + B cos(wt) over RIPPLE_PERIODS ripple period after SETTLE.
+            The ripple runs from T_RIP0 (the operating point), so the self-bias's response to it has
+            settled with the rest by SETTLE: a ripple that started at SETTLE left an onset transient
+            in the one-period window (at tt the sensitivity read -0.0348 ps/mV over two periods,
+            -0.0354 over one, -0.0317 with a drift term beside the sine). The sensitivity
+            is sqrt(A^2 + B^2) / 10 mV, signed by the in-phase part A: the obuf term of the supply
             prediction (delay rises with vdd when positive). Its phase is printed beside it.
-  seedNN    the mismatch run: 16 fixed seeds (1..16). For each, numpy.random.default_rng(seed)
+  seedNN    the mismatch copies: 16 fixed seeds (1..16). For each, numpy.random.default_rng(seed)
             draws one normal offset of sigma 15 mV per device, in the order the devices appear in
             spice/obuf.sp, and a copy of the netlist in the run folder gets `delvtrand=<offset>` on
-            each device line (the cells' file that the run includes: signoff's netlist, or
-            spice/obuf.sp by hand). The driver is not varied (it stands for the ring).
+            each device line and its subcircuit's own name (the cells' file that the run includes:
+            signoff's netlist, or spice/obuf.sp by hand). The driver is not varied (it stands for
+            the ring). Each seed's duty at out over the whole cycles after SETTLE.
 
 Prints `name = number` lines; exits non-zero if any simulation fails or a figure can't be read.
 """
 
+import re
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -40,11 +51,14 @@ SETTLE = 15e-9              # self-bias settling (time constant about 5 ns at ss
 MEAS_CYCLES = 16
 RIPPLE_F = 100e6
 RIPPLE_V = 10e-3
-RIPPLE_PERIODS = 2
+T_RIP0 = 0.0               # the ripple's start (its phase origin)
+RIPPLE_PERIODS = 1         # whole 100 MHz periods fitted: 40 rising and 40 falling edges for the fit's
+                           # three terms
 SEEDS = list(range(1, 17))
 SIGMA = 0.015
 MISMATCH_CYCLES = 8
-TSTEP = 0.5e-12             # max step: 500 points a cycle
+TSTEP = 1.25e-12            # max step: 200 points a cycle (the duty bench's rule)
+T_CAL = 3e-9                # the source's calibration run
 CLOAD_OUT = 100e-15
 CLOAD_LOC = 3e-15
 CRING = 2e-15
@@ -144,6 +158,63 @@ def mismatch_cells(folder, seed, cells):
     return path, len(devices)
 
 
+def seed_cells(folder, seed, cells):
+    """mismatch_cells's copy with its subcircuit renamed obuf_sNN, so that every seed can sit in one
+    deck. Returns (path, subcircuit name, devices drawn)."""
+    path, ndev = mismatch_cells(folder, seed, cells)
+    text = Path(path).read_text()
+    if len(re.findall(r"(?im)^\s*\.subckt\s", text)) != 1:
+        raise spice.SpiceError(f"{path}: the mismatch copy must hold the obuf subcircuit alone")
+    name = f"obuf_s{seed:02d}"
+    text, n1 = re.subn(r"(?im)^(\s*\.subckt\s+)obuf\b", rf"\g<1>{name}", text)
+    text, n2 = re.subn(r"(?im)^(\s*\.ends)(\s+obuf)?\b", rf"\g<1> {name}", text)
+    if n1 != 1 or n2 != 1:
+        raise spice.SpiceError(f"{path}: no single .subckt obuf ... .ends to rename")
+    Path(path).write_text(text)
+    return path, name, ndev
+
+
+def copy_lines(tag, rail, subckt):
+    """One copy: the ring-like driver stage on vreg from the shared pulse, 2 fF of ring node, obuf on
+    `rail` and its loads."""
+    return [f"Ndp{tag} d{tag} drv vring vring pmos_lvt l=20n nfin=8",
+            f"Ndn{tag} d{tag} drv 0 0 nmos_lvt l=20n nfin=8",
+            f"Cring{tag} d{tag} 0 {CRING}", f"vsense{tag} d{tag} in{tag} 0",
+            f"x{tag} in{tag} out{tag} loc{tag} {rail} 0 {subckt}",
+            f"Cl{tag} out{tag} 0 {CLOAD_OUT}", f"Cloc{tag} loc{tag} 0 {CLOAD_LOC}"]
+
+
+def all_deck(folder, cells, seeds, tstop, skew):
+    """The nominal copy (own vdd source, for its power), the ripple copy (vdd + 10 mV peak at 100 MHz
+    from T_RIP0) and the seeds' copies (a shared clean vdd) in one deck, all driven from one pulse
+    source through their own driver stages. seeds: [(seed, netlist, subcircuit)]."""
+    vreg = VREG[spice.corner_name()]
+    lines = [f"* obuf bench: nominal, ripple and {len(seeds)} mismatch copies (written by benches/obuf.py)",
+             f".include {spice.header(folder)}", f".include {cells}"]
+    lines += [f".include {path}" for _, path, _ in seeds]
+    lines += [f".param vreg={vreg}", "vring vring 0 {vreg}",
+              f"* the ring-like source: pulse with {EDGE * 1e12:g} ps edges into each copy's stage of kit transistors on vreg",
+              f"vp drv 0 pwl({source_pwl(vreg, tstop, skew)})",
+              "vsupn vddn 0 {vdd}", f"vsupr vddr 0 dc 0 sin({{vdd}} {RIPPLE_V} {RIPPLE_F} {T_RIP0})",
+              "vsups vdds 0 {vdd}"]
+    lines += copy_lines("n", "vddn", "obuf") + copy_lines("r", "vddr", "obuf")
+    vecs = ["v(inn)", "v(outn)", "v(locn)", "i(vsensen)", "i(vsupn)", "v(vddn)", "v(inr)", "v(outr)"]
+    for seed, _, name in seeds:
+        lines += copy_lines(f"s{seed:02d}", "vdds", name)
+        vecs.append(f"v(outs{seed:02d})")
+    return "\n".join(lines) + f"""
+.control
+set wr_singlescale
+set wr_vecnames
+tran {TSTEP} {tstop} 0 {TSTEP}
+wrdata all.dat {' '.join(vecs)}
+let tend = time[length(time)-1]
+print tend
+.endc
+.end
+"""
+
+
 def main():
     folder = spice.run_folder(f"obuf/{spice.corner_name()}")
     vdd = spice.corner_values()["vdd"]
@@ -153,22 +224,26 @@ def main():
     t_nom = SETTLE + MEAS_CYCLES * PERIOD + PERIOD
     t_rip = SETTLE + RIPPLE_PERIODS / RIPPLE_F + 2 * PERIOD
     t_mis = SETTLE + MISMATCH_CYCLES * PERIOD + PERIOD
-    ripple = f"dc 0 sin({{vdd}} {RIPPLE_V} {RIPPLE_F} {SETTLE})"
 
     # calibration: the source's duty at `in` (vreg / 2) set to 50 % with obuf as its load
-    t_cal = 3e-9
-    d = simulate(folder, cells, t_cal, "{vdd}", "source")
+    d = simulate(folder, cells, T_CAL, "{vdd}", "source")
     d_in = duty(d["time"], d["v(in)"], vreg / 2, 1e-9)[0]
     skew = (d_in - 0.5) * PERIOD
 
-    jobs = [("nominal", cells, t_nom, "{vdd}"), ("ripple", cells, t_rip, ripple)]
+    # one run of every copy (nominal, ripple, the seeds): as long as the longest of them needs
+    seeds = []
     ndev = 0
     for seed in SEEDS:
-        path, ndev = mismatch_cells(folder, seed, cells)
-        jobs.append((f"seed{seed:02d}", path, t_mis, "{vdd}"))
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        futures = {name: pool.submit(simulate, folder, c, ts, src, name, skew) for name, c, ts, src in jobs}
-        data = {name: fut.result() for name, fut in futures.items()}
+        path, name, ndev = seed_cells(folder, seed, cells)
+        seeds.append((seed, path, name))
+    t_all = max(t_nom, t_rip, t_mis)
+    spice.run(all_deck(folder, cells, seeds, t_all, skew), folder, "all", stop_time=t_all)
+    w = spice.read_wrdata(Path(folder) / "all.dat")
+    data = {"nominal": {"time": w["time"], "v(in)": w["v(inn)"], "v(out)": w["v(outn)"], "v(loc)": w["v(locn)"],
+                        "i(vsense)": w["i(vsensen)"], "i(vsup)": w["i(vsupn)"], "v(vdd)": w["v(vddn)"]},
+            "ripple": {"time": w["time"], "v(in)": w["v(inr)"], "v(out)": w["v(outr)"]}}
+    for seed in SEEDS:
+        data[f"seed{seed:02d}"] = {"time": w["time"], "v(out)": w[f"v(outs{seed:02d})"]}
 
     # nominal run
     d = data["nominal"]
@@ -210,7 +285,7 @@ def main():
         to = crossings(t, d["v(out)"], vdd / 2, rising)
         to = to[(to > SETTLE) & (to < SETTLE + RIPPLE_PERIODS / RIPPLE_F)]
         te, dl = delays(ti, to)
-        w = 2 * np.pi * RIPPLE_F * (te - SETTLE)
+        w = 2 * np.pi * RIPPLE_F * (te - T_RIP0)
         m = np.column_stack([np.ones_like(w), np.sin(w), np.cos(w)])
         c, a, b = np.linalg.lstsq(m, dl, rcond=None)[0]
         resid = dl - m @ np.array([c, a, b])
@@ -254,6 +329,7 @@ def main():
         if not np.isfinite(v):
             raise spice.SpiceError(f"{k} is not a number")
         print(f"{k} = {v:.6g}")
+    print(spice.iteration_line())
 
 
 if __name__ == "__main__":

@@ -164,6 +164,7 @@ def main():
         if not np.isfinite(v):
             raise spice.SpiceError(f"{k} is not a number")
         print(f"{k} = {v:.6g}")
+    print(spice.iteration_line())
 
 
 if __name__ == "__main__":

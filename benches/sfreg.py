@@ -1,20 +1,43 @@
 """Regulator bench: sfreg feeding the DCO ring, at one corner (signoff command bench `sfreg`).
 
-One transient, schematic, at the corner of model/spice.py's header (SIGNOFF_CORNER by hand):
+One transient, schematic, at the corner of model/spice.py's header (SIGNOFF_CORNER by hand), of four
+copies of sfreg and its ring load, each on its own rail (the copies share only ideal sources, and
+ngspice's count of iterations is one a time point of the whole circuit, so the copies beside the
+start cost no more iterations than the start alone):
 
-  0 .. T_EN       en = 0 (the operating point: regulator off, vreg at 0)
-  T_EN            en rises (kit BUFx2 on vdd); fast is high from T_EN to T_EN + 100 ns
-  T_EN .. T_STEP  start-up, then settled: vreg_v, iload_ma, power_mw from [T_STEP - 80 ns, T_STEP]
-  T_STEP          vdd rises by DV_LINE (a 20 ns ramp, slow against the ring, then held)
-  T_STEP .. T_RIP line regulation: mean vreg over [T_RIP - 100 ns, T_RIP] against the first window
-  T_RIP ..        a 10 mV peak 100 MHz sine on vdd; ripple_db fitted over [T_RIP + 50 ns, T_END]
+  copy s  the regulator's start, for its row only (sfreg_start). From the operating point with
+          en = 0 (vreg near 0, the ring stopped), en rises at T_EN (kit BUFx2 on vdd) with fast high
+          for the logic's first 100 ns; its row needs the run to last until START_HOLD after fast
+          falls (the op copies below make it last longer). start_us: from en's rise at the pin to
+          the last time the 1 ns mean of vreg lies outside 1 % of its final value, where the final
+          value is copy c's settled vreg (the gate filter at its DC value: the value that the start
+          approaches through Rf x Cf). Past fast's fall the gate is held by Cf and relaxes towards
+          its DC value with Rf x Cf (375 us), so a vreg inside the band for the last START_HOLD of
+          the run (or longer) stays inside it. If it is not inside by then, copy s alone runs again
+          to 0.4 us (the row's bound) after en plus START_HOLD, and a vreg still outside fails the
+          bench.
+  c, l, r from the operating point with en = 1 and fast = 0 (the gate filter at its DC value), each
+          ring kicked at 20 ps: vreg then settles through the decap, in about 10 ns at tt and 25 ns
+          at ss (where the copies start 52 mV above their running vreg): copy c on a clean vdd,
+          copy l whose vdd steps up by DV_LINE at T_P (a 5 ns ramp) and copy r whose vdd carries
+          the 10 mV peak 100 MHz sine from T_P. The three follow one trajectory up to the stimuli,
+          so each stimulus's effect is read as the difference from copy c: the settling that all
+          three share drops out of the difference, though not out of the operating point that the
+          stimuli's response rides on, so the window waits for both. Over the whole sine cycles of
+          [T_W, T_W + FIT_CYCLES / F_RIP] (T_W = T_P + SETTLE_W): vreg_v, iload_ma, power_mw and
+          the ring's frequency from copy c; line_reg, the mean of (vreg_l - vreg_c) over that of
+          (vdd_l - vdd_c) (the gate filter's corner is far below, so it reads the follower's drain
+          and Cgd paths, not the DC regulation);
+          ripple_db, the 100 MHz tone of (vreg_r - vreg_c) over that of (vdd_r - vdd_c), fitted
+          with an offset (measure.sine_fit) and with a drift term (fit_tone) as a check that the
+          window is settled.
 
-The load is the DCO (spice/dco.sp, band 32 and fine 64 set through kit BUFx2 cells on the rippled
-vdd). If the netlist holds no dco yet, a stand-in 3-inverter ring (about 3.5 mA at 0.45 V, 4 GHz at tt)
-plus a 0.5 mA DC sink is written into the run folder and used; a note on stderr says so.
+The load is the DCO (spice/dco.sp, band 32 and fine 64 set through kit BUFx2 cells on the copy's
+own vdd). If the netlist holds no dco yet, a stand-in 3-inverter ring (about 3.5 mA at 0.45 V, 4 GHz
+at tt) plus a 0.5 mA DC sink is written into the run folder and used; a note on stderr says so.
 
 Then a small-signal run (.op, .dc, .ac) of sfreg alone with en = 1, fast = 0 and the ring replaced by
-a DC current sink equal to the ring's mean current in the transient: the settled vreg (vreg_dc_v),
+a DC current sink equal to copy c's mean ring current: the settled vreg (vreg_dc_v),
 the DC line regulation (line_dc, vdd +/- 10 mV), the drop across Rf from the gate node's leakage
 (g_drop_uv), the vdd -> vreg transfer at each decade from 100 Hz to 100 MHz (tf_db_100 ... tf_db_100m),
 the gate's pole (fg_hz: |v(g)/v(vdd)| 3 dB under its 10 Hz value), and the transfer at 100 MHz
@@ -23,10 +46,10 @@ same deck, apart from the regulator: the start switch alone (64-fin NMOS off, ga
 source at g's voltage: sw_off_pa) and the former 64-fin PMOS fast switch (gate at vdd, 1 mV across
 at g's voltage: pmos_off_ns, its off-conductance).
 
-The transient's line_reg is now the vdd step's effect 400 ns later (the gate filter's corner is far
-below, so it reads the follower's drain and Cgd paths, not the DC regulation).
-Prints: ripple_db, start_us, vreg_v, line_reg, iload_ma, power_mw (and load_is_dco), and the
-small-signal figures above. Exits non-zero if a simulation fails or any figure can't be measured.
+Prints: ripple_db, start_us, vreg_v, line_reg, iload_ma, power_mw (and load_is_dco), the small-signal
+figures above, vreg_creep_mv (vreg at the start run's end against its final value: what the gate
+filter still has to creep after the start) and `iterations` (the bench's cost, counted). Exits
+non-zero if a simulation fails or any figure can't be measured.
 """
 
 import math
@@ -38,19 +61,29 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from model import measure, spice  # noqa: E402
+from model import isf, measure, spice  # noqa: E402
 
-T_EN = 10e-9            # en rises
-T_FAST = 100e-9         # fast high for the first 100 ns after en
-T_STEP = 700e-9         # slow vdd step for the line regulation
+T_EN = 1e-9             # en rises (the operating point before it is static: nothing to wait for)
+T_FAST = 100e-9         # fast high for the first 100 ns after en (the logic's REG_ON timing)
+START_HOLD = 20e-9      # the start run goes on this long after fast falls: vreg must lie inside the
+                        # band all through it (fast's fall moved vreg by 0.02 mV at tt, 2026-12-23)
+START_BOUND = 0.4e-6    # the row's bound: the longest start run, en + START_BOUND + START_HOLD
+T_P = 2e-9              # the op copies' stimuli start (the kicked rings run from about 0.1 ns)
+T_RAMP = 5e-9           # the line step's ramp, slow against the ring
 DV_LINE = 10e-3         # its size
-T_RIP = 1100e-9         # ripple sine starts
-T_END = 1350e-9         # 50 ns to settle the sine, then 20 whole cycles fitted
+SETTLE_W = 110e-9       # the op copies' settling before the window: at ss (kc 1.2, the follower at
+                        # 1.4 mA) the decap's time constant is about 25 ns, and the copies start 52 mV
+                        # above their running vreg (the ring at its metastable operating point draws
+                        # less than when it runs); a window 60 ns after T_P read the line step 4 %
+                        # and the ripple 0.3 dB short of their settled values (ss, 2026-12-23)
+FIT_CYCLES = 4          # whole cycles of the 100 MHz sine in the window
 F_RIP = 100e6
 A_RIP = 10e-3
+T_W = T_P + SETTLE_W
 T_MAX = 5e-12           # 50 steps a cycle at 4 GHz
 SMOOTH = 1e-9           # vreg averaged over 1 ns (several ring cycles) for the settling check
 SETTLE_BAND = 0.01      # within 1 % of the final value
+OP_COPIES = ("c", "l", "r")  # beside the start: clean, line step, ripple
 
 
 STANDIN_RING = """* Stand-in load for the DCO while spice/dco.sp is not there (bench only, not IP):
@@ -197,56 +230,114 @@ def small_signal(folder, hdr, cells, kit, vdd, iload):
     return out
 
 
-def deck(hdr, cells, kit, standin, vdd):
+def load_lines(tag, standin):
+    """The ring load of copy `tag` on vload{tag}, its 13 control pins driven by kit BUFx2 cells on the
+    copy's own rail vdd{tag} (band 32, fine 64), each input tied to its level through 1 kohm (the
+    logic's output resistance; model/isf.py's controls: an ideal level straight at a kit cell's input
+    costs Newton many more iterations a time point); returns (lines, ring node)."""
     b, f = 32, 64
-    ctl = []
+    lines = []
     for name, code, bits in (("b", b, 6), ("f", f, 7)):
         for i in range(bits):
-            level = "vdd" if code >> i & 1 else "0"
-            ctl.append(f"xbuf_{name}{i} 0 vdd {level} {name}{i} BUFx2_ASAP7_75t_L")
+            level = f"vdd{tag}" if code >> i & 1 else "0"
+            lines.append(f"rin{tag}_{name}{i} {level} s{name}{i}{tag} 1k")
+            lines.append(f"xbuf{tag}_{name}{i} 0 vdd{tag} s{name}{i}{tag} {name}{i}{tag} BUFx2_ASAP7_75t_L")
     if standin:
-        load = [f".include {standin}", "xload vload 0 standin_ring", "iload vload 0 dc 0.5m"]
-    else:
-        load = ["xload vload vdd 0 " + " ".join(f"b{i}" for i in range(6)) + " "
-                + " ".join(f"f{i}" for i in range(7)) + " p0 p1 p2 dco",
-                "cp0 p0 0 2f", "cp1 p1 0 2f", "cp2 p2 0 2f"]
-    t_fast_off = T_EN + T_FAST
-    ring = "xload.a" if standin else "p0"
-    return f"""* sfreg bench: start-up, line step, 100 MHz ripple (written by benches/sfreg.py)
-.include {hdr}
-.include {cells}
-.include {kit}
-* the digital rail: DC, a slow step, then the 10 mV peak 100 MHz sine
-vdc vdd_a 0 dc {vdd:.6g}
-vstep vdd_b vdd_a pwl(0 0 {T_STEP:.6g} 0 {T_STEP + 20e-9:.6g} {DV_LINE:.6g})
-vsin vdd vdd_b sin(0 {A_RIP:.6g} {F_RIP:.6g} {T_RIP:.6g} 0 0)
-* ammeter into the regulator's vdd pin (power) and into the load (iload); 10 mohm of rail
-* resistance (with none, trap aborted at tt near t = 0, "timestep too small" at vddr)
-vamr vdd vddr_a dc 0
-rrail vddr_a vddr 10m
-xreg vddr 0 en fast vreg sfreg
-vaml vreg vload dc 0
-{chr(10).join(load)}
-* en and fast from kit buffers on the rippled rail
-ven en_in 0 pwl(0 0 {T_EN:.6g} 0 {T_EN + 20e-12:.6g} {vdd:.6g})
-vfast fast_in 0 pwl(0 0 {T_EN:.6g} 0 {T_EN + 20e-12:.6g} {vdd:.6g} {t_fast_off:.6g} {vdd:.6g} {t_fast_off + 20e-12:.6g} 0)
-xbuf_en 0 vdd en_in en BUFx2_ASAP7_75t_L
-xbuf_fast 0 vdd fast_in fast BUFx2_ASAP7_75t_L
-{chr(10).join(ctl)}
-.save v(vreg) v(vdd) v(en) v({ring}) i(vamr) i(vaml)
-* Gear: with trap, tt plods for over 30 minutes once the ring starts (ss and ff ran in 4 to 13);
-* at 50 steps a ring cycle Gear's damping is far below what this bench reads
-.option method=gear
+        lines += [f"xload{tag} vload{tag} 0 standin_ring", f"iload{tag} vload{tag} 0 dc 0.5m"]
+        return lines, f"xload{tag}.a"
+    lines += [f"xload{tag} vload{tag} vdd{tag} 0 " + " ".join(f"b{i}{tag}" for i in range(6)) + " "
+              + " ".join(f"f{i}{tag}" for i in range(7)) + f" p0{tag} p1{tag} p2{tag} dco",
+              f"cp0{tag} p0{tag} 0 2f", f"cp1{tag} p1{tag} 0 2f", f"cp2{tag} p2{tag} 0 2f"]
+    return lines, f"p0{tag}"
+
+
+def copy_lines(tag, standin, en_src, fast_src, kick):
+    """One regulator with its ring load on rail vdd{tag}: an ammeter into the regulator's vdd pin
+    (power) and into the load (iload), 10 mohm of rail resistance (with none, trap aborted at tt near
+    t = 0, "timestep too small" at vddr), en and fast through kit buffers on the copy's rail, their
+    inputs through 1 kohm."""
+    lines = [f"vamr{tag} vdd{tag} vddr_a{tag} dc 0", f"rrail{tag} vddr_a{tag} vddr{tag} 10m",
+             f"xreg{tag} vddr{tag} 0 en{tag} fast{tag} vreg{tag} sfreg", f"vaml{tag} vreg{tag} vload{tag} dc 0",
+             f"rin{tag}_en {en_src} sen{tag} 1k", f"xbuf{tag}_en 0 vdd{tag} sen{tag} en{tag} BUFx2_ASAP7_75t_L",
+             f"rin{tag}_fast {fast_src} sfast{tag} 1k",
+             f"xbuf{tag}_fast 0 vdd{tag} sfast{tag} fast{tag} BUFx2_ASAP7_75t_L"]
+    load, ring = load_lines(tag, standin)
+    lines += load
+    if kick:
+        lines.append(f"ikick{tag} 0 {ring} {isf.START_KICK}")
+    return lines, ring
+
+
+def control(name, t_end, vectors):
+    # Gear: with trap, tt plods for over 30 minutes once the ring starts (ss and ff ran in 4 to 13);
+    # at 50 steps a ring cycle Gear's damping is far below what this bench reads
+    return f""".option method=gear
 .control
 set wr_singlescale
 set wr_vecnames
-tran {T_MAX:.3g} {T_END:.6g} 0 {T_MAX:.3g}
-wrdata sfreg_tran.txt v(vreg) v(vdd) v(en) v({ring}) i(vamr) i(vaml)
+tran {T_MAX:.3g} {t_end:.6g} 0 {T_MAX:.3g}
+wrdata {name}.txt {' '.join(vectors)}
 let tend = time[length(time)-1]
 print tend
 .endc
 .end
 """
+
+
+def deck(hdr, cells, kit, standin, vdd, t_end, op_copies=True):
+    """Copy s, the start from en (en = 0 at the operating point; en rises at T_EN with fast high for
+    T_FAST), on its own clean rail; with op_copies, copies c, l and r beside it from the operating
+    point with en = 1 and fast = 0, each kicked at 20 ps: c on a clean rail, l's rail stepping up by
+    DV_LINE at T_P (a T_RAMP ramp), r's carrying the 100 MHz sine from T_P."""
+    t_on, t_off = T_EN, T_EN + T_FAST
+    lines, ring = copy_lines("_s", standin, "en_s_in", "fast_s_in", kick=False)
+    body = ["* copy s: the start", f"vs_s vdd_s 0 dc {vdd:.6g}",
+            f"ven_s en_s_in 0 pwl(0 0 {t_on:.6g} 0 {t_on + 20e-12:.6g} {vdd:.6g})",
+            f"vfast_s fast_s_in 0 pwl(0 0 {t_on:.6g} 0 {t_on + 20e-12:.6g} {vdd:.6g} {t_off:.6g} {vdd:.6g} "
+            f"{t_off + 20e-12:.6g} 0)"] + lines
+    vecs = ["v(vreg_s)", "v(vdd_s)", "v(en_s)", f"v({ring})"]
+    if op_copies:
+        rails = {"c": f"vs_c vdd_c 0 dc {vdd:.6g}",
+                 "l": f"vs_l vdd_l 0 pwl(0 {vdd:.6g} {T_P:.6g} {vdd:.6g} {T_P + T_RAMP:.6g} {vdd + DV_LINE:.6g})",
+                 "r": f"vs_r vdd_r 0 dc {vdd:.6g} sin({vdd:.6g} {A_RIP:.6g} {F_RIP:.6g} {T_P:.6g} 0 0)"}
+        body.append(f"* en's input of copies c, l and r: DC at the corner's vdd\nven_on en_on 0 dc {vdd:.6g}")
+        for tag in OP_COPIES:
+            lines, ring = copy_lines(f"_{tag}", standin, "en_on", "0", kick=True)
+            body += [f"* copy {tag}", rails[tag]] + lines
+            vecs += [f"v(vreg_{tag})", f"v(vdd_{tag})"]
+            if tag == "c":
+                vecs += [f"v({ring})", "i(vamr_c)", "i(vaml_c)"]
+    return f"""* sfreg bench: the start{", and three copies from the operating point with the regulator on" if op_copies else ""} (written by benches/sfreg.py)
+.include {hdr}
+.include {cells}
+.include {kit}
+{f".include {standin}" if standin else ""}
+{chr(10).join(body)}
+.save {' '.join(vecs)}
+""" + control("sfreg_tran" if op_copies else "sfreg_start", t_end, vecs)
+
+
+def increasing(w, names):
+    """The waveforms with ngspice's repeated time points (at a breakpoint) dropped."""
+    t = w["time"]
+    keep = np.concatenate([[True], np.diff(t) > 0])
+    return t[keep], {n: w[n][keep] for n in names}
+
+
+def start_time(t, vreg, en, vdd, final, hold):
+    """start_us: en's rise at the pin (vdd/2) to the last time the SMOOTH mean of vreg lies outside
+    SETTLE_BAND of `final`. None when the mean is outside within the run's last `hold` (not shown
+    settled). Raises when en never rises."""
+    t_en = float(measure.crossings(t, en, measure.half_supply(vdd, t), "rise")[0])
+    grid = np.arange(t_en, t[-1] - SMOOTH / 2, SMOOTH / 10)
+    cum = np.concatenate([[0], np.cumsum(np.diff(t) * (vreg[1:] + vreg[:-1]) / 2)])
+    smooth = (np.interp(grid + SMOOTH / 2, t, cum) - np.interp(grid - SMOOTH / 2, t, cum)) / SMOOTH
+    outside = np.flatnonzero(np.abs(smooth - final) > SETTLE_BAND * final)
+    if outside.size == 0:
+        raise ValueError("vreg is inside the band from en's rise on: no start to time")
+    if grid[outside[-1]] > t[-1] - hold:
+        return None
+    return (grid[outside[-1]] - t_en) * 1e6
 
 
 def main():
@@ -265,53 +356,52 @@ def main():
         standin.write_text(STANDIN_RING)
         print("sfreg bench: no dco in the netlist; the stand-in ring is the load", file=sys.stderr)
     kit = spice.kit_cells(folder, ["BUFx2_ASAP7_75t_L"])
-    spice.run(deck(hdr, cells, kit, standin, vdd), folder, "sfreg_tran", stop_time=T_END, timeout=3000)
-    w = spice.read_wrdata(folder / "sfreg_tran.txt")
-    t = w["time"]
-    vreg, vrail, en = w["v(vreg)"], w["v(vdd)"], w["v(en)"]
-    ring = w["v(xload.a)"] if standin else w["v(p0)"]
-    # ngspice can repeat a time point at a breakpoint: keep strictly increasing samples
-    keep = np.concatenate([[True], np.diff(t) > 0])
-    t, vreg, vrail, en, ring = t[keep], vreg[keep], vrail[keep], en[keep], ring[keep]
-    i_reg, i_load = w["i(vamr)"][keep], w["i(vaml)"][keep]     # both flow + to - through the ammeter
 
-    # settled values, before the line step
-    a0, a1 = T_STEP - 80e-9, T_STEP
-    vreg_v = window_mean(t, vreg, a0, a1)
-    iload = window_mean(t, i_load, a0, a1)
-    power = window_mean(t, i_reg * vrail, a0, a1)
-    # the ring must be running: its node crosses vreg/2 (R8) all through the ripple window
-    m = t >= a0
-    edges = measure.crossings(t[m], ring[m], measure.half_supply(vreg[m], t[m]), "rise", min_count=100)
-    if edges[-1] < T_END - 2e-9 or np.diff(edges).max() > 3 * np.median(np.diff(edges)):
-        raise spice.SpiceError("the ring stopped or skipped during the run")
-    f_ring = measure.frequency(edges[edges >= T_RIP])
+    # one run as long as the longer of copy s's start and the op copies' window needs: the op copies
+    # set it (the start copy rides along at no cost in iterations)
+    t_end = max(T_EN + T_FAST + START_HOLD, T_W + FIT_CYCLES / F_RIP)
+    spice.run(deck(hdr, cells, kit, standin, vdd, t_end), folder, "sfreg_tran", stop_time=t_end, timeout=3000)
+    w_all = spice.read_wrdata(folder / "sfreg_tran.txt")
 
-    # start-up: en's rise at the pin (vdd/2), then the last time the 1 ns mean of vreg leaves +/-1 %
-    t_en = float(measure.crossings(t, en, measure.half_supply(vrail[t < a1], t[t < a1]), "rise")[0])
-    grid = np.arange(t_en, a1, SMOOTH / 10)
-    cum = np.concatenate([[0], np.cumsum(np.diff(t) * (vreg[1:] + vreg[:-1]) / 2)])
-    smooth = (np.interp(grid + SMOOTH / 2, t, cum) - np.interp(grid - SMOOTH / 2, t, cum)) / SMOOTH
-    outside = np.flatnonzero(np.abs(smooth - vreg_v) > SETTLE_BAND * vreg_v)
-    if outside.size == 0 or grid[outside[-1]] > a0:
-        raise spice.SpiceError(f"vreg not settled within 1 % before {a0 * 1e6:.2f} us")
-    start_us = (grid[outside[-1]] - t_en) * 1e6
-
-    # line regulation: slow step of the rail
-    b0, b1 = T_RIP - 100e-9, T_RIP
-    dv_reg = window_mean(t, vreg, b0, b1) - vreg_v
-    dv_rail = window_mean(t, vrail, b0, b1) - window_mean(t, vrail, a0, a1)
+    # copies c, l, r: copy c's settled figures, the line step and the ripple as differences from copy c
+    ring = "v(xload_c.a)" if standin else "v(p0_c)"
+    t, w = increasing(w_all, [n for n in w_all if n != "time"])
+    a0, a1 = T_W, T_W + FIT_CYCLES / F_RIP
+    vreg_v = window_mean(t, w["v(vreg_c)"], a0, a1)
+    iload = window_mean(t, w["i(vaml_c)"], a0, a1)            # both flow + to - through the ammeter
+    power = window_mean(t, w["i(vamr_c)"] * w["v(vdd_c)"], a0, a1)
+    # the ring must be running: its node crosses vreg/2 (R8) all through the window
+    m = (t >= a0) & (t <= a1)
+    edges = measure.crossings(t[m], w[ring][m], measure.half_supply(w["v(vreg_c)"][m], t[m]), "rise",
+                              min_count=20)
+    if edges[-1] < a1 - 2e-9 or np.diff(edges).max() > 3 * np.median(np.diff(edges)):
+        raise spice.SpiceError("copy c's ring stopped or skipped in the window")
+    f_ring = measure.frequency(edges)
+    dv_reg = window_mean(t, w["v(vreg_l)"] - w["v(vreg_c)"], a0, a1)
+    dv_rail = window_mean(t, w["v(vdd_l)"] - w["v(vdd_c)"], a0, a1)
     line_reg = dv_reg / dv_rail
-
-    # ripple transfer at 100 MHz, whole cycles of the sine
-    m = t >= T_RIP + 50e-9
-    a_vdd, _ = measure.sine_fit(t[m], vrail[m], F_RIP)
-    a_reg, _ = measure.sine_fit(t[m], vreg[m], F_RIP)
+    x_reg, x_rail = (w["v(vreg_r)"] - w["v(vreg_c)"])[m], (w["v(vdd_r)"] - w["v(vdd_c)"])[m]
+    a_vdd, _ = measure.sine_fit(t[m], x_rail, F_RIP)
+    a_reg, _ = measure.sine_fit(t[m], x_reg, F_RIP)
     ripple_db = 20 * math.log10(a_reg / a_vdd)
-    check_db = 20 * math.log10(fit_tone(t[m], vreg[m], F_RIP) / fit_tone(t[m], vrail[m], F_RIP))
+    check_db = 20 * math.log10(fit_tone(t[m], x_reg, F_RIP) / fit_tone(t[m], x_rail, F_RIP))
     if abs(check_db - ripple_db) > 1.0:
         raise spice.SpiceError(f"ripple fit with and without drift differ ({ripple_db:.1f} / {check_db:.1f} dB): "
                                "vreg is not settled in the fitted window")
+
+    # copy s: the start, against copy c's settled vreg (the same corner, load and code)
+    s = {k: w[k] for k in ("v(vreg_s)", "v(en_s)", "v(vdd_s)")}
+    start_us = start_time(t, s["v(vreg_s)"], s["v(en_s)"], s["v(vdd_s)"], vreg_v, START_HOLD)
+    if start_us is None:
+        t_long = T_EN + START_BOUND + START_HOLD
+        spice.run(deck(hdr, cells, kit, standin, vdd, t_long, op_copies=False), folder, "sfreg_start",
+                  stop_time=t_long, timeout=3000)
+        t, s = increasing(spice.read_wrdata(folder / "sfreg_start.txt"), ["v(vreg_s)", "v(en_s)", "v(vdd_s)"])
+        start_us = start_time(t, s["v(vreg_s)"], s["v(en_s)"], s["v(vdd_s)"], vreg_v, START_HOLD)
+        if start_us is None:
+            raise spice.SpiceError(f"vreg not within 1 % of its final value ({vreg_v:.4f} V) "
+                                   f"{START_BOUND * 1e6:g} us after en")
+    vreg_end = window_mean(t, s["v(vreg_s)"], t[-1] - START_HOLD, t[-1])
 
     print(f"ripple_db = {ripple_db:.2f}")
     print(f"start_us = {start_us:.4f}")
@@ -327,7 +417,9 @@ def main():
         print(f"{k} = {v:.6g}")
     diff = ss["tf_db_100m"] - ripple_db
     print(f"ac_minus_tran_db = {diff:.3f}")
-    print(f"vreg_creep_mv = {(vreg_v - ss['vreg_dc_v']) * 1e3:.3f}")
+    print(f"vreg_creep_mv = {(vreg_end - vreg_v) * 1e3:.3f}")
+    print(f"op_vs_dc_mv = {(vreg_v - ss['vreg_dc_v']) * 1e3:.3f}")
+    print(spice.iteration_line())
     if abs(diff) > 3.0:
         raise spice.SpiceError(f"ac transfer at 100 MHz ({ss['tf_db_100m']:.1f} dB) and the transient's "
                                f"({ripple_db:.1f} dB) differ by more than 3 dB")

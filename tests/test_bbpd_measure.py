@@ -35,3 +35,17 @@ def test_flip_point_of_an_inverted_detector_is_the_same_point():
 def test_flip_point_refuses_a_staircase_without_one_flip(dec):
     with pytest.raises(ValueError):
         bbpd.flip_point(dec, DELTAS)
+
+
+def test_flip_index_is_the_first_cycle_of_the_final_decision():
+    dec = (DELTAS > 1.2e-12).astype(int)             # decides late from index 8 (+2 ps) on
+    assert bbpd.flip_index(dec) == 8
+    assert bbpd.flip_index(1 - dec) == 8              # the same index for an inverted sense
+    dec = (DELTAS > -5.5e-12).astype(int)            # flips after the first level
+    assert bbpd.flip_index(dec) == 1
+
+
+@pytest.mark.parametrize("dec", [np.zeros(13, int), np.array([0, 1, 0, 1, 1, 1, 1, 1, 1, 1, 1, 1, 1])])
+def test_flip_index_refuses_what_flip_point_refuses(dec):
+    with pytest.raises(ValueError):
+        bbpd.flip_index(dec)
