@@ -13,63 +13,64 @@ in docs/runs/loop-whole.md): over the 30-minute line, so this bench runs the spl
 the whole run is `make loop-whole` (this script with --whole), recorded by hand.
 
 Runs, each in this bench's run folder, one ngspice thread each (at most three at once); each figure
-names its run:
-  model   the model bench's characterisation at the corner (benches/model.py, its own runs in the
-          subfolder model/, two at a time, without its noise runs and its regulator start: the step
-          runs are noiseless, hold vdd and start from preset codes): the DCO law, regulator, detector
-          and divider fitted, and the fine curve (fine 0 to 127 in steps of 16) at the band nearest
-          N x fref. The band search and calibration are the model's (R17).
-  start   transistors, beside the characterisation as soon as its law runs' first fit gives the band
-          nearest N x fref and its code there: from the operating point with the regulator on and
-          that code held, the ring's own start; its last state, written by wrnodev, is the preset
-          voltages of every later transistor run, and its last two 20 ns windows give the frequency
-          at the code at this bench's time step.
-  hold    transistors: from the start state, a code held for 80 ns, then the code above it for 60 ns;
-          the first code is where the fine curve, scaled onto run start's frequency, meets N x fref
-          (in the band that the model's law, moved onto run start, picks by the logic's rule);
-          each code's last two 20 ns windows give its frequency (R13: settled when they agree
-          within Ki_lo x LSB a cycle) and the two give the local LSB; another hold run follows
-          only when N x fref lies more than 4 codes outside them. The integral's fraction is set
-          from the last one.
+names its run. Cost is counted (R23): the bench prints `iterations`, ngspice's transient iterations
+summed over every run below, which a row bounds. The band search and calibration are the model
+bench's (R17); this bench measures only what its preset and the model's step run need:
+  ends    the model bench's DCO deck (sfreg, dco, three obufs), band 0 fine 0 and band 63 fine 127 from
+          the regulator's operating point, as the model bench's probe reads them, with the ring's
+          current: the period model (1/f linear in the switched capacitance) plans the code nearest
+          N x fref by the logic's rule (fine code nearest mid-scale), and the model's law starts there.
+  start   transistors, controls held: from the operating point with the regulator on and the ring
+          kicked, the planned code less or plus 16 held for 100 ns while vreg settles, then the planned
+          code for 20 ns, at 2.5 ps; the two plan the hold run's code (the local LSB over 16 codes).
+  hold    transistors: from the previous run's state, a code held for 40 ns, then the code above it for
+          30 ns, at the loop's step (1.25 ps); each code's last two 10 ns windows give its frequency
+          (R13: settled when they agree within Ki_lo x LSB a cycle) and the two give the local LSB;
+          another hold run follows only when N x fref lies more than 4 codes outside them or the
+          windows disagree (at most three). The integral's fraction is set from the last one.
   pushing the ring alone at the code (model/isf.py's static deck): R14's pushing; beside the probe.
   probe   transistors: the preset writes and the jump, to fb's first rising edge after the divider's
           release. Its time, against the reference edge it meets, is the phase error at the start of
           tracking; the split's transistor runs cancel it by delaying the reference in the first
           cycle after the jump (a smooth shift at the sine's trough, far from its zero crossings), so
           they start in lock. The settling run's divider model is fitted to it.
-  split path (default): settle, ten and step side by side, each from the preset state:
+  split path (default): settle, lock and step side by side, each from the preset state:
   settle  (a) the settling run: DCO, regulator, output buffer and dividers behavioural
-          (model/split_blocks.sp), fitted at the corner from start, band and probe; refrx, bbpd, the
-          control buffers as transistors; the logic co-simulated. From the preset codes and the
+          (model/split_blocks.sp), fitted at the corner from runs hold, pushing and probe; refrx, bbpd,
+          the control buffers as transistors; the logic co-simulated. From the preset codes and the
           probe's phase error: the high gear for HI_LEN cycles, the final gear for LO_CYCLES.
-  ten     (b) transistors, started in lock in the high gear, ten reference cycles: the count of DCO
-          cycles in each fb cycle, and the sign of the correction.
-  step    (c) transistors, started in lock in the final gear, 68 reference cycles with a 20 ps
-          reference phase step after cycle 36: cycles 21 to 36 give the lock window (R12), the spur and
-          the power (cycles 1 to 20 hold the start's transient, the first 4 printed), the rest the
-          step response that the model must match (written to step.csv in the run folder).
+  lock    (b) transistors, started in lock in the final gear, 32 reference cycles: its last 16 are the
+          lock window (R12), the spur and the power, and their first ten show the count of DCO cycles
+          in each fb cycle and, over the window, the sign of the correction (R10's ten cycles).
+  step    (c) run lock's twin, with a 20 ps reference phase step after cycle 14: the response is the
+          twins' difference over the 16 cycles after it (written to step.csv with both runs' errors).
   whole path (--whole): one transistor run from the preset codes: the high gear for HI_LEN cycles, the
           final gear for LO_CYCLES, then the 20 ps step and STEP_AFTER cycles. Timed (loop_wall_s).
+  model   the real-number model (model/rnm.py around the logic) from the same preset, its twins alike
+          with and without the step; its law from run ends moved onto run hold's frequency and LSB,
+          its regulator from an .ac of sfreg at the corner, its divider delay and detector (balance
+          point and decision time) read in run lock; noiseless, vdd held (step_err_pct).
 
 Figures (printed as `name = number`):
   locked        split: 1 when run settle's measured fb-to-ref edge times settle (the phase error's
                 peak-to-peak over its last 64 reference cycles within 3 x the bang-bang limit cycle, no
-                slip in the final gear) and the logic's lock flag agrees, run ten counts N in every fb
-                cycle and corrects with the right sign, run step holds lock over the 16 cycles just
-                before the step (R12: both decisions, up 8 +/- 3 of 16, no slip, peak-to-peak within 3 x the
+                slip in the final gear) and the logic's lock flag agrees, run lock's ten cycles count N in
+                every fb cycle and its window corrects with the right sign, run lock holds lock over its
+                last 16 cycles (R12: both decisions, up 8 +/- 3 of 16, no slip, peak-to-peak within 3 x the
                 limit cycle), and the preset state settled (R13); else 0.
                 whole: the same test on the whole run's last 64 cycles before the step.
   whole         0 for the split, 1 for the whole run.
   spur_dbc      reference spur at `out`, from the TIE of out's rising edges over the reference cycles of
-                a locked window (narrow-band PM): run step's cycles 21 to 36, or the whole run's last 8
+                a locked window (narrow-band PM): run lock's cycles 17 to 32, or the whole run's last 8
                 before the step; from an unlocked window it is printed as spur_unlocked_dbc only.
   power_mw      power from vdd (every block and the control buffers) over the same cycles.
-  step_*        the 20 ps phase-step response (run step), and step_err_pct: the model's response (fitted
-                at the corner, its law moved onto the frequency and LSB the last hold run measured) from the same preset
-                through the same step, against the transistors': the mean absolute difference of
-                4-cycle block means over the cycles after the step, in % of the step (model_agreement).
-  preset_settled  1 when run start's two frequency windows agree within Ki_lo x LSB a cycle (R13);
-                locked needs it.
+  step_*        the 20 ps phase-step response (runs step and lock), and step_err_pct: the model's response
+                (its twins) from the same preset through the same step, against the transistors': the mean
+                absolute difference of 4-cycle block means over the cycles after the step, in % of the
+                step (model_agreement).
+  preset_settled  1 when the last hold run's two frequency windows at each code agree within Ki_lo x LSB
+                a cycle (R13); locked needs it.
+  iterations    ngspice's transient iterations over every run of the bench (row loop_iterations).
   and diagnostics: preset codes, the fine law, the probe's phase error, settling, wall times.
 Exit non-zero when any simulation fails or any figure can't be read.
 """
@@ -102,48 +103,51 @@ TMAX_LOOP = 1.25e-12         # cycle): 5 and 4 ps stalled at refin on ASAP7, and
                              # 2.5 MHz (1.5 LSB at tt) below a 1.25 ps run of the same deck, so a code
                              # measured at one step is off by more than Kp_lo in a run at another
                              # (docs/failures.md); 1.25 ps ran at 6.3 ms of ngspice a point at tt
-T_START = 160e-9             # whole reference cycles, so the reference's phase at the start state's
-                             # end is its phase at time 0; the regulator starts from its operating
-                             # point (the gate filter there at once), and after the ring starts, the
-                             # follower's Cgd step into the 36 pF filter decays with its 50 ns
-                             # (72 ns at ss) time constant: at ss vreg was within 0.1 mV of its
-                             # 240 ns value from 110 ns on; 120 ns failed VREG_SETTLED at ss (0.4108
-                             # then 0.4087 V in the windows 40 ns apart, loop bench run of 2026-12-23)
 T_FIRST = 2e-9               # ref's first rising edge, at the sine's first falling zero crossing: the
                              # sine starts at 0, its mean, so the operating point charges refrx's
                              # input capacitor to its running value (started at 0.42 V, refrx's
                              # output stuck high for hundreds of ns while the 1 Mohm bias recovered)
 SHIFT_TAU = 0.1e-9           # time constant of the reference's phase shifts (alignment, step), at
                              # the sine's trough: within +/- 0.3 ns of it the sine stays below -0.5 V
-T_PRE = 100e-9               # the start's first part, run on its own at TMAX_PRE: the regulator's and
-TMAX_PRE = 2.5e-12           # the ring's start-up, where nothing is read but vreg's creep (2.5 ps reads
-                             # the ring 2.5 MHz low, above); the last T_START - T_PRE (60 ns) runs from
-                             # its state at TMAX_START, and every figure of the start is read there. Half
-                             # the points of 1.25 ps: the start took 2123 s of ngspice at tt in CI's load
-                             # (2026-12-23), on the loop's critical path. Whole reference cycles (25).
-                             # With the ring kicked at the operating point (start_run) the gate filter
-                             # starts from another point: at ss vreg rose from 0.4017 V to 0.40898 V by
-                             # 100 ns and held it to 160 ns (0.40854 V unkicked), its two windows 0.7 kHz
-                             # apart (1.1 MHz unkicked); 572 s of ngspice in all against 906 s (by hand,
-                             # 2026-12-23); vreg was continuous across the change of step
-VREG_SETTLED = 0.5e-3        # vreg may move at most this much over the start run's last 40 ns
-PRESET_WIN = 20e-9           # R13: the start and hold runs' two frequency windows at their end (5 reference
-                             # cycles each; the integral follows Ki_lo x LSB a cycle, 93 kHz over 5 at tt)
-T_HOLD = 80e-9               # the hold run at the moved code: the model's law read the loop deck's ring
-                             # 0.65 % fast at tt and ff (17 and 30 codes), vreg 1.1 mV apart at tt
-T_NEXT = 60e-9               # then one code up: after a code step the ring's frequency settles with the
+T_PRE = 100e-9               # run start: the first code from the operating point (the ring kicked, the
+                             # regulator on), where vreg settles after the ring starts: at ss vreg rose
+                             # from 0.4017 to 0.40898 V by 100 ns and held it to 160 ns (loop bench,
+                             # 2026-12-23); whole reference cycles (25)
+T_PRE2 = 20e-9               # then the planned code: 10 ns for the code step, 10 ns read
+TMAX_PRE = 2.5e-12           # run start's step: nothing of it is used at the loop's step but its state
+                             # and vreg; its two codes plan the hold run's code (2.5 ps reads the ring
+                             # about 2.5 MHz low, which the hold run, at TMAX_START, measures again).
+                             # 20 ns of the held deck: 8529 points and 30201 iterations at 2.5 ps (cap
+                             # bound), so the first 100 ns cost 150k iterations (tt, 2026-12-23)
+START_DL = 16                # run start's first code lies 16 codes from the planned one: the local LSB
+                             # over 16 codes, at the step, plans the hold run's code
+BAND_CODES = 99              # planning only: a band step in fine codes (fine range 1.28 band steps of
+                             # 127 codes); run hold measures where N x fref lies
+VREG_SETTLED = 0.5e-3        # vreg may move at most this much over run start's first code's last 40 ns
+PRESET_WIN = 10e-9           # R13: the hold run's two frequency windows at the end of each code: 40 ring
+                             # cycles each, read to about 20 kHz (edges interpolated to about 0.05 ps),
+                             # against Ki_lo x LSB a cycle over the 2.5 cycles between their centres
+                             # (46 kHz at tt, 21 kHz at ff)
+T_HOLD = 40e-9               # the hold run's code: 20 ns for the move from run start's planned code (a
+                             # few codes, and TMAX_PRE to TMAX_START), then the two windows
+T_NEXT = 32e-9               # then one code up: after a code step the ring's frequency settles with the
                              # regulator's time constant (8 ns at ff: a 3.4-code jump still read 2.4 ps
-                             # a cycle off 4 ns after it), so 20 ns of settling before the two windows
-HOLD_RUNS = 3                # at most this many hold runs move the measured code onto the preset's
+                             # a cycle off 4 ns after it), so 12 ns for one code before the two windows.
+                             # T_HOLD + T_NEXT is whole reference cycles (18), so the reference's phase
+                             # at the hold's end state is its phase at time 0 in the runs that start
+                             # there: with 70 ns (17.5 cycles) refrx's input coupling, charged at the
+                             # opposite phase, moved ref's edges by up to 10 ps over the first 16
+                             # compares (loop bench at tt, 2026-12-23)
+HOLD_RUNS = 3                # at most this many hold runs move the measured code onto the preset's, or
+                             # hold it until its two windows agree (R13)
 HOLD_REACH = (-4.0, 5.0)     # a preset x is taken from codes c and c + 1 measured when c - 4 <= x < c + 5:
                              # interpolated between them or extrapolated at most 4 codes. The local LSB
                              # is nearly uniform: 3.417 and 3.337 MHz at fine 114 and 94 (ss), 0.725 and
                              # 0.717 MHz at 32 and 28 across the bit-5 carry (ff), hold runs of the loop
                              # bench in the clean-clone CI run of 2026-12-22; so 4 codes out the preset
-                             # is off by under 0.1 LSB, against Kp_lo = 3 LSB (with a quarter code, ff
-                             # and ss needed a second hold run, 13 minutes each)
+                             # is off by under 0.1 LSB, against Kp_lo = 3 LSB
 HI_LEN = 128                 # the high gear's length as the logic ships it (rtl D_HI_LEN, checked
-                             # below), written so that every run makes the same four writes; with 64
+                             # below), written so that every run makes the same writes; with 64
                              # written, a start 255 ps off at ff left the integral mid-swing at the
                              # gear change and the final gear walked to -160 ps (split settle at ff)
 LOCK_CYCLES = 64             # the window that judges the settled phase error
@@ -152,23 +156,37 @@ STEP_AFTER = 40              # whole path: reference cycles after the step
 LO_CYCLES = 216              # final-gear cycles before the step: the lock detector's first window
                              # holds the gear change's transient, so its flag rises after the third
                              # 64-cycle window (cycle 192 of the final gear at tt), then 24 of margin
-TEN_CYCLES = 10              # run ten
-STEP_SKIP = 20               # run step's first compares hold the start's transient: the alignment shift
-                             # (-3.9, -5.9 and -9.0 ps at compare 1 at tt, ss, ff, 2026-12-22, from refrx's
-                             # input coupling; about 2 ps since the shift is made in two halves) and the
-                             # loop's answer to it. At ff the final gear slews 0.27 ps a cycle: after 1 ps
-                             # left at compares 2 to 4 (up, the code up 2) it ran early, down at every
-                             # compare from 6 to 21, back across zero at compare 19 (loop bench run of
-                             # 2026-12-23): a window of cycles 5 to 20 read it as unlocked. The window
-                             # starts after 20 cycles
-STEP_PRE = STEP_SKIP + 16    # run step: the lock window is the 16 cycles just before the step, so that
-                             # its up count (8 +/- 3 of 16) is not decided by chance (with 8, 4 +/- 1.5,
-                             # a locked loop's 6 of 8 read as unlocked at tt)
-STEP_CYCLES = STEP_PRE + 32  # and 32 cycles after it
+# The split's two transistor runs are twins (R10's run (c), in two runs side by side): the same deck
+# from the same preset state, started in lock in the final gear, for TWIN_CYCLES compares; `step`
+# delays the reference by STEP_PS after cycle STEP_PRE and `lock` does not. Run lock's last LOCK_WIN
+# cycles are the lock window (R12), the spur, the power and run (b)'s ten cycles (R10: ten reference
+# cycles on transistors, started in lock, with the right count and a correction of the right sign);
+# the step response is the twins' difference over the compares after the step, and the model's twins
+# are read alike. Side by side they take one run's wall time (CI's longest path) where one run of
+# window, step and response took 68 cycles (294 ns).
+TWIN_CYCLES = 32             # compares in each twin: R10's 40-cycle run less the 8 of its spur window
+LOCK_WIN = 16                # run lock's window: its last 16 cycles (17 to 32), so that its up count
+                             # (8 +/- 3 of 16) is not decided by chance (with 8, 4 +/- 1.5, a locked
+                             # loop's 6 of 8 read as unlocked at tt), 16 cycles after the jump
+STEP_PRE = 14                # run step: the step after cycle 14, where its twin is in lock (run lock's
+                             # window follows two cycles on), 16 cycles of response after it (four
+                             # blocks of step_err_pct's 4-cycle means). With the step
+                             # after cycle 8 the twins were still answering the start's transient (one
+                             # decision only at tt), so the twins' difference moved twice as fast as
+                             # the model's, which was dithering: 28 % apart (loop bench, 2026-12-23)
+STEP_SKIP = TWIN_CYCLES - LOCK_WIN   # compares before run lock's window
+STEP_CYCLES = TWIN_CYCLES
+TEN_CYCLES = 10              # run (b)'s ten cycles: the first ten of run lock's window
 SPUR_CYCLES = 8
 LATENCY_CYCLES = 1           # ref edge to code change: the logic samples up on ref's falling edge and
                              # moves the code on the next rising edge (rtl/pll_ctrl.sv, header)
 BRIDGE = "10p"
+TMAX_SETTLE = 2.5e-12        # run settle's step: its ring and dividers are behavioural (a frequency, a
+                             # phase; fb's edges from a tanh about 15 ps wide, 6 steps across), so no
+                             # 4 GHz waveform sets it; 800 steps a reference cycle for refrx and the
+                             # detector. 1.25 ps took 2.31 million iterations for its 1391 ns at tt,
+                             # 2.5 ps half that (100 ns: 84941 against 165481); 5 ps stopped on
+                             # "Timestep too small" at a reference edge (gear, 10 ns; trap, 2.1 ns)
 
 
 class BenchError(RuntimeError):
@@ -527,47 +545,75 @@ def step_err_pct(r_tr, r_model, block=4):
 
 # --- runs --------------------------------------------------------------------------------------
 
-def start_run(folder, files, vdd, band, fine):
-    """The preset state: from the operating point with the regulator on (en = 1, fast = 0; the ring
-    leaves its metastable point by itself in its first cycles) and the code (band, fine) held from the
-    operating point on (the model's calibration at the corner), the divider in reset. The regulator's
-    start-up itself is the sfreg bench's and the model's (R17). Its end state is every later transistor
-    run's start. Two runs: start_pre, the first T_PRE at TMAX_PRE, then start from its state. Returns the state, vreg, the frequency at loc in two windows of PRESET_WIN at its
-    end (R13: the preset holds only when they agree within Ki_lo x LSB a cycle, judged by the caller),
-    and its vreg trace (time, v)."""
+def start_run(folder, files, vdd, band, fine, fine_first):
+    """The preset state: from the operating point with the regulator on (en = 1, fast = 0) and the ring
+    kicked out of its metastable point, the code (band, fine_first) held for T_PRE while vreg settles,
+    then the planned code (band, fine) for T_PRE2, the divider in reset, at TMAX_PRE. The regulator's
+    start-up itself is the sfreg bench's and the model's (R17). Its end state is the hold run's start.
+    Returns the state, vreg at its end, the frequency at loc over the last 10 ns of each code, and its
+    vreg trace (time, v). Raises when vreg still moves by more than VREG_SETTLED over the first code's
+    last 40 ns."""
     vectors = ["v(loc)", "v(vreg)", "v(vdd)"]
-    body = top(f"{vdd}", ref_source()) + held_controls([], [], vdd, first=(band, fine))
-    # the first T_PRE at the coarser step (nothing of it is read but vreg's creep), then the rest from
-    # its state at TMAX_START: the code and the regulator's controls are the same in both
+    t_end = T_PRE + T_PRE2
+    body = top(f"{vdd}", ref_source()) + held_controls([(band, fine)], [T_PRE], vdd, first=(band, fine_first))
     # the ring kicked out of its metastable operating point (p0 held at 0 for it): at TMAX_PRE it left
-    # that point by itself only after about 45 ns at ss, 8 ns at TMAX_START, and vreg's settling with it
+    # that point by itself only after about 45 ns at ss, and vreg's settling with it
     kick = ".ic v(xtop.p0)=0\n"
-    spice.run(head("start_pre", files) + body + kick + tail("start_pre", T_PRE, TMAX_PRE, vectors), folder,
-              "start_pre", stop_time=T_PRE, timeout=3000)
-    pre_state = Path(folder) / "start_pre_state.ic"
-    if not pre_state.is_file():
-        raise BenchError("start_pre: ngspice wrote no state file")
-    d0 = load(folder, "start_pre")
-    t_end = T_START - T_PRE
-    deck = head("start", files) + body + f".include {pre_state}\n" + tail("start", t_end, TMAX_START, vectors)
-    spice.run(deck, folder, "start", stop_time=t_end, timeout=3000)
-    d = load(folder, "start")
-    t = d["time"]
-    late_w, early_w = t >= t_end - 10e-9, (t >= t_end - 50e-9) & (t <= t_end - 40e-9)
-    if late_w.sum() < 10 or early_w.sum() < 10:
-        raise BenchError(f"start: too few samples to judge vreg's settling (run of {t_end:g} s after {T_PRE:g} s)")
-    late = float(np.mean(d["v(vreg)"][late_w]))
-    early = float(np.mean(d["v(vreg)"][early_w]))
-    if abs(late - early) > VREG_SETTLED:
-        raise BenchError(f"start: vreg still moving at {T_START:g} s ({early:.4f} -> {late:.4f} V)")
+    spice.run(head("start", files) + body + kick + tail("start", t_end, TMAX_PRE, vectors), folder, "start",
+              stop_time=t_end, timeout=3000)
     state = Path(folder) / "start_state.ic"
     if not state.is_file():
         raise BenchError("start: ngspice wrote no state file")
-    f_a, f_b = end_windows(d, t_end, f"start, band {band} fine {fine}")
-    # vreg on one time axis from the start's operating point (for the creep's fit)
-    t_all = np.concatenate([d0["time"], d0["time"][-1] + t])
-    v_all = np.concatenate([d0["v(vreg)"], d["v(vreg)"]])
-    return state, late, f_a, f_b, (t_all, v_all)
+    d = load(folder, "start")
+    t = d["time"]
+    late_w, early_w = (t >= T_PRE - 10e-9) & (t <= T_PRE), (t >= T_PRE - 50e-9) & (t <= T_PRE - 40e-9)
+    if late_w.sum() < 10 or early_w.sum() < 10:
+        raise BenchError("start: too few samples to judge vreg's settling")
+    late = float(np.mean(d["v(vreg)"][late_w]))
+    early = float(np.mean(d["v(vreg)"][early_w]))
+    if abs(late - early) > VREG_SETTLED:
+        raise BenchError(f"start: vreg still moving at {T_PRE:g} s ({early:.4f} -> {late:.4f} V)")
+    f_first = freq_at_loc(d, T_PRE - 10e-9, T_PRE, f"start, band {band} fine {fine_first}")
+    f_code = freq_at_loc(d, t_end - 10e-9, t_end, f"start, band {band} fine {fine}")
+    vreg = float(np.mean(d["v(vreg)"][window(d, t_end - 10e-9, t_end)]))
+    return state, vreg, f_first, f_code, (t, d["v(vreg)"])
+
+
+def period_plan(period, f_target, bands=64, fines=128):
+    """Planning only: the band and fractional fine code at which `period` (a function of (band, fine),
+    model.period_model's: 1/f linear in the switched capacitance between two measured codes) gives
+    f_target, by the logic's rule: of the bands whose fine range holds it, the one whose code is
+    nearest mid-scale. ValueError when no band's range holds it or the period does not fall with the
+    code (higher code, higher frequency)."""
+    best = None
+    ks = np.arange(fines)
+    for b in range(bands):
+        f = np.array([1.0 / period((b, int(k))) for k in ks])
+        if not np.all(np.isfinite(f)) or not np.all(np.diff(f) > 0):
+            raise ValueError(f"period plan: the frequency does not rise with the fine code in band {b}")
+        if f[0] <= f_target <= f[-1]:
+            x = float(np.interp(f_target, f, ks))
+            if best is None or abs(x - (fines // 2)) < abs(best[1] - (fines // 2)):
+                best = (b, x)
+    if best is None:
+        raise ValueError(f"period plan: no band's fine range holds {f_target / 1e9:.4f} GHz")
+    return best
+
+
+def plan_hold_code(band, fine, f_code, lsb, f_target, band_codes=BAND_CODES, bands=64, fines=128):
+    """The hold run's first code from run start: x = fine + (f_target - f_code) / lsb in `band`; where x
+    lies more than half a band step from mid-scale, the next band (the logic's rule: the code nearest
+    mid-scale) with x moved by band_codes, planning only. Returns (band, code) with code in 0..126 (its
+    code above exists). ValueError for a non-positive LSB or non-finite input."""
+    if not (np.isfinite(f_code) and np.isfinite(lsb) and np.isfinite(f_target)) or lsb <= 0:
+        raise ValueError(f"hold plan: LSB {lsb!r} must be positive and frequencies finite")
+    x = fine + (f_target - f_code) / lsb
+    mid = fines // 2
+    while x - mid > band_codes / 2 and band < bands - 1:
+        band, x = band + 1, x - band_codes
+    while mid - x > band_codes / 2 and band > 0:
+        band, x = band - 1, x + band_codes
+    return band, int(min(fines - 2, max(0, np.floor(x))))
 
 
 def end_windows(d, t_end, what):
@@ -616,43 +662,6 @@ def next_hold(fine, f_c, f_c1, f_target, reach=HOLD_REACH):
     if fine + reach[0] <= x < fine + reach[1]:
         return lsb, x, None
     return lsb, x, int(min(126, max(0, np.floor(x))))
-
-
-def curve_freq(curve, fine):
-    """The frequency at `fine` on a band's measured fine curve ({fine code: f in Hz}, the model bench's
-    fine run at its band nearest N fref), linear between measured codes. ValueError for fewer than two
-    points, a curve that does not rise with the code, non-finite values, or a code outside its span."""
-    xs = np.array(sorted(curve), float)
-    fs = np.array([curve[k] for k in sorted(curve)], float)
-    if xs.size < 2 or not np.all(np.isfinite(fs)) or not np.all(np.diff(fs) > 0):
-        raise ValueError("fine curve: at least two finite points rising with the code are needed")
-    if not (np.isfinite(fine) and xs[0] <= fine <= xs[-1]):
-        raise ValueError(f"fine curve: code {fine!r} is outside the measured {xs[0]:g}..{xs[-1]:g}")
-    return float(np.interp(fine, xs, fs))
-
-
-def curve_code(curve, k, f_target):
-    """The code x at which k x curve(x) = f_target (the curve scaled by k, the ratio of this deck's
-    frequency to the curve's at one code), linear between measured codes; None when f_target lies
-    outside the scaled curve's span. ValueError as curve_freq, and for a non-positive k."""
-    curve_freq(curve, min(curve))                    # the curve's own checks
-    if not (np.isfinite(k) and k > 0 and np.isfinite(f_target)):
-        raise ValueError(f"fine curve: scale {k!r} and target {f_target!r} must be finite, the scale positive")
-    xs = np.array(sorted(curve), float)
-    fs = k * np.array([curve[c] for c in sorted(curve)], float)
-    if not fs[0] <= f_target <= fs[-1]:
-        return None
-    return float(np.interp(f_target, fs, xs))
-
-
-def law_code(mb, params, band, f_target):
-    """The fine code (0..126) at which the model's law gives f_target in `band`, rounded down and
-    clamped: the start run's code."""
-    fines = np.arange(128)
-    f = np.asarray(mb.law_freq(params, np.full(128, band), fines), float)
-    if not np.all(np.diff(f) > 0):
-        raise ValueError(f"law code: the law does not rise with the fine code in band {band}")
-    return int(min(126, max(0, np.floor(np.interp(f_target, f, fines)))))
 
 
 def preset_settled(f_a, f_b, lsb, window=None):
@@ -719,11 +728,12 @@ def creep_trace(traces):
 
 def pushing_run(mb, folder, vreg, band, fine):
     """R14: the DCO's static pushing at the preset code and the corner: four copies of the ring at
-    vreg +/- 5 mV and their control rail +/- 20 mV (model/isf.py's static deck, 20 ns). Returns
-    d ln f / d vreg (1/V)."""
+    vreg +/- 5 mV and their control rail +/- 20 mV (model/isf.py's static deck, 20 ns), at 2.5 ps: the
+    figure is the ratio of twins at one step, 100 steps a ring cycle (1 ps, the deck's default, cost
+    60675 iterations at tt, 2026-12-23). Returns d ln f / d vreg (1/V)."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    spice.run(mb.isf.static_deck(folder, vreg, band, fine), folder, "static", 20e-9, 3600)
+    spice.run(mb.isf.static_deck(folder, vreg, band, fine, tmax=2.5e-12), folder, "static", 20e-9, 3600)
     st = mb.isf.analyse_static(mb.isf.load(folder / "static.dat"), vreg, 5e-3, 20e-3)
     f_mid = 0.5 * (st["f_vreg_plus"] + st["f_vreg_minus"])
     kv = st["dfdv_vreg_hz_per_v"] / f_mid
@@ -811,14 +821,17 @@ Adac [{' '.join('d_' + o for o in OUTS)}] [{top_nets}] dacb
 """
 
 
-def preset_writes(band, fine, high_gear, frac=0):
+def preset_writes(band, fine, high_gear, frac=0, extra=()):
     """BAND, FRAC (the integral's fraction, Q0.8: R13), FINE (which loads the integral with {FINE, FRAC}),
-    then CTRL: the jump to tracking (bit 0), in the high gear (bit 1) or the final one. The high gear's
-    length is the logic's reset value (checked above) and is not written. Every run writes the same
-    four, so the jump comes at the same reference edge."""
+    the `extra` writes (address, value), then CTRL: the jump to tracking (bit 0), in the high gear (bit 1)
+    or the final one. The high gear's length is the logic's reset value (checked above) and is not
+    written. Every run writes N_WRITES, so the jump comes at the same reference edge."""
     if not (0 <= frac <= 255 and 0 <= fine <= 127 and 0 <= band <= 63):
         raise BenchError(f"preset writes: band {band}, fine {fine}, frac {frac} out of range")
-    return [(0x2, band), (0x9, frac), (0x3, fine), (0x0, 0b11 if high_gear else 0b01)]
+    out = [(0x2, band), (0x9, frac), (0x3, fine), *extra, (0x0, 0b11 if high_gear else 0b01)]
+    if len(out) != N_WRITES:
+        raise BenchError(f"preset writes: {len(out)} writes, the bench's timing is for {N_WRITES}")
+    return out
 
 
 def preset_fraction(fine, f_code, lsb, f_target):
@@ -837,12 +850,13 @@ def preset_fraction(fine, f_code, lsb, f_target):
     return whole, frac
 
 
-T_JUMP = T_FIRST + 3 * T     # the reference edge that samples the fourth write: the jump
+N_WRITES = 4                 # register writes before the jump (preset_writes)
+T_JUMP = T_FIRST + (N_WRITES - 1) * T   # the reference edge that samples the last write: the jump
 T_HAND = T_JUMP + T / 2      # the bench hands the control nets to the logic (handover)
 
 
 def loop_run(folder, files, vdd, lib, name, writes, shifts, tstop, vectors, state=None, top_name="pll_top",
-             params=None, timeout=4 * 3600):
+             params=None, timeout=4 * 3600, tmax=TMAX_LOOP):
     """A closed-loop run: the logic from reset, the register writes from the first reference edge,
     the reference with its phase shifts. Returns the data and the wall time."""
     lines = [f"Vrs s_rstb 0 {pwl([(0, 0), (0.1e-9, 0), (0.1e-9 + EDGE, vdd)])}",
@@ -851,7 +865,7 @@ def loop_run(folder, files, vdd, lib, name, writes, shifts, tstop, vectors, stat
     if state is not None:
         lines.append(f".include {state}")
     deck = head(name, files, params) + top(f"{vdd}", ref_source(shifts), top_name) + "\n".join(lines) + "\n"
-    deck += tail(name, tstop, TMAX_LOOP, vectors, state=False)
+    deck += tail(name, tstop, tmax, vectors, state=False)
     t0 = time.time()
     spice.run(deck, folder, name, stop_time=tstop, timeout=timeout)
     wall = time.time() - t0
@@ -991,7 +1005,9 @@ def codes_at(d, at, vdd):
 
 
 def split_path(folder, files, vdd, lib, state, vreg, band, fine, lsb, law, f_meas, probe, frac=0, fine_m=None,
-               creep=None, kv=0.0):
+               creep=None, kv=0.0, extra_writes=()):
+    """R10's split: settle (a) and the twins lock and step (b and c) side by side, each from the preset
+    state. Returns the figures and run lock's data (the model's detector and divider read it)."""
     fig = {"whole": 0}
     # (a) settle: behavioural regulator, DCO and dividers; the law passes through f_meas at the measured
     # code fine_m and at vreg (where f_meas was read); R14: the regulator creeps and the DCO pushes
@@ -999,28 +1015,84 @@ def split_path(folder, files, vdd, lib, state, vreg, band, fine, lsb, law, f_mea
     beh_files = [files[0], files[1], files[2], ROOT / "model/split_blocks.sp", split_top(folder)]
     t_end = T_JUMP + MAX_TRACK_CYCLES * T + T / 4
     align = [(T_JUMP + T / 4, probe["e0"])]     # delays the reference onto fb's first edge
-    t_ten = T_JUMP + (TEN_CYCLES + 1.25) * T
-    # run step's 20 ps step after cycle STEP_PRE enters at compare STEP_PRE + 2; it stops at the last
-    # compare's ref edge (refrx's delay and the step after it) plus the T/4 and T/2 at which up and the
-    # code are read
+    # the twins stop at the last compare's ref edge (refrx's delay and the step after it) plus the T/2 at
+    # which up and the code are read; run step's step after cycle STEP_PRE enters at compare STEP_PRE + 2
+    t_twin = T_JUMP + (TWIN_CYCLES + 2) * T
     shifts = align + [(T_JUMP + (STEP_PRE + 1) * T + T / 4, STEP_PS * 1e-12)]
-    t_step = T_JUMP + (STEP_CYCLES + 2) * T
-    # the three runs are independent (each from the preset state): side by side, one thread each
+    writes = preset_writes(band, fine, False, frac, extra_writes)
     sst = split_state(folder, state)
+    vec = ["v(ref)", "v(fb)", "v(loc)", "v(vdd)"] + CONTROL_NETS
     with ThreadPoolExecutor(max_workers=3) as three:
-        f_settle = three.submit(loop_run, folder, beh_files, vdd, lib, "settle", preset_writes(band, fine, True, frac),
-                                [], t_end, ["v(ref)", "v(fb)", "v(vdd)", "v(o_lock)"] + CONTROL_NETS, state=sst,
-                                top_name="pll_top_split", params=params)
-        f_ten = three.submit(loop_run, folder, files, vdd, lib, "ten", preset_writes(band, fine, True, frac), align,
-                             t_ten, ["v(ref)", "v(fb)", "v(loc)", "v(vdd)"] + CONTROL_NETS, state=state)
-        f_step = three.submit(loop_run, folder, files, vdd, lib, "step", preset_writes(band, fine, False, frac), shifts,
-                              t_step, ["v(ref)", "v(fb)", "v(out)", "v(vdd)", "i(Vdd)"] + CONTROL_NETS, state=state)
-        runs = {"settle": f_settle.result(), "ten": f_ten.result(), "step": f_step.result()}
-    return judge_split(folder, runs, vdd, fine, frac, lsb, params, t_end, fig)
+        f_settle = three.submit(loop_run, folder, beh_files, vdd, lib, "settle",
+                                preset_writes(band, fine, True, frac, extra_writes), [], t_end,
+                                ["v(ref)", "v(fb)", "v(vdd)", "v(o_lock)"] + CONTROL_NETS, state=sst,
+                                top_name="pll_top_split", params=params, tmax=TMAX_SETTLE)
+        f_lock = three.submit(loop_run, folder, files, vdd, lib, "lock", writes, align, t_twin,
+                              vec + ["v(out)", "i(Vdd)"], state=state)
+        f_step = three.submit(loop_run, folder, files, vdd, lib, "step", writes, shifts, t_twin, vec, state=state)
+        runs = {"settle": f_settle.result(), "lock": f_lock.result(), "step": f_step.result()}
+    return judge_split(folder, runs, vdd, fine, frac, lsb, params, t_end, fig), runs["lock"][0]
+
+
+def twin_response(e_step, e_twin, k_step, size):
+    """The response to a reference phase step of `size` (s; positive = the reference delayed, so fb
+    reads early) from twin runs alike but for the step entering at compare index k_step: (e_step -
+    e_twin) / size from k_step on (near -1 at the step, towards 0 as the loop pulls back), the cycles
+    until it first comes within half a step of 0 (-1: never), and its mean over the last quarter.
+    ValueError when the twins differ before the step by more than a tenth of it (not twins), the step
+    did not move the error by about -1, or for too short or non-finite input."""
+    a, b = np.asarray(e_step, float), np.asarray(e_twin, float)
+    if size == 0 or not np.isfinite(size):
+        raise ValueError("twin response: the step size must be finite and not zero")
+    if a.shape != b.shape or a.ndim != 1 or not (np.all(np.isfinite(a)) and np.all(np.isfinite(b))):
+        raise ValueError("twin response: two finite series of one length are needed")
+    if k_step < 1 or len(a) < k_step + 4:
+        raise ValueError("twin response: too few compares before or after the step")
+    if np.max(np.abs(a[:k_step] - b[:k_step])) > 0.1 * abs(size):
+        raise ValueError(f"twin response: the runs differ by {np.max(np.abs(a[:k_step] - b[:k_step])) * 1e12:.3f} ps "
+                         "before the step: not twins")
+    rel = (a[k_step:] - b[k_step:]) / size
+    if rel[0] > -0.5:
+        raise ValueError(f"twin response: the error moved by {rel[0]:.2f} steps at the step, not about -1")
+    back = np.nonzero(rel > -0.5)[0]
+    return rel, int(back[0]) if back.size else -1, float(np.mean(rel[-max(1, len(rel) // 4):]))
+
+
+def decision_delay(t, v_up, ref_edges, vdd):
+    """The detector's decision time in a run: from each reference rising edge to up's vdd/2 crossing in
+    the quarter period after it, where up changed; the worst. ValueError when up never changed."""
+    t, v_up, ref_edges = (np.asarray(x, float) for x in (t, v_up, ref_edges))
+    worst = None
+    for kind in ("rise", "fall"):
+        try:
+            cr = measure.crossings(t, v_up, vdd / 2, kind, min_count=1)
+        except ValueError:
+            continue
+        for r in ref_edges:
+            hit = cr[(cr > r) & (cr < r + T / 4)]
+            if hit.size:
+                worst = max(worst or 0.0, float(hit[0] - r))
+    if worst is None:
+        raise ValueError("decision delay: up never changed within a quarter period of a reference edge")
+    return worst
+
+
+def divider_delay(loc_edges, fb_edges):
+    """loc's rise to fb's rise (the retime flop's clock to q): the mean over fb's edges of fb less the
+    loc edge before it. ValueError for no fb edge with a loc edge before it."""
+    loc_edges, fb_edges = np.asarray(loc_edges, float), np.asarray(fb_edges, float)
+    k = np.searchsorted(loc_edges, fb_edges) - 1
+    ok = k >= 0
+    if not ok.any():
+        raise ValueError("divider delay: no fb edge with a loc edge before it")
+    d = fb_edges[ok] - loc_edges[k[ok]]
+    if np.any(d <= 0) or np.any(d > T / N):
+        raise ValueError("divider delay: an fb edge further than one DCO period from the loc edge before it")
+    return float(np.mean(d))
 
 
 def judge_split(folder, runs, vdd, fine, frac, lsb, params, t_end, fig=None):
-    """The split's figures from its three runs: runs = {"settle", "ten", "step": (data, wall s)}, as
+    """The split's figures from its three runs: runs = {"settle", "lock", "step": (data, wall s)}, as
     split_path ran them (or as loaded again from a run folder's .dat files, to read a run once more);
     params: the settle run's behavioural parameters (listed among the figures). Writes step.csv."""
     fig = {"whole": 0} if fig is None else fig
@@ -1036,70 +1108,66 @@ def judge_split(folder, runs, vdd, fine, frac, lsb, params, t_end, fig=None):
                 "settle_ns": j["settle_t"] * 1e9 if j["settle_t"] is not None else -1, "settle_wall_s": wall_a})
     fig.update({k: v for k, v in params.items() if k != "beh_vreg"})
 
-    # (b) ten: transistors, started in lock, high gear
-    d, wall_b = runs["ten"]
-    ref_c, fb_e, e = compare_errors(d, vdd, 1, TEN_CYCLES + 1)
+    # (b, c) the twins: transistors, started in lock, final gear
+    d, wall_l = runs["lock"]
+    ref_c, fb_e, e = compare_errors(d, vdd, 1, TWIN_CYCLES)
+    ups = up_levels(d["time"], d["v(up)"], ref_c, vdd)       # every compare, for the listing (-1: undecided)
+    n_undecided = int(np.sum(ups[:STEP_SKIP] < 0))
+    if n_undecided:
+        print(f"# lock: up undecided where the logic samples it at compare(s) "
+              f"{', '.join(str(k + 1) for k in np.nonzero(ups < 0)[0])} (listed as -1 in step.csv; the judged "
+              f"window is cycles {STEP_SKIP + 1} to {TWIN_CYCLES})", flush=True)
+    codes = codes_at(d, ref_c + T / 2, vdd)
+    vreg_c = np.interp(ref_c + T / 2, d["time"], d["v(vreg)"])
+    limit_pp = limit_cycle_pp(lsb)
+    win_e = e[STEP_SKIP:TWIN_CYCLES]
+    # R12: run lock's last LOCK_WIN cycles judged as the lock detector would; slips counted from compare 1
+    win = lock_window(win_e, up_decisions(d["time"], d["v(up)"], ref_c[STEP_SKIP:TWIN_CYCLES], vdd),
+                      slips(ref_c, fb_e), limit_pp)
+    hold = win["ok"]
+    print(f"# lock: compares 1 to {STEP_SKIP}: {', '.join(f'{x * 1e12:.2f}' for x in e[:STEP_SKIP])} ps (the start's "
+          f"transient, outside the window)", flush=True)
+    print(f"# lock: cycles {STEP_SKIP + 1} to {TWIN_CYCLES}: up {win['n_up']} of {win['w']} (locked within "
+          f"{win['up_lo']:.1f}..{win['up_hi']:.1f}, both decisions {int(win['both'])}), {win['pp'] * 1e12:.2f} ps pp "
+          f"against 3 x {limit_pp * 1e12:.2f}: {'locked' if hold else 'NOT locked'}", flush=True)
+    spur, power = spur_and_power(d, ref_c[STEP_SKIP], ref_c[TWIN_CYCLES - 1], vdd)
+    # (b) ten cycles: the first TEN_CYCLES of the window, each fb cycle's count of DCO edges, and the
+    # correction's sign over the window (it needs both decisions)
     fb_c = ref_c + e
-    cnt = counts_per_cycle(fb_c, edges(d, "v(loc)", vdd, min_count=N))
+    cnt = counts_per_cycle(fb_c[STEP_SKIP:STEP_SKIP + TEN_CYCLES + 1], edges(d, "v(loc)", vdd, min_count=N))
     try:
-        corr = correction(e)
+        corr = correction(win_e)
     except ValueError as exc:            # undecided: not a pass
         print(f"# ten: {exc}", flush=True)
         corr = None
-    ten_ok = bool(np.all(cnt == N)) and corr is not None and corr < 0 and slips(ref_c, fb_e) == 0
-    fig.update({"ten_count_min": int(cnt.min()), "ten_count_max": int(cnt.max()),
-                "ten_start_err_ps": e[0] * 1e12, "ten_ok": int(ten_ok), "ten_wall_s": wall_b})
+    ten_ok = bool(np.all(cnt == N)) and corr is not None and corr < 0
+    fig.update({"ten_count_min": int(cnt.min()), "ten_count_max": int(cnt.max()), "ten_ok": int(ten_ok),
+                "lock_wall_s": wall_l})
     if corr is not None:
         fig["ten_correction_ps"] = corr * 1e12
-
-    # (c) step: transistors, started in lock, final gear, 20 ps step after cycle STEP_PRE
-    d, wall_c = runs["step"]
-    ref_c, fb_e, e = compare_errors(d, vdd, 1, STEP_CYCLES + 1)
-    # every compare's decision for the listing (-1: undecided); the lock window's are judged below
-    ups = up_levels(d["time"], d["v(up)"], ref_c, vdd)
-    n_undecided = int(np.sum(ups < 0))
-    if n_undecided:
-        print(f"# step: up undecided where the logic samples it at compare(s) "
-              f"{', '.join(str(k + 1) for k in np.nonzero(ups < 0)[0])} (listed as -1 in step.csv; the judged "
-              f"window is cycles {STEP_SKIP + 1} to {STEP_PRE})", flush=True)
-    codes = codes_at(d, ref_c + T / 2, vdd)
-    vreg_c = np.interp(ref_c + T / 2, d["time"], d["v(vreg)"])
-    pre = e[STEP_SKIP:STEP_PRE + 1]              # compares STEP_SKIP + 1..STEP_PRE + 1: the cycles before the step
-    limit_pp = limit_cycle_pp(lsb)
-    # R12: the window of cycles STEP_SKIP + 1 to STEP_PRE judged as the lock detector would; slips
-    # counted from compare 1
-    win = lock_window(pre, up_decisions(d["time"], d["v(up)"], ref_c[STEP_SKIP:STEP_PRE], vdd),
-                      slips(ref_c[:STEP_PRE + 1], fb_e), limit_pp)
-    hold = win["ok"]
-    print(f"# step: compares 1 to {STEP_SKIP}: {', '.join(f'{x * 1e12:.2f}' for x in e[:STEP_SKIP])} ps (the alignment's "
-          f"transient, outside the window)", flush=True)
-    print(f"# step: cycles {STEP_SKIP + 1} to {STEP_PRE}: up {win['n_up']} of {win['w']} (locked within {win['up_lo']:.1f}..{win['up_hi']:.1f}, "
-          f"both decisions {int(win['both'])}), {win['pp'] * 1e12:.2f} ps pp against 3 x {limit_pp * 1e12:.2f}: "
-          f"{'locked' if hold else 'NOT locked'}", flush=True)
-    spur, power = spur_and_power(d, ref_c[STEP_SKIP], ref_c[STEP_PRE], vdd)
-    rel, half, tail_mean = step_response(e, STEP_PRE + 1, STEP_PS * 1e-12, pre_from=STEP_SKIP)
-    rows = ["compare,ref_edge_s,phase_error_s,response_steps,up,fine,vreg_v"] + [
-        f"{k + 1},{ref_c[k]:.12e},{e[k]:.6e},{rel[k]:.5f},{ups[k]},{codes[k]},{vreg_c[k]:.6f}" for k in range(len(e))]
+    # (c) the step: run step against its twin
+    d_s, wall_c = runs["step"]
+    ref_s, _, e_s = compare_errors(d_s, vdd, 1, TWIN_CYCLES)
+    k0 = STEP_PRE + 1
+    rel, half, tail_mean = twin_response(e_s, e, k0, STEP_PS * 1e-12)
+    rows = ["compare,ref_edge_s,phase_error_s,twin_phase_error_s,response_steps,up,fine,vreg_v"] + [
+        f"{k + 1},{ref_s[k]:.12e},{e_s[k]:.6e},{e[k]:.6e},{(rel[k - k0] if k >= k0 else 0.0):.5f},{ups[k]},{codes[k]},"
+        f"{vreg_c[k]:.6f}" for k in range(TWIN_CYCLES)]
     (Path(folder) / "step.csv").write_text("\n".join(rows) + "\n")
     # the expected slew after the step at this corner: Kp_lo x LSB a cycle, plus the integral's ramp of
     # Ki_lo x LSB a cycle per cycle, in ps of fb (one LSB held a cycle moves fb by t_lsb)
     t_lsb = lsb / (N * FREF * FREF)
-    k0 = STEP_PRE + 1
-    slew = -float(np.polyfit(np.arange(8), e[k0:k0 + 8], 1)[0])       # measured: the pull-back a cycle
-    lin = linear_step(STEP_PS * 1e-12, t_lsb, KP_LO, KI_LO, STEP_PRE, STEP_CYCLES - STEP_PRE)
-    r_lin = (lin - np.mean(lin[STEP_SKIP:k0])) / (STEP_PS * 1e-12)
-    err_lin = step_err_pct(rel[k0:], r_lin[k0:])
-    print(f"# step: expected slew {KP_LO * t_lsb * 1e12:.3f} ps a cycle (Kp_lo x LSB) plus {KI_LO * t_lsb * 1e12:.4f} ps "
-          f"a cycle per cycle (Ki_lo x LSB); measured {slew * 1e12:.3f} ps a cycle over the 8 cycles after the step; "
-          f"against the linearised expectation (not the row's figure: the model bench's step_response is not "
-          f"wired in) {err_lin:.1f} %; code mean before the step {np.mean(codes[STEP_SKIP:k0]):.3f} against the preset "
-          f"{fine + frac / 256:.3f}", flush=True)
+    slew = -float(np.polyfit(np.arange(8), (e_s - e)[k0:k0 + 8], 1)[0])    # measured: the pull-back a cycle
     fig.update({"step_hold_pp_ps": win["pp"] * 1e12, "step_up_count": win["n_up"], "step_up_undecided": n_undecided,
-                "step_start_err_ps": e[0] * 1e12,
-                "step_half_cycles": half, "step_tail": tail_mean, "step_wall_s": wall_c,
-                "step_slew_ps": slew * 1e12, "step_expect_slew_ps": KP_LO * t_lsb * 1e12,
-                "step_expect_ramp_ps": KI_LO * t_lsb * 1e12, "step_err_lin_pct": err_lin,
-                "step_code_mean_pre": float(np.mean(codes[STEP_SKIP:k0]))})
+                "step_start_err_ps": e[0] * 1e12, "step_half_cycles": half, "step_tail": tail_mean,
+                "step_wall_s": wall_c, "step_slew_ps": slew * 1e12, "step_expect_slew_ps": KP_LO * t_lsb * 1e12,
+                "step_expect_ramp_ps": KI_LO * t_lsb * 1e12,
+                "step_code_mean_window": float(np.mean(codes[STEP_SKIP:TWIN_CYCLES])),
+                "window_phase_err_mean_ps": float(np.mean(win_e)) * 1e12})
+    print(f"# step: expected slew {KP_LO * t_lsb * 1e12:.3f} ps a cycle (Kp_lo x LSB at r = 64) plus "
+          f"{KI_LO * t_lsb * 1e12:.4f} ps a cycle per cycle; measured {slew * 1e12:.3f} ps a cycle over the 8 cycles "
+          f"after the step (twins' difference); back within half a step after {half} cycles; code mean in the "
+          f"window {np.mean(codes[STEP_SKIP:TWIN_CYCLES]):.3f} against the preset {fine + frac / 256:.3f}", flush=True)
     if hold:
         fig.update({"spur_dbc": spur, "power_mw": power * 1e3})
     else:   # R12: never a row's figure from an unlocked window
@@ -1149,33 +1217,83 @@ def local_law(mb, params, band, fine, f_c, lsb, iters=8):
 
 def model_step(mb, params, band, fine, frac, folder):
     """loop.step_err_pct: the model's response to run step's 20 ps reference step, from the same preset,
-    against the transistors' (run step's step.csv in the folder); `params` are the model's, already
-    moved onto the bench's measured frequency and LSB (`local_law`)."""
+    read as the transistors' is, the difference of twins alike but for the step (the model's step_response
+    with the step and without it), against the transistors' (step.csv in the folder); `params` are the
+    model's, already moved onto the bench's measured frequency and LSB (`local_law`)."""
     rows = (Path(folder) / "step.csv").read_text().splitlines()
-    if not rows or not rows[0].startswith("compare,ref_edge_s,phase_error_s,response_steps"):
-        raise BenchError("model step: step.csv from run step is missing or garbled")
-    rel_tr = np.array([float(r.split(",")[3]) for r in rows[1:]])
+    if not rows or not rows[0].startswith("compare,ref_edge_s,phase_error_s,twin_phase_error_s,response_steps"):
+        raise BenchError("model step: step.csv from runs step and lock is missing or garbled")
+    e_tr = np.array([float(r.split(",")[2]) for r in rows[1:]])
+    e_tw = np.array([float(r.split(",")[3]) for r in rows[1:]])
     k0 = STEP_PRE + 1
-    e_m = np.asarray(mb.step_response(params, band, fine, frac, STEP_PS * 1e-12, k0,
-                                      len(rel_tr) - k0, folder=Path(folder) / "model_step", n=N), float)
-    # the model's first compares after the jump may have no fb edge near them (nan): the mean before
-    # the step is taken over the finite ones of the transistor run's window (from STEP_SKIP on);
-    # every compare after the step must be finite
-    pre = e_m[STEP_SKIP:k0][np.isfinite(e_m[STEP_SKIP:k0])]
-    if pre.size < 2 or not np.all(np.isfinite(e_m[k0:])):
-        raise BenchError(f"model step: {pre.size} finite phase errors before the step, "
-                         f"{int(np.sum(~np.isfinite(e_m[k0:])))} not finite after it")
-    rel_m = (e_m - pre.mean()) / (STEP_PS * 1e-12)
-    back = np.nonzero(rel_m[k0:] > -0.5)[0]
-    half_m = int(back[0]) if back.size else -1
-    err = step_err_pct(rel_tr[k0:], rel_m[k0:])
-    rows = ["compare,model_phase_error_s,model_response_steps"] + [f"{k + 1},{e_m[k]:.6e},{rel_m[k]:.5f}"
-                                                                  for k in range(len(e_m))]
+    rel_tr = twin_response(e_tr, e_tw, k0, STEP_PS * 1e-12)[0]
+    runs = {}
+    for name, size in (("model_step", STEP_PS * 1e-12), ("model_twin", 0.0)):
+        runs[name] = np.asarray(mb.step_response(params, band, fine, frac, size, k0, len(e_tr) - k0,
+                                                 folder=Path(folder) / name, n=N), float)
+    e_m, e_mt = runs["model_step"], runs["model_twin"]
+    # the model's first compares after the jump may have no fb edge near them (nan) in both twins alike;
+    # every compare from the step on must be finite
+    if not (np.all(np.isfinite(e_m[k0:])) and np.all(np.isfinite(e_mt[k0:]))):
+        raise BenchError("model step: a compare after the step has no fb edge near it in the model")
+    pre = np.isfinite(e_m[:k0]) & np.isfinite(e_mt[:k0])
+    if pre.sum() < 2:
+        raise BenchError("model step: fewer than two finite compares before the step")
+    e_m2 = np.where(np.isfinite(e_m), e_m, 0.0)
+    e_mt2 = np.where(np.isfinite(e_mt), e_mt, 0.0)
+    rel_m, half_m, _ = twin_response(e_m2, e_mt2, k0, STEP_PS * 1e-12)
+    err = step_err_pct(rel_tr, rel_m)
+    rows = ["compare,model_phase_error_s,model_twin_phase_error_s,model_response_steps"] + [
+        f"{k + 1},{e_m[k]:.6e},{e_mt[k]:.6e},{(rel_m[k - k0] if k >= k0 else 0.0):.5f}" for k in range(len(e_m))]
     (Path(folder) / "step_model.csv").write_text("\n".join(rows) + "\n")
-    print(f"# model step: the model's response (model, fitted at the corner) against run step's (schematic): "
+    print(f"# model step: the model's twins (model, fitted at the corner) against runs step and lock (schematic): "
           f"{err:.1f} % of the step, mean absolute difference of 4-cycle block means over the "
-          f"{len(rel_tr) - k0} cycles after the step; model back within half a step after {half_m} cycles", flush=True)
+          f"{len(e_tr) - k0} cycles after the step; model back within half a step after {half_m} cycles", flush=True)
     return {"step_err_pct": err, "step_model_half_cycles": half_m}
+
+
+def ends_run(mb, folder, files):
+    """The corner's two frequency ends on the model bench's DCO deck (the range bench's: sfreg, dco and
+    three obufs, the regulator on from its operating point, the ring kicked), band 0 fine 0 then band 63
+    fine 127, as the model bench's probe reads them, and the ring's current from the regulator's own
+    supply at each. Planning (period_plan) and the model's law and regulator load (model_params).
+    Returns {code: (f, i)}."""
+    c = mb.Corner(folder, files[:2])
+    codes = [(0, 0), (63, 127)]
+    steps = [(0.0, codes[0], 25e-9, 33e-9), (33.0137e-9, codes[1], 36e-9, 40e-9)]
+    # 1.4 ps: 50 steps a cycle up to 14.3 GHz (the top code at ff reads 13.9 GHz); the code changes
+    # off the time step's grid (at 33 ns exactly the step collapsed at a control source)
+    text = c.dco_deck("ends", [(0.0, codes[0]), (33.0137e-9, codes[1])], codes[0], 40e-9, 1.4e-12)
+    spice.run(text, c.folder, "ends", stop_time=40e-9, timeout=1800)
+    d = c.range.load(c.folder, "ends")
+    return c, {code: (c.range.window_freq(d, a, b, f"ends {code}"), -c.range.mean_over(d, "i(Vdr)", a, b))
+               for _, code, a, b in steps}
+
+
+def model_params(mb, c, ends, band, fine, f_c, lsb, vreg, div_delay, pd_offset, pd_tdec):
+    """The model's parameters for its step run at this corner, from this bench's own runs: the DCO law
+    1/f = p0 + p1 x, x = (63 - band) + rf (127 - fine) through run ends' two codes (the period model's
+    straight line, rf of a band 1.3 fine ranges wide), then moved onto run hold's frequency and LSB at
+    the preset code (local_law), with no pushing (dco_kv_per_v = 0: vdd is held in the step runs); the
+    regulator's vdd -> vreg transfer from its .ac at the ring's current (interpolated in frequency between
+    run ends' two codes to f_c) and its settled vreg from run hold (vdd is held: the transfer multiplies a
+    zero input); the divider's delay, the detector's balance point and decision time read in run lock;
+    no noise (the step runs are noiseless). Returns (params, regulator fit's worst dB)."""
+    (f_lo, i_lo), (f_hi, i_hi) = ends[(0, 0)], ends[(63, 127)]
+    i_load = i_lo + (i_hi - i_lo) * (f_c - f_lo) / (f_hi - f_lo)
+    reg, reg_err, *_ = mb.run_reg_ac(c, i_load, vreg)
+    rf = 1.3 / 127
+    params = {"fref_hz": FREF, "vdd_v": c.vdd, "dco_p0_s": 1 / f_hi, "dco_p1_s": (1 / f_lo - 1 / f_hi) / (63 + 127 * rf),
+              "dco_p2_s": 0.0, "dco_rf": rf, "dco_kv_per_v": 0.0, "dco_vreg0_v": vreg, "dco_wfm_jit_s": 0.0,
+              "reg_vreg0_v": vreg, **reg,
+              # the logic's own wait in REG_ON, a stated stand-in (the regulator's start is the sfreg
+              # bench's and the model bench's): the jump comes after the model's regulator has settled
+              "reg_tstart_s": mb._rtl_int("REG_FAST_CYC") / FREF,
+              # the divider counts right to 1.1 x the fastest code (the divider bench's rows); the step
+              # runs stay within a few MHz of N x fref
+              "div_delay_s": div_delay, "div_fmax_hz": 1.1 * f_hi, "cnt_fmax_hz": mb.cnt_fmax(),
+              "pd_offset_s": pd_offset, "pd_tdec_s": pd_tdec, "pd_sigma_s": 0.0, "ref_jit_s": 0.0}
+    return local_law(mb, params, band, fine, f_c, lsb), reg_err
 
 
 def whole_path(folder, files, vdd, lib, state, band, fine, lsb, frac=0):
@@ -1210,58 +1328,28 @@ def main(argv=None):
              ROOT / "spice/pll_top.sp"]
     f_out = N * FREF
 
-    # R17: the band search and calibration are the model's; the model bench's characterisation runs
-    # here at the corner (its own runs, in a subfolder) for the law and for the model's step response.
-    # The start run needs only a code near N x fref: it starts as soon as the law runs' first fit gives
-    # the band nearest N x fref and its code there, beside the rest of the characterisation
+    # R17: the band search and calibration are the model's bench's; this bench measures only what its
+    # preset and the model's step run need (R23: cost counted): run ends plans the code, run start
+    # settles the ring at it from the operating point, run hold measures it on this deck at its step
     mb = model_bench()
-    pool = ThreadPoolExecutor(max_workers=1)
-    started = {}
-
-    def start_after_law(pre, b16):
-        fine0 = law_code(mb, pre, b16, f_out)
-        started.update(code=(b16, fine0), t0=time.time(),
-                       future=pool.submit(start_run, folder, files, vdd, b16, fine0))
-        print(f"# run start: band {b16} fine {fine0} (the model's first law fit), beside the characterisation", flush=True)
-
     t0 = time.time()
-    try:
-        params, info = mb.characterise(Path(folder) / "model", files=files[:2], corner=corner,
-                                       log=lambda s: print(s, flush=True), noise=False, after_law=start_after_law)
-        print(f"# run model characterisation: {time.time() - t0:.0f} s", flush=True)
-        if "future" not in started:
-            raise BenchError("the characterisation ended without starting the start run")
-        state, vreg, f_a, f_b, trace = started["future"].result()
-    finally:
-        pool.shutdown(wait=True)
-    band0, fine0 = started["code"]
-    if band0 != info["band_4g"]:
-        raise BenchError(f"the start run's band {band0} is not the fine run's {info['band_4g']}")
+    c, ends = ends_run(mb, Path(folder) / "ends", files)
+    (f_lo, _), (f_hi, _) = ends[(0, 0)], ends[(63, 127)]
+    band0, x0 = period_plan(mb.period_model(f_lo, f_hi), f_out)
+    fine0 = int(min(126, max(0, np.floor(x0))))
+    fine_first = fine0 + START_DL if fine0 + START_DL <= 127 else fine0 - START_DL
+    print(f"# run ends: band 0 fine 0 {f_lo / 1e9:.4f} GHz, band 63 fine 127 {f_hi / 1e9:.4f} GHz "
+          f"({time.time() - t0:.0f} s); planned code band {band0} fine {x0:.1f} (period model)", flush=True)
+    t0 = time.time()
+    state, vreg, f_first, f_0, trace = start_run(folder, files, vdd, band0, fine0, fine_first)
     traces = [trace]
-    k_f = f_b / float(mb.law_freq(params, band0, fine0))
-    print(f"# run start: {time.time() - started['t0']:.0f} s, band {band0} fine {fine0}, vreg {vreg:.4f} V, "
-          f"{f_a / 1e9:.6f} then {f_b / 1e9:.6f} GHz: the model's law times {k_f:.5f}", flush=True)
-    # the first hold run's code: the band that the model's law, moved onto the frequency measured here,
-    # gives (the logic's rule: fine code nearest mid-scale); in the band of the model's fine run, the
-    # code where that run's measured curve, scaled onto this deck's frequency at the start code, meets
-    # N x fref (the law's fine LSB was 35 % low at ss); each hold run measures its code c and c + 1 (the
-    # local LSB on transistors), and the next one holds the code that LSB gives, until the preset lies
-    # within HOLD_REACH of c
-    band, fine = mb.calibration(scaled_law(params, k_f), N)[:2]
-    curve = info["fine_curve"]
-    how = "the model's law moved onto run start"
-    if band == band0:                  # the start run's band is the fine run's (band_4g of the first fit)
-        try:
-            x0 = curve_code(curve, f_b / curve_freq(curve, fine0), f_out)
-        except ValueError as exc:      # a curve that does not rise: the law's code instead
-            print(f"# first hold code: the fine run's curve is not used ({exc}): "
-                  + ", ".join(f"{c} {curve[c] / 1e9:.4f}" for c in sorted(curve)) + " GHz", flush=True)
-            x0 = None
-        if x0 is not None:
-            fine, how = int(np.floor(x0)), f"the fine run's curve at band {band} scaled onto run start: code {x0:.2f}"
+    lsb0 = (f_first - f_0) / (fine_first - fine0)
+    band, fine = plan_hold_code(band0, fine0, f_0, lsb0, f_out)
+    print(f"# run start: {time.time() - t0:.0f} s, band {band0}: fine {fine_first} {f_first / 1e9:.6f} GHz, fine {fine0} "
+          f"{f_0 / 1e9:.6f} GHz at {TMAX_PRE * 1e12:g} ps, vreg {vreg:.4f} V; LSB {lsb0 / 1e6:.3f} MHz over "
+          f"{START_DL} codes; first hold code band {band} fine {fine}", flush=True)
     prev = (band0, fine0)
-    fine = min(max(fine, 0), 126)
-    print(f"# first hold code: band {band} fine {fine} ({how})", flush=True)
+    settled = False
     for i in range(HOLD_RUNS):
         t0 = time.time()
         name = f"hold{i + 1}"
@@ -1269,45 +1357,41 @@ def main(argv=None):
                                                                        name=name)
         traces.append(trace)
         lsb, x, nxt = next_hold(fine, f_b, f_b1, f_out)
-        k_f = f_b / float(mb.law_freq(params, band, fine))
-        law_k = scaled_law(params, k_f)
-        law_lsb = float(mb.law_freq(law_k, band, fine + 1) - mb.law_freq(law_k, band, fine))
+        drift, settled_lo = preset_settled(f_a, f_b, lsb)
+        drift1, settled_hi = preset_settled(f_a1, f_b1, lsb)
+        settled = settled_lo and settled_hi
         print(f"# run {name}: {time.time() - t0:.0f} s, band {band}: fine {fine} {f_a / 1e9:.6f} then {f_b / 1e9:.6f} GHz, "
-              f"fine {fine + 1} {f_a1 / 1e9:.6f} then {f_b1 / 1e9:.6f} GHz, vreg {vreg:.4f} V; LSB {lsb / 1e6:.3f} MHz "
-              f"(the model's law moved onto fine {fine}: {law_lsb / 1e6:.3f}); "
-              f"N x fref at code {x:.3f}", flush=True)
-        if nxt is None:
+              f"fine {fine + 1} {f_a1 / 1e9:.6f} then {f_b1 / 1e9:.6f} GHz, vreg {vreg:.4f} V; LSB {lsb / 1e6:.3f} MHz; "
+              f"N x fref at code {x:.3f}; drift {drift / 1e3:.1f} and {drift1 / 1e3:.1f} kHz a cycle against "
+              f"Ki_lo x LSB {KI_LO * lsb / 1e3:.1f} ({'settled' if settled else 'NOT settled'})", flush=True)
+        if nxt is None and settled:
             break
         if i == HOLD_RUNS - 1:
-            print(f"# preset: after {HOLD_RUNS} hold runs N x fref lies at code {x:.3f}, outside {HOLD_REACH} of the "
-                  f"measured code {fine}: extrapolated", flush=True)
+            print(f"# preset: after {HOLD_RUNS} hold runs N x fref lies at code {x:.3f} (reach {HOLD_REACH} of the "
+                  f"measured code {fine}), {'settled' if settled else 'NOT settled'}", flush=True)
             break
         prev = (band, fine + 1)
-        if not 0 <= x <= 127:      # past this band's ends: the law, moved onto this run, picks the band
-            band, fine = mb.calibration(scaled_law(params, k_f), N)[:2]
-            fine = min(fine, 126)
+        if nxt is None:                # in reach, not settled: the same codes held again
+            continue
+        if not 0 <= x <= 127:          # past this band's ends: the next band, planning only
+            band, fine = plan_hold_code(band, fine, f_b, lsb, f_out)
         else:
             fine = nxt
-    # the model's law moved onto the last hold run's code and its measured LSB: the split's
-    # behavioural DCO and the model's step run both use it
-    params_k = local_law(mb, params, band, fine, f_b, lsb)
-    drift, settled_lo = preset_settled(f_a, f_b, lsb)
-    drift1, settled_hi = preset_settled(f_a1, f_b1, lsb)
-    settled = settled_lo and settled_hi
     f_meas = f_b
-    print(f"# preset state: band {band} fine {fine} and {fine + 1}, drift {drift / 1e3:.1f} and {drift1 / 1e3:.1f} kHz a "
-          f"cycle between each code's last two {PRESET_WIN * 1e9:.0f} ns windows against Ki_lo x LSB {KI_LO * lsb / 1e3:.1f} kHz "
-          f"({'settled' if settled else 'NOT settled'})", flush=True)
-    # the law at the band for the split's behavioural DCO
-    law = [float(mb.law_freq(params_k, band, c)) for c in (32, 64, 96)]
     # R13: the integral's fraction, so that the dithered code gives N x fref (written before FINE)
     fine_w, frac = preset_fraction(fine, f_meas, lsb, f_out)
     print(f"# preset: code {fine} at {f_meas / 1e9:.6f} GHz, LSB {lsb / 1e6:.3f} MHz (measured, codes {fine} and {fine + 1}): "
           f"integral {{FINE, FRAC}} = {{{fine_w}, {frac}}} ({fine_w + frac / 256:.3f})", flush=True)
     figures = {"preset_band": band, "preset_fine": fine_w, "preset_frac": frac, "preset_err_lsb": (f_meas - f_out) / lsb,
                "preset_drift_khz": max(abs(drift), abs(drift1)) / 1e3, "preset_settled": int(settled), "lsb_mhz": lsb / 1e6,
-               "vreg_v": vreg, "preset_x": x, "hold_runs": i + 1,
-               "model_law_scale": k_f, "model_rf_scale": params_k["dco_rf"] / params["dco_rf"]}
+               "vreg_v": vreg, "preset_x": x, "hold_runs": i + 1, "ends_f_lo_ghz": f_lo / 1e9, "ends_f_hi_ghz": f_hi / 1e9}
+    # the model's law, from run ends' line moved onto run hold's code and LSB: the split's behavioural
+    # DCO and the model's step run both use it (the regulator, divider and detector are set after the
+    # twins, which read them)
+    rf = 1.3 / 127
+    law0 = {"dco_p0_s": 1 / f_hi, "dco_p1_s": (1 / f_lo - 1 / f_hi) / (63 + 127 * rf), "dco_p2_s": 0.0, "dco_rf": rf}
+    law_k = local_law(mb, law0, band, fine, f_b, lsb)
+    law = [float(mb.law_freq(law_k, band, k)) for k in (32, 64, 96)]
     if args.whole:
         figures.update(whole_path(folder, files, vdd, lib, state, band, fine_w, lsb, frac))
     else:
@@ -1329,10 +1413,23 @@ def main(argv=None):
                         "creep_left_mv": creep[2] * 1e3})
         print(f"# run probe: fb's first edge {probe['e0'] * 1e12:.1f} ps after its reference edge", flush=True)
         figures["probe_err_ps"] = probe["e0"] * 1e12
-        figures.update(split_path(folder, files, vdd, lib, state, vref, band, fine_w, lsb, law, f_meas, probe, frac,
-                                  fine_m=fine, creep=creep, kv=kv))
-        # model_agreement: the model, fitted at this corner and moved onto this bench's measured
-        # frequency and LSB (the last hold run's), from the same preset, through the same 20 ps step
+        fig_split, d_lock = split_path(folder, files, vdd, lib, state, vref, band, fine_w, lsb, law, f_meas, probe, frac,
+                                       fine_m=fine, creep=creep, kv=kv)
+        figures.update(fig_split)
+        # the model's divider and detector read in run lock (transistors): loc's rise to fb's rise, the
+        # window's mean phase error (the bang-bang loop settles where its detector balances), up's worst
+        # decision time after a reference edge
+        ref_l = compare_edges(ref_edges_of(d_lock), 1, TWIN_CYCLES)
+        div_delay = divider_delay(edges(d_lock, "v(loc)", vdd, min_count=N), edges(d_lock, "v(fb)", vdd))
+        pd_tdec = decision_delay(d_lock["time"], d_lock["v(up)"], ref_l, vdd)
+        pd_offset = figures["window_phase_err_mean_ps"] * 1e-12
+        # model_agreement: the model at this corner, its law moved onto this bench's measured frequency
+        # and LSB (the last hold run's), from the same preset, through the same 20 ps step
+        params_k, reg_err = model_params(mb, c, ends, band, fine, f_b, lsb, vref, div_delay, pd_offset, pd_tdec)
+        print(f"# model: divider delay {div_delay * 1e12:.2f} ps, detector balance {pd_offset * 1e12:.2f} ps and decision "
+              f"{pd_tdec * 1e12:.1f} ps (run lock); regulator .ac fit worst {reg_err:.2f} dB", flush=True)
+        figures.update({"model_div_delay_ps": div_delay * 1e12, "model_pd_offset_ps": pd_offset * 1e12,
+                        "model_pd_tdec_ps": pd_tdec * 1e12})
         figures.update(model_step(mb, params_k, band, fine_w, frac, folder))
         figures["locked"] = int(figures["locked"] == 1 and settled)
     figures["bench_wall_s"] = time.time() - t_all
@@ -1340,12 +1437,12 @@ def main(argv=None):
         print("# figures' runs: locked, spur_dbc, power_mw and the rest from run whole; presets from the model's calibration and run start",
               flush=True)
     else:
-        print("# figures' runs: locked from runs settle (behavioural DCO and dividers), ten and step (transistors); "
-              f"spur_dbc and power_mw from run step, cycles {STEP_SKIP + 1} to {STEP_PRE}; step_* from run step; settle_* from run settle; "
-              "ten_* from run ten; probe_err_ps from run probe; presets from the model's calibration and run start; "
-              "step_err_pct from run step and the model",
+        print("# figures' runs: locked from runs settle (behavioural DCO and dividers) and lock (transistors); "
+              f"spur_dbc, power_mw and ten_* from run lock, cycles {STEP_SKIP + 1} to {TWIN_CYCLES}; step_* from runs step "
+              "and lock; settle_* from run settle; probe_err_ps from run probe; presets from runs ends, start and hold; "
+              "step_err_pct from runs step and lock and the model's twins",
               flush=True)
-    lines = [f"{k} = {v:.6g}" for k, v in figures.items()]
+    lines = [f"{k} = {v:.6g}" for k, v in figures.items()] + [spice.iteration_line()]
     (Path(folder) / "figures.txt").write_text("\n".join(lines) + "\n")
     print("\n".join(lines))
 

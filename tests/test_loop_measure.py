@@ -377,54 +377,6 @@ def test_step_response_mean_before_the_step_skips_the_start_transient():
         loop.step_response(e, 20, 20e-12, pre_from=19)                   # one cycle left before the step
 
 
-CURVE = {0: 3.90e9, 16: 3.92e9, 32: 3.95e9, 48: 3.97e9}     # a band's fine curve, uneven steps
-
-
-def test_curve_freq_interpolates_between_measured_codes():
-    assert loop.curve_freq(CURVE, 16) == pytest.approx(3.92e9)
-    assert loop.curve_freq(CURVE, 24) == pytest.approx(3.935e9)          # half way in the 30 MHz segment
-    assert loop.curve_freq(CURVE, 8) == pytest.approx(3.91e9)            # half way in the 20 MHz one
-
-
-@pytest.mark.parametrize("curve, fine", [({0: 3.9e9}, 0), ({0: 3.9e9, 16: 3.9e9}, 8),
-                                         ({0: 3.92e9, 16: 3.90e9}, 8), ({0: 3.9e9, 16: float("nan")}, 8),
-                                         (CURVE, 60), (CURVE, -1)])
-def test_curve_freq_bad_curve_or_code_fails(curve, fine):
-    with pytest.raises(ValueError):
-        loop.curve_freq(curve, fine)
-
-
-def test_curve_code_scales_the_curve_and_finds_the_code():
-    # scaled by 1.0: 3.935 GHz lies half way between 16 and 32
-    assert loop.curve_code(CURVE, 1.0, 3.935e9) == pytest.approx(24.0)
-    # this deck runs 0.5 % slower than the curve: the code for 3.935 GHz moves up, into the next segment
-    k = 0.995
-    x = loop.curve_code(CURVE, k, 3.935e9)
-    assert k * loop.curve_freq(CURVE, x) == pytest.approx(3.935e9, rel=1e-12)
-    assert 32 < x < 48
-    assert loop.curve_code(CURVE, 1.0, 4.0e9) is None                   # above the measured span
-    assert loop.curve_code(CURVE, 1.0, 3.8e9) is None                   # below it
-    with pytest.raises(ValueError):
-        loop.curve_code(CURVE, 0.0, 3.935e9)
-    with pytest.raises(ValueError):
-        loop.curve_code({0: 3.95e9, 16: 3.92e9}, 1.0, 3.935e9)          # falls with the code
-
-
-class _Law:
-    """law_freq as the model bench has it, on a made-up law: 1 MHz a code from 3.9 GHz at fine 0."""
-    @staticmethod
-    def law_freq(params, band, fine):
-        return 3.9e9 + params["step"] * np.asarray(fine, float) + 0 * np.asarray(band, float)
-
-
-def test_law_code_rounds_down_and_clamps():
-    assert loop.law_code(_Law, {"step": 1e6}, 5, 3.9645e9) == 64        # 64.5 down to 64
-    assert loop.law_code(_Law, {"step": 1e6}, 5, 4.5e9) == 126          # past the top: 126, its code above exists
-    assert loop.law_code(_Law, {"step": 1e6}, 5, 3.0e9) == 0
-    with pytest.raises(ValueError):
-        loop.law_code(_Law, {"step": -1e6}, 5, 3.9645e9)                 # a law that falls with the code
-
-
 def test_shift_halves_split_each_shift_at_trough_and_crest():
     T = loop.T
     out = loop.shift_halves([(10e-9, 128e-12), (50e-9, -20e-12)])
@@ -456,3 +408,107 @@ def test_up_levels_list_an_undecided_compare_that_up_decisions_refuses():
     assert loop.up_decisions(t, level, ref[4:], 0.7).tolist() == [1, 0, 1, 0]
     with pytest.raises(ValueError):
         loop.up_levels(t, level, ref + 5 * T, 0.7)
+
+
+# --- planning the preset (run ends, start, hold) ----------------------------------------------
+
+def _line_period(f_lo=1.5e9, f_hi=8.5e9, per_band=127 / 1.3):
+    """A period model as model.period_model builds it: 1/f linear in the switched capacitance."""
+    tb, tt = 1 / f_lo, 1 / f_hi
+    xmax = 63 * per_band + 127
+
+    def period(code):
+        return tt + (tb - tt) * ((63 - code[0]) * per_band + (127 - code[1])) / xmax
+    return period
+
+
+def test_period_plan_finds_the_band_nearest_mid_scale_and_its_code():
+    period = _line_period()
+    band, x = loop.period_plan(period, 4.0e9)
+    assert 1 / period((band, x)) == pytest.approx(4.0e9, rel=2e-4)       # interpolated between codes
+    # of the bands holding 4 GHz, this one's code is nearest 64: its neighbours' are a band step away
+    for b in (band - 1, band + 1):
+        f = np.array([1 / period((b, k)) for k in range(128)])
+        if f[0] <= 4.0e9 <= f[-1]:
+            assert abs(np.interp(4.0e9, f, np.arange(128)) - 64) >= abs(x - 64)
+    # a higher target lands in a higher band or code
+    b2, x2 = loop.period_plan(period, 4.5e9)
+    assert (b2, x2) > (band, x)
+
+
+def test_period_plan_refuses_an_unreachable_target_and_a_falling_law():
+    with pytest.raises(ValueError):
+        loop.period_plan(_line_period(), 20e9)
+    with pytest.raises(ValueError):
+        loop.period_plan(lambda code: 1e-10 + 1e-13 * code[1], 4e9)     # frequency falls with the code
+
+
+def test_plan_hold_code_moves_by_the_lsb_and_across_bands():
+    assert loop.plan_hold_code(49, 85, 4.02e9, 1.6e6, 4.0e9) == (49, 72)          # 85 - 12.5 = 72.5, down
+    assert loop.plan_hold_code(49, 85, 3.98e9, 1.6e6, 4.0e9) == (49, 97)          # 85 + 12.5
+    # 64 + 60 codes is past half a band step above mid-scale: the next band up, 99 codes lower
+    assert loop.plan_hold_code(20, 64, 4.0e9 - 60 * 1e6, 1e6, 4.0e9) == (21, 25)
+    assert loop.plan_hold_code(20, 64, 4.0e9 + 60 * 1e6, 1e6, 4.0e9) == (19, 103)
+    assert loop.plan_hold_code(63, 64, 4.0e9 - 90 * 1e6, 1e6, 4.0e9) == (63, 126)  # top band: clamped
+    for bad in ((49, 85, 4.0e9, 0.0, 4.0e9), (49, 85, 4.0e9, -1e6, 4.0e9), (49, 85, float("nan"), 1e6, 4.0e9)):
+        with pytest.raises(ValueError):
+            loop.plan_hold_code(*bad)
+
+
+# --- the twins ----------------------------------------------------------------------------------
+
+def test_twin_response_is_the_difference_after_the_step():
+    rng = np.random.default_rng(1)
+    twin = 1e-12 * rng.normal(size=32)                         # the same dither in both runs
+    resp = -np.exp(-np.arange(23) / 6.0)                       # -1 at the step, decaying
+    step = twin.copy()
+    step[9:] += 20e-12 * resp
+    rel, half, tail = loop.twin_response(step, twin, 9, 20e-12)
+    assert rel == pytest.approx(resp, abs=1e-12)
+    assert half == int(np.nonzero(resp > -0.5)[0][0])          # 5 cycles: exp(-5/6) = 0.43
+    assert tail == pytest.approx(np.mean(resp[-5:]))
+    # the step taken as twice its size halves the response: a factor of 2 shows
+    assert loop.twin_response(step, twin, 9, 40e-12)[0] == pytest.approx(resp / 2, abs=1e-12)
+
+
+def test_twin_response_refuses_runs_that_are_not_twins_or_a_wrong_sign():
+    twin = np.zeros(32)
+    step = twin.copy()
+    step[9:] = -20e-12
+    bad = step.copy()
+    bad[3] = 5e-12                                              # they differ before the step
+    with pytest.raises(ValueError):
+        loop.twin_response(bad, twin, 9, 20e-12)
+    with pytest.raises(ValueError):
+        loop.twin_response(-step, twin, 9, 20e-12)              # moved +1 step: the sign is swapped
+    with pytest.raises(ValueError):
+        loop.twin_response(step[:11], twin[:11], 9, 20e-12)     # too short after the step
+    with pytest.raises(ValueError):
+        loop.twin_response(step, twin[:-1], 9, 20e-12)
+    nan = step.copy()
+    nan[20] = np.nan
+    with pytest.raises(ValueError):
+        loop.twin_response(nan, twin, 9, 20e-12)
+
+
+def test_decision_delay_reads_the_worst_edge_to_crossing():
+    t = np.linspace(0, 40e-9, 40001)
+    ref = np.array([2e-9, 6e-9, 10e-9, 14e-9])
+    v = np.zeros_like(t)
+    # up rises 30 ps after the second edge and falls 45 ps after the fourth (a linear 10 ps edge,
+    # vdd/2 crossed half way)
+    v += 0.7 * np.clip((t - (6e-9 + 25e-12)) / 10e-12, 0, 1)
+    v -= 0.7 * np.clip((t - (14e-9 + 40e-12)) / 10e-12, 0, 1)
+    assert loop.decision_delay(t, v, ref, 0.7) == pytest.approx(45e-12, abs=0.5e-12)
+    with pytest.raises(ValueError):
+        loop.decision_delay(t, np.zeros_like(t), ref, 0.7)      # up never changed
+
+
+def test_divider_delay_reads_loc_to_fb():
+    loc = 1e-9 + 0.25e-9 * np.arange(200)
+    fb = loc[16::16] + 15e-12
+    assert loop.divider_delay(loc, fb) == pytest.approx(15e-12)
+    with pytest.raises(ValueError):
+        loop.divider_delay(loc, np.array([0.5e-9]))              # no loc edge before it
+    with pytest.raises(ValueError):
+        loop.divider_delay(loc[::4], fb + 0.5e-9)                # further than a DCO period

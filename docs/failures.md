@@ -578,3 +578,31 @@ seeds lay outside it; the divider's count runs stepped at 4 ps, and the kit inve
 into loc did not converge at -40 C (2 ps did; gear integration and a looser abstol did not).
 Fix: the staircase at +/- 5 ps, the count runs at 2 ps; both run again at that crossing and at tt
 (docs/runs/crossings.md): met, and tt's figures as in CI.
+
+## Loop bench: ten picoseconds of phase left at the start of its transistor runs
+Symptom: a loop bench run at tt (2026-12-23, the hold run shortened to 40 + 30 ns) read the phase
+error at compares 1 to 8 of its two transistor runs as 0.36, 6.19, 7.60, 9.55, 9.34, 10.21, 9.31,
+9.72 ps after the alignment shift, all decisions "late"; the loop pulled it in over 16 cycles. Cause:
+the hold run lasted 70 ns, 17.5 reference cycles; every run starts the reference sine at phase 0, so
+the transistor runs started from a state in which refrx's input coupling had been charged at the
+opposite phase, and ref's edges moved while it recovered. Fix: T_HOLD + T_NEXT = 72 ns, whole
+reference cycles (18), as the start run's 120 ns are; a comment beside the constants says why.
+
+## Loop bench: the step response read as the difference of twins that were not yet in lock
+Symptom: with the transistor runs made twins (the same deck from the same state, one with the 20 ps
+step after cycle 8) the response came back within half a step in 9 cycles, the model's in 16, and
+step_err_pct read 28.0 % at tt (loop bench, 2026-12-23). Cause: at cycle 8 the transistor twins were
+still answering the start's phase error above (every decision "late"), so after the step the twin
+with the step decided "early" where its twin decided "late": their difference moved by twice Kp a
+cycle, while the model's twin was already dithering. Fix: the step after cycle 14, where the twin
+without it is in lock (its window, cycles 17 to 32, follows), and the hold run in whole reference
+cycles (above).
+
+## Loop bench: the behavioural settling run at a coarser step
+Symptom: the split's settling run (behavioural DCO and dividers, refrx, the detector and the logic as
+they are) took 2.31 million ngspice iterations at tt, 2.6 times the loop bench's whole bound, at
+1.25 ps; at 5 ps (and 10 and 20) it stopped on "Timestep too small" at a reference edge (gear at
+10 ns, trap at 2.1 ns). Cause: the step cap was the transistor runs' own (the ring's waveform needs
+it), though no 4 GHz waveform is simulated in that run; above 2.5 ps refrx's and the detector's
+fast edges do not converge. Fix: the settling run at 2.5 ps (TMAX_SETTLE): 84941 iterations for
+its first 100 ns against 165481.
