@@ -420,13 +420,16 @@ def counts_per_cycle(fb_edges, clk_edges):
     return np.histogram(clk_edges, bins=fb_edges)[0]
 
 
-def correction(e, latency=LATENCY_CYCLES):
+def correction(e, latency=LATENCY_CYCLES, ups=None):
     """The loop's correction, from the phase errors e_k at consecutive reference edges (s): the mean
     change of the phase error over the fb cycle that the decision at edge k governs (e[k+lat+1] -
-    e[k+lat], the code set at edge k+lat), after a late decision (e_k > 0) minus after an early one,
-    halved. A loop that corrects reads negative (about -Kp in seconds a cycle, with no frequency
-    error: the drift cancels in the difference). ValueError when either kind of decision is absent:
-    a run that never decided both ways does not show the sign."""
+    e[k+lat], the code set at edge k+lat), after a late decision minus after an early one, halved.
+    The decisions are the detector's own (ups: 1 = late, 0 = early, one for each e_k) where given, else
+    the sign of e_k; near lock the detector balances at its offset, not at e = 0 (at ss every error of
+    a locked window read below 0 with 9 of 16 decisions late, loop bench, 2026-12-24). A loop that
+    corrects reads negative (about -Kp in seconds a cycle, with no frequency error: the drift cancels
+    in the difference). ValueError when either kind of decision is absent: a run that never decided
+    both ways does not show the sign."""
     e = np.asarray(e, float)
     if e.ndim != 1 or not np.all(np.isfinite(e)):
         raise ValueError("correction: phase errors must be a finite series")
@@ -434,7 +437,13 @@ def correction(e, latency=LATENCY_CYCLES):
         raise ValueError(f"correction: {len(e)} phase errors are too few")
     k = np.arange(len(e) - latency - 1)
     de = e[k + latency + 1] - e[k + latency]
-    late, early = e[k] > 0, e[k] < 0
+    if ups is None:
+        late, early = e[k] > 0, e[k] < 0
+    else:
+        ups = np.asarray(ups)
+        if ups.shape != e.shape or not np.all((ups == 0) | (ups == 1)):
+            raise ValueError("correction: the decisions must be 0 or 1, one for each phase error")
+        late, early = ups[k] == 1, ups[k] == 0
     if not late.any() or not early.any():
         raise ValueError("correction: the run decided only one way; the sign is undecided")
     return float((np.mean(de[late]) - np.mean(de[early])) / 2)
@@ -1122,8 +1131,8 @@ def judge_split(folder, runs, vdd, fine, frac, lsb, params, t_end, fig=None):
     limit_pp = limit_cycle_pp(lsb)
     win_e = e[STEP_SKIP:TWIN_CYCLES]
     # R12: run lock's last LOCK_WIN cycles judged as the lock detector would; slips counted from compare 1
-    win = lock_window(win_e, up_decisions(d["time"], d["v(up)"], ref_c[STEP_SKIP:TWIN_CYCLES], vdd),
-                      slips(ref_c, fb_e), limit_pp)
+    win_ups = up_decisions(d["time"], d["v(up)"], ref_c[STEP_SKIP:TWIN_CYCLES], vdd)
+    win = lock_window(win_e, win_ups, slips(ref_c, fb_e), limit_pp)
     hold = win["ok"]
     print(f"# lock: compares 1 to {STEP_SKIP}: {', '.join(f'{x * 1e12:.2f}' for x in e[:STEP_SKIP])} ps (the start's "
           f"transient, outside the window)", flush=True)
@@ -1136,7 +1145,7 @@ def judge_split(folder, runs, vdd, fine, frac, lsb, params, t_end, fig=None):
     fb_c = ref_c + e
     cnt = counts_per_cycle(fb_c[STEP_SKIP:STEP_SKIP + TEN_CYCLES + 1], edges(d, "v(loc)", vdd, min_count=N))
     try:
-        corr = correction(win_e)
+        corr = correction(win_e, ups=win_ups)
     except ValueError as exc:            # undecided: not a pass
         print(f"# ten: {exc}", flush=True)
         corr = None

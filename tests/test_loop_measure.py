@@ -106,6 +106,27 @@ def test_correction_counts_the_latency():
     assert loop.correction(e, latency=1) != pytest.approx(-kp, rel=0.1)
 
 
+def test_correction_reads_the_detectors_own_decisions():
+    kp = 12e-12
+    e = bang_bang(kp, 1e-12)
+    ups = (e > 0).astype(int)
+    # the same loop seen through a detector balanced early by more than its swing: every error below 0, the sign of e
+    # says nothing, the decisions still give -Kp
+    shifted = e - (e.max() + 5e-12)
+    assert (shifted < 0).all()
+    with pytest.raises(ValueError):
+        loop.correction(shifted)
+    assert loop.correction(shifted, ups=ups) == pytest.approx(-kp, rel=1e-9)
+    # decisions swapped: the sign swaps
+    assert loop.correction(shifted, ups=1 - ups) == pytest.approx(kp, rel=1e-9)
+    with pytest.raises(ValueError):
+        loop.correction(shifted, ups=np.full(len(e), 1))          # one kind only
+    with pytest.raises(ValueError):
+        loop.correction(shifted, ups=ups[:-1])                    # one short
+    with pytest.raises(ValueError):
+        loop.correction(shifted, ups=np.where(ups == 1, -1, 0))   # an undecided level
+
+
 def test_correction_undecided_and_garbled_inputs_fail():
     with pytest.raises(ValueError):
         loop.correction(np.full(10, 2e-12))          # only late decisions
