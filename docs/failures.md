@@ -606,3 +606,29 @@ they are) took 2.31 million ngspice iterations at tt, 2.6 times the loop bench's
 it), though no 4 GHz waveform is simulated in that run; above 2.5 ps refrx's and the detector's
 fast edges do not converge. Fix: the settling run at 2.5 ps (TMAX_SETTLE): 84941 iterations for
 its first 100 ns against 165481.
+
+## Supply bench: the operating point at ss with doubled wire, and the twin's own drift
+Symptom: the supply bench's static run at ss with doubled wire stopped ("Timestep too small", node
+hsb0, every node NaN) after gmin and source stepping failed; with the 300 ns settle run removed the
+no-ripple twin's own TIE read 0.10 to 0.21 ps at tt and ss. Cause: the operating point was searched
+from scratch (rings at their metastable points, obufs at their trip points, kit buffers at 0 V
+inputs) and that search fails at ss for some codes; the capacitors' far plates behind off switches
+dip about 90 mV below ground and are pumped back through the switches over tens of ns, so the ring
+drifts 110 ppm over 65 ns. Fix: every deck after the probe starts with every node given (`.ic`, no
+`uic`: under `uic` the follower's gate charge landed on the gate filter and moved vreg 10 to 25 mV);
+sj_pp_ps is read against the twin edge by edge (supply bench runs of 2026-12-23/24: 0.786 / 0.940 /
+1.048 ps against CI's 0.782 / 0.939 / 1.039).
+
+## Range bench: figures 1 to 1.5 % high from its start, and reads scattered after a band carry
+Symptom: with the runs started at the regulator's operating point the range ends read 1 to 1.5 %
+below the last CI's, and the low end of bands 8, 16, 32 and 48 read up to 0.6 % off. Cause: the old
+458 ns start left the 0.4 kHz gate filter above its DC value (vreg 1.4 to 1.9 mV high); after a
+large band carry obuf's AC-coupled input re-biases over several ns and loc's duty drifts, so rising
+edges alone misread the period. Fix: every run from the operating point, the running vreg found with
+vreg held; rising and falling edges pooled, a longer settle after a carry, a step of at most 4 ps.
+
+## Block benches: steps above 2 ps stop the detector's decks
+Symptom: the detector bench at 3, 4, 5 or 10 ps stopped on "Timestep too small" at ck or the
+references, even in static stretches, with trap or gear; at 2 ps the ss offset read 0.63 ps against
+0.50. Cause: the kit inverter's nodes in ASAP7's BSIM-CMG. Fix: 2 ps for the calibration and main
+decks, 1 ps for the fine staircase of each mismatch copy.
