@@ -1198,6 +1198,7 @@ def main():
             say(f"# {k}: FAILED ({why})")
             ok = False
     say(f"bench_wall_s = {time.time() - t_all:.0f}")
+    say(spice.iteration_line())
     return 0 if ok else 1
 
 
