@@ -1,7 +1,7 @@
 # Review table: each finding of the plan's design review, and the test or run that shows it handled
 
 The findings R1 to R11 come from the design review of the plan, R12 to R17 from the review of the
-first loop; the plan carries each fix. A second reading's cases are in `doc/design_review.rst`.
+first loop, R18 to R25 from the review of the logic and model landing; the plan carries each fix. A second reading's cases are in `doc/design_review.rst`.
 "pending" names the part that will hold the test.
 
 | id | finding | test or run that shows it handled | state |
@@ -23,6 +23,14 @@ first loop; the plan carries each fix. A second reading's cases are in `doc/desi
 | R15 | supply noise below the gate filter's corner | the gate filter at 7.5 Mohm / 50 pF with a bootstrapped start switch (`spice/sfreg.sp`; sfreg bench: gate pole 433 Hz at tt, 686 at ff, switch leakage counted); the model bench's supply cases at every corner (settled +/- 10 mV, a 10 mV ramp over 10 us, 10 mV sines 10 kHz to 100 MHz: lock held or not, pp jitter); the fine range is not widened | listed: model bench at tt, ss, ff (2026-12-22): the settled +/- 10 mV steps lose lock at every corner, the 10 mV sine at 1 MHz loses lock at every corner (and at 100 kHz at ss); ramp and the other sines hold; `dc_supply_step` and `supply_tracking` in `signoff/pending` |
 | R16 | four random-jitter lines typed in | `benches/model.py`: the limit cycle and quantisation from the model's noisy run (seeded noise), the reference from refrx's `.noise`, the detector's and obuf's lines from `.noise` of their input stages at the corner, the ring's white FM from the ISF extraction; `model.rj_ps` reads the total | run: model bench, rj_ps 0.90 ps at tt (0.78 at ff, 1.21 at ss, not bound); estimate through the model |
 | R17 | CI over its 30-minute aim | the loop bench's transistor band search removed (the model's calibration at the corner); its start run beside the model's characterisation (no regulator start there); the first hold code from the model's fine curve scaled onto run start, a preset up to 4 codes from the measured pair (one hold run at every corner, where ss and ff took two); pushing beside probe, and settle, ten and step side by side (three ngspice runs); the model bench's start run 250 ns; every transistor run of the loop still at 1.25 ps (4 and 5 ps stalled, 2.5 ps moved the ring 2.4 MHz: `docs/failures.md`); the layout fault kept out of CI (16 minutes of flow after every row); each bench's minutes in the README | partly: the clean-clone CI run of 2026-12-23 (second, `docs/runs/ci-2026-12-23-b.md`) took 110.1 minutes on 8 cores, under its 120-minute limit and far over the 30-minute aim; the loop bench's corners take 82 to 92 minutes each and set the length; `ci_time` in `signoff/pending` |
+| R18 | drift after lock runs the fine code out of room | next issue (the tracking bank) | open: `dc_supply_step` in `signoff/pending` |
+| R19 | the regulator settles on the start copy; its gate leaks | next issue | open |
+| R20 | per-device mismatch at the range ends | next issue | open |
+| R21 | supply ripple from 100 kHz to 10 MHz | next issue | open: `supply_tracking` in `signoff/pending` |
+| R22 | transistor runs at gains the part never ships | built on the branch `logic-r22-r24`: r readable and writable at 0x10 (GAIN_R), `tests/test_gain.py` writes 40 then 100 and 100 then 40 and reads each back with the gains it applies; not in main, and the loop bench does not write r yet | open: `gains_shipped` in `signoff/pending` |
+| R23 | CI past its limit | `model/spice.py` ends every deck with `rusage all` and sums the transient iterations (a run whose count can't be read fails; `tests/test_spice_iterations.py`); every bench prints `iterations`, rows `BENCH_iterations` bound them (architecture section 6); range, supply, duty, sfreg, bbpd, divider, obuf and refrx now run from the regulator's operating point and fold their copies into few decks; the loop bench no longer repeats the model's characterisation | run: each bench by `signoff sim` at tt, ss and ff (range 218k to 240k, supply 336k to 340k, sfreg 91k, bbpd 70k, divider 66k, obuf 60k to 65k, refrx 24k to 26k, duty 120k to 126k: met); loop 2.56 to 2.74 million and model not yet cut: `loop_iterations` (three attempts) and `model_iterations` in `signoff/pending`; CI's wall time in `docs/runs/` |
+| R24 | the logic at a large DCO gain | built on the branch `logic-r22-r24`: both gears scaled by r, a least final-gear Kp of 0.79 MHz, the gain measured within one band on the fast count, FREQ's band step measured; logic bench cases 9 (LSB 3.4 MHz, N = 18) and 10 (band step 15 % off): 0 failures of 356 checks | run on the branch only (logic bench, model); open in main: `gains_shipped` |
+| R25 | the slow corner's preset extrapolated on the model's slope | `benches/loop.py`: the hold run's code planned from run start's own LSB over 16 codes on the loop's deck, each preset read between codes measured in the loop's own deck (at most 4 codes out), a second hold run when the windows disagree; the lock window is run lock's last 16 cycles (17 to 32), after the start's transient; an unlocked window prints its figures and 0 | run: loop bench at ss (2026-12-24): hold runs at fine 98 then 89, preset {89, 206}, window 9 of 16 up, 6.90 ps pp against 3 x 5.15, locked; tt and ff locked (8 and 7 of 16) |
 
 ## Faults, doubled wire loads and crossings
 
