@@ -31,56 +31,49 @@ list with reasons is `signoff/pending`. Runs were made with `signoff sim signoff
 
 | row (limit) | tt | ss | ff | run; kind |
 |---|---|---|---|---|
-| range_low: lowest band, fine 0 (<= 3.0 GHz) | 1.416 | 0.652 | 2.904 | range bench in the clean-clone CI run of 2026-12-23, second (`docs/runs/ci-2026-12-23-b.md`); schematic |
-| range_high: highest band, fine 127 (>= 4.5 GHz) | 8.538 | 4.614 | 13.860 | as above; schematic |
-| band_overlap (>= 10 %) | 22.3 | 22.2 | 20.9 | as above; schematic |
-| random_jitter, 10 kHz to 100 MHz (<= 4 ps rms, tt) | 0.91 | (1.14) | (0.99) | model bench in the clean-clone CI run of 2026-12-23, second (`docs/runs/ci-2026-12-23-b.md`): the model's noisy run (white FM of the ring from its ISFs, reference, detector and obuf lines from `.noise` at the corner, limit cycle and quantisation) RSS the ring's flicker FM, the regulator's noise and obuf's out branch; **estimate** through the model |
-| supply_jitter, 10 mV at 100 MHz (<= 6 ps pp) | 0.782 | 0.939 | 1.039 | supply bench in the clean-clone CI run of 2026-12-23, second (`docs/runs/ci-2026-12-23-b.md`); schematic |
-| supply_prediction (<= 25 %) | 5.4 | 2.1 | 3.0 | same runs; ISF prediction (estimate) against the transistor bench |
-| reference_spur, run step's cycles 21 to 36, locked window only (<= -32 dBc) | -62.7 | -78.3 (read again by hand) | -66.3 | loop bench in the clean-clone CI run of 2026-12-23, second (`docs/runs/ci-2026-12-23-b.md`); at ss the bench stopped on an undecided detector level outside its judged window (`docs/failures.md`), and its saved waveforms were read again by hand with the fixed bench; schematic |
-| lock_time, N = 16, band search included (<= 4 us) | 3.15 | 3.15 | 2.894 | model bench in the clean-clone CI run of 2026-12-23, second (`docs/runs/ci-2026-12-23-b.md`); **model** (cold start from reset release, the real logic around models fitted at the corner) |
-| dco_fine_monotonic, project row: fine DAC's least 16-code step over its mean (>= 0.5) | 0.958 | 0.907 | 0.978 | model bench's fine run in the clean-clone CI run of 2026-12-23, second (`docs/runs/ci-2026-12-23-b.md`); schematic |
-| logic bench: failed checks of 245 (0); reset test: unknown bits (0) | 0; 0 | - | - | logic bench in the clean-clone CI run of 2026-12-23, second (`docs/runs/ci-2026-12-23-b.md`); **model** and RTL |
-| duty cycle, least and greatest over 16 mismatch seeds, 15 mV (50 +/- 4 %) | 48.71 / 52.49 | 48.00 / 53.11 | 49.15 / 52.26 | duty bench in the clean-clone CI run of 2026-12-23, second (`docs/runs/ci-2026-12-23-b.md`); schematic |
-| logic's routed layout: setup / hold slack (>= 0 ns), routing violations (0) | 0.038 / 0.017 ns, 0 | - | - | flow bench in the clean-clone CI run of 2026-12-23, second (`docs/runs/ci-2026-12-23-b.md`) (worst of the slow and fast corners, 5 % derate; 996 um2 of cells); routed layout |
-| power (<= 20 mW, tt) | 3.15 | (2.00, by hand) | (5.33) | loop bench, run step's judged window, same runs; schematic |
-| lock on transistors (1) | 1: preset {73, 42} after 1 hold run; settle 3.59 ps pp against 3 x 2.35; ten 16 counts; step 7 of 16 up, 2.79 ps pp | 1 (read again by hand): preset {89, 206}; settle 7.87 against 3 x 5.13; step 7 of 16 up, 6.91 ps pp | 1: preset {21, 166} in band 22; settle 2.47 against 3 x 1.08; step 7 of 16 up, 2.75 ps pp | loop bench in the clean-clone CI run of 2026-12-23, second (`docs/runs/ci-2026-12-23-b.md`); schematic, logic co-simulated (settle: behavioural regulator and DCO with R14's creep and pushing) |
-| model_agreement: model against transistors on the 20 ps step (<= 20 %) | 9.4 | 14.5 (by hand) | 1.1 | same runs: the model fitted at the corner, its law moved onto the hold run's measured frequency and LSB, from the same preset; model against schematic |
+| range_low: lowest band, fine 0 (<= 3.0 GHz) | 1.401 | 0.643 | 2.888 | range bench, `signoff sim signoff/pll.toml range --corner C`, 2026-12-24 (the bench that starts at the regulator's operating point); schematic |
+| range_high: highest band, fine 127 (>= 4.5 GHz) | 8.457 | 4.553 | 13.795 | as above; schematic (doubled wire at ss: 4.516) |
+| band_overlap (>= 10 %) | 21.71 | 20.24 | 22.33 | as above; schematic |
+| random_jitter, 10 kHz to 100 MHz (<= 4 ps rms, tt) | 0.91 | (1.14) | (0.99) | model bench in the clean-clone CI run of 2026-12-23, second (`docs/runs/ci-2026-12-23-b.md`); **estimate** through the model |
+| supply_jitter, 10 mV at 100 MHz (<= 6 ps pp) | 0.786 | 0.940 | 1.048 | supply bench, `signoff sim ... supply --corner C`, 2026-12-24, read against the no-ripple twin edge by edge; schematic |
+| supply_prediction (<= 25 %) | 3.6 | 3.2 | 4.0 | same runs; ISF prediction (estimate) against the transistor bench |
+| reference_spur, run lock's cycles 17 to 32, locked window only (<= -32 dBc) | -85.8 | -64.4 | -69.3 | loop bench, `signoff sim ... loop --corner C` in clones of the committed bench, 2026-12-23/24 (`docs/attempts/loop-iterations-3.md`); schematic |
+| lock_time, N = 16, band search included (<= 4 us) | 3.15 | 3.15 | 2.894 | model bench in the clean-clone CI run of 2026-12-23, second; **model** |
+| dco_fine_monotonic, project row (>= 0.5) | 0.958 | 0.907 | 0.978 | model bench's fine run, same CI run; schematic |
+| logic bench: failed checks of 245 (0); reset test: unknown bits (0) | 0; 0 | - | - | logic bench, same CI run; **model** and RTL |
+| duty cycle, least and greatest over 16 mismatch seeds, 15 mV (50 +/- 4 %) | 48.71 / 52.49 | 48.00 / 53.11 | 49.15 / 52.26 | duty bench, `signoff sim ... duty --corner C`, 2026-12-24; schematic |
+| logic's routed layout: setup / hold slack (>= 0 ns), routing violations (0) | 0.038 / 0.017 ns, 0 | - | - | flow bench in the clean-clone CI run of 2026-12-23, second |
+| power (<= 20 mW, tt) | 3.15 | (2.00) | (5.33) | loop bench runs above, run lock's window; schematic |
+| lock on transistors (1) | 1: preset {73, 30} after 1 hold run; settle locked; window 8 of 16 up, 3.66 ps pp against 3 x 2.29 | 1: preset {89, 206} after 2 hold runs; window 9 of 16 up, 6.90 against 3 x 5.15; correction -1.20 ps read from the detector's decisions (the run itself printed 0: its sign was read from the phase error's sign, mended since, `docs/failures.md`) | 1: preset {21, 162} in band 22; window 7 of 16 up, 2.46 against 3 x 1.08 | loop bench runs above; schematic, logic co-simulated (settle: behavioural regulator and DCO with R14's creep and pushing) |
+| model_agreement: model's twins against the transistor twins on the 20 ps step (<= 20 %) | 5.1 | 26.5 (*missed*) | 1.5 | same runs; model against schematic |
+| cost: `BENCH.iterations` (bounds: loop 900k, model 400k, range 250k, supply 400k, duty 200k, sfreg 120k, bbpd / divider / obuf 80k, refrx 40k) | loop 2.57M (*missed*), range 229k, supply 340k, duty 126k, sfreg 91k, bbpd 70k, divider 66k, obuf 62k, refrx 25k | loop 2.74M, range 240k, supply 336k, duty 122k, sfreg 91k, bbpd 70k, divider 66k, obuf 65k, refrx 26k | loop 2.56M, range 218k, supply 338k, duty 122k, sfreg 91k, bbpd 70k, divider 66k, obuf 60k, refrx 24k | each bench's `signoff sim` runs above; the model bench's runs are not cut yet (`model_iterations`) |
 
 The loop bench runs the split of design review R10 (the whole transistor run is over 30 minutes a
-corner; it is `make loop-whole`, its records in `docs/runs/loop-whole.md`). Its band and code come
-from the model's calibration at the corner, measured again at the loop deck's own step (R13, R17).
+corner; it is `make loop-whole`, its records in `docs/runs/loop-whole.md`). It measures only what its
+preset and the model's step run need: run ends plans the code (the period model between the two end
+codes), run start settles the ring at it from the operating point, run hold measures the preset on
+the loop's own deck and step, and the transistor step run is two twins side by side (R10's run (c):
+run lock's last 16 cycles are the lock window, spur, power and the ten cycles of run (b); run step is
+its twin with the 20 ps step after cycle 14; the response is their difference).
 `docs/lock-transient-tt.png` (generated by `benches/plot_lock.py`) is the whole transistor run of
 2026-12-21 at tt. The datasheet (`docs/datasheet.md`) holds each block's own figures, the model's
-and the logic's. Missed budgets of the plan and open review cases with no locked row are listed in
-`signoff/pending`.
+and the logic's; its figures predate the benches' cost cuts of 2026-12-24. Missed budgets of the plan
+and open review cases with no locked row are listed in `signoff/pending`.
 
-### Bench minutes
+### Bench cost and minutes
 
-Minutes a corner, from each run folder's first and last files (the loop bench: its own bench_wall_s),
-in the last clean-clone CI run, the second of 2026-12-23 (`docs/runs/ci-2026-12-23-b.md`: eight jobs
-on 8 cores; two `make start` runs beside its first 20 minutes and the crossings runs beside its last
-ten).
+Cost is counted: every bench prints `iterations` (ngspice's transient Newton iterations over its runs
+at the corner; `rusage all` at the end of every deck, read by `model/spice.py`), in the table above.
+Minutes a corner in the runs above, under a load of 8 to 16 from other runs beside them: loop 66 /
+73 / 66, supply 20 / 19 / 17 (its doubled-wire run beside it), range 4.0 / 4.2 / 3.3, duty 10 / 11 /
+13, sfreg 5 / 6 / 7, divider 16 / 10 / 14, bbpd 3 / 3 / 2, obuf 2 / 3 / 2, refrx under 1. The loop
+bench sets CI's length. Its counted cost by run, at tt: the settling run (behavioural DCO and
+dividers, 344 reference cycles at 2.5 ps) about 1.15 million, the two twins about 0.86 million,
+ends, start, hold, probe and pushing about 0.56 million (`docs/attempts/loop-iterations-3.md`).
 
-| bench | tt / ss / ff | doubled wire, tt / ss / ff |
-|---|---|---|
-| loop | 92 / 82 (stopped after its runs, see the record) / 83 | - |
-| model | 27 / 23 / 25 | 22 / 21 / 22 |
-| range | 16 / 21 / 19 | 13 / 15 / 13 |
-| supply | 23 / 27 / 27 | 17 / 23 / 23 |
-| duty | 7 / 7 / 6 | 6 / 8 / 8 |
-| sfreg | 8 / 8 / 8 | - |
-| bbpd | 6 / 5 / 5 | - |
-| divider | 3 / 2 / 2 | - |
-| obuf, refrx | 1, 0 | - |
-| flow (no corner) | 12.8 | - |
-| logic (no corner) | 0.2 | - |
-
-CI in all (install, `make test` with 221 tests, `signoff run` with its spec check 102 minutes and its
-faults 8): 110.1 minutes, against CI's 30-minute aim and its 120-minute limit (`ci_time` in
-`signoff/pending`). The loop bench sets the length: its corners run 82 to 92 minutes each, the step
-run alone 34 to 43. signoff runs the faults after every row, so the layout fault's flow run (16
-minutes) and the fine DAC's fault (the model bench at every corner, about 25) are kept out of CI
+CI's wall time on a clean clone is in `docs/runs/`; `ci_time` in `signoff/pending` holds it against
+the 30-minute aim. signoff runs the faults after every row, so the layout fault's flow run (16
+minutes) and the fine DAC's fault (the model bench at every corner) are kept out of CI
 (`fault_layout`, `fault_circuit_a`).
 
 ![lock transient at tt](docs/lock-transient-tt.png)
