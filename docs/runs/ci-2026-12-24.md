@@ -29,3 +29,8 @@ What it had printed by 02:14:
 What this shows against CI's aim: the loop bench alone takes over 60 minutes a corner under CI's own
 load, so CI stays well over its 30-minute aim and over the 40 minutes a submission is held to
 (`ci_time` in `signoff/pending`).
+
+Changed after this run was started, and not yet run by a whole CI: every bench but the loop runs at a
+lower priority (`nice -n 10` in `signoff/pll.toml`), so that the loop bench, CI's longest path, gets
+the cores first; it changes no figure (a refrx run at tt through the new command gave the same
+figures, `signoff sim signoff/pll.toml refrx --corner tt`, 15 s).
