@@ -1279,6 +1279,14 @@ def ends_run(mb, folder, files):
                for _, code, a, b in steps}
 
 
+def period_law(f_lo, f_hi):
+    """The model's DCO law 1/f = p0 + p1 x, x = (63 - band) + rf (127 - fine), on the period model's
+    straight line through run ends' two codes (band 0 fine 0 at f_lo, band 63 fine 127 at f_hi), a band
+    1.3 fine ranges wide."""
+    rf = 1.3 / 127
+    return {"dco_p0_s": 1 / f_hi, "dco_p1_s": (1 / f_lo - 1 / f_hi) / (63 + 127 * rf), "dco_p2_s": 0.0, "dco_rf": rf}
+
+
 def model_params(mb, c, ends, band, fine, f_c, lsb, vreg, div_delay, pd_offset, pd_tdec):
     """The model's parameters for its step run at this corner, from this bench's own runs: the DCO law
     1/f = p0 + p1 x, x = (63 - band) + rf (127 - fine) through run ends' two codes (the period model's
@@ -1291,9 +1299,7 @@ def model_params(mb, c, ends, band, fine, f_c, lsb, vreg, div_delay, pd_offset, 
     (f_lo, i_lo), (f_hi, i_hi) = ends[(0, 0)], ends[(63, 127)]
     i_load = i_lo + (i_hi - i_lo) * (f_c - f_lo) / (f_hi - f_lo)
     reg, reg_err, *_ = mb.run_reg_ac(c, i_load, vreg)
-    rf = 1.3 / 127
-    params = {"fref_hz": FREF, "vdd_v": c.vdd, "dco_p0_s": 1 / f_hi, "dco_p1_s": (1 / f_lo - 1 / f_hi) / (63 + 127 * rf),
-              "dco_p2_s": 0.0, "dco_rf": rf, "dco_kv_per_v": 0.0, "dco_vreg0_v": vreg, "dco_wfm_jit_s": 0.0,
+    params = {"fref_hz": FREF, "vdd_v": c.vdd, **period_law(f_lo, f_hi), "dco_kv_per_v": 0.0, "dco_vreg0_v": vreg, "dco_wfm_jit_s": 0.0,
               "reg_vreg0_v": vreg, **reg,
               # the logic's own wait in REG_ON, a stated stand-in (the regulator's start is the sfreg
               # bench's and the model bench's): the jump comes after the model's regulator has settled
@@ -1397,9 +1403,7 @@ def main(argv=None):
     # the model's law, from run ends' line moved onto run hold's code and LSB: the split's behavioural
     # DCO and the model's step run both use it (the regulator, divider and detector are set after the
     # twins, which read them)
-    rf = 1.3 / 127
-    law0 = {"dco_p0_s": 1 / f_hi, "dco_p1_s": (1 / f_lo - 1 / f_hi) / (63 + 127 * rf), "dco_p2_s": 0.0, "dco_rf": rf}
-    law_k = local_law(mb, law0, band, fine, f_b, lsb)
+    law_k = local_law(mb, period_law(f_lo, f_hi), band, fine, f_b, lsb)
     law = [float(mb.law_freq(law_k, band, k)) for k in (32, 64, 96)]
     if args.whole:
         figures.update(whole_path(folder, files, vdd, lib, state, band, fine_w, lsb, frac))
