@@ -24,7 +24,9 @@ run's 1 ps (TMAX):
            staircase of 0.125 ps steps across its coarse bracket (two steps beyond each end), after
            one early warm-up cycle: each flip point to 0.0625 ps. The retime-driven detector's is
            the systematic offset with the real driver; each mismatch copy's against the nominal
-           copy's is its timing offset.
+           copy's is its timing offset. A fine staircase whose decisions turn more than once near
+           the flip gives the band from its first turn to its last (flip_band): its centre is the
+           flip, and the worst offset takes each band's far end.
 A staircase climbs one way only, so each flip is read with an early decision in the cycle before,
 as the single long staircase of 0.125 ps steps that this replaced read it; the two-stage staircase
 reads the same points in 23 cycles in place of 81 (and 49 for the retime-driven one).
@@ -190,6 +192,22 @@ def flip_point(dec, deltas):
     if not (dec[k:] == dec[-1]).all():
         raise ValueError(f"staircase decisions not monotonic: {dec.tolist()}")
     return 0.5 * (deltas[k - 1] + deltas[k])
+
+
+def flip_band(dec, deltas):
+    """The flip of a fine staircase whose decisions may turn more than once near the flip (a copy at
+    ss with the detector's pins swapped read [1, 1, 1, 1, 1, 0, 1, 0, ...] at 0.125 ps steps: the
+    decision there rests on the last cycle's state as much as on the delay). Returns (centre, half):
+    the band from the first turn to the last, each turn read as flip_point reads its one; a
+    monotonic staircase gives flip_point's point and half = 0. The two ends must still differ."""
+    dec = np.asarray(dec)
+    deltas = np.asarray(deltas, dtype=float)
+    if dec[0] == dec[-1] or {int(dec[0]), int(dec[-1])} != {0, 1} or not np.isin(dec, (0, 1)).all():
+        raise ValueError(f"staircase from {deltas[0] * 1e12:g} to {deltas[-1] * 1e12:g} ps does not flip: {dec.tolist()}")
+    turns = np.flatnonzero(dec[1:] != dec[:-1]) + 1
+    first = 0.5 * (deltas[turns[0] - 1] + deltas[turns[0]])
+    last = 0.5 * (deltas[turns[-1] - 1] + deltas[turns[-1]])
+    return 0.5 * (first + last), 0.5 * (last - first)
 
 
 def flip_index(dec):
@@ -360,7 +378,7 @@ def run_all():
     n = len(plans[0])
     i_st = np.arange(1, n)
     periods = [c[0] for c in plans[0]]
-    flips = {}
+    flips, bands = {}, {}
     for s, ck_node, fb_node, q_node in ([(s, "v(ck0)", f"v(fb{s})", f"v(q{s})") for s in [0] + SEEDS]
                                         + [("r", "v(ckr)", "v(fbr)", "v(qr)")]):
         ck = at_marks(measure.crossings(t, w[ck_node], vth, "rise", min_count=n), marks)
@@ -368,7 +386,7 @@ def run_all():
         fbe[1:] = at_marks(measure.crossings(t, w[fb_node], vth, "rise", min_count=n - 1), marks[1:])
         dq = decisions(t, w[q_node], vth, marks, periods)
         try:
-            flips[s] = flip_point(dq[i_st], (fbe - ck)[i_st])
+            flips[s], bands[s] = flip_band(dq[i_st], (fbe - ck)[i_st])
         except ValueError as exc:
             raise ValueError(f"copy {s}, fine staircase: {exc}") from None
     # systematic offset with the real driver: its fine staircase's flip point, in measured delays
@@ -376,7 +394,12 @@ def run_all():
     out["stair_step_ps"] = FINE_STEP * 1e12
     off = np.array([flips[s] - flips[0] for s in SEEDS])
     out["offset_rms_ps"] = float(np.sqrt(np.mean(off ** 2))) * 1e12
-    out["offset_max_ps"] = float(np.abs(off).max()) * 1e12
+    # the worst offset takes each band's far end: |centre - centre_0| + both half-bands (0 where the
+    # staircases turn once)
+    wide = np.array([abs(flips[s] - flips[0]) + bands[s] + bands[0] for s in SEEDS])
+    out["offset_max_ps"] = float(wide.max()) * 1e12
+    out["turn_band_max_ps"] = 2 * max(bands.values()) * 1e12
+    out["turning_copies"] = sum(1 for b in bands.values() if b > 0)
     out["offset_systematic_src_ps"] = flips[0] * 1e12
     out["offset_step_ps"] = FINE_STEP * 1e12
     out["samples"] = len(SEEDS)

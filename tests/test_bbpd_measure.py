@@ -49,3 +49,26 @@ def test_flip_index_is_the_first_cycle_of_the_final_decision():
 def test_flip_index_refuses_what_flip_point_refuses(dec):
     with pytest.raises(ValueError):
         bbpd.flip_index(dec)
+
+
+def test_flip_band_of_a_monotonic_staircase_is_flip_point():
+    dec = (DELTAS > 1.2e-12).astype(int)
+    assert bbpd.flip_band(dec, DELTAS) == pytest.approx((1.5e-12, 0.0))
+    assert bbpd.flip_band(1 - dec, DELTAS) == pytest.approx((1.5e-12, 0.0))
+
+
+def test_flip_band_spans_the_turns_of_a_staircase_that_turns_more_than_once():
+    dec = np.array([1, 1, 1, 1, 1, 0, 1, 0, 0, 0, 0, 0, 0])   # turns at -1.5, -0.5 and +0.5 ps
+    centre, half = bbpd.flip_band(dec, DELTAS)
+    assert centre == pytest.approx(-0.5e-12)
+    assert half == pytest.approx(1.0e-12)
+    dec = np.array([0, 0, 0, 1, 0, 1, 1, 1, 1, 1, 1, 1, 1])   # turns at -3.5, -2.5, -1.5 ps
+    assert bbpd.flip_band(dec, DELTAS) == pytest.approx((-2.5e-12, 1.0e-12))
+
+
+@pytest.mark.parametrize("dec", [np.zeros(13, int), np.ones(13, int),
+                                 np.array([0, 1, 0, 1, 1, 1, 1, 1, 1, 1, 1, 1, 0]),   # ends alike
+                                 np.array([0, 0, 2, 2, 2, 2, 2, 2, 2, 2, 2, 2, 1])])  # not a decision
+def test_flip_band_refuses_a_staircase_whose_ends_do_not_differ(dec):
+    with pytest.raises(ValueError):
+        bbpd.flip_band(dec, DELTAS)

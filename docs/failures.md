@@ -632,3 +632,14 @@ Symptom: the detector bench at 3, 4, 5 or 10 ps stopped on "Timestep too small" 
 references, even in static stretches, with trap or gear; at 2 ps the ss offset read 0.63 ps against
 0.50. Cause: the kit inverter's nodes in ASAP7's BSIM-CMG. Fix: 2 ps for the calibration and main
 decks, 1 ps for the fine staircase of each mismatch copy.
+
+## Detector bench: a fine staircase that turns more than once stopped the bench
+Symptom: CI's planted fault with the detector's data pins swapped stopped the detector bench at ss
+("copy 7, fine staircase: staircase decisions not monotonic: [1, 1, 1, 1, 1, 0, 1, 0, ...]"), so its
+sense rows gave no value and signoff counted the fault as not caught. Cause: within a quarter ps of
+the flip the decision rests on the latch's state from the cycle before as much as on fb's delay; the
+bench refused any staircase that turned more than once. Fix: the fine staircase's flip is the band
+from its first turn to its last (flip_band), its centre the flip, and the worst offset takes each
+band's far end; the bench prints the widest band and the copies that turned more than once. The clean
+tree at ss reads as before (offset_max 0.494 ps, no copy turning twice); the patched copy at ss now
+prints late_q = 0 and early_q = 1 (`signoff sim signoff/pll.toml bbpd --corner ss`, both 2026-12-24).
