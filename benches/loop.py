@@ -49,7 +49,9 @@ bench's (R17); this bench measures only what its preset and the model's step run
   model   the real-number model (model/rnm.py around the logic) from the same preset, its twins alike
           with and without the step; its law from run ends moved onto run hold's frequency and LSB,
           its regulator from an .ac of sfreg at the corner, its divider delay and detector (balance
-          point and decision time) read in run lock; noiseless, vdd held (step_err_pct).
+          point and decision time) read in run lock; noiseless, vdd held (step_err_pct). Its step comes
+          after the compare where its twin without the step is on its limit cycle as the transistors
+          were over the four compares before theirs (align_step; up to 4 before or 6 after theirs).
 
 Figures (printed as `name = number`):
   locked        split: 1 when run settle's measured fb-to-ref edge times settle (the phase error's
@@ -77,6 +79,7 @@ Exit non-zero when any simulation fails or any figure can't be read.
 
 import argparse
 import importlib.util
+import math
 import re
 import sys
 import time
@@ -1224,41 +1227,89 @@ def local_law(mb, params, band, fine, f_c, lsb, iters=8):
     raise ValueError(f"local law: not fitted to f {f_c:.6g} and LSB {lsb:.6g} in {iters} steps")
 
 
+ALIGN_SPAN = 4                # compares before the step that place the model's step on its limit cycle
+ALIGN_FROM, ALIGN_TO = -4, 6  # the model's step may come this many compares before or after run step's
+
+
+def align_step(e_model, e_tr, k_tr, span=ALIGN_SPAN, lo=ALIGN_FROM, hi=ALIGN_TO):
+    """The compare index k_m (the model's step after k_m compares) at which the model's run without the
+    step is on its limit cycle where the transistors were before their step at k_tr: the least sum of
+    squared differences between e_model[k_m - span:k_m] and e_tr[k_tr - span:k_tr], over k_m from k_tr +
+    lo to k_tr + hi (ties: the nearest to k_tr, then the earlier). Only compares before each step enter:
+    the responses after it play no part in the choice. Returns (k_m, rms difference over the span, s).
+    ValueError for non-finite compares in the spans, or too few compares for the range."""
+    a, b = np.asarray(e_model, float), np.asarray(e_tr, float)
+    if a.ndim != 1 or b.ndim != 1 or span < 2 or lo > 0 or hi < 0:
+        raise ValueError("align step: two series, a span of at least 2 and a range about k_tr are needed")
+    if k_tr - span < 0 or k_tr > len(b) or k_tr + lo - span < 0 or k_tr + hi > len(a):
+        raise ValueError(f"align step: compares {k_tr + lo - span} to {k_tr + hi} of the model and "
+                         f"{k_tr - span} to {k_tr} of the transistors are needed")
+    ref = b[k_tr - span:k_tr]
+    if not np.all(np.isfinite(ref)):
+        raise ValueError("align step: a transistor compare before the step is not finite")
+    best = None
+    for k in sorted(range(k_tr + lo, k_tr + hi + 1), key=lambda k: (abs(k - k_tr), k)):
+        seg = a[k - span:k]
+        if not np.all(np.isfinite(seg)):
+            raise ValueError(f"align step: a model compare before candidate {k} is not finite")
+        cost = float(np.sum((seg - ref) ** 2))
+        if best is None or cost < best[1]:
+            best = (k, cost)
+    return best[0], math.sqrt(best[1] / span)
+
+
 def model_step(mb, params, band, fine, frac, folder):
     """loop.step_err_pct: the model's response to run step's 20 ps reference step, from the same preset,
     read as the transistors' is, the difference of twins alike but for the step (the model's step_response
     with the step and without it), against the transistors' (step.csv in the folder); `params` are the
-    model's, already moved onto the bench's measured frequency and LSB (`local_law`)."""
+    model's, already moved onto the bench's measured frequency and LSB (`local_law`).
+
+    The model's step is placed on its limit cycle where the transistors' came (align_step, from the
+    compares before the steps alone): 15 cycles after the jump, which side of the detector's offset a
+    bang-bang loop's phase lies on turns on a tenth of a ps, and that phase at the step moves the whole
+    response by up to the limit cycle's size (at ss 6.9 ps peak to peak, a third of the step). With
+    both steps after compare 15 the ss run read 26.5 %: the transistors were on an up move at their
+    step and the model on a down move, and the model then pulled back along the same slope (1.52 against
+    1.54 ps a cycle) about three cycles later (loop bench at ss, clean-clone CI run of 2026-12-24)."""
     rows = (Path(folder) / "step.csv").read_text().splitlines()
     if not rows or not rows[0].startswith("compare,ref_edge_s,phase_error_s,twin_phase_error_s,response_steps"):
         raise BenchError("model step: step.csv from runs step and lock is missing or garbled")
     e_tr = np.array([float(r.split(",")[2]) for r in rows[1:]])
     e_tw = np.array([float(r.split(",")[3]) for r in rows[1:]])
     k0 = STEP_PRE + 1
+    post = len(e_tr) - k0
     rel_tr = twin_response(e_tr, e_tw, k0, STEP_PS * 1e-12)[0]
-    runs = {}
-    for name, size in (("model_step", STEP_PS * 1e-12), ("model_twin", 0.0)):
-        runs[name] = np.asarray(mb.step_response(params, band, fine, frac, size, k0, len(e_tr) - k0,
-                                                 folder=Path(folder) / name, n=N), float)
-    e_m, e_mt = runs["model_step"], runs["model_twin"]
+    # the model's twin without the step, long enough for every candidate step; then its step twin
+    e_mt = np.asarray(mb.step_response(params, band, fine, frac, 0.0, k0 + ALIGN_TO, post,
+                                       folder=Path(folder) / "model_twin", n=N), float)
+    try:
+        k_m, mis = align_step(e_mt, e_tr, k0)
+    except ValueError as exc:
+        raise BenchError(f"model step: {exc}") from None
+    e_m = np.asarray(mb.step_response(params, band, fine, frac, STEP_PS * 1e-12, k_m, post,
+                                      folder=Path(folder) / "model_step", n=N), float)
+    e_mt = e_mt[:k_m + post]
     # the model's first compares after the jump may have no fb edge near them (nan) in both twins alike;
     # every compare from the step on must be finite
-    if not (np.all(np.isfinite(e_m[k0:])) and np.all(np.isfinite(e_mt[k0:]))):
+    if not (np.all(np.isfinite(e_m[k_m:])) and np.all(np.isfinite(e_mt[k_m:]))):
         raise BenchError("model step: a compare after the step has no fb edge near it in the model")
-    pre = np.isfinite(e_m[:k0]) & np.isfinite(e_mt[:k0])
+    pre = np.isfinite(e_m[:k_m]) & np.isfinite(e_mt[:k_m])
     if pre.sum() < 2:
         raise BenchError("model step: fewer than two finite compares before the step")
     e_m2 = np.where(np.isfinite(e_m), e_m, 0.0)
     e_mt2 = np.where(np.isfinite(e_mt), e_mt, 0.0)
-    rel_m, half_m, _ = twin_response(e_m2, e_mt2, k0, STEP_PS * 1e-12)
+    rel_m, half_m, _ = twin_response(e_m2, e_mt2, k_m, STEP_PS * 1e-12)
     err = step_err_pct(rel_tr, rel_m)
     rows = ["compare,model_phase_error_s,model_twin_phase_error_s,model_response_steps"] + [
-        f"{k + 1},{e_m[k]:.6e},{e_mt[k]:.6e},{(rel_m[k - k0] if k >= k0 else 0.0):.5f}" for k in range(len(e_m))]
+        f"{k + 1},{e_m[k]:.6e},{e_mt[k]:.6e},{(rel_m[k - k_m] if k >= k_m else 0.0):.5f}" for k in range(len(e_m))]
     (Path(folder) / "step_model.csv").write_text("\n".join(rows) + "\n")
     print(f"# model step: the model's twins (model, fitted at the corner) against runs step and lock (schematic): "
           f"{err:.1f} % of the step, mean absolute difference of 4-cycle block means over the "
-          f"{len(e_tr) - k0} cycles after the step; model back within half a step after {half_m} cycles", flush=True)
-    return {"step_err_pct": err, "step_model_half_cycles": half_m}
+          f"{post} cycles after the step; the model's step after its compare {k_m} (the transistors' after "
+          f"{k0}), its limit cycle {mis * 1e12:.2f} ps rms from theirs over the {ALIGN_SPAN} compares before; "
+          f"model back within half a step after {half_m} cycles", flush=True)
+    return {"step_err_pct": err, "step_model_half_cycles": half_m, "step_model_at": k_m,
+            "step_model_align_ps": mis * 1e12}
 
 
 def ends_run(mb, folder, files):

@@ -533,3 +533,52 @@ def test_divider_delay_reads_loc_to_fb():
         loop.divider_delay(loc, np.array([0.5e-9]))              # no loc edge before it
     with pytest.raises(ValueError):
         loop.divider_delay(loc[::4], fb + 0.5e-9)                # further than a DCO period
+
+
+# the model's step placed on its limit cycle where the transistors' came (align_step)
+CYCLE = np.array([-1.2, -1.9, -2.6, 0.4]) * 1e-12      # a dither: three down moves, one up
+
+
+def _dither(n, shift):
+    return np.array([CYCLE[(k + shift) % 4] for k in range(n)])
+
+
+def test_align_step_finds_the_compare_where_the_limit_cycles_agree():
+    e_tr = _dither(32, 0)
+    e_m = _dither(40, 2)                 # the model's cycle two compares ahead of the transistors'
+    k, mis = loop.align_step(e_m, e_tr, 15)
+    assert (k - 15) % 4 == 2 and -4 <= k - 15 <= 6       # e_m[k - j] == e_tr[15 - j]
+    assert k == 13                       # 13 and 17 agree alike, as near: the earlier
+    assert mis == pytest.approx(0.0, abs=1e-18)
+
+
+def test_align_step_picks_the_least_difference_whichever_comes_first():
+    e_tr = _dither(32, 0)
+    for off in (1, 3):                   # the better match after and before k_tr, in both orders
+        e_m = _dither(40, 0) + 0.5e-12   # aligned at 15 but 0.5 ps off
+        good = 15 + off if off == 1 else 15 - off
+        e_m[good - 4:good] = e_tr[11:15]  # an exact match at `good`
+        k, mis = loop.align_step(e_m, e_tr, 15)
+        assert k == good and mis == pytest.approx(0.0, abs=1e-18)
+
+
+def test_align_step_uses_only_compares_before_the_steps():
+    e_tr = _dither(32, 0)
+    e_m = _dither(40, 1)
+    e_m2, e_tr2 = e_m.copy(), e_tr.copy()
+    e_m2[15 + 6:] += 50e-12              # past the last candidate's span
+    e_tr2[15:] -= 20e-12                 # the transistors' response after their step
+    assert loop.align_step(e_m, e_tr, 15) == loop.align_step(e_m2, e_tr2, 15)
+    e_m2[12] += 1e-12                    # a compare inside the spans does count
+    assert loop.align_step(e_m2, e_tr2, 15) != loop.align_step(e_m, e_tr, 15)
+
+
+@pytest.mark.parametrize("e_m, e_tr, k", [
+    (_dither(40, 0), _dither(32, 0), 3),                 # too few compares before the step
+    (_dither(18, 0), _dither(32, 0), 15),                # the model too short for the last candidate
+    (np.where(np.arange(40) == 12, np.nan, _dither(40, 0)), _dither(32, 0), 15),   # a garbled model compare
+    (_dither(40, 0), np.where(np.arange(32) == 13, np.nan, _dither(32, 0)), 15),   # a garbled transistor one
+])
+def test_align_step_refuses_short_or_garbled_input(e_m, e_tr, k):
+    with pytest.raises(ValueError):
+        loop.align_step(e_m, e_tr, k)
