@@ -6,31 +6,47 @@ and the cells' netlist (model/spice.py: $SIGNOFF_HEADER and $SIGNOFF_NETLIST und
 own run folder (build/runs/model/CORNER by hand). Nothing is cached or shared with other benches.
 At most two ngspice runs at once, one thread each.
 
-Characterisation (transistors, schematic; the decks are the block benches' decks, imported):
-  probe    sfreg + dco + obuf (the range bench's deck, regulator on from its operating point, a start
-           kick into p0): band 0 fine 0 and band 63 fine 127, to plan the time steps of the law runs.
-  law_lo,  the same deck, a staircase of codes: both fine ends of bands 0, 9, 18, 27 (law_lo) and
-  law_hi   36, 45, 54, 63 (law_hi), each read at loc over whole cycles after it settles.
-  fine     the same deck at the band nearest N fref (from a first fit of the band ends): fine 0 to
-           127 in steps of 16 and the two neighbouring bands at fine 64, then the code held while
-           vdd carries a 10 mV sine at 100 MHz (the regulator's transfer there, ring running).
-           The DCO law x = (63 - band) + dco_rf (127 - fine), 1/f = p0 + p1 x + p2 x^2 is fitted to
-           all 34 codes (relative error, worst printed). fine_step_min_lsb: the fine staircase's least
-           16-code step over its mean step (1 for an even DAC, below 0 for one that steps back).
-  start    the same deck from en = 0: en rises with fast high for the logic's REG_FAST_CYC reference
-           cycles: reg_tstart_s, the time from en until vreg stays within 1 % of its final value.
+Characterisation (transistors, schematic; the decks are the block benches' decks, imported). Every
+DCO-deck run but `start` starts at the regulator's operating point (en = 1, the gate filter at its DC
+value), and only `settle` from the operating point itself: the others go on from a saved state (.ic
+lines of the run before), so vreg's settling through the decap is simulated once. Each length and
+step is stated with its reason at its constant; cost is ngspice's transient iterations (`iterations`).
+  settle   sfreg + dco + obuf (the range bench's deck, a start kick into p0) at band 0 fine 0 from the
+           operating point, in parts until vreg's whole-cycle means 10 ns apart differ by under 50 uV
+           or their extrapolated end (Aitken on three means) lies under 40 uV away; each next part,
+           and the runs after it, start with vreg at that end. Its last cycles give band 0 fine 0's
+           frequency (planning), its ratios vreg's time constant.
+  probe    from settle's state: band 63 fine 127 at 1.4 ps, to plan the law runs' time steps.
+  law0..3  from settle's state, each run from the one before: both fine ends of band 0, of bands 18
+           and 27, 36 and 45, 54 and 63, each run at its own step, each code read at loc over 5 whole
+           cycles after 2 cycles of settling (1.5 of vreg's time constants after the band change that
+           switches the largest band step).
+  fine     from the law run that ended nearest the band nearest N fref (a first fit of the law runs):
+           fine 0 to 127 in steps of 16 and the two neighbouring bands at fine 64, each read over 8
+           cycles, then the code held for two cycles of a 10 mV, 100 MHz sine on vdd (the regulator's
+           transfer there, ring running). The DCO law x = (63 - band) + dco_rf (127 - fine), 1/f =
+           p0 + p1 x + p2 x^2 is fitted to every code read (relative error, worst printed).
+           fine_step_min_lsb: the fine staircase's least 16-code step over its mean step (1 for an even
+           DAC, below 0 for one that steps back).
+  start    the same deck from en = 0 (the one run that does not start from the operating point): en
+           rises with fast high for the logic's REG_FAST_CYC reference cycles, the ring at band 0 fine
+           0 (its current is the same at every code): reg_tstart_s, the time from en until vreg stays
+           within 1 % of its final value.
   regac    sfreg alone, .ac of vdd -> vreg from 1 Hz to 1 GHz with the ring's mean current (fine run)
            as a resistive load: H(s) = [reg_gdc / (1 + s/wg) + reg_ghf] / (1 + s/wf) fitted (worst
            error in dB printed) and checked against the fine run's 100 MHz transient transfer.
-  isf      model/isf.py's extraction at the fitted code and vreg (kicks, static twins at vreg +/- 5 mV
-           for the pushing dco_kv_per_v, frozen-phase .noise, sfreg's .noise); model/budget.py turns it
-           into the DCO's white FM (dco_wfm_jit_s), its flicker FM and the regulator's noise.
-  det      the detector bench's calibration and main decks (benches/bbpd.py): pd_offset_s (the flip
-           point of the fb-delay staircase with the retime flop as driver, fb delay at which the
-           decision turns to "late") and pd_tdec_s (ck's rise to q and qb settled, worst).
-  chain    div2 -> divn -> retime (the divider bench's deck) at 4 GHz, then at 1.1 x the fastest code
-           the law runs measured: the count must stay N; div_delay_s is loc's rise to fb's rise and
-           div_fmax_hz the frequency of that top burst (a bound: the chain counted right there).
+  isf      model/isf.py's extraction at the fitted code and vreg: the twin alone (wave, from its start
+           kick), then from its last state the kick run (28 kicks a kind shared by 4 kicked copies,
+           200 steps a cycle) and, beside it, the static twins at vreg +/- 5 mV (the pushing dco_kv_per_v);
+           frozen-phase .noise and sfreg's .noise; model/budget.py turns it into the DCO's white FM
+           (dco_wfm_jit_s), its flicker FM and the regulator's noise.
+  det      the detector bench's driven deck (benches/bbpd.py): cal places fb; main reads R1's pair
+           (pd_tdec_s, ck's rise to q and qb settled, worst) and a 1 ps staircase of fb delays; fine
+           steps 0.25 ps across the bracket it found, at 1 ps: pd_offset_s, the fb delay at which the
+           decision turns to "late", with the retime flop as driver.
+  chain    div2 -> divn -> retime (the divider bench's deck) from reset at 4 GHz, and from reset at 1.1 x
+           the fastest code the law runs measured: the count must be N in each counted period;
+           div_delay_s is loc's rise to fb's rise and div_fmax_hz that top rate (a bound).
   noise    .noise of the blocks at the corner for the random-jitter lines: refrx (the refrx bench's
            deck and its estimate, ref_jit_s), the detector's input buffers (held at their trip point,
            input-referred noise up to their bandwidth over fb's slope at the pins) and obuf (held at its
@@ -41,7 +57,11 @@ Characterisation (transistors, schematic; the decks are the block benches' decks
 The model (model/rnm.py, the logic's reset values): lock_us (N = 16 from reset release, band search
 included), lock_us_3g0 (N = 12), lock_us_4g5 (N = 18); rj_ps; bw_mhz; R15's supply cases.
 
-Prints `name = number`; exits non-zero when a simulation or the model fails or a figure can't be read.
+Prints `name = number` and `iterations = N` (its cost); exits non-zero when a simulation or a model run
+fails or a figure can't be read. A model run that ran to its end and did not lock (or lost lock) is a
+finding, not a failure: a lock run's `KEY_locked = 0`, the noisy run's `rj_held = 0`, a supply case's
+`sup_CASE_held = 0` (the model's lock_window assertions after its disturbance counted as the lost lock);
+that figure is left out and the rest are printed.
 """
 
 import importlib.util
@@ -76,26 +96,99 @@ def _bench(name):
 FREF = 250e6
 N_MAIN = 16
 BANDS, FINE_MAX = 64, 127
-LAW_BANDS_LO = (0, 9, 18, 27)
-LAW_BANDS_HI = (36, 45, 54, 63)
+# the law's staircase in four runs of two bands, one after another, each from the last one's state and at
+# its own time step (a run's step is set by its fastest code: at tt one run over bands 36 to 63 held band
+# 36's codes at the 2.1 ps that band 63 needs, where 5 ps does)
+LAW_GROUPS = ((0,), (18, 27), (36, 45), (54, 63))   # band 9 left out: with the same runs' 34 codes, the law
+                              # fitted without band 9's two erred at worst 0.610 / 0.350 / 1.075 % over all 34
+                              # against 0.611 / 0.351 / 1.098 % with them (tt / ss / ff); band 9 is the second
+                              # slowest band (1.1 ns a period at ss), so its codes cost the most time
 FINE_STEPS = tuple(range(0, 128, 16)) + (127,)
 STEPS_PER_CYCLE = 54          # planned; measure.frequency windows check 50 (the range bench's rule)
-PROBE_TMAX = 1.4e-12          # the probe's step (run_probe)
-TMAX_CAP = 5e-12              # the range bench's cap (trap rang on lightly loaded nodes above it)
-FIRST_SETTLE = 110e-9         # a run's first code: the ring leaves its metastable operating point and
-                              # vreg settles through the follower: at ss from 0.457 V to 0.410 V with
-                              # about 15 ns, within 0.1 mV from 100 ns on; with 40 ns the fine run's
-                              # staircase at ss rode on 6 mV of that settling and read fine 0 above
-                              # fine 16 and 32 (loop bench's characterisation, 2026-12-23)
-SETTLE_MIN, SETTLE_CYCLES = 1.0e-9, 4
-MEAS_MIN, MEAS_CYCLES = 1.6e-9, 16
+PROBE_TMAX = 1.4e-12          # the top code's probe: 50 steps a cycle up to 14.3 GHz (ff's top code reads
+                              # 13.9 GHz; at 2 ps the frequency read refused it: fewer than 50 steps a cycle)
+TMAX_CAP = 5e-12              # no DCO-deck read steps over 5 ps (trap rings on the buffers' lightly loaded nodes
+                              # above 8 ps; at 5 ps loc's period scatters by +-0.25 ps cycle to cycle at band 0,
+                              # ss: the range bench's notes), under 3e-5 of a five-cycle read there
+# Every DCO-deck run but the regulator's start starts at the regulator's operating point (en = 1, the
+# gate filter at its DC value). There the ring sits at its metastable point and vreg is off its running
+# value (tt 0.481 V against 0.448 V, ss 0.457 V against 0.410 V), and vreg then settles through the
+# decap with about 8 ns at tt and 15 ns at ss (baseline model bench's law runs, 2026-12-23). That
+# settling is run once, in the settle run, and its last state starts the others (.ic lines: no start
+# kick, the ring runs at once); vreg's running value moves by under 0.2 mV from band 0 to band 63 at tt.
+SETTLE_CODE = (0, 0)          # the slowest code: the 5 ps cap is over 54 steps a cycle at every corner
+SETTLE_FIRST = 30e-9          # the settle run's first part: about 3.5 time constants at tt, where the settling
+                              # has become a clean exponential (5 ns ratios 0.54 to 0.53 from 20 ns on)
+SETTLE_MORE = 16e-9           # each further part, from the last one's state (with vreg at the Aitken end
+                              # value), until SETTLE_DRIFT is met; at least SETTLE_SPAN and four cycles
+                              # of the slowest code (ss: 1.5 ns) for its three means
+SETTLE_MAX = 300e-9           # vreg still moving after this many ns fails the bench
+SETTLE_SPAN = 10e-9           # vreg settled: its whole-cycle means SETTLE_SPAN apart differ by under
+SETTLE_DRIFT = 50e-6          # 50 uV, so what is left of its settling (drift x tau / span) is under
+                              # 0.08 mV at ss's 15 ns: under 5e-4 of a code's frequency (kv 6.3 / V at tt),
+SETTLE_LEFT = 40e-6           # or the three means' Aitken end lies under 40 uV from the last (the state then
+                              # goes on with vreg at that end): at ff 39 uV were left after 30 ns and the next
+                              # part moved 5 uV; at ss one left 31 uV and the next ended 5 uV from its end
+FINE_FIRST_SETTLE = 5e-9      # the fine staircase's first code, at least (and at least vreg's time constant
+                              # from the settle run): its first 16-code step is the figure's least at tt;
+                              # the code comes from a law run's state up to 9 bands off, and obuf's
+                              # self-bias follows a band jump in about 2 ns (tt's top code read -31e-4 of
+                              # its period in its first cycle and -4e-4 by its eighth)
+MSB_BAND = 32                 # a band change that switches the band bank's largest step (band 27 to 36: all six
+MSB_SETTLE_TAUS = 1.5         # bits) kicked vreg by +0.13 mV, which then settles with vreg's time constant
+                              # (tt): the law run it starts waits 1.5 of them at its first code (0.03 mV left);
+                              # without it law runs 2 and 3 read 8 to 19e-4 high (tt)
+SETTLE_MIN, SETTLE_CYCLES = 0.25e-9, 2  # a code inside a staircase: two cycles (the first period after a
+                              # code change read within 3e-3 of the settled one, the second within 2e-4:
+                              # baseline fine and law runs at tt), and at least 0.25 ns at the top codes, where
+                              # obuf's self-bias still moves the period by 5e-4 over the next ns (tt, band 63)
+MEAS_MIN = 0.5e-9             # a code's frequency: (n - 1) over its first and last rising edge at loc;
+LAW_MEAS_CYCLES = 5           # each edge's interpolation errs by about 60 fs at 54 steps a cycle (cycle
+FINE_MEAS_CYCLES = 8          # to cycle +-2.5e-4 of the period), so 5 cycles read a law code to 1.5e-4
+                              # (the law's fit errs by 0.4 to 1 %) and 8 read a fine code to about 0.2 MHz
+                              # at 4 GHz (16-code steps of 11 to 53 MHz); the baseline fine staircase read
+                              # over 8 cycles instead of 16 gave fine_step_min 0.9575 against 0.9577 (tt)
+WINDOW_ROOM = 1.1             # periods of room in a read window beyond its whole cycles: a window of n + 1
+                              # periods always holds n + 1 rising edges
 RIPPLE_HZ, RIPPLE_V = 100e6, 10e-3
-RIPPLE_SETTLE, RIPPLE_CYCLES = 20e-9, 8
+RIPPLE_SETTLE, RIPPLE_CYCLES = 0.0, 2    # the sine's first 2 cycles, the follower's start transient fitted
+                              # with them at the .ac fit's pole (ripple_transfer): on the baseline fine run at
+                              # tt they read -50.326 dB against -50.329 over 8 cycles after 20 ns (the .ac fit,
+                              # which it checks, -49.4)
 START_KICK = isf.START_KICK
 TSTART_BAND = 0.01            # vreg within 1 % of its final value
-START_RUN = 250e-9            # the start run's length: fast off at 101 ns, and 1 % settling came at 31, 48
-                              # and 76 ns at tt, ff and ss (model bench, clean-clone CI run of 2026-12-22,
-                              # 500 ns runs); a waveform still outside 1 % at the end fails (settle_time)
+START_CODE = SETTLE_CODE      # the start run's code: the slowest, not the logic's reset code (32, 64): the
+                              # ring draws the same current at every code (vreg within 0.2 mV from band 0 to
+                              # 63 at tt), and the start read 30.99 ns at band 0 against 30.97 ns at (32, 64)
+                              # at ff, 48.41 ns against 48.37 ns at tt (120 and 150 ns runs); the slow ring
+                              # takes fewer time points
+START_TMAX = 7e-12            # the start run's cap: it reads vreg's settling (tens of ns, a 1 % band), not
+                              # ring timing; trap rings on the buffers' lightly loaded nodes above 8 ps (the
+                              # range bench's note), and at 7 ps band 0 has over 49 steps a cycle (ff)
+START_RUN = 120e-9            # the start run's length: fast falls at 101 ns, and 1 % settling came at 31,
+                              # 48 and 76 ns at ff, tt and ss; a fault at fast's fall would show within the
+                              # follower's 8 to 15 ns, so the run goes 19 ns past it. vreg at 120 ns lay
+                              # within 0.16 mV of its value at 250 ns at ss (flat at tt and ff), so the
+                              # settling time reads within 0.6 ns of a 250 ns run's; a waveform still
+                              # outside 1 % at the end fails (settle_time)
+REFRX_CYCLES, REFRX_FROM = 3, 2   # the refrx deck's transient, and the cycle from which the slope at n1
+                              # is read (its bench: 6 and 3): the slope reads 1.0076, 1.0098, 1.0084, 1.0090
+                              # (1e10 V/s) over cycles 3 to 6 (baseline at tt), 0.2 % apart
+DET_TMAX = 2e-12              # the detector's cal and main runs, as the detector bench runs them (its note:
+                              # decision 35.5 against 35.2 ps at ss; 3 ps and above stopped on "Timestep too
+                              # small"); the flip point comes from the fine run alone, at 1 ps (DET_FINE_TMAX)
+DET_FINE_TMAX = 1e-12         # (the detector bench: offsets at ss 0.505 ps worst at 1 ps, 0.630 at 2 ps)
+DET_CAL_CYCLES = 3            # the detector's calibration: its cycles repeat to the femtosecond after the
+                              # first (baseline det runs), so two read cycles place fb as five did
+DET_COARSE = np.round(np.arange(-4.0, 4.0001, 1.0), 4) * 1e-12   # the flip point: a 1 ps staircase over
+DET_FINE_STEP = 0.25e-12      # -4 to +4 ps brackets it (the detector bench's range: the flips read -1.8 to
+                              # +1.1 ps over the corners), then the fine run steps 0.25 ps from one step
+                              # below the bracket to one above (the old single staircase: 0.25 ps over -6 to
+                              # +6 ps, 49 cycles at 1 ps; now 9 at 2 ps and 7 at 1 ps)
+CHAIN_COUNT = 2               # fb periods counted at 4 GHz after one to settle (the divider bench counts 3):
+                              # a noiseless run repeats its count each period, so two show it and its repeat
+CHAIN_TMAX = 3e-12            # the 4 GHz run's cap (50 steps a cycle would be 5 ps: at ff that stopped with
+                              # "Timestep too small" at loc, the kit inverter's output; 3 ps ran at tt, ss, ff)
 REG_AC = (1.0, 1e9, 20)       # .ac from 1 Hz to 1 GHz, 20 points a decade
 FLICKER_LO = 1e4              # band of the random-jitter row
 BAND = (1e4, 1e8)
@@ -301,6 +394,31 @@ def settle_time(t, v, t0, band=TSTART_BAND, final=None):
     return float(t[idx[-1] + 1] - t0)
 
 
+def ripple_transfer(t, v_out, v_in, t0, f_hz, tau_s):
+    """|v_out| / |v_in| at f_hz for a sine that starts at t0 (s): each waveform fitted by least squares
+    to sin, cos, a constant and a slope in (t - t0), v_out also to exp(-(t - t0) / tau_s), the
+    transient of its pole at tau_s (for the regulator: its follower pole, from the .ac fit), so the
+    read needs no settling before it. Refuses under one whole cycle, garbled input and tau_s <= 0."""
+    t, vo, vi = (np.asarray(x, float) for x in (t, v_out, v_in))
+    if t.ndim != 1 or t.size < 20 or vo.shape != t.shape or vi.shape != t.shape \
+            or not (np.all(np.isfinite(vo)) and np.all(np.isfinite(vi)) and np.all(np.isfinite(t))):
+        raise BenchError("ripple transfer: garbled waveforms")
+    if not (tau_s > 0 and math.isfinite(tau_s)) or not f_hz > 0:
+        raise BenchError("ripple transfer: the pole's time constant and the frequency must be positive")
+    if (t[-1] - t[0]) * f_hz < 1 - 1e-9:
+        raise BenchError("ripple transfer: under one whole cycle of the sine")
+    x = t - t0
+    w = 2 * math.pi * f_hz
+    base = [np.sin(w * x), np.cos(w * x), np.ones_like(x), x / max(x[-1], 1e-30)]
+    amps = []
+    for v, cols in ((vo, base + [np.exp(-x / tau_s)]), (vi, base)):
+        coef, *_ = np.linalg.lstsq(np.column_stack(cols), v, rcond=None)
+        amps.append(math.hypot(coef[0], coef[1]))
+    if amps[1] <= 0:
+        raise BenchError("ripple transfer: no sine on the input")
+    return amps[0] / amps[1]
+
+
 def white_fm_cycle_jitter(f, s_phi, f0, fmin=1e6, fmax=1e8):
     """Rms period jitter (s) of a white-FM (1/f^2) phase noise: S_phi(f) = 2 f0^3 sigma^2 / f^2
     (one-sided, rad^2/Hz; L = f0^3 sigma^2 / f^2), read as the median of sigma over [fmin, fmax].
@@ -385,24 +503,37 @@ class Corner:
         self.kit = spice.kit_cells(self.folder, ["BUFx2_ASAP7_75t_L", "INVx2_ASAP7_75t_L", "INVx4_ASAP7_75t_L"])
         self.range = _bench("range")
 
-    def dco_deck(self, name, codes, first, tstop, tmax, vdd_src=None, en_src=None, fast_src="0"):
-        """The range bench's deck: codes [(t, (band, fine))] from their times on, `first` before."""
+    def dco_deck(self, name, codes, first, tstop, tmax, vdd_src=None, en_src=None, fast_src="0", ic=None,
+                 vectors=()):
+        """The range bench's deck: codes [(t, (band, fine))] from their times on, `first` before.
+        ic: a saved state (a run's NAME_state.ic) to start from; without it the run starts at the
+        operating point, with the start kick. vectors: saved besides the range bench's four."""
         vdd = self.vdd
         text = self.range.deck(name, self.hdr, self.cells, self.kit, codes, first, tstop, tmax,
-                               vdd_src or f"{vdd}", en_src or f"{vdd}", fast_src)
+                               vdd_src or f"{vdd}", en_src or f"{vdd}", fast_src, ic=ic, vectors=tuple(vectors))
+        if ic is not None:      # the ring runs from the saved state at once
+            return text
         # every DCO copy of the project gets the same start kick (model/isf.py): the operating point
         # leaves the ring at its metastable point
         return text.replace(".save", f"Istart 0 p0 {START_KICK}\n.save", 1)
 
+    def state(self, name):
+        """The state file a DCO-deck run wrote at its end (wrnodev), for a run that goes on from it."""
+        path = self.folder / f"{name}_state.ic"
+        if not path.is_file():
+            raise BenchError(f"{name}: ngspice wrote no state file")
+        return path
 
-def plan_codes(codes, period, t0=0.0, first_settle=FIRST_SETTLE):
-    """[(t_start, code, a, b)] and the end: each code settles (the first for first_settle), then is
-    read over whole cycles in [a, b]."""
+
+def plan_codes(codes, period, t0=0.0, first_settle=None, cycles=LAW_MEAS_CYCLES):
+    """[(t_start, code, a, b)] and the end: each code settles (the first for first_settle, None: as the
+    others, SETTLE_CYCLES periods and at least SETTLE_MIN), then is read over `cycles` whole periods
+    (at least MEAS_MIN) in [a, b] (WINDOW_ROOM periods of room so that the window holds them whole)."""
     out, t = [], t0
     for i, code in enumerate(codes):
         T = period(code)
-        settle = first_settle if i == 0 else max(SETTLE_MIN, SETTLE_CYCLES * T)
-        meas = max(MEAS_MIN, MEAS_CYCLES * T) + 1.5 * T
+        settle = first_settle if i == 0 and first_settle is not None else max(SETTLE_MIN, SETTLE_CYCLES * T)
+        meas = max(MEAS_MIN, cycles * T) + WINDOW_ROOM * T
         out.append((t, code, t + settle, t + settle + meas))
         t += settle + meas
     return out, t
@@ -415,21 +546,141 @@ def snake(bands):
     return codes
 
 
-def run_probe(c):
-    """Band 0 fine 0 and band 63 fine 127 from the operating point: the corner's frequency ends."""
-    codes = [(0, 0), (63, FINE_MAX)]
-    steps = [(0.0, codes[0], 25e-9, 33e-9), (33.0137e-9, codes[1], 36e-9, 40e-9)]
-    # the code changes off the time step's grid: at 33 ns exactly the step collapsed at a control source
-    # 1.4 ps: 50 steps a cycle up to 14.3 GHz (the top code at ff reads 13.9 GHz; at 2 ps the frequency
-    # read refused it: fewer than 50 steps a cycle)
-    text = c.dco_deck("probe", [(0.0, codes[0]), (33.0137e-9, codes[1])], codes[0], 40e-9, PROBE_TMAX)
-    spice.run(text, c.folder, "probe", stop_time=40e-9, timeout=1800)
+def whole_cycle_mean(d, key, t_end, span, what):
+    """The mean of d[key] over whole cycles of loc (rising edges at vdd/2) in the last `span` (at
+    least three cycles) before t_end: a mean with the ring's own ripple on vreg averaged out."""
+    t = d["time"]
+    m = (t >= t_end - span - 4e-9) & (t <= t_end)
+    try:
+        e = measure.crossings(t[m], d["v(loc0)"][m], measure.half_supply(d["v(vdd)"][m], t[m]), "rise",
+                              min_count=4)
+    except ValueError as exc:
+        raise BenchError(f"{what}: {exc}") from None
+    last = e[-1]
+    first = e[e <= last - span]
+    first = first[-1] if first.size else e[0]
+    if np.count_nonzero((e >= first) & (e <= last)) < 4:
+        raise BenchError(f"{what}: fewer than three whole cycles before {t_end:.4g} s")
+    m = (t >= first) & (t <= last)
+    return float(np.trapezoid(d[key][m], t[m]) / (t[m][-1] - t[m][0]))
+
+
+def aitken_end(m1, m2, m3, r_max=0.9):
+    """The end value of a sequence settling geometrically, from three values equally spaced in time
+    (Aitken's delta-squared): (end, ratio r of successive differences). For v = V + A r^k it is exact.
+    None when the differences do not shrink with one sign (r not in (0, r_max)): not such a settling."""
+    vals = [float(x) for x in (m1, m2, m3)]
+    if not all(math.isfinite(x) for x in vals):
+        raise BenchError("settling end: a value that is not a number")
+    d1, d2 = vals[1] - vals[0], vals[2] - vals[1]
+    if d1 == 0:
+        return None
+    r = d2 / d1
+    if not 0 < r < r_max:
+        return None
+    return vals[2] + d2 * r / (1 - r), r
+
+
+def state_with(src, dst, values):
+    """A saved state (wrnodev's .ic lines) with the lines of the nodes in `values` ({node: volts}) set;
+    refuses a state without exactly one line for each."""
+    lines, hits = [], {n: 0 for n in values}
+    for line in Path(src).read_text().splitlines():
+        m = re.match(r"(?i)^\.ic\s+v\(([^)]+)\)\s*=", line.strip())
+        if m and m.group(1) in values:
+            node = m.group(1)
+            line = f".ic v({node}) = {values[node]:.9g}"
+            hits[node] += 1
+        lines.append(line)
+    bad = {n: k for n, k in hits.items() if k != 1}
+    if bad:
+        raise BenchError(f"{src}: " + ", ".join(f"{k} lines for v({n})" for n, k in bad.items()) + ", one each expected")
+    Path(dst).write_text("\n".join(lines) + "\n")
+    return Path(dst)
+
+
+def state_value(path, node):
+    """A node's voltage in a saved state."""
+    m = re.findall(rf"(?im)^\.ic\s+v\({re.escape(node)}\)\s*=\s*(\S+)", Path(path).read_text())
+    if len(m) != 1:
+        raise BenchError(f"{path}: {len(m)} lines for v({node}), one expected")
+    return float(m[0])
+
+
+GATE = "xreg.g"               # sfreg's filtered gate node (Rf x Cf = 375 us): vreg's fall reaches it through the
+                              # follower's gate capacitance, and it keeps that share for the filter's time
+
+
+def run_settle(c, log=print):
+    """vreg from the operating point to its running value at SETTLE_CODE, in parts: SETTLE_FIRST from
+    the operating point, then SETTLE_MORE each from the last part's state, until vreg's whole-cycle
+    means SETTLE_SPAN apart differ by under SETTLE_DRIFT (read in that part's own waveform), or their
+    Aitken end lies under SETTLE_LEFT from the last. vreg
+    settles through the decap as an exponential: when a part's three whole-cycle means SETTLE_SPAN / 2
+    apart shrink geometrically, the next part starts with vreg at their Aitken end value and sfreg's
+    gate moved by its share of that last step (the share of vreg's fall it took in the first part; the
+    rest of the state as the part left it), so it need not wait the settling out. Returns the last part's
+    state file, the code's frequency over its last cycles (f_lo, for planning), vreg, the settling's
+    length, its time constant (from the last geometric part, or None) and a line a part; fails past
+    SETTLE_MAX."""
+    code = SETTLE_CODE
+    ic, total, k, parts, tau = None, 0.0, 0, [], None
+    while True:
+        length = SETTLE_FIRST if ic is None else SETTLE_MORE
+        name = f"settle{k}"
+        text = c.dco_deck(name, [(0.0, code)], code, length, TMAX_CAP, ic=ic, vectors=(f"v({GATE})",))
+        spice.run(text, c.folder, name, stop_time=length, timeout=3000)
+        d = c.range.load(c.folder, name)
+        T = 1 / c.range.window_freq(d, length - 15e-9, length, f"{name}: band {code[0]} fine {code[1]}")
+        span = max(1e-9, 3 * T)
+        m = [whole_cycle_mean(d, "v(vreg)", length - j * SETTLE_SPAN / 2, span, name) for j in (2, 1, 0)]
+        if k == 0:      # the gate's share of vreg's fall from the operating point, read in the first part
+            k_gate = (float(d[f"v({GATE})"][-1]) - float(d[f"v({GATE})"][0])) / (m[2] - float(d["v(vreg)"][0]))
+        total += length
+        moved = abs(m[2] - m[0])
+        line = f"{m[2] * 1e3:.3f} mV after {total * 1e9:.0f} ns (moved {moved * 1e6:.0f} uV in {SETTLE_SPAN * 1e9:.0f} ns"
+        ic = c.state(name)
+        end = aitken_end(*m)
+        left = None
+        if end is not None:
+            left = abs(end[0] - m[2])
+            if moved > SETTLE_DRIFT:        # a settling to read, not the last few uV
+                tau = SETTLE_SPAN / 2 / math.log(1 / end[1])
+            # the gate takes its share of the rest of vreg's fall too (the share it took in the first
+            # part), so the edited state is the one the settling would have reached
+            g = state_value(ic, GATE) + k_gate * (end[0] - m[2])
+            ic = state_with(ic, c.folder / f"{name}_next.ic", {"vreg": end[0], GATE: g})
+            line += f"; {left * 1e6:.0f} uV left, next from {end[0] * 1e3:.3f} mV, tau {tau * 1e9:.1f} ns" if tau \
+                else f"; {left * 1e6:.0f} uV left"
+        parts.append(line + ")")
+        if moved < SETTLE_DRIFT or (left is not None and left < SETTLE_LEFT):
+            break
+        if total >= SETTLE_MAX:
+            raise BenchError(f"settle: vreg still moving after {total * 1e9:.0f} ns: " + "; ".join(parts))
+        k += 1
+    steps = [(0.0, code, length - max(MEAS_MIN, LAW_MEAS_CYCLES * T) - WINDOW_ROOM * T, length)]
+    f = c.range.window_freq(d, steps[0][2], length, f"{name}: band {code[0]} fine {code[1]}")
+    # vreg's time constant for the runs that wait on it; a settling met within the first part had one
+    # of at most about SETTLE_FIRST / 6 (from 30 to 50 mV off to under 50 uV in 10 ns)
+    return {"state": ic, "name": name, "f_hz": f, "vreg_v": m[2], "settle_s": total, "parts": parts,
+            "tau_s": tau or SETTLE_FIRST / 6}
+
+
+def run_probe(c, ic):
+    """Band 63 fine 127 from the settled state: the corner's top frequency, to plan the law runs'
+    time steps (the law_hi run measures the code again at its own step)."""
+    code = (BANDS - 1, FINE_MAX)
+    a, b = 1.0e-9, 3.0e-9           # 1 ns for the band jump, then 2 ns: 9 cycles at ss's 4.55 GHz, 6 down to
+                                    # 3 GHz (1.3 ns held 5 rising edges at ss under signoff and failed)
+    text = c.dco_deck("probe", [(0.0, code)], code, b, PROBE_TMAX, ic=ic)
+    spice.run(text, c.folder, "probe", stop_time=b, timeout=1800)
     d = c.range.load(c.folder, "probe")
-    return {code: c.range.window_freq(d, a, b, f"probe {code}") for _, code, a, b in steps}
+    return c.range.window_freq(d, a, b, f"probe {code}")
 
 
 def period_model(f_lo, f_hi):
-    """Planning only: 1/f linear in the switched capacitance, a band about 98 fine steps."""
+    """Planning only: 1/f linear in the switched capacitance, a band about 98 fine steps (within 1.5 %
+    of the law runs' reading at tt)."""
     per_band = FINE_MAX / 1.3
     tb, tt = 1 / f_lo, 1 / f_hi
 
@@ -439,15 +690,17 @@ def period_model(f_lo, f_hi):
     return period
 
 
-def run_law(c, name, codes, period, extra=None):
-    """A staircase of codes; returns {code: f}, {code: mean vreg}, the run's data and plan."""
-    steps, end = plan_codes(codes, period)
+def run_law(c, name, codes, period, extra=None, ic=None, first_settle=None, cycles=LAW_MEAS_CYCLES):
+    """A staircase of codes from the saved state ic; returns {code: f}, {code: mean vreg}, the run's
+    data and plan, its end, its wall time and its own state file."""
+    steps, end = plan_codes(codes, period, first_settle=first_settle, cycles=cycles)
     f_top = max(1 / period(code) for code in codes) * 1.05
     tmax = min(TMAX_CAP, 1 / f_top / STEPS_PER_CYCLE)
     tstop, vdd_src = end, None
     if extra:
         tstop, vdd_src = extra(end)
-    text = c.dco_deck(name, [(a, code) for a, code, _, _ in steps], codes[0], tstop, tmax, vdd_src=vdd_src)
+    text = c.dco_deck(name, [(a, code) for a, code, _, _ in steps], codes[0], tstop, tmax, vdd_src=vdd_src,
+                      ic=ic)
     t0 = time.time()
     spice.run(text, c.folder, name, stop_time=tstop, timeout=3000)
     wall = time.time() - t0
@@ -456,7 +709,7 @@ def run_law(c, name, codes, period, extra=None):
     for _, code, a, b in steps:
         freq[code] = c.range.window_freq(d, a, b, f"{name} band {code[0]} fine {code[1]}")
         vreg[code] = c.range.mean_over(d, "v(vreg)", a, b)
-    return freq, vreg, d, steps, end, wall
+    return freq, vreg, d, steps, end, wall, c.state(name)
 
 
 def nearest_band(params, f_target, fine=64):
@@ -465,18 +718,21 @@ def nearest_band(params, f_target, fine=64):
     return int(np.argmin(np.abs(f - f_target)))
 
 
-def run_start(c, period):
-    """en rises at 1 ns with fast for the logic's REG_FAST_CYC reference cycles, codes at the logic's
-    reset values: the time from en until vreg stays within 1 % of its value at the run's end."""
+def run_start(c):
+    """en rises at 1 ns with fast for the logic's REG_FAST_CYC reference cycles, the ring at START_CODE:
+    the time from en until vreg stays within 1 % of its value at the run's end. The one
+    DCO-deck run that starts from en = 0, not from the regulator's operating point: its start is what
+    it measures (the model's REG_ON)."""
     fast_cyc = _rtl_int("REG_FAST_CYC")
-    code = (_rtl_int("D_BAND"), _rtl_int("D_FINE"))
+    code = START_CODE
     vdd = c.vdd
     t_en = 1e-9
     t_off = t_en + fast_cyc / FREF
+    if START_RUN < t_off + 10e-9:
+        raise BenchError(f"start: a {START_RUN * 1e9:.0f} ns run does not reach past fast's fall at {t_off * 1e9:.0f} ns")
     en = c.range.pwl([(0, 0), (t_en, 0), (t_en + 20e-12, vdd)])
     fast = c.range.pwl([(0, 0), (t_en, 0), (t_en + 20e-12, vdd), (t_off, vdd), (t_off + 20e-12, 0)])
-    tmax = min(TMAX_CAP, period(code) / STEPS_PER_CYCLE)
-    text = c.dco_deck("start", [], code, START_RUN, tmax, en_src=en, fast_src=fast)
+    text = c.dco_deck("start", [], code, START_RUN, START_TMAX, en_src=en, fast_src=fast)
     t0 = time.time()
     spice.run(text, c.folder, "start", stop_time=START_RUN, timeout=3000)
     wall = time.time() - t0
@@ -534,48 +790,59 @@ def run_reg_ac(c, i_load, vreg):
     return params, err_db, float(m[-1]), f, h
 
 
+def _det_run(c, bb, folder, name, cycles, d_ref, d_fb, tmax):
+    """One detector deck (benches/bbpd.py's driven deck) and its waveforms, threshold and marks."""
+    text, stop, marks = bb.driven_deck(folder, name, cycles, d_ref, d_fb, tmax=tmax)
+    spice.run(text, folder, name, stop_time=stop, timeout=1800)
+    w = spice.read_wrdata(folder / f"{name}.txt")
+    return w, measure.half_supply(w["v(vdd)"], w["time"]), marks
+
+
+def _det_placed(bb, w, vth, marks, cycles):
+    """fb's measured delay after ck at the pins in each cycle (NaN in the first, which has no fb rise)."""
+    t = w["time"]
+    ck = bb.at_marks(measure.crossings(t, w["v(ck)"], vth, "rise", min_count=len(cycles) - 1), marks)
+    fbe = np.full(len(cycles), np.nan)
+    fbe[1:] = bb.at_marks(measure.crossings(t, w["v(fb)"], vth, "rise", min_count=len(cycles) - 1), marks[1:])
+    return fbe - ck, ck
+
+
 def run_detector(c):
-    """The detector bench's calibration and main decks (benches/bbpd.py) in a folder of their own:
-    pd_offset_s, the flip point of its fb-delay staircase (fb's delay after ck, at the pins, at which
-    the decision turns to late), and pd_tdec_s, ck's rise to q and qb within 10 % of their rails."""
+    """The detector bench's driven decks (benches/bbpd.py: the retime flop drives fb) in a folder of
+    their own. cal (DET_CAL_CYCLES cycles) places fb against ck at the pins; main holds R1's pair
+    (fb 5 ps late, then 5 ps early, at the staircase's 1 GHz, where the detector resets in well under
+    its 0.5 ns low phase: at 2 ps it read 28.16 ps against 28.32 at 250 MHz and the old 1 ps run's 28.01
+    at tt; q must read 1 then 0; pd_tdec_s is ck's
+    rise to q and qb within 10 % of their rails, the worse of the two changes) and a 1 ps staircase
+    of fb delays from -6 to +6 ps at 1 GHz (both at DET_TMAX); fine (at DET_FINE_TMAX) steps 0.25 ps
+    from one step below the bracket where main's decisions turn to one above it. pd_offset_s: fine's
+    flip point, fb's delay at which the decision turns to "late". The old single run held R1's pair
+    twice (its repeat read the same decision times to the femtosecond) and 49 staircase steps."""
     bb = _bench("bbpd")
     bb.VDD = c.vdd
     folder = c.folder / "det"
     folder.mkdir(exist_ok=True)
-    cal = [(bb.T_FAST, 0.0)] * 5
+    cal = [(bb.T_FAST, 0.0)] * DET_CAL_CYCLES
     g_ref, g_fb = 10e-12, 25e-12
-    text, stop, marks = bb.driven_deck(folder, "cal", cal, g_ref, g_fb)
-    spice.run(text, folder, "cal", stop_time=stop, timeout=1800)
-    w = spice.read_wrdata(folder / "cal.txt")
+    w, vth, marks = _det_run(c, bb, folder, "cal", cal, g_ref, g_fb, DET_TMAX)
     t = w["time"]
-    vth = measure.half_supply(w["v(vdd)"], t)
     mk = np.array(marks[1:])
-    ck = bb.at_marks(measure.crossings(t, w["v(ck)"], vth, "rise", min_count=3), mk)
-    fb = bb.at_marks(measure.crossings(t, w["v(fb)"], vth, "rise", min_count=3), mk)
+    ck = bb.at_marks(measure.crossings(t, w["v(ck)"], vth, "rise", min_count=2), mk)
+    fb = bb.at_marks(measure.crossings(t, w["v(fb)"], vth, "rise", min_count=2), mk)
     d_ref = g_ref + float(np.mean(ck - mk))
     d_fb = g_fb + float(np.mean(fb - mk))
-    r10 = bb.at_marks(measure.crossings(t, w["v(fb)"], 0.2 * vth, "rise", min_count=3), mk)
-    r90 = bb.at_marks(measure.crossings(t, w["v(fb)"], 1.8 * vth, "rise", min_count=3), mk)
-    fb_slope = 0.8 * 2 * vth / float(np.mean(r90 - r10))          # V/s at fb's 10-90 % (the pins)
 
-    r1 = [(bb.T_REF, bb.LATE), (bb.T_REF, -bb.LATE)] * 2
-    stair = np.round(np.arange(-6.0, 6.0001, 0.25), 4) * 1e-12
-    cycles = [(bb.T_REF, -bb.LATE)] + r1 + [(bb.T_FAST, -bb.LATE)] + [(bb.T_FAST, x) for x in stair]
-    text, stop, marks = bb.driven_deck(folder, "main", cycles, d_ref, d_fb)
-    spice.run(text, folder, "main", stop_time=stop, timeout=1800)
-    w = spice.read_wrdata(folder / "main.txt")
+    r1 = [(bb.T_FAST, bb.LATE), (bb.T_FAST, -bb.LATE)]
+    cycles = [(bb.T_FAST, -bb.LATE)] + r1 + [(bb.T_FAST, x) for x in DET_COARSE]
+    w, vth, marks = _det_run(c, bb, folder, "main", cycles, d_ref, d_fb, DET_TMAX)
     t = w["time"]
-    vth = measure.half_supply(w["v(vdd)"], t)
-    ck = bb.at_marks(measure.crossings(t, w["v(ck)"], vth, "rise", min_count=len(cycles) - 1), marks)
-    fbe = np.full(len(cycles), np.nan)
-    fbe[1:] = bb.at_marks(measure.crossings(t, w["v(fb)"], vth, "rise", min_count=len(cycles) - 1), marks[1:])
-    placed = fbe - ck
+    placed, ck = _det_placed(bb, w, vth, marks, cycles)
     periods = [x[0] for x in cycles]
     dec = bb.decisions(t, w["v(q)"], vth, marks, periods)
     i_r1 = np.arange(1, 1 + len(r1))
     late = [k for k in i_r1 if cycles[k][1] > 0]
     early = [k for k in i_r1 if cycles[k][1] < 0]
-    if dec[late].min() != 1 or dec[early].max() != 0:
+    if dec[late].min() != 1 or dec[early].max() != 0 or dec[0] != 0:
         raise BenchError(f"detector: fb 5 ps late/early read {dec[late].tolist()}/{dec[early].tolist()}, not 1/0")
     worst = 0.0
     for k in i_r1:
@@ -592,28 +859,36 @@ def run_detector(c):
         worst = max(worst, max(done) - ck[k])
     if worst <= 0:
         raise BenchError("detector: no decision changed, so no decision time")
-    i_st = np.arange(len(cycles) - len(stair), len(cycles))
+    i_st = np.arange(len(cycles) - len(DET_COARSE), len(cycles))
     try:
-        flip = bb.flip_point(dec[i_st], placed[i_st])
+        bb.flip_point(dec[i_st], placed[i_st])          # turns once, and monotonic
     except ValueError as exc:
         raise BenchError(f"detector: {exc}") from None
+    k = int(np.argmax(dec[i_st] == dec[i_st][-1]))      # the first step past the turn
+    lo_set, hi_set = float(DET_COARSE[k - 1]), float(DET_COARSE[k])
+    n = int(round((hi_set - lo_set) / DET_FINE_STEP))
+    fine = lo_set + DET_FINE_STEP * np.arange(-1, n + 2)
+    fcyc = [(bb.T_FAST, -bb.LATE)] + [(bb.T_FAST, float(x)) for x in fine]
+    w2, vth2, marks2 = _det_run(c, bb, folder, "fine", fcyc, d_ref, d_fb, DET_FINE_TMAX)
+    placed2, _ = _det_placed(bb, w2, vth2, marks2, fcyc)
+    # fb's slope at the pins (10 to 90 %), in the run at 1 ps: the detector's noise line divides by it
+    t2, mk2 = w2["time"], np.array(marks2[1:])
+    r10 = bb.at_marks(measure.crossings(t2, w2["v(fb)"], 0.2 * vth2, "rise", min_count=2), mk2)
+    r90 = bb.at_marks(measure.crossings(t2, w2["v(fb)"], 1.8 * vth2, "rise", min_count=2), mk2)
+    fb_slope = 0.8 * 2 * vth2 / float(np.mean(r90 - r10))
+    dec2 = bb.decisions(w2["time"], w2["v(q)"], vth2, marks2, [x[0] for x in fcyc])
+    if dec2[0] != 0:
+        raise BenchError("detector: the fine staircase's lead cycle (fb 5 ps early) did not read 0")
+    try:
+        flip = bb.flip_point(dec2[1:], placed2[1:])
+    except ValueError as exc:
+        raise BenchError(f"detector: fine staircase {fine[0] * 1e12:.2f} to {fine[-1] * 1e12:.2f} ps: {exc}") from None
     return {"pd_offset_s": float(flip), "pd_tdec_s": float(worst), "fb_slope_v_per_s": fb_slope}
 
 
-def run_chain(c, n, f_top):
-    """div2 -> divn -> retime (the divider bench's deck) from a reset at 4 GHz, then a burst at f_top:
-    the count of loc edges in each fb period (N at both rates) and loc's rise to fb's rise."""
-    dv = _bench("divider")
-    folder = c.folder / "chain"
-    folder.mkdir(exist_ok=True)
+def _chain_deck(dv, folder, name, n, pwl, stop, tmax, title):
     n0, n1 = dv.selects(n)
-    f_loc = dv.F_LOC
-    t_base = dv.T_RESET + (dv.SETTLE_PERIODS + dv.COUNT_PERIODS + 1.2) * n / f_loc
-    base = int(math.ceil(t_base * f_loc))
-    top_cycles = (dv.TOP_PERIODS + 2) * n
-    pwl, st = dv.clock_pwl([(f_loc, base), (f_top, top_cycles)])
-    stop = st[-1][1]
-    text = dv.deck_head(folder, f"divider chain, N = {n}, loc {f_loc / 1e9:g} GHz then {f_top / 1e9:.3f} GHz")
+    text = dv.deck_head(folder, title)
     text += (f"Vsrc src 0 PWL({pwl})\n"
              "Xinv 0 vdd src loc INVx4_ASAP7_75t_L\n"
              f"Vn0 n0s 0 {'{vdd}' if n0 else 0}\nVn1 n1s 0 {'{vdd}' if n1 else 0}\n"
@@ -625,25 +900,45 @@ def run_chain(c, n, f_top):
              "Xrt loc out fb fbb vrt 0 retime\n"
              "Nlfbn xfb fb 0 0 nmos_lvt l=20n nfin=4\nNlfbp xfb fb vdd vdd pmos_lvt l=20n nfin=4\nClfb xfb 0 0.5f\n"
              "Nlfbbn xfbb fbb 0 0 nmos_lvt l=20n nfin=4\nNlfbbp xfbb fbb vdd vdd pmos_lvt l=20n nfin=4\nClfbb xfbb 0 0.5f\n")
-    text += dv.deck_tail(stop, 0.02 / f_top, "chain.txt", ["v(vdd)", "v(loc)", "v(fb)"])
-    spice.run(text, folder, "chain", stop_time=stop, timeout=1800)
-    w = spice.read_wrdata(folder / "chain.txt")
+    text += dv.deck_tail(stop, tmax, f"{name}.txt", ["v(vdd)", "v(loc)", "v(fb)"])
+    spice.run(text, folder, name, stop_time=stop, timeout=1800)
+    w = spice.read_wrdata(folder / f"{name}.txt")
     t = w["time"]
     vth = measure.half_supply(w["v(vdd)"], t)
     loc = measure.crossings(t, w["v(loc)"], vth, "rise", min_count=10)
-    fb = measure.crossings(t, w["v(fb)"], vth, "rise", min_count=dv.SETTLE_PERIODS + dv.COUNT_PERIODS + 1)
-    cnt = dv.counts_between(loc, fb[dv.SETTLE_PERIODS:dv.SETTLE_PERIODS + dv.COUNT_PERIODS + 1])
-    base_end = st[0][1]
-    top = fb[fb > base_end + n / f_top]
-    if top.size < dv.TOP_PERIODS + 1:
-        raise BenchError(f"chain: {top.size} fb edges in the {f_top / 1e9:.2f} GHz burst, {dv.TOP_PERIODS + 1} needed")
-    cnt_top = dv.counts_between(loc, top[:dv.TOP_PERIODS + 1])
-    k = np.searchsorted(loc, fb[dv.SETTLE_PERIODS:]) - 1
-    ok = k >= 0
-    delay = float(np.mean(fb[dv.SETTLE_PERIODS:][ok] - loc[k[ok]]))
-    return {"count": int(cnt.min()) if np.all(cnt == n) else int(cnt[cnt != n][0]),
-            "count_top": int(cnt_top.min()) if np.all(cnt_top == n) else int(cnt_top[cnt_top != n][0]),
-            "div_delay_s": delay, "f_top_hz": f_top}
+    fb = measure.crossings(t, w["v(fb)"], vth, "rise", min_count=2)
+    return loc, fb
+
+
+def run_chain(c, n, f_top):
+    """div2 -> divn -> retime (the divider bench's deck), two runs from reset: at 4 GHz (settle, then
+    count), and at f_top (settle, then count), each at its own step (50 a cycle of its clock; one
+    run held the 4 GHz part at f_top's step before). The count of loc edges in each fb period must be
+    N at both rates; div_delay_s is loc's rise to fb's rise over both runs' counted periods."""
+    dv = _bench("divider")
+    folder = c.folder / "chain"
+    folder.mkdir(exist_ok=True)
+    out, delays = {}, []
+    f_loc = dv.F_LOC
+    for name, f, periods, what in (("chain", f_loc, CHAIN_COUNT, "count"),
+                                   ("chain_top", f_top, dv.TOP_PERIODS, "count_top")):
+        t_need = dv.T_RESET + (dv.SETTLE_PERIODS + periods + 1.2) * n / f
+        cycles = int(math.ceil(t_need * f))
+        pwl, st = dv.clock_pwl([(f, cycles)])
+        stop = st[-1][1]
+        loc, fb = _chain_deck(dv, folder, name, n, pwl, stop, min(CHAIN_TMAX, 0.02 / f),
+                              f"divider chain, N = {n}, loc {f / 1e9:.3f} GHz from reset")
+        if fb.size < dv.SETTLE_PERIODS + periods + 1:
+            raise BenchError(f"{name}: {fb.size} fb edges at {f / 1e9:.2f} GHz, {dv.SETTLE_PERIODS + periods + 1} needed")
+        sel = fb[dv.SETTLE_PERIODS:dv.SETTLE_PERIODS + periods + 1]
+        cnt = dv.counts_between(loc, sel)
+        out[what] = int(cnt.min()) if np.all(cnt == n) else int(cnt[cnt != n][0])
+        k = np.searchsorted(loc, sel) - 1
+        ok = k >= 0
+        delays.append(sel[ok] - loc[k[ok]])
+    out["div_delay_s"] = float(np.mean(np.concatenate(delays)))
+    out["f_top_hz"] = f_top
+    return out
 
 
 def noise_deck_chain(c, title, inst, node_in, node_out, dc_in, extra=""):
@@ -722,6 +1017,7 @@ def run_block_noise(c, name, deck_text, slope, pre=""):
 def run_refrx(c):
     """The refrx bench's deck and its added-jitter estimate (benches/refrx.py), in its own folder."""
     rx = _bench("refrx")
+    rx.CYCLES, rx.MEAS_FROM = REFRX_CYCLES, REFRX_FROM
     folder = c.folder / "refrx"
     folder.mkdir(exist_ok=True)
     cells = spice.netlist(folder, ["refrx"]) if "SIGNOFF_NETLIST" not in os.environ else c.cells
@@ -798,56 +1094,84 @@ def characterise(folder, files=None, corner=None, log=print, noise=True, after_l
     c = Corner(folder, files)
     info = {"corner": corner or spice.corner_name()}
     t0 = time.time()
-    probe, det = _run_par([lambda: run_probe(c), lambda: run_detector(c)])
-    f_lo, f_hi = probe[(0, 0)], probe[(63, FINE_MAX)]
-    period = period_model(f_lo, f_hi)
-    log(f"# probe: band 0 fine 0 {f_lo / 1e9:.4f} GHz, band 63 fine 127 {f_hi / 1e9:.4f} GHz; "
-        f"detector offset {det['pd_offset_s'] * 1e12:.2f} ps, decision {det['pd_tdec_s'] * 1e12:.1f} ps "
-        f"({time.time() - t0:.0f} s)")
-    t0 = time.time()
-    (flo, vlo, *_), (fhi, vhi, *_) = _run_par([lambda: run_law(c, "law_lo", snake(LAW_BANDS_LO), period),
-                                               lambda: run_law(c, "law_hi", snake(LAW_BANDS_HI), period)])
-    freq = {**flo, **fhi}
-    pre, pre_err = fit_law([(b, f_, x) for (b, f_), x in freq.items()])
-    b16 = nearest_band(pre, N_MAIN * FREF)
-    log(f"# law runs: {len(freq)} codes, first fit worst {pre_err * 100:.2f} %, band {b16} nearest "
-        f"{N_MAIN * FREF / 1e9:g} GHz ({time.time() - t0:.0f} s)")
-    if after_law is not None:
-        after_law({**pre, "fref_hz": FREF}, b16)
-    fine_codes = [(b16, x) for x in FINE_STEPS] + [(max(b16 - 1, 0), 64), (min(b16 + 1, 63), 64), (b16, 64)]
-    vdd = c.vdd
-    rip = {}
+    # two ngspice runs at once: the DCO deck's chain (settle, probe, law_lo, law_hi, fine) here, and the
+    # detector's decks, then the regulator's start (noise runs only), beside it
+    side = ThreadPoolExecutor(max_workers=1)
+    try:
+        f_det = side.submit(run_detector, c)
+        f_start = side.submit(run_start, c) if noise else None
+        sett = run_settle(c)
+        f_hi0 = run_probe(c, sett["state"])
+        period = period_model(sett["f_hz"], f_hi0)
+        log(f"# settle: vreg {'; '.join(sett['parts'])}; band 0 fine 0 {sett['f_hz'] / 1e9:.4f} GHz; probe: "
+            f"band 63 fine 127 {f_hi0 / 1e9:.4f} GHz ({time.time() - t0:.0f} s)")
+        t0 = time.time()
+        # the first law run from the settled state (its first code is the settle run's), each next one
+        # from the last one's state, so its first code is one band step (9 bands) from the last code,
+        # as inside a run: vreg's running value falls by about 0.15 mV from band 0 to 63 (tt), and runs
+        # that started 36 bands off their state read their codes 6 to 13e-4 high
+        laws, ic, freq = [], sett["state"], {}
+        for k, bands in enumerate(LAW_GROUPS):
+            first = SETTLE_MIN if k == 0 else None
+            if k and (bands[0] ^ laws[-1][3][-1][1][0]) & MSB_BAND:
+                first = MSB_SETTLE_TAUS * sett["tau_s"]
+            r = run_law(c, f"law{k}", snake(bands), period, ic=ic, first_settle=first)
+            laws.append(r)
+            freq.update(r[0])
+            ic = r[6]
+        f_lo, f_hi = freq[(0, 0)], freq[(BANDS - 1, FINE_MAX)]
+        pre, pre_err = fit_law([(b, f_, x) for (b, f_), x in freq.items()])
+        b16 = nearest_band(pre, N_MAIN * FREF)
+        log(f"# law runs: {len(freq)} codes, first fit worst {pre_err * 100:.2f} %, band {b16} nearest "
+            f"{N_MAIN * FREF / 1e9:g} GHz ({time.time() - t0:.0f} s)")
+        if after_law is not None:
+            after_law({**pre, "fref_hz": FREF}, b16)
+        fine_codes = [(b16, x) for x in FINE_STEPS] + [(max(b16 - 1, 0), 64), (min(b16 + 1, 63), 64), (b16, 64)]
+        # the fine run goes on from the law run that ended nearest its band (at most 9 bands off); its
+        # first code waits one of vreg's time constants (the settle run's) for vreg to follow the change
+        src = min(laws, key=lambda r: abs(r[3][-1][1][0] - b16))
+        first = max(FINE_FIRST_SETTLE, sett["tau_s"])
+        vdd = c.vdd
+        rip = {}
 
-    def ripple(end):
-        rip["t0"] = end
-        rip["stop"] = end + RIPPLE_SETTLE + (RIPPLE_CYCLES + 0.5) / RIPPLE_HZ
-        return rip["stop"], f"sin({vdd:g} {RIPPLE_V:g} {RIPPLE_HZ:g} {end:.9g})"
+        def ripple(end):
+            rip["t0"] = end
+            rip["stop"] = end + RIPPLE_SETTLE + RIPPLE_CYCLES / RIPPLE_HZ
+            return rip["stop"], f"sin({vdd:g} {RIPPLE_V:g} {RIPPLE_HZ:g} {end:.9g})"
 
-    t0 = time.time()
-    if noise:
-        (ffi, vfi, dfi, steps_fi, end_fi, wall_fi), st = _run_par(
-            [lambda: run_law(c, "fine", fine_codes, period, extra=ripple), lambda: run_start(c, period)])
-    else:
-        ffi, vfi, dfi, steps_fi, end_fi, wall_fi = run_law(c, "fine", fine_codes, period, extra=ripple)
-        st = None
+        t0 = time.time()
+        ffi, vfi, dfi, steps_fi, end_fi, wall_fi, _ = run_law(c, "fine", fine_codes, period, extra=ripple,
+                                                             ic=src[6], first_settle=first,
+                                                             cycles=FINE_MEAS_CYCLES)
+        det = f_det.result()
+        st = f_start.result() if f_start else None
+    finally:
+        side.shutdown(wait=True)
+    log(f"# detector offset {det['pd_offset_s'] * 1e12:.2f} ps, decision {det['pd_tdec_s'] * 1e12:.1f} ps")
     freq.update(ffi)
     law, law_err = fit_law([(b, f_, x) for (b, f_), x in freq.items()])
+    (c.folder / "law_points.txt").write_text(
+        "# band fine f_hz: the codes the law is fitted to, as the law and fine runs read them (generated)\n"
+        + "".join(f"{b} {f_} {x!r}\n" for (b, f_), x in sorted(freq.items())))
     fine_err = max(abs(float(law_freq(law, b, f_)) / x - 1) for (b, f_), x in ffi.items())
     vreg0 = vfi[(b16, 64)]
     a, b = steps_fi[-1][2], steps_fi[-1][3]
     i_load = -c.range.mean_over(dfi, "i(Vdr)", a, b)
     t = dfi["time"]
     m = (t >= rip["t0"] + RIPPLE_SETTLE) & (t <= rip["stop"])
-    a_vreg, p_vreg = measure.sine_fit(t[m], dfi["v(vreg)"][m], RIPPLE_HZ, trend=True)
-    a_vdd, p_vdd = measure.sine_fit(t[m], dfi["v(vdd)"][m], RIPPLE_HZ)
-    tf_tran = a_vreg / a_vdd
-    start_txt = f"start {st['reg_tstart_s'] * 1e9:.0f} ns" if st else "no start run"
-    log(f"# fine run: law worst {law_err * 100:.2f} % ({fine_err * 100:.2f} % at band {b16}), vreg "
-        f"{vreg0:.4f} V, {i_load * 1e3:.3f} mA; {start_txt} ({time.time() - t0:.0f} s)")
+    rip_wave = (t[m], dfi["v(vreg)"][m], dfi["v(vdd)"][m], rip["t0"])
+
+    def tf_tran(reg):
+        """The fine run's 100 MHz transfer, its follower transient at the fitted pole reg_ff_hz."""
+        return ripple_transfer(*rip_wave, RIPPLE_HZ, 1 / (2 * math.pi * reg["reg_ff_hz"]))
+    start_txt = f"start {st['reg_tstart_s'] * 1e9:.1f} ns" if st else "no start run"
+    log(f"# fine run (from {src[3][-1][1]} of its law run, first code {first * 1e9:.1f} ns): law worst {law_err * 100:.2f} % ({fine_err * 100:.2f} % "
+        f"at band {b16}), vreg {vreg0:.4f} V, {i_load * 1e3:.3f} mA; {start_txt} ({time.time() - t0:.0f} s)")
     info["fine_curve"] = {f_: x for (b, f_), x in ffi.items() if b == b16}
     # the DAC's least step every 16 codes (the law's smooth fit can't show a code that steps back)
     info["fine_step_min_lsb"] = fine_step_min(info["fine_curve"])
     log(f"# fine DAC: least 16-code step {info['fine_step_min_lsb']:.3f} of its mean step at band {b16}")
+    info["settle_ns"] = sett["settle_s"] * 1e9
 
     if not noise:
         return _characterise_plain(c, info, law, law_err, fine_err, b16, ffi, vreg0, i_load, tf_tran, st,
@@ -857,7 +1181,10 @@ def characterise(folder, files=None, corner=None, log=print, noise=True, after_l
     f16 = N_MAIN * FREF
     fine16 = int(np.clip(round(64 + (f16 - ffi[(b16, 64)]) / ((ffi[(b16, 127)] - ffi[(b16, 0)]) / 127)), 0, 127))
     (c.folder / "isf").mkdir(exist_ok=True)
-    ex = isf.extract(c.folder / "isf", vreg0, b16, fine16, n_kicks=ISF_KICKS, n_phases=ISF_PHASES, workers=2)
+    ex = isf.extract(c.folder / "isf", vreg0, b16, fine16, n_kicks=ISF_KICKS, n_phases=ISF_PHASES, workers=2,
+                     copies=ISF_COPIES, from_wave=True, t_first=ISF_T_FIRST, tail=ISF_TAIL,
+                     wave_tstop=ISF_WAVE_STOP, wave_tmax=1 / (f16 * ISF_STEPS), kick_tmax=1 / (f16 * ISF_STEPS),
+                     static_tstop=ISF_STATIC_STOP, static_tmax=1 / (f16 * ISF_STATIC_STEPS))
     isf_wall = time.time() - t0
     log(f"# isf extraction: band {b16} fine {fine16}, {ex['f0_hz'] / 1e9:.4f} GHz ({isf_wall:.0f} s)")
     w = isf.load(c.folder / "isf" / "wave.dat")
@@ -873,6 +1200,7 @@ def characterise(folder, files=None, corner=None, log=print, noise=True, after_l
         raise BenchError(f"chain: counted {chain['count']} at 4 GHz and {chain['count_top']} at "
                          f"{f_top / 1e9:.2f} GHz, not {N_MAIN}")
     tf_ac = float(abs(reg_h(reg, RIPPLE_HZ)))
+    tf_tran = tf_tran(reg)
     log(f"# blocks: regulator fit worst {reg_err:.2f} dB, 100 MHz {20 * math.log10(tf_ac):.1f} dB (.ac fit) "
         f"against {20 * math.log10(tf_tran):.1f} dB (transient); chain {chain['count']}/{chain['count_top']} "
         f"({time.time() - t0:.0f} s)")
@@ -916,6 +1244,7 @@ def _characterise_plain(c, info, law, law_err, fine_err, b16, ffi, vreg0, i_load
     if chain["count"] != N_MAIN or chain["count_top"] != N_MAIN:
         raise BenchError(f"chain: counted {chain['count']} at 4 GHz and {chain['count_top']} at "
                          f"{f_top / 1e9:.2f} GHz, not {N_MAIN}")
+    tf_tran = tf_tran(reg)
     log(f"# blocks: regulator fit worst {reg_err:.2f} dB; chain {chain['count']}/{chain['count_top']}; no "
         f"noise runs (dco_kv_per_v, dco_wfm_jit_s, pd_sigma_s, ref_jit_s set to 0) ({time.time() - t0:.0f} s)")
     # no start run: the caller's model runs start from preset codes after the regulator has settled,
@@ -940,6 +1269,19 @@ def _characterise_plain(c, info, law, law_err, fine_err, b16, ffi, vreg0, i_load
 
 ISF_KICKS, ISF_PHASES = 28, 8       # 28: the budget resolves 6 harmonics, so no phase gap may reach pi / 6;
                                      # with 20 kicks one gap at ff was 0.546 rad
+ISF_COPIES = 4                # the 28 kicks of a kind shared by 4 kicked copies in one stretch (7 each, on an
+                              # even grid of phases: largest gap 2 pi / 28 = 0.22 rad planned, 0.31 read at
+                              # tt); the run is a quarter as long, each point a larger circuit
+ISF_STEPS = 200               # steps a ring cycle in the wave and kick runs (jitter-grade timing: 200 a cycle)
+ISF_WAVE_STOP = 5e-9          # the twin from its start kick: its period settles to 2.5e-4 by 5 ns (baseline
+                              # wave run at tt: -4.2e-3 at 0.5 ns, -2.5e-4 at 5 ns): the kicks' phases then
+                              # drift by 0.01 cycle over their 45 cycles
+ISF_T_FIRST = 2e-9            # kick run from the wave's state: T_LEAD (1.5 ns) of settled edges after 0.5 ns
+ISF_TAIL = 2e-9               # after the last kick: its settled edges start 3 periods on (0.75 ns)
+ISF_STATIC_STOP = 5e-9        # static twins from the wave's state, read over the second half of their edges (at
+                              # least 16 rising edges, analyse_static's rule; 4 ns held 15 at ff):
+                              # the pushing read 25.1003 MHz/mV over 2 to 4 ns, 25.1009 over 4 to 8 ns (tt)
+ISF_STATIC_STEPS = 100        # steps a cycle there: frequency only, two twins at one step (50 is the floor)
 
 
 def cnt_fmax():
@@ -1077,38 +1419,71 @@ def held_lock(arr, t_from, n):
     return ok
 
 
+class NotLocked(Exception):
+    """A model run that ran to its end and did not lock, or did not hold lock: a finding of the
+    design at the corner, printed as its own 0 figure; its lock or jitter figure is left out (the row
+    that reads it then has no value and fails), and the bench goes on. Never a failed simulation."""
+
+
+ASSERT_LINE = re.compile(r"assertion (\w+) failed \(\d+ so far\) at t = ([0-9.eE+-]+) ns")
+
+
+def assertion_failures(text):
+    """[(assertion name, time s)] from the model's output (pll_rnm_core's fail task)."""
+    return [(m.group(1), float(m.group(2)) * 1e-9) for m in ASSERT_LINE.finditer(text)]
+
+
+def supply_asserts(text, count, t_from):
+    """The model's assertion failures in a supply case's run (asserts counted, not fatal): lock_window
+    failures from t_from on are the case's lost lock (the logic's flag rose again while the phase
+    error was over its bound, so the flag had fallen: held_lock reads 0 there) and are returned;
+    any other assertion, any before t_from, or a count that the output's lines do not match, raise
+    (a failed run)."""
+    found = assertion_failures(text)
+    if len(found) != count:
+        raise BenchError(f"the model counted {count} assertion failures, its output names {len(found)}")
+    bad = [(n, t) for n, t in found if n != "lock_window" or t < t_from]
+    if bad:
+        raise BenchError("assertion failures: " + ", ".join(f"{n} at {t * 1e6:.3f} us" for n, t in bad[:3]))
+    return [t for _, t in found]
+
+
 def model_figures(params, folder, log=print):
-    """Run the model: lock times, the noisy run (rj, bandwidth), the supply cases. Returns figures;
-    a figure whose run failed or did not lock is returned as None with the reason in `failed`."""
+    """Run the model: lock times, the noisy run (rj, bandwidth), the supply cases. Returns (fig,
+    failed, lost): fig the figures; failed {name: reason} for runs that failed (the bench exits
+    non-zero); lost {name: reason} for runs that ran to their end and did not lock or hold lock
+    (NotLocked: the figure is left out and `name_locked` or `name_held` is 0)."""
     rnm = _rnm()
     rnm.build()
     folder = Path(folder)
-    fig, failed = {}, {}
+    fig, failed, lost = {}, {}, {}
 
     def lock_run(n, name):
         s, arr = rnm.run(params, {"n": n, "tstop_s": 8e-6, "seed": 1, "noise": 1}, folder / name,
                          build_first=False)
         if s.get("locked") != 1:
-            raise BenchError(f"no lock in 8 us at N = {n}")
+            raise NotLocked(f"no lock in 8 us at N = {n} (final state {s.get('final_state')})")
         return s["lock_time_s"] * 1e6
 
     for n, key in ((16, "lock_us"), (12, "lock_us_3g0"), (18, "lock_us_4g5")):
         try:
             fig[key] = lock_run(n, f"lock_n{n}")
+        except NotLocked as exc:
+            fig[key + "_locked"], lost[key] = 0, str(exc)
         except (BenchError, rnm.RnmError) as exc:
-            fig[key], failed[key] = None, str(exc).split("\n")[0][:300]
+            failed[key] = str(exc).split("\n")[0][:300]
     # the noisy run in lock: a cold start (the search, FREQ and the gains that the logic scales from
     # the search's measure of the DCO's gain, rtl/pll_gain.sv), read from 2 us after lock for 100 us
     try:
         s, arr = rnm.run(params, {"n": N_MAIN, "tstop_s": 110e-6, "seed": 1, "noise": 1},
                          folder / "noisy", build_first=False)
         if s.get("locked") != 1 or not math.isfinite(s.get("lock_time_s", float("nan"))):
-            raise BenchError("the noisy run did not lock")
+            raise NotLocked("the noisy run did not lock")
         band, fine = int(s["final_band"]), int(s["final_fine"])
         t_from = s["t_release_s"] + s["lock_time_s"] + 2e-6
         sel = arr["t_ref_s"] > t_from
         if not held_lock(arr, t_from, N_MAIN):
-            raise BenchError("the noisy run did not hold lock after 2 us in lock")
+            raise NotLocked("the noisy run did not hold lock after 2 us in lock")
         f0 = N_MAIN * params["fref_hz"]
         rj_model = phase_noise_of_series(fb_edges(arr)[sel], f0)
         sigma_t = float(np.std(arr["phase_err_s"][sel]))
@@ -1120,10 +1495,13 @@ def model_figures(params, folder, log=print):
         fig["kp_lo_eff"] = kp_lo
         fig["bw_mhz"] = budget.bb_bandwidth(kp_lo, dt_lsb, sigma_t, params["fref_hz"]) / 1e6
         fig["lsb_model_mhz"] = lsb / 1e6
+    except NotLocked as exc:
+        fig["rj_held"], lost["rj_model_ps"] = 0, str(exc)
     except (BenchError, rnm.RnmError, ValueError) as exc:
-        for k in ("rj_model_ps", "bw_mhz"):
-            fig[k], failed[k] = None, str(exc).split("\n")[0][:300]
-    # R15's supply cases, noiseless, each from a cold start (locked by 4 us; the disturbance at 8 us)
+        failed["rj_model_ps"] = str(exc).split("\n")[0][:300]
+    # R15's supply cases, noiseless, each from a cold start (locked by 4 us; the disturbance at 8 us).
+    # The model's assertions are counted there, not fatal: a lock_window failure after the disturbance
+    # is the lock the case lost (supply_asserts); anything else fails the run.
     for name, dist in SUPPLY_CASES:
         key = f"sup_{name}"
         try:
@@ -1134,25 +1512,30 @@ def model_figures(params, folder, log=print):
                 if k.split("_t")[0] + "_mv" in d or (k == "vdd_step_t_s" and "vdd_step_mv" in d):
                     d[k] = T_DISTURB
             d = {k: v for k, v in d.items() if k in rnm.CASE_OPTIONAL}
-            case = {"n": N_MAIN, "tstop_s": T_DISTURB + dur, "seed": 1, "noise": 0, **d}
+            case = {"n": N_MAIN, "tstop_s": T_DISTURB + dur, "seed": 1, "noise": 0, "asserts_expected": 1, **d}
             s, arr = rnm.run(params, case, folder / key, build_first=False)
-            held = held_lock(arr, T_DISTURB - 1e-6, N_MAIN)
+            t_from = T_DISTURB - 1e-6
+            lock_asserts = supply_asserts((folder / key / "vvp.log").read_text(), int(s["assert_failures"]), t_from)
+            held = held_lock(arr, t_from, N_MAIN)
             sel = arr["t_ref_s"] >= T_DISTURB
             fig[key + "_held"] = int(held)
+            if lock_asserts:
+                fig[key + "_lock_window_asserts"] = len(lock_asserts)
             if held:
                 fig[key + "_pp_ps"] = measure.peak_to_peak(measure.tie(fb_edges(arr)[sel])) * 1e12
                 fig[key + "_phase_err_pp_ps"] = measure.peak_to_peak(arr["phase_err_s"][sel]) * 1e12
             else:   # lock lost: no jitter figure; where it went is printed instead
                 ok_e = np.isfinite(arr["phase_err_s"]) & sel
-                lost = arr["t_ref_s"][sel & ((arr["lock"] != 1) | ~np.isfinite(arr["phase_err_s"]))]
-                fig[key + "_lost_after_us"] = float((lost[0] - T_DISTURB) * 1e6) if lost.size else -1.0
+                lost_at = arr["t_ref_s"][sel & ((arr["lock"] != 1) | ~np.isfinite(arr["phase_err_s"]))]
+                fig[key + "_lost_after_us"] = float((lost_at[0] - T_DISTURB) * 1e6) if lost_at.size else -1.0
                 fig[key + "_final_state"] = int(s["final_state"])
                 fig[key + "_final_fine"] = int(s["final_fine"])
                 log(f"# {key}: lock NOT held ({int(ok_e.sum())} finite phase errors after the disturbance; "
-                    f"final state {int(s['final_state'])}, fine {int(s['final_fine'])})")
-        except (BenchError, rnm.RnmError, ValueError) as exc:
-            fig[key + "_held"], failed[key] = None, str(exc).split("\n")[0][:300]
-    return fig, failed
+                    f"final state {int(s['final_state'])}, fine {int(s['final_fine'])}; {len(lock_asserts)} "
+                    "lock_window assertion failures after it)")
+        except (BenchError, rnm.RnmError, ValueError, OSError, KeyError) as exc:
+            failed[key] = str(exc).split("\n")[0][:300]
+    return fig, failed, lost
 
 
 def rj_lines(info, params, fig):
@@ -1170,14 +1553,13 @@ def main():
     corner = spice.corner_name()
     folder = spice.run_folder(f"model/{corner}")
     say = lambda s: print(s, flush=True)  # noqa: E731
-    ok = True
     params, info = characterise(folder, corner=corner, log=say)
     for k, v in params.items():
         say(f"{k} = {v:.6g}")
     for k, v in info.items():
         if not k.startswith("_") and isinstance(v, (int, float)):
             say(f"{k} = {v:.6g}")
-    fig, failed = model_figures(params, folder / "rnm", log=say)
+    fig, failed, lost = model_figures(params, folder / "rnm", log=say)
     if fig.get("bw_mhz") is not None:
         lines = rj_lines(info, params, fig)
         fig.update(lines)
@@ -1185,21 +1567,15 @@ def main():
         say("# rj_ps: the model's noisy run (white FM of the ring, reference, detector with obuf's loc "
             "branch, limit cycle and quantisation) RSS the lines the model does not carry (the ring's "
             "flicker FM, the regulator's noise, obuf's out branch); all estimates")
-    else:
-        failed["rj_ps"] = failed.get("rj_model_ps", "no noisy run")
     for k, v in fig.items():
-        if v is None:
-            say(f"# {k}: FAILED ({failed.get(k, failed.get('supply', ''))})")
-            ok = False
-        else:
-            say(f"{k} = {v:.6g}")
+        say(f"{k} = {v:.6g}")
+    for k, why in lost.items():
+        say(f"# {k}: not printed: {why} (a finding at this corner, its row reads no value)")
     for k, why in failed.items():
-        if k not in fig:
-            say(f"# {k}: FAILED ({why})")
-            ok = False
-    say(f"bench_wall_s = {time.time() - t_all:.0f}")
+        say(f"# {k}: FAILED ({why})")
     say(spice.iteration_line())
-    return 0 if ok else 1
+    say(f"bench_wall_s = {time.time() - t_all:.0f}")
+    return 1 if failed else 0
 
 
 if __name__ == "__main__":

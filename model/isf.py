@@ -25,6 +25,12 @@ What this module runs (ngspice, one thread a run, in the caller's run folder):
   a 1/f flicker term, `_id` and `_1overf` in ngspice's per-device breakdown).
 - `static_deck`: twins at vreg +/- dv and at control rail +/- dv, for the static pushing
   d f / d vreg (checked against the DC term of the vreg ISF) and d f / d v(control rail).
+- Copies and saved states (`extract(copies=..., from_wave=True)`): the kicks of a kind can be shared
+  among several kicked copies, each kicked at its own phases in the same stretch of time, so the run
+  is shorter by that factor (its time points, and so its Newton iterations, fall with it; each point
+  solves a larger circuit). The kick and static runs can start from the twin's last state in the
+  wave run (`twin_state`: the twin's node voltages written onto every copy as `.ic` lines, no start
+  kick), so they need no start-up of their own.
 
 Conventions: phase theta in [0, 2 pi) from a rising edge of the twin's p0 at vreg/2; delta_phi > 0
 advances the phase (edges earlier), as in model/measure.py. A node ISF is given two ways: h (rad/C,
@@ -34,6 +40,7 @@ Gamma_v is in rad/(V s); its mean over the cycle is d omega / d vreg, the static
 """
 
 import json
+import re
 import math
 import os
 from concurrent.futures import ThreadPoolExecutor
@@ -108,18 +115,51 @@ def dco_copy(tag, vreg, rail, ctl_tag, obuf_rails=None, start=True):
     return "\n".join(lines)
 
 
-def _tran_control(name, tmax, tstop, vectors):
+def _tran_control(name, tmax, tstop, vectors, state=False):
+    """The deck's .tran and control block; state: also write the last time point as .ic lines
+    (ngspice wrnodev) to NAME_state.ic, for a run that starts where this one ends."""
+    keep = f"wrnodev {name}_state.ic\n" if state else ""
     return f""".tran {tmax:.4g} {tstop:.9g} 0 {tmax:.4g}
 .control
 set wr_singlescale
 set wr_vecnames
 run
 wrdata {name}.dat {' '.join(vectors)}
-let tend = time[length(time)-1]
+{keep}let tend = time[length(time)-1]
 print tend
 .endc
 .end
 """
+
+
+def twin_state(src, dst, tags):
+    """Write dst: the twin's (tag "t") node voltages of src (a wrnodev file of a run holding the twin)
+    as .ic lines for itself and for each DCO copy of `tags` (dco_copy's tag: its ring nodes, obuf
+    outputs and both subcircuits' internal nodes), and the shared nodes (vdd, the control buffers)
+    as they are. A copy's own vreg node is left to its source. Every copy then starts where the twin
+    ended: no start kick, no start-up. Refuses a file without the twin's ring nodes."""
+    own = re.compile(r"^(?:t(p[012]|out[012]|loc[012])|xt(dco|o[012])\.(.+))$")
+    lines, seen = [], set()
+    for line in Path(src).read_text().splitlines():
+        m = re.match(r"(?i)^\.ic\s+v\(([^)]+)\)\s*=\s*(\S+)\s*$", line.strip())
+        if not m:
+            continue
+        node, value = m.group(1), m.group(2)
+        if node.startswith("vreg"):
+            continue
+        o = own.match(node)
+        if not o:
+            lines.append(f".ic v({node}) = {value}")
+            continue
+        seen.add(node)
+        for tag in ("t",) + tuple(tags):
+            name = f"{tag}{o.group(1)}" if o.group(1) else f"x{tag}{o.group(2)}.{o.group(3)}"
+            lines.append(f".ic v({name}) = {value}")
+    if not {"tp0", "tp1", "tp2"} <= seen:
+        raise IsfError(f"{src}: no twin ring nodes (tp0, tp1, tp2) in the saved state")
+    Path(dst).write_text(f"* the twin's last state written onto copies {', '.join(tags)} (model/isf.py)\n"
+                         + "\n".join(lines) + "\n")
+    return Path(dst)
 
 
 def kick_plan(n_kicks, period, t_first, spacing_cycles):
@@ -129,33 +169,74 @@ def kick_plan(n_kicks, period, t_first, spacing_cycles):
     return t_first + step * np.arange(n_kicks)
 
 
+def kick_plan_split(n_kicks, period, t_first, spacing_cycles, copies):
+    """Kick times of n_kicks shared among `copies` kicked copies in the same stretch of time: a
+    list of one array a copy. The kicks' planned phases are an even grid, (k + 1/2) / n_kicks of a
+    period (its largest gap 2 pi / n_kicks), and copy j takes k = j, j + copies, j + 2 copies, ...
+    in rising phase, each kick i whole spacing_cycles periods after the copy's previous one plus the
+    phase step, so a copy's kicks lie spacing_cycles periods or more apart. Refuses fewer kicks than
+    copies and a spacing under 2 periods."""
+    if copies < 1 or n_kicks < copies:
+        raise IsfError(f"{n_kicks} kicks can't be shared among {copies} copies")
+    if spacing_cycles < 2:
+        raise IsfError(f"kick spacing of {spacing_cycles} periods is too close")
+    phase = (np.arange(n_kicks) + 0.5) / n_kicks
+    out = []
+    for j in range(copies):
+        ph = phase[j::copies]
+        out.append(t_first + period * (spacing_cycles * np.arange(ph.size) + ph))
+    return out
+
+
+def copy_tags(kind, copies):
+    """The tags of a kind's kicked copies: k{kind} for one copy, k{kind}a, k{kind}b, ... for more."""
+    if copies == 1:
+        return [f"k{kind}"]
+    return [f"k{kind}{chr(ord('a') + j)}" for j in range(copies)]
+
+
+def _per_copy(times, copies):
+    """times as a list of one increasing array a copy (one array: a single copy)."""
+    if copies == 1 and np.ndim(times[0]) == 0:
+        times = [times]
+    if len(times) != copies:
+        raise IsfError(f"{len(times)} kick-time lists for {copies} copies")
+    return [np.asarray(t, float) for t in times]
+
+
 def kick_deck(folder, vreg, band, fine, kinds, times, q, v_pulse, width=3e-12, edge=1e-12,
-              tmax=1e-12, tail=3e-9):
-    """Deck text: twin `t` and one kicked copy a kind. kinds: "p0", "p1", "p2" (charge q into that
-    node, trapezoid current pulses `width` wide) or "vreg" (pulses of v_pulse volts and `width` on
-    the copy's own ideal vreg source). Controls: kit BUFx2 on an ideal vdd at the corner value."""
+              tmax=1e-12, tail=3e-9, copies=1, ic=None):
+    """Deck text: twin `t` and `copies` kicked copies a kind. kinds: "p0", "p1", "p2" (charge q into
+    that node, trapezoid current pulses `width` wide) or "vreg" (pulses of v_pulse volts and `width`
+    on the copy's own ideal vreg source). times: the kick times (one array), or with copies > 1 one
+    array a copy (kick_plan_split). ic: a saved state (twin_state) to start from, with no start kick.
+    Controls: kit BUFx2 on an ideal vdd at the corner value."""
     hdr = spice.header(folder)
     cells = spice.netlist(folder, ["dco", "obuf"])
     kit = spice.kit_cells(folder, [KIT_BUF])
-    tstop = float(times[-1]) + tail
-    lines = [f"* ISF kicks: {', '.join(kinds)} (twin t)", f".include {hdr}", f".include {cells}",
-             f".include {kit}",
+    per = _per_copy(times, copies)
+    tstop = max(float(t[-1]) for t in per) + tail
+    start = ic is None
+    lines = [f"* ISF kicks: {', '.join(kinds)} (twin t), {copies} kicked cop{'y' if copies == 1 else 'ies'} a kind",
+             f".include {hdr}", f".include {cells}", f".include {kit}",
              "* KLU: the kit cells' extracted milliohm resistors stall the default solver",
              ".options klu method=trap", "Vdd vdd 0 {vdd}", controls("vdd", band, fine, "c"),
-             f"Vregt vregt 0 {vreg:.9g}", dco_copy("t", "vregt", "vdd", "c")]
+             f"Vregt vregt 0 {vreg:.9g}", dco_copy("t", "vregt", "vdd", "c", start=start)]
+    if ic is not None:
+        lines.append(f".include {ic}")
     vecs = ["v(tp0)", "v(tout0)", "i(Vregt)"]
     for kind in kinds:
-        tag = f"k{kind}"
-        if kind == "vreg":
-            lines.append(f"Vreg{tag} vreg{tag} 0 {pwl(pulse_train(times, width, edge, v_pulse, vreg))}")
-            lines.append(dco_copy(tag, f"vreg{tag}", "vdd", "c"))
-        elif kind in ("p0", "p1", "p2"):
-            lines.append(f"Vreg{tag} vreg{tag} 0 {vreg:.9g}")
-            lines.append(dco_copy(tag, f"vreg{tag}", "vdd", "c"))
-            lines.append(f"I{tag} 0 {tag}{kind} {pwl(pulse_train(times, width, edge, q / width))}")
-        else:
+        if kind not in ("vreg", "p0", "p1", "p2"):
             raise IsfError(f"unknown kick kind {kind!r}")
-        vecs += [f"v({tag}p0)", f"v({tag}out0)"]
+        for tag, tk in zip(copy_tags(kind, copies), per):
+            if kind == "vreg":
+                lines.append(f"Vreg{tag} vreg{tag} 0 {pwl(pulse_train(tk, width, edge, v_pulse, vreg))}")
+                lines.append(dco_copy(tag, f"vreg{tag}", "vdd", "c", start=start))
+            else:
+                lines.append(f"Vreg{tag} vreg{tag} 0 {vreg:.9g}")
+                lines.append(dco_copy(tag, f"vreg{tag}", "vdd", "c", start=start))
+                lines.append(f"I{tag} 0 {tag}{kind} {pwl(pulse_train(tk, width, edge, q / width))}")
+            vecs += [f"v({tag}p0)", f"v({tag}out0)"]
     return "\n".join(lines) + "\n" + _tran_control("kicks", tmax, tstop, vecs), tstop
 
 
@@ -166,9 +247,11 @@ def load(path):
     return {k: v[keep] for k, v in d.items()}
 
 
-def analyse_kicks(data, vreg, kinds, times, q, v_pulse, width, t_first):
-    """ISFs from a kick run's waveforms. Returns a dict of results (see extract)."""
+def analyse_kicks(data, vreg, kinds, times, q, v_pulse, width, t_first, copies=1):
+    """ISFs from a kick run's waveforms. Returns a dict of results (see extract). times as kick_deck
+    takes them; each copy's kicks are read against the twin and a kind's copies joined by phase."""
     t = data["time"]
+    per = _per_copy(times, copies)
     thr = vreg / 2                                          # ring nodes at vreg/2 (R8)
     # only the edges from T_LEAD before the first kick: the ring's start-up edges (slower, up to
     # about 3.6 ns) would bias the period that sets each kick's phase (docs/notes/isf.md)
@@ -185,17 +268,25 @@ def analyse_kicks(data, vreg, kinds, times, q, v_pulse, width, t_first):
     out = {"f0_hz": f0, "vreg_v": vreg, "i_vreg_a": i_vreg, "c_eff_f": c_eff, "q_max_c": q_max,
            "t_ref_s": t_ref, "isf": {}}
     for kind in kinds:
-        tag = f"k{kind}"
-        e_k = measure.crossings(t, data[f"v({tag}p0)"], thr, "rise", min_count=10)
-        e_k = e_k[e_k > t_from]
+        th_all, val_all = [], []
+        for tag, tk in zip(copy_tags(kind, copies), per):
+            e_k = measure.crossings(t, data[f"v({tag}p0)"], thr, "rise", min_count=10)
+            e_k = e_k[e_k > t_from]
+            if kind == "vreg":
+                th, v = measure.isf_from_supply_pulses(e_k, e_twin, tk, v_pulse * width, t_ref)
+            else:
+                th, v = measure.isf_from_kicks(e_k, e_twin, tk, q, q_max, t_ref)
+            th_all.append(th)
+            val_all.append(v)
+        theta, val = np.concatenate(th_all), np.concatenate(val_all)
+        order = np.argsort(theta, kind="stable")
+        theta, val = theta[order], val[order]
         if kind == "vreg":
-            theta, s = measure.isf_from_supply_pulses(e_k, e_twin, times, v_pulse * width, t_ref)
-            out["isf"][kind] = {"theta": theta.tolist(), "gamma_v": s.tolist(),
+            out["isf"][kind] = {"theta": theta.tolist(), "gamma_v": val.tolist(),
                                 "units": "rad/(V s)", "area_vs": v_pulse * width}
         else:
-            theta, g = measure.isf_from_kicks(e_k, e_twin, times, q, q_max, t_ref)
-            out["isf"][kind] = {"theta": theta.tolist(), "gamma": g.tolist(),
-                                "h_rad_per_c": (g / q_max).tolist(), "q_c": q,
+            out["isf"][kind] = {"theta": theta.tolist(), "gamma": val.tolist(),
+                                "h_rad_per_c": (val / q_max).tolist(), "q_c": q,
                                 "q_over_qmax": q / q_max}
     # phase of each node's rising edge after p0's (for the symmetry of p1 and p2)
     return out
@@ -324,9 +415,14 @@ def regulator_noise(folder, i_load, vreg):
     return {"f": d["frequency"].tolist(), "s_v2_hz": (dens ** 2).tolist(), "load_ohm": vreg / i_load}
 
 
-def static_deck(folder, vreg, band, fine, dv=5e-3, dctl=20e-3, tstop=20e-9, tmax=1e-12):
+STATIC_TAGS = ("rp", "rm", "ch", "cl")
+
+
+def static_deck(folder, vreg, band, fine, dv=5e-3, dctl=20e-3, tstop=20e-9, tmax=1e-12, ic=None):
     """Deck text: four DCOs alike but for one level: vreg +/- dv (controls on vdd), and control
-    buffers' rail at vdd +/- dctl (vreg nominal). Static pushing and control sensitivity."""
+    buffers' rail at vdd +/- dctl (vreg nominal). Static pushing and control sensitivity. ic: a saved
+    state (twin_state onto STATIC_TAGS) to start from, with no start kick."""
+    start = ic is None
     hdr = spice.header(folder)
     cells = spice.netlist(folder, ["dco", "obuf"])
     kit = spice.kit_cells(folder, [KIT_BUF])
@@ -336,8 +432,11 @@ def static_deck(folder, vreg, band, fine, dv=5e-3, dctl=20e-3, tstop=20e-9, tmax
              controls("vdd", band, fine, "c"), controls("vch", band, fine, "h"),
              controls("vcl", band, fine, "l"),
              f"Vrp vrp 0 {vreg + dv:.9g}", f"Vrm vrm 0 {vreg - dv:.9g}", f"Vrn vrn 0 {vreg:.9g}",
-             dco_copy("rp", "vrp", "vdd", "c"), dco_copy("rm", "vrm", "vdd", "c"),
-             dco_copy("ch", "vrn", "vdd", "h", ["vdd"] * 3), dco_copy("cl", "vrn", "vdd", "l", ["vdd"] * 3)]
+             dco_copy("rp", "vrp", "vdd", "c", start=start), dco_copy("rm", "vrm", "vdd", "c", start=start),
+             dco_copy("ch", "vrn", "vdd", "h", ["vdd"] * 3, start=start),
+             dco_copy("cl", "vrn", "vdd", "l", ["vdd"] * 3, start=start)]
+    if ic is not None:
+        lines.append(f".include {ic}")
     vecs = ["v(rpp0)", "v(rmp0)", "v(chp0)", "v(clp0)"]
     return "\n".join(lines) + "\n" + _tran_control("static", tmax, tstop, vecs)
 
@@ -364,34 +463,51 @@ def analyse_static(data, vreg, dv, dctl):
 
 def extract(folder, vreg, band=47, fine=85, kinds=("p0", "p1", "vreg"), n_kicks=32, spacing=6,
             q_frac=0.01, v_pulse=20e-3, width=3e-12, t_first=6e-9,
-            noise=True, n_phases=24, workers=2, reuse=False):
+            noise=True, n_phases=24, workers=2, reuse=False, copies=1, from_wave=False,
+            wave_tstop=8e-9, wave_tmax=0.5e-12, kick_tmax=1e-12, tail=3e-9,
+            static_tstop=20e-9, static_tmax=1e-12):
     """Kicks (one transient), static sensitivities and frozen-phase noise, two runs at a time.
+    copies: kicked copies a kind sharing the n_kicks (kick_plan_split; 1: one copy, golden-ratio
+    phases, kick_plan). from_wave: the kick and static runs start from the wave run's last state
+    (twin_state), so t_first needs only T_LEAD of settled edges and a little for the release.
     Writes FOLDER/isf.json and returns its content."""
     folder = Path(folder)
-    # the twin alone first: its period spaces the kicks (a golden-ratio step of the true period
-    # spreads their phases evenly) and its node waveforms give the frozen phases for .noise
-    spice.run(wave_deck(folder, vreg, band, fine), folder, "wave", stop_time=8e-9)
+    # the twin alone first: its period spaces the kicks (a step of the true period spreads their
+    # phases evenly), its node waveforms give the frozen phases for .noise, and its last state
+    # starts the kick and static runs (from_wave)
+    spice.run(wave_deck(folder, vreg, band, fine, tstop=wave_tstop, tmax=wave_tmax, state=from_wave),
+              folder, "wave", stop_time=wave_tstop)
     w = load(folder / "wave.dat")
     e = measure.crossings(w["time"], w["v(tp0)"], vreg / 2, "rise", min_count=14)
     period = 1 / measure.frequency(e[-8:])
-    times = kick_plan(n_kicks, period, t_first, spacing)
+    if copies == 1:
+        times = kick_plan(n_kicks, period, t_first, spacing)
+    else:
+        times = kick_plan_split(n_kicks, period, t_first, spacing, copies)
+    kic = sic = None
+    if from_wave:
+        tags = [tag for kind in kinds for tag in copy_tags(kind, copies)]
+        kic = twin_state(folder / "wave_state.ic", folder / "kicks_start.ic", tags)
+        sic = twin_state(folder / "wave_state.ic", folder / "static_start.ic", STATIC_TAGS)
     # q from a first estimate of the node's switched capacitance (ring current 2.8 mA at 0.45 V,
     # 4 GHz: about 0.8 pF); the result states q / q_max as found
     q = q_frac * 0.8e-12 * vreg
-    deck, tstop = kick_deck(folder, vreg, band, fine, kinds, times, q, v_pulse, width)
-    sdeck = static_deck(folder, vreg, band, fine)
+    deck, tstop = kick_deck(folder, vreg, band, fine, kinds, times, q, v_pulse, width, tmax=kick_tmax,
+                            tail=tail, copies=copies, ic=kic)
+    sdeck = static_deck(folder, vreg, band, fine, tstop=static_tstop, tmax=static_tmax, ic=sic)
     if not (reuse and (folder / "kicks.dat").is_file() and (folder / "static.dat").is_file()):
         with ThreadPoolExecutor(max_workers=workers) as pool:
             fk = pool.submit(spice.run, deck, folder, "kicks", tstop, 3600)
-            fs = pool.submit(spice.run, sdeck, folder, "static", 20e-9, 3600)
+            fs = pool.submit(spice.run, sdeck, folder, "static", static_tstop, 3600)
             fk.result()
             fs.result()
     data = load(folder / "kicks.dat")
-    res = analyse_kicks(data, vreg, kinds, times, q, v_pulse, width, t_first)
+    res = analyse_kicks(data, vreg, kinds, times, q, v_pulse, width, t_first, copies=copies)
     res["static"] = analyse_static(load(folder / "static.dat"), vreg, 5e-3, 20e-3)
-    T = 1 / res["f0_hz"]
     res["band"], res["fine"], res["corner"] = band, fine, spice.corner_name()
     res["run"] = str(folder)
+    res["kicks"] = {"n": n_kicks, "copies": copies, "spacing_cycles": spacing, "t_first_s": t_first,
+                    "tstop_s": tstop, "tmax_s": kick_tmax, "from_wave": bool(from_wave)}
     if noise:
         t_ref = float(e[-3])
         Tw = 1 / measure.frequency(e[-8:])
@@ -404,14 +520,14 @@ def extract(folder, vreg, band=47, fine=85, kinds=("p0", "p1", "vreg"), n_kicks=
     return res
 
 
-def wave_deck(folder, vreg, band, fine, tstop=8e-9, tmax=0.5e-12):
+def wave_deck(folder, vreg, band, fine, tstop=8e-9, tmax=0.5e-12, state=False):
     hdr = spice.header(folder)
     cells = spice.netlist(folder, ["dco", "obuf"])
     kit = spice.kit_cells(folder, [KIT_BUF])
     lines = ["* twin alone: node waveforms for the frozen phases", f".include {hdr}", f".include {cells}",
              f".include {kit}", ".options klu method=trap", "Vdd vdd 0 {vdd}",
              controls("vdd", band, fine, "c"), f"Vregt vregt 0 {vreg:.9g}", dco_copy("t", "vregt", "vdd", "c")]
-    return "\n".join(lines) + "\n" + _tran_control("wave", tmax, tstop, ["v(tp0)", "v(tp1)", "v(tp2)"])
+    return "\n".join(lines) + "\n" + _tran_control("wave", tmax, tstop, ["v(tp0)", "v(tp1)", "v(tp2)"], state=state)
 
 
 if __name__ == "__main__":

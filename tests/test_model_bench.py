@@ -183,3 +183,125 @@ def test_fine_step_refuses_garbled_input():
                 None, {"a": 1.0, "b": 2.0, "c": 3.0}):
         with pytest.raises(mb.BenchError):
             mb.fine_step_min(bad)
+
+
+def test_aitken_end_reads_an_exponential_settling():
+    v_end, a, r = 0.4484, 3e-3, 0.55
+    m = [v_end + a * r ** k for k in range(3)]
+    end, ratio = mb.aitken_end(*m)
+    assert end == pytest.approx(v_end, abs=1e-12)
+    assert ratio == pytest.approx(r, rel=1e-9)
+    # from below as well
+    end, _ = mb.aitken_end(*[v_end - a * r ** k for k in range(3)])
+    assert end == pytest.approx(v_end, abs=1e-12)
+
+
+def test_aitken_end_refuses_what_is_not_a_settling():
+    assert mb.aitken_end(0.1, 0.2, 0.4) is None        # growing
+    assert mb.aitken_end(0.1, 0.2, 0.1) is None        # turning back
+    assert mb.aitken_end(0.1, 0.1, 0.1) is None        # flat: nothing to extrapolate
+    assert mb.aitken_end(0.0, 1.0, 1.95) is None       # ratio 0.95: too slow to trust
+    with pytest.raises(mb.BenchError):
+        mb.aitken_end(0.1, float("nan"), 0.2)
+
+
+def test_state_with_sets_only_the_named_nodes(tmp_path):
+    src = tmp_path / "a.ic"
+    src.write_text("* state\n.ic v(vdd) = 0.7\n.ic v(vreg) = 0.4501\n.ic v(xreg.g) = 0.61\n.ic v(p0) = 0.2\n")
+    out = mb.state_with(src, tmp_path / "b.ic", {"vreg": 0.448395, "xreg.g": 0.60998}).read_text()
+    assert ".ic v(vreg) = 0.448395" in out and ".ic v(xreg.g) = 0.60998" in out
+    assert ".ic v(vdd) = 0.7" in out and ".ic v(p0) = 0.2" in out and "0.4501" not in out
+    assert mb.state_value(tmp_path / "b.ic", "xreg.g") == pytest.approx(0.60998)
+    src.write_text(".ic v(vdd) = 0.7\n")
+    with pytest.raises(mb.BenchError):
+        mb.state_with(src, tmp_path / "c.ic", {"vreg": 0.4})
+    with pytest.raises(mb.BenchError):
+        mb.state_value(src, "vreg")
+    src.write_text(".ic v(vreg) = 0.4\n.ic v(vreg) = 0.41\n")
+    with pytest.raises(mb.BenchError):
+        mb.state_with(src, tmp_path / "c.ic", {"vreg": 0.4})
+
+
+def _ring_wave(T=0.7e-9, t_end=20e-9, dt=5e-12, mean=0.4484, ripple=0.5e-3, slope=0.0):
+    t = np.arange(0, t_end, dt)
+    loc = 0.35 + 0.35 * np.sign(np.sin(2 * np.pi * t / T + 0.3))
+    vreg = mean + slope * t + ripple * np.sin(2 * np.pi * t / T + 1.1)
+    return {"time": t, "v(loc0)": loc, "v(vdd)": np.full(t.size, 0.7), "v(vreg)": vreg}
+
+
+def test_whole_cycle_mean_averages_the_ring_ripple_out():
+    d = _ring_wave()
+    m = mb.whole_cycle_mean(d, "v(vreg)", 20e-9, 2.1e-9, "test")
+    assert m == pytest.approx(0.4484, abs=2e-6)        # the 0.5 mV ripple at the ring's period is gone
+    # a drift shows: two means 10 ns apart differ by the slope times 10 ns
+    d = _ring_wave(ripple=0.0, slope=5e3)               # 5 kV/s = 50 uV in 10 ns
+    m2 = mb.whole_cycle_mean(d, "v(vreg)", 19e-9, 2.1e-9, "test")
+    m1 = mb.whole_cycle_mean(d, "v(vreg)", 9e-9, 2.1e-9, "test")
+    assert m2 - m1 == pytest.approx(50e-6, rel=0.1)
+    with pytest.raises(mb.BenchError):                  # fewer than three cycles before t_end
+        mb.whole_cycle_mean(d, "v(vreg)", 1.0e-9, 2.1e-9, "test")
+
+
+def test_plan_codes_first_settle():
+    period = lambda code: 250e-12                       # noqa: E731
+    steps, end = mb.plan_codes([(1, 0), (1, 16)], period, first_settle=None, cycles=8)
+    assert steps[0][2] - steps[0][0] == pytest.approx(max(mb.SETTLE_MIN, mb.SETTLE_CYCLES * 250e-12))
+    assert steps[0][3] - steps[0][2] == pytest.approx(8 * 250e-12 + mb.WINDOW_ROOM * 250e-12)
+    steps, _ = mb.plan_codes([(1, 0), (1, 16)], period, first_settle=5e-9)
+    assert steps[0][2] == pytest.approx(5e-9)
+    assert steps[1][2] - steps[1][0] == pytest.approx(max(mb.SETTLE_MIN, mb.SETTLE_CYCLES * 250e-12))
+
+
+LOG = """VCD info
+ERROR: model/pll_rnm_core.sv:378: assertion lock_window failed (1 so far) at t = 8912.0000 ns: 3 of 64 phase errors over 20 ps
+ERROR: model/pll_rnm_core.sv:378: assertion lock_window failed (2 so far) at t = 9640.5000 ns: 5 of 64 phase errors over 20 ps
+done = 1
+"""
+
+
+def test_assertion_failures_read_name_and_time():
+    got = mb.assertion_failures(LOG)
+    assert [n for n, _ in got] == ["lock_window", "lock_window"]
+    assert got[0][1] == pytest.approx(8.912e-6) and got[1][1] == pytest.approx(9.6405e-6)
+
+
+def test_supply_asserts_take_lock_window_after_the_disturbance_only():
+    assert mb.supply_asserts(LOG, 2, 7e-6) == pytest.approx([8.912e-6, 9.6405e-6])
+    assert mb.supply_asserts("done = 1\n", 0, 7e-6) == []
+    with pytest.raises(mb.BenchError):                  # one before t_from: a cold start that claimed lock
+        mb.supply_asserts(LOG, 2, 9e-6)
+    with pytest.raises(mb.BenchError):                  # another assertion: a failed run
+        mb.supply_asserts(LOG.replace("lock_window failed (2", "seq_transition failed (2"), 2, 7e-6)
+    with pytest.raises(mb.BenchError):                  # a count its lines do not match
+        mb.supply_asserts(LOG, 3, 7e-6)
+
+
+def test_ripple_transfer_reads_the_gain_through_the_start_transient():
+    f, tau, t0 = 100e6, 8e-9, 50e-9
+    t = np.arange(t0, t0 + 20e-9, 5e-12)
+    x = t - t0
+    v_in = 0.7 + 10e-3 * np.sin(2 * np.pi * f * x)
+    g, ph = 0.003, -1.3
+    # the steady answer, its pole's start transient (cancelling it at t0), a slow drift and an offset
+    v_out = 0.448 + g * 10e-3 * np.sin(2 * np.pi * f * x + ph) - g * 10e-3 * np.sin(ph) * np.exp(-x / tau) + 2e3 * x * 1e-6
+    assert mb.ripple_transfer(t, v_out, v_in, t0, f, tau) == pytest.approx(g, rel=1e-6)
+    # twice the gain reads twice; without the pole's term the same 2 cycles read it wrong
+    assert mb.ripple_transfer(t, 2 * (v_out - 0.448), v_in, t0, f, tau) == pytest.approx(2 * g, rel=1e-6)
+    assert abs(mb.ripple_transfer(t, v_out, v_in, t0, f, 1e-15) / g - 1) > 0.01
+
+
+def test_ripple_transfer_refuses_short_or_garbled_input():
+    t = np.arange(0, 5e-9, 5e-12)
+    v = np.sin(2 * np.pi * 100e6 * t)
+    with pytest.raises(mb.BenchError):                  # half a cycle
+        mb.ripple_transfer(t, v, v, 0.0, 100e6, 8e-9)
+    t = np.arange(0, 20e-9, 5e-12)
+    v = np.sin(2 * np.pi * 100e6 * t)
+    bad = v.copy()
+    bad[3] = np.nan
+    with pytest.raises(mb.BenchError):
+        mb.ripple_transfer(t, bad, v, 0.0, 100e6, 8e-9)
+    with pytest.raises(mb.BenchError):
+        mb.ripple_transfer(t, v, v, 0.0, 100e6, -1.0)
+    with pytest.raises(mb.BenchError):                  # no sine on the input
+        mb.ripple_transfer(t, v, np.zeros_like(t), 0.0, 100e6, 8e-9)
