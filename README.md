@@ -34,19 +34,19 @@ list with reasons is `signoff/pending`. Runs were made with `signoff sim signoff
 | range_low: lowest band, fine 0 (<= 3.0 GHz) | 1.401 | 0.643 | 2.888 | range bench, `signoff sim signoff/pll.toml range --corner C`, 2026-12-24 (the bench that starts at the regulator's operating point); schematic |
 | range_high: highest band, fine 127 (>= 4.5 GHz) | 8.457 | 4.553 | 13.795 | as above; schematic (doubled wire at ss: 4.516) |
 | band_overlap (>= 10 %) | 21.71 | 20.24 | 22.33 | as above; schematic |
-| random_jitter, 10 kHz to 100 MHz (<= 4 ps rms, tt) | 0.91 | (1.14) | (0.99) | model bench in the clean-clone CI run of 2026-12-23, second (`docs/runs/ci-2026-12-23-b.md`); **estimate** through the model |
+| random_jitter, 10 kHz to 100 MHz (<= 4 ps rms, tt) | 0.94 | (1.49) | (0.95) | model bench, `signoff sim signoff/pll.toml model --corner C`, 2026-12-24 (the bench with its runs cut); **estimate** through the model |
 | supply_jitter, 10 mV at 100 MHz (<= 6 ps pp) | 0.786 | 0.940 | 1.048 | supply bench, `signoff sim ... supply --corner C`, 2026-12-24, read against the no-ripple twin edge by edge; schematic |
 | supply_prediction (<= 25 %) | 3.6 | 3.2 | 4.0 | same runs; ISF prediction (estimate) against the transistor bench |
-| reference_spur, run lock's cycles 17 to 32, locked window only (<= -32 dBc) | -85.8 | -64.4 | -69.3 | loop bench, `signoff sim ... loop --corner C` in clones of the committed bench, 2026-12-23/24 (`docs/attempts/loop-iterations-3.md`); schematic |
-| lock_time, N = 16, band search included (<= 4 us) | 3.15 | 3.15 | 2.894 | model bench in the clean-clone CI run of 2026-12-23, second; **model** |
-| dco_fine_monotonic, project row (>= 0.5) | 0.958 | 0.907 | 0.978 | model bench's fine run, same CI run; schematic |
-| logic bench: failed checks of 245 (0); reset test: unknown bits (0) | 0; 0 | - | - | logic bench, same CI run; **model** and RTL |
+| reference_spur, run lock's cycles 17 to 32, locked window only (<= -32 dBc) | -85.8 | -64.4 | -69.3 | loop bench in the clean-clone CI run of 2026-12-24 (`docs/runs/ci-2026-12-24.md`; the same figures as the runs in clones before it, `docs/attempts/loop-iterations-3.md`); schematic |
+| lock_time, N = 16, band search included (<= 4 us) | 3.15 | 2.894 | 2.894 | model bench, `signoff sim ... model --corner C`, 2026-12-24; **model** (doubled wire: 3.726 at tt and ss) |
+| dco_fine_monotonic, project row (>= 0.5) | 0.952 | 0.915 | 0.955 | model bench's fine run, same runs; schematic |
+| logic bench: failed checks of 245 (0); reset test: unknown bits (0) | 0; 0 | - | - | logic bench in the clean-clone CI run of 2026-12-24; **model** and RTL |
 | duty cycle, least and greatest over 16 mismatch seeds, 15 mV (50 +/- 4 %) | 48.71 / 52.49 | 48.00 / 53.11 | 49.15 / 52.26 | duty bench, `signoff sim ... duty --corner C`, 2026-12-24; schematic |
-| logic's routed layout: setup / hold slack (>= 0 ns), routing violations (0) | 0.038 / 0.017 ns, 0 | - | - | flow bench in the clean-clone CI run of 2026-12-23, second |
-| power (<= 20 mW, tt) | 3.15 | (2.00) | (5.33) | loop bench runs above, run lock's window; schematic |
-| lock on transistors (1) | 1: preset {73, 30} after 1 hold run; settle locked; window 8 of 16 up, 3.66 ps pp against 3 x 2.29 | 1: preset {89, 206} after 2 hold runs; window 9 of 16 up, 6.90 against 3 x 5.15; correction -1.20 ps read from the detector's decisions (the run itself printed 0: its sign was read from the phase error's sign, mended since, `docs/failures.md`) | 1: preset {21, 162} in band 22; window 7 of 16 up, 2.46 against 3 x 1.08 | loop bench runs above; schematic, logic co-simulated (settle: behavioural regulator and DCO with R14's creep and pushing) |
-| model_agreement: model's twins against the transistor twins on the 20 ps step (<= 20 %) | 5.1 | 26.5 (*missed*) | 1.5 | same runs; model against schematic |
-| cost: `BENCH.iterations` (bounds: loop 900k, model 400k, range 250k, supply 400k, duty 200k, sfreg 120k, bbpd / divider / obuf 80k, refrx 40k) | loop 2.57M (*missed*), range 229k, supply 340k, duty 126k, sfreg 91k, bbpd 70k, divider 66k, obuf 62k, refrx 25k | loop 2.74M, range 240k, supply 336k, duty 122k, sfreg 91k, bbpd 70k, divider 66k, obuf 65k, refrx 26k | loop 2.56M, range 218k, supply 338k, duty 122k, sfreg 91k, bbpd 70k, divider 66k, obuf 60k, refrx 24k | each bench's `signoff sim` runs above; the model bench's runs are not cut yet (`model_iterations`) |
+| logic's routed layout: setup / hold slack (>= 0 ns), routing violations (0) | 0.038 / 0.017 ns, 0 | - | - | flow bench in the clean-clone CI run of 2026-12-24 |
+| power (<= 20 mW, tt) | 3.15 | (2.00) | (5.33) | loop bench in the same CI run, run lock's window; schematic |
+| lock on transistors (1) | 1: preset {73, 30} after 1 hold run; settle locked; window 8 of 16 up, 3.66 ps pp against 3 x 2.29 | 1: preset {89, 206} after 2 hold runs; window 9 of 16 up, 6.90 against 3 x 5.15; correction -1.20 ps read from the detector's decisions | 1: preset {21, 162} in band 22; window 7 of 16 up, 2.46 against 3 x 1.08 | loop bench in the same CI run; schematic, logic co-simulated (settle: behavioural regulator and DCO with R14's creep and pushing) |
+| model_agreement: model's twins against the transistor twins on the 20 ps step (<= 20 %) | 5.6 | 13.7 | 4.4 | the committed bench's model step (its step placed on its limit cycle where the transistors' came, `docs/attempts/model-agreement-1.md`) on the transistor runs of the same CI run, 2026-12-24 (with both steps at one compare that run read 5.1 / 26.5 / 1.5); model against schematic |
+| cost: `BENCH.iterations` (bounds: loop 900k, model 400k, range 250k, supply 400k, duty 200k, sfreg 120k, bbpd / divider / obuf 80k, refrx 40k) | loop 2.57M (*missed*), model 348k, range 229k, supply 340k, duty 126k, sfreg 91k, bbpd 70k, divider 66k, obuf 62k, refrx 25k | loop 2.74M, model 377k, range 240k, supply 336k, duty 122k, sfreg 91k, bbpd 70k, divider 66k, obuf 65k, refrx 26k | loop 2.56M, model 347k, range 218k, supply 338k, duty 122k, sfreg 91k, bbpd 70k, divider 66k, obuf 60k, refrx 24k | each bench's `signoff sim` runs above (loop: the CI run of 2026-12-24) |
 
 The loop bench runs the split of design review R10 (the whole transistor run is over 30 minutes a
 corner; it is `make loop-whole`, its records in `docs/runs/loop-whole.md`). It measures only what its
@@ -64,12 +64,17 @@ and open review cases with no locked row are listed in `signoff/pending`.
 
 Cost is counted: every bench prints `iterations` (ngspice's transient Newton iterations over its runs
 at the corner; `rusage all` at the end of every deck, read by `model/spice.py`), in the table above.
-Minutes a corner in the runs above, under a load of 8 to 16 from other runs beside them: loop 66 /
-73 / 66, supply 20 / 19 / 17 (its doubled-wire run beside it), range 4.0 / 4.2 / 3.3, duty 10 / 11 /
-13, sfreg 5 / 6 / 7, divider 16 / 10 / 14, bbpd 3 / 3 / 2, obuf 2 / 3 / 2, refrx under 1. The loop
-bench sets CI's length. Its counted cost by run, at tt: the settling run (behavioural DCO and
-dividers, 344 reference cycles at 2.5 ps) about 1.15 million, the two twins about 0.86 million,
-ends, start, hold, probe and pushing about 0.56 million (`docs/attempts/loop-iterations-3.md`).
+What costs is iterations times the size of the deck: in the clean-clone CI run of 2026-12-24
+(`docs/runs/ci-2026-12-24.md`, 104.3 minutes) the benches' ngspice time summed over their corners was
+loop 353 minutes (its two transistor twins 39 minutes each at tt), supply 254 (six runs with the
+doubled wire), model 152 (before its cut), duty 128, the others 117; with eight bench corners at once
+CI's length is that sum over eight slots, not the loop bench alone (its longest corner: 79 minutes).
+Minutes a corner in that run: loop 71 / 79 / 71, model 30 / 28 / 37 (now about 10 a corner, the runs
+of 2026-12-24 above), supply 28 / 27 / 27, duty 11 / 11 / 12, divider 14 / 14 / 14, sfreg 9 / 9 / 5,
+range 6 / 6 / 5, bbpd 4 / 4 / 4, obuf 1 / 2 / 2, refrx under 1, flow 14. The loop bench's counted cost
+by run, at tt: the settling run (behavioural DCO and dividers, 344 reference cycles at 2.5 ps) about
+1.18 million, the two twins 0.43 million each, ends, start, hold, probe and pushing the rest
+(`docs/attempts/loop-iterations-3.md`).
 
 CI's wall time on a clean clone is in `docs/runs/`; `ci_time` in `signoff/pending` holds it against
 the 30-minute aim. signoff runs the faults after every row, so the layout fault's flow run (16
