@@ -643,3 +643,14 @@ from its first turn to its last (flip_band), its centre the flip, and the worst 
 band's far end; the bench prints the widest band and the copies that turned more than once. The clean
 tree at ss reads as before (offset_max 0.494 ps, no copy turning twice); the patched copy at ss now
 prints late_q = 0 and early_q = 1 (`signoff sim signoff/pll.toml bbpd --corner ss`, both 2026-12-24).
+
+## Loop bench: the model's step response three cycles late at ss
+Symptom: model_agreement read 26.5 % at ss (5.1 and 1.5 % at tt and ff): after the 20 ps step the
+model's twins pulled back along the transistors' slope (1.52 against 1.54 ps a cycle) but about
+three cycles later. Cause: both steps came after compare 15, where the transistors' lock twin lay
+above the detector's balance point (+0.25 ps) and the model's below it (-3.12 ps): which side a
+bang-bang loop lies on that long after the jump turns on a tenth of a ps, and at ss the limit cycle
+is a third of the step, so the model's twins made the same decisions for three more compares.
+Fix: the model's step after the compare where its twin's last four compares lie nearest the
+transistors' last four before their step (`align_step`, only pre-step compares read): 5.6 / 13.7 /
+4.4 % on the same transistor runs (docs/attempts/model-agreement-1.md).
