@@ -23,30 +23,41 @@ Runs (ngspice, one thread each, in this bench's run folder; at most two at once)
             current, at the corner.
   probe_a,  nominal DCO copies at bands 32, 44, 54 and 63, fine 64 (the supply bench's probe
   probe_b   codes), each on its own ideal vreg: at the regulator's design tap (0.643 vdd) and
-            20 mV above it. Frequency over the second half of each copy's p0 edges at vreg/2, and
-            each copy's mean vreg current over its last whole cycles. The ring's current, and
+            20 mV above it, PROBE_STOP long in two runs: NAME_start (kicks, to PROBE_SPLIT at the
+            coarse SETTLE_TMAX, its state written) and NAME from that state at PROBE_TMAX. Frequency
+            over the second half of each copy's p0 edges at vreg/2 over both runs (the start run's
+            edges only counted; the half read lies in the second run), and each copy's mean vreg
+            current over its last whole cycles. The ring's current, and
             each band's frequency, are interpolated as power laws of vreg between the two runs;
             vreg is where the ring's current meets sfreg's curve; 1/f at that vreg is fitted as a
             line in the band code and solved for 4.0 GHz (the supply bench's `code_for` turns the
             fraction of a band into the fine code).
-  seeds_a   the nominal copy and seeds 1..8, each a whole DCO with its three loaded obufs on the
-  seeds_b   shared vreg and control buffers; seeds 9..16 in the second run. Each ring starts
-            from the operating point with the project's start kick (model/isf.py START_KICK into
-            p0), runs SETTLE (the rings start within a nanosecond; obuf's self-bias at `a`, 250
-            kohm x 10.8 fF, then re-centres: the seeds' duty settled with about 2.4 ns at ss), then
-            MEAS_CYCLES cycles are read, at a time step of at most 1/200 of a cycle at 4.2 GHz.
+  settle_a, the nominal copy and seeds 1..8, each a whole DCO with its three loaded obufs on the
+  settle_b  shared vreg and control buffers; seeds 9..16 in the second run. Each ring starts from
+            the operating point with the project's start kick (model/isf.py START_KICK into p0)
+            and runs SETTLE (the rings start within a nanosecond; obuf's self-bias at `a`, 250
+            kohm x 10.8 fF, then re-centres: the seeds' duty settled with about 2.4 ns at ss) at
+            the coarse step SETTLE_TMAX; the last time point's node voltages are written as .ic
+            lines (ngspice wrnodev) to NAME_state.ic. No figure is read from these runs: they only
+            bring the slow nodes (`a`, the coupling capacitors, the off switches' floating nodes)
+            to where the fine run would have them after SETTLE; each ring must still run at the end.
+  seeds_a,  the same circuits started from that state (no kick; without `uic` ngspice holds every
+  seeds_b   node at its value for the initial operating point), MEAS_CYCLES cycles read at a time
+            step of at most 1/200 of a cycle at 4.2 GHz. Nothing is read before the state's time:
+            the window is the whole of these runs.
 
 Measurement (`settled_duty`, model/measure.py): `out`'s rising and falling edges at half of vdd's
-mean, duty = high time over period over the whole cycles after SETTLE (at least 16), and the
-frequency over them; the same at p0 at vreg/2 (the ring's own duty, a diagnostic). `worst` picks
+mean, duty = high time over period over the whole cycles of seeds_a and seeds_b (at least 16), and
+the frequency over them; the same at p0 at vreg/2 (the ring's own duty, a diagnostic). `worst` picks
 the least and greatest duty over the seeds.
 
 Prints `name = number`: duty_min_pct, duty_max_pct, samples (seeds run and read), vth_sigma_mv,
 and the diagnostics: each seed's duty at out and at p0 and its frequency, the nominal copy's, the
 code, vreg, the ring's current, the largest drift of a seed's duty from the first half of its
 window to the second, the cycles read and the time steps a cycle. Exits non-zero if any simulation
-fails, any figure can't be read, a seed's duty drifts by more than DRIFT_MAX across its window, the
-time step exceeds 1/200 of a cycle, or the nominal copy runs outside 3.8 to 4.2 GHz.
+fails, a settle run writes no state or a ring in it has stopped, any figure can't be read, a seed's
+duty drifts by more than DRIFT_MAX across its window, the time step exceeds 1/200 of a cycle, or
+the nominal copy runs outside 3.8 to 4.2 GHz.
 """
 
 import math
@@ -77,17 +88,33 @@ MEAS_CYCLES = 20               # cycles planned in the window (at 4.2 GHz: 4.8 n
 SETTLE = 8e-9                  # from the operating point to the window: at ss, obuf's self-bias moved
                                # the worst seeds' duty by 0.1 points between 6 and 11 ns (0.12 of
                                # drift at SETTLE = 6 ns), settling with about 2.4 ns
+SETTLE_TMAX = 5e-12            # the settle runs' step cap. Read at ff (code 21/31; a deck of the
+                               # nominal copy and seeds 5 and 8, the corner's least and greatest)
+                               # in 5.83 ns at the fine step from the state at 8 ns:
+                               # from a 5 ps settle (trtol 20) the duties at out came within 0.001
+                               # points of one run at the fine step all through (50.137, 49.147,
+                               # 52.256), drift 0.001; from a 10 ps settle 0.008 off, drift 0.014.
+                               # The coarse step's own error is in the waveform, not in the state.
+SETTLE_TRTOL = 20              # the settle runs' truncation-error factor (ngspice's default 7 held the
+                               # same run at 3.4 ps on average, 9150 iterations against 6783 at 20;
+                               # the read from either state was the same to 0.001 points)
 DRIFT_MAX = 0.1                # percent points from the window's first half to its second: more
                                # fails the bench (not settled)
 STEPS_PER_CYCLE = 200
 TMAX = 1 / (STEPS_PER_CYCLE * F_WINDOW[1])
-T_STOP = SETTLE + MEAS_CYCLES / F_TARGET * F_WINDOW[1] / F_WINDOW[0] + 0.3e-9
+READ_STOP = MEAS_CYCLES / F_TARGET * F_WINDOW[1] / F_WINDOW[0] + 0.3e-9   # the read runs' length
 VREG_TAP = supply_bench.VREG_TAP
 DV_PROBE = 20e-3               # probe_b's vreg above probe_a's
 I_SWEEP = (0.2e-3, 8e-3, 0.05e-3)   # sfreg's load current sweep (A)
 PROBE_BANDS = supply_bench.PROBE_BANDS
 PROBE_STOP, PROBE_TMAX = supply_bench.PROBE_STOP, supply_bench.PROBE_TMAX
 PROBE_TAIL = 4e-9              # each probe copy's current is read over its whole cycles in the last 4 ns
+PROBE_SPLIT = 6e-9             # the probe's start run (at SETTLE_TMAX) ends here; the rest, at
+                               # PROBE_TMAX, holds what is read: the second half of each copy's edges
+                               # (over 14 ns that half begins after 7 ns even for a ring that starts
+                               # at once) and the last PROBE_TAIL. Codes found (signoff sim, tt / ss /
+                               # ff): 49/71, 62/59, 21/31, against 49/71, 62/58, 21/31 from one
+                               # run at PROBE_TMAX; doubled wire 49/75, 62/65, 21/32
 SPLIT = 8                      # seeds in the first run (the nominal copy rides with them)
 CLOAD_OUT, CLOAD_LOC = isf.CLOAD_OUT, isf.CLOAD_LOC
 OPTIONS = ".options klu method=trap abstol=1e-11"   # as the range bench: KLU for the kit cells,
@@ -231,12 +258,13 @@ def seed_cells(folder, cells, seed):
 # ------------------------------------------------------------------------------------------------
 # Decks
 
-def copy_lines(tag, dco, obufs, vreg, ctl):
-    """One DCO (subcircuit dco) with an obuf (subcircuits obufs) and loads on each node, and the
-    start kick into p0."""
+def copy_lines(tag, dco, obufs, vreg, ctl, kick=True):
+    """One DCO (subcircuit dco) with an obuf (subcircuits obufs) and loads on each node, and (kick)
+    the start kick into p0."""
     pins = " ".join(f"{ctl}{p}" for p in isf.PINS)
-    lines = [f"X{tag}dco {vreg} vdd 0 {pins} {tag}p0 {tag}p1 {tag}p2 {dco}",
-             f"I{tag}start 0 {tag}p0 {isf.START_KICK}"]
+    lines = [f"X{tag}dco {vreg} vdd 0 {pins} {tag}p0 {tag}p1 {tag}p2 {dco}"]
+    if kick:
+        lines.append(f"I{tag}start 0 {tag}p0 {isf.START_KICK}")
     for k in range(3):
         lines += [f"X{tag}o{k} {tag}p{k} {tag}out{k} {tag}loc{k} vdd 0 {obufs[k]}",
                   f"C{tag}l{k} {tag}out{k} 0 {CLOAD_OUT}", f"C{tag}c{k} {tag}loc{k} 0 {CLOAD_LOC}"]
@@ -264,32 +292,89 @@ echo reg done
 """
 
 
-def probe_deck(name, hdr, cells, kit, vreg):
-    """Nominal DCO copies at PROBE_BANDS, fine 64, each on its own ideal vreg source."""
-    lines = [f"* duty bench: {name}, probe codes at vreg {vreg:.4f} V", f".include {hdr}",
+def probe_deck(name, hdr, cells, kit, vreg, state=None):
+    """Nominal DCO copies at PROBE_BANDS, fine 64, each on its own ideal vreg source. state None: the
+    start (kicks, PROBE_SPLIT at SETTLE_TMAX, trtol SETTLE_TRTOL, its last state written); else the
+    rest of the run to PROBE_STOP from that state at PROBE_TMAX."""
+    kind = "start" if state is None else f"from {Path(state).name}"
+    lines = [f"* duty bench: {name} ({kind}), probe codes at vreg {vreg:.4f} V", f".include {hdr}",
              f".include {cells}", f".include {kit}", OPTIONS, "Vdd vdd 0 {vdd}"]
+    if state is None:
+        lines.append(f".options trtol={SETTLE_TRTOL:g}")
     vecs = []
     for j, b in enumerate(PROBE_BANDS):
         lines += [f"Vreg{j} vr{j} 0 {vreg:.9g}", isf.controls("vdd", b, 64, f"q{j}")]
-        lines += copy_lines(f"q{j}", "dco", ["obuf"] * 3, f"vr{j}", f"q{j}")
-        vecs += [f"v(q{j}p0)", f"i(Vreg{j})"]
-    return "\n".join(lines) + "\n" + isf._tran_control(name, PROBE_TMAX, PROBE_STOP, vecs)
+        lines += copy_lines(f"q{j}", "dco", ["obuf"] * 3, f"vr{j}", f"q{j}", kick=state is None)
+        vecs += [f"v(q{j}p0)"] if state is None else [f"v(q{j}p0)", f"i(Vreg{j})"]
+    if state is None:
+        return "\n".join(lines) + "\n" + control(name, SETTLE_TMAX, PROBE_SPLIT, vecs, state=True)
+    lines.append(f".include {state}")
+    return "\n".join(lines) + "\n" + control(name, PROBE_TMAX, PROBE_STOP - PROBE_SPLIT, vecs)
 
 
-def seeds_deck(name, hdr, cells, kit, band, fine, vreg, copies):
-    """copies: [(tag, dco subcircuit, [obuf subcircuits], netlist to include or None)]."""
-    lines = [f"* duty bench: {name}, code {band}/{fine}, {len(copies)} copies", f".include {hdr}",
+def control(name, tmax, tstop, vectors, state=False):
+    """The deck's .save, .tran and control block: only `vectors` are kept (and written to NAME.dat);
+    state: the last time point's node voltages also go to NAME_state.ic (ngspice wrnodev)."""
+    return f".save {' '.join(vectors)}\n" + isf._tran_control(name, tmax, tstop, vectors, state=state)
+
+
+def seeds_deck(name, hdr, cells, kit, band, fine, vreg, copies, state=None):
+    """copies: [(tag, dco subcircuit, [obuf subcircuits], netlist to include or None)].
+    state None: the settle run (start kicks, SETTLE at SETTLE_TMAX, trtol SETTLE_TRTOL, its last
+    state written); else the read run from that state (.ic lines, no
+    kicks, READ_STOP at TMAX)."""
+    kind = "settle" if state is None else f"read from {Path(state).name}"
+    lines = [f"* duty bench: {name} ({kind}), code {band}/{fine}, {len(copies)} copies", f".include {hdr}",
              f".include {cells}", f".include {kit}"]
     lines += [f".include {path}" for _, _, _, path in copies if path]
     lines += [OPTIONS, "Vdd vdd 0 {vdd}", f"Vreg vreg 0 {vreg:.9g}",
               "* the kit's control buffers, shared by the copies (static levels, nominal devices)",
               isf.controls("vdd", band, fine, "c")]
+    if state is None:
+        lines.append(f".options trtol={SETTLE_TRTOL:g}")
     vecs = ["v(vdd)"]
     for tag, dco, obufs, _ in copies:
         lines.append(f"* copy {tag}")
-        lines += copy_lines(tag, dco, obufs, "vreg", "c")
-        vecs += [f"v({tag}out0)", f"v({tag}p0)"]
-    return "\n".join(lines) + "\n" + isf._tran_control(name, TMAX, T_STOP, vecs)
+        lines += copy_lines(tag, dco, obufs, "vreg", "c", kick=state is None)
+        vecs += [f"v({tag}p0)"] if state is None else [f"v({tag}out0)", f"v({tag}p0)"]
+    if state is None:
+        return "\n".join(lines) + "\n" + control(name, SETTLE_TMAX, SETTLE, vecs, state=True)
+    lines.append(f".include {state}")
+    return "\n".join(lines) + "\n" + control(name, TMAX, READ_STOP, vecs)
+
+
+def check_state(path, tags, t_end):
+    """A settle run's state file (ngspice wrnodev): refuses a missing file, one recorded at another
+    time than t_end, and one without every copy's three ring nodes."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"no state file {path.name}")
+    text = path.read_text()
+    m = re.search(r"(?im)^\*\s*recorded at simulation time:\s*(\S+)\s*$", text)
+    try:
+        t = float(m.group(1)) if m else None
+    except ValueError:
+        t = None
+    if t is None or abs(t / t_end - 1) > 1e-6:
+        raise BenchError(f"{path.name}: state recorded at {m.group(1) if m else 'no time'}, not at {t_end:g} s")
+    nodes = {k.lower() for k in re.findall(r"(?im)^\.ic\s+v\(([^)]+)\)\s*=\s*[-+0-9.eE]+\s*$", text)}
+    missing = [f"{tag}p{k}" for tag in tags for k in range(3) if f"{tag}p{k}" not in nodes]
+    if missing:
+        raise BenchError(f"{path.name}: no .ic for {', '.join(missing[:4])}")
+    return path
+
+
+def rings_running(d, tags, vreg, last=1e-9):
+    """Refuses a settle run in which a copy's p0 has fewer than 3 rising edges at vreg/2 in its last
+    `last` seconds (a ring that stopped gives no state to read from)."""
+    t = d["time"]
+    for tag in tags:
+        try:
+            e = measure.crossings(t, d[f"v({tag}p0)"], vreg / 2, "rise", min_count=1)
+        except ValueError:
+            e = np.array([])
+        if (e >= t[-1] - last).sum() < 3:
+            raise BenchError(f"copy {tag}: its ring is not running at the end of the settle run")
 
 
 # ------------------------------------------------------------------------------------------------
@@ -307,18 +392,40 @@ def reg_curve(folder, hdr, cells):
     return i, v
 
 
-def read_probe(d, vreg):
-    """[(frequency Hz, mean vreg current A)] of each probe copy."""
+def probe_frequency(e_start, e_rest, t_split):
+    """Frequency (Hz) over the second half of a probe copy's rising edges over the whole run (the
+    supply bench's reading: the ring leaves its metastable start in 3 to 8 ns; at least 16 edges),
+    from e_start (the start run's edges, only counted: its coarse step is not read) and e_rest (the
+    rest of the run's, from t_split on, its own time). Refuses fewer than 16 edges, and a second
+    half that begins in the start run."""
+    e_start = np.asarray(e_start, dtype=float)
+    e_rest = np.asarray(e_rest, dtype=float)
+    n = e_start.size + e_rest.size
+    if n < 16:
+        raise ValueError(f"{n} rising edges over the run, fewer than 16")
+    first = n // 2 - e_start.size
+    if first < 0 or e_rest.size - first < 2:
+        raise ValueError(f"the second half of the edges begins in the start run (edge {n // 2} of {n}, "
+                         f"{e_start.size} before {t_split:g} s)")
+    return float(measure.frequency(e_rest[first:]))
+
+
+def read_probe(start, rest, vreg):
+    """[(frequency Hz, mean vreg current A)] of each probe copy, from its start run and the rest."""
     out = []
-    t = d["time"]
+    t0, t = start["time"], rest["time"]
     for j in range(len(PROBE_BANDS)):
-        f = isf.settled_frequency(t, d[f"v(q{j}p0)"], vreg / 2)
-        e = measure.crossings(t, d[f"v(q{j}p0)"], vreg / 2, "rise", min_count=4)
+        try:
+            e0 = measure.crossings(t0, start[f"v(q{j}p0)"], vreg / 2, "rise", min_count=1)
+        except ValueError:
+            e0 = np.array([])                       # still at its start: no edge before the split
+        e = measure.crossings(t, rest[f"v(q{j}p0)"], vreg / 2, "rise", min_count=4)
+        f = probe_frequency(e0, e, PROBE_SPLIT)
         e = e[e >= t[-1] - PROBE_TAIL]
         if e.size < 3:
             raise BenchError(f"probe band {PROBE_BANDS[j]}: fewer than 2 whole cycles in the last {PROBE_TAIL:g} s")
         m = (t >= e[0]) & (t <= e[-1])
-        i = -float(np.trapezoid(d[f"i(Vreg{j})"][m], t[m]) / (e[-1] - e[0]))
+        i = -float(np.trapezoid(rest[f"i(Vreg{j})"][m], t[m]) / (e[-1] - e[0]))
         if not i > 0:
             raise BenchError(f"probe band {PROBE_BANDS[j]}: ring current {i:g} A")
         out.append((f, i))
@@ -381,10 +488,19 @@ def main():
     curve = reg_curve(folder, hdr, cells)
     va = VREG_TAP * cv["vdd"]
     vb = va + DV_PROBE
+    def probe(name, v):
+        start = run(f"{name}_start", probe_deck(f"{name}_start", hdr, cells, kit, v), PROBE_SPLIT)
+        state = check_state(folder / f"{name}_start_state.ic", [f"q{j}" for j in range(len(PROBE_BANDS))],
+                            PROBE_SPLIT)
+        rest = run(name, probe_deck(name, hdr, cells, kit, v, state), PROBE_STOP - PROBE_SPLIT)
+        try:
+            return read_probe(start, rest, v)
+        except ValueError as exc:
+            raise BenchError(f"{name}: {exc}") from None
+
     with ThreadPoolExecutor(max_workers=2) as pool:
-        fa = pool.submit(run, "probe_a", probe_deck("probe_a", hdr, cells, kit, va), PROBE_STOP)
-        fb = pool.submit(run, "probe_b", probe_deck("probe_b", hdr, cells, kit, vb), PROBE_STOP)
-        pa, pb = read_probe(fa.result(), va), read_probe(fb.result(), vb)
+        fa, fb = pool.submit(probe, "probe_a", va), pool.submit(probe, "probe_b", vb)
+        pa, pb = fa.result(), fb.result()
     ia, ib = float(np.mean([i for _, i in pa])), float(np.mean([i for _, i in pb]))
     vreg, i_ring = operating_point(curve, va, ia, vb, ib)
     band, fine, f_probe = pick_code(va, [f for f, _ in pa], vb, [f for f, _ in pb], vreg)
@@ -400,24 +516,32 @@ def main():
         copies.append((tag, f"dco_{tag}", [f"obuf_{tag}_{k}" for k in range(3)], path))
     if len(ndev) != 1:
         raise BenchError(f"seeds drew different device counts: {sorted(ndev)}")
-    groups = {"seeds_a": copies[:SPLIT + 1], "seeds_b": copies[SPLIT + 1:]}
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        futs = {name: pool.submit(run, name, seeds_deck(name, hdr, cells, kit, band, fine, vreg, grp), T_STOP)
-                for name, grp in groups.items()}
-        data = {name: fut.result() for name, fut in futs.items()}
+    groups = {"a": copies[:SPLIT + 1], "b": copies[SPLIT + 1:]}
 
-    # 3. figures
+    def settle_and_read(key, grp):
+        tags = [c[0] for c in grp]
+        d = run(f"settle_{key}", seeds_deck(f"settle_{key}", hdr, cells, kit, band, fine, vreg, grp), SETTLE)
+        rings_running(d, tags, vreg)
+        state = check_state(folder / f"settle_{key}_state.ic", tags, SETTLE)
+        return run(f"seeds_{key}", seeds_deck(f"seeds_{key}", hdr, cells, kit, band, fine, vreg, grp, state),
+                   READ_STOP)
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        futs = {key: pool.submit(settle_and_read, key, grp) for key, grp in groups.items()}
+        data = {key: fut.result() for key, fut in futs.items()}
+
+    # 3. figures: the read runs are the window, from their first time point
     read = {}
-    for name, grp in groups.items():
-        d = data[name]
+    for key, grp in groups.items():
+        name = f"seeds_{key}"
+        d = data[key]
         t = d["time"]
         thr = measure.half_supply(d["v(vdd)"], t)
-        win = t >= SETTLE
-        step = float(np.diff(t[win]).max())
+        step = float(np.diff(t).max())
         for tag, _, _, _ in grp:
             try:
-                duty, f, cycles, drift = settled_duty(t, d[f"v({tag}out0)"], thr, SETTLE)
-                ring, f_ring, _, _ = settled_duty(t, d[f"v({tag}p0)"], vreg / 2, SETTLE)
+                duty, f, cycles, drift = settled_duty(t, d[f"v({tag}out0)"], thr, t[0])
+                ring, f_ring, _, _ = settled_duty(t, d[f"v({tag}p0)"], vreg / 2, t[0])
             except ValueError as exc:
                 raise BenchError(f"{name} copy {tag}: {exc}") from None
             if abs(f_ring / f - 1) > 1e-3:

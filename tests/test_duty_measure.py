@@ -148,3 +148,132 @@ def test_missing_cell_in_the_netlist_fails(tmp_path):
     cells.write_text(TOY_CELLS.replace(".subckt obuf", ".subckt outbuf").replace(".ends obuf", ".ends outbuf"))
     with pytest.raises(duty.BenchError):
         duty.seed_cells(tmp_path, cells, 1)
+
+
+# ------------------------------------------------------------------------------------------------
+# The settle run and the read run from its state
+
+COPIES = [("n", "dco", ["obuf"] * 3, None),
+          ("s01", "dco_s01", ["obuf_s01_0", "obuf_s01_1", "obuf_s01_2"], Path("duty_s01.sp"))]
+
+
+def tran(deck):
+    m = re.search(r"(?m)^\.tran\s+(\S+)\s+(\S+)\s+0\s+(\S+)\s*$", deck)
+    assert m, "no .tran line"
+    return float(m.group(1)), float(m.group(2)), float(m.group(3))
+
+
+def test_settle_deck_kicks_each_ring_runs_coarse_and_keeps_its_state():
+    deck = duty.seeds_deck("settle_a", "h.sp", "c.sp", "k.sp", 30, 64, 0.45, COPIES)
+    assert re.search(r"(?m)^Instart 0 np0 pwl", deck) and re.search(r"(?m)^Is01start 0 s01p0 pwl", deck)
+    step, stop, cap = tran(deck)
+    assert step == pytest.approx(duty.SETTLE_TMAX, rel=1e-3) and cap == step
+    assert stop == pytest.approx(duty.SETTLE, rel=1e-6)
+    assert re.search(r"(?m)^\.options trtol=20$", deck)
+    assert re.search(r"(?m)^wrnodev settle_a_state\.ic$", deck)
+    assert ".include duty_s01.sp" in deck and "_state.ic\n.save" not in deck
+
+
+def test_read_deck_starts_from_the_state_at_the_fine_step_without_kicks():
+    deck = duty.seeds_deck("seeds_a", "h.sp", "c.sp", "k.sp", 30, 64, 0.45, COPIES, Path("settle_a_state.ic"))
+    assert "start" not in re.sub(r"(?m)^\*.*$", "", deck).replace(".include settle_a_state.ic", "")
+    assert re.search(r"(?m)^\.include settle_a_state\.ic$", deck)
+    step, stop, cap = tran(deck)
+    assert step == pytest.approx(duty.TMAX, rel=1e-3) and cap == step
+    assert step <= 1 / (200 * 4.2e9) * 1.001                     # 200 steps a cycle at 4.2 GHz
+    assert stop == pytest.approx(duty.READ_STOP, rel=1e-6)
+    assert duty.READ_STOP * 3.8e9 >= duty.MIN_CYCLES + 2          # room for the cycles at 3.8 GHz
+    assert "wrnodev" not in deck and "trtol" not in deck and "gminsteps" not in deck
+    assert re.search(r"(?m)^\.save v\(vdd\) v\(nout0\) v\(np0\) v\(s01out0\) v\(s01p0\)$", deck)
+
+
+STATE = """* Intermediate Transient Solution
+* Circuit: * duty bench: settle_a
+* Recorded at simulation time: 8e-09
+.ic v(vdd) = 0.7
+.ic v(np0) = 0.0050962
+.ic v(np1) = 0.434817
+.ic v(np2) = 0.260121
+.ic v(xno0.a) = 0.161964
+.ic v(s01p0) = -1.2e-05
+.ic v(s01p1) = 0.224016
+.ic v(s01p2) = 0.478807
+"""
+
+
+def test_state_with_every_ring_node_at_the_settle_time_is_taken(tmp_path):
+    f = tmp_path / "settle_a_state.ic"
+    f.write_text(STATE)
+    assert duty.check_state(f, ["n", "s01"], 8e-9) == f
+
+
+def test_missing_short_garbled_or_late_state_fails(tmp_path):
+    f = tmp_path / "settle_a_state.ic"
+    with pytest.raises(duty.BenchError):
+        duty.check_state(f, ["n"], 8e-9)                          # no file
+    for bad in (STATE.replace(".ic v(s01p2) = 0.478807\n", ""),   # a ring node missing
+                STATE.replace("0.224016", "nan"),                 # a value that is no number
+                STATE.replace("8e-09", "4e-09"),                  # recorded at another time
+                STATE.replace("* Recorded at simulation time: 8e-09\n", ""),
+                ""):
+        f.write_text(bad)
+        with pytest.raises(duty.BenchError):
+            duty.check_state(f, ["n", "s01"], 8e-9)
+    f.write_text(STATE)
+    with pytest.raises(duty.BenchError):
+        duty.check_state(f, ["n", "s02"], 8e-9)                   # a copy not in the state
+
+
+def test_a_ring_that_stopped_before_the_end_of_the_settle_fails():
+    t, v = clock(0.5, cycles=40)
+    vreg = 2 * VDD                                               # threshold vreg/2 = VDD for p0 at 2 VDD swing
+    good = {"time": t, "v(np0)": 2 * v}
+    duty.rings_running(good, ["n"], vreg)
+    stopped = 2 * v.copy()
+    stopped[t > t[-1] - 1.5e-9] = 0.0                            # no edges in the last 1.5 ns
+    with pytest.raises(duty.BenchError):
+        duty.rings_running({"time": t, "v(np0)": stopped}, ["n"], vreg)
+    with pytest.raises(duty.BenchError):
+        duty.rings_running({"time": t, "v(np0)": np.zeros_like(t)}, ["n"], vreg)
+    with pytest.raises(KeyError):
+        duty.rings_running(good, ["s01"], vreg)                  # no waveform for that copy
+
+
+# ------------------------------------------------------------------------------------------------
+# The probe in two runs: the start (counted only) and the rest (read)
+
+def test_probe_frequency_is_read_over_the_second_half_of_all_edges():
+    # 10 edges in the start run, then 30 in the rest at 4 GHz: the second half (edges 20..39) lies
+    # in the rest, from its 10th edge on; a rest that changes speed after that edge reads the later rate
+    e0 = 0.5e-9 + np.arange(10) * 0.5e-9                   # 2 GHz while starting (not read)
+    e1 = 0.1e-9 + np.arange(30) * 250e-12
+    assert duty.probe_frequency(e0, e1, 6e-9) == pytest.approx(4e9, rel=1e-9)
+    slow = np.concatenate([e1[:10], e1[9] + np.arange(1, 21) * 400e-12])   # 2.5 GHz from edge 10 on
+    assert duty.probe_frequency(e0, slow, 6e-9) == pytest.approx(2.5e9, rel=1e-9)
+    assert duty.probe_frequency([], e1, 6e-9) == pytest.approx(4e9, rel=1e-9)   # started late
+
+
+def test_probe_frequency_refuses_few_edges_or_a_half_in_the_start_run():
+    e1 = np.arange(12) * 250e-12
+    with pytest.raises(ValueError):
+        duty.probe_frequency(np.arange(3) * 1e-9, e1, 6e-9)         # 15 edges in all
+    with pytest.raises(ValueError):
+        duty.probe_frequency(np.arange(20) * 250e-12, e1, 6e-9)     # edge 16 of 32 is in the start
+    with pytest.raises(ValueError):
+        duty.probe_frequency([], [], 6e-9)
+
+
+def test_probe_decks_start_coarse_then_read_at_the_probe_step():
+    start = duty.probe_deck("probe_a_start", "h.sp", "c.sp", "k.sp", 0.45)
+    assert len(re.findall(r"(?m)^Iq\dstart 0 q\dp0 pwl", start)) == len(duty.PROBE_BANDS)
+    step, stop, _ = tran(start)
+    assert step == pytest.approx(duty.SETTLE_TMAX, rel=1e-3)
+    assert stop == pytest.approx(duty.PROBE_SPLIT, rel=1e-6)
+    assert re.search(r"(?m)^wrnodev probe_a_start_state\.ic$", start)
+    rest = duty.probe_deck("probe_a", "h.sp", "c.sp", "k.sp", 0.45, Path("probe_a_start_state.ic"))
+    assert not re.search(r"(?m)^Iq\dstart", rest) and "trtol" not in rest
+    step, stop, _ = tran(rest)
+    assert step == pytest.approx(duty.PROBE_TMAX, rel=1e-3)
+    assert stop == pytest.approx(duty.PROBE_STOP - duty.PROBE_SPLIT, rel=1e-6)
+    assert duty.PROBE_STOP - duty.PROBE_SPLIT > duty.PROBE_TAIL
+    assert "i(Vreg3)" in rest and re.search(r"(?m)^\.include probe_a_start_state\.ic$", rest)
