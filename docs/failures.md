@@ -654,3 +654,11 @@ is a third of the step, so the model's twins made the same decisions for three m
 Fix: the model's step after the compare where its twin's last four compares lie nearest the
 transistors' last four before their step (`align_step`, only pre-step compares read): 5.6 / 13.7 /
 4.4 % on the same transistor runs (docs/attempts/model-agreement-1.md).
+
+## Duty bench: source stepping for nine mismatched copies
+Symptom: with the settle run's operating point set to source stepping (`.options gminsteps=0`) the
+duty bench at ss stopped ("Timestep too small; initial timepoint: trouble with node csb0", a
+singular matrix at a ring node of seed 1); at tt it had taken 616 iterations against about 6,000.
+Cause: nine DCOs with drawn threshold errors have no common path for source stepping at ss. Fix:
+ngspice's default dynamic gmin stepping kept (5.5k to 6.6k iterations a settle run's operating
+point); a `.nodeset` of the nominal copy's point on every copy saved nothing (6579 against 6568).
