@@ -23,15 +23,20 @@ two at once):
             needs no search (a search from scratch failed at ss for some codes: see main). The
             decap's remaining settling is fitted and the saved state's vreg set to its end value
             (no regulator start, no long settle).
-  ripple    four copies of the system in one transient, each started from that state: twin (no
+  ramp      four copies of the system in one transient, each started from that state: twin (no
             ripple: the numerical floor and the reference edge by edge), r10 and r20 (10 and 20 mV
             peak on vdd: sfreg, control buffers, obufs), ctrl (10 mV on the control buffers' rail
-            alone, R11). One run, so the four share their time steps.
+            alone, R11), at the settle run's step up to T_FINE, where nothing is read: only its
+            end state is kept, with 12 digits.
+  ripple    the same four from ramp's last state, at the jitter step, to the window's end. One
+            deck a stretch, so the four share their time steps.
   isf       the prediction's sensitivities in one transient, every copy started from the settled
-            state's DCO (ring running, every node given): a twin DCO and a copy with short pulses on its own ideal
-            vreg (at the settled vreg), each with obuf on p0 on a clean vdd and a second obuf on p0
-            on a vdd with the 10 mV ripple (obuf's delay sensitivity, read on the twin), and two
-            DCOs whose control buffers sit at vdd +/- 20 mV (the control term's d f / d v).
+            state's DCO (ring running, every node given): a twin DCO and a copy with short pulses on
+            its own ideal vreg (at the settled vreg), each with obuf on p0 on a clean vdd and a
+            second obuf on p0 on a vdd with the 10 mV ripple (obuf's delay sensitivity, read on the
+            twin; the pulsed copy's keeps its p0's load the twin's).
+  statics   two DCOs whose control buffers sit at vdd +/- 20 mV, on an ideal vreg at the settled
+            vreg, from the settled state (the control term's d f / d v).
 The ripple's amplitude rises over T_ON on a raised-cosine envelope, so the regulator's slow
 filters see no step; edges are read over whole ripple periods from T_MEAS on.
 
@@ -69,14 +74,43 @@ F_RIP = 100e6                # ripple frequency
 A10, A20 = 10e-3, 20e-3      # ripple amplitudes (peak)
 # The ripple runs read N_PER whole ripple periods from T_MEAS: 4 periods are 160 ring cycles at
 # 4 GHz, 40 edges a period, so the sine's peaks are sampled within 9 degrees, and the TIE's fitted
-# line (over whole periods) takes under a quarter of the sine's amplitude from its ends. T_MEAS
-# leaves the envelope's T_ON and 10 ns more (about one decap time constant at ss) for what the
-# envelope's start stirs in the regulator; the window starts at the ripple's same phase as before.
+# line (over whole periods) takes under a quarter of the sine's amplitude from its ends. The window
+# starts where the envelope's T_ON ends, at the ripple's phase of before (two whole periods). The
+# 10 ns more that it once left after T_ON (about one decap time constant at ss) changed nothing:
+# the ripple run of the ss corner at doubled wire (T_ON 20 ns) read from 20 ns in place of 30 ns
+# gave sj_pp_ps 0.9868 against 0.9856 and sj_pp_20mv_ps 1.962 against 1.977 (under 1 %), since
+# vreg's ripple is -58 dB under vdd's and what the envelope stirs in the regulator is under 1 uV
+# (r20's vreg less the twin's, means over a ripple period: -1.26 uV from 20 to 30 ns, -0.98 uV
+# from 60 to 70 ns); a window from 15 or 10 ns (inside the rise) read 1.7 and 3.6 % low.
 T_ON = 20e-9                 # ripple envelope rise
-T_MEAS = 30e-9               # measurement window starts (ripple runs, from the settled state)
+T_MEAS = 20e-9               # measurement window starts (ripple runs, from the settled state)
 N_PER = 4                    # whole ripple periods measured
 T_STOP = T_MEAS + N_PER / F_RIP + 0.2e-9
+# Nothing is read before T_MEAS: the ramp run takes the four systems from the settled state to
+# T_FINE at the settle run's step (TMAX_SETTLE, 50 steps a cycle, a quarter of the time points),
+# and the ripple run goes on from its last state at the jitter step. T_MEAS - T_FINE (5 ns) lets
+# what the change of step moves settle before the window: the ring's frequency moves at once (0.03 %
+# between 4.7 and 1.18 ps at ss), obuf's self-bias follows within 1.3 of its time constants (3.9 ns
+# at ss); what moves alike in every copy (vreg's small resettling) cancels against the twin. The
+# twin's own TIE shows it: sj_floor_ps 0.39 ps at ss doubled wire, against 0.29 for the same window
+# in a run wholly at the jitter step (0.21 from 30 ns), while the figures read against the twin
+# moved by 1.1 and -2.0 % at ss and ss doubled wire (sj_pp_ps 0.951 / 0.966 against 0.940 /
+# 0.986). A ramp at the jitter step would make the ripple run a third longer.
+T_FINE = 15e-9
+END_KEEP = 0.05e-9           # the ramp stores only its last 50 ps: its end state, nothing else is read
+# The control rail's static copies (d f / d v of the control buffers' rail) run in their own short
+# deck at the settle run's step (50 steps a cycle, all that a frequency needs; the two read at one
+# step, so the step's own shift cancels in their difference), from the settled state as the isf
+# run started them before, read over its second half, 7.5 to 15 ns after their rail moved (the isf
+# run read them 18 to 37 ns after: at ss doubled wire 8.08 against 8.27 kHz/mV, and the control
+# term 0.064 ps against 0.067 simulated by the control-rail copy of the ripple run).
+T_STATIC = 15e-9
 STEPS_JITTER = 200           # time steps a ring cycle where jitter is read (ripple and isf runs)
+# The jitter step is STEPS_JITTER steps a cycle at the settled frequency raised by F_STEP_SPARE
+# (the settle run's 4.7 ps step reads the ring 0.03 % below the 1.18 ps step at ss), not at the
+# code window's top (4.2 GHz): the same 200 steps a cycle, about 4 % fewer time points. The ripple
+# and isf runs check it against the frequency they measure.
+F_STEP_SPARE = 0.01
 # The settle run reads vreg and the frequency: TMAX_SETTLE is 50 steps a cycle at 4.2 GHz. The
 # decap's remaining exponential (tau 4 to 17 ns) is fitted from SETTLE_FIT_FROM (the first fast
 # mode is over) to T_SETTLE. The DCO's slowest settling outlasts it: the far plates of the
@@ -120,12 +154,14 @@ class BenchError(RuntimeError):
     pass
 
 
-def ripple_expr(amp, t_on=T_ON):
-    """vdd of a ripple run: corner value + amp sin(2 pi F t) under a raised-cosine envelope."""
+def ripple_expr(amp, t_on=T_ON, t_from=0.0):
+    """vdd of a ripple run: corner value + amp sin(2 pi F t) under a raised-cosine envelope, t the
+    simulator's time plus t_from (a run that goes on from another's last state at t_from)."""
     if amp == 0:
         return "{vdd}"
-    env = f"(time < {t_on:g} ? 0.5*(1-cos(pi*time/{t_on:g})) : 1)"
-    return f"{{vdd}} + {amp:g}*{env}*sin(2*pi*{F_RIP:g}*time)"
+    t = f"(time+{t_from:.9g})" if t_from else "time"
+    env = f"({t} < {t_on:g} ? 0.5*(1-cos(pi*{t}/{t_on:g})) : 1)"
+    return f"{{vdd}} + {amp:g}*{env}*sin(2*pi*{F_RIP:g}*{t})"
 
 
 def jitter_tmax(f):
@@ -171,20 +207,27 @@ def copy_lines(tag, vreg, vct, obuf_vdd, band, fine, ripple_obuf=None):
     return lines
 
 
-def deck(ctx, title, body, tmax, tstop, vectors, name, ic=None, save_state=False):
+def deck(ctx, title, body, tmax, tstop, vectors, name, ic=None, save_state=False, end_state=False):
     """A transient deck: the header, cells and kit buffers, body, the start state `ic` (a file of
     .ic lines: the operating point is solved with those nodes held), vectors written to NAME.dat,
-    and with save_state the last time point's node voltages to NAME_state.ic."""
+    and with save_state the last time point's node voltages to NAME_state.ic (wrnodev: 6 digits).
+    end_state: only the run's last END_KEEP is stored, and every vector of it is written to
+    NAME_end.dat with 12 digits (read_end_state): a start state for another run whose copies must
+    start apart by no more than the simulation's own error (wrnodev's 6 digits round vreg to 1 uV,
+    by a different amount in each copy)."""
     lines = [f"* supply bench: {title}", f".include {ctx['hdr']}", f".include {ctx['cells']}",
              f".include {ctx['kit']}",
              "* KLU: the kit cells' extracted milliohm resistors stall the default solver",
              ".options klu method=trap"] + list(body)
     if ic:
         lines.append(f".include {ic}")
-    ctl = [f".tran {tmax:.4g} {tstop:.9g} 0 {tmax:.4g}", ".control", "set wr_singlescale",
+    tstart = tstop - END_KEEP if end_state else 0
+    ctl = [f".tran {tmax:.4g} {tstop:.9g} {tstart:.9g} {tmax:.4g}", ".control", "set wr_singlescale",
            "set wr_vecnames", "run", f"wrdata {name}.dat {' '.join(vectors)}"]
     if save_state:
         ctl.append(f"wrnodev {name}_state.ic")
+    if end_state:
+        ctl += ["set numdgt=12", f"wrdata {name}_end.dat all"]
     ctl += ["let tend = time[length(time)-1]", "print tend", ".endc", ".end", ""]
     return "\n".join(lines + ctl)
 
@@ -283,6 +326,29 @@ def clone_state(state, src, dst, parts, ripple_obuf=False, vreg=None):
 def write_state(path, values):
     Path(path).write_text("".join(f".ic v({k})={v:.12g}\n" for k, v in values.items()))
     return Path(path)
+
+
+def read_end_state(path):
+    """{node: volts} at the last time point of a deck's NAME_end.dat (deck(end_state=True): every
+    vector, names as ngspice gives them, `v(NODE)` or NODE): node voltages only (branch currents
+    `NAME#branch`, `i(...)` and the time are left out). Refuses a missing or garbled file, a value
+    that is not finite, and no node."""
+    try:
+        d = spice.read_wrdata(path)
+    except (spice.SpiceError, ValueError) as exc:
+        raise BenchError(f"end state: {exc}") from None
+    out = {}
+    for k, v in d.items():
+        name = k[2:-1] if k.lower().startswith("v(") and k.endswith(")") else k
+        if name == "time" or "#" in name or name.lower().startswith("i("):
+            continue
+        x = float(v[-1])
+        if not math.isfinite(x):
+            raise BenchError(f"{Path(path).name}: {name} = {x}")
+        out[name.lower()] = x
+    if not out:
+        raise BenchError(f"{Path(path).name}: no node in the state")
+    return out
 
 
 # ------------------------------------------------------------------------------------------------
@@ -597,38 +663,71 @@ def main():
     if not F_WINDOW[0] <= f_settle <= F_WINDOW[1]:
         raise BenchError(f"code {band}/{fine} runs at {f_settle / 1e9:.3f} GHz, not near 4 GHz")
     vreg = fit["v_inf"]
-    tmax = jitter_tmax(F_WINDOW[1])      # the ripple and isf runs read jitter, up to 4.2 GHz
+    tmax = jitter_tmax(f_settle * (1 + F_STEP_SPARE))      # the ripple and isf runs read jitter
 
-    # 3. the ripple runs (one transient) and the sensitivities (another), side by side
+    # 3. the ripple runs (ramp, then ripple, one after the other) beside the sensitivities (isf,
+    # then statics). ramp: the four systems from the settled state to T_FINE at the settle run's
+    # step; ripple: the same deck from ramp's last state (12 digits), its sources' time offset by
+    # T_FINE, at the jitter step. Each deck is one transient, so the four share their time steps.
+    # statics: DCOs sh and sl on an ideal vreg at the settled vreg, each with its 13 control
+    # buffers at vdd +/- DCTL (T_STATIC). The isf run is half the circuit without them.
     systems = {"tw": (0, 0), "r10": (A10, A10), "r20": (A20, A20), "ct": (0, A10)}
-    body, ics, vecs = [], {}, []
-    for tag, (a_main, a_ctl) in systems.items():
-        body += [f"B{tag}vdd {tag}_vdd 0 V = {ripple_expr(a_main)}",
-                 f"B{tag}vct {tag}_vct 0 V = {ripple_expr(a_ctl)}"]
-        body += system_lines(tag, f"{tag}_vdd", f"{tag}_vct", band, fine, kick=False)
+
+    def system_deck(name, title, tstep, tstop, t_from, ic, save, end_state=False):
+        body, vecs = [], []
+        for tag, (a_main, a_ctl) in systems.items():
+            body += [f"B{tag}vdd {tag}_vdd 0 V = {ripple_expr(a_main, t_from=t_from)}",
+                     f"B{tag}vct {tag}_vct 0 V = {ripple_expr(a_ctl, t_from=t_from)}"]
+            body += system_lines(tag, f"{tag}_vdd", f"{tag}_vct", band, fine, kick=False)
+            vecs += [f"v({tag}_{k})" for k in ("out0", "p0", "vreg", "vdd", "vct")]
+        return deck(ctx, title, body, tstep, tstop, vecs, name, ic=ic, save_state=save, end_state=end_state)
+
+    ics = {}
+    for tag in systems:
         ics |= clone_state(state, "s", tag, ("reg", "ctl", "dco"), vreg=vreg)
-        vecs += [f"v({tag}_{k})" for k in ("out0", "p0", "vreg", "vdd", "vct")]
-    rdeck = deck(ctx, "ripple runs: twin, 10 mV, 20 mV, control rail alone", body, tmax, T_STOP, vecs,
-                 "ripple", ic=write_state(folder / "ripple_start.ic", ics))
+    ramp_deck = system_deck("ramp", "ripple runs to the jitter step: twin, 10 mV, 20 mV, control rail alone",
+                            TMAX_SETTLE, T_FINE, 0.0, write_state(folder / "ramp_start.ic", ics), False,
+                            end_state=True)
+    ics = {}
+    for tag in ("sh", "sl"):
+        ics |= clone_state(state, "s", tag, ("ctl", "dco"))
+    body = (["Vdd vdd 0 {vdd}", f"Vrsc vrsc 0 {vreg:.9g}", f"Vch vch 0 {{vdd+{DCTL:g}}}", f"Vcl vcl 0 {{vdd-{DCTL:g}}}"]
+            + copy_lines("sh", "vrsc", "vch", "vdd", band, fine) + copy_lines("sl", "vrsc", "vcl", "vdd", band, fine))
+    sdeck = deck(ctx, "control rail +/- DCTL", body, TMAX_SETTLE, T_STATIC, ["v(sh_p0)", "v(sl_p0)"], "statics",
+                 ic=write_state(folder / "statics_start.ic", ics))
+
+    def ripple_runs():
+        run("ramp", ramp_deck, T_FINE)
+        ramp_state = read_end_state(folder / "ramp_end.dat")
+        ics = {}
+        for tag in systems:                     # each system's own nodes (sources' nodes are not set)
+            ics |= clone_state(ramp_state, tag, tag, ("reg", "ctl", "dco"))
+        rdeck = system_deck("ripple", "ripple runs: twin, 10 mV, 20 mV, control rail alone", tmax,
+                            T_STOP - T_FINE, T_FINE, write_state(folder / "ripple_start.ic", ics), False)
+        dd = run("ripple", rdeck, T_STOP - T_FINE)
+        return dd | {"time": dd["time"] + T_FINE}           # the ripple's own time, from the ramp's start
+
+    def sensitivity_runs():
+        di = run("isf", ideck, i_stop)
+        ds = run("statics", sdeck, T_STATIC)
+        return di, [isf.settled_frequency(ds["time"], ds[f"v({tag}_p0)"], vreg / 2) for tag in ("sh", "sl")]
 
     times = isf.kick_plan(N_PULSES, 1 / f_settle, T_FIRST, SPACING)
     pts = isf.pulse_train(times, W_PULSE, 1e-12, V_PULSE, vreg)
     i_stop = max(float(times[-1]) + T_TAIL, T_ON_OBUF + 2 / F_RIP + 1e-9)
-    body = ["Vdd vdd 0 {vdd}", f"Bvdr vdr 0 V = {ripple_expr(A10, T_ON_OBUF)}", f"Vch vch 0 {{vdd+{DCTL:g}}}",
-            f"Vcl vcl 0 {{vdd-{DCTL:g}}}", f"Vregt vregt 0 {vreg:.9g}", f"Vregk vregk 0 {isf.pwl(pts)}"]
+    body = ["Vdd vdd 0 {vdd}", f"Bvdr vdr 0 V = {ripple_expr(A10, T_ON_OBUF)}",
+            f"Vregt vregt 0 {vreg:.9g}", f"Vregk vregk 0 {isf.pwl(pts)}"]
     body += copy_lines("it", "vregt", "vdd", "vdd", band, fine, ripple_obuf="vdr")
     body += copy_lines("ik", "vregk", "vdd", "vdd", band, fine, ripple_obuf="vdr")
-    body += copy_lines("sh", "vregt", "vch", "vdd", band, fine)
-    body += copy_lines("sl", "vregt", "vcl", "vdd", band, fine)
     ics = {}
-    for tag, rip in (("it", True), ("ik", True), ("sh", False), ("sl", False)):
-        ics |= clone_state(state, "s", tag, ("ctl", "dco"), ripple_obuf=rip)
-    ivecs = ["v(it_p0)", "v(ik_p0)", "v(it_out0)", "v(it_outr)", "v(vdr)", "v(sh_p0)", "v(sl_p0)"]
-    ideck = deck(ctx, "ISF of vreg, obuf's delay sensitivity, control rail +/- DCTL", body, tmax, i_stop,
+    for tag in ("it", "ik"):
+        ics |= clone_state(state, "s", tag, ("ctl", "dco"), ripple_obuf=True)
+    ivecs = ["v(it_p0)", "v(ik_p0)", "v(it_out0)", "v(it_outr)", "v(vdr)"]
+    ideck = deck(ctx, "ISF of vreg, obuf's delay sensitivity", body, tmax, i_stop,
                  ivecs, "isf", ic=write_state(folder / "isf_start.ic", ics))
     runs = {}
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        futs = {"ripple": pool.submit(run, "ripple", rdeck, T_STOP), "isf": pool.submit(run, "isf", ideck, i_stop)}
+        futs = {"ripple": pool.submit(ripple_runs), "isf": pool.submit(sensitivity_runs)}
         errors = []
         for k, fu in futs.items():
             try:
@@ -637,6 +736,7 @@ def main():
                 errors.append(f"{k}: {exc}")
         if errors:
             raise BenchError("; ".join(errors))
+    runs["isf"], (fh, fl) = runs["isf"]
     sys_runs = {tag: system_view(runs["ripple"], tag) for tag in systems}
 
     # 4. simulated figures: out's edges in the window against the twin's, edge by edge
@@ -702,9 +802,10 @@ def main():
     a_s, p_s = measure.sine_fit(dw["time"], dw["v(vdr)"], F_RIP)
     s_obuf = a_d / a_s * np.exp(1j * (p_d - p_s))           # s/V, complex, at 100 MHz
     td_obuf = float(np.mean(oc[keep] - e_t[np.searchsorted(e_t, oc[keep]) - 1]))
-    fh = isf.settled_frequency(d["time"], d["v(sh_p0)"], thr)
-    fl = isf.settled_frequency(d["time"], d["v(sl_p0)"], thr)
-    k_ctl = (fh - fl) / (2 * DCTL)                           # Hz/V
+    if f_isf * tmax * STEPS_JITTER > 1 + 1e-9:
+        raise BenchError(f"isf: the ring runs at {f_isf / 1e9:.4f} GHz: fewer than {STEPS_JITTER} steps "
+                         f"of {tmax * 1e12:.3g} ps a cycle")
+    k_ctl = (fh - fl) / (2 * DCTL)                           # Hz/V, from the statics run
 
     # 6. prediction at out's rising edges of r10
     r = window(sys_runs["r10"], t0 - 1e-9, t1 + 1e-9)

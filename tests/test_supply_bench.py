@@ -259,3 +259,74 @@ def test_twin_tie_refuses():
     bad[3] = np.nan
     with pytest.raises(ValueError):
         supply.twin_tie(bad, tw, 1 / F_RING)
+
+
+def eval_ripple(expr, time, vdd=0.7):
+    """The value of a ripple_expr B-source expression at a simulator time (s): its envelope's
+    ternary `(cond ? rise : 1)` written as Python, the rest as it stands."""
+    k = expr.index("*") + 1                          # the envelope follows the amplitude
+    i, j = expr.index(" ? "), expr.index(" : 1)")
+    py = f"{expr[:k]}(({expr[i + 3:j]}) if ({expr[k + 1:i]}) else 1){expr[j + 5:]}"
+    py = py.replace("{vdd}", repr(vdd)).replace("time", repr(time))
+    return eval(py, {"pi": math.pi, "cos": math.cos, "sin": math.sin})
+
+
+def test_ripple_expr_goes_on_from_an_offset():
+    # at the simulator's time t, a run offset by t_from gives the unoffset run's value at t + t_from
+    for t, t_from in ((0.0, 15e-9), (2.3e-9, 15e-9), (7.1e-9, 3e-9)):
+        a = eval_ripple(supply.ripple_expr(0.01, t_from=t_from), t)
+        b = eval_ripple(supply.ripple_expr(0.01), t + t_from)
+        assert a == pytest.approx(b, abs=1e-12)
+    # known answers: 2.5 ns is a quarter ripple period; the envelope is 1/2 at T_ON / 2 and 1 after
+    assert eval_ripple(supply.ripple_expr(0.01), 22.5e-9) == pytest.approx(0.71, abs=1e-9)
+    assert eval_ripple(supply.ripple_expr(0.01), 12.5e-9) == pytest.approx(0.7 + 0.01 * 0.5 * (1 - math.cos(math.pi * 12.5 / 20)), abs=1e-9)
+    assert eval_ripple(supply.ripple_expr(0.01, t_from=10e-9), 12.5e-9) == pytest.approx(0.71, abs=1e-9)
+    assert supply.ripple_expr(0) == "{vdd}"
+
+
+def test_jitter_step_from_the_settled_frequency():
+    # 200 steps a cycle at the settled frequency with F_STEP_SPARE: at 4.0 GHz 1.23 ps, at the
+    # retune band's top (4.06 GHz) 1.21 ps; both coarser than the 4.2 GHz step (1.18 ps)
+    assert supply.jitter_tmax(4.0e9 * (1 + supply.F_STEP_SPARE)) == pytest.approx(1.23e-12, abs=1e-16)
+    assert supply.jitter_tmax(4.06e9 * (1 + supply.F_STEP_SPARE)) == pytest.approx(1.21e-12, abs=1e-16)
+    assert supply.jitter_tmax(4.2e9) == pytest.approx(1.18e-12, abs=1e-16)
+    # a ring 1 % above the settle run's reading still has its 200 steps a cycle
+    f = 4.0e9
+    assert 1 / (supply.jitter_tmax(f * (1 + supply.F_STEP_SPARE)) * f * 1.01) >= supply.STEPS_JITTER
+
+
+def test_window_starts_after_the_envelope_and_the_step_change():
+    # nothing is read before T_MEAS: the ramp's stretch ends before it, the envelope is up by it,
+    # and the window keeps the ripple's phase (whole periods from t = 0)
+    assert supply.T_FINE < supply.T_MEAS
+    assert supply.T_ON <= supply.T_MEAS
+    periods = supply.T_MEAS * supply.F_RIP
+    assert periods == pytest.approx(round(periods), abs=1e-9)
+
+
+END = """ time                tw_vreg             xtw_dco.gb0         vdd#branch          time
+ 1.495000000000e-08  4.102445678912e-01  1.200000000000e-06 -1.0e-03  1.495000000000e-08
+ 1.500000000000e-08  4.102441234567e-01  1.300000000000e-06 -1.1e-03  1.500000000000e-08
+"""
+
+
+def test_read_end_state_keeps_twelve_digits_and_the_last_point(tmp_path):
+    p = tmp_path / "ramp_end.dat"
+    p.write_text(END)
+    st = supply.read_end_state(p)
+    assert st["tw_vreg"] == pytest.approx(0.4102441234567, abs=1e-13)   # the last row, not the first
+    assert st["xtw_dco.gb0"] == pytest.approx(1.3e-6, abs=1e-18)
+    assert set(st) == {"tw_vreg", "xtw_dco.gb0"}                      # no time, no branch current
+    out = supply.clone_state(st, "tw", "tw", ("reg", "dco"))
+    assert out["tw_vreg"] == pytest.approx(0.4102441234567, abs=1e-13)
+    with pytest.raises(supply.BenchError):
+        supply.read_end_state(tmp_path / "missing.dat")
+    p.write_text(END.replace("1.300000000000e-06", "nan"))
+    with pytest.raises(supply.BenchError):
+        supply.read_end_state(p)
+    p.write_text(" time  vdd#branch\n 1e-9 -1e-3\n")
+    with pytest.raises(supply.BenchError):
+        supply.read_end_state(p)
+    p.write_text(" time  tw_vreg\n 1e-9 0.41 0.2\n")                   # a garbled row
+    with pytest.raises(supply.BenchError):
+        supply.read_end_state(p)
