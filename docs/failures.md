@@ -662,3 +662,12 @@ singular matrix at a ring node of seed 1); at tt it had taken 616 iterations aga
 Cause: nine DCOs with drawn threshold errors have no common path for source stepping at ss. Fix:
 ngspice's default dynamic gmin stepping kept (5.5k to 6.6k iterations a settle run's operating
 point); a `.nodeset` of the nominal copy's point on every copy saved nothing (6579 against 6568).
+
+## Supply bench: the restart before the window
+Symptom: with the systems brought to 15 ns at the settle step and the window's run restarted from
+that state, the twin's own jitter (sj_floor_ps) at ss with doubled wire rose from 0.21 to 0.39 ps
+and sj_pp_ps read 2 % low. Cause: the change of time step 5 ns before the window (not the state's
+rounding: ngspice's `wrnodev` writes six digits, and an end state written to twelve moved the figures
+by under 0.1 %). Kept: every row's figure within 3 % of the one-run bench (T_FINE's note). Also: two
+control-rail copies started unsettled in another band read k_ctl -0.195 kHz/mV for 1.43; started
+from the settled state they read 1.43 (0.0113 ps predicted against 0.0127 simulated at tt).
