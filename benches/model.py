@@ -119,9 +119,12 @@ TMAX_CAP = 5e-12              # no DCO-deck read steps over 5 ps (trap rings on 
 SETTLE_CODE = (0, 0)          # the slowest code: the 5 ps cap is over 54 steps a cycle at every corner
 SETTLE_FIRST = 30e-9          # the settle run's first part: about 3.5 time constants at tt, where the settling
                               # has become a clean exponential (5 ns ratios 0.54 to 0.53 from 20 ns on)
-SETTLE_MORE = 16e-9           # each further part, from the last one's state (with vreg at the Aitken end
-                              # value), until SETTLE_DRIFT is met; at least SETTLE_SPAN and four cycles
-                              # of the slowest code (ss: 1.5 ns) for its three means
+SETTLE_MORE = 18e-9           # each further part, from the last one's state (with vreg at the Aitken end
+                              # value), until SETTLE_DRIFT is met: SETTLE_SPAN and five cycles of the
+                              # slowest code (ss: 1.56 ns) for its three means, the first of which needs
+                              # four rising edges over three cycles before its end at SETTLE_MORE -
+                              # SETTLE_SPAN; with 16 ns that window held 3 edges when the part began late
+                              # in a cycle (a fourth part at ss, the fine DAC's planted MSB fault, 2026-12-24)
 SETTLE_MAX = 300e-9           # vreg still moving after this many ns fails the bench
 SETTLE_SPAN = 10e-9           # vreg settled: its whole-cycle means SETTLE_SPAN apart differ by under
 SETTLE_DRIFT = 50e-6          # 50 uV, so what is left of its settling (drift x tau / span) is under
