@@ -34,19 +34,19 @@ list with reasons is `signoff/pending`. Runs were made with `signoff sim signoff
 | range_low: lowest band, fine 0 (<= 3.0 GHz) | 1.401 | 0.643 | 2.888 | range bench, `signoff sim signoff/pll.toml range --corner C`, 2026-12-24 (the bench that starts at the regulator's operating point); schematic |
 | range_high: highest band, fine 127 (>= 4.5 GHz) | 8.457 | 4.553 | 13.795 | as above; schematic (doubled wire at ss: 4.516) |
 | band_overlap (>= 10 %) | 21.71 | 20.24 | 22.33 | as above; schematic |
-| random_jitter, 10 kHz to 100 MHz (<= 4 ps rms, tt) | 0.94 | (1.49) | (0.95) | model bench, `signoff sim signoff/pll.toml model --corner C`, 2026-12-24 (the bench with its runs cut); **estimate** through the model |
-| supply_jitter, 10 mV at 100 MHz (<= 6 ps pp) | 0.786 | 0.940 | 1.048 | supply bench, `signoff sim ... supply --corner C`, 2026-12-24, read against the no-ripple twin edge by edge; schematic |
-| supply_prediction (<= 25 %) | 3.6 | 3.2 | 4.0 | same runs; ISF prediction (estimate) against the transistor bench |
+| random_jitter, 10 kHz to 100 MHz (<= 4 ps rms, tt) | 0.91 | (1.49) | (0.95) | model bench, `signoff sim signoff/pll.toml model --corner C`, 2026-12-24 (the bench with its runs cut); **estimate** through the model |
+| supply_jitter, 10 mV at 100 MHz (<= 6 ps pp) | 0.785 | 0.951 | 1.047 | supply bench, `signoff sim ... supply --corner C`, 2026-12-24 (the bench with its runs cut), read against the no-ripple twin edge by edge; schematic |
+| supply_prediction (<= 25 %) | 3.7 | 4.5 | 4.3 | same runs; ISF prediction (estimate) against the transistor bench |
 | reference_spur, run lock's cycles 17 to 32, locked window only (<= -32 dBc) | -85.8 | -64.4 | -69.3 | loop bench in the clean-clone CI run of 2026-12-24 (`docs/runs/ci-2026-12-24.md`; the same figures as the runs in clones before it, `docs/attempts/loop-iterations-3.md`); schematic |
-| lock_time, N = 16, band search included (<= 4 us) | 3.15 | 2.894 | 2.894 | model bench, `signoff sim ... model --corner C`, 2026-12-24; **model** (doubled wire: 3.726 at tt and ss) |
-| dco_fine_monotonic, project row (>= 0.5) | 0.952 | 0.915 | 0.955 | model bench's fine run, same runs; schematic |
+| lock_time, N = 16, band search included (<= 4 us) | 3.15 | 3.15 | 2.894 | model bench, `signoff sim ... model --corner C`, 2026-12-24 (its runs cut, settle parts of 18 ns); **model** (doubled wire: 3.47 / 3.982 / 3.406) |
+| dco_fine_monotonic, project row (>= 0.5) | 0.954 | 0.908 | 0.955 | model bench's fine run, same runs; schematic |
 | logic bench: failed checks of 245 (0); reset test: unknown bits (0) | 0; 0 | - | - | logic bench in the clean-clone CI run of 2026-12-24; **model** and RTL |
-| duty cycle, least and greatest over 16 mismatch seeds, 15 mV (50 +/- 4 %) | 48.71 / 52.49 | 48.00 / 53.11 | 49.15 / 52.26 | duty bench, `signoff sim ... duty --corner C`, 2026-12-24; schematic |
+| duty cycle, least and greatest over 16 mismatch seeds, 15 mV (50 +/- 4 %) | 48.71 / 52.49 | 48.00 / 53.11 | 49.15 / 52.26 | duty bench, `signoff sim ... duty --corner C`, 2026-12-24 (the bench with its runs cut); schematic |
 | logic's routed layout: setup / hold slack (>= 0 ns), routing violations (0) | 0.038 / 0.017 ns, 0 | - | - | flow bench in the clean-clone CI run of 2026-12-24 |
 | power (<= 20 mW, tt) | 3.15 | (2.00) | (5.33) | loop bench in the same CI run, run lock's window; schematic |
 | lock on transistors (1) | 1: preset {73, 30} after 1 hold run; settle locked; window 8 of 16 up, 3.66 ps pp against 3 x 2.29 | 1: preset {89, 206} after 2 hold runs; window 9 of 16 up, 6.90 against 3 x 5.15; correction -1.20 ps read from the detector's decisions | 1: preset {21, 162} in band 22; window 7 of 16 up, 2.46 against 3 x 1.08 | loop bench in the same CI run; schematic, logic co-simulated (settle: behavioural regulator and DCO with R14's creep and pushing) |
 | model_agreement: model's twins against the transistor twins on the 20 ps step (<= 20 %) | 5.6 | 13.7 | 4.4 | the committed bench's model step (its step placed on its limit cycle where the transistors' came, `docs/attempts/model-agreement-1.md`) on the transistor runs of the same CI run, 2026-12-24 (with both steps at one compare that run read 5.1 / 26.5 / 1.5); model against schematic |
-| cost: `BENCH.iterations` (bounds: loop 900k, model 400k, range 250k, supply 400k, duty 200k, sfreg 120k, bbpd / divider / obuf 80k, refrx 40k) | loop 2.57M (*missed*), model 348k, range 229k, supply 340k, duty 126k, sfreg 91k, bbpd 70k, divider 66k, obuf 62k, refrx 25k | loop 2.74M, model 377k, range 240k, supply 336k, duty 122k, sfreg 91k, bbpd 70k, divider 66k, obuf 65k, refrx 26k | loop 2.56M, model 347k, range 218k, supply 338k, duty 122k, sfreg 91k, bbpd 70k, divider 66k, obuf 60k, refrx 24k | each bench's `signoff sim` runs above (loop: the CI run of 2026-12-24) |
+| cost: `BENCH.iterations` (bounds: loop 900k, model 400k, range 250k, supply 400k, duty 200k, sfreg 120k, bbpd / divider / obuf 80k, refrx 40k) | loop 2.57M (*missed*), model 349k, range 229k, supply 294k, duty 86k, sfreg 91k, bbpd 70k, divider 66k, obuf 62k, refrx 25k | loop 2.74M, model 380k, range 240k, supply 288k, duty 83k, sfreg 91k, bbpd 70k, divider 66k, obuf 65k, refrx 26k | loop 2.56M, model 347k, range 218k, supply 293k, duty 85k, sfreg 91k, bbpd 70k, divider 66k, obuf 60k, refrx 24k | each bench's `signoff sim` runs above (loop: the CI run of 2026-12-24) |
 
 The loop bench runs the split of design review R10 (the whole transistor run is over 30 minutes a
 corner; it is `make loop-whole`, its records in `docs/runs/loop-whole.md`). It measures only what its
@@ -69,8 +69,9 @@ What costs is iterations times the size of the deck: in the clean-clone CI run o
 loop 353 minutes (its two transistor twins 39 minutes each at tt), supply 254 (six runs with the
 doubled wire), model 152 (before its cut), duty 128, the others 117; with eight bench corners at once
 CI's length is that sum over eight slots, not the loop bench alone (its longest corner: 79 minutes).
-Minutes a corner in that run: loop 71 / 79 / 71, model 30 / 28 / 37 (now about 10 a corner, the runs
-of 2026-12-24 above), supply 28 / 27 / 27, duty 11 / 11 / 12, divider 14 / 14 / 14, sfreg 9 / 9 / 5,
+Minutes a corner in that run: loop 71 / 79 / 71, model 30 / 28 / 37, supply 28 / 27 / 27, duty 11 / 11 / 12
+(since cut: in the `signoff sim` runs of 2026-12-24 above, under a load of 6 to 12, model about 16, supply
+about 15 and duty about 5 minutes a corner, about 20 %, 28 % and 30 % less ngspice time at the same rates), divider 14 / 14 / 14, sfreg 9 / 9 / 5,
 range 6 / 6 / 5, bbpd 4 / 4 / 4, obuf 1 / 2 / 2, refrx under 1, flow 14. The loop bench's counted cost
 by run, at tt: the settling run (behavioural DCO and dividers, 344 reference cycles at 2.5 ps) about
 1.18 million, the two twins 0.43 million each, ends, start, hold, probe and pushing the rest
