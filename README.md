@@ -45,7 +45,7 @@ list with reasons is `signoff/pending`. Runs were made with `signoff sim signoff
 | logic's routed layout: setup / hold slack (>= 0 ns), routing violations (0) | 0.038 / 0.017 ns, 0 | - | - | flow bench in the clean-clone CI run of 2026-12-24 |
 | power (<= 20 mW, tt) | 3.15 | (2.00) | (5.33) | loop bench in the same CI run, run lock's window; schematic |
 | lock on transistors (1) | 1: preset {73, 30} after 1 hold run; settle locked; window 8 of 16 up, 3.66 ps pp against 3 x 2.29 | 1: preset {89, 206} after 2 hold runs; window 9 of 16 up, 6.90 against 3 x 5.15; correction -1.20 ps read from the detector's decisions | 1: preset {21, 162} in band 22; window 7 of 16 up, 2.46 against 3 x 1.08 | loop bench in the same CI run; schematic, logic co-simulated (settle: behavioural regulator and DCO with R14's creep and pushing) |
-| model_agreement: model's twins against the transistor twins on the 20 ps step (<= 20 %) | 5.6 | 13.7 | 4.4 | the committed bench's model step (its step placed on its limit cycle where the transistors' came, `docs/attempts/model-agreement-1.md`) on the transistor runs of the same CI run, 2026-12-24 (with both steps at one compare that run read 5.1 / 26.5 / 1.5); model against schematic |
+| model_agreement: model's twins against the transistor twins on the 20 ps step (<= 20 %) | 5.6 | 13.7 | 4.4 | loop bench in the clean-clone CI run of 2026-12-24, second (`docs/runs/ci-2026-12-24-b.md`): the model's step placed on its limit cycle where the transistors' came (`docs/attempts/model-agreement-1.md`; with both steps at one compare the first run read 5.1 / 26.5 / 1.5); model against schematic |
 | cost: `BENCH.iterations` (bounds: loop 900k, model 400k, range 250k, supply 400k, duty 200k, sfreg 120k, bbpd / divider / obuf 80k, refrx 40k) | loop 2.57M (*missed*), model 349k, range 229k, supply 294k, duty 86k, sfreg 91k, bbpd 70k, divider 66k, obuf 62k, refrx 25k | loop 2.74M, model 380k, range 240k, supply 288k, duty 83k, sfreg 91k, bbpd 70k, divider 66k, obuf 65k, refrx 26k | loop 2.56M, model 347k, range 218k, supply 293k, duty 85k, sfreg 91k, bbpd 70k, divider 66k, obuf 60k, refrx 24k | each bench's `signoff sim` runs above (loop: the CI run of 2026-12-24) |
 
 The loop bench runs the split of design review R10 (the whole transistor run is over 30 minutes a
@@ -64,15 +64,16 @@ and open review cases with no locked row are listed in `signoff/pending`.
 
 Cost is counted: every bench prints `iterations` (ngspice's transient Newton iterations over its runs
 at the corner; `rusage all` at the end of every deck, read by `model/spice.py`), in the table above.
-What costs is iterations times the size of the deck: in the clean-clone CI run of 2026-12-24
-(`docs/runs/ci-2026-12-24.md`, 104.3 minutes) the benches' ngspice time summed over their corners was
-loop 353 minutes (its two transistor twins 39 minutes each at tt), supply 254 (six runs with the
-doubled wire), model 152 (before its cut), duty 128, the others 117; with eight bench corners at once
-CI's length is that sum over eight slots, not the loop bench alone (its longest corner: 79 minutes).
-Minutes a corner in that run: loop 71 / 79 / 71, model 30 / 28 / 37, supply 28 / 27 / 27, duty 11 / 11 / 12
-(since cut: in the `signoff sim` runs of 2026-12-24 above, under a load of 6 to 12, model about 16, supply
-about 15 and duty about 5 minutes a corner, about 20 %, 28 % and 30 % less ngspice time at the same rates), divider 14 / 14 / 14, sfreg 9 / 9 / 5,
-range 6 / 6 / 5, bbpd 4 / 4 / 4, obuf 1 / 2 / 2, refrx under 1, flow 14. The loop bench's counted cost
+What costs is iterations times the size of the deck. In the clean-clone CI run of 2026-12-24, second
+(`docs/runs/ci-2026-12-24-b.md`: **62.0 minutes**, exit 0, `SIGNOFF OPEN` on `loop_iterations` alone),
+the benches' ngspice time summed over their corners was about 610 minutes (loop 195, supply 124, duty
+113, model 84, range 49, divider 22, sfreg 13, bbpd 8, obuf 3; the first run of that day, before the
+model, supply and duty benches were cut: about 1000 minutes, 104.3 minutes of wall time). With eight
+bench corners at once, CI's length is that sum over eight slots. Minutes a corner in that run (tt /
+ss / ff): loop 38.6 / 42.5 / 37.7, model 11.1 / 12.3 / 25.8, supply 14.4 / 13.7 / 13.9, duty 12.4 /
+14.0 / 14.3, divider 7.4 / 7.3 / 7.2, sfreg 4.2 / 4.2 / 4.4, range 4.0 / 4.2 / 3.7, bbpd 2.8 / 2.7 /
+2.3, obuf about 1, refrx under 0.1, flow 15.1; the doubled-wire runs of range, supply, duty and model
+7 to 20 each. The loop bench's counted cost
 by run, at tt: the settling run (behavioural DCO and dividers, 344 reference cycles at 2.5 ps) about
 1.18 million, the two twins 0.43 million each, ends, start, hold, probe and pushing the rest
 (`docs/attempts/loop-iterations-3.md`).

@@ -28,7 +28,7 @@ first loop, R18 to R25 from the review of the logic and model landing; the plan 
 | R20 | per-device mismatch at the range ends | next issue | open |
 | R21 | supply ripple from 100 kHz to 10 MHz | next issue | open: `supply_tracking` in `signoff/pending` |
 | R22 | transistor runs at gains the part never ships | built on the branch `logic-r22-r24`: r readable and writable at 0x10 (GAIN_R), `tests/test_gain.py` writes 40 then 100 and 100 then 40 and reads each back with the gains it applies; not in main, and the loop bench does not write r yet | open: `gains_shipped` in `signoff/pending` |
-| R23 | CI past its limit | `model/spice.py` ends every deck with `rusage all` and sums the transient iterations (a run whose count can't be read fails; `tests/test_spice_iterations.py`); every bench prints `iterations`, rows `BENCH_iterations` bound them (architecture section 6); range, supply, duty, sfreg, bbpd, divider, obuf and refrx now run from the regulator's operating point and fold their copies into few decks; the loop bench no longer repeats the model's characterisation | run: each bench by `signoff sim` at tt, ss and ff (range 218k to 240k, supply 336k to 340k, sfreg 91k, bbpd 70k, divider 66k, obuf 60k to 65k, refrx 24k to 26k, duty 120k to 126k: met); model bench cut to 347k to 379k at every corner and doubled wire (`signoff sim`, 2026-12-24: met); loop 2.56 to 2.74 million: `loop_iterations` (three attempts) in `signoff/pending`; CI's wall time in `docs/runs/` (104.3 minutes on 2026-12-24: `ci_time`) |
+| R23 | CI past its limit | `model/spice.py` ends every deck with `rusage all` and sums the transient iterations (a run whose count can't be read fails; `tests/test_spice_iterations.py`); every bench prints `iterations`, rows `BENCH_iterations` bound them (architecture section 6); range, supply, duty, sfreg, bbpd, divider, obuf and refrx now run from the regulator's operating point and fold their copies into few decks; the loop bench no longer repeats the model's characterisation | run: each bench by `signoff sim` at tt, ss and ff (range 218k to 240k, supply 336k to 340k, sfreg 91k, bbpd 70k, divider 66k, obuf 60k to 65k, refrx 24k to 26k, duty 120k to 126k: met); model bench cut to 347k to 379k at every corner and doubled wire (`signoff sim`, 2026-12-24: met); loop 2.56 to 2.74 million: `loop_iterations` (three attempts) in `signoff/pending`; CI's wall time in `docs/runs/` (104.3 minutes, then 62.0 after the model, supply and duty cuts, both on 2026-12-24: `ci_time`) |
 | R24 | the logic at a large DCO gain | built on the branch `logic-r22-r24`: both gears scaled by r, a least final-gear Kp of 0.79 MHz, the gain measured within one band on the fast count, FREQ's band step measured; logic bench cases 9 (LSB 3.4 MHz, N = 18) and 10 (band step 15 % off): 0 failures of 356 checks | run on the branch only (logic bench, model); open in main: `gains_shipped` |
 | R25 | the slow corner's preset extrapolated on the model's slope | `benches/loop.py`: the hold run's code planned from run start's own LSB over 16 codes on the loop's deck, each preset read between codes measured in the loop's own deck (at most 4 codes out), a second hold run when the windows disagree; the lock window is run lock's last 16 cycles (17 to 32), after the start's transient; an unlocked window prints its figures and 0 | run: loop bench at ss (2026-12-24): hold runs at fine 98 then 89, preset {89, 206}, window 9 of 16 up, 6.90 ps pp against 3 x 5.15, locked; tt and ff locked (8 and 7 of 16); the model's step against the transistors' 5.6 / 13.7 / 4.4 % at tt / ss / ff with its step placed on its limit cycle where the transistors' came (`docs/attempts/model-agreement-1.md`) |
 
