@@ -44,3 +44,11 @@ the loop bench's longest corner took 42.5 minutes.
 
 Against CI's aim: 62 minutes is over the 30-minute aim and over the 40 minutes a submission is held
 to (`ci_time` in `signoff/pending`).
+
+What the next cuts have to find (read from this run, not yet tried): to reach 40 minutes the sum
+must fall by about a third. The loop bench's chain at tt was ends, start (476 s of ngspice, 183,804
+iterations), hold (446 s), probe and pushing (130 s), then the twins lock and step side by side (1183
+and 1139 s, 428,728 and 428,912 iterations) beside the settling run (336 s, 1,182,029): its twins are
+two thirds of its time. The supply bench's ripple window (four whole systems over 40 ns at 200 steps
+a cycle) is about half of its time. The duty, range and supply runs with doubled wire took two to
+three times their own minutes at the same iterations, under the load of the loop's twins.
