@@ -50,5 +50,6 @@ must fall by about a third. The loop bench's chain at tt was ends, start (476 s 
 iterations), hold (446 s), probe and pushing (130 s), then the twins lock and step side by side (1183
 and 1139 s, 428,728 and 428,912 iterations) beside the settling run (336 s, 1,182,029): its twins are
 two thirds of its time. The supply bench's ripple window (four whole systems over 40 ns at 200 steps
-a cycle) is about half of its time. The duty, range and supply runs with doubled wire took two to
-three times their own minutes at the same iterations, under the load of the loop's twins.
+a cycle) is about half of its time. Load moves the minutes as much as the counts do: the range
+bench's doubled-wire runs took 11 to 13 minutes against 4 for its own corners at nearly the same
+iterations, started beside the loop's twins.
