@@ -671,3 +671,11 @@ rounding: ngspice's `wrnodev` writes six digits, and an end state written to twe
 by under 0.1 %). Kept: every row's figure within 3 % of the one-run bench (T_FINE's note). Also: two
 control-rail copies started unsettled in another band read k_ctl -0.195 kHz/mV for 1.43; started
 from the settled state they read 1.43 (0.0113 ps predicted against 0.0127 simulated at tt).
+
+## Model bench: a settle part whose first mean found three edges
+Symptom: on the planted fine-DAC fault the model bench stopped at ss in its fourth settle part
+("settle3: threshold 0.3325 V: 3 rise edge(s), fewer than the 4 needed"); the clean tree had passed.
+Cause: each further settle part was 16 ns, and its first whole-cycle mean ends 10 ns before the
+part's end, at 6 ns: three cycles of the slowest code (1.56 ns at ss) plus the phase at which the
+part began did not always fit four rising edges. Fix: parts of 18 ns (SETTLE_MORE); the clean bench
+at every corner and the patched copy at every corner then ran to the end (2026-12-24).

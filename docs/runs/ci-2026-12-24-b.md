@@ -6,7 +6,7 @@ only) with a copy of the shared plan beside it, `CI=true bash .ci/run` under `en
 PDK_ROOT and PYTHON_EXE kept) with an empty HOME, on this machine (8 cores), started at 06:53.
 Nothing else ran beside it.
 
-**Wall time: 3717 s (62.0 minutes). Exit status 0.** `make test`: 328 passed. `signoff run
+**Wall time 3717 s (62.0 minutes). Exit status 0.** `make test`: 328 passed. `signoff run
 signoff/pll.toml -j 8`: lock PASS (2 of 2); spec OPEN, 47 of 48 items passed in 3562 s, the open one
 `loop_iterations` (2.56 to 2.74 million against 900,000, listed in `signoff/pending`); faults PASS,
 2 of 2 in 134 s (the detector's swapped pins caught at every corner, the logic's lock-detector

@@ -4,9 +4,8 @@ What was run: a fresh clone of the repository at commit "Pending: model_iteratio
 they stand now; later commits change docs and pending only) with a copy of the shared plan beside
 it, `CI=true bash .ci/run` under `env -i` (PATH, PDK_ROOT and PYTHON_EXE kept) with an empty HOME,
 on this machine (8 cores), started at 01:17. Nothing else ran beside it but one worker's idle
-session. Wall time at least 3400 s: at 02:14 it was still running (the loop bench at every corner in
-its two transistor twins), so no verdict and no wall time are recorded here; the next record will
-have them.
+session. Wall time 6255 s (104.3 minutes), exit status 1: read from its log after it ended at
+03:01 (below); at 02:14, when the first part of this record was written, it was still running.
 
 What it had printed by 02:14:
 - install; `make test`: 287 passed.
