@@ -65,7 +65,6 @@ that figure is left out and the rest are printed.
 """
 
 import importlib.util
-import json
 import math
 import os
 import re
@@ -865,9 +864,9 @@ def run_detector(c):
     i_st = np.arange(len(cycles) - len(DET_COARSE), len(cycles))
     try:
         bb.flip_point(dec[i_st], placed[i_st])          # turns once, and monotonic
+        k = bb.flip_index(dec[i_st])                    # the first step past the turn
     except ValueError as exc:
         raise BenchError(f"detector: {exc}") from None
-    k = int(np.argmax(dec[i_st] == dec[i_st][-1]))      # the first step past the turn
     lo_set, hi_set = float(DET_COARSE[k - 1]), float(DET_COARSE[k])
     n = int(round((hi_set - lo_set) / DET_FINE_STEP))
     fine = lo_set + DET_FINE_STEP * np.arange(-1, n + 2)
@@ -1164,7 +1163,7 @@ def characterise(folder, files=None, corner=None, log=print, noise=True, after_l
     m = (t >= rip["t0"] + RIPPLE_SETTLE) & (t <= rip["stop"])
     rip_wave = (t[m], dfi["v(vreg)"][m], dfi["v(vdd)"][m], rip["t0"])
 
-    def tf_tran(reg):
+    def tran_transfer(reg):
         """The fine run's 100 MHz transfer, its follower transient at the fitted pole reg_ff_hz."""
         return ripple_transfer(*rip_wave, RIPPLE_HZ, 1 / (2 * math.pi * reg["reg_ff_hz"]))
     start_txt = f"start {st['reg_tstart_s'] * 1e9:.1f} ns" if st else "no start run"
@@ -1177,7 +1176,7 @@ def characterise(folder, files=None, corner=None, log=print, noise=True, after_l
     info["settle_ns"] = sett["settle_s"] * 1e9
 
     if not noise:
-        return _characterise_plain(c, info, law, law_err, fine_err, b16, ffi, vreg0, i_load, tf_tran, st,
+        return _characterise_plain(c, info, law, law_err, fine_err, b16, ffi, vreg0, i_load, tran_transfer, st,
                                    f_lo, f_hi, det, t_all, log)
     # the ISF extraction at the 4 GHz code and vreg (two ngspice runs at once inside)
     t0 = time.time()
@@ -1203,7 +1202,7 @@ def characterise(folder, files=None, corner=None, log=print, noise=True, after_l
         raise BenchError(f"chain: counted {chain['count']} at 4 GHz and {chain['count_top']} at "
                          f"{f_top / 1e9:.2f} GHz, not {N_MAIN}")
     tf_ac = float(abs(reg_h(reg, RIPPLE_HZ)))
-    tf_tran = tf_tran(reg)
+    tf_tran = tran_transfer(reg)
     log(f"# blocks: regulator fit worst {reg_err:.2f} dB, 100 MHz {20 * math.log10(tf_ac):.1f} dB (.ac fit) "
         f"against {20 * math.log10(tf_tran):.1f} dB (transient); chain {chain['count']}/{chain['count_top']} "
         f"({time.time() - t0:.0f} s)")
@@ -1237,7 +1236,7 @@ def characterise(folder, files=None, corner=None, log=print, noise=True, after_l
     return params, info
 
 
-def _characterise_plain(c, info, law, law_err, fine_err, b16, ffi, vreg0, i_load, tf_tran, st, f_lo, f_hi,
+def _characterise_plain(c, info, law, law_err, fine_err, b16, ffi, vreg0, i_load, tran_transfer, st, f_lo, f_hi,
                         det, t_all, log):
     """characterise's end without the noise runs: the regulator's .ac fit and the divider chain."""
     t0 = time.time()
@@ -1247,7 +1246,7 @@ def _characterise_plain(c, info, law, law_err, fine_err, b16, ffi, vreg0, i_load
     if chain["count"] != N_MAIN or chain["count_top"] != N_MAIN:
         raise BenchError(f"chain: counted {chain['count']} at 4 GHz and {chain['count_top']} at "
                          f"{f_top / 1e9:.2f} GHz, not {N_MAIN}")
-    tf_tran = tf_tran(reg)
+    tf_tran = tran_transfer(reg)
     log(f"# blocks: regulator fit worst {reg_err:.2f} dB; chain {chain['count']}/{chain['count_top']}; no "
         f"noise runs (dco_kv_per_v, dco_wfm_jit_s, pd_sigma_s, ref_jit_s set to 0) ({time.time() - t0:.0f} s)")
     # no start run: the caller's model runs start from preset codes after the regulator has settled,

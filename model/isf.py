@@ -42,7 +42,6 @@ Gamma_v is in rad/(V s); its mean over the cycle is d omega / d vreg, the static
 import json
 import re
 import math
-import os
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 

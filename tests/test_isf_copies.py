@@ -1,7 +1,6 @@
 """Tests of model/isf.py's shared kicks and saved states: the split kick plan, the twin's state written
 onto copies, the kick deck's copies and the joining of a kind's copies by phase."""
 
-import math
 
 import numpy as np
 import pytest
