@@ -1,8 +1,10 @@
 # The clean-clone CI run of 2026-12-24, second
 
 What was run: a fresh clone of the repository at commit "README and pending: the supply, duty and
-model benches' figures and cost after their cuts ..." (fc5e00c; the commits after it change docs
-only) with a copy of the shared plan beside it, `CI=true bash .ci/run` under `env -i` (PATH,
+model benches' figures and cost after their cuts ..." (fc5e00c; the commits after it change docs,
+and one tidies the model bench with no figure change: its run at tt after it, `signoff sim signoff/pll.toml
+model --corner tt`, printed this run's figures to the last digit, 349,124 iterations, lock_us 3.15, rj_ps
+0.909993, pd_offset -1.09231 ps) with a copy of the shared plan beside it, `CI=true bash .ci/run` under `env -i` (PATH,
 PDK_ROOT and PYTHON_EXE kept) with an empty HOME, on this machine (8 cores), started at 06:53.
 Nothing else ran beside it.
 
