@@ -682,5 +682,5 @@ at every corner and the patched copy at every corner then ran to the end (2026-1
 
 ## Loop bench: the split's settle run had no operating point from a reduced hold state
 - Symptom: with runs start and hold on `pll_top` less refrx, the detector and the dividers (a third of their time), run settle stopped at its operating point at tt, ss and ff ("Transient op failed, timestep too small"); the twins ran, and the probe's first-edge error moved (ss 266.4 -> 12.0 ps).
-- Cause: the hold state held no node of refrx or the detector, so in the split deck refrx's output sat at its trip point while the behavioural dividers' outputs sat at the rails: the detector's latch had no unique point (the case `split_state` keeps those nodes for).
+- Cause (as `split_state`'s own record gives it for this case; not probed further): the hold state held no node of refrx or the detector, so in the split deck refrx's output sat at its trip point while the behavioural dividers' outputs sat at the rails: the detector's latch had no unique point (the case `split_state` keeps those nodes for).
 - Fix: not taken into the bench; the bench runs start and hold on the whole deck as before. The next attempt keeps the reduced deck for run start only (docs/attempts/ci-time-1.md).

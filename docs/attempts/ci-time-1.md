@@ -52,7 +52,8 @@ Frequencies read (GHz), whole deck against reduced deck:
 Then the probe and the three split runs, each from the reduced hold's state (loopB): the twins ran
 (lock / step 981 / 1013 s at tt, 970 / 960 at ss, 996 / 985 at ff, lighter load than loop3), but
 run settle stopped at its operating point at every corner ("Transient op failed, timestep too
-small"): with refrx and the detector from their operating point (refrx's output at its trip point)
+small"). The cause as the bench's `split_state` records it for this case (not probed further
+here): with refrx and the detector from their operating point (refrx's output at its trip point)
 and the behavioural dividers' outputs at the rails, the detector's latch has no unique point, which
 is what `split_state` in the bench guards against by keeping those nodes. The probe's first-edge
 error moved too (tt -90.5 -> -91.8 ps, ss 266.4 -> 12.0, ff -69.3 -> 182.6): the divider and refrx
@@ -60,10 +61,10 @@ start from their operating point, not from the hold run's running state.
 
 ## What the next attempt takes from it
 
-The reduced deck is the lever for run start (a third of the time at equal frequencies, within
-0.01 LSB at 2.5 ps) where nothing after it reads refrx or the dividers: run start on the reduced
+The reduced deck is the lever for run start (under a third of the time, frequencies within
+0.02 LSB at 2.5 ps) where nothing after it reads refrx or the dividers: run start on the reduced
 deck, the hold runs on the whole deck from its state (the scratch run above), would cut about
-400 s from each corner's chain and about 20 CPU-minutes from CI, with the probe, settle and twins
+400 s from each corner's chain and about 20 CPU-minutes from CI (estimate, from the runs above), with the probe, settle and twins
 starting from a whole-deck state as today. Not taken now: it needs the loop bench at every corner
 and a clean-clone CI after it, longer than the time left for this attempt.
 
