@@ -6,9 +6,10 @@ core (model/pll_rnm_core.sv) in Icarus, with the parameter set tests/cases/model
 
 Steps, in the run folder (SIGNOFF_DIR under signoff, else build/runs/logic_bench):
   1. iverilog -g2012 builds tb/pll_ctrl_tb.sv with model/*.sv and rtl/*.sv (top pll_ctrl_tb).
-  2. One vvp run a case (two at a time; case 3 in two parts), +tbcase=K +tbpart=P +params=FILE;
-     cases 3 (bottom part) and 8 get the tt set with the DCO law replaced by tests/cases/
-     logic_ff_law.txt, merged here into the run folder. Each run prints CHECK, FIGURE and END lines
+  2. One vvp run a case (two at a time; cases 3 and 10 in two parts), +tbcase=K +tbpart=P
+     +params=FILE; cases 3 (bottom part) and 8 get the tt set with the DCO law replaced by
+     tests/cases/logic_ff_law.txt, case 9 by logic_ss_lsb_law.txt and case 10 by logic_step_long.txt
+     and logic_step_short.txt, merged here into the run folder. Each run prints CHECK, FIGURE and END lines
      (format below), read here.
   3. `make reset-test` (the reset test of the logic), read for its `reset_x = N` line.
 
@@ -36,6 +37,9 @@ PARAMS = ROOT / "tests/cases/model_params_tt.txt"
 JOBS = 2
 
 FF_LAW = ROOT / "tests/cases/logic_ff_law.txt"
+SS_LSB_LAW = ROOT / "tests/cases/logic_ss_lsb_law.txt"
+STEP_LONG = ROOT / "tests/cases/logic_step_long.txt"
+STEP_SHORT = ROOT / "tests/cases/logic_step_short.txt"
 
 # case number -> (name, its runs: (part, parameter overrides file or None))
 CASES = {
@@ -47,6 +51,9 @@ CASES = {
     6: ("cal_fail", [("all", None)]),
     7: ("slip_recovery", [("all", None)]),
     8: ("counter_trust", [("all", FF_LAW)]),
+    9: ("large_lsb", [("all", SS_LSB_LAW)]),
+    10: ("band_step", [("long", STEP_LONG), ("short", STEP_SHORT)]),
+    11: ("scale", [("all", None)]),
 }
 
 COLD_RUNS = ("n12", "n14", "n16", "n18")

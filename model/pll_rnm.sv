@@ -29,7 +29,7 @@
 
 module pll_rnm;
   logic       rstb = 1'b1, wr = 1'b0;   // rstb falls at 1 ps (below): an edge, see there
-  logic [3:0] addr = 4'h0;
+  logic [4:0] addr = 5'h00;
   logic [7:0] wdata = 8'h00;
   logic [7:0] rdata;
   logic       ref_clk, up, fb, ckdiv, reg_en, reg_fast, div_rstb, lock, error;
@@ -138,7 +138,7 @@ module pll_rnm;
           w_edge[n_writes] = 0; w_when[n_writes] = x;
         end
         parse_int(t2, a, ok);
-        if (!ok || a < 0 || a > 15) $fatal(1, "%s:%0d: bad address '%s'", fname, lineno, t2);
+        if (!ok || a < 0 || a > 31) $fatal(1, "%s:%0d: bad address '%s'", fname, lineno, t2);
         parse_int(t3, d, ok);
         if (!ok || d < 0 || d > 255) $fatal(1, "%s:%0d: bad data '%s'", fname, lineno, t3);
         w_addr[n_writes] = a; w_data[n_writes] = d; w_done[n_writes] = 0;
@@ -231,7 +231,7 @@ module pll_rnm;
         if ((w_edge[j] && int'(w_when[j]) <= edges_after + 1)
             || (!w_edge[j] && w_when[j] <= $realtime * 1.0e-12)) begin
           wr <= 1'b1;
-          addr <= w_addr[j][3:0];
+          addr <= w_addr[j][4:0];
           wdata <= w_data[j][7:0];
           w_done[j] = 1;
           break;

@@ -62,7 +62,8 @@
 // Summary (print_summary, `name = value`): t_release_s (rstb's rise); lock_time_s (from the release
 // to the reference edge at which lock last rose, when it is still set at the end; nan otherwise);
 // locked; final_state, final_band, final_fine, final_nsel, final_kp_lo, final_ki_lo (the final gear's
-// gains as rtl/pll_gain.sv scaled them, Q5.3 and Q0.8); error; states (the sequence of states
+// gains as rtl/pll_gain.sv scaled them, in the registers' units: Q5.3 and Q0.8, with fractions),
+// final_scale (SCALE, r); error; states (the sequence of states
 // from the release, e.g. 0-1-2-3-4-5); state_changes; assert_failures; lock_checks (lock_window
 // evaluations); slips_lo (cycles in TRACK_LO where fb's nearest edge jumped by over half a
 // reference period from the edge before: a cycle slip); ref_edges; dco_cycles; pd_decisions;
@@ -72,7 +73,7 @@
 module pll_rnm_core (
   input  logic       rstb,        // asynchronous reset of the logic, active low
   input  logic       wr,          // register write strobe (sampled on ref's rising edge)
-  input  logic [3:0] addr,
+  input  logic [4:0] addr,
   input  logic [7:0] wdata,
   output logic [7:0] rdata,
   output logic       ref_clk,     // observation from here on
@@ -345,9 +346,9 @@ module pll_rnm_core (
     t_ref_k   = t_edge_now;
     vreg_k    = vreg_v;
     f_k       = f_dco_hz;
-    wr_jump_k = wr && (addr == 4'h0) && wdata[0];
-    wr_nsel_k = wr && (addr == 4'h1);
-    wr_band_k = wr && (addr == 4'h2);
+    wr_jump_k = wr && (addr == 5'h00) && wdata[0];
+    wr_nsel_k = wr && (addr == 5'h01);
+    wr_band_k = wr && (addr == 5'h02);
     ref_edges = ref_edges + 1;
   end
 
@@ -520,8 +521,9 @@ module pll_rnm_core (
     $display("final_fine = %0d", fine);
     $display("final_nsel = %0d", nsel);
     // the final gear's gains as the logic scaled them (rtl/pll_gain.sv; read inside the logic)
-    $display("final_kp_lo = %0d", u_ctrl.kp_lo_eff);
-    $display("final_ki_lo = %0d", u_ctrl.ki_lo_eff);
+    $display("final_kp_lo = %.5f", u_ctrl.kp_lo_eff / 32.0);
+    $display("final_ki_lo = %.5f", real'(u_ctrl.ki_lo_eff));
+    $display("final_scale = %0d", u_ctrl.r_scale);
     $display("error = %0d", error);
     $display("states = %s", states);
     $display("state_changes = %0d", state_changes);

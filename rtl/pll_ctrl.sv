@@ -8,21 +8,22 @@
 // ---- Sequence and cycle counts (ref cycles, 4 ns each) ---------------------------------------
 //   RESET     1 cycle after rstb rises: codes at their presets, regulator off, divider in reset
 //   REG_ON    100 cycles (0.4 us): reg_en = 1, reg_fast = 1 for the first 25 (100 ns); divider held
-//   SEARCH    6 trials x 37 = 222 cycles (0.89 us), + 37 for an end test at the bank's ends
-//             (pll_acq): binary band search by frequency count, divider running (fb feeds the slow
-//             count); ERROR when no band reaches the target (end tests)
+//   SEARCH    6 trials x 37 = 222 cycles (0.89 us), + 37 for an end test at the bank's ends, then
+//             two gain trials of 69 (pll_acq): binary band search by frequency count, divider
+//             running (fb feeds the slow count); ERROR when no band reaches the target (end tests)
 //   FREQ      11 + 133 = 144 cycles (0.58 us) when the first window passes, + 48 to 144 for each
 //             window that does not, + 133 for each band step (pll_acq); divider running; ERROR at the
 //             outward rail of an end band. Its fine code loads the integral.
-//   TRACK_HI  HI_LEN cycles (128, 0.51 us) in the high gear. Entered from FREQ, the divider is held
+//   TRACK_HI  HI_LEN cycles (128, 0.51 us) in the high gear, its gains and the final gear's scaled
+//             by SCALE, which the measure of the gain trials has just replaced (pll_gain). Entered from FREQ, the divider is held
 //             in reset for the first cycle and released (div_rstb = 0 for one reference cycle), so fb
 //             starts aligned with ref; the filter holds for 2 cycles (until the detector sees the
 //             first aligned fb edge), then runs.
 //   TRACK_LO  the final gear; lock after two good 64-cycle windows: 128 cycles (0.51 us) at the least,
 //             192 when the gear change spoils the first window (pll_lockdet)
 //   ERROR     holds, error = 1, until a write to NSEL (-> SEARCH)
-// Reset release to lock: 1 + 100 + 222 + 144 + 128 + 128 = 723 cycles (2.89 us) when FREQ passes its
-// first window and lock comes with the first two windows; 723 + 48 + 64 = 835 (3.34 us) with one
+// Reset release to lock: 1 + 100 + 360 + 144 + 128 + 128 = 861 cycles (3.44 us) when FREQ passes its
+// first window and lock comes with the first two windows; 861 + 48 + 64 = 973 (3.89 us) with one
 // failed FREQ window at cycle 32 and a spoilt first lock window. Against the limit of 4 us.
 //
 // Restarts at SEARCH (lock cleared): a write to NSEL in any state after REG_ON; a failed attempt:
@@ -34,7 +35,8 @@
 //
 // CTRL bit 0 (any state but ERROR) jumps at once to TRACK_HI (bit 1 = 1) or TRACK_LO from the
 // preset codes (BAND, {FINE, FRAC} into the integral), with the regulator on (no fast start) and the
-// divider released at once (no reset pulse): for transistor runs started from preset codes.
+// divider released at once (no reset pulse): for transistor runs started from preset codes. The
+// jump keeps SCALE as it stands, so such a run writes the corner's r before it.
 //
 // Detector sense: up = bbpd q = 1 when fb was low at ref's rising edge (fb late): raise the code.
 // up is sampled on ref's falling edge, mid-cycle, clear of the detector's decision that follows each
@@ -54,7 +56,7 @@ module pll_ctrl #(
   input  logic          fb,        // retime q: the fb edges (slow count, slip count)
   input  logic          ckdiv,     // div2 q, fout/2: the fast frequency counter's clock
   input  logic          wr,        // register write strobe
-  input  logic [3:0]    addr,      // register address
+  input  logic [4:0]    addr,      // register address
   input  logic [7:0]    wdata,     // register write data
   output logic [7:0]    rdata,     // read-back of the register at addr (combinational from addr)
   output logic [5:0]    band,      // DCO band code
@@ -106,7 +108,9 @@ module pll_ctrl #(
   logic [1:0]    r_nsel;
   logic [5:0]    r_band;
   logic [FW-1:0] r_fine;
-  logic [7:0]    r_kp_hi, r_ki_hi, r_kp_lo, r_ki_lo, r_hi_len, r_frac;
+  logic [7:0]    r_kp_hi, r_ki_hi, r_kp_lo, r_ki_lo, r_hi_len, r_frac, r_scale;
+  logic [7:0]    scale_meas;
+  logic          scale_load;
   logic          w_ctrl, w_nsel, w_band, w_fine;
 
   logic [2:0]    st, st_n;
@@ -124,7 +128,8 @@ module pll_ctrl #(
     .D_KI_HI(D_KI_HI), .D_KP_LO(D_KP_LO), .D_KI_LO(D_KI_LO), .D_HI_LEN(D_HI_LEN), .D_FRAC(D_FRAC)
   ) u_regs (
     .ref_clk, .rstb, .wr, .addr, .wdata, .rdata,
-    .r_nsel, .r_band, .r_fine, .r_kp_hi, .r_ki_hi, .r_kp_lo, .r_ki_lo, .r_hi_len, .r_frac,
+    .r_nsel, .r_band, .r_fine, .r_kp_hi, .r_ki_hi, .r_kp_lo, .r_ki_lo, .r_hi_len, .r_frac, .r_scale,
+    .scale_load, .scale_meas,
     .w_ctrl, .w_nsel, .w_band, .w_fine,
     .st_state(st), .st_lock(lock_d), .st_error(st == S_ERROR), .st_band(band_q), .st_fine(fine_pi),
     .st_fails(fails), .st_cause(cause_q), .st_freq_code(freq_code), .st_freq_done(freq_done)
@@ -153,13 +158,18 @@ module pll_ctrl #(
   logic [2:0]    acq_cause;
   logic [7:0]    acq_g_dc;
   logic [12:0]   acq_g_de;
+  logic          acq_g_calc;
+  /* verilator lint_off UNUSEDSIGNAL */
+  logic [6:0]    acq_s_step;     // the band step in use: for the benches, read by hierarchy
+  /* verilator lint_on UNUSEDSIGNAL */
 
   wire acquiring = (st == S_SEARCH) || (st == S_FREQ);
 
   pll_acq #(.FW(FW), .FCW(FCW), .SCW(SCW)) u_acq (
     .ref_clk, .rstb, .start(acq_start), .en(acquiring), .half(4'd6 + {2'd0, r_nsel}),
     .fast(fast_cnt), .slow(slow_cnt), .band(acq_band), .code(acq_code), .in_freq(acq_in_freq),
-    .done(acq_done), .fail(acq_fail), .err(acq_err), .cause(acq_cause), .g_dc(acq_g_dc), .g_de(acq_g_de)
+    .done(acq_done), .fail(acq_fail), .err(acq_err), .cause(acq_cause), .g_calc(acq_g_calc),
+    .g_dc(acq_g_dc), .g_de(acq_g_de), .s_step(acq_s_step)
   );
 
   // ---- sequencer ---------------------------------------------------------------------------------------
@@ -251,14 +261,22 @@ module pll_ctrl #(
     end
   end
 
-  // ---- the final gear's gains, scaled by the DCO's gain measured by the search (pll_gain) ----------
-  logic [7:0] kp_lo_eff, ki_lo_eff;
-  /* verilator lint_off PINCONNECTEMPTY */   // r: for the benches, read by hierarchy
+  // ---- gains of both gears scaled by SCALE, which FREQ's end loads with the measured r --------------
+  logic [14:0] kp_hi_eff, kp_lo_eff;
+  logic [9:0]  ki_hi_eff, ki_lo_eff;
+  logic [7:0]  r_meas;
+  /* verilator lint_off UNUSEDSIGNAL */
+  logic        r_done;           // ends 11 cycles after the gain trials, long before FREQ
+  /* verilator lint_on UNUSEDSIGNAL */
+
   pll_gain #(.EW(13)) u_gain (
-    .ref_clk, .rstb, .calc(from_freq), .keep(jump), .dc(acq_g_dc), .de(acq_g_de),
-    .kp_lo(r_kp_lo), .ki_lo(r_ki_lo), .kp_eff(kp_lo_eff), .ki_eff(ki_lo_eff), .r()
+    .ref_clk, .rstb, .calc(acq_g_calc), .dc(acq_g_dc), .de(acq_g_de), .r_meas, .r_done,
+    .r(r_scale), .kp_hi(r_kp_hi), .ki_hi(r_ki_hi), .kp_lo(r_kp_lo), .ki_lo(r_ki_lo),
+    .kp_hi_eff, .kp_lo_eff, .ki_hi_eff, .ki_lo_eff
   );
-  /* verilator lint_on PINCONNECTEMPTY */
+
+  assign scale_load = from_freq;
+  assign scale_meas = r_meas;
 
   // ---- proportional-integral filter, delta-sigma and the fine register -----------------------------
   // The gear change loads the mean of the integral over the high gear's last 32 cycles (pll_pi), when
@@ -271,7 +289,7 @@ module pll_ctrl #(
 
   pll_pi #(.FW(FW), .D_FINE(FW'(D_FINE))) u_pi (
     .ref_clk, .rstb, .up_s, .hi_gear(st == S_TRACK_HI),
-    .kp_hi(r_kp_hi), .ki_hi(r_ki_hi), .kp_lo(kp_lo_eff), .ki_lo(ki_lo_eff),
+    .kp_hi(kp_hi_eff), .ki_hi(ki_hi_eff), .kp_lo(kp_lo_eff), .ki_lo(ki_lo_eff),
     .preset(pi_preset), .preset_code(w_fine ? wdata[FW-1:0] : r_fine), .preset_frac(r_frac),
     .force_en(acquiring), .force_code(acq_code),
     .run(tracking && (hold_cnt == 2'd0) && !nsel_rst),

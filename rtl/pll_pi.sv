@@ -35,7 +35,8 @@ module pll_pi #(
   input  logic          rstb,
   input  logic          up_s,        // detector decision, sampled on ref's falling edge
   input  logic          hi_gear,     // 1: Kp_hi, Ki_hi; 0: Kp_lo, Ki_lo
-  input  logic [7:0]    kp_hi, ki_hi, kp_lo, ki_lo,   // Kp Q5.3, Ki Q0.8, fine LSBs
+  input  logic [14:0]   kp_hi, kp_lo,   // 1/256 fine LSB (pll_gain)
+  input  logic [9:0]    ki_hi, ki_lo,
   input  logic          preset,
   input  logic [FW-1:0] preset_code,
   input  logic [7:0]    preset_frac,
@@ -59,9 +60,9 @@ module pll_pi #(
   logic [WW+4:0] isum;        // sum of 32 integrals (5 bits more than a word)
   logic [4:0]    isum_k;      // integrals in the sum: the mean is loaded only with 31 here (+ this cycle's)
 
-  wire [7:0] kp_sel = hi_gear ? kp_hi : kp_lo;  // Q5.3
-  wire [7:0] ki_sel = hi_gear ? ki_hi : ki_lo;  // Q0.8
-  wire signed [SW-1:0] kp_w = $signed(SW'({kp_sel, {(FB-3){1'b0}}}));
+  wire [14:0] kp_sel = hi_gear ? kp_hi : kp_lo;
+  wire [9:0]  ki_sel = hi_gear ? ki_hi : ki_lo;
+  wire signed [SW-1:0] kp_w = $signed(SW'(kp_sel));
   wire signed [SW-1:0] ki_w = $signed(SW'(ki_sel));
 
   function automatic logic [WW-1:0] clamp_w(input logic signed [SW-1:0] x);

@@ -10,10 +10,10 @@
 //                                         restarts at SEARCH (and leaves ERROR)
 //   0x2   BAND      [5:0]  32             preset band code (used by the jump)
 //   0x3   FINE      [6:0]  64             preset fine code; a write loads the integral with {FINE, FRAC}
-//   0x4   KP_HI     [7:0]  0x40 = 8.0     high-gear Kp, fine LSBs, Q5.3
-//   0x5   KI_HI     [7:0]  0x40 = 0.25    high-gear Ki, fine LSBs, Q0.8
-//   0x6   KP_LO     [7:0]  0x03 = 0.375   final-gear Kp, Q5.3
-//   0x7   KI_LO     [7:0]  0x03 = 3/256   final-gear Ki, Q0.8
+//   0x4   KP_HI     [7:0]  0x40 = 8.0     high-gear Kp, fine LSBs at r = 64, Q5.3
+//   0x5   KI_HI     [7:0]  0x40 = 0.25    high-gear Ki, fine LSBs at r = 64, Q0.8
+//   0x6   KP_LO     [7:0]  0x03 = 0.375   final-gear Kp at r = 64, Q5.3
+//   0x7   KI_LO     [7:0]  0x03 = 3/256   final-gear Ki at r = 64, Q0.8
 //   0x8   HI_LEN    [7:0]  128            high-gear length, ref cycles (0: straight to the final gear)
 //   0x9   FRAC      [7:0]  0              the integral's fraction loaded with FINE, Q0.8 (R13)
 //   0xA   STATUS    ro     -              [2:0] state, [3] lock, [4] error
@@ -26,6 +26,10 @@
 //                                         4 three consecutive failed attempts
 //   0xF   FREQ_CODE ro     -              [6:0] the fine code that FREQ ended on (loaded into the
 //                                         integral at the entry to tracking); [7] 1 once FREQ has ended
+//   0x10  SCALE     [7:0]  64 = x1        r, Q2.6: every gain above is used times r / 64. A write is
+//                                         clamped to 16 .. 255; FREQ's end loads the measured r
+//                                         (pll_gain), 64 at an LSB of 1.58691 MHz; a jump keeps r
+//   0x11..0x1F          -                 read 0
 
 module pll_regs #(
   parameter int unsigned FW = 7,               // fine word width
@@ -43,7 +47,7 @@ module pll_regs #(
   input  logic          ref_clk,
   input  logic          rstb,
   input  logic          wr,
-  input  logic [3:0]    addr,
+  input  logic [4:0]    addr,
   input  logic [7:0]    wdata,
   output logic [7:0]    rdata,
   // stored registers
@@ -56,6 +60,10 @@ module pll_regs #(
   output logic [7:0]    r_ki_lo,
   output logic [7:0]    r_hi_len,
   output logic [7:0]    r_frac,
+  output logic [7:0]    r_scale,
+  // the measured scale, loaded at FREQ's end
+  input  logic          scale_load,
+  input  logic [7:0]    scale_meas,
   // write strobes of the registers that act
   output logic          w_ctrl,
   output logic          w_nsel,
@@ -73,10 +81,15 @@ module pll_regs #(
   input  logic          st_freq_done
 );
 
-  localparam logic [3:0] A_CTRL = 4'h0, A_NSEL = 4'h1, A_BAND = 4'h2, A_FINE = 4'h3;
-  localparam logic [3:0] A_KP_HI = 4'h4, A_KI_HI = 4'h5, A_KP_LO = 4'h6, A_KI_LO = 4'h7;
-  localparam logic [3:0] A_HI_LEN = 4'h8, A_FRAC = 4'h9, A_STATUS = 4'hA, A_BAND_NOW = 4'hB;
-  localparam logic [3:0] A_FINE_NOW = 4'hC, A_FAILS = 4'hD, A_CAUSE = 4'hE, A_FREQ_CODE = 4'hF;
+  // addresses below 0x10 keep their 4-bit literals: the loop bench reads A_FRAC from here
+  /* verilator lint_off WIDTHEXPAND */
+  localparam logic [4:0] A_CTRL = 4'h0, A_NSEL = 4'h1, A_BAND = 4'h2, A_FINE = 4'h3;
+  localparam logic [4:0] A_KP_HI = 4'h4, A_KI_HI = 4'h5, A_KP_LO = 4'h6, A_KI_LO = 4'h7;
+  localparam logic [4:0] A_HI_LEN = 4'h8, A_FRAC = 4'h9, A_STATUS = 4'hA, A_BAND_NOW = 4'hB;
+  localparam logic [4:0] A_FINE_NOW = 4'hC, A_FAILS = 4'hD, A_CAUSE = 4'hE, A_FREQ_CODE = 4'hF;
+  /* verilator lint_on WIDTHEXPAND */
+  localparam logic [4:0] A_SCALE = 5'h10;
+  localparam logic [7:0] R_MIN = 8'd16;
 
   assign w_ctrl = wr && (addr == A_CTRL);
   assign w_nsel = wr && (addr == A_NSEL);
@@ -110,6 +123,13 @@ module pll_regs #(
     end
   end
 
+  // SCALE: a write wins over the measure in the same cycle
+  always_ff @(posedge ref_clk or negedge rstb) begin
+    if (!rstb)                       r_scale <= 8'd64;
+    else if (wr && addr == A_SCALE)  r_scale <= (wdata < R_MIN) ? R_MIN : wdata;
+    else if (scale_load)             r_scale <= scale_meas;
+  end
+
   always_comb begin
     case (addr)
       A_CTRL:      rdata = 8'd0;
@@ -128,6 +148,7 @@ module pll_regs #(
       A_FAILS:     rdata = {6'd0, st_fails};
       A_CAUSE:     rdata = {5'd0, st_cause};
       A_FREQ_CODE: rdata = {st_freq_done, 7'(st_freq_code)};
+      A_SCALE:     rdata = r_scale;
       default:     rdata = 8'd0;
     endcase
   end

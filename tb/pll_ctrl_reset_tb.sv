@@ -7,7 +7,7 @@
 //   - in reset: 1 ns after rstb falls (before any clock edge) and at each of 8 ref edges in reset;
 //   - after release: at each of 300 ref edges (REG_ON and the first of SEARCH), ckdiv and fb still
 //     for the first 50 (a DCO that has not started) and running after;
-//   - the read-back (rdata) at every one of the 16 addresses, in reset and after release.
+//   - the read-back (rdata) at every one of the 32 addresses, in reset and after release.
 // It prints `reset_x = N`, the sum of those unknown bits, and one line for each output found unknown
 // (the first 20). Any N > 0 is a failure: the bench that reads this line (benches/logic.py) says so.
 
@@ -16,7 +16,7 @@
 module pll_ctrl_reset_tb;
 
   logic       ref_clk = 1'b0, rstb = 1'b1, up = 1'b0, fb = 1'b0, ckdiv = 1'b0, wr = 1'b0;
-  logic [3:0] addr = 4'd0;
+  logic [4:0] addr = 5'd0;
   logic [7:0] wdata = 8'd0;
   wire  [7:0] rdata;
   wire  [5:0] band;
@@ -66,8 +66,8 @@ module pll_ctrl_reset_tb;
 
   task automatic check_rdata(input string where);
     integer n;
-    for (int a = 0; a < 16; a++) begin
-      addr = 4'(a);
+    for (int a = 0; a < 32; a++) begin
+      addr = 5'(a);
       #1;
       n = count_x(rdata, 8);
       if (n > 0 && reported < 20) begin
@@ -76,7 +76,7 @@ module pll_ctrl_reset_tb;
       end
       xbits += n;
     end
-    addr = 4'd0;
+    addr = 5'd0;
   endtask
 
   initial begin

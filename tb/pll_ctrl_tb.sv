@@ -3,8 +3,9 @@
 // detector), drives the reset and the register port, sets the core's knobs, and checks what the
 // logic does against the model's own law. benches/logic.py builds it and runs one case a run.
 //
-// Plusargs: +params=FILE (the model's parameter set, all names), +tbcase=K (1..8, below; 0 prints
-// the law's expectations for the loaded set and checks nothing), +tbpart=top|bottom (case 3).
+// Plusargs: +params=FILE (the model's parameter set, all names), +tbcase=K (1..11, below; 0 prints
+// the law's expectations for the loaded set and checks nothing), +tbpart=top|bottom (case 3),
+// long|short (case 10).
 //
 // Output, one line each (benches/logic.py reads them):
 //   CHECK <case>.<label> PASS|FAIL <words>    every executed check
@@ -37,6 +38,13 @@
 //                    benches/logic.py with its own parameter set) and cnt_fmax_hz at the rate the
 //                    logic's header gives: trials run above that rate (counted), the search still
 //                    ends beside the band the law says, and the loop locks on the right codes
+//   9 large_lsb      a law with an LSB of 3.4 MHz at 4.5 GHz (as at ss; run by benches/logic.py with
+//                    its own parameter set), N = 18, three seeds: lock within 4 us on the right codes
+//   10 band_step     the band step 15 % longer (+tbpart=long) or shorter (short) than nominal, in
+//                    fine LSBs (its own parameter sets): cold starts at N = 12 to 18 lock within 4 us
+//   11 scale         SCALE (0x10): reset value, write and read-back, the clamp at 16 and 255, the
+//                    effective gains at r = 32, 64 and 128 in 1/256 LSB, r kept through a jump, and a
+//                    search's measure written over it and near 64 x 1.58691 MHz / the law's LSB
 //
 // What "right" means (the model's law, dco_rnm's header):
 //   x = (63 - band) + dco_rf (127 - fine) + dco_shift_x, 1/f_c = p0 + p1 x + p2 x^2,
@@ -69,13 +77,13 @@ module pll_ctrl_tb;
   localparam int  COUNT_FB     = 64;       // fb cycles whose DCO cycles are counted
   localparam int  MEAN_CYC     = 256;      // cycles of the fine code's mean
 
-  localparam logic [3:0] A_CTRL = 4'h0, A_NSEL = 4'h1;
+  localparam logic [4:0] A_CTRL = 5'h00, A_NSEL = 5'h01, A_SCALE = 5'h10;
   localparam logic [2:0] S_SEARCH = 3'd2, S_FREQ = 3'd3, S_TRACK_HI = 3'd4, S_TRACK_LO = 3'd5,
                          S_ERROR = 3'd7;
 
   // ---- the core ----
   logic       rstb = 1'b1, wr = 1'b0;   // high until start(): its fall is an edge (see there)
-  logic [3:0] addr = 4'h0;
+  logic [4:0] addr = 5'h00;
   logic [7:0] wdata = 8'h00;
   wire  [7:0] rdata;
   wire        ref_clk, up, fb, ckdiv, reg_en, reg_fast, div_rstb, lock, error;
@@ -281,7 +289,14 @@ module pll_ctrl_tb;
   endfunction
 
   // ---- stimulus ----
-  task automatic wreg(input logic [3:0] a, input logic [7:0] d);
+  task automatic rreg(input logic [4:0] a, output logic [7:0] d);
+    @(negedge ref_clk);
+    addr = a;
+    #1;
+    d = rdata;
+  endtask
+
+  task automatic wreg(input logic [4:0] a, input logic [7:0] d);
     @(negedge ref_clk);
     wr = 1'b1; addr = a; wdata = d;
     @(negedge ref_clk);
@@ -688,6 +703,97 @@ module pll_ctrl_tb;
           $sformatf("%0d SEARCH cycles with ckdiv above cnt_fmax_hz", cnt_fast_trials));
   endtask
 
+  task automatic case_large_lsb();
+    real lsb;
+    lsb = f_law(best_band(18, 0.0), fine_c(best_band(18, 0.0), 18, 0.0) + 0.5)
+          - f_law(best_band(18, 0.0), fine_c(best_band(18, 0.0), 18, 0.0) - 0.5);
+    figure("law", "lsb_mhz", lsb * 1e-6);
+    check("law.lsb", lsb > 3.2e6 && lsb < 3.6e6, $sformatf("the law's LSB at 4.5 GHz %.3f MHz (3.4 meant)", lsb * 1e-6));
+    cold("n18_a", 2'd3, 91);
+    cold("n18_b", 2'd3, 92);
+    cold("n18_c", 2'd3, 93);
+  endtask
+
+  task automatic case_band_step(input string part);
+    real step;
+    if (part != "long" && part != "short") $fatal(1, "pll_ctrl_tb: case 10 has parts long and short, not '%s'", part);
+    step = 1.0 / u_core.u_dco.dco_rf;
+    figure(part, "band_step_lsb", step);
+    check({part, ".law"}, (part == "long") ? (step > 112.0 && step < 116.0) : (step > 82.0 && step < 86.0),
+          $sformatf("band step %.1f fine LSB (99 x %s)", step, pick(part == "long", "1.15", "0.85")));
+    cold({part, "_n12"}, 2'd0, (part == "long") ? 101 : 111);
+    cold({part, "_n14"}, 2'd1, (part == "long") ? 102 : 112);
+    cold({part, "_n16"}, 2'd2, (part == "long") ? 103 : 113);
+    cold({part, "_n18"}, 2'd3, (part == "long") ? 104 : 114);
+  endtask
+
+  // SCALE's effective gains in 1/256 LSB at r (registers at their reset values)
+  task automatic scale_gains(input logic [7:0] r, input int kp_lo, input int ki_lo, input int kp_hi, input int ki_hi);
+    logic [7:0] d;
+    wreg(A_SCALE, r);
+    rreg(A_SCALE, d);
+    check($sformatf("gains_r%0d", r), d == r && u_core.u_ctrl.kp_lo_eff == kp_lo && u_core.u_ctrl.ki_lo_eff == ki_lo
+                                     && u_core.u_ctrl.kp_hi_eff == kp_hi && u_core.u_ctrl.ki_hi_eff == ki_hi,
+          $sformatf("r %0d: Kp_lo %0d, Ki_lo %0d, Kp_hi %0d, Ki_hi %0d /256 LSB; want %0d %0d %0d %0d", d,
+                    u_core.u_ctrl.kp_lo_eff, u_core.u_ctrl.ki_lo_eff, u_core.u_ctrl.kp_hi_eff, u_core.u_ctrl.ki_hi_eff,
+                    kp_lo, ki_lo, kp_hi, ki_hi));
+  endtask
+
+  task automatic scale_write(input logic [7:0] w, input logic [7:0] want);
+    logic [7:0] d;
+    wreg(A_SCALE, w);
+    rreg(A_SCALE, d);
+    check($sformatf("write_%0d", w), d == want, $sformatf("wrote %0d, read %0d (want %0d)", w, d, want));
+  endtask
+
+  task automatic case_scale();
+    logic [7:0] d;
+    real t_lock, lsb, want;
+    int b, asserts0;
+    start(121);
+    asserts0 = u_core.assert_failures;
+    rreg(A_SCALE, d);
+    check("reset", d == 8'd64, $sformatf("SCALE %0d after reset (want 64)", d));
+    scale_write(8'd100, 8'd100);
+    scale_write(8'd15, 8'd16);
+    scale_write(8'd0, 8'd16);
+    scale_write(8'd16, 8'd16);
+    scale_write(8'd255, 8'd255);
+    scale_write(8'd17, 8'd17);
+    // Kp_lo 0.375 = 96/256, Ki_lo 3/256, Kp_hi 8 = 2048/256, Ki_hi 64/256, each x r / 64
+    scale_gains(8'd32, 48, 2, 1024, 32);
+    scale_gains(8'd64, 96, 3, 2048, 64);
+    scale_gains(8'd128, 192, 6, 4096, 128);
+    // a search overwrites the written r with the measure
+    wreg(A_SCALE, 8'd200);
+    wait_state(S_TRACK_HI, t_release, T_LOCK_MAX, t_lock);
+    rreg(A_SCALE, d);
+    b = band;
+    lsb = f_law(b, fine_c(b, 16, 0.0) + 0.5) - f_law(b, fine_c(b, 16, 0.0) - 0.5);
+    want = 64.0 * 1.58691e6 / lsb;
+    figure("measured", "scale", d);
+    figure("measured", "scale_law", want);
+    check("measured", t_lock >= 0.0 && d != 8'd200 && d == u_core.u_ctrl.r_meas && fabs(d - want) <= 0.2 * want,
+          $sformatf("SCALE %0d at the high gear's start (r measured %0d), law %.1f at band %0d (LSB %.3f MHz)",
+                    d, u_core.u_ctrl.r_meas, want, b, lsb * 1e-6));
+    // a jump keeps r as written
+    wreg(A_SCALE, 8'd100);
+    wreg(A_CTRL, 8'd1);
+    cycles(4);
+    rreg(A_SCALE, d);
+    check("jump_keeps", d == 8'd100 && state == S_TRACK_LO && u_core.u_ctrl.kp_lo_eff == 150,
+          $sformatf("SCALE %0d, state %0d, Kp_lo %0d/256 after a jump (want 100, 5, 150)", d, state, u_core.u_ctrl.kp_lo_eff));
+    // and a jump keeps a measured r
+    wreg(A_NSEL, 8'd2);
+    wait_state(S_TRACK_HI, now_s(), T_LOCK_MAX, t_lock);
+    rreg(A_SCALE, d);
+    wreg(A_CTRL, 8'd1);
+    cycles(4);
+    check("jump_keeps_measured", t_lock >= 0.0 && u_core.u_ctrl.r_scale == d && d == u_core.u_ctrl.r_meas,
+          $sformatf("SCALE %0d before the jump, %0d after (measured %0d)", d, u_core.u_ctrl.r_scale, u_core.u_ctrl.r_meas));
+    judge_run("scale", asserts0);
+  endtask
+
   // case 0: the law's expectations for the loaded parameters (no checks)
   task automatic case_law();
     int n;
@@ -716,6 +822,9 @@ module pll_ctrl_tb;
       6: case_cal_fail();
       7: case_slip_recovery();
       8: case_counter_trust();
+      9: case_large_lsb();
+      10: case_band_step(part);
+      11: case_scale();
       default: $fatal(1, "pll_ctrl_tb: no case %0d", tbcase);
     endcase
     if (tbcase != 0) $display("END %0d checks %0d failures %0d", tbcase, n_checks, n_fail);

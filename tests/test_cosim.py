@@ -16,7 +16,7 @@ ROOT = spice.ROOT
 LIB = ROOT / "build/cosim/pll_ctrl_cosim.so"
 DECK = ROOT / "tests/cases/cosim_smoke.sp"
 LIB_IN_DECK = '"../../cosim/pll_ctrl_cosim.so"'
-STOP = 2.6e-6
+STOP = 2.7e-6
 NS = 1e-9
 T_REF = 4 * NS
 
@@ -165,3 +165,13 @@ def test_band_write_and_jump_to_tracking(run):
     # the jump restarts the filter from the preset fine code (still the 64 written at 1230 ns)
     v = span(run, "fine_code", 2530, 2600)
     assert np.all(np.abs(v - 64) <= 2)
+
+
+def test_scale_write_through_address_bit_4(run):
+    # SCALE (0x10) = 255 at 2606 ns, in the final gear with up held at 1: Kp_lo 0.375 -> 1.49 LSB and
+    # Ki_lo 3/256 -> 12/256 a cycle, so the code climbs about 2 LSB faster over the next 90 ns than the
+    # 0.3 LSB it would at r = 64. A write that lost address bit 4 would land on CTRL (a jump to TRACK_HI).
+    assert np.all(span(run, "state_code", 2600, 2700) == 5)
+    before = span(run, "fine_code", 2570, 2605).mean()
+    after = span(run, "fine_code", 2660, 2700).mean()
+    assert 1.2 < after - before < 3.5

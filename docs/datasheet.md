@@ -294,12 +294,13 @@ The ring and obuf terms partly cancel at every corner, so the total is below the
 ### 4.8 Logic (rtl/, SystemVerilog; logic bench and reset test, model)
 
 The sequencer RESET -> REG_ON -> SEARCH -> FREQ -> TRACK_HI -> TRACK_LO, and ERROR, one module a
-file: `pll_ctrl.sv` (sequencer, reset values), `pll_regs.sv` (registers 0x0 to 0x9, read-back 0xA to
+file: `pll_ctrl.sv` (sequencer, reset values), `pll_regs.sv` (registers 0x0 to 0x9 and 0x10, read-back 0xA to
 0xF), `pll_fcount.sv` (Gray counters on ckdiv and fb, synchronised into ref), `pll_acq.sv` (binary
-band search by frequency count with end tests; FREQ by a secant on measured counts), `pll_pi.sv`
+band search by frequency count with end tests, two gain trials in one band; FREQ by steps on the
+measured gain, band steps by the measured band step), `pll_pi.sv`
 (proportional-integral filter, first-order delta-sigma, the gear change from the mean driven code of
-the high gear's last 32 cycles), `pll_gain.sv` (the final gear's gains scaled by the DCO's gain the
-search measured, x 0.25 to x 4), `pll_lockdet.sv` (lock from the up count, the integral's movement
+the high gear's last 32 cycles), `pll_gain.sv` (both gears' gains scaled by SCALE, which the search's
+measure of the DCO gain sets, x 0.25 to x 4), `pll_lockdet.sv` (lock from the up count, the integral's movement
 and an fb slip count).
 
 | figure | value | run; kind |
@@ -388,7 +389,7 @@ lag: 40 to 59 ps pp of fb.
 ### 4.11 Register map and start-up (for the ADC's designer)
 
 The logic (`rtl/pll_ctrl.sv`) is clocked by `ref` (refrx's output, 250 MHz) and reset by `rstb`
-(asynchronous, active low). Writes (`wr`, `addr[3:0]`, `wdata[7:0]`) are sampled on ref's rising
+(asynchronous, active low). Writes (`wr`, `addr[4:0]`, `wdata[7:0]`) are sampled on ref's rising
 edge; `rdata` is the register at `addr`, combinational. The reset values are the shipped ones: with
 no write, the loop starts itself after reset release and makes 4.0 GHz from 250 MHz. The table is
 the register block's own header (`rtl/pll_regs.sv`), which the logic bench exercises.
@@ -399,10 +400,10 @@ the register block's own header (`rtl/pll_regs.sv`), which the logic bench exerc
 | 0x1 | NSEL | [1:0] | 2 | N/2 = 6 + NSEL (N = 12, 14, 16, 18: 3.0, 3.5, 4.0, 4.5 GHz); a write after REG_ON restarts at SEARCH and leaves ERROR |
 | 0x2 | BAND | [5:0] | 32 | preset band (used by the jump) |
 | 0x3 | FINE | [6:0] | 64 | preset fine code; a write loads the integral with {FINE, FRAC} |
-| 0x4 | KP_HI | [7:0] | 0x40 (8.0 LSB) | high-gear Kp, fine LSBs, Q5.3 |
-| 0x5 | KI_HI | [7:0] | 0x40 (0.25 LSB) | high-gear Ki, Q0.8 |
-| 0x6 | KP_LO | [7:0] | 0x03 (0.375 LSB) | final-gear Kp, Q5.3 (scaled by the DCO gain the search measured, x 0.25 to x 4, `pll_gain.sv`) |
-| 0x7 | KI_LO | [7:0] | 0x03 (3/256 LSB) | final-gear Ki, Q0.8 |
+| 0x4 | KP_HI | [7:0] | 0x40 (8.0 LSB) | high-gear Kp, fine LSBs at SCALE = 64, Q5.3 |
+| 0x5 | KI_HI | [7:0] | 0x40 (0.25 LSB) | high-gear Ki at SCALE = 64, Q0.8 |
+| 0x6 | KP_LO | [7:0] | 0x03 (0.375 LSB) | final-gear Kp at SCALE = 64, Q5.3 |
+| 0x7 | KI_LO | [7:0] | 0x03 (3/256 LSB) | final-gear Ki at SCALE = 64, Q0.8 |
 | 0x8 | HI_LEN | [7:0] | 128 | high-gear length in ref cycles (0: straight to the final gear) |
 | 0x9 | FRAC | [7:0] | 0 | the integral's fraction loaded with FINE, Q0.8 |
 | 0xA | STATUS | ro | - | [2:0] state (0 RESET, 1 REG_ON, 2 SEARCH, 3 FREQ, 4 TRACK_HI, 5 TRACK_LO, 7 ERROR), [3] lock, [4] error |
@@ -411,6 +412,7 @@ the register block's own header (`rtl/pll_regs.sv`), which the logic bench exerc
 | 0xD | FAILS | ro | - | [1:0] consecutive failed attempts (the third is ERROR) |
 | 0xE | CAUSE | ro | - | [2:0] why ERROR: 1 below range, 2 above range, 3 fine code at the outward rail of an end band, 4 three failed attempts |
 | 0xF | FREQ_CODE | ro | - | [6:0] the fine code FREQ ended on; [7] 1 once FREQ has ended |
+| 0x10 | SCALE | [7:0] | 64 (x 1) | r, Q2.6: the four gains above are used times r / 64, in 1/256 LSB. A write is clamped to 16 .. 255. FREQ's end loads the measured r, 64 at an LSB of 1.58691 MHz (26 fref / 4096); a jump keeps r, so a run that jumps writes round(64 x 1.58691 MHz / LSB) first |
 
 Start-up after reset release, in reference cycles of 4 ns (the RTL's constants; the figures of
 whole cold starts are the model's, section 4.9 and the lock rows):
@@ -419,8 +421,8 @@ whole cold starts are the model's, section 4.9 and the lock rows):
 |---|---|---|
 | RESET | 1 cycle | codes at their presets, regulator off, divider in reset |
 | REG_ON | 100 cycles (0.4 us), the first 25 with the regulator's fast switch on | sfreg charges its gate filter; the ring starts on vreg |
-| SEARCH | 6 trials of 4 + 32 cycles (0.86 us) | binary band search at fine 64 by frequency count; end tests at bands 0 and 63 |
-| FREQ | 1 to 8 windows of up to 128 cycles | secant on measured counts to the fine code nearest mid-scale; a band step and a recheck where the code lies within 14 of a rail; never steps back |
+| SEARCH | 6 trials of 4 + 32 cycles and 2 gain trials of 4 + 64 (1.44 us) | binary band search at fine 64 by frequency count; end tests at bands 0 and 63; the DCO gain and the band step measured in the band nearer the target |
+| FREQ | 1 to 8 windows of up to 128 cycles | steps on the measured gain to the fine code nearest mid-scale; a band step (the measured one) and a recheck where the code lies more than half a band step from mid-scale; never steps back |
 | TRACK_HI | HI_LEN = 128 cycles (0.51 us) after the divider's restart | high gear: pulls in the phase |
 | TRACK_LO | from then on | final gear; lock after two good 64-cycle windows (up count 32 +/- 12, the integral within 4 LSB, no slip), at the earliest 0.51 us in |
 
