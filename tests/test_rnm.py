@@ -282,3 +282,17 @@ def test_reference_shifts_add_and_keep_their_sign(tmp_path):
     k = np.flatnonzero(after & ok)[0]
     assert d1[k] == pytest.approx(-30e-12, abs=0.5e-12)
     assert d2[k] == pytest.approx(-20e-12, abs=0.5e-12)
+
+
+def test_scale_register_through_the_write_file(tmp_path):
+    """The plusarg file's writes reach the 5-bit address 0x10 (SCALE, read back in the summary),
+    clamped at 16; an address past 0x1F stops the run."""
+    params = rnm.read_params(PARAMS_TT)
+    s, _ = rnm.run(params, _short_case(write=["@5 0x10 100"]), tmp_path / "w100")
+    assert s["final_scale"] == 100
+    s, _ = rnm.run(params, _short_case(write=["@5 16 5"]), tmp_path / "w5")
+    assert s["final_scale"] == 16
+    s, _ = rnm.run(params, _short_case(), tmp_path / "none")
+    assert s["final_scale"] == 64
+    with pytest.raises(rnm.RnmError):
+        rnm.run(params, _short_case(write=["@5 0x20 1"]), tmp_path / "w20")
