@@ -303,6 +303,12 @@ the high gear's last 32 cycles), `pll_gain.sv` (both gears' gains scaled by SCAL
 measure of the DCO gain sets, x 0.25 to x 4), `pll_lockdet.sv` (lock from the up count, the integral's movement
 and an fb slip count).
 
+The final gear's Kp is Kp_lo x 1.58691 MHz at every corner, band and N (0.595 MHz at the reset
+value), to the gain measure's resolution: -13 to +18 % at tt and under 8 % at ss (the header of
+`pll_acq.sv` gives it by corner). Below an LSB of 0.398 MHz SCALE stays at 255, and the least
+final-gear Kp the logic gives is 0.36 MHz (ff's least LSB of 0.37 MHz with the measure's worst
+quantisation).
+
 | figure | value | run; kind |
 |---|---|---|
 | logic bench: checks executed | 245 | `python3 benches/logic.py` (signoff bench `logic`), 2026-12-22; model (tests/cases/model_params_tt.txt, the ff law of tests/cases/logic_ff_law.txt) |
