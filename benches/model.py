@@ -1348,19 +1348,19 @@ JUMP_EDGE = 40                # the jump's write lands at this reference edge af
                               # model's step response then read a loop that was not in lock)
 
 
-def preset_case(n, band, fine, frac, high_gear, tstop, seed=1, noise=0, **extra):
-    """A model case that starts tracking from preset codes: FRAC, BAND, FINE, then CTRL's jump, the
-    jump at JUMP_EDGE (the regulator settled by then)."""
-    writes = [f"@{JUMP_EDGE - 3} 0x9 {frac}", f"@{JUMP_EDGE - 2} 0x2 {band}", f"@{JUMP_EDGE - 1} 0x3 {fine}",
+def preset_case(n, band, fine, frac, high_gear, tstop, seed=1, noise=0, scale=64, **extra):
+    """A model case that starts tracking from preset codes: SCALE (the gain scale r, which the jump
+    keeps), FRAC, BAND, FINE, then CTRL's jump, the jump at JUMP_EDGE (the regulator settled by then)."""
+    writes = [f"@{JUMP_EDGE - 4} 0x10 {scale}", f"@{JUMP_EDGE - 3} 0x9 {frac}", f"@{JUMP_EDGE - 2} 0x2 {band}", f"@{JUMP_EDGE - 1} 0x3 {fine}",
               f"@{JUMP_EDGE} 0x0 {0b11 if high_gear else 0b01}"]
     case = {"n": n, "tstop_s": tstop, "seed": seed, "noise": noise, "write": writes}
     case.update(extra)
     return case
 
 
-def step_response(params, band, fine, frac, step_s, pre_cycles, post_cycles, folder=None, n=N_MAIN):
+def step_response(params, band, fine, frac, step_s, pre_cycles, post_cycles, folder=None, n=N_MAIN, scale=64):
     """The model's phase errors (s, + = fb late) at the reference edges after a jump to the final gear
-    from the preset (band, fine, frac), with a reference phase step of step_s (reference delayed)
+    from the preset (band, fine, frac) at the gain scale `scale`, with a reference phase step of step_s (reference delayed)
     after cycle pre_cycles: pre_cycles + post_cycles values, the first at the jump's first compare.
     The shape of the loop bench's run step (20 ps after cycle 8 of 40)."""
     rnm = _rnm()
@@ -1381,7 +1381,7 @@ def step_response(params, band, fine, frac, step_s, pre_cycles, post_cycles, fol
         if attempt == "step":
             extra = {"ref_phase_step_s": step_s, "ref_phase_step_t_s": t_step,
                      "ref_align_s": e_first, "ref_align_t_s": t_jump + T / 4}
-        case = preset_case(n, band, fine, frac, False, tstop, **extra)
+        case = preset_case(n, band, fine, frac, False, tstop, scale=scale, **extra)
         _, arr = rnm.run(params, case, folder / attempt)
         sel = np.flatnonzero(arr["t_ref_s"] > t_jump + T / 2)
         if sel.size < pre_cycles + post_cycles:

@@ -81,13 +81,10 @@ module pll_regs #(
   input  logic          st_freq_done
 );
 
-  // addresses below 0x10 keep their 4-bit literals: the loop bench reads A_FRAC from here
-  /* verilator lint_off WIDTHEXPAND */
-  localparam logic [4:0] A_CTRL = 4'h0, A_NSEL = 4'h1, A_BAND = 4'h2, A_FINE = 4'h3;
-  localparam logic [4:0] A_KP_HI = 4'h4, A_KI_HI = 4'h5, A_KP_LO = 4'h6, A_KI_LO = 4'h7;
-  localparam logic [4:0] A_HI_LEN = 4'h8, A_FRAC = 4'h9, A_STATUS = 4'hA, A_BAND_NOW = 4'hB;
-  localparam logic [4:0] A_FINE_NOW = 4'hC, A_FAILS = 4'hD, A_CAUSE = 4'hE, A_FREQ_CODE = 4'hF;
-  /* verilator lint_on WIDTHEXPAND */
+  localparam logic [4:0] A_CTRL = 5'h00, A_NSEL = 5'h01, A_BAND = 5'h02, A_FINE = 5'h03;
+  localparam logic [4:0] A_KP_HI = 5'h04, A_KI_HI = 5'h05, A_KP_LO = 5'h06, A_KI_LO = 5'h07;
+  localparam logic [4:0] A_HI_LEN = 5'h08, A_FRAC = 5'h09, A_STATUS = 5'h0A, A_BAND_NOW = 5'h0B;
+  localparam logic [4:0] A_FINE_NOW = 5'h0C, A_FAILS = 5'h0D, A_CAUSE = 5'h0E, A_FREQ_CODE = 5'h0F;
   localparam logic [4:0] A_SCALE = 5'h10;
   localparam logic [7:0] R_MIN = 8'd16;
 

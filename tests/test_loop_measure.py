@@ -582,3 +582,50 @@ def test_align_step_uses_only_compares_before_the_steps():
 def test_align_step_refuses_short_or_garbled_input(e_m, e_tr, k):
     with pytest.raises(ValueError):
         loop.align_step(e_m, e_tr, k)
+
+
+# ---- the gain scale the bench writes (R22) ----------------------------------------------------------
+
+def test_gain_scale_known_answers():
+    assert loop.gain_scale(loop.LSB_NOM) == 64
+    assert loop.gain_scale(2 * loop.LSB_NOM) == 32
+    assert loop.gain_scale(loop.LSB_NOM / 2) == 128
+    assert loop.gain_scale(3.38e6) == 30              # ss's LSB: the gains about halved
+    assert loop.gain_scale(0.37e6) == 255             # clamped at both ends
+    assert loop.gain_scale(10e6) == 16
+
+
+@pytest.mark.parametrize("bad", [0.0, -1.6e6, float("nan"), float("inf")])
+def test_gain_scale_bad_lsb_fails(bad):
+    with pytest.raises(ValueError):
+        loop.gain_scale(bad)
+
+
+def test_scaled_gains_and_limit_cycle_follow_the_scale():
+    assert loop.scaled_gain(0.375, 64) == 0.375
+    assert loop.scaled_gain(0.375, 32) == pytest.approx(0.1875)
+    assert loop.scaled_gain(3 / 256, 128) == pytest.approx(6 / 256)
+    assert loop.limit_cycle_pp(1.58e6, 32) == pytest.approx(loop.limit_cycle_pp(1.58e6, 64) / 2)
+    # the drift allowed before the jump follows Ki at the written scale
+    cycles = loop.PRESET_WIN / loop.T
+    limit = loop.scaled_gain(loop.KI_LO, 128) * 1.58e6
+    assert loop.preset_settled(4e9, 4e9 + 0.9 * limit * cycles, 1.58e6, scale=128)[1]
+    assert not loop.preset_settled(4e9, 4e9 + 0.9 * limit * cycles, 1.58e6, scale=64)[1]
+
+
+def test_preset_writes_put_the_scale_first_and_keep_the_count():
+    w = loop.preset_writes(40, 70, False, 30, frac=12)
+    assert w[0] == (0x10, 30) and w[-1] == (0x0, 0b01) and len(w) == loop.N_WRITES
+    assert dict(w)[0x2] == 40 and dict(w)[0x3] == 70 and dict(w)[0x9] == 12
+    with pytest.raises(loop.BenchError):
+        loop.preset_writes(40, 70, False, 8)          # below SCALE's clamp: the bench never writes it
+
+
+def test_register_writes_drive_the_fifth_address_bit():
+    text = loop.register_writes([(0x10, 30), (0x2, 40)], 2e-9, 0.7)
+    a4 = next(line for line in text.splitlines() if line.startswith("Va4 "))
+    a1 = next(line for line in text.splitlines() if line.startswith("Va1 "))
+    assert "0.7" in a4                                # 0x10 sets a4 for the first write
+    assert "0.7" in a1                                # 0x2 sets a1 for the second
+    a0 = next(line for line in text.splitlines() if line.startswith("Va0 "))
+    assert "0.7" not in a0                            # neither write has bit 0

@@ -684,3 +684,35 @@ at every corner and the patched copy at every corner then ran to the end (2026-1
 - Symptom: with runs start and hold on `pll_top` less refrx, the detector and the dividers (a third of their time), run settle stopped at its operating point at tt, ss and ff ("Transient op failed, timestep too small"); the twins ran, and the probe's first-edge error moved (ss 266.4 -> 12.0 ps).
 - Cause (as `split_state`'s own record gives it for this case; not probed further): the hold state held no node of refrx or the detector, so in the split deck refrx's output sat at its trip point while the behavioural dividers' outputs sat at the rails: the detector's latch had no unique point (the case `split_state` keeps those nodes for).
 - Fix: not taken into the bench; the bench runs start and hold on the whole deck as before. The next attempt keeps the reduced deck for run start only (docs/attempts/ci-time-1.md).
+
+## Logic: gain trials of 32 cycles lock later than trials of 64
+Symptom: with the two gain trials at 32 cycles each (74 cycles in all, against 138), the logic bench
+failed 13 checks against 5, each a lock later than 4 us (cold start at N = 12 4.34 us, case 8 at
+N = 16 5.13 us). Cause: a 32-cycle point reads +/- 4 counts of e, about +/- 10 LSB of FREQ's first
+code at tt, and FREQ then needs one or two more windows of up to 133 cycles, more than the 64
+cycles saved. Fix: gain trials of 64 cycles.
+
+## Logic: gain trials in b_r alone start FREQ a band away
+Symptom: with the gain trials always in b_r (fine 16 and 112), the cold start at N = 16 (tt law)
+locked 4.02 us after release. The target lies at band 49, fine 29, past fine 127 of b_r = 48, so
+FREQ's first code was moved one band up by the measured band step and landed 8 LSB off. Cause: the
+band step rests on the search's 32-cycle point of b_r + 1 (+/- 4 counts, about +/- 10 LSB at tt).
+Fix: the trials run in whichever of b_r and b_r + 1 has its fine 64 nearer the target, so FREQ
+rarely starts by a band step.
+
+## Logic: lock later than 4 us after the gain trials (open)
+Symptom: the logic bench (benches/logic.py, 2026-12-24) locks later than 4 us in five runs that are
+listed as misses: case 4 (N = 16, no lock before the offset), case 5 (N = 18 after a write, 4.07
+us), case 9 (LSB 3.4 MHz, N = 18: 4.02 and 5.30 us of three seeds) and case 10 (band step 15 %
+long, N = 18: 4.28 us). The quickest start is now 3.45 us, against 2.90 before the trials. Cause:
+the trials add 138 cycles (0.55 us) to every start, so one failed FREQ window and a lock window
+spoilt by the gear change no longer fit. In case 9's slowest seed the final gear's up count ran 18 to
+63 a window for 1.5 us at Kp 0.18 LSB (0.62 MHz), and the lock detector waited for two good windows
+running. Fix: not found yet. The measure's cost could come out of FREQ's first window if the second
+trial were placed at the target and counted over 128 cycles.
+
+## Cosim build: 4-bit address literals in a 5-bit localparam
+Symptom: `make cosim` stopped at Verilator's WIDTHEXPAND warnings, which its build treats as
+errors. Cause: the addresses below 0x10 were written as 4-bit literals in pll_regs' 5-bit
+localparams. Fix: every address literal is 5 bits wide (5'h09 for FRAC), and the loop bench reads
+`A_FRAC = 5'h09` from the logic's source.
