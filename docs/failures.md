@@ -708,8 +708,71 @@ long, N = 18: 4.28 us). The quickest start is now 3.45 us, against 2.90 before t
 the trials add 138 cycles (0.55 us) to every start, so one failed FREQ window and a lock window
 spoilt by the gear change no longer fit. In case 9's slowest seed the final gear's up count ran 18 to
 63 a window for 1.5 us at Kp 0.18 LSB (0.62 MHz), and the lock detector waited for two good windows
-running. Fix: not found yet. The measure's cost could come out of FREQ's first window if the second
-trial were placed at the target and counted over 128 cycles.
+running. Fix: not found yet. Two attempts to take the second trial into FREQ's first window and
+the breakdown of the five late locks follow.
+
+## Logic: the second gain point taken from FREQ's first window
+Symptom: with one gain trial (64 cycles at fine 16 in b_r, or at fine 112 in b_r + 1) and FREQ's
+first window, run to its full 128 cycles, as the second gain point, the logic bench (2026-12-24)
+failed 8 of 384 checks against 5: case 1 n16 (4.05 us), case 3 top_inside (4.20 us), case 4, case 9
+n18_b (4.05 us) and case 10 long_n14, long_n16, short_n12 and short_n16 (4.05 to 5.48 us).
+`make test` failed one test (the model's cold start at tt locked 4.05 us after reset release). The
+quickest start fell from 3.45 to 3.22 us. Cause: FREQ's first code now comes from the trial and the
+search's 32-cycle point at fine 64, which is read to +/- 4 counts. The secant extrapolates past that
+point, so its zero moves by 4 / g x (u + 48) / 48 LSB, where g is the gain in counts a LSB (0.41 at
+tt) and u the target's distance from fine 64. That comes to 10 to 20 LSB at tt. In the tt cold
+starts the first code landed 6 to 16 LSB from the target (122 for 106 at N = 12, 21 for 28 at
+N = 16), so the first window failed after all 128 cycles and a second one followed: FREQ took 1.19
+us against 0.62 us. Before each pass test the logic also waited 10 cycles for pll_gain's r and the
+band step. Fix: not kept, and pll_acq is as before.
+
+The measure's resolution in that scheme, with the trial read to +/- 2 counts and the window to +/- 1
+(de +/- 3), for the nearest (dc = 48) and a far target (dc = 96):
+
+| LSB | ff 0.4 MHz | tt 1.6 MHz | ss 3.4 MHz |
+|---|---|---|---|
+| de at dc = 48 | 4.9 +/- 3 | 19.7 +/- 3 | 41.8 +/- 3 |
+| r at dc = 48 | 158 .. 255 | -13 .. +18 % | -7 .. +8 % |
+| de at dc = 96 | 9.8 +/- 3 | 39.3 +/- 3 | 83.6 +/- 3 |
+| r at dc = 96 | 195 .. 255 | -7 .. +8 % | -4 .. +4 % |
+
+## Logic: the failed gain window ended at 64 cycles
+Symptom: the same scheme with a failed first window ended at cycle 64 (read to +/- 2 counts, so de
+to +/- 4 as with two trials) and the 10-cycle wait made only after a pass or at a rail failed 6 of
+384 checks. Cases 1, 4, 5 and 9 passed (slowest cold start 3.76 us, case 5 to18 3.10 us, case 9
+n18_c 3.76 us), but case 3 top_inside (4.16 us), case 8 ff_n16 (4.33 us) and case 10 long_n14,
+long_n16, short_n12 and short_n16 (4.01, 5.18, 4.86 and 4.01 us) became misses, and `make test`
+failed the model's cold start at tt (4.01 us). Cause: the first window must stay in the trial's
+band, because it is a gain point. When the target lies more than half a band step from mid-scale,
+that window passes and a band step by the measured S follows, and S rests on the search's 32-cycle
+point of the other band: short_n12 passed at fine 112 of band 40, stepped by 93 (84 in the law) and
+needed two more windows, and long_n16 stepped by 120 (the clamp, 114 in the law) and needed three.
+At ff's small LSB (about 0.15 count a LSB) the first code of ff_n16 landed 14 LSB off (45 for 31),
+and top_inside's 11 LSB off. long_n14 and short_n16 took two windows and a spoilt lock window and
+were 12 ns late. Fix: not kept.
+
+## Logic: where the time goes in the five late locks
+Symptom: the five late locks of the gain trials' tree. Their time was read from the state sequence,
+FREQ's windows and the lock detector's windows. From reset release (or NSEL's write) a start takes
+at least 3.44 us: REG_ON 0.40 us, SEARCH with both trials 1.44 us, one FREQ window that passes 0.58
+us, TRACK_HI 0.51 us (HI_LEN 128) and two good lock windows 0.51 us. Each failed FREQ window adds
+0.58 us, and each lock window that is not good adds 0.26 us.
+
+| Run | FREQ windows | Lock windows | Lock (us) |
+|---|---|---|---|
+| case 4 offset (N = 16) | 1 | 5 | 4.22 |
+| case 5 to18 | 1 | 6 | 4.07 |
+| case 9 n18_b (LSB 3.4 MHz) | 2 | 2 | 4.02 |
+| case 9 n18_c | 2 | 7 | 5.30 |
+| case 10 long_n18 | 2 | 3 | 4.28 |
+
+Cause: two separate costs. In case 9 and case 10 the trials' secant missed by 2 counts (107 for 109,
+122 for 117), and the first window left +/- 1 only after cycle 64, so it ran all 128 cycles before
+the second window passed. In cases 4, 5 and n18_c the final gear took 5 to 7 windows: the first
+after the gear change read 0 or 64 up decisions, and later ones strayed outside 32 +/- 12 (48, 45,
+18 and 11 up) between good ones, so two good windows running came late. Fix: none within the
+measure's cost. Neither attempt above removes both costs, and the lock detector's windows and HI_LEN
+are left as they are.
 
 ## Cosim build: 4-bit address literals in a 5-bit localparam
 Symptom: `make cosim` stopped at Verilator's WIDTHEXPAND warnings, which its build treats as
