@@ -310,14 +310,14 @@ def test_next_hold_interpolates_within_reach_and_moves_outside_it():
     assert lsb == pytest.approx(1.6e6) and x == pytest.approx(80.25) and nxt is None
     lsb, x, nxt = loop.next_hold(114, 4.0671e9, 4.0671e9 + 3.4e6, 4.0e9)          # 19.7 codes too fast
     assert x == pytest.approx(114 - 67.1 / 3.4) and nxt == 94
-    _, x, nxt = loop.next_hold(30, 4.0e9 - 3.2e6, 4.0e9 - 1.6e6, 4.0e9)           # 2 codes up: within reach
-    assert x == pytest.approx(32.0) and nxt is None
-    _, x, nxt = loop.next_hold(30, 4.0e9 - 9.6e6, 4.0e9 - 8.0e6, 4.0e9)           # 6 codes up: outside it
-    assert x == pytest.approx(36.0) and nxt == 36
-    _, x, nxt = loop.next_hold(30, 4.0e9 + 8.0e6, 4.0e9 + 9.6e6, 4.0e9)           # 5 codes down: outside it
-    assert x == pytest.approx(25.0) and nxt == 25
-    _, x, nxt = loop.next_hold(30, 4.0e9 + 6.4e6, 4.0e9 + 8.0e6, 4.0e9)           # 4 codes down: the edge, within
-    assert x == pytest.approx(26.0) and nxt is None
+    _, x, nxt = loop.next_hold(30, 4.0e9 - 3.2e6, 4.0e9 - 1.6e6, 4.0e9)           # 2 codes up: outside
+    assert x == pytest.approx(32.0) and nxt == 32
+    _, x, nxt = loop.next_hold(74, 4.0e9 + 1.313e6, 4.0e9 + 2.845e6, 4.0e9)       # 0.86 codes down: outside
+    assert x == pytest.approx(74 - 1.313 / 1.532) and nxt == 73
+    _, x, nxt = loop.next_hold(30, 4.0e9 + 0.1e6, 4.0e9 + 1.7e6, 4.0e9)           # just below c: outside
+    assert nxt == 29
+    _, x, nxt = loop.next_hold(30, 4.0e9 - 1.5e6, 4.0e9 + 0.1e6, 4.0e9)           # just below c + 1: within
+    assert x == pytest.approx(30 + 1.5 / 1.6) and nxt is None
     _, _, nxt = loop.next_hold(5, 3.8e9, 3.8e9 + 1e6, 4.0e9)                      # 200 codes up: past the top
     assert nxt == 126
 
@@ -629,3 +629,30 @@ def test_register_writes_drive_the_fifth_address_bit():
     assert "0.7" in a1                                # 0x2 sets a1 for the second
     a0 = next(line for line in text.splitlines() if line.startswith("Va0 "))
     assert "0.7" not in a0                            # neither write has bit 0
+
+
+def test_settle_run_runs_again_at_the_smaller_step_after_timestep_too_small(tmp_path, monkeypatch):
+    calls = []
+    (tmp_path / "settle.log").write_text("Transient iterations = 1234\n")
+
+    def fake(*args, tmax, **kwargs):
+        calls.append(tmax)
+        if len(calls) == 1:
+            raise loop.spice.SpiceError("settle: ngspice failed (exit 1): ['Timestep too small']")
+        return "data", 1.0
+
+    before = loop.spice.iterations()
+    monkeypatch.setattr(loop, "loop_run", fake)
+    assert loop.settle_run(tmp_path, [], 0.7, "lib", "settle", [], [], 1e-9, []) == ("data", 1.0)
+    assert calls == [loop.TMAX_SETTLE, loop.TMAX_SETTLE_RETRY]
+    assert loop.spice.iterations()[0] == before[0] + 1234          # the stopped run counts
+    assert (tmp_path / "settle_stopped.log").is_file()
+
+
+def test_settle_run_passes_other_failures_on(tmp_path, monkeypatch):
+    def fake(*args, tmax, **kwargs):
+        raise loop.spice.SpiceError("settle: ngspice failed (exit 1): ['Error']")
+
+    monkeypatch.setattr(loop, "loop_run", fake)
+    with pytest.raises(loop.spice.SpiceError):
+        loop.settle_run(tmp_path, [], 0.7, "lib", "settle", [], [], 1e-9, [])

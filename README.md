@@ -40,7 +40,7 @@ list with reasons is `signoff/pending`. Runs were made with `signoff sim signoff
 | reference_spur, run lock's cycles 17 to 32, locked window only (<= -32 dBc) | -85.8 | -64.4 | -69.3 | loop bench in the clean-clone CI run of 2026-12-24 (`docs/runs/ci-2026-12-24.md`; the same figures as the runs in clones before it, `docs/attempts/loop-iterations-3.md`); schematic |
 | lock_time, N = 16, band search included (<= 4 us) | 3.15 | 3.15 | 2.894 | model bench, `signoff sim ... model --corner C`, 2026-12-24 (its runs cut, settle parts of 18 ns); **model** (doubled wire: 3.47 / 3.982 / 3.406) |
 | dco_fine_monotonic, project row (>= 0.5) | 0.954 | 0.908 | 0.955 | model bench's fine run, same runs; schematic |
-| logic bench: failed checks of 245 (0); reset test: unknown bits (0) | 0; 0 | - | - | logic bench in the clean-clone CI run of 2026-12-24; **model** and RTL |
+| logic bench: failed checks of 384 (0); reset test: unknown bits (0) | 5 (*missed*: late locks after R24's gain trials, `signoff/pending`); 0 | - | - | `python3 benches/logic.py`, 2026-12-24; **model** and RTL |
 | duty cycle, least and greatest over 16 mismatch seeds, 15 mV (50 +/- 4 %) | 48.71 / 52.49 | 48.00 / 53.11 | 49.15 / 52.26 | duty bench, `signoff sim ... duty --corner C`, 2026-12-24 (the bench with its runs cut); schematic |
 | logic's routed layout: setup / hold slack (>= 0 ns), routing violations (0) | 0.038 / 0.017 ns, 0 | - | - | flow bench in the clean-clone CI run of 2026-12-24 |
 | power (<= 20 mW, tt) | 3.15 | (2.00) | (5.33) | loop bench in the same CI run, run lock's window; schematic |

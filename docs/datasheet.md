@@ -73,7 +73,7 @@ load and its margin, is in `docs/margins.md` (generated from the same run).
 | supply_jitter | supply-induced jitter, pp, 10 mV peak 100 MHz on vdd | max 6.0 ps | 0.782 ps | 0.939 ps | 1.039 ps | supply bench; schematic |
 | supply_prediction | \|predicted - simulated\| / simulated | max 25 % | 5.4 % | 2.1 % | 3.0 % | supply bench; ISF prediction (estimate) against the schematic figure of the same run |
 | reference_spur | reference spur, final gear, locked window only (R12): run step's cycles 21 to 36 | max -32 dBc | -62.7 dBc | -78.3 dBc (read again by hand) | -66.3 dBc | loop bench; schematic, logic co-simulated |
-| lock_time | lock after reset release, band search included | max 4.0 us | 3.15 us | 3.15 us | 2.894 us | model bench; model, cold start around the real logic |
+| lock_time | lock after reset release, band search included | max 4.0 us | 3.702 us | 3.446 us | 3.702 us | model bench (`signoff sim`, 2026-12-24, R24's gain trials included); model, cold start around the real logic |
 | lock_typical | closed loop on transistors reaches and holds lock (1), tt only | min 1 | 1: preset {73, 42} settled; settle 3.59 ps pp against 3 x 2.35, flag agrees; ten 16 counts a cycle; step 7 of 16 up, 2.79 ps pp | not bound | not bound | loop bench; schematic, logic co-simulated |
 | lock_every_corner | closed loop on transistors locks (1) | min 1 | 1 | 1 (read again by hand): preset {89, 206}; settle 7.87 ps pp against 3 x 5.13; step 7 of 16 up, 6.91 ps pp | 1: preset {21, 166} in band 22; settle 2.47 ps pp against 3 x 1.08; step 7 of 16 up, 2.75 ps pp | loop bench; schematic, logic co-simulated |
 | duty_low | output duty, least over the mismatch run (16 seeds, 15 mV) | min 46 % | 48.71 % | 48.00 % | 49.15 % | duty bench; schematic |
@@ -82,7 +82,7 @@ load and its margin, is in `docs/margins.md` (generated from the same run).
 | duty_sigma | sigma of the threshold offsets the duty run draws | min 15 mV | 15 | 15 | 15 | same (as set in the bench) |
 | power | power in lock at 4.0 GHz from vdd, all blocks as transistors (tt only) | max 20 mW | 3.15 mW | not bound (2.00, by hand) | not bound (5.33) | loop bench, run step's judged window; schematic, logic co-simulated |
 | model_agreement | model against transistors on the 20 ps step, mean absolute difference of 4-cycle block means | max 20 % | 9.4 % | 14.5 % (by hand) | 1.1 % | loop bench: the model fitted at the corner, its law moved onto the hold run's measured frequency and LSB, from the same preset; model against schematic |
-| logic_bench, logic_checks, logic_reset | failed checks, checks, unknown bits after reset | max 0, min 20, max 0 | 0, 245, 0 | - | - | logic bench and the Icarus reset test; model and RTL |
+| logic_bench, logic_checks, logic_reset | failed checks, checks, unknown bits after reset | max 0, min 20, max 0 | 5 (*missed*, late locks listed in `signoff/pending`), 384, 0 | - | - | logic bench and the Icarus reset test; model and RTL |
 | flow_setup, flow_hold | worst setup and hold slack of the routed logic, slow and fast corners, 5 % derate | min 0 ns | 0.0381 / 0.0171 ns | - | - | flow bench; routed layout |
 | flow_routing | detailed-routing violations | max 0 | 0 | - | - | same |
 
@@ -109,13 +109,13 @@ Stretch rows (printed, gate nothing), same run:
 | random_jitter_stretch | max 3.0 ps | 0.91 ps (estimate) | not bound | not bound | model bench; estimate through the model |
 | supply_jitter_20mv (20 mV peak) | max 6.0 ps | 1.559 ps | 1.897 ps | 2.073 ps | supply bench; schematic |
 | lock_whole_run | min 1 | no value (the split) | no value | no value | loop bench; the whole run is `make loop-whole` (records in `docs/runs/loop-whole.md`) |
-| lock_time_3g0, lock_time_4g5 | max 4.0 us | 3.47, 2.894 us | 3.47, 4.642 us (missed) | 3.534, 3.47 us | model bench; model |
+| lock_time_3g0, lock_time_4g5 | max 4.0 us | 3.446, 3.958 us | 3.446, 3.85 us | 3.702, 3.702 us | model bench (2026-12-24); model |
 | range_low_2x_wire (cwire 0.30 fF) | max 3.0 GHz | 1.416 GHz | 0.6523 GHz | 2.9036 GHz | range bench at doubled wire; schematic |
 | range_high_2x_wire | min 4.5 GHz | 8.475 GHz | 4.5732 GHz | 13.784 GHz | same |
 | band_overlap_2x_wire | min 10 % | 17.87 % | 17.64 % | 16.41 % | same |
 | supply_jitter_2x_wire | max 6.0 ps | 0.805 ps | no value ("Timestep too small" in the static run) | 1.052 ps | supply bench at doubled wire; schematic |
 | duty_low_2x_wire, duty_high_2x_wire | min 46 %, max 54 % | 48.68 / 52.48 % | 47.98 / 53.09 % | 49.13 / 52.25 % | duty bench at doubled wire; schematic |
-| lock_time_2x_wire | max 4.0 us | 3.726 us | no value (the bench exited 1: no lock in 8 us at N = 18; it printed 4.174 us at N = 16) | no value (the bench exited 1 on a supply case; it printed 2.894 us at N = 16) | model bench at doubled wire; model |
+| lock_time_2x_wire | max 4.0 us | 3.702 us | 3.446 us | 3.446 us | model bench at doubled wire (2026-12-24); model |
 
 ## 4. The blocks' own figures
 
@@ -311,13 +311,13 @@ quantisation).
 
 | figure | value | run; kind |
 |---|---|---|
-| logic bench: checks executed | 245 | `python3 benches/logic.py` (signoff bench `logic`), 2026-12-22; model (tests/cases/model_params_tt.txt, the ff law of tests/cases/logic_ff_law.txt) |
-| logic bench: failed checks | 0 | same |
+| logic bench: checks executed | 384 | `python3 benches/logic.py` (signoff bench `logic`), 2026-12-24, with R24's gain trials; model (tests/cases/model_params_tt.txt and the cases' own laws in tests/cases/logic_*.txt) |
+| logic bench: failed checks | 5, each a lock later than 4 us: case 4 held_offset, case 5 to N = 18 (4.07 us), case 9 at an LSB of 3.4 MHz and N = 18 (4.02 and 5.30 us), case 10 band step 15 % long at N = 18 (4.28 us) | same |
 | reset test: unknown output bits after reset | 0 | `make reset-test` (Icarus, four-state); RTL |
-| slowest cold start in the bench (reset release to lock, N = 16, tt set) | 3.728 us | logic bench case 1; model |
-| cold starts at N = 12, 14, 16, 18 (tt set) | 2.896, 2.896, 3.728, 3.664 us | logic bench case 1; model |
-| ERROR after reset release, target 6 LSB above the top code / below the bottom code | 1.44 / 2.54 us | logic bench case 3; model |
-| lock with the target 6 LSB inside the top / bottom code | 3.876 / 3.044 us | logic bench case 3; model |
+| slowest cold start in the bench (reset release to lock, N = 18, tt set) | 3.960 us | logic bench case 1; model |
+| cold starts at N = 12, 14, 16, 18 (tt set) | 3.448, 3.448, 3.704, 3.960 us | logic bench case 1; model |
+| ERROR after reset release, target 6 LSB above the top code / below the bottom code | 1.444 / 3.088 us | logic bench case 3; model |
+| lock with the target 6 LSB inside the top / bottom code | 3.852 / 3.596 us | logic bench case 3; model |
 | search trials whose fast count ran above 2.4 GHz at ff (never used for a decision) | 38 cycles a cold start | logic bench case 8; model |
 | final-gear gain scale r (x 1 = 64): tt set at N = 12, 14, 16, 18 | 92, 80, 64, 50 | debug read of the bench's runs; model |
 
@@ -366,9 +366,9 @@ clean-clone CI run of 2026-12-23, second (`docs/runs/ci-2026-12-23-b.md`; 27 / 2
 | fine DAC's least 16-code step over its mean (row dco_fine_monotonic, at least 0.5) | 0.958 | 0.907 | 0.978 | schematic |
 | pushing at 4 GHz | 25.1 MHz/mV | 38.3 MHz/mV | 16.0 MHz/mV | ISF twin, static steps; schematic |
 | regulator fit: DC gain, gate pole, follower pole, high-frequency feedthrough | 0.743, 433 Hz, 19.4 MHz, 0.018 | 0.771, 298 Hz, 10.9 MHz, 0.014 | 0.722, 688 Hz, 33.5 MHz, 0.024 | sfreg .ac with the ring's mean current; schematic, fit |
-| lock_us (N = 16) / lock_us_3g0 (N = 12) / lock_us_4g5 (N = 18) | 3.15 / 3.47 / 2.894 us | 3.15 / 3.47 / 4.642 us | 2.894 / 3.534 / 3.47 us | model, cold start with band search |
-| random jitter 10 kHz to 100 MHz (rj_ps) | 0.911 ps | 1.136 ps | 0.989 ps | model's noisy run RSS the lines it does not carry; estimate |
-| final gear's bandwidth (bw_mhz), Kp_eff after the logic's gain scaling | 19.5 MHz, 0.375 LSB | 11.3 MHz, 0.125 LSB | 23.6 MHz, 1 LSB | model's noisy run, linearised bang-bang gain; estimate |
+| lock_us (N = 16) / lock_us_3g0 (N = 12) / lock_us_4g5 (N = 18) | 3.702 / 3.446 / 3.958 us | 3.446 / 3.446 / 3.85 us | 3.702 / 3.702 / 3.702 us | model bench (2026-12-24), cold start with band search and gain trials |
+| random jitter 10 kHz to 100 MHz (rj_ps) | 0.909 ps | 1.210 ps | 0.819 ps | model bench (2026-12-24): the model's noisy run RSS the lines it does not carry; estimate |
+| final gear's bandwidth (bw_mhz), both gears scaled by the measured SCALE (Kp_lo about 0.6 MHz at each corner) | 19.5 MHz | 14.5 MHz | 22.3 MHz | model bench (2026-12-24): the model's noisy run, linearised bang-bang gain; estimate |
 
 Supply behaviour across frequency (R15; model, noiseless, 10 mV, pp jitter of fb where lock held):
 

@@ -779,3 +779,22 @@ Symptom: `make cosim` stopped at Verilator's WIDTHEXPAND warnings, which its bui
 errors. Cause: the addresses below 0x10 were written as 4-bit literals in pll_regs' 5-bit
 localparams. Fix: every address literal is 5 bits wide (5'h09 for FRAC), and the loop bench reads
 `A_FRAC = 5'h09` from the logic's source.
+
+## Loop bench: run settle stopped at a reference edge at ff
+Symptom: with the preset {21, 167} and SCALE 138 at ff, run settle (behavioural ring and dividers,
+the logic co-simulated) stopped at 194.09 ns, a reference edge in the high gear: "Timestep too
+small", cause unrecorded (loop bench, 2026-12-24). The same deck cut to 260 ns stopped at the same
+point at 2.5 ps with reltol 2e-3 too, and ran past it with the cap at 2.4 ps or 2.0 ps. Cause: a step
+that lands on the bridges' edges at that reference edge; the earlier run at ff, with the preset
+{21, 159} and SCALE 142, passed. Fix: run settle is run once more at 2.4 ps when ngspice stops on
+"Timestep too small" (`settle_run`); the stopped run's iterations count in the bench's total.
+
+## Loop bench: the twins' integral walks below the preset at tt
+Symptom: at tt with SCALE 66 and the preset 73.145 (extrapolated from codes 74 and 75), run lock's
+window held 4 ups of 16 (5 to 11 needed): NOT locked, with the code's mean over the window at 72.94.
+With the preset interpolated between codes 73 and 74 (73.164, SCALE 64) the window held 6 of 16
+(locked), and the mean code was 73.00. Cause, as read: not the preset's reading (the two readings
+differ by 0.02 of a code), but a drift of the integral about 0.2 LSB below the hold run's reading
+in both runs, where the dithered code drives the ring through the logic's bridges; at Ki = 3/256 LSB
+a cycle that walk is still running in cycles 17 to 32. Not probed further. Kept: the preset is
+interpolated between two measured codes (R25), and the window's up count stays the judge.
