@@ -95,14 +95,13 @@ Icarus 13, Yosys, the ASAP7 kit under `$PDK_ROOT`) and the project's sign-off co
 
 - Start the clock at the typical corner (installs the Python packages, builds the model, then runs
   the model bench's short transistor runs at tt without their noise runs, fits the real-number model
-  to them and starts it from reset release at N = 16; 3.5 minutes at tt beside two other benches'
+  to them and starts it from reset release at N = 16; 2.4 minutes at tt beside the loop and flow benches'
   runs, 2026-12-24): `python3 -m pip install -r requirements.txt && make start`. It prints the fitted
   law's ends, the fine LSB and the fine DAC's least step, lock_us (model, noiseless: the start-up's
   sequence and timing), the final band and fine codes, and writes the plot
   `build/start/tt/lock-from-reset-tt.png` (states, codes, frequency and phase error against time;
-  the committed `docs/lock-from-reset-tt.png` is the run of 2026-12-23, before the model bench's runs
-  were cut; the run of 2026-12-24 in a clean clone printed the same lock_us, 3.15 us, and final code
-  {49, 64}, with law worst 0.61 % and LSB 1.551 MHz). `make start CORNER=ss` for another corner.
+  the committed `docs/lock-from-reset-tt.png` is that run of 2026-12-24, with the gain trials after the
+  search: lock_us 3.446 us, final code {49, 63}, law worst 0.60 %, LSB 1.553 MHz). `make start CORNER=ss` for another corner.
 - Pass the tests: `python3 -m pip install -r requirements.txt && make test`
 
 The closed loop on transistors at tt is the loop bench (about an hour beside other runs):

@@ -339,10 +339,10 @@ reads the flow's own reports.
 
 | figure | slow corner | fast corner | run; kind |
 |---|---|---|---|
-| worst setup slack | 38.1 ps (ckdiv) | 213.9 ps | `signoff sim signoff/pll.toml flow`, 2026-12-23 (17 minutes); routed layout |
-| worst hold slack | 48.1 ps | 17.1 ps | same |
+| worst setup slack | 35.5 ps | 211.8 ps | `signoff sim signoff/pll.toml flow`, 2026-12-24 (18 minutes, with the gain trials and SCALE); routed layout |
+| worst hold slack | 47.5 ps | 18.5 ps | same |
 | detailed-routing violations | 0 | | same |
-| standard-cell area (fill excluded) | 996 um2, 49 % of the core | | same |
+| standard-cell area (fill excluded) | 1374 um2, 48 % of the core (996 um2 before the gain trials and SCALE) | | same |
 
 The stock adder mapping made the fast counter's incrementer a half-adder chain that missed ckdiv by
 131 ps at the slow corner; the flow maps for area without it (`flow/config.mk`, docs/failures.md).
