@@ -181,15 +181,14 @@ SPUR_CYCLES = 8
 LATENCY_CYCLES = 1           # ref edge to code change: the logic samples up on ref's falling edge and
                              # moves the code on the next rising edge (rtl/pll_ctrl.sv, header)
 BRIDGE = "10p"
-TMAX_SETTLE_RETRY = 2.4e-12  # run settle once more at this cap when ngspice stops on "Timestep too small"
-                             # (ff, 2026-12-24: at 194.09 ns, a reference edge, at 2.5 ps; the same deck
-                             # ran past it at 2.4 and at 2.0 ps)
-TMAX_SETTLE = 2.5e-12        # run settle's step: its ring and dividers are behavioural (a frequency, a
+TMAX_SETTLE = 2.4e-12        # run settle's step: its ring and dividers are behavioural (a frequency, a
                              # phase; fb's edges from a tanh about 15 ps wide, 6 steps across), so no
-                             # 4 GHz waveform sets it; 800 steps a reference cycle for refrx and the
+                             # 4 GHz waveform sets it; about 830 steps a reference cycle for refrx and the
                              # detector. 1.25 ps took 2.31 million iterations for its 1391 ns at tt,
                              # 2.5 ps half that (100 ns: 84941 against 165481); 5 ps stopped on
-                             # "Timestep too small" at a reference edge (gear, 10 ns; trap, 2.1 ns)
+                             # "Timestep too small" at a reference edge (gear, 10 ns; trap, 2.1 ns), and
+                             # so did 2.5 ps at ff at 194.09 ns, a reference edge, with the preset
+                             # {21, 167} (loop bench, 2026-12-24); that deck ran past it at 2.4 and 2.0 ps
 
 
 class BenchError(RuntimeError):
@@ -1068,23 +1067,6 @@ def codes_at(d, at, vdd):
     return sum((np.interp(at, d["time"], d[f"v(c_f{i})"]) > vdd / 2).astype(int) << i for i in range(7))
 
 
-def settle_run(*args, **kwargs):
-    """loop_run for run settle at TMAX_SETTLE, run once more at TMAX_SETTLE_RETRY when ngspice stops on
-    "Timestep too small"; the stopped run's iterations count in the bench's total."""
-    try:
-        return loop_run(*args, tmax=TMAX_SETTLE, **kwargs)
-    except spice.SpiceError as exc:
-        if "Timestep too small" not in str(exc):
-            raise
-        folder, name = args[0], args[4]
-        log = Path(folder) / f"{name}.log"
-        spice.count(spice.transient_iterations(log.read_text()))
-        log.rename(Path(folder) / f"{name}_stopped.log")
-        print(f"# run {name}: ngspice stopped on 'Timestep too small' at {TMAX_SETTLE * 1e12:g} ps (log kept as "
-              f"{name}_stopped.log); run again at {TMAX_SETTLE_RETRY * 1e12:g} ps", flush=True)
-        return loop_run(*args, tmax=TMAX_SETTLE_RETRY, **kwargs)
-
-
 def split_path(folder, files, vdd, lib, state, vreg, band, fine, lsb, scale, law, f_meas, probe, frac=0, fine_m=None,
                creep=None, kv=0.0, extra_writes=()):
     """R10's split: settle (a) and the twins lock and step (b and c) side by side, each from the preset
@@ -1104,10 +1086,10 @@ def split_path(folder, files, vdd, lib, state, vreg, band, fine, lsb, scale, law
     sst = split_state(folder, state)
     vec = ["v(ref)", "v(fb)", "v(loc)", "v(vdd)"] + CONTROL_NETS
     with ThreadPoolExecutor(max_workers=3) as three:
-        f_settle = three.submit(settle_run, folder, beh_files, vdd, lib, "settle",
+        f_settle = three.submit(loop_run, folder, beh_files, vdd, lib, "settle",
                                 preset_writes(band, fine, True, scale, frac, extra_writes), [], t_end,
                                 ["v(ref)", "v(fb)", "v(vdd)", "v(o_lock)"] + CONTROL_NETS, state=sst,
-                                top_name="pll_top_split", params=params)
+                                top_name="pll_top_split", params=params, tmax=TMAX_SETTLE)
         f_lock = three.submit(loop_run, folder, files, vdd, lib, "lock", writes, align, t_twin,
                               vec + ["v(out)", "i(Vdd)"], state=state)
         f_step = three.submit(loop_run, folder, files, vdd, lib, "step", writes, shifts, t_twin, vec, state=state)

@@ -630,29 +630,3 @@ def test_register_writes_drive_the_fifth_address_bit():
     a0 = next(line for line in text.splitlines() if line.startswith("Va0 "))
     assert "0.7" not in a0                            # neither write has bit 0
 
-
-def test_settle_run_runs_again_at_the_smaller_step_after_timestep_too_small(tmp_path, monkeypatch):
-    calls = []
-    (tmp_path / "settle.log").write_text("Transient iterations = 1234\n")
-
-    def fake(*args, tmax, **kwargs):
-        calls.append(tmax)
-        if len(calls) == 1:
-            raise loop.spice.SpiceError("settle: ngspice failed (exit 1): ['Timestep too small']")
-        return "data", 1.0
-
-    before = loop.spice.iterations()
-    monkeypatch.setattr(loop, "loop_run", fake)
-    assert loop.settle_run(tmp_path, [], 0.7, "lib", "settle", [], [], 1e-9, []) == ("data", 1.0)
-    assert calls == [loop.TMAX_SETTLE, loop.TMAX_SETTLE_RETRY]
-    assert loop.spice.iterations()[0] == before[0] + 1234          # the stopped run counts
-    assert (tmp_path / "settle_stopped.log").is_file()
-
-
-def test_settle_run_passes_other_failures_on(tmp_path, monkeypatch):
-    def fake(*args, tmax, **kwargs):
-        raise loop.spice.SpiceError("settle: ngspice failed (exit 1): ['Error']")
-
-    monkeypatch.setattr(loop, "loop_run", fake)
-    with pytest.raises(loop.spice.SpiceError):
-        loop.settle_run(tmp_path, [], 0.7, "lib", "settle", [], [], 1e-9, [])

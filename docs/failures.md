@@ -784,10 +784,11 @@ localparams. Fix: every address literal is 5 bits wide (5'h09 for FRAC), and the
 Symptom: with the preset {21, 167} and SCALE 138 at ff, run settle (behavioural ring and dividers,
 the logic co-simulated) stopped at 194.09 ns, a reference edge in the high gear: "Timestep too
 small", cause unrecorded (loop bench, 2026-12-24). The same deck cut to 260 ns stopped at the same
-point at 2.5 ps with reltol 2e-3 too, and ran past it with the cap at 2.4 ps or 2.0 ps. Cause: a step
-that lands on the bridges' edges at that reference edge; the earlier run at ff, with the preset
-{21, 159} and SCALE 142, passed. Fix: run settle is run once more at 2.4 ps when ngspice stops on
-"Timestep too small" (`settle_run`); the stopped run's iterations count in the bench's total.
+point at 2.5 ps with reltol 2e-3 too, and ran past it with the cap at 2.4 ps or 2.0 ps. Cause: not found
+(ngspice records none); the earlier run at ff, with the preset
+{21, 159} and SCALE 142, passed. A second run at 2.4 ps after the stop completed and locked, but
+signoff reads a bench that prints the stop as a failed run, which it is. Fix: run settle's cap is 2.4
+ps at every corner (TMAX_SETTLE); the settle decks of tt and ss ran to their end at 2.4 ps.
 
 ## Loop bench: the twins' integral walks below the preset at tt
 Symptom: at tt with SCALE 66 and the preset 73.145 (extrapolated from codes 74 and 75), run lock's
