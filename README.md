@@ -37,16 +37,16 @@ list with reasons is `signoff/pending`. Runs were made with `signoff sim signoff
 | random_jitter, 10 kHz to 100 MHz (<= 4 ps rms, tt) | 0.91 | (1.49) | (0.95) | model bench, `signoff sim signoff/pll.toml model --corner C`, 2026-12-24 (the bench with its runs cut); **estimate** through the model |
 | supply_jitter, 10 mV at 100 MHz (<= 6 ps pp) | 0.785 | 0.951 | 1.047 | supply bench, `signoff sim ... supply --corner C`, 2026-12-24 (the bench with its runs cut), read against the no-ripple twin edge by edge; schematic |
 | supply_prediction (<= 25 %) | 3.7 | 4.5 | 4.3 | same runs; ISF prediction (estimate) against the transistor bench |
-| reference_spur, run lock's cycles 17 to 32, locked window only (<= -32 dBc) | -85.8 | -64.4 | -69.3 | loop bench in the clean-clone CI run of 2026-12-24 (`docs/runs/ci-2026-12-24.md`; the same figures as the runs in clones before it, `docs/attempts/loop-iterations-3.md`); schematic |
-| lock_time, N = 16, band search included (<= 4 us) | 3.15 | 3.15 | 2.894 | model bench, `signoff sim ... model --corner C`, 2026-12-24 (its runs cut, settle parts of 18 ns); **model** (doubled wire: 3.47 / 3.982 / 3.406) |
+| reference_spur, run lock's cycles 17 to 32, locked window only (<= -32 dBc) | -67.1 | -75.2 | -72.3 | loop bench in the third clean-clone CI run of 2026-12-24 (`docs/runs/ci-2026-12-24-c.md`), the final gear at the SCALE the part would run there (64, 30, 138); schematic |
+| lock_time, N = 16, band search and gain trials included (<= 4 us) | 3.702 | 3.446 | 3.702 | model bench, `signoff sim ... model --corner C`, 2026-12-24, after R24's gain trials; **model** (doubled wire: 3.702 / 3.446 / 3.446; N = 18: 3.958 / 3.85 / 3.702) |
 | dco_fine_monotonic, project row (>= 0.5) | 0.954 | 0.908 | 0.955 | model bench's fine run, same runs; schematic |
 | logic bench: failed checks of 384 (0); reset test: unknown bits (0) | 5 (*missed*: late locks after R24's gain trials, `signoff/pending`); 0 | - | - | `python3 benches/logic.py`, 2026-12-24; **model** and RTL |
 | duty cycle, least and greatest over 16 mismatch seeds, 15 mV (50 +/- 4 %) | 48.71 / 52.49 | 48.00 / 53.11 | 49.15 / 52.26 | duty bench, `signoff sim ... duty --corner C`, 2026-12-24 (the bench with its runs cut); schematic |
 | logic's routed layout: setup / hold slack (>= 0 ns), routing violations (0) | 0.038 / 0.017 ns, 0 | - | - | flow bench in the clean-clone CI run of 2026-12-24 |
 | power (<= 20 mW, tt) | 3.15 | (2.00) | (5.33) | loop bench in the same CI run, run lock's window; schematic |
-| lock on transistors (1) | 1: preset {73, 30} after 1 hold run; settle locked; window 8 of 16 up, 3.66 ps pp against 3 x 2.29 | 1: preset {89, 206} after 2 hold runs; window 9 of 16 up, 6.90 against 3 x 5.15; correction -1.20 ps read from the detector's decisions | 1: preset {21, 162} in band 22; window 7 of 16 up, 2.46 against 3 x 1.08 | loop bench in the same CI run; schematic, logic co-simulated (settle: behavioural regulator and DCO with R14's creep and pushing) |
-| model_agreement: model's twins against the transistor twins on the 20 ps step (<= 20 %) | 5.6 | 13.7 | 4.4 | loop bench in the clean-clone CI run of 2026-12-24, second (`docs/runs/ci-2026-12-24-b.md`): the model's step placed on its limit cycle where the transistors' came (`docs/attempts/model-agreement-1.md`; with both steps at one compare the first run read 5.1 / 26.5 / 1.5); model against schematic |
-| cost: `BENCH.iterations` (bounds: loop 900k, model 400k, range 250k, supply 400k, duty 200k, sfreg 120k, bbpd / divider / obuf 80k, refrx 40k) | loop 2.57M (*missed*), model 349k, range 229k, supply 294k, duty 86k, sfreg 91k, bbpd 70k, divider 66k, obuf 62k, refrx 25k | loop 2.74M, model 380k, range 240k, supply 288k, duty 83k, sfreg 91k, bbpd 70k, divider 66k, obuf 65k, refrx 26k | loop 2.56M, model 347k, range 218k, supply 293k, duty 85k, sfreg 91k, bbpd 70k, divider 66k, obuf 60k, refrx 24k | each bench's `signoff sim` runs above (loop: the CI run of 2026-12-24) |
+| lock on transistors (1) | 1: preset {73, 42} after 2 hold runs, SCALE 64; settle locked; window 6 of 16 up, 3.62 ps pp against 3 x 2.37 | 1: preset {89, 206} after 2 hold runs, SCALE 30; window 6 of 16 up, 4.42 against 3 x 2.41 | 1: preset {21, 167} in band 22 after 2 hold runs, SCALE 138; window 9 of 16 up, 4.22 against 3 x 2.38 | loop bench in the same CI run; schematic, logic co-simulated (settle: behavioural regulator and DCO with R14's creep and pushing) |
+| model_agreement: model's twins against the transistor twins on the 20 ps step (<= 20 %) | 11.5 | 6.5 | 8.2 | loop bench in the same CI run, the model's step run at the same SCALE; model against schematic |
+| cost: `BENCH.iterations` (bounds: loop 900k, model 400k, range 250k, supply 400k, duty 200k, sfreg 120k, bbpd / divider / obuf 80k, refrx 40k) | loop 2.83M (*missed*), model 349k, range 229k, supply 294k, duty 86k, sfreg 91k, bbpd 70k, divider 66k, obuf 62k, refrx 25k | loop 2.80M, model 380k, range 240k, supply 288k, duty 83k, sfreg 91k, bbpd 70k, divider 66k, obuf 65k, refrx 26k | loop 2.82M, model 347k, range 218k, supply 293k, duty 85k, sfreg 91k, bbpd 70k, divider 66k, obuf 60k, refrx 24k | each bench's `signoff sim` runs above (loop: the third clean-clone CI run of 2026-12-24) |
 
 The loop bench runs the split of design review R10 (the whole transistor run is over 30 minutes a
 corner; it is `make loop-whole`, its records in `docs/runs/loop-whole.md`). It measures only what its
@@ -64,19 +64,21 @@ and open review cases with no locked row are listed in `signoff/pending`.
 
 Cost is counted: every bench prints `iterations` (ngspice's transient Newton iterations over its runs
 at the corner; `rusage all` at the end of every deck, read by `model/spice.py`), in the table above.
-What costs is iterations times the size of the deck. In the clean-clone CI run of 2026-12-24, second
-(`docs/runs/ci-2026-12-24-b.md`: **62.0 minutes**, exit 0, `SIGNOFF OPEN` on `loop_iterations` alone),
-the benches' ngspice time summed over their corners was about 610 minutes (loop 195, supply 124, duty
-113, model 84, range 49, divider 22, sfreg 13, bbpd 8, obuf 3; the first run of that day, before the
-model, supply and duty benches were cut: about 1000 minutes, 104.3 minutes of wall time). With eight
-bench corners at once, CI's length is that sum over eight slots. Minutes a corner in that run (tt /
-ss / ff): loop 38.6 / 42.5 / 37.7, model 11.1 / 12.3 / 25.8, supply 14.4 / 13.7 / 13.9, duty 12.4 /
-14.0 / 14.3, divider 7.4 / 7.3 / 7.2, sfreg 4.2 / 4.2 / 4.4, range 4.0 / 4.2 / 3.7, bbpd 2.8 / 2.7 /
-2.3, obuf about 1, refrx under 0.1, flow 15.1; the doubled-wire runs of range, supply, duty and model
-7 to 20 each. The loop bench's counted cost
-by run, at tt: the settling run (behavioural DCO and dividers, 344 reference cycles at 2.5 ps) about
-1.18 million, the two twins 0.43 million each, ends, start, hold, probe and pushing the rest
-(`docs/attempts/loop-iterations-3.md`).
+What costs is iterations times the size of the deck. The last clean-clone CI run (third of
+2026-12-24, `docs/runs/ci-2026-12-24-c.md`) took **62.2 minutes** and ended `SIGNOFF FAIL` on one
+fault that its pending list lacked (`pll:faults:logic_lockdet_no_slip`, added after it; a full run
+with it was not made). Its loop bench took 40.8 / 39.5 / 40.2 minutes at tt / ss / ff (2.83 / 2.80 /
+2.82 million iterations), CI's longest path; the other benches' figures a corner were not read from
+that run. From the run before it (second of 2026-12-24, `docs/runs/ci-2026-12-24-b.md`, 62.0
+minutes), whose benches other than loop, logic, model and flow are unchanged since: minutes a corner
+(tt / ss / ff) model 11.1 / 12.3 / 25.8, supply 14.4 / 13.7 / 13.9, duty 12.4 / 14.0 / 14.3, divider
+7.4 / 7.3 / 7.2, sfreg 4.2 / 4.2 / 4.4, range 4.0 / 4.2 / 3.7, bbpd 2.8 / 2.7 / 2.3, obuf about 1,
+refrx under 0.1, flow 15.1; the doubled-wire runs of range, supply, duty and model 7 to 20 each; the
+benches' ngspice time summed over their corners about 610 minutes (loop 195, supply 124, duty 113,
+model 84, range 49, divider 22, sfreg 13, bbpd 8, obuf 3). With eight bench corners at once, CI's
+length is about that sum over eight slots. The loop bench's counted cost by run, at tt: the settling
+run (behavioural DCO and dividers, 344 reference cycles at 2.4 ps) about 1.2 million, the two twins
+0.43 million each, ends, start, two hold runs, probe and pushing the rest.
 
 CI's wall time on a clean clone is in `docs/runs/`; `ci_time` in `signoff/pending` holds it against
 the 30-minute aim. signoff runs the faults after every row, so the layout fault's flow run (16

@@ -27,10 +27,10 @@ first loop, R18 to R25 from the review of the logic and model landing; the plan 
 | R19 | the regulator settles on the start copy; its gate leaks | next issue | open |
 | R20 | per-device mismatch at the range ends | next issue | open |
 | R21 | supply ripple from 100 kHz to 10 MHz | next issue | open: `supply_tracking` in `signoff/pending` |
-| R22 | transistor runs at gains the part never ships | the gain scale r is the register SCALE (0x10, Q2.6, 64 = x 1): read, write (clamped to 16 .. 255), loaded by the search's measure, kept by a jump; the loop bench writes round(64 x 1.58691 MHz / LSB) from its hold run's LSB before the jump, and the model's step run writes the same; logic bench case 11 writes, reads back and checks the clamp, the gains at r = 32, 64 and 128 in 1/256 LSB, r kept through a jump and loaded by a search | run: loop bench at tt, ss and ff (`signoff sim`, 2026-12-24) at r = 66, 30 and 142 |
-| R23 | CI past its limit | `model/spice.py` ends every deck with `rusage all` and sums the transient iterations (a run whose count can't be read fails; `tests/test_spice_iterations.py`); every bench prints `iterations`, rows `BENCH_iterations` bound them (architecture section 6); range, supply, duty, sfreg, bbpd, divider, obuf and refrx now run from the regulator's operating point and fold their copies into few decks; the loop bench no longer repeats the model's characterisation | run: each bench by `signoff sim` at tt, ss and ff (range 218k to 240k, supply 336k to 340k, sfreg 91k, bbpd 70k, divider 66k, obuf 60k to 65k, refrx 24k to 26k, duty 120k to 126k: met); model bench cut to 347k to 379k at every corner and doubled wire (`signoff sim`, 2026-12-24: met); loop 2.56 to 2.74 million: `loop_iterations` (three attempts) in `signoff/pending`; CI's wall time in `docs/runs/` (104.3 minutes, then 62.0 after the model, supply and duty cuts, both on 2026-12-24: `ci_time`) |
+| R22 | transistor runs at gains the part never ships | the gain scale r is the register SCALE (0x10, Q2.6, 64 = x 1): read, write (clamped to 16 .. 255), loaded by the search's measure, kept by a jump; the loop bench writes round(64 x 1.58691 MHz / LSB) from its hold run's LSB before the jump, and the model's step run writes the same; logic bench case 11 writes, reads back and checks the clamp, the gains at r = 32, 64 and 128 in 1/256 LSB, r kept through a jump and loaded by a search | run: loop bench at tt, ss and ff in the third clean-clone CI run of 2026-12-24 at SCALE 64, 30 and 138: locked at every corner (`docs/runs/ci-2026-12-24-c.md`) |
+| R23 | CI past its limit | `model/spice.py` ends every deck with `rusage all` and sums the transient iterations (a run whose count can't be read fails; `tests/test_spice_iterations.py`); every bench prints `iterations`, rows `BENCH_iterations` bound them (architecture section 6); range, supply, duty, sfreg, bbpd, divider, obuf and refrx now run from the regulator's operating point and fold their copies into few decks; the loop bench no longer repeats the model's characterisation | run: each bench by `signoff sim` at tt, ss and ff (range 218k to 240k, supply 336k to 340k, sfreg 91k, bbpd 70k, divider 66k, obuf 60k to 65k, refrx 24k to 26k, duty 120k to 126k: met); model bench cut to 347k to 379k at every corner and doubled wire (`signoff sim`, 2026-12-24: met); loop 2.56 to 2.74 million: `loop_iterations` (three attempts) in `signoff/pending`; CI's wall time in `docs/runs/` (104.3 minutes, then 62.0 after the model, supply and duty cuts, then 62.2 with run start on the reduced deck and two hold runs a corner, all on 2026-12-24: `ci_time`) |
 | R24 | the logic at a large DCO gain | both gears scaled by r at 1/256 LSB, so the final gear's Kp is Kp_lo x 1.58691 MHz (0.595 MHz) at every LSB inside r's clamp, 0.36 MHz at the least; the fast count read wherever the slow count bounds ckdiv at or below 2.4 GHz; the gain and the band step measured by two 64-cycle trials in the band nearer the target (the band step no longer the constant 99); logic bench cases 9 (LSB 3.4 MHz, N = 18, three seeds) and 10 (band step 15 % long and short) | run: logic bench (2026-12-24): 5 of 384 checks fail, each a lock later than 4 us, among them case 9 (two seeds) and case 10 long at N = 18: open, `logic_bench` in `signoff/pending` with three attempts |
-| R25 | the slow corner's preset extrapolated on the model's slope | `benches/loop.py`: the hold run's code planned from run start's own LSB over 16 codes on the loop's deck, each preset read between codes measured in the loop's own deck (at most 4 codes out), a second hold run when the windows disagree; the lock window is run lock's last 16 cycles (17 to 32), after the start's transient; an unlocked window prints its figures and 0 | run: loop bench at ss (2026-12-24): hold runs at fine 98 then 89, preset {89, 206}, window 9 of 16 up, 6.90 ps pp against 3 x 5.15, locked; tt and ff locked (8 and 7 of 16); the model's step against the transistors' 5.6 / 13.7 / 4.4 % at tt / ss / ff with its step placed on its limit cycle where the transistors' came (`docs/attempts/model-agreement-1.md`) |
+| R25 | the slow corner's preset extrapolated on the model's slope | `benches/loop.py`: the hold run's code planned from run start's own LSB over 16 codes on the loop's deck, each preset interpolated between the two codes measured in the loop's own deck, never extrapolated (another hold run otherwise), a second hold run when the windows disagree; the lock window is run lock's last 16 cycles (17 to 32), after the start's transient; an unlocked window prints its figures and 0 | run: loop bench in the third clean-clone CI run of 2026-12-24: two hold runs at every corner, presets {73, 42}, {89, 206} and {21, 167}, windows 6, 6 and 9 of 16 up, locked at tt, ss and ff; the model's step against the transistors' 11.5 / 6.5 / 8.2 % (`docs/runs/ci-2026-12-24-c.md`) |
 
 ## Faults, doubled wire loads and crossings
 
