@@ -72,16 +72,16 @@ load and its margin, is in `docs/margins.md` (generated from the same run).
 | random_jitter | integrated random jitter, 10 kHz to 100 MHz, rms (tt only) | max 4.0 ps | 0.91 ps | not bound (1.14) | not bound (0.99) | model bench: the model's noisy run from a cold start (white FM of the ring from its ISFs, reference, detector and obuf lines from `.noise` at the corner, limit cycle and quantisation) RSS the ring's flicker FM, the regulator's noise and obuf's out branch; estimate through the model |
 | supply_jitter | supply-induced jitter, pp, 10 mV peak 100 MHz on vdd | max 6.0 ps | 0.782 ps | 0.939 ps | 1.039 ps | supply bench; schematic |
 | supply_prediction | \|predicted - simulated\| / simulated | max 25 % | 5.4 % | 2.1 % | 3.0 % | supply bench; ISF prediction (estimate) against the schematic figure of the same run |
-| reference_spur | reference spur, final gear, locked window only (R12): run step's cycles 21 to 36 | max -32 dBc | -62.7 dBc | -78.3 dBc (read again by hand) | -66.3 dBc | loop bench; schematic, logic co-simulated |
+| reference_spur | reference spur, final gear, locked window only (R12): run lock's cycles 17 to 32 | max -32 dBc | -67.1 dBc | -75.2 dBc | -72.3 dBc | loop bench in the third clean-clone CI run of 2026-12-24, SCALE 64 / 30 / 138; schematic, logic co-simulated |
 | lock_time | lock after reset release, band search included | max 4.0 us | 3.702 us | 3.446 us | 3.702 us | model bench (`signoff sim`, 2026-12-24, R24's gain trials included); model, cold start around the real logic |
-| lock_typical | closed loop on transistors reaches and holds lock (1), tt only | min 1 | 1: preset {73, 42} settled; settle 3.59 ps pp against 3 x 2.35, flag agrees; ten 16 counts a cycle; step 7 of 16 up, 2.79 ps pp | not bound | not bound | loop bench; schematic, logic co-simulated |
-| lock_every_corner | closed loop on transistors locks (1) | min 1 | 1 | 1 (read again by hand): preset {89, 206}; settle 7.87 ps pp against 3 x 5.13; step 7 of 16 up, 6.91 ps pp | 1: preset {21, 166} in band 22; settle 2.47 ps pp against 3 x 1.08; step 7 of 16 up, 2.75 ps pp | loop bench; schematic, logic co-simulated |
+| lock_typical | closed loop on transistors reaches and holds lock (1), tt only | min 1 | 1: preset {73, 42} after 2 hold runs, SCALE 64; settle locked, flag agrees; ten 16 counts a cycle; window 6 of 16 up, 3.62 ps pp | not bound | not bound | loop bench (same run); schematic, logic co-simulated |
+| lock_every_corner | closed loop on transistors locks (1) | min 1 | 1 | 1: preset {89, 206}, SCALE 30; window 6 of 16 up, 4.42 ps pp against 3 x 2.41 | 1: preset {21, 167} in band 22, SCALE 138; window 9 of 16 up, 4.22 ps pp against 3 x 2.38 | loop bench (same run); schematic, logic co-simulated |
 | duty_low | output duty, least over the mismatch run (16 seeds, 15 mV) | min 46 % | 48.71 % | 48.00 % | 49.15 % | duty bench; schematic |
 | duty_high | output duty, greatest over the mismatch run | max 54 % | 52.49 % | 53.11 % | 52.26 % | duty bench; schematic |
 | duty_samples | mismatch samples in the duty run | min 16 | 16 | 16 | 16 | same |
 | duty_sigma | sigma of the threshold offsets the duty run draws | min 15 mV | 15 | 15 | 15 | same (as set in the bench) |
-| power | power in lock at 4.0 GHz from vdd, all blocks as transistors (tt only) | max 20 mW | 3.15 mW | not bound (2.00, by hand) | not bound (5.33) | loop bench, run step's judged window; schematic, logic co-simulated |
-| model_agreement | model against transistors on the 20 ps step, mean absolute difference of 4-cycle block means | max 20 % | 9.4 % | 14.5 % (by hand) | 1.1 % | loop bench: the model fitted at the corner, its law moved onto the hold run's measured frequency and LSB, from the same preset; model against schematic |
+| power | power in lock at 4.0 GHz from vdd, all blocks as transistors (tt only) | max 20 mW | 3.15 mW | not bound (2.00) | not bound (5.33) | loop bench (same run), run lock's judged window; schematic, logic co-simulated |
+| model_agreement | model against transistors on the 20 ps step, mean absolute difference of 4-cycle block means | max 20 % | 11.5 % | 6.5 % | 8.2 % | loop bench (same run): the model fitted at the corner, its law moved onto the hold run's measured frequency and LSB, from the same preset and SCALE; model against schematic |
 | logic_bench, logic_checks, logic_reset | failed checks, checks, unknown bits after reset | max 0, min 20, max 0 | 5 (*missed*, late locks listed in `signoff/pending`), 384, 0 | - | - | logic bench and the Icarus reset test; model and RTL |
 | flow_setup, flow_hold | worst setup and hold slack of the routed logic, slow and fast corners, 5 % derate | min 0 ns | 0.0381 / 0.0171 ns | - | - | flow bench; routed layout |
 | flow_routing | detailed-routing violations | max 0 | 0 | - | - | same |
