@@ -234,8 +234,10 @@ def gain_scale(lsb):
 
 
 def scaled_gain(k, scale):
-    """A gain (fine LSBs) as the logic applies it at scale r: k x r / 64, to 1/256 LSB."""
-    return round(k * 256 * scale / 64) / 256
+    """A gain (fine LSBs) as the logic applies it at scale r (rtl/pll_gain.sv): k x r / 64 in 1/256 LSB,
+    rounded half up, at least 1/256 unless k is 0."""
+    units = int(np.floor(k * 256 * scale / 64 + 0.5))
+    return (max(units, 1) if k > 0 else 0) / 256
 
 MAX_TRACK_CYCLES = HI_LEN + LO_CYCLES
 UP_BAND = 12 / 64            # the lock detector's window: up counted 32 +/- 12 of 64, scaled

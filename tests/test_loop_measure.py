@@ -605,6 +605,10 @@ def test_scaled_gains_and_limit_cycle_follow_the_scale():
     assert loop.scaled_gain(0.375, 64) == 0.375
     assert loop.scaled_gain(0.375, 32) == pytest.approx(0.1875)
     assert loop.scaled_gain(3 / 256, 128) == pytest.approx(6 / 256)
+    assert loop.scaled_gain(3 / 256, 30) == pytest.approx(1 / 256)         # 1.41 rounds down
+    assert loop.scaled_gain(1 / 256, 32) == pytest.approx(1 / 256)         # 0.5 rounds half up
+    assert loop.scaled_gain(1 / 256, 16) == pytest.approx(1 / 256)         # 0.25: at least 1
+    assert loop.scaled_gain(0.0, 128) == 0.0
     assert loop.limit_cycle_pp(1.58e6, 32) == pytest.approx(loop.limit_cycle_pp(1.58e6, 64) / 2)
     # the drift allowed before the jump follows Ki at the written scale
     cycles = loop.PRESET_WIN / loop.T
