@@ -34,7 +34,7 @@ list with reasons is `signoff/pending`. Runs were made with `signoff sim signoff
 | range_low: lowest band, fine 0 (<= 3.0 GHz) | 1.401 | 0.643 | 2.888 | range bench, `signoff sim signoff/pll.toml range --corner C`, 2026-12-24 (the bench that starts at the regulator's operating point); schematic |
 | range_high: highest band, fine 127 (>= 4.5 GHz) | 8.457 | 4.553 | 13.795 | as above; schematic (doubled wire at ss: 4.516) |
 | band_overlap (>= 10 %) | 21.71 | 20.24 | 22.33 | as above; schematic |
-| random_jitter, 10 kHz to 100 MHz (<= 4 ps rms, tt) | 0.91 | (1.49) | (0.95) | model bench, `signoff sim signoff/pll.toml model --corner C`, 2026-12-24 (the bench with its runs cut); **estimate** through the model |
+| random_jitter, 10 kHz to 100 MHz (<= 4 ps rms, tt) | 0.91 | (1.21) | (0.82) | model bench, `signoff sim signoff/pll.toml model --corner C`, 2026-12-24, after R24's gain scaling; **estimate** through the model |
 | supply_jitter, 10 mV at 100 MHz (<= 6 ps pp) | 0.785 | 0.951 | 1.047 | supply bench, `signoff sim ... supply --corner C`, 2026-12-24 (the bench with its runs cut), read against the no-ripple twin edge by edge; schematic |
 | supply_prediction (<= 25 %) | 3.7 | 4.5 | 4.3 | same runs; ISF prediction (estimate) against the transistor bench |
 | reference_spur, run lock's cycles 17 to 32, locked window only (<= -32 dBc) | -67.1 | -75.2 | -72.3 | loop bench in the third clean-clone CI run of 2026-12-24 (`docs/runs/ci-2026-12-24-c.md`), the final gear at the SCALE the part would run there (64, 30, 138); schematic |
