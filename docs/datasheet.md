@@ -69,7 +69,7 @@ load and its margin, is in `docs/margins.md` (generated from the same run).
 | range_low | lowest frequency, band 0 fine 0 | max 3.0 GHz | 1.4161 GHz | 0.6524 GHz | 2.9041 GHz | range bench; schematic |
 | range_high | highest frequency, band 63 fine 127 | min 4.5 GHz | 8.538 GHz | 4.614 GHz | 13.86 GHz | range bench; schematic |
 | band_overlap | least overlap of adjacent bands, share of a fine range | min 10 % | 22.30 % | 22.15 % | 20.86 % | range bench; schematic |
-| random_jitter | integrated random jitter, 10 kHz to 100 MHz, rms (tt only) | max 4.0 ps | 0.91 ps | not bound (1.14) | not bound (0.99) | model bench: the model's noisy run from a cold start (white FM of the ring from its ISFs, reference, detector and obuf lines from `.noise` at the corner, limit cycle and quantisation) RSS the ring's flicker FM, the regulator's noise and obuf's out branch; estimate through the model |
+| random_jitter | integrated random jitter, 10 kHz to 100 MHz, rms (tt only) | max 4.0 ps | 0.91 ps | not bound (1.21) | not bound (0.82) | model bench (2026-12-24, after R24's gain scaling): the model's noisy run from a cold start (white FM of the ring from its ISFs, reference, detector and obuf lines from `.noise` at the corner, limit cycle and quantisation) RSS the ring's flicker FM, the regulator's noise and obuf's out branch; estimate through the model |
 | supply_jitter | supply-induced jitter, pp, 10 mV peak 100 MHz on vdd | max 6.0 ps | 0.782 ps | 0.939 ps | 1.039 ps | supply bench; schematic |
 | supply_prediction | \|predicted - simulated\| / simulated | max 25 % | 5.4 % | 2.1 % | 3.0 % | supply bench; ISF prediction (estimate) against the schematic figure of the same run |
 | reference_spur | reference spur, final gear, locked window only (R12): run lock's cycles 17 to 32 | max -32 dBc | -67.1 dBc | -75.2 dBc | -72.3 dBc | loop bench in the third clean-clone CI run of 2026-12-24, SCALE 64 / 30 / 138; schematic, logic co-simulated |
