@@ -16,9 +16,10 @@ the clean tree too (5 late locks after R24's gain trials). signoff asked for
 Fixed after the run: the pending row `pll:faults:logic_lockdet_no_slip`, with the patched bench's
 own count read from this run (8 failed checks against 5 on the clean tree). A full CI run with that
 row was not made: it takes about an hour. In the same clone, `signoff run signoff/pll.toml --only
-faults -j 8` was started with the new pending file; it runs the clean spec again before the faults,
-and it overwrote this run's bench folders under `build/signoff/pll` before their per-corner figures
-were read. What is recorded below was read from the run's own output (`.ci/run`'s log) and, for the
+faults -j 8` was started with the new pending file under a 25-minute time-out; it runs the clean spec
+again before the faults, was stopped by that time-out before the faults stage (no verdict), and it
+overwrote this run's bench folders under `build/signoff/pll` before their per-corner figures were
+read. What is recorded below was read from the run's own output (`.ci/run`'s log) and, for the
 loop bench, from its folders before they were overwritten.
 
 The loop bench (schematic, the split of R10; SCALE written at the r the part would run there):
