@@ -15,8 +15,8 @@
 //             window that does not, + 133 for each band step (pll_acq); divider running; ERROR at the
 //             outward rail of an end band. Its fine code loads the integral.
 //   TRACK_HI  HI_LEN cycles (128, 0.51 us) in the high gear, its gains and the final gear's scaled
-//             by SCALE, which the measure of the gain trials has just replaced (pll_gain). Entered from FREQ, the divider is held
-//             in reset for the first cycle and released (div_rstb = 0 for one reference cycle), so fb
+//             by SCALE, which the measure of the gain trials has just replaced (pll_gain). Entered
+//             from FREQ, the divider is held in reset for the first cycle and released (div_rstb = 0 for one reference cycle), so fb
 //             starts aligned with ref; the filter holds for 2 cycles (until the detector sees the
 //             first aligned fb edge), then runs.
 //   TRACK_LO  the final gear; lock after two good 64-cycle windows: 128 cycles (0.51 us) at the least,
