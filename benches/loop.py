@@ -23,18 +23,21 @@ bench's (R17); this bench measures only what its preset and the model's step run
   start   transistors, controls held: from the operating point with the regulator on and the ring
           kicked, the planned code less or plus 16 held for 100 ns while vreg settles, then the planned
           code for 20 ns, at 2.5 ps; the two plan the hold run's code (the local LSB over 16 codes).
-  hold    transistors: from the previous run's state, a code held for 40 ns, then the code above it for
-          30 ns, at the loop's step (1.25 ps); each code's last two 10 ns windows give its frequency
+  hold    transistors, on run start's reduced deck: from the previous run's state, a code held for 40 ns,
+          then the code above it for 32 ns, at the loop's step (1.25 ps); each code's last two 10 ns windows give its frequency
           (R13: settled when they agree within Ki_lo x LSB a cycle) and the two give the local LSB;
           another hold run follows only when N x fref lies more than 4 codes outside them or the
           windows disagree (at most three). The integral's fraction is set from the last one.
+  warm    the whole deck from the last hold run's state, its upper code held for two reference cycles,
+          so that refrx, the detector and the dividers run; every later transistor run starts from its
+          end state.
   pushing the ring alone at the code (model/isf.py's static deck): R14's pushing; beside the probe.
   probe   transistors: the preset writes and the jump, to fb's first rising edge after the divider's
           release. Its time, against the reference edge it meets, is the phase error at the start of
           tracking; the split's transistor runs cancel it by delaying the reference in the first
           cycle after the jump (a smooth shift at the sine's trough, far from its zero crossings), so
           they start in lock. The settling run's divider model is fitted to it.
-  split path (default): settle, lock and step side by side, each from the preset state:
+  split path (default): settle beside the twins lock and step, each from the preset state:
   settle  (a) the settling run: DCO, regulator, output buffer and dividers behavioural
           (model/split_blocks.sp), fitted at the corner from runs hold, pushing and probe; refrx, bbpd,
           the control buffers as transistors; the logic co-simulated. From the preset codes and the
@@ -44,6 +47,8 @@ bench's (R17); this bench measures only what its preset and the model's step run
           in each fb cycle and, over the window, the sign of the correction (R10's ten cycles).
   step    (c) run lock's twin, with a 20 ps reference phase step after cycle 14: the response is the
           twins' difference over the 16 cycles after it (written to step.csv with both runs' errors).
+          The twins are one ngspice run (twins) forked 2 ns before the step (model/fork_run.py), so
+          they share every time point before it, the logic's state included.
   whole path (--whole): one transistor run from the preset codes: the high gear for HI_LEN cycles, the
           final gear for LO_CYCLES, then the 20 ps step and STEP_AFTER cycles. Timed (loop_wall_s).
   model   the real-number model (model/rnm.py around the logic) from the same preset, its twins alike
@@ -143,6 +148,7 @@ T_NEXT = 32e-9               # then one code up: after a code step the ring's fr
                              # compares (loop bench at tt, 2026-12-23)
 HOLD_RUNS = 3                # at most this many hold runs move the measured code onto the preset's, or
                              # hold it until its two windows agree (R13)
+T_WARM = 8e-9                # run warm: two reference cycles of the whole deck after the hold runs
 HOLD_REACH = (0.0, 1.0)      # a preset x is taken from codes c and c + 1 measured when c <= x < c + 1:
                              # interpolated between them, never extrapolated (R25). At tt x read 73.143
                              # from codes 74 and 75 and 73.165 from 73 and 74 (loop bench, 2026-12-24)
@@ -400,14 +406,17 @@ def shift_halves(shifts):
     return out
 
 
-def ref_source(shifts=()):
+def ref_source(shifts=(), switched=()):
     """The reference: a 250 MHz sine of 0.6 V peak from 0 at time 0, so that its first falling zero
     crossing (refrx's output rises there: three inversions) comes at T_FIRST. Each shift (centre,
     delay) delays its phase by `delay` seconds from `centre` on, in the two halves of shift_halves,
     each through a tanh of SHIFT_TAU, so the source stays smooth; centres lie at the sine's trough, a
     quarter period after a rising ref edge, and the second half at the next crest, a quarter period
-    before the next rising ref edge."""
+    before the next rising ref edge. The `switched` shifts are scaled by the node kstep's voltage (0 or
+    1, set by the twins' fork)."""
     delay = "".join(f" + {d:.6g}*(0.5+0.5*tanh((time-{tc:.12g})/{SHIFT_TAU:g}))" for tc, d in shift_halves(shifts))
+    delay += "".join(f" + v(kstep)*{d:.6g}*(0.5+0.5*tanh((time-{tc:.12g})/{SHIFT_TAU:g}))"
+                     for tc, d in shift_halves(switched))
     return f"Brin rin 0 v = 0.6*sin(6.283185307179586*{FREF:g}*(time - (0{delay})))"
 
 
@@ -696,8 +705,9 @@ def hold_run(folder, files, vdd, state, first, code, name="hold"):
     if not 0 <= fine <= 126:
         raise BenchError(f"{name}: fine code {fine} leaves no code above it")
     t_end = T_HOLD + T_NEXT
-    deck = head(name, files) + top(f"{vdd}", ref_source()) + held_controls([code, (band, fine + 1)], [0.0, T_HOLD],
-                                                                         vdd, first=first)
+    files = list(files) + [start_top(folder)]
+    deck = head(name, files) + top(f"{vdd}", ref_source(), "pll_top_start") + held_controls(
+        [code, (band, fine + 1)], [0.0, T_HOLD], vdd, first=first)
     deck += f".include {state}\n" + tail(name, t_end, TMAX_START, ["v(loc)", "v(vreg)", "v(vdd)"])
     spice.run(deck, folder, name, stop_time=t_end, timeout=3000)
     d = load(folder, name)
@@ -709,6 +719,20 @@ def hold_run(folder, files, vdd, state, first, code, name="hold"):
     upper = end_windows(d, t_end, f"{name}, code {(band, fine + 1)}")
     vref = float(np.mean(d["v(vreg)"][window(d, T_HOLD - PRESET_WIN, T_HOLD)]))
     return new, vreg, lower, upper, (d["time"], d["v(vreg)"]), vref
+
+
+def warm_run(folder, files, vdd, state, code):
+    """The whole deck from the last hold run's state (reduced deck), the code held for T_WARM, so that
+    refrx, the detector and the dividers run before the probe, the settle run and the twins start from
+    its end state. Returns the state and its vreg trace (time, v)."""
+    deck = head("warm", files) + top(f"{vdd}", ref_source()) + held_controls([code], [0.0], vdd, first=code)
+    deck += f".include {state}\n" + tail("warm", T_WARM, TMAX_START, ["v(loc)", "v(vreg)", "v(vdd)"])
+    spice.run(deck, folder, "warm", stop_time=T_WARM, timeout=3000)
+    new = Path(folder) / "warm_state.ic"
+    if not new.is_file():
+        raise BenchError("warm: ngspice wrote no state file")
+    d = load(folder, "warm")
+    return new, (d["time"], d["v(vreg)"])
 
 
 def next_hold(fine, f_c, f_c1, f_target, reach=HOLD_REACH):
@@ -938,6 +962,27 @@ def loop_run(folder, files, vdd, lib, name, writes, shifts, tstop, vectors, stat
     return load(folder, name), wall
 
 
+def twin_runs(folder, files, vdd, lib, writes, align, step, tstop, vectors, state):
+    """Runs lock and step as one ngspice run forked before the step (model/fork_run.py): the same deck
+    from the same state, with the reference shifts `align`, and `step` switched on in branch step
+    alone. The twins share every time point up to the fork, the logic's state included. Returns
+    {"lock": (data, wall), "step": (data, wall)}."""
+    lines = [f"Vrs s_rstb 0 {pwl([(0, 0), (0.1e-9, 0), (0.1e-9 + EDGE, vdd)])}",
+             register_writes(writes, T_FIRST, vdd), cosim_block(lib, vdd, "ckdiv"), handover(writes, vdd),
+             "Vkstep kstep 0 dc 0", f".include {state}"]
+    deck = head("twins", files) + top(f"{vdd}", ref_source(align, switched=step)) + "\n".join(lines) + "\n"
+    deck += f".save {' '.join(vectors)}\n.tran {TMAX_LOOP:.4g} {tstop:.12g} 0 {TMAX_LOOP:.4g}\n.end\n"
+    # fork where the step's first half is still below 1e-17 of itself
+    t_fork = min(tc for tc, _ in shift_halves(step)) - 20 * SHIFT_TAU
+    t0 = time.time()
+    spice.run_forked(deck, folder, "twins", t_fork, vectors,
+                     {"lock": "alter vkstep dc = 0", "step": "alter vkstep dc = 1"}, stop_time=tstop,
+                     timeout=4 * 3600)
+    wall = time.time() - t0
+    print(f"# run twins: {wall:.0f} s of ngspice, {tstop * 1e9:.1f} ns, forked at {t_fork * 1e9:.2f} ns", flush=True)
+    return {"lock": (load(folder, "lock"), wall), "step": (load(folder, "step"), wall)}
+
+
 def edges(d, key, vdd, min_count=3):
     """Rising edges of a vdd-level node at vdd/2."""
     return measure.crossings(d["time"], d[key], vdd / 2, "rise", min_count=min_count)
@@ -1083,19 +1128,18 @@ def split_path(folder, files, vdd, lib, state, vreg, band, fine, lsb, scale, law
     # the twins stop at the last compare's ref edge (refrx's delay and the step after it) plus the T/2 at
     # which up and the code are read; run step's step after cycle STEP_PRE enters at compare STEP_PRE + 2
     t_twin = T_JUMP + (TWIN_CYCLES + 2) * T
-    shifts = align + [(T_JUMP + (STEP_PRE + 1) * T + T / 4, STEP_PS * 1e-12)]
+    step = [(T_JUMP + (STEP_PRE + 1) * T + T / 4, STEP_PS * 1e-12)]
     writes = preset_writes(band, fine, False, scale, frac, extra_writes)
     sst = split_state(folder, state)
     vec = ["v(ref)", "v(fb)", "v(loc)", "v(vdd)"] + CONTROL_NETS
-    with ThreadPoolExecutor(max_workers=3) as three:
-        f_settle = three.submit(loop_run, folder, beh_files, vdd, lib, "settle",
-                                preset_writes(band, fine, True, scale, frac, extra_writes), [], t_end,
-                                ["v(ref)", "v(fb)", "v(vdd)", "v(o_lock)"] + CONTROL_NETS, state=sst,
-                                top_name="pll_top_split", params=params, tmax=TMAX_SETTLE)
-        f_lock = three.submit(loop_run, folder, files, vdd, lib, "lock", writes, align, t_twin,
-                              vec + ["v(out)", "i(Vdd)"], state=state)
-        f_step = three.submit(loop_run, folder, files, vdd, lib, "step", writes, shifts, t_twin, vec, state=state)
-        runs = {"settle": f_settle.result(), "lock": f_lock.result(), "step": f_step.result()}
+    with ThreadPoolExecutor(max_workers=2) as two:
+        f_settle = two.submit(loop_run, folder, beh_files, vdd, lib, "settle",
+                              preset_writes(band, fine, True, scale, frac, extra_writes), [], t_end,
+                              ["v(ref)", "v(fb)", "v(vdd)", "v(o_lock)"] + CONTROL_NETS, state=sst,
+                              top_name="pll_top_split", params=params, tmax=TMAX_SETTLE)
+        f_twins = two.submit(twin_runs, folder, files, vdd, lib, writes, align, step, t_twin,
+                             vec + ["v(out)", "i(Vdd)"], state)
+        runs = {"settle": f_settle.result(), **f_twins.result()}
     return judge_split(folder, runs, vdd, fine, frac, lsb, scale, params, t_end, fig), runs["lock"][0]
 
 
@@ -1503,6 +1547,14 @@ def main(argv=None):
         else:
             fine = nxt
     f_meas = f_b
+
+    # Bring up refrx, the detector and the dividers on the whole deck
+    t0 = time.time()
+    state, trace = warm_run(folder, files, vdd, state, (band, fine + 1))
+    traces.append(trace)
+    print(f"# run warm: {time.time() - t0:.0f} s, band {band} fine {fine + 1} held {T_WARM * 1e9:g} ns on the whole deck",
+          flush=True)
+
     # R13: the integral's fraction, so that the dithered code gives N x fref (written before FINE)
     fine_w, frac = preset_fraction(fine, f_meas, lsb, f_out)
     print(f"# preset: code {fine} at {f_meas / 1e9:.6f} GHz, LSB {lsb / 1e6:.3f} MHz (measured, codes {fine} and {fine + 1}): "

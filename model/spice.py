@@ -17,6 +17,7 @@ total; a run whose count can't be read fails. A bench prints the total as `itera
 import os
 import re
 import subprocess
+import sys
 import threading
 import tomllib
 from pathlib import Path
@@ -217,6 +218,49 @@ def run(deck_text, folder, name, stop_time=None, timeout=3600):
     except SpiceError as exc:
         raise SpiceError(f"{name}: {exc}; see {log}") from exc
     return text
+
+
+def run_forked(deck_text, folder, name, t_fork, vectors, branches, stop_time, timeout=3600):
+    """Run FOLDER/NAME.sp (a deck with no .control block) to t_fork, then fork it into branches
+    {branch: command} that each resume to the deck's end (model/fork_run.py), so that they share
+    every time point before the fork. Each branch's log and data are BRANCH.log and BRANCH.dat.
+
+    Raises SpiceError as run() does, for any branch. The iterations counted are the shared part's
+    once and each branch's own after the fork."""
+    folder = Path(folder)
+    if _ENDC.search(deck_text):
+        raise SpiceError(f"{name}: a forked deck takes no .control block")
+    (folder / f"{name}.sp").write_text(deck_text)
+    env = dict(os.environ) | _userinit(folder)
+    args = [sys.executable, str(ROOT / "model/fork_run.py"), f"{name}.sp", f"{t_fork:.12g}", ",".join(vectors)]
+    args += [f"{b}={c}" for b, c in branches.items()]
+    try:
+        proc = subprocess.run(args, cwd=folder, env=env, capture_output=True, text=True, timeout=timeout)
+    except subprocess.TimeoutExpired as exc:
+        raise SpiceError(f"{name}: the forked run ran past {timeout} s") from exc
+    (folder / f"{name}.log").write_text(proc.stdout + proc.stderr)
+    logs = {}
+    for part in ["fork"] + list(branches):
+        path = folder / f"{part}.log"
+        if not path.is_file():
+            raise SpiceError(f"{name}: no log {path} (exit {proc.returncode}: {proc.stderr.strip()[-300:]})")
+        logs[part] = path.read_text()
+    bad = [m.group(0) for text in logs.values() for m in _ERROR.finditer(text)]
+    if proc.returncode != 0 or bad:
+        raise SpiceError(f"{name}: forked run failed (exit {proc.returncode}): {bad[:3]}; see {folder}")
+    for b in branches:
+        reached = last_time(logs[b])
+        if reached is None or reached < stop_time * (1 - 1e-6):
+            raise SpiceError(f"{name}: branch {b} stopped at {reached} s of {stop_time} s")
+    try:
+        shared = transient_iterations(logs["fork"])
+        own = [transient_iterations(logs[b]) - shared for b in branches]
+    except SpiceError as exc:
+        raise SpiceError(f"{name}: {exc}") from exc
+    if min(own) < 0:
+        raise SpiceError(f"{name}: a branch counted fewer iterations than the shared part")
+    count(shared + sum(own))
+    return logs
 
 
 def last_time(log_text):

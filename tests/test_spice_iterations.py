@@ -71,3 +71,42 @@ def test_a_real_run_is_counted(tmp_path, monkeypatch):
     n, runs = spice.iterations()
     assert runs == 1 and 500 < n < 5000       # about two iterations a point over about 560 points
     assert "rusage all" in (tmp_path / "rc.sp").read_text()
+
+
+def _rc_fork(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "_COUNT", {"iterations": 0, "runs": 0})
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path))
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
+    return ("rc fork\nVk k 0 dc 0\nB1 a 0 v = sin(6.283e9*time) + v(k)*0.5*(0.5+0.5*tanh((time-3e-9)/1e-10))\n"
+            "R1 a b 1k\nC1 b 0 1p\n.tran 1p 6n 0 1p\n.end\n")
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not on PATH (CI installs it)")
+def test_forked_twins_share_the_prefix_and_count_it_once(tmp_path, monkeypatch):
+    deck = _rc_fork(tmp_path, monkeypatch)
+    spice.run_forked(deck, tmp_path, "rcf", 2.5e-9, ["v(a)", "v(b)"],
+                     {"plain": "alter vk dc = 0", "stepped": "alter vk dc = 1"}, stop_time=6e-9)
+    a = spice.read_wrdata(tmp_path / "plain.dat")
+    b = spice.read_wrdata(tmp_path / "stepped.dat")
+    before_a, before_b = a["time"] < 2.5e-9, b["time"] < 2.5e-9
+    assert (a["v(a)"][before_a] == b["v(a)"][before_b]).all()
+    # the step is 0.5 V on the source from 3 ns on
+    late_a, late_b = a["time"] > 5e-9, b["time"] > 5e-9
+    assert abs((b["v(a)"][late_b].mean() - a["v(a)"][late_a].mean()) - 0.5) < 0.01
+    n, runs = spice.iterations()
+    shared = spice.transient_iterations((tmp_path / "fork.log").read_text())
+    own = [spice.transient_iterations((tmp_path / f"{x}.log").read_text()) - shared for x in ("plain", "stepped")]
+    assert runs == 1 and shared > 0 and min(own) > 0 and n == shared + sum(own)
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not on PATH (CI installs it)")
+def test_a_forked_branch_that_fails_fails_the_run(tmp_path, monkeypatch):
+    deck = _rc_fork(tmp_path, monkeypatch)
+    with pytest.raises(spice.SpiceError):
+        spice.run_forked(deck, tmp_path, "rcf", 2.5e-9, ["v(a)"], {"bad": "alter nosuch dc = 1"}, stop_time=6e-9)
+
+
+def test_a_forked_deck_takes_no_control_block(tmp_path):
+    with pytest.raises(spice.SpiceError):
+        spice.run_forked("t\nR1 a 0 1\n.control\ntran 1n 2n\n.endc\n.end\n", tmp_path, "x", 1e-9, ["v(a)"],
+                         {"a": "alter r1 1"}, stop_time=2e-9)
