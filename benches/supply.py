@@ -40,6 +40,11 @@ two at once):
 The ripple's amplitude rises over T_ON on a raised-cosine envelope, so the regulator's slow
 filters see no step; edges are read over whole ripple periods from T_MEAS on.
 
+At a wire load other than the corner table's (signoff's doubled-wire run, whose one row reads
+sj_pp_ps) the ramp and ripple runs hold the twin and r10 alone, and isf and statics are not run:
+that run prints sj_pp_ps, sj_floor_ps and the ripple run's readings, without the 20 mV and
+control-rail figures or the prediction.
+
 Measurements (model/measure.py; R8): `out` rising edges at half of vdd's mean in the window. The
 supply-induced TIE is each rippled copy's edge against the twin's same edge (both from one state,
 on one time grid), less a line fitted over the edge index, peak to peak (sj_pp_ps, sj_pp_20mv_ps,
@@ -72,31 +77,28 @@ from model import budget, isf, measure, spice  # noqa: E402
 
 F_RIP = 100e6                # ripple frequency
 A10, A20 = 10e-3, 20e-3      # ripple amplitudes (peak)
-# The ripple runs read N_PER whole ripple periods from T_MEAS: 4 periods are 160 ring cycles at
-# 4 GHz, 40 edges a period, so the sine's peaks are sampled within 9 degrees, and the TIE's fitted
-# line (over whole periods) takes under a quarter of the sine's amplitude from its ends. The window
-# starts where the envelope's T_ON ends, at the ripple's phase of before (two whole periods). The
-# 10 ns more that it once left after T_ON (about one decap time constant at ss) changed nothing:
-# the ripple run of the ss corner at doubled wire (T_ON 20 ns) read from 20 ns in place of 30 ns
-# gave sj_pp_ps 0.9868 against 0.9856 and sj_pp_20mv_ps 1.962 against 1.977 (under 1 %), since
-# vreg's ripple is -58 dB under vdd's and what the envelope stirs in the regulator is under 1 uV
-# (r20's vreg less the twin's, means over a ripple period: -1.26 uV from 20 to 30 ns, -0.98 uV
-# from 60 to 70 ns); a window from 15 or 10 ns (inside the rise) read 1.7 and 3.6 % low.
-T_ON = 20e-9                 # ripple envelope rise
-T_MEAS = 20e-9               # measurement window starts (ripple runs, from the settled state)
-N_PER = 4                    # whole ripple periods measured
+# The ripple runs read N_PER whole ripple periods from T_MEAS: 2 periods are 80 ring cycles at
+# 4 GHz, 40 edges a period, so the sine's peaks are sampled within 9 degrees. Read over 4 periods
+# (the bench before), sj_pp_ps and sj_pp_20mv_ps moved by under 0.6 % and pred_err_pct by about
+# 0.3 points, less than it moves between windows of one run (3.5 to 4.7 % at tt). The window starts
+# where the envelope's T_ON ends, at the ripple's phase of before (a whole period). The envelope
+# needs no more than T_ON: obuf's self-bias (3.9 ns at ss) is the slowest thing the ripple moves at
+# once, and what the envelope stirs in the regulator is under 1 uV (r20's vreg less the twin's,
+# means over a ripple period): about 25 kHz of the ring, 0.1 fs of TIE over the window.
+T_ON = 10e-9                 # ripple envelope rise
+T_MEAS = 10e-9               # measurement window starts (ripple runs, from the settled state)
+N_PER = 2                    # whole ripple periods measured
 T_STOP = T_MEAS + N_PER / F_RIP + 0.2e-9
-# Nothing is read before T_MEAS: the ramp run takes the four systems from the settled state to
-# T_FINE at the settle run's step (TMAX_SETTLE, 50 steps a cycle, a quarter of the time points),
-# and the ripple run goes on from its last state at the jitter step. T_MEAS - T_FINE (5 ns) lets
-# what the change of step moves settle before the window: the ring's frequency moves at once (0.03 %
-# between 4.7 and 1.18 ps at ss), obuf's self-bias follows within 1.3 of its time constants (3.9 ns
-# at ss); what moves alike in every copy (vreg's small resettling) cancels against the twin. The
-# twin's own TIE shows it: sj_floor_ps 0.39 ps at ss doubled wire, against 0.29 for the same window
-# in a run wholly at the jitter step (0.21 from 30 ns), while the figures read against the twin
-# moved by 1.1 and -2.0 % at ss and ss doubled wire (sj_pp_ps 0.951 / 0.966 against 0.940 /
-# 0.986). A ramp at the jitter step would make the ripple run a third longer.
-T_FINE = 15e-9
+# Nothing is read before T_MEAS: the ramp run takes the systems from the settled state to T_FINE
+# at the settle run's step (TMAX_SETTLE, 50 steps a cycle, a quarter of the time points), and the
+# ripple run goes on from its last state at the jitter step. T_MEAS - T_FINE (5 ns) lets what the
+# change of step moves settle before the window: the ring's frequency moves at once (0.03 % between
+# 4.7 and 1.18 ps at ss), obuf's self-bias follows within 1.3 of its time constants (3.9 ns at ss);
+# what moves alike in every copy (vreg's small resettling) cancels against the twin. With the
+# window at 20 ns, a ramp to 15 ns moved the figures read against the twin by 1.1 and -2.0 % at ss
+# and ss doubled wire against a run wholly at the jitter step (sj_pp_ps 0.951 / 0.966 against
+# 0.940 / 0.986). A ramp at the jitter step would make the ripple run a fifth longer.
+T_FINE = 5e-9
 END_KEEP = 0.05e-9           # the ramp stores only its last 50 ps: its end state, nothing else is read
 # The control rail's static copies (d f / d v of the control buffers' rail) run in their own short
 # deck at the settle run's step (50 steps a cycle, all that a frequency needs; the two read at one
@@ -148,6 +150,7 @@ T_ON_OBUF = 10e-9
 HARMONICS = 5
 DCTL = 20e-3                 # control rail step of the static copies
 WORKERS = 2
+SYSTEM_NAMES = {"tw": "twin", "r10": "10 mV", "r20": "20 mV", "ct": "control rail alone"}
 
 
 class BenchError(RuntimeError):
@@ -586,8 +589,12 @@ def main():
     folder = spice.run_folder(f"supply/{corner}")
     ctx = {"hdr": spice.header(folder), "cells": spice.netlist(folder, ["sfreg", "dco", "obuf"]),
            "kit": spice.kit_cells(folder, [isf.KIT_BUF])}
-    vdd = spice.corner_values()["vdd"]
+    cv = spice.corner_values()
+    vdd = cv["vdd"]
     t0, t1 = T_MEAS, T_MEAS + N_PER / F_RIP
+    # a run at another wire load than the corner table's (the doubled-wire run) has one row, on
+    # sj_pp_ps: it runs the twin and r10 alone, with no sensitivity runs and no prediction
+    jitter_only = cv["cwire"] != spice.corners()[corner]["params"]["cwire"]
 
     def run(name, text, tstop):
         spice.run(text, folder, name, stop_time=tstop, timeout=3000)
@@ -672,6 +679,8 @@ def main():
     # statics: DCOs sh and sl on an ideal vreg at the settled vreg, each with its 13 control
     # buffers at vdd +/- DCTL (T_STATIC). The isf run is half the circuit without them.
     systems = {"tw": (0, 0), "r10": (A10, A10), "r20": (A20, A20), "ct": (0, A10)}
+    if jitter_only:
+        systems = {tag: systems[tag] for tag in ("tw", "r10")}
 
     def system_deck(name, title, tstep, tstop, t_from, ic, save, end_state=False):
         body, vecs = [], []
@@ -685,24 +694,17 @@ def main():
     ics = {}
     for tag in systems:
         ics |= clone_state(state, "s", tag, ("reg", "ctl", "dco"), vreg=vreg)
-    ramp_deck = system_deck("ramp", "ripple runs to the jitter step: twin, 10 mV, 20 mV, control rail alone",
+    names = ", ".join(SYSTEM_NAMES[tag] for tag in systems)
+    ramp_deck = system_deck("ramp", f"ripple runs to the jitter step: {names}",
                             TMAX_SETTLE, T_FINE, 0.0, write_state(folder / "ramp_start.ic", ics), False,
                             end_state=True)
-    ics = {}
-    for tag in ("sh", "sl"):
-        ics |= clone_state(state, "s", tag, ("ctl", "dco"))
-    body = (["Vdd vdd 0 {vdd}", f"Vrsc vrsc 0 {vreg:.9g}", f"Vch vch 0 {{vdd+{DCTL:g}}}", f"Vcl vcl 0 {{vdd-{DCTL:g}}}"]
-            + copy_lines("sh", "vrsc", "vch", "vdd", band, fine) + copy_lines("sl", "vrsc", "vcl", "vdd", band, fine))
-    sdeck = deck(ctx, "control rail +/- DCTL", body, TMAX_SETTLE, T_STATIC, ["v(sh_p0)", "v(sl_p0)"], "statics",
-                 ic=write_state(folder / "statics_start.ic", ics))
-
     def ripple_runs():
         run("ramp", ramp_deck, T_FINE)
         ramp_state = read_end_state(folder / "ramp_end.dat")
         ics = {}
         for tag in systems:                     # each system's own nodes (sources' nodes are not set)
             ics |= clone_state(ramp_state, tag, tag, ("reg", "ctl", "dco"))
-        rdeck = system_deck("ripple", "ripple runs: twin, 10 mV, 20 mV, control rail alone", tmax,
+        rdeck = system_deck("ripple", f"ripple runs: {names}", tmax,
                             T_STOP - T_FINE, T_FINE, write_state(folder / "ripple_start.ic", ics), False)
         dd = run("ripple", rdeck, T_STOP - T_FINE)
         return dd | {"time": dd["time"] + T_FINE}           # the ripple's own time, from the ramp's start
@@ -712,22 +714,32 @@ def main():
         ds = run("statics", sdeck, T_STATIC)
         return di, [isf.settled_frequency(ds["time"], ds[f"v({tag}_p0)"], vreg / 2) for tag in ("sh", "sl")]
 
-    times = isf.kick_plan(N_PULSES, 1 / f_settle, T_FIRST, SPACING)
-    pts = isf.pulse_train(times, W_PULSE, 1e-12, V_PULSE, vreg)
-    i_stop = max(float(times[-1]) + T_TAIL, T_ON_OBUF + 2 / F_RIP + 1e-9)
-    body = ["Vdd vdd 0 {vdd}", f"Bvdr vdr 0 V = {ripple_expr(A10, T_ON_OBUF)}",
-            f"Vregt vregt 0 {vreg:.9g}", f"Vregk vregk 0 {isf.pwl(pts)}"]
-    body += copy_lines("it", "vregt", "vdd", "vdd", band, fine, ripple_obuf="vdr")
-    body += copy_lines("ik", "vregk", "vdd", "vdd", band, fine, ripple_obuf="vdr")
-    ics = {}
-    for tag in ("it", "ik"):
-        ics |= clone_state(state, "s", tag, ("ctl", "dco"), ripple_obuf=True)
-    ivecs = ["v(it_p0)", "v(ik_p0)", "v(it_out0)", "v(it_outr)", "v(vdr)"]
-    ideck = deck(ctx, "ISF of vreg, obuf's delay sensitivity", body, tmax, i_stop,
-                 ivecs, "isf", ic=write_state(folder / "isf_start.ic", ics))
+    if not jitter_only:
+        ics = {}
+        for tag in ("sh", "sl"):
+            ics |= clone_state(state, "s", tag, ("ctl", "dco"))
+        body = (["Vdd vdd 0 {vdd}", f"Vrsc vrsc 0 {vreg:.9g}", f"Vch vch 0 {{vdd+{DCTL:g}}}", f"Vcl vcl 0 {{vdd-{DCTL:g}}}"]
+                + copy_lines("sh", "vrsc", "vch", "vdd", band, fine) + copy_lines("sl", "vrsc", "vcl", "vdd", band, fine))
+        sdeck = deck(ctx, "control rail +/- DCTL", body, TMAX_SETTLE, T_STATIC, ["v(sh_p0)", "v(sl_p0)"], "statics",
+                     ic=write_state(folder / "statics_start.ic", ics))
+        times = isf.kick_plan(N_PULSES, 1 / f_settle, T_FIRST, SPACING)
+        pts = isf.pulse_train(times, W_PULSE, 1e-12, V_PULSE, vreg)
+        i_stop = max(float(times[-1]) + T_TAIL, T_ON_OBUF + 2 / F_RIP + 1e-9)
+        body = ["Vdd vdd 0 {vdd}", f"Bvdr vdr 0 V = {ripple_expr(A10, T_ON_OBUF)}",
+                f"Vregt vregt 0 {vreg:.9g}", f"Vregk vregk 0 {isf.pwl(pts)}"]
+        body += copy_lines("it", "vregt", "vdd", "vdd", band, fine, ripple_obuf="vdr")
+        body += copy_lines("ik", "vregk", "vdd", "vdd", band, fine, ripple_obuf="vdr")
+        ics = {}
+        for tag in ("it", "ik"):
+            ics |= clone_state(state, "s", tag, ("ctl", "dco"), ripple_obuf=True)
+        ivecs = ["v(it_p0)", "v(ik_p0)", "v(it_out0)", "v(it_outr)", "v(vdr)"]
+        ideck = deck(ctx, "ISF of vreg, obuf's delay sensitivity", body, tmax, i_stop,
+                     ivecs, "isf", ic=write_state(folder / "isf_start.ic", ics))
     runs = {}
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        futs = {"ripple": pool.submit(ripple_runs), "isf": pool.submit(sensitivity_runs)}
+        futs = {"ripple": pool.submit(ripple_runs)}
+        if not jitter_only:
+            futs["isf"] = pool.submit(sensitivity_runs)
         errors = []
         for k, fu in futs.items():
             try:
@@ -736,7 +748,6 @@ def main():
                 errors.append(f"{k}: {exc}")
         if errors:
             raise BenchError("; ".join(errors))
-    runs["isf"], (fh, fl) = runs["isf"]
     sys_runs = {tag: system_view(runs["ripple"], tag) for tag in systems}
 
     # 4. simulated figures: out's edges in the window against the twin's, edge by edge
@@ -748,10 +759,6 @@ def main():
                          f"{tmax * 1e12:.3g} ps a cycle")
     etw = out_edges(sys_runs["tw"], t0 - 0.5e-9, t1 + 0.5e-9)
     sj10 = measure.peak_to_peak(twin_tie(e10, etw, 1 / f0))
-    sj20 = measure.peak_to_peak(twin_tie(out_edges(sys_runs["r20"], t0, t1), etw, 1 / f0))
-    sjc = measure.peak_to_peak(twin_tie(out_edges(sys_runs["ct"], t0, t1), etw, 1 / f0))
-    w0 = 2 * math.pi * f0
-    wm = 2 * math.pi * F_RIP
     # the twin's state over the window: its vreg's drift (a line through its cycle means)
     tw = window(sys_runs["tw"], t0 - 1e-9, t1 + 1e-9)
     etw_p0 = measure.crossings(tw["time"], tw["v(p0)"], measure.half_supply(tw["v(vreg)"], tw["time"]),
@@ -774,76 +781,100 @@ def main():
     ok = j >= 0
     a_os, p_os = measure.sine_fit(e10[ok], e10[ok] - p10[j[ok]], F_RIP, trend=True)
 
-    # 5. sensitivities from the isf run
-    d = runs["isf"]
-    thr = vreg / 2
-    e_t = measure.crossings(d["time"], d["v(it_p0)"], thr, "rise", min_count=20)
-    e_k = measure.crossings(d["time"], d["v(ik_p0)"], thr, "rise", min_count=20)
-    e_t, e_k = e_t[e_t > T_FIRST - isf.T_LEAD], e_k[e_k > T_FIRST - isf.T_LEAD]
-    t_ref = float(e_t[0])
-    theta, gv = measure.isf_from_supply_pulses(e_k, e_t, times, V_PULSE * W_PULSE, t_ref)
-    coefs = isf.fourier(theta, gv, HARMONICS)
-    f_isf = measure.frequency(e_t)
-    # obuf: delay of the rippled obuf minus the clean one, both on the twin's p0, over whole
-    # ripple periods once the envelope is up
-    wa = T_ON_OBUF + 0.5e-9
-    wb = wa + math.floor((d["time"][-1] - T_ON_OBUF - 1e-9) * F_RIP) / F_RIP
-    dw = window(d, wa - 0.5e-9, wb + 0.5e-9)
-    thr_o = measure.half_supply(np.full_like(dw["time"], vdd))
-    oc = measure.crossings(dw["time"], dw["v(it_out0)"], thr_o, "rise", min_count=20)
-    thr_r = measure.half_supply(dw["v(vdr)"], dw["time"])
-    orr = measure.crossings(dw["time"], dw["v(it_outr)"], thr_r, "rise", min_count=20)
-    n = min(oc.size, orr.size)
-    oc, orr = oc[:n], orr[:n]
-    if np.abs(orr - oc).max() > 0.25 / f_isf:
-        raise BenchError("isf: the two obufs' edges do not pair up")
-    keep = (oc >= wa) & (oc <= wb)
-    a_d, p_d = measure.sine_fit(oc[keep], (orr - oc)[keep], F_RIP, trend=True)
-    a_s, p_s = measure.sine_fit(dw["time"], dw["v(vdr)"], F_RIP)
-    s_obuf = a_d / a_s * np.exp(1j * (p_d - p_s))           # s/V, complex, at 100 MHz
-    td_obuf = float(np.mean(oc[keep] - e_t[np.searchsorted(e_t, oc[keep]) - 1]))
-    if f_isf * tmax * STEPS_JITTER > 1 + 1e-9:
-        raise BenchError(f"isf: the ring runs at {f_isf / 1e9:.4f} GHz: fewer than {STEPS_JITTER} steps "
-                         f"of {tmax * 1e12:.3g} ps a cycle")
-    k_ctl = (fh - fl) / (2 * DCTL)                           # Hz/V, from the statics run
-
-    # 6. prediction at out's rising edges of r10
+    # r10's ripple on vdd and vreg over the window
     r = window(sys_runs["r10"], t0 - 1e-9, t1 + 1e-9)
     a_vreg, p_vreg = measure.sine_fit(r["time"], r["v(vreg)"], F_RIP, trend=True)
     a_vdd, p_vdd = measure.sine_fit(r["time"], r["v(vdd)"], F_RIP)
-    # ring: phi(t) = int Gamma_v(w0 (tau - t_p0)) v_ripple(tau) dtau, on a fine grid; p0's phase is
-    # 0 at its rising edges, which lead out's by obuf's delay
-    tg = np.arange(t0 - 2e-9, t1 + 1e-9, 1 / (f0 * 128))
-    v_r = a_vreg * np.cos(wm * tg + p_vreg)
-    phi = np.concatenate([[0.0], np.cumsum(0.5 * (isf.isf_eval(coefs, w0 * (tg[1:] - (e10[0] - td_obuf)))
-                                                     * v_r[1:] + isf.isf_eval(coefs, w0 * (tg[:-1] - (e10[0] - td_obuf))) * v_r[:-1])
-                                                    * np.diff(tg))])
-    tie_ring = -np.interp(e10 - td_obuf, tg, phi) / w0
-    a_ring, p_ring = measure.sine_fit(e10, tie_ring, F_RIP, trend=True)
-    a_ring_p0, p_ring_p0 = measure.sine_fit(e10 - td_obuf, tie_ring, F_RIP, trend=True)
-    a_obuf, p_obuf = abs(s_obuf) * a_vdd, p_vdd + float(np.angle(s_obuf))
-    a_ctrl = abs(k_ctl) / f0 * a_vdd / wm
-    p_ctrl = p_vdd + math.pi / 2 + (math.pi if k_ctl < 0 else 0.0)
-    pred, shares = measure.phasor_sum([(a_ring, p_ring), (a_obuf, p_obuf), (a_ctrl, p_ctrl)])
-    err = 100 * abs(pred - sj10) / sj10
+    figs = {"sj_pp_ps": sj10 * 1e12, "sj_floor_ps": floor * 1e12}
 
-    gv_dc = coefs[0][0] / 2                                  # mean of Gamma_v: d omega / d vreg
-    figs = {
-        "sj_pp_ps": sj10 * 1e12,
-        "sj_floor_ps": floor * 1e12,
-        "sj_pp_20mv_ps": sj20 * 1e12,
-        "sj_pred_ps": pred * 1e12,
-        "pred_err_pct": err,
-        "sj_ring_ps": 2 * a_ring * 1e12,
-        "sj_obuf_ps": 2 * a_obuf * 1e12,
-        "sj_ctrl_ps": 2 * a_ctrl * 1e12,
-        "sj_ctrl_sim_ps": sjc * 1e12,
-        "share_ring": shares[0], "share_obuf": shares[1], "share_ctrl": shares[2],
+    # 5. the 20 mV and control-rail copies, the sensitivities and the prediction (not at doubled wire)
+    def prediction():
+        sj20 = measure.peak_to_peak(twin_tie(out_edges(sys_runs["r20"], t0, t1), etw, 1 / f0))
+        sjc = measure.peak_to_peak(twin_tie(out_edges(sys_runs["ct"], t0, t1), etw, 1 / f0))
+        w0 = 2 * math.pi * f0
+        wm = 2 * math.pi * F_RIP
+
+        # sensitivities from the isf run
+        d, (fh, fl) = runs["isf"]
+        thr = vreg / 2
+        e_t = measure.crossings(d["time"], d["v(it_p0)"], thr, "rise", min_count=20)
+        e_k = measure.crossings(d["time"], d["v(ik_p0)"], thr, "rise", min_count=20)
+        e_t, e_k = e_t[e_t > T_FIRST - isf.T_LEAD], e_k[e_k > T_FIRST - isf.T_LEAD]
+        t_ref = float(e_t[0])
+        theta, gv = measure.isf_from_supply_pulses(e_k, e_t, times, V_PULSE * W_PULSE, t_ref)
+        coefs = isf.fourier(theta, gv, HARMONICS)
+        f_isf = measure.frequency(e_t)
+        # obuf: delay of the rippled obuf minus the clean one, both on the twin's p0, over whole
+        # ripple periods once the envelope is up
+        wa = T_ON_OBUF + 0.5e-9
+        wb = wa + math.floor((d["time"][-1] - T_ON_OBUF - 1e-9) * F_RIP) / F_RIP
+        dw = window(d, wa - 0.5e-9, wb + 0.5e-9)
+        thr_o = measure.half_supply(np.full_like(dw["time"], vdd))
+        oc = measure.crossings(dw["time"], dw["v(it_out0)"], thr_o, "rise", min_count=20)
+        thr_r = measure.half_supply(dw["v(vdr)"], dw["time"])
+        orr = measure.crossings(dw["time"], dw["v(it_outr)"], thr_r, "rise", min_count=20)
+        n = min(oc.size, orr.size)
+        oc, orr = oc[:n], orr[:n]
+        if np.abs(orr - oc).max() > 0.25 / f_isf:
+            raise BenchError("isf: the two obufs' edges do not pair up")
+        keep = (oc >= wa) & (oc <= wb)
+        a_d, p_d = measure.sine_fit(oc[keep], (orr - oc)[keep], F_RIP, trend=True)
+        a_s, p_s = measure.sine_fit(dw["time"], dw["v(vdr)"], F_RIP)
+        s_obuf = a_d / a_s * np.exp(1j * (p_d - p_s))           # s/V, complex, at 100 MHz
+        td_obuf = float(np.mean(oc[keep] - e_t[np.searchsorted(e_t, oc[keep]) - 1]))
+        if f_isf * tmax * STEPS_JITTER > 1 + 1e-9:
+            raise BenchError(f"isf: the ring runs at {f_isf / 1e9:.4f} GHz: fewer than {STEPS_JITTER} steps "
+                             f"of {tmax * 1e12:.3g} ps a cycle")
+        k_ctl = (fh - fl) / (2 * DCTL)                           # Hz/V, from the statics run
+
+        # prediction at out's rising edges of r10
+        # ring: phi(t) = int Gamma_v(w0 (tau - t_p0)) v_ripple(tau) dtau, on a fine grid; p0's phase is
+        # 0 at its rising edges, which lead out's by obuf's delay
+        tg = np.arange(t0 - 2e-9, t1 + 1e-9, 1 / (f0 * 128))
+        v_r = a_vreg * np.cos(wm * tg + p_vreg)
+        phi = np.concatenate([[0.0], np.cumsum(0.5 * (isf.isf_eval(coefs, w0 * (tg[1:] - (e10[0] - td_obuf)))
+                                                         * v_r[1:] + isf.isf_eval(coefs, w0 * (tg[:-1] - (e10[0] - td_obuf))) * v_r[:-1])
+                                                        * np.diff(tg))])
+        tie_ring = -np.interp(e10 - td_obuf, tg, phi) / w0
+        a_ring, p_ring = measure.sine_fit(e10, tie_ring, F_RIP, trend=True)
+        a_ring_p0, p_ring_p0 = measure.sine_fit(e10 - td_obuf, tie_ring, F_RIP, trend=True)
+        a_obuf, p_obuf = abs(s_obuf) * a_vdd, p_vdd + float(np.angle(s_obuf))
+        a_ctrl = abs(k_ctl) / f0 * a_vdd / wm
+        p_ctrl = p_vdd + math.pi / 2 + (math.pi if k_ctl < 0 else 0.0)
+        pred, shares = measure.phasor_sum([(a_ring, p_ring), (a_obuf, p_obuf), (a_ctrl, p_ctrl)])
+        err = 100 * abs(pred - sj10) / sj10
+
+        gv_dc = coefs[0][0] / 2                              # mean of Gamma_v: d omega / d vreg
+        return {
+            "sj_pp_20mv_ps": sj20 * 1e12,
+            "sj_pred_ps": pred * 1e12,
+            "pred_err_pct": err,
+            "sj_ring_ps": 2 * a_ring * 1e12,
+            "sj_obuf_ps": 2 * a_obuf * 1e12,
+            "sj_ctrl_ps": 2 * a_ctrl * 1e12,
+            "sj_ctrl_sim_ps": sjc * 1e12,
+            "share_ring": shares[0], "share_obuf": shares[1], "share_ctrl": shares[2],
+            "ring_pred_pp_ps": 2 * a_ring_p0 * 1e12,
+            "ring_phase_err_deg": math.degrees(math.remainder(p_ring_p0 - p_rs, 2 * math.pi)),
+            "obuf_phase_err_deg": math.degrees(math.remainder(p_obuf - p_os, 2 * math.pi)),
+            "gamma_v_dc_mhz_per_mv": gv_dc / (2 * math.pi) / 1e9,
+            "gamma_v_c1_over_c0": coefs[1][0] / coefs[0][0],
+            "gamma_v_c3_over_c0": coefs[3][0] / coefs[0][0],
+            "vreg_rejection_needed_db_estimate": budget.regulator_rejection(gv_dc, f0)["rejection_db"],
+            "isf_pulses": len(theta),
+            "isf_freq_ghz": f_isf / 1e9,
+            "obuf_dtd_dvdd_ps_per_mv": abs(s_obuf) * 1e9,
+            "obuf_dtd_dvdd_phase_deg": math.degrees(float(np.angle(s_obuf))),
+            "obuf_delay_ps": td_obuf * 1e12,
+            "ctrl_dfdv_khz_per_mv": k_ctl / 1e6,
+        }
+
+    if not jitter_only:
+        figs |= prediction()
+    figs |= {
         "sj_pp_raw_ps": sj_raw * 1e12,
-        "ring_sim_pp_ps": 2 * a_rs * 1e12, "ring_pred_pp_ps": 2 * a_ring_p0 * 1e12,
-        "ring_phase_err_deg": math.degrees(math.remainder(p_ring_p0 - p_rs, 2 * math.pi)),
+        "ring_sim_pp_ps": 2 * a_rs * 1e12,
         "obuf_sim_pp_ps": 2 * a_os * 1e12,
-        "obuf_phase_err_deg": math.degrees(math.remainder(p_obuf - p_os, 2 * math.pi)),
         "freq_ghz": f0 / 1e9,
         "tmax_ps": tmax * 1e12,
         "probe_fmin_ghz": min(f_probe) / 1e9, "probe_fmax_ghz": max(f_probe) / 1e9,
@@ -857,16 +888,6 @@ def main():
         "vreg_ripple_db": 20 * math.log10(a_vreg / a_vdd),
         "vdd_ripple_mv": a_vdd * 1e3,
         "ring_current_ma": i_push[1] * 1e3,
-        "gamma_v_dc_mhz_per_mv": gv_dc / (2 * math.pi) / 1e9,
-        "gamma_v_c1_over_c0": coefs[1][0] / coefs[0][0],
-        "gamma_v_c3_over_c0": coefs[3][0] / coefs[0][0],
-        "vreg_rejection_needed_db_estimate": budget.regulator_rejection(gv_dc, f0)["rejection_db"],
-        "isf_pulses": len(theta),
-        "isf_freq_ghz": f_isf / 1e9,
-        "obuf_dtd_dvdd_ps_per_mv": abs(s_obuf) * 1e9,
-        "obuf_dtd_dvdd_phase_deg": math.degrees(float(np.angle(s_obuf))),
-        "obuf_delay_ps": td_obuf * 1e12,
-        "ctrl_dfdv_khz_per_mv": k_ctl / 1e6,
         "wall_s": time.time() - t_start,
     }
     for k, v in figs.items():

@@ -247,6 +247,21 @@ def test_twin_tie_keeps_the_sine_and_drops_the_twins_bend():
     assert np.ptp(supply.twin_tie(r, longer, 1 / F_RING)) == pytest.approx(pp, rel=1e-9)
 
 
+def test_twin_tie_over_the_benchs_two_periods():
+    # N_PER periods (81 edges at 4 GHz): a TIE even about the window's middle leaves no line to fit,
+    # so its peak to peak is exactly 2 a whatever the twin's own bend
+    assert supply.N_PER == 2
+    k = np.arange(81)
+    tw = 10e-9 + k / F_RING + 0.2e-12 * ((k - 40) / 40) ** 2
+    a = 0.4e-12
+    r = tw + a * np.cos(2 * math.pi * 100e6 * (k - 40) / F_RING)
+    tie = supply.twin_tie(r, tw, 1 / F_RING)
+    assert np.ptp(tie) == pytest.approx(2 * a, rel=1e-3)             # a or 4 a would fail
+    assert tie[40] == pytest.approx(a * (1 - 1 / 81), rel=1e-3)      # the middle edge late: + a
+    with pytest.raises(ValueError):
+        supply.twin_tie(r[:7], tw[:7], 1 / F_RING)
+
+
 def test_twin_tie_refuses():
     tw, r = twin_and_rippled()
     with pytest.raises(ValueError):
@@ -277,10 +292,14 @@ def test_ripple_expr_goes_on_from_an_offset():
         a = eval_ripple(supply.ripple_expr(0.01, t_from=t_from), t)
         b = eval_ripple(supply.ripple_expr(0.01), t + t_from)
         assert a == pytest.approx(b, abs=1e-12)
-    # known answers: 2.5 ns is a quarter ripple period; the envelope is 1/2 at T_ON / 2 and 1 after
-    assert eval_ripple(supply.ripple_expr(0.01), 22.5e-9) == pytest.approx(0.71, abs=1e-9)
-    assert eval_ripple(supply.ripple_expr(0.01), 12.5e-9) == pytest.approx(0.7 + 0.01 * 0.5 * (1 - math.cos(math.pi * 12.5 / 20)), abs=1e-9)
-    assert eval_ripple(supply.ripple_expr(0.01, t_from=10e-9), 12.5e-9) == pytest.approx(0.71, abs=1e-9)
+    # known answers: 2.5 ns is a quarter ripple period; the envelope rises over t_on, then is 1
+    assert eval_ripple(supply.ripple_expr(0.01, t_on=20e-9), 22.5e-9) == pytest.approx(0.71, abs=1e-9)
+    assert eval_ripple(supply.ripple_expr(0.01, t_on=20e-9), 12.5e-9) == pytest.approx(0.7 + 0.01 * 0.5 * (1 - math.cos(math.pi * 12.5 / 20)), abs=1e-9)
+    assert eval_ripple(supply.ripple_expr(0.01, t_on=20e-9, t_from=10e-9), 12.5e-9) == pytest.approx(0.71, abs=1e-9)
+    # the bench's own envelope (T_ON 10 ns): 0.146 of the way up at 2.5 ns, whole from 10 ns
+    assert eval_ripple(supply.ripple_expr(0.01), 2.5e-9) == pytest.approx(0.7 + 0.01 * 0.5 * (1 - math.cos(math.pi / 4)), abs=1e-9)
+    assert eval_ripple(supply.ripple_expr(0.01), 12.5e-9) == pytest.approx(0.71, abs=1e-9)
+    assert eval_ripple(supply.ripple_expr(-0.01), 12.5e-9) == pytest.approx(0.69, abs=1e-9)
     assert supply.ripple_expr(0) == "{vdd}"
 
 
