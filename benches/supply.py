@@ -12,7 +12,8 @@ iterations summed over its runs. Runs (ngspice, one thread each, in this bench's
 two at once):
   probe     DCO copies on ideal vreg sources: four bands at the regulator's design tap (the code
             near 4 GHz) and one band at the tap and 5 % either side (the ring's current and
-            frequency against vreg).
+            frequency against vreg), in two decks side by side: probe_slow (the two slow bands,
+            long, at a coarser step) and probe (the rest, short, at the fine step).
   regdc     sfreg alone at DC (no transient) with a current load swept through the ring's current:
             where its curve meets the ring's current is the settled vreg, from which the settle
             run starts (.ic) and at which the probe's frequencies are read for the code.
@@ -78,13 +79,14 @@ from model import budget, isf, measure, spice  # noqa: E402
 F_RIP = 100e6                # ripple frequency
 A10, A20 = 10e-3, 20e-3      # ripple amplitudes (peak)
 # The ripple runs read N_PER whole ripple periods from T_MEAS: 2 periods are 80 ring cycles at
-# 4 GHz, 40 edges a period, so the sine's peaks are sampled within 9 degrees. Read over 4 periods
-# (the bench before), sj_pp_ps and sj_pp_20mv_ps moved by under 0.6 % and pred_err_pct by about
-# 0.3 points, less than it moves between windows of one run (3.5 to 4.7 % at tt). The window starts
-# where the envelope's T_ON ends, at the ripple's phase of before (a whole period). The envelope
-# needs no more than T_ON: obuf's self-bias (3.9 ns at ss) is the slowest thing the ripple moves at
-# once, and what the envelope stirs in the regulator is under 1 uV (r20's vreg less the twin's,
-# means over a ripple period): about 25 kHz of the ring, 0.1 fs of TIE over the window.
+# 4 GHz, 40 edges a period, so the sine's peaks are sampled within 9 degrees. 20 ns windows of a
+# run read over four periods (20 to 60 ns, tt and tt doubled wire) gave sj_pp_ps and sj_pp_20mv_ps
+# within 1 % of the four periods' figures. The window starts where the envelope's T_ON ends, at the
+# ripple's phase of before (a whole period). The envelope needs no more than T_ON: obuf's self-bias
+# (3.9 ns at ss) is the slowest thing the ripple moves at once, and what the envelope stirs in the
+# regulator is a few uV (r20's vreg less the twin's, 10 ns means: -4.7 to -7.1 uV from 10 to 20 ns,
+# -2.8 to -5.1 uV from 20 to 30 ns, ss, tt and ff), under 0.2 MHz of the ring, under 1 fs of phase
+# over the window before its fitted line.
 T_ON = 10e-9                 # ripple envelope rise
 T_MEAS = 10e-9               # measurement window starts (ripple runs, from the settled state)
 N_PER = 2                    # whole ripple periods measured
@@ -136,6 +138,17 @@ F_TARGET = 4.0e9
 PROBE_BANDS = (32, 44, 54, 63)
 PUSH_BAND, PUSH_DV = 54, 0.05
 PROBE_STOP, PROBE_TMAX = 14e-9, 2e-12   # the slowest probe (band 32 at ss, about 1.4 GHz) starts late
+# The probe is two decks side by side, so that no copy pays for another's extreme. The slow bands
+# (PROBE_SLOW: 1.34 and 1.88 GHz at ss) run PROBE_STOP (16 edges take 12 ns at 1.34 GHz) at
+# PROBE_SLOW_TMAX, 50 steps a cycle at 6.7 GHz (band 44 runs at 6.03 GHz at ff). The others (7.6
+# to 12.3 GHz at ff; the push band's lower copy 2.31 GHz at ss, 21 edges in 9 ns) run
+# PROBE_FAST_STOP at PROBE_TMAX. Their second half then starts at 4.5 ns in place of 7 ns, where
+# the ring reads up to 0.03 % faster (the switches' far plates still settling; probe runs at ss
+# and ff). That moved the code by one or two fine LSBs at tt doubled wire and at ff, and sj_pp_ps
+# by under 0.6 %.
+PROBE_SLOW = (32, 44)
+PROBE_SLOW_TMAX = 3e-12
+PROBE_FAST_STOP = 9e-9
 VREG_TAP = 0.643             # the regulator's tap over vdd (spice/sfreg.sp)
 FINE_PER_BAND = 98.3
 F_WINDOW = (3.8e9, 4.2e9)    # the code must put the DCO near 4 GHz
@@ -458,24 +471,36 @@ def regulated_vreg(v_push, i_push, i_dc, v_dc):
     return 0.5 * (a + b)
 
 
-def probe_deck(ctx, vreg):
-    """DCO copies q0..q3 at PROBE_BANDS, fine 64, each with its 13 control buffers on vdd and its
-    obufs, on an ideal vreg (PUSH_BAND's own source), and PUSH_BAND also on vreg x (1 -/+ PUSH_DV)
-    (copies qm, qp): their currents are read. From the operating point, with the start kick; the
-    end state is saved (the settle run's DCO starts from the copy nearest its band)."""
+def probe_decks(ctx, vreg):
+    """The probe's decks {name: (text, stop time)} and the three push vregs. DCO copies q0..q3 at
+    PROBE_BANDS, fine 64, each with its 13 control buffers on vdd and its obufs, on an ideal vreg
+    (PUSH_BAND's own source), and PUSH_BAND also on vreg x (1 -/+ PUSH_DV) (copies qm, qp): their
+    currents are read. `probe_slow` holds the PROBE_SLOW bands, `probe` the others and the push
+    copies. From the operating point, with the start kick; each deck's end state is saved (the
+    settle run's DCO starts from the copy nearest its band)."""
+    if PUSH_BAND in PROBE_SLOW:
+        raise BenchError("the push band must be in the fast probe deck")
     v3 = (vreg * (1 - PUSH_DV), vreg, vreg * (1 + PUSH_DV))
-    lines = ["Vdd vdd 0 {vdd}", f"Vreg vreg 0 {vreg:.9g}"]
-    lines += [f"Vrq{s} vrq{s} 0 {v:.9g}" for s, v in zip("mcp", v3)]
     copies = [(f"q{j}", b, "vrqc" if b == PUSH_BAND else "vreg") for j, b in enumerate(PROBE_BANDS)]
     copies += [("qm", PUSH_BAND, "vrqm"), ("qp", PUSH_BAND, "vrqp")]
-    vecs = []
-    for tag, b, vr in copies:
-        lines += copy_lines(tag, vr, "vdd", "vdd", b, 64)
-        lines.append(f"I{tag}_start 0 {tag}_p0 {isf.START_KICK}")
-        vecs.append(f"v({tag}_p0)")
-    vecs += [f"i(Vrq{s})" for s in "mcp"]
-    return deck(ctx, "probe for the code near 4 GHz", lines, PROBE_TMAX, PROBE_STOP, vecs, "probe",
-                save_state=True), v3
+    out = {}
+    for name, slow, tmax, tstop in (("probe_slow", True, PROBE_SLOW_TMAX, PROBE_STOP),
+                                    ("probe", False, PROBE_TMAX, PROBE_FAST_STOP)):
+        lines = ["Vdd vdd 0 {vdd}", f"Vreg vreg 0 {vreg:.9g}"]
+        if not slow:
+            lines += [f"Vrq{s} vrq{s} 0 {v:.9g}" for s, v in zip("mcp", v3)]
+        vecs = []
+        for tag, b, vr in copies:
+            if (b in PROBE_SLOW and vr == "vreg") != slow:
+                continue
+            lines += copy_lines(tag, vr, "vdd", "vdd", b, 64)
+            lines.append(f"I{tag}_start 0 {tag}_p0 {isf.START_KICK}")
+            vecs.append(f"v({tag}_p0)")
+        if not slow:
+            vecs += [f"i(Vrq{s})" for s in "mcp"]
+        out[name] = (deck(ctx, f"probe for the code near 4 GHz ({'slow' if slow else 'fast'} bands)", lines,
+                          tmax, tstop, vecs, name, save_state=True), tstop)
+    return out, v3
 
 
 def regdc_deck(ctx, i_lo, i_hi, n=41):
@@ -602,10 +627,22 @@ def main():
 
     # 0. the ring at the regulator's design tap and 5 % either side
     v_tap = VREG_TAP * vdd
-    pdeck, v3 = probe_deck(ctx, v_tap)
-    d = run("probe", pdeck, PROBE_STOP)
-    probe_state = read_state(folder / "probe_state.ic")
-    f_tap = [isf.settled_frequency(d["time"], d[f"v(q{j}_p0)"], v_tap / 2) for j in range(len(PROBE_BANDS))]
+    pdecks, v3 = probe_decks(ctx, v_tap)
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        futs = {name: pool.submit(run, name, text, tstop) for name, (text, tstop) in pdecks.items()}
+        pdata = {name: fu.result() for name, fu in futs.items()}
+    probe_state = {}
+    for name in pdecks:
+        probe_state |= read_state(folder / f"{name}_state.ic")
+
+    def probe_wave(tag):
+        return next(dd for dd in pdata.values() if f"v({tag}_p0)" in dd)
+
+    f_tap = []
+    for j in range(len(PROBE_BANDS)):
+        dd = probe_wave(f"q{j}")
+        f_tap.append(isf.settled_frequency(dd["time"], dd[f"v(q{j}_p0)"], v_tap / 2))
+    d = pdata["probe"]
     f_push, i_push = [], []
     for s, tag, v in zip("mcp", ("m", str(PROBE_BANDS.index(PUSH_BAND)), "p"), v3):
         e = measure.crossings(d["time"], d[f"v(q{tag}_p0)"], v / 2, "rise", min_count=16)

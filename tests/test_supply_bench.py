@@ -1,8 +1,10 @@
 """Tests of the supply bench's own measurements and state handling (benches/supply.py): the decap's
 settling fit, cycle means, a source's mean current, where the regulator's DC curve meets the ring's
-current, the jitter runs' time step, and the saved states that start one copy from another."""
+current, the jitter runs' time step, the probe's two decks, and the saved states that start one
+copy from another."""
 
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -349,3 +351,31 @@ def test_read_end_state_keeps_twelve_digits_and_the_last_point(tmp_path):
     p.write_text(" time  tw_vreg\n 1e-9 0.41 0.2\n")                   # a garbled row
     with pytest.raises(supply.BenchError):
         supply.read_end_state(p)
+
+
+def test_probe_decks_split_the_copies_by_speed():
+    decks, v3 = supply.probe_decks({"hdr": "h.sp", "cells": "c.sp", "kit": "k.sp"}, 0.45)
+    assert v3 == pytest.approx((0.4275, 0.45, 0.4725))
+    assert set(decks) == {"probe_slow", "probe"}
+    copies = {name: re.findall(r"(?m)^Xq(\w+)_dco ", text) for name, (text, _) in decks.items()}
+    assert copies["probe_slow"] == ["0", "1"]                        # bands 32 and 44
+    assert copies["probe"] == ["2", "3", "m", "p"]
+    for name, tmax, tstop in (("probe_slow", supply.PROBE_SLOW_TMAX, supply.PROBE_STOP),
+                              ("probe", supply.PROBE_TMAX, supply.PROBE_FAST_STOP)):
+        text, stop = decks[name]
+        step, end = (float(x) for x in re.search(r"(?m)^\.tran (\S+) (\S+)", text).groups())
+        assert (step, end, stop) == pytest.approx((tmax, tstop, tstop))
+        assert f"wrnodev {name}_state.ic" in text
+        assert len(re.findall(r"(?m)^Iq\w+_start 0 q\w+_p0 pwl", text)) == len(copies[name])
+    # the push copies and their current sources sit in the fast deck alone
+    assert "i(Vrqm)" in decks["probe"][0] and "Vrqm" not in decks["probe_slow"][0]
+    assert re.search(r"(?m)^Xq2_dco vrqc ", decks["probe"][0])
+    # 50 steps a cycle at least up to band 44's 6.03 GHz at ff, and the slow bands' 16 edges at ss
+    assert 1 / (50 * supply.PROBE_SLOW_TMAX) > 6.03e9
+    assert supply.PROBE_STOP * 1.34e9 > 16 + 2 and supply.PROBE_FAST_STOP * 2.31e9 > 16 + 4
+
+
+def test_probe_decks_refuse_the_push_band_among_the_slow(monkeypatch):
+    monkeypatch.setattr(supply, "PROBE_SLOW", (32, 54))
+    with pytest.raises(supply.BenchError):
+        supply.probe_decks({"hdr": "h.sp", "cells": "c.sp", "kit": "k.sp"}, 0.45)

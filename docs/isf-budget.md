@@ -19,10 +19,11 @@ estimate (ISF times device noise, or arithmetic on schematic figures). Run folde
 | `isf/tt` | `python3 -m model.isf --vreg 0.4503 --band 49 --fine 45` | one transient: twin DCO, a copy kicked 32 times on p0, one on p1, one with 32 pulses of 20 mV x 3 ps on its own ideal vreg; static runs at vreg +/- 5 mV and control rail +/- 20 mV; `.noise` at 24 frozen phases x 3 nodes; sfreg's `.noise` with the ring's mean current as load |
 | `supply/tt`, `supply/ss`, `supply/ff` | `SIGNOFF_CORNER=C python3 benches/supply.py` | the supply bench (below): sfreg + dco (controls through kit BUFx2 cells on the rippled vdd) + obuf, 10 and 20 mV at 100 MHz, no-ripple twin, control-rail-only case, and in the same run the vreg ISF, obuf's delay sensitivity and the control sensitivity |
 
-The supply bench's runs have been cut twice since the runs named here (its docstring lists them as
-they are now: probe, regdc, settle, ramp, ripple read from 20 ns, isf and statics, each from the
-settled state); the figures here are those runs'. Its rows at 2026-12-24 (`signoff sim`, every
-corner): sj_pp 0.785 / 0.951 / 1.047 ps, pred_err 3.67 / 4.46 / 4.25 % at tt / ss / ff (README).
+The supply bench's runs have been cut three times since the runs named here (its docstring lists
+them as they are now: probe in two decks, regdc, settle, ramp, ripple read over two periods from 10
+ns, isf and statics, each from the settled state); the figures here are those runs'. Its rows at
+2026-12-24 (`signoff sim`, every corner): sj_pp 0.785 / 0.951 / 1.047 ps, pred_err 3.67 / 4.46 /
+4.25 % at tt / ss / ff (README).
 
 The DCO's controls reach it through BUFx2_ASAP7_75t_L cells on vdd (the kit's schematic view, as
 model/spice.py gives it; their DC inputs through 1 kohm, docs/notes/isf.md). The code is the one
