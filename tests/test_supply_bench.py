@@ -1,8 +1,10 @@
 """Tests of the supply bench's own measurements and state handling (benches/supply.py): the decap's
 settling fit, cycle means, a source's mean current, where the regulator's DC curve meets the ring's
-current, the jitter runs' time step, and the saved states that start one copy from another."""
+current, the jitter runs' time step, the probe's two decks, and the saved states that start one
+copy from another."""
 
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -247,6 +249,21 @@ def test_twin_tie_keeps_the_sine_and_drops_the_twins_bend():
     assert np.ptp(supply.twin_tie(r, longer, 1 / F_RING)) == pytest.approx(pp, rel=1e-9)
 
 
+def test_twin_tie_over_the_benchs_two_periods():
+    # N_PER periods (81 edges at 4 GHz): a TIE even about the window's middle leaves no line to fit,
+    # so its peak to peak is exactly 2 a whatever the twin's own bend
+    assert supply.N_PER == 2
+    k = np.arange(81)
+    tw = 10e-9 + k / F_RING + 0.2e-12 * ((k - 40) / 40) ** 2
+    a = 0.4e-12
+    r = tw + a * np.cos(2 * math.pi * 100e6 * (k - 40) / F_RING)
+    tie = supply.twin_tie(r, tw, 1 / F_RING)
+    assert np.ptp(tie) == pytest.approx(2 * a, rel=1e-3)             # a or 4 a would fail
+    assert tie[40] == pytest.approx(a * (1 - 1 / 81), rel=1e-3)      # the middle edge late: + a
+    with pytest.raises(ValueError):
+        supply.twin_tie(r[:7], tw[:7], 1 / F_RING)
+
+
 def test_twin_tie_refuses():
     tw, r = twin_and_rippled()
     with pytest.raises(ValueError):
@@ -277,10 +294,14 @@ def test_ripple_expr_goes_on_from_an_offset():
         a = eval_ripple(supply.ripple_expr(0.01, t_from=t_from), t)
         b = eval_ripple(supply.ripple_expr(0.01), t + t_from)
         assert a == pytest.approx(b, abs=1e-12)
-    # known answers: 2.5 ns is a quarter ripple period; the envelope is 1/2 at T_ON / 2 and 1 after
-    assert eval_ripple(supply.ripple_expr(0.01), 22.5e-9) == pytest.approx(0.71, abs=1e-9)
-    assert eval_ripple(supply.ripple_expr(0.01), 12.5e-9) == pytest.approx(0.7 + 0.01 * 0.5 * (1 - math.cos(math.pi * 12.5 / 20)), abs=1e-9)
-    assert eval_ripple(supply.ripple_expr(0.01, t_from=10e-9), 12.5e-9) == pytest.approx(0.71, abs=1e-9)
+    # known answers: 2.5 ns is a quarter ripple period; the envelope rises over t_on, then is 1
+    assert eval_ripple(supply.ripple_expr(0.01, t_on=20e-9), 22.5e-9) == pytest.approx(0.71, abs=1e-9)
+    assert eval_ripple(supply.ripple_expr(0.01, t_on=20e-9), 12.5e-9) == pytest.approx(0.7 + 0.01 * 0.5 * (1 - math.cos(math.pi * 12.5 / 20)), abs=1e-9)
+    assert eval_ripple(supply.ripple_expr(0.01, t_on=20e-9, t_from=10e-9), 12.5e-9) == pytest.approx(0.71, abs=1e-9)
+    # the bench's own envelope (T_ON 10 ns): 0.146 of the way up at 2.5 ns, whole from 10 ns
+    assert eval_ripple(supply.ripple_expr(0.01), 2.5e-9) == pytest.approx(0.7 + 0.01 * 0.5 * (1 - math.cos(math.pi / 4)), abs=1e-9)
+    assert eval_ripple(supply.ripple_expr(0.01), 12.5e-9) == pytest.approx(0.71, abs=1e-9)
+    assert eval_ripple(supply.ripple_expr(-0.01), 12.5e-9) == pytest.approx(0.69, abs=1e-9)
     assert supply.ripple_expr(0) == "{vdd}"
 
 
@@ -330,3 +351,31 @@ def test_read_end_state_keeps_twelve_digits_and_the_last_point(tmp_path):
     p.write_text(" time  tw_vreg\n 1e-9 0.41 0.2\n")                   # a garbled row
     with pytest.raises(supply.BenchError):
         supply.read_end_state(p)
+
+
+def test_probe_decks_split_the_copies_by_speed():
+    decks, v3 = supply.probe_decks({"hdr": "h.sp", "cells": "c.sp", "kit": "k.sp"}, 0.45)
+    assert v3 == pytest.approx((0.4275, 0.45, 0.4725))
+    assert set(decks) == {"probe_slow", "probe"}
+    copies = {name: re.findall(r"(?m)^Xq(\w+)_dco ", text) for name, (text, _) in decks.items()}
+    assert copies["probe_slow"] == ["0", "1"]                        # bands 32 and 44
+    assert copies["probe"] == ["2", "3", "m", "p"]
+    for name, tmax, tstop in (("probe_slow", supply.PROBE_SLOW_TMAX, supply.PROBE_STOP),
+                              ("probe", supply.PROBE_TMAX, supply.PROBE_FAST_STOP)):
+        text, stop = decks[name]
+        step, end = (float(x) for x in re.search(r"(?m)^\.tran (\S+) (\S+)", text).groups())
+        assert (step, end, stop) == pytest.approx((tmax, tstop, tstop))
+        assert f"wrnodev {name}_state.ic" in text
+        assert len(re.findall(r"(?m)^Iq\w+_start 0 q\w+_p0 pwl", text)) == len(copies[name])
+    # the push copies and their current sources sit in the fast deck alone
+    assert "i(Vrqm)" in decks["probe"][0] and "Vrqm" not in decks["probe_slow"][0]
+    assert re.search(r"(?m)^Xq2_dco vrqc ", decks["probe"][0])
+    # 50 steps a cycle at least up to band 44's 6.03 GHz at ff, and the slow bands' 16 edges at ss
+    assert 1 / (50 * supply.PROBE_SLOW_TMAX) > 6.03e9
+    assert supply.PROBE_STOP * 1.34e9 > 16 + 2 and supply.PROBE_FAST_STOP * 2.31e9 > 16 + 4
+
+
+def test_probe_decks_refuse_the_push_band_among_the_slow(monkeypatch):
+    monkeypatch.setattr(supply, "PROBE_SLOW", (32, 54))
+    with pytest.raises(supply.BenchError):
+        supply.probe_decks({"hdr": "h.sp", "cells": "c.sp", "kit": "k.sp"}, 0.45)
