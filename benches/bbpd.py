@@ -8,25 +8,26 @@ cells. Edge times: model/measure.py, linear interpolation at half the measured v
 decision is q sampled late in the cycle (the SR latch holds it).
 
 Runs (each its own deck in the run folder), at a time step of at most 2 ps (BENCH_TMAX) but the fine
-run's 1 ps (TMAX):
+run's 1 ps (TMAX); each stops where its last cycle's decision is read, or with main at its last
+cycle's end:
   cal      three cycles that measure the delay from each source edge to its edge at the detector's
-           pins (ck rising, fb rising), so the main run can place fb against ck to a small fraction
+           pins (ck rising, fb rising), so the later runs can place fb against ck to a small fraction
            of a ps. The main run measures the placed delays again and prints them.
-  main     one warm-up cycle, then at 250 MHz fb 5 ps late and 5 ps early (R1: late -> q = 1, early
-           -> q = 0), so q rises once and falls once, each change giving a decision time; the
-           detector's power over those two whole cycles; then, at 1 GHz, a coarse staircase of fb
-           delays from -4 to +4 ps in 1 ps steps. On the same ref source and the same cycles: the
-           nominal detector and SEEDS copies with per-device threshold errors (BSIM-CMG delvtrand,
-           15 mV sigma, fixed seeds, drawn here), each with its own kit inverter on ck, on one
-           fb/fbb pair from sources with the retime's measured edge time. Each copy must read the
-           R1 cases apart; the coarse staircase brackets each copy's flip point within 1 ps.
-  fine     every copy (the retime-driven detector, the nominal and the SEEDS copies) on its own
-           staircase of 0.125 ps steps across its coarse bracket (two steps beyond each end), after
-           one early warm-up cycle: each flip point to 0.0625 ps. The retime-driven detector's is
-           the systematic offset with the real driver; each mismatch copy's against the nominal
-           copy's is its timing offset. A fine staircase whose decisions turn more than once near
-           the flip gives the band from its first turn to its last (flip_band): its centre is the
-           flip, and the worst offset takes each band's far end.
+  main     the retime-driven detector: one warm-up cycle, then at 250 MHz fb 5 ps late and 5 ps early
+           (R1: late -> q = 1, early -> q = 0), so q rises once and falls once, each change giving a
+           decision time; the detector's power over those two whole cycles.
+  coarse   beside main: the retime-driven detector again, the nominal detector and SEEDS copies with
+           per-device threshold errors (BSIM-CMG delvtrand, 15 mV sigma, fixed seeds, drawn here),
+           each with its own kit inverter on ck and, but for the retime-driven one, its own fb/fbb
+           pair from sources with the retime's measured edge time; at 1 GHz one warm-up cycle, the
+           R1 cases and a coarse staircase of fb delays from -4 to +4 ps in 1 ps steps. Each copy
+           must read the R1 cases apart; the staircase brackets each flip point within 1 ps.
+  fine     every copy on its own staircase of 0.125 ps steps across its coarse bracket (two steps
+           beyond each end), after one early warm-up cycle: each flip point to 0.0625 ps. The
+           retime-driven detector's is the systematic offset with the real driver; each mismatch
+           copy's against the nominal copy's is its timing offset. A fine staircase whose decisions
+           turn more than once near the flip gives the band from its first turn to its last
+           (flip_band): its centre is the flip, and the worst offset takes each band's far end.
 A staircase climbs one way only, so each flip is read with an early decision in the cycle before,
 as the single long staircase of 0.125 ps steps that this replaced read it; the two-stage staircase
 reads the same points in 23 cycles in place of 81 (and 49 for the retime-driven one).
@@ -36,6 +37,7 @@ Prints `name = number` lines; exits non-zero if any simulation fails or a figure
 
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -51,12 +53,15 @@ EDGE = 20e-12               # s, source edges (0-100 %)
 T_REF = 4e-9                # s, 250 MHz
 T_FAST = 1e-9               # s, staircase cycles (1 GHz: the detector resets in well under 0.5 ns)
 LATE = 5e-12                # s, R1 cases
-STAIR = np.round(np.arange(-4.0, 4.0001, 1.0), 4) * 1e-12   # coarse staircase of the main run: the flips
+STAIR = np.round(np.arange(-4.0, 4.0001, 1.0), 4) * 1e-12   # coarse staircase: the flips
                             # read -1.8 to +1.1 ps over the corners, the copies within 0.7 ps of theirs
 FINE_STEP = 0.125e-12       # s, fine staircase step: each flip point read to half of it
 FINE_J = range(-2, 11)      # fine levels: the coarse 1 ps bracket in 0.125 ps steps, two beyond each end
                             # (a flip read at tt lay 0.02 ps inside its coarse bracket's lower end, and the
                             # placement errs by up to 0.12 ps)
+READ_AT = 0.45              # a cycle's decision: q at this share of the cycle after ck's rise
+READ_END = 0.5              # a run stops at this share of its last cycle (ck's fall): nothing after
+                            # the last decision is read
 CAL_CYCLES = 3              # the first starts the flops; the delays are the mean of the other two
 SEEDS = list(range(1, 9))   # fixed seeds of the mismatch draws
 SIGMA_VT = 0.015            # V, threshold sigma per device
@@ -65,7 +70,7 @@ LOC_HIGH = 100e-12          # s, width of each retime clock pulse
 TMAX = 1e-12                # s, max time step of the decks that benches/model.py builds here, and of
                             # the fine run: at ss its offsets read 0.505 / 0.293 ps (worst / rms) at 1 ps
                             # against 0.630 / 0.321 at 2 ps (the single 0.125 ps staircase: 0.503 / 0.293)
-BENCH_TMAX = 2e-12          # s, max time step of the cal and main runs, whose figures hold at it (ss:
+BENCH_TMAX = 2e-12          # s, max time step of the cal, main and coarse runs, whose figures hold at it (ss:
                             # decision 35.5 against 35.2 ps, power within 0.5 %; the coarse brackets
                             # are only bounds for the fine run); 3, 4, 5 and 10 ps each stopped with
                             # "Timestep too small" at ck or refs (the kit inverter's nodes), at an
@@ -118,7 +123,10 @@ def tail(stop, data, vectors, tmax=TMAX):
             "let tend = time[length(time)-1]\nprint tend\n.endc\n.end\n")
 
 
-def driven_deck(folder, name, cycles, d_ref, d_fb, tmax=TMAX):
+def driven_deck(folder, name, cycles, d_ref, d_fb, tmax=TMAX, end="tail"):
+    """The detector with the retime flop as its driver on `cycles`. It stops 0.2 ns after the last
+    cycle (end "tail", the model bench's runs), at the last cycle's end ("cycle") or at its READ_END
+    ("read")."""
     ref, loc, dat, marks, stop = schedule(cycles, d_ref, d_fb)
     text = head(folder, f"detector with the retime flop as its driver ({name})")
     text += (f"Vref refs 0 PWL({ramp_pwl(ref, 1)})\n"
@@ -131,8 +139,9 @@ def driven_deck(folder, name, cycles, d_ref, d_fb, tmax=TMAX):
              "Xpd ck fbb fb q qb vpd 0 bbpd\n"
              "* the flops and latches are bistable: a start state helps the operating point (cold corner)\n"
              f".nodeset v(fb)=0 v(fbb)={VDD} v(q)=0 v(qb)={VDD} v(xrt.xa.s)={VDD} v(xrt.xb.s)=0\n")
-    text += tail(stop + 0.2e-9, f"{name}.txt", ["v(vdd)", "v(ck)", "v(fb)", "v(fbb)", "v(q)", "v(qb)", "i(Vpd)"], tmax)
-    return text, stop + 0.2e-9, marks
+    stop = {"tail": stop + 0.2e-9, "cycle": stop, "read": marks[-1] + READ_END * cycles[-1][0]}[end]
+    text += tail(stop, f"{name}.txt", ["v(vdd)", "v(ck)", "v(fb)", "v(fbb)", "v(q)", "v(qb)", "i(Vpd)"], tmax)
+    return text, stop, marks
 
 
 def mismatch_cells(folder, n_seeds):
@@ -176,7 +185,7 @@ def at_marks(edges, marks, window=200e-12):
 
 def decisions(t, q, vth, marks, periods):
     """q's level late in each cycle (1/0)."""
-    at = np.array([c + 0.45 * T for c, T in zip(marks, periods)])
+    at = np.array([c + READ_AT * T for c, T in zip(marks, periods)])
     return (np.interp(at, t, q) > vth).astype(int)
 
 
@@ -215,40 +224,18 @@ def flip_index(dec):
     return int(round(flip_point(dec, np.arange(len(dec), dtype=float)) + 0.5))
 
 
-def main_deck(folder, cycles, d_ref, d_fb, edge_fb, tmax):
-    """The retime-driven detector on `cycles` (driven_deck's circuit, on its own supply Vpd), and
-    beside it on the same ref source the nominal copy and the SEEDS mismatch copies, each with its
-    own kit inverter on ck, on one fb/fbb pair from sources with the retime's measured edge, placed
-    on the same cycles (supply Vpc, so Vpd's current is the retime-driven detector's alone)."""
-    text, stop, marks = driven_deck(folder, "main", cycles, d_ref, d_fb, tmax=tmax)
-    fb_ev = []
-    for (T, delta), c in zip(cycles, marks):
-        fb_ev += [c + delta, c + T / 2]
-    mm = mismatch_cells(folder, len(SEEDS))
-    extra = [f".include {mm}", "Vpc vpc 0 {vdd}",
-             f"Vfbc fbc 0 PWL({ramp_pwl(fb_ev, 0, edge_fb)})", f"Vfbbc fbbc 0 PWL({ramp_pwl(fb_ev, 1, edge_fb)})"]
-    for s in [0] + SEEDS:
-        extra.append(f"Xck{s} 0 vdd refs ck{s} INVx2_ASAP7_75t_L")
-        extra.append(f"Xp{s} ck{s} fbbc fbc q{s} qb{s} vpc 0 " + ("bbpd" if s == 0 else f"bbpd_s{s}"))
-    extra.append(".nodeset " + " ".join(f"v(q{s})=0 v(qb{s})={VDD}" for s in [0] + SEEDS))
-    vecs = ["v(ck0)", "v(fbc)"] + [f"v(q{s})" for s in [0] + SEEDS]
-    text = text.replace("\n.tran ", "\n" + "\n".join(extra) + "\n.tran ", 1)
-    text = text.replace("wrdata main.txt ", f"wrdata main.txt {' '.join(vecs)} ", 1)
-    return text, stop, marks
-
-
-def fine_deck(folder, plans, d_ref, d_fb, edge_fb, tmax):
+def copies_deck(folder, name, plans, d_ref, d_fb, edge_fb, tmax):
     """Each copy on its own staircase of fb delays, all on one ref source and the same cycle times:
-    plans maps a copy (0 the nominal, s a seed, "r" the retime-driven detector) to its list of
-    (period, delta). Source-driven copies get their own fb/fbb pair (the retime's edge); copy r is
-    driven_deck's circuit (kit cells and retime on sources placed for its own deltas)."""
+    plans maps a copy (0 the nominal, s a seed, "r" the retime-driven detector, which may be left
+    out) to its list of (period, delta). Source-driven copies get their own fb/fbb pair (the retime's
+    edge); copy r is driven_deck's circuit (kit cells and retime on sources placed for its own deltas)."""
     periods = [T for T, _ in plans[0]]
-    ref, _, _, marks, stop = schedule(plans[0], d_ref, 0.0)
+    ref, _, _, marks, _ = schedule(plans[0], d_ref, 0.0)
     mm = mismatch_cells(folder, len(SEEDS))
-    text = head(folder, "detector: each copy on its own fine fb-delay staircase")
+    text = head(folder, f"detector: each copy on its own fb-delay staircase ({name})")
     text += f".include {mm}\n"
     text += f"Vref refs 0 PWL({ramp_pwl(ref, 1)})\n"
-    vecs = ["v(vdd)", "v(ck0)", "v(ckr)", "v(fbr)"]
+    vecs = ["v(vdd)", "v(ck0)"]
     for s in [0] + SEEDS:
         ev = []
         for (T, delta), c in zip(plans[s], marks):
@@ -257,18 +244,21 @@ def fine_deck(folder, plans, d_ref, d_fb, edge_fb, tmax):
                  f"Vfb{s} fb{s} 0 PWL({ramp_pwl(ev, 0, edge_fb)})\nVfbb{s} fbb{s} 0 PWL({ramp_pwl(ev, 1, edge_fb)})\n"
                  f"Xp{s} ck{s} fbb{s} fb{s} q{s} qb{s} vpd 0 " + ("bbpd" if s == 0 else f"bbpd_s{s}") + "\n")
         vecs += [f"v(fb{s})", f"v(q{s})"]
-    _, loc, dat, marks_r, _ = schedule(plans["r"], d_ref, d_fb)
-    if [T for T, _ in plans["r"]] != periods or not np.allclose(marks_r, marks):
-        raise ValueError("the retime-driven copy's cycles differ from the others'")
-    text += ("Xckr 0 vdd refs ckr INVx2_ASAP7_75t_L\n"
-             f"Vloc locs 0 PWL({ramp_pwl(loc, 1)})\nXloc 0 vdd locs loc INVx2_ASAP7_75t_L\n"
-             f"Vdat dats 0 PWL({ramp_pwl(dat, 0)})\nXdat 0 vdd dats dat BUFx2_ASAP7_75t_L\n"
-             "Xrt loc dat fbr fbbr vrt 0 retime\nXpr ckr fbbr fbr qr qbr vpd 0 bbpd\n")
-    vecs += ["v(qr)"]
-    text += (".nodeset " + " ".join(f"v(q{s})=0 v(qb{s})={VDD}" for s in [0] + SEEDS)
-             + f" v(fbr)=0 v(fbbr)={VDD} v(qr)=0 v(qbr)={VDD} v(xrt.xa.s)={VDD} v(xrt.xb.s)=0\n")
-    text += tail(stop + 0.2e-9, "fine.txt", vecs, tmax=tmax)
-    return text, stop + 0.2e-9, marks
+    nodeset = " ".join(f"v(q{s})=0 v(qb{s})={VDD}" for s in [0] + SEEDS)
+    if "r" in plans:
+        _, loc, dat, marks_r, _ = schedule(plans["r"], d_ref, d_fb)
+        if [T for T, _ in plans["r"]] != periods or not np.allclose(marks_r, marks):
+            raise ValueError("the retime-driven copy's cycles differ from the others'")
+        text += ("Xckr 0 vdd refs ckr INVx2_ASAP7_75t_L\n"
+                 f"Vloc locs 0 PWL({ramp_pwl(loc, 1)})\nXloc 0 vdd locs loc INVx2_ASAP7_75t_L\n"
+                 f"Vdat dats 0 PWL({ramp_pwl(dat, 0)})\nXdat 0 vdd dats dat BUFx2_ASAP7_75t_L\n"
+                 "Xrt loc dat fbr fbbr vrt 0 retime\nXpr ckr fbbr fbr qr qbr vpd 0 bbpd\n")
+        vecs += ["v(ckr)", "v(fbr)", "v(qr)"]
+        nodeset += f" v(fbr)=0 v(fbbr)={VDD} v(qr)=0 v(qbr)={VDD} v(xrt.xa.s)={VDD} v(xrt.xb.s)=0"
+    text += ".nodeset " + nodeset + "\n"
+    stop = marks[-1] + READ_END * periods[-1]
+    text += tail(stop, f"{name}.txt", vecs, tmax=tmax)
+    return text, stop, marks
 
 
 def run_all():
@@ -281,7 +271,8 @@ def run_all():
     # calibration: source edge -> pin edge
     cal_cycles = [(T_FAST, 0.0)] * CAL_CYCLES
     guess_ref, guess_fb = 10e-12, 25e-12
-    text, stop, marks = driven_deck(folder, "cal", cal_cycles, guess_ref, guess_fb, tmax=BENCH_TMAX)
+    text, stop, marks = driven_deck(folder, "cal", cal_cycles, guess_ref, guess_fb, tmax=BENCH_TMAX,
+                                    end="read")
     spice.run(text, folder, "cal", stop_time=stop)
     w = spice.read_wrdata(folder / "cal.txt")
     t = w["time"]
@@ -296,12 +287,21 @@ def run_all():
     edge_fb = float(np.mean(r90 - r10)) / 0.8                    # 0-100 % of a linear ramp
     out["fb_edge_10_90_ps"] = edge_fb * 0.8e12
 
-    # main: R1 cases at 250 MHz, then the coarse staircase at 1 GHz; the retime-driven detector and,
-    # on the same cycles, the nominal and mismatch copies on a source-driven fb pair
+    # main: the retime-driven detector, one warm-up cycle, then the R1 cases at 250 MHz; coarse: the
+    # retime-driven detector again, the nominal and the mismatch copies (source-driven fb pairs),
+    # each on the warm-up cycle, the R1 cases and the coarse staircase, all at 1 GHz. The copies'
+    # power and decision time are not read, and 250 MHz cycles would cost them four times as much.
+    # The two runs side by side.
     r1 = [(T_REF, LATE), (T_REF, -LATE)]
-    cycles = [(T_FAST, -LATE)] + r1 + [(T_FAST, d) for d in STAIR]
-    text, stop, marks = main_deck(folder, cycles, d_ref, d_fb, edge_fb, BENCH_TMAX)
-    spice.run(text, folder, "main", stop_time=stop)
+    cycles = [(T_FAST, -LATE)] + r1
+    coarse = [(T_FAST, -LATE)] + [(T_FAST, d) for _, d in r1] + [(T_FAST, d) for d in STAIR]
+    decks = {"main": driven_deck(folder, "main", cycles, d_ref, d_fb, tmax=BENCH_TMAX, end="cycle"),
+             "coarse": copies_deck(folder, "coarse", {s: coarse for s in [0] + SEEDS + ["r"]}, d_ref, d_fb,
+                                   edge_fb, BENCH_TMAX)}
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        list(pool.map(lambda name: spice.run(decks[name][0], folder, name, stop_time=decks[name][1]),
+                      ["coarse", "main"]))
+    marks = decks["main"][2]
     w = spice.read_wrdata(folder / "main.txt")
     t = w["time"]
     vth = measure.half_supply(w["v(vdd)"], t)
@@ -339,38 +339,48 @@ def run_all():
         worst = max(worst, max(t_done) - ck[k])
     out["decision_ps"] = worst * 1e12
     # power over the whole 250 MHz cycles of the R1 cases (Vpd feeds the retime-driven detector alone)
-    a, b = marks[1], marks[1 + len(r1)]
+    a, b = marks[1], marks[1] + sum(T for T, _ in r1)
     k = (t >= a) & (t <= b)
     out["power_mw"] = -vdd * np.trapezoid(w["i(Vpd)"][k], t[k]) / (t[k][-1] - t[k][0]) * 1e3
-    i_st = np.arange(len(cycles) - len(STAIR), len(cycles))
-    k_r = i_st[flip_index(dec[i_st])]                            # coarse bracket: cycles k_r - 1, k_r
-    # the copies on the same cycles: each must decide the R1 cases apart, the same way round as the
-    # nominal copy 0 (whose direction the sense rows judge on the retime-driven detector); the
-    # coarse bracket of each copy's flip
-    ck0 = at_marks(measure.crossings(t, w["v(ck0)"], vth, "rise", min_count=len(cycles)), marks)
-    fbc = at_marks(measure.crossings(t, w["v(fbc)"], vth, "rise", min_count=len(cycles)), marks)
-    placed_c = fbc - ck0
-    bracket, sense = {"r": k_r}, None
-    for s in [0] + SEEDS:
+
+    # coarse: every copy must decide the R1 cases apart, the same way round as the nominal copy 0
+    # (whose direction the sense rows judge on the retime-driven detector in main); the coarse
+    # bracket of each copy's flip (cycles k - 1, k)
+    marks = decks["coarse"][2]
+    w = spice.read_wrdata(folder / "coarse.txt")
+    t = w["time"]
+    vth = measure.half_supply(w["v(vdd)"], t)
+    periods = [c[0] for c in coarse]
+    late, early = [1 + k for k, c in enumerate(r1) if c[1] > 0], [1 + k for k, c in enumerate(r1) if c[1] < 0]
+    i_st = np.arange(len(coarse) - len(STAIR), len(coarse))
+    placed_at = {}
+    bracket, sense = {}, None
+    for s, ck_node, fb_node in ([(s, "v(ck0)", f"v(fb{s})") for s in [0] + SEEDS] + [("r", "v(ckr)", "v(fbr)")]):
         dq = decisions(t, w[f"v(q{s})"], vth, marks, periods)
-        if dq[late[0]] == dq[early[0]] or (sense is not None and (dq[early[0]], dq[late[0]]) != sense):
-            raise ValueError(f"copy {s}: fb 5 ps early gave {dq[early[0]]}, 5 ps late gave {dq[late[0]]}"
-                             + (f", copy 0 gave {sense[0]} and {sense[1]}" if sense else ""))
-        sense = sense or (int(dq[early[0]]), int(dq[late[0]]))
+        if s != "r":
+            if dq[late[0]] == dq[early[0]] or (sense is not None and (dq[early[0]], dq[late[0]]) != sense):
+                raise ValueError(f"copy {s}: fb 5 ps early gave {dq[early[0]]}, 5 ps late gave {dq[late[0]]}"
+                                 + (f", copy 0 gave {sense[0]} and {sense[1]}" if sense else ""))
+            sense = sense or (int(dq[early[0]]), int(dq[late[0]]))
         try:
             bracket[s] = i_st[flip_index(dq[i_st])]
         except ValueError as exc:
             raise ValueError(f"copy {s}, coarse staircase: {exc}") from None
-    out["coarse_systematic_ps"] = 0.5 * (placed[k_r - 1] + placed[k_r]) * 1e12
-    out["coarse_systematic_src_ps"] = 0.5 * (placed_c[bracket[0] - 1] + placed_c[bracket[0]]) * 1e12
+        if s in (0, "r"):
+            ckc = at_marks(measure.crossings(t, w[ck_node], vth, "rise", min_count=len(coarse)), marks)
+            fbc = np.full(len(coarse), np.nan)                   # copy r's warm-up fb may be missing
+            fbc[1:] = at_marks(measure.crossings(t, w[fb_node], vth, "rise", min_count=len(coarse) - 1), marks[1:])
+            placed_at[s] = fbc - ckc
+    out["coarse_systematic_ps"] = 0.5 * (placed_at["r"][bracket["r"] - 1] + placed_at["r"][bracket["r"]]) * 1e12
+    out["coarse_systematic_src_ps"] = 0.5 * (placed_at[0][bracket[0] - 1] + placed_at[0][bracket[0]]) * 1e12
 
-    # fine: each copy on its own staircase of FINE_STEP steps across its coarse bracket (one step
+    # fine: each copy on its own staircase of FINE_STEP steps across its coarse bracket (two steps
     # beyond each end), after one early warm-up cycle; every flip in measured (placed) delays
     plans = {}
     for s, k in bracket.items():
-        lo = cycles[k - 1][1]
+        lo = coarse[k - 1][1]
         plans[s] = [(T_FINE, -LATE)] + [(T_FINE, lo + j * FINE_STEP) for j in FINE_J]
-    text, stop, marks = fine_deck(folder, plans, d_ref, d_fb, edge_fb, TMAX)
+    text, stop, marks = copies_deck(folder, "fine", plans, d_ref, d_fb, edge_fb, TMAX)
     spice.run(text, folder, "fine", stop_time=stop)
     w = spice.read_wrdata(folder / "fine.txt")
     t = w["time"]

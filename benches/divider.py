@@ -7,14 +7,15 @@ through kit BUFx2 cells on vdd, as in the top. Each cell has its own vdd source,
 read alone. Edge times: model/measure.py, linear interpolation at half the measured vdd.
 
 Runs (each its own deck in the run folder; at most two ngspice runs at once):
-  count      three circuits on their own clock sources in one deck (count_deck): the four chains,
-             N = 12, 14, 16, 18, at 4.0 GHz from a reset: loc rising edges between retime.q rising
-             edges over COUNT_PERIODS fb periods after SETTLE_PERIODS (must equal N); the N = 16
-             chain also gives retime's clock-to-q, divn's output delay and the power of each cell.
-             A fifth chain, N = 12, goes on at 9.9 GHz (1.1 x 9 GHz, the first target for the fast
+  count      the four chains, N = 12, 14, 16, 18, in one deck on two clock sources that give the
+             same 4.0 GHz edges from a reset: loc rising edges between retime.q rising edges over
+             COUNT_PERIODS fb periods after SETTLE_PERIODS (must equal N); the N = 16 chain also
+             gives retime's clock-to-q, divn's output delay and the power of each cell. The N = 12
+             chain's source then goes on at 9.9 GHz (1.1 x 9 GHz, the first target for the fast
              corner's top band): count_n12_top is its count there (div2, divn and retime's setup
-             together). And divn clocked straight from a kit inverter, N/2 = 9, on a staircase from
-             6.9 to 16.0 GHz: the highest step below the first wrong count.
+             together).
+  stair_divn divn clocked straight from a kit inverter, N/2 = 9, on a staircase from 6.9 to 16.0
+             GHz: the highest step below the first wrong count.
   stair_div2 div2 (loaded by divn's clock gates) on a staircase of loc frequencies from 14.0 to 28.0
              GHz: the highest step below the first step at which two loc edges no longer make one q
              period.
@@ -42,9 +43,12 @@ EDGE_FRAC = 0.08       # source edge (0-100 %) as a share of the period: 20 ps a
 EDGE_MIN = 3e-12       # s, shortest source edge on the staircases
 F_TOP = 9.9e9          # Hz, 1.1 x 9 GHz: the first target for the fast corner's top band
 T_RESET = 0.5e-9       # s, rstb low from the start
-SETTLE_PERIODS = 1     # fb periods after reset before counting
-COUNT_PERIODS = 3      # fb periods counted
+SETTLE_PERIODS = 1     # fb periods after reset before counting (the first one after reset is N + 1)
+COUNT_PERIODS = 2      # fb periods counted: the counter is periodic after the settling period, and
+                       # two periods still show a count that alternates (3 read the same counts)
 TOP_PERIODS = 2        # fb periods counted at F_TOP (after one to settle)
+BURST_LEAD = 2         # loc cycles at F_LOC after the N = 12 chain's last counted fb edge's cycle,
+                       # so that the burst starts 3 to 4 cycles into a divider period, as before
 # The staircases (this bench's own): each starts below what design review R5 asks at ff (15.2 GHz at
 # loc for div2, 7.6 GHz for divn) and climbs by 8 % a step; the first step is never judged
 # (the upper parts of the earlier staircases from 6 and 4 GHz, so fmax reads on the same grid)
@@ -52,9 +56,7 @@ STAIR_DIV2 = (6e9 * 1.08 ** 11, 30e9, 1.08)   # 14.0 to 28.0 GHz
 STAIR_DIV2_CYCLES = 4  # loc cycles a step: two q periods
 STAIR_DIVN = (4e9 * 1.08 ** 7, 16e9, 1.08)    # 6.9 to 16.0 GHz
 STAIR_DIVN_CYCLES = 10 # clock cycles a step: an output period (9) and one more; a period that spans
-                       # two steps is charged to the faster (stair_fmax). It rides in the count deck,
-                       # whose chains set its length; every edge of its own costs that deck time
-                       # points (with 19 cycles a step the deck took 59.6k iterations at tt)
+                       # two steps is charged to the faster (stair_fmax)
 
 
 def clock_pwl(freqs_cycles, t0=0.0, vname="{vdd}"):
@@ -128,38 +130,48 @@ def chain_lines(tag, n, clock):
             f"Nlfbbp{tag} xfbb{tag} fbb{tag} vdd vdd pmos_lvt l=20n nfin=4\nClfbb{tag} xfbb{tag} 0 0.5f\n")
 
 
+def base_cycles(n):
+    """F_LOC cycles from the start that hold the reset and SETTLE_PERIODS + COUNT_PERIODS fb periods of
+    the N = n chain, and one cycle more. fb's k-th rising edge after the reset comes about 40 ps before
+    the end of cycle T_RESET x F_LOC + k x n (the retime's first edge before the reset is its 0th)."""
+    return int(round(T_RESET * F_LOC)) + (SETTLE_PERIODS + COUNT_PERIODS) * n + 1
+
+
 def count_deck(folder):
-    """One deck of three circuits on three clock sources (they share only ideal sources, and ngspice
-    counts one iteration a time point of the whole circuit, so the deck costs what its longest
-    circuit alone would; it lasts as long as that one needs):
-      clock a  the four chains, N = 12, 14, 16, 18, at F_LOC from a reset, for as long as the N = 18
-               chain needs (SETTLE_PERIODS + COUNT_PERIODS and 1.2 periods more);
-      clock b  a fifth chain, N = 12 ("12t"), at F_LOC for as long as the N = 12 chain needs, then at
-               F_TOP for (TOP_PERIODS + 2) x 12 cycles;
-      clock s  divn alone, clocked straight from a kit inverter, N/2 = 9, on the staircase of
-               STAIR_DIVN with STAIR_DIVN_CYCLES cycles a step, from its own reset at 0.2 ns.
-    2 ps steps (125 a 4 GHz cycle, 31 at the staircase's top): 5 ps, on the same grid as the PWL's
-    corners, stopped at ff with "timestep too small" at loc on one of them, and 4 ps did at ff,
-    0.735 V, -40 C (count_n16, at the first edge: the crossings run of 2026-12-23). Returns the text,
-    the stop time and each clock's steps [(t_start, t_end, f)]."""
-    def base(n):
-        return int(math.ceil((T_RESET + (SETTLE_PERIODS + COUNT_PERIODS + 1.2) * n / F_LOC) * F_LOC))
-    pwl_a, st_a = clock_pwl([(F_LOC, base(max(COUNT_NS)))])
-    pwl_b, st_b = clock_pwl([(F_LOC, base(12)), (F_TOP, (TOP_PERIODS + 2) * 12)])
-    pwl_s, st_s = clock_pwl([(f, STAIR_DIVN_CYCLES) for f in stair(*STAIR_DIVN)])
-    stop = max(st_a[-1][1], st_b[-1][1], st_s[-1][1])
-    text = deck_head(folder, "divider chains N = 12, 14, 16, 18 at 4 GHz; N = 12 then at "
-                             f"{F_TOP / 1e9:g} GHz; divn alone on a staircase")
-    text += (f"Vsrca srca 0 PWL({pwl_a})\nVsrcb srcb 0 PWL({pwl_b})\nVsrcs srcs 0 PWL({pwl_s})\n"
+    """The four chains in one deck on two clock sources (they share only ideal sources, and ngspice
+    counts one iteration a time point of the whole circuit):
+      clock a  the chains N = 14, 16, 18 at F_LOC from a reset, for as long as the N = 18 chain needs;
+      clock b  the chain N = 12 at F_LOC (the same edges as clock a) for as long as it needs and
+               BURST_LEAD cycles more, then at F_TOP for (TOP_PERIODS + 2) x 12 cycles.
+    2 ps steps (125 a 4 GHz cycle): 5 ps, on the same grid as the PWL's corners, stopped at ff with
+    "timestep too small" at loc on one of them, and 4 ps did at ff, 0.735 V, -40 C (count_n16, at the
+    first edge: the crossings run of 2026-12-23). Returns the text, the stop time and each clock's
+    steps [(t_start, t_end, f)]."""
+    pwl_a, st_a = clock_pwl([(F_LOC, base_cycles(max(COUNT_NS)))])
+    pwl_b, st_b = clock_pwl([(F_LOC, base_cycles(12) + BURST_LEAD), (F_TOP, (TOP_PERIODS + 2) * 12)])
+    stop = max(st_a[-1][1], st_b[-1][1])
+    text = deck_head(folder, "divider chains N = 14, 16, 18 at 4 GHz; N = 12 at 4 GHz, then at "
+                             f"{F_TOP / 1e9:g} GHz")
+    text += (f"Vsrca srca 0 PWL({pwl_a})\nVsrcb srcb 0 PWL({pwl_b})\n"
              f"Vrs rsts 0 PWL(0 0 {T_RESET:.3e} 0 {T_RESET + 20e-12:.3e} {{vdd}})\n"
              "Vhi hi 0 {vdd}\n")
     vecs = ["v(vdd)"]
     for n in COUNT_NS:
-        text += chain_lines(str(n), n, "srca")
+        text += chain_lines(str(n), n, "srcb" if n == 12 else "srca")
         vecs += [f"v(loc{n})", f"v(out{n})", f"v(fb{n})"]
-    text += chain_lines("12t", 12, "srcb")
-    vecs += ["v(loc12t)", "v(fb12t)", "v(fbb16)", "i(Vd2_16)", "i(Vdn_16)", "i(Vrt_16)"]
-    text += ("* divn alone on the staircase\n"
+    vecs += ["v(fbb16)", "i(Vd2_16)", "i(Vdn_16)", "i(Vrt_16)"]
+    text += deck_tail(stop, 2e-12, "count.txt", vecs)
+    return text, stop, {"a": st_a, "b": st_b}
+
+
+def divn_stair_deck(folder):
+    """divn alone, clocked straight from a kit inverter, N/2 = 9, on the staircase of STAIR_DIVN with
+    STAIR_DIVN_CYCLES cycles a step, from its own reset at 0.2 ns; 2 ps steps as in the count deck
+    (31 at the staircase's top)."""
+    pwl, steps = clock_pwl([(f, STAIR_DIVN_CYCLES) for f in stair(*STAIR_DIVN)])
+    stop = steps[-1][1]
+    text = deck_head(folder, "divn alone on a staircase of clock frequencies")
+    text += (f"Vsrcs srcs 0 PWL({pwl})\nVhi hi 0 {{vdd}}\n"
              "Vdn9 vdn9 0 {vdd}\nXinvs 0 vdd srcs ckn INVx4_ASAP7_75t_L\n"
              "Vrss rstss 0 PWL(0 0 0.2n 0 0.22n {vdd})\n"
              "Xbrs 0 vdd rstss rstbs BUFx2_ASAP7_75t_L\n"
@@ -167,9 +179,8 @@ def count_deck(folder):
              "Xdn9 ckn rstbs nhi nhi out9 vdn9 0 divn\n"
              "* retime's data input as divn's load (two 1-fin inverters and two 1-fin gates), as an inverter\n"
              "Nlon xo out9 0 0 nmos_lvt l=20n nfin=2\nNlop xo out9 vdd vdd pmos_lvt l=20n nfin=2\nClo xo 0 0.3f\n")
-    vecs += ["v(ckn)", "v(out9)"]
-    text += deck_tail(stop, 2e-12, "count.txt", vecs)
-    return text, stop, {"a": st_a, "b": st_b, "s": st_s}
+    text += deck_tail(stop, 2e-12, "stair_divn.txt", ["v(vdd)", "v(ckn)", "v(out9)"])
+    return text, stop, steps
 
 
 def stair(f_lo, f_hi, ratio):
@@ -222,38 +233,63 @@ def stair_fmax(ck_rise, out_rise, steps, want):
     return below.max(), False
 
 
+def chain_count(loc, fb, n, base_end):
+    """The count figure of a chain: loc rising edges between fb rising edges over COUNT_PERIODS fb
+    periods after SETTLE_PERIODS (fb[0] is the retime's edge before the reset); the first count that
+    is not n, else n. Raises when the counted periods do not end by base_end (the end of the chain's
+    F_LOC cycles)."""
+    need = SETTLE_PERIODS + COUNT_PERIODS + 1
+    if fb.size < need or fb[need - 1] > base_end:
+        raise ValueError(f"N = {n}: {int((fb <= base_end).sum())} fb edges before {base_end * 1e9:.4g} ns, "
+                         f"{need} needed")
+    c = counts_between(loc, fb[SETTLE_PERIODS:need])
+    bad = c[c != n]
+    return int(bad[0]) if bad.size else int(c[0])
+
+
+def burst_count(loc, fb, n, burst_start, f_burst):
+    """The count at the burst: over TOP_PERIODS fb periods wholly at f_burst, the first period after
+    burst_start skipped; the first count that is not n, else n."""
+    top = fb[fb > burst_start + n / f_burst]
+    if top.size < TOP_PERIODS + 1:
+        raise ValueError(f"{top.size} fb edges in the {f_burst / 1e9:g} GHz burst, {TOP_PERIODS + 1} needed")
+    c = counts_between(loc, top[:TOP_PERIODS + 1])
+    bad = c[c != n]
+    return int(bad[0]) if bad.size else int(c[0])
+
+
 def run_all():
     folder = spice.run_folder(f"div/{spice.corner_name()}")
     vdd = spice.corner_values()["vdd"]
-    jobs = {"count": count_deck(folder)}
-    f2 = stair(*STAIR_DIV2)
-    text, stop, steps2 = div2_stair_deck(folder, f2, STAIR_DIV2_CYCLES)
-    jobs["stair_div2"] = (text, stop, steps2)
+    jobs = {"count": count_deck(folder), "stair_divn": divn_stair_deck(folder),
+            "stair_div2": div2_stair_deck(folder, stair(*STAIR_DIV2), STAIR_DIV2_CYCLES)}
 
     def go(name):
         text, stop, _ = jobs[name]
         spice.run(text, folder, name, stop_time=stop, timeout=1800)
         return name
 
+    # the count deck first: it is the longest
     with ThreadPoolExecutor(max_workers=2) as pool:
-        list(pool.map(go, ["count", "stair_div2"]))
+        list(pool.map(go, ["count", "stair_divn", "stair_div2"]))
     out = {}
 
     w = spice.read_wrdata(folder / "count.txt")
     t = w["time"]
     vth = measure.half_supply(w["v(vdd)"], t)
     clocks = jobs["count"][2]
-    base_end = clocks["a"][0][1]
     for n in COUNT_NS:
+        base_end = clocks["b" if n == 12 else "a"][0][1]
         loc = measure.crossings(t, w[f"v(loc{n})"], vth, "rise", min_count=10)
         fb = measure.crossings(t, w[f"v(fb{n})"], vth, "rise", min_count=SETTLE_PERIODS + COUNT_PERIODS + 1)
-        c = counts_between(loc, fb[SETTLE_PERIODS:SETTLE_PERIODS + COUNT_PERIODS + 1])
-        bad = c[c != n]
-        out[f"count_n{n}"] = int(bad[0]) if bad.size else int(c[0])
+        out[f"count_n{n}"] = chain_count(loc, fb, n, base_end)
         win = (t >= fb[SETTLE_PERIODS]) & (t <= base_end)
         out[f"duty_n{n}_pct"] = measure.duty(t[win], w[f"v(out{n})"][win], vth)
+        if n == 12:
+            # the N = 12 chain after its F_LOC cycles: the top burst
+            out["count_n12_top"] = burst_count(loc, fb, 12, base_end, F_TOP)
+            out["f_top_ghz"] = F_TOP / 1e9
         if n == 16:
-            # the figures below from the fb periods of the base only, as in a run of this chain alone
             fb = fb[fb <= base_end]
             fbf = measure.crossings(t, w["v(fb16)"], vth, "fall", min_count=SETTLE_PERIODS + 1)
             fbb_r = measure.crossings(t, w["v(fbb16)"], vth, "rise", min_count=SETTLE_PERIODS + 1)
@@ -284,20 +320,12 @@ def run_all():
                 out[f"power_{cell}_mw"] = p * 1e3
             out["power_mw"] = out["power_div2_mw"] + out["power_divn_mw"] + out["power_retime_mw"]
 
-    # chain 12t: the top burst, fb periods wholly at F_TOP, the first one skipped
-    loc = measure.crossings(t, w["v(loc12t)"], vth, "rise", min_count=10)
-    fb = measure.crossings(t, w["v(fb12t)"], vth, "rise", min_count=SETTLE_PERIODS + COUNT_PERIODS + 1)
-    top = fb[fb > clocks["b"][0][1] + 12 / F_TOP]
-    if top.size < TOP_PERIODS + 1:
-        raise ValueError(f"{top.size} fb edges in the {F_TOP / 1e9:g} GHz burst, {TOP_PERIODS + 1} needed")
-    c = counts_between(loc, top[:TOP_PERIODS + 1])
-    bad = c[c != 12]
-    out["count_n12_top"] = int(bad[0]) if bad.size else int(c[0])
-    out["f_top_ghz"] = F_TOP / 1e9
-
+    w = spice.read_wrdata(folder / "stair_divn.txt")
+    t = w["time"]
+    vth = measure.half_supply(w["v(vdd)"], t)
     ck = measure.crossings(t, w["v(ckn)"], vth, "rise", min_count=10)
     o = measure.crossings(t, w["v(out9)"], vth, "rise", min_count=4)
-    f, allpass = stair_fmax(ck, o, clocks["s"], 9)
+    f, allpass = stair_fmax(ck, o, jobs["stair_divn"][2], 9)
     out["fmax_divn_ghz"] = f / 1e9
     out["fmax_divn_at_top"] = int(allpass)
 
@@ -306,7 +334,7 @@ def run_all():
     vth = measure.half_supply(w["v(vdd)"], t)
     ck = measure.crossings(t, w["v(loc)"], vth, "rise", min_count=10)
     q = measure.crossings(t, w["v(d2q)"], vth, "rise", min_count=10)
-    f, allpass = stair_fmax(ck, q, steps2, 2)
+    f, allpass = stair_fmax(ck, q, jobs["stair_div2"][2], 2)
     out["fmax_div2_ghz"] = f / 1e9
     out["fmax_div2_at_top"] = int(allpass)
 

@@ -8,7 +8,7 @@ start cost no more iterations than the start alone):
   copy s  the regulator's start, for its row only (sfreg_start). From the operating point with
           en = 0 (vreg near 0, the ring stopped), en rises at T_EN (kit BUFx2 on vdd) with fast high
           for the logic's first 100 ns; its row needs the run to last until START_HOLD after fast
-          falls (the op copies below make it last longer). start_us: from en's rise at the pin to
+          falls (the op copies' window ends there too). start_us: from en's rise at the pin to
           the last time the 1 ns mean of vreg lies outside 1 % of its final value, where the final
           value is copy c's settled vreg (the gate filter at its DC value: the value that the start
           approaches through Rf x Cf). Past fast's fall the gate is held by Cf and relaxes towards
@@ -71,16 +71,21 @@ START_BOUND = 0.4e-6    # the row's bound: the longest start run, en + START_BOU
 T_P = 2e-9              # the op copies' stimuli start (the kicked rings run from about 0.1 ns)
 T_RAMP = 5e-9           # the line step's ramp, slow against the ring
 DV_LINE = 10e-3         # its size
-SETTLE_W = 110e-9       # the op copies' settling before the window: at ss (kc 1.2, the follower at
-                        # 1.4 mA) the decap's time constant is about 25 ns, and the copies start 52 mV
-                        # above their running vreg (the ring at its metastable operating point draws
-                        # less than when it runs); a window 60 ns after T_P read the line step 4 %
-                        # and the ripple 0.3 dB short of their settled values (ss, 2026-12-23)
-FIT_CYCLES = 4          # whole cycles of the 100 MHz sine in the window
+FIT_CYCLES = 2          # whole cycles of the 100 MHz sine in the window
 F_RIP = 100e6
+# The op copies' window ends where the start copy's run must end anyway, so the run lasts no longer
+# than the start needs. The settling before it: at ss (kc 1.2, the follower at 1.4 mA) the decap's
+# time constant is about 25 ns, and the copies start 52 mV above their running vreg (the ring at its
+# metastable operating point draws less than when it runs); a window 60 ns after T_P read the line
+# step 4 % and the ripple 0.3 dB short of their settled values (ss, 2026-12-23). Read from the same
+# waveforms, this window (99 ns after T_P, 2 cycles) and the former one (110 ns, 4 cycles) differ by
+# 0.03 dB in ripple and 0.7 % in line regulation at ss, and less at tt and ff.
+SETTLE_W = T_EN + T_FAST + START_HOLD - T_P - FIT_CYCLES / F_RIP
 A_RIP = 10e-3
 T_W = T_P + SETTLE_W
-T_MAX = 5e-12           # 50 steps a cycle at 4 GHz
+T_MAX = 7.5e-12         # 27 steps a ring cycle at ff (4.8 GHz), 55 at tt: 5 ps read the same figures
+                        # (ripple within 0.01 dB, the ring's frequency within 0.7 %) at 1.5 times the
+                        # points; at 10 ps the run at ff rejected 8k of 27.5k points and cost more
 SMOOTH = 1e-9           # vreg averaged over 1 ns (several ring cycles) for the settling check
 SETTLE_BAND = 0.01      # within 1 % of the final value
 OP_COPIES = ("c", "l", "r")  # beside the start: clean, line step, ripple
@@ -270,7 +275,7 @@ def copy_lines(tag, standin, en_src, fast_src, kick):
 
 def control(name, t_end, vectors):
     # Gear: with trap, tt plods for over 30 minutes once the ring starts (ss and ff ran in 4 to 13);
-    # at 50 steps a ring cycle Gear's damping is far below what this bench reads
+    # at 27 steps a ring cycle or more Gear's damping is far below what this bench reads
     return f""".option method=gear
 .control
 set wr_singlescale
@@ -357,9 +362,10 @@ def main():
         print("sfreg bench: no dco in the netlist; the stand-in ring is the load", file=sys.stderr)
     kit = spice.kit_cells(folder, ["BUFx2_ASAP7_75t_L"])
 
-    # one run as long as the longer of copy s's start and the op copies' window needs: the op copies
-    # set it (the start copy rides along at no cost in iterations)
-    t_end = max(T_EN + T_FAST + START_HOLD, T_W + FIT_CYCLES / F_RIP)
+    # one run as long as the longer of copy s's start and the op copies' window needs (they end
+    # together)
+    # together); two steps more so that the window's last sine period ends on samples
+    t_end = max(T_EN + T_FAST + START_HOLD, T_W + FIT_CYCLES / F_RIP) + 2 * T_MAX
     spice.run(deck(hdr, cells, kit, standin, vdd, t_end), folder, "sfreg_tran", stop_time=t_end, timeout=3000)
     w_all = spice.read_wrdata(folder / "sfreg_tran.txt")
 
@@ -380,11 +386,14 @@ def main():
     dv_reg = window_mean(t, w["v(vreg_l)"] - w["v(vreg_c)"], a0, a1)
     dv_rail = window_mean(t, w["v(vdd_l)"] - w["v(vdd_c)"], a0, a1)
     line_reg = dv_reg / dv_rail
-    x_reg, x_rail = (w["v(vreg_r)"] - w["v(vreg_c)"])[m], (w["v(vdd_r)"] - w["v(vdd_c)"])[m]
-    a_vdd, _ = measure.sine_fit(t[m], x_rail, F_RIP)
-    a_reg, _ = measure.sine_fit(t[m], x_reg, F_RIP)
+    # the fits take whole sine periods from their first sample: widen the window by a step each side
+    # so that samples a little inside its ends can't cost a period
+    mf = (t >= a0 - T_MAX) & (t <= a1 + T_MAX)
+    x_reg, x_rail = (w["v(vreg_r)"] - w["v(vreg_c)"])[mf], (w["v(vdd_r)"] - w["v(vdd_c)"])[mf]
+    a_vdd, _ = measure.sine_fit(t[mf], x_rail, F_RIP)
+    a_reg, _ = measure.sine_fit(t[mf], x_reg, F_RIP)
     ripple_db = 20 * math.log10(a_reg / a_vdd)
-    check_db = 20 * math.log10(fit_tone(t[m], x_reg, F_RIP) / fit_tone(t[m], x_rail, F_RIP))
+    check_db = 20 * math.log10(fit_tone(t[mf], x_reg, F_RIP) / fit_tone(t[mf], x_rail, F_RIP))
     if abs(check_db - ripple_db) > 1.0:
         raise spice.SpiceError(f"ripple fit with and without drift differ ({ripple_db:.1f} / {check_db:.1f} dB): "
                                "vreg is not settled in the fitted window")

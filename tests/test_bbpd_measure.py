@@ -72,3 +72,17 @@ def test_flip_band_spans_the_turns_of_a_staircase_that_turns_more_than_once():
 def test_flip_band_refuses_a_staircase_whose_ends_do_not_differ(dec):
     with pytest.raises(ValueError):
         bbpd.flip_band(dec, DELTAS)
+
+
+def test_decisions_read_q_late_in_each_cycle_before_the_run_stops():
+    period, marks = 1e-9, np.array([0.5e-9, 1.5e-9, 2.5e-9])
+    t = np.linspace(0, 3.0e-9, 3001)                        # the run stops at the last cycle's READ_END
+    q = np.zeros_like(t)
+    q[(t > 1.5e-9 + 30e-12) & (t < 2.5e-9 + 30e-12)] = 0.7  # late in cycle 1 only, decided 30 ps after ck
+    dec = bbpd.decisions(t, q, 0.35, marks, [period] * 3)
+    print(f"decisions {dec.tolist()}, read at {bbpd.READ_AT} of a cycle, runs stop at {bbpd.READ_END}")
+    assert dec.tolist() == [0, 1, 0]
+    assert bbpd.READ_AT < bbpd.READ_END <= 0.5             # read before ck falls and before the stop
+    assert marks[-1] + bbpd.READ_END * period <= t[-1] + 1e-18
+    q_slow = np.where(t > 1.5e-9 + 0.5 * period, 0.7, 0.0)  # settles only after ck falls: not a decision
+    assert bbpd.decisions(t, q_slow, 0.35, marks, [period] * 3).tolist() == [0, 0, 1]

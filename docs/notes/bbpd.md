@@ -69,7 +69,7 @@ crossings at vdd/2 at the detector's pins (model/measure.py).
   static phase offset. The R1 cases keep 3.2 ps of margin at the worst corner (ss).
 - The offset is read against the nominal copy in the same run. The copies get independent
   delvtrand draws (numpy default_rng(seed), seeds 1 to 8, sigma 15 mV, one draw a device). All
-  copies share one fb/fbb pair from sources with the retime's measured edge time, and each copy
+  copies get equal fb/fbb pairs from sources with the retime's measured edge time, and each copy
   has its own kit inverter on ck. Each offset is read to within 0.0625 ps (half the staircase step).
 - The two zero-phase rows differ by about 1.2 ps. The source-driven pair uses a straight ramp and
   is not moved by kickback. The retime-driven row is the one the loop sees.

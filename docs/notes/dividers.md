@@ -48,8 +48,9 @@ the detector would see.
 All figures are schematic, from `benches/divider.py` in run folders `build/runs/div/tt/`, `ss/` and
 `ff/`. loc: a source with real edges (8% of the period, 20 ps at 4 GHz) through a kit INVx4 (L
 flavour). n0, n1 and rstb pass through kit BUFx2 cells. Edge times are crossings at half the
-measured vdd (model/measure.py). Counts are loc rising edges between fb rising edges over 3 fb
-periods, after a reset and one period to settle.
+measured vdd (model/measure.py). Counts are loc rising edges between fb rising edges over 2 fb
+periods, after a reset and one period to settle (the figures below were read over 3; the runs of
+2026-12-25 over 2 read the same counts).
 
 | figure | tt | ss | ff |
 |---|---|---|---|

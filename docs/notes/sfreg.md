@@ -79,7 +79,8 @@ once the ring started (100 ns in 10 s, 400 ns not reached in 15 min), while ss a
 Cause: trap's step control on an ideal source straight onto the follower's 30000-fin drain and the
 1 nF decap, with the ring switching (not traced further).
 Fix: the bench keeps the 10 mohm rail resistance (50 uV at 5 mA) and runs Gear (400 ns at tt in
-52 s); at 50 steps a ring cycle Gear's damping is far below what the bench reads.
+52 s); at 50 steps a ring cycle Gear's damping is far below what the bench reads. The step cap is
+now 7.5 ps (27 steps a ring cycle at ff), which reads the same figures as 5 ps.
 
 **6. Line regulation is about 0.66 to 0.85, not 0.64.**
 Cause: at DC the filter gives no rejection; the tap follows vdd by 0.643, and the replica's
