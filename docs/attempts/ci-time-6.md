@@ -5,8 +5,9 @@ clean-clone CI run the divider bench took 7.2 to 7.4 minutes a corner, sfreg 4.2
 to 2.8, about 43 CPU-minutes over their nine runs. Result: **taken into the benches**. The divider
 bench's ngspice time falls to 35 to 45 % of what it was, sfreg's to 45 to 65 % and bbpd's by about
 a tenth. Over the nine runs, the sum read here falls from 3107 s to 1645 s (53 %), a little short of
-the aim of half. Every row these benches feed reads the same figure as before at tt, ss and ff, and no
-circuit, row or limit was changed.
+the aim of half. Every row these benches feed reads the same figure as before at tt, ss and ff, or one
+moved by a small fraction of its margin (ripple by at most 0.02 dB against at least 5 dB, the
+regulator's start by 0.3 ns against 0.3 us). No circuit, row or limit was changed.
 
 Before the change, tt is the run of the unchanged benches from main's tree (`signoff sim`, the same
 day), and ss and ff are `signoff sim signoff/pll.toml BENCH --corner C` in this tree before any
