@@ -24,10 +24,10 @@ Runs (ngspice, one thread each, in this bench's run folder; at most two at once)
   probe_a,  nominal DCO copies at bands 32, 44, 54 and 63, fine 64 (the supply bench's probe
   probe_b   codes), each on its own ideal vreg: at the regulator's design tap (0.643 vdd) and
             20 mV above it, PROBE_STOP long in two runs: NAME_start (kicks, to PROBE_SPLIT at the
-            coarse SETTLE_TMAX, its state written) and NAME from that state at PROBE_TMAX. Frequency
-            over the second half of each copy's p0 edges at vreg/2 over both runs (the start run's
-            edges only counted; the half read lies in the second run), and each copy's mean vreg
-            current over its last whole cycles. The ring's current, and
+            coarse SETTLE_TMAX, its state written, nothing read) and NAME from that state at
+            PROBE_TMAX. Each copy's frequency (p0's rising edges at vreg/2) and mean vreg current
+            are read over the whole cycles of NAME (`probe_reading`; a first cycle 1 % off the
+            mean fails it as still starting). The ring's current, and
             each band's frequency, are interpolated as power laws of vreg between the two runs;
             vreg is where the ring's current meets sfreg's curve; 1/f at that vreg is fitted as a
             line in the band code and solved for 4.0 GHz (the supply bench's `code_for` turns the
@@ -43,11 +43,11 @@ Runs (ngspice, one thread each, in this bench's run folder; at most two at once)
             to where the fine run would have them after SETTLE; each ring must still run at the end.
   seeds_a,  the same circuits started from that state (no kick; without `uic` ngspice holds every
   seeds_b   node at its value for the initial operating point), MEAS_CYCLES cycles read at a time
-            step of at most 1/200 of a cycle at 4.2 GHz. Nothing is read before the state's time:
+            step of at most 1/100 of a cycle at 4.2 GHz. Nothing is read before the state's time:
             the window is the whole of these runs.
 
 Measurement (`settled_duty`, model/measure.py): `out`'s rising and falling edges at half of vdd's
-mean, duty = high time over period over the whole cycles of seeds_a and seeds_b (at least 16), and
+mean, duty = high time over period over the whole cycles of seeds_a and seeds_b (at least 8), and
 the frequency over them; the same at p0 at vreg/2 (the ring's own duty, a diagnostic). `worst` picks
 the least and greatest duty over the seeds.
 
@@ -56,7 +56,7 @@ and the diagnostics: each seed's duty at out and at p0 and its frequency, the no
 code, vreg, the ring's current, the largest drift of a seed's duty from the first half of its
 window to the second, the cycles read and the time steps a cycle. Exits non-zero if any simulation
 fails, a settle run writes no state or a ring in it has stopped, any figure can't be read, a seed's
-duty drifts by more than DRIFT_MAX across its window, the time step exceeds 1/200 of a cycle, or
+duty drifts by more than DRIFT_MAX across its window, the time step exceeds 1/100 of a cycle, or
 the nominal copy runs outside 3.8 to 4.2 GHz.
 """
 
@@ -83,8 +83,10 @@ SEEDS = list(range(1, 17))
 VTH_SIGMA = obuf_bench.SIGMA   # 15 mV: the sigma that obuf's mismatch_cells draws with
 F_TARGET = supply_bench.F_TARGET
 F_WINDOW = (3.8e9, 4.2e9)      # the nominal copy must run near 4 GHz at the code found
-MIN_CYCLES = 16                # the fewest whole cycles a duty is read over
-MEAS_CYCLES = 20               # cycles planned in the window (at 4.2 GHz: 4.8 ns)
+MIN_CYCLES = 8                 # the fewest whole cycles a duty is read over
+MEAS_CYCLES = 10               # cycles planned in the window (at 3.8 GHz: 2.9 ns). At tt from the
+                               # same state, 10 cycles at 100 steps moved each copy's duty by -0.009
+                               # to +0.000 points against 20 at 200 (least -0.005, greatest -0.003)
 SETTLE = 8e-9                  # from the operating point to the window: at ss, obuf's self-bias moved
                                # the worst seeds' duty by 0.1 points between 6 and 11 ns (0.12 of
                                # drift at SETTLE = 6 ns), settling with about 2.4 ns
@@ -95,30 +97,35 @@ SETTLE_TMAX = 5e-12            # the settle runs' step cap. Read at ff (code 21/
                                # points of one run at the fine step all through (50.137, 49.147,
                                # 52.256), drift 0.001; from a 10 ps settle 0.008 off, drift 0.014.
                                # The coarse step's own error is in the waveform, not in the state.
+                               # A larger cap saves little: trtol holds the step near 5 ps anyway
+                               # (tt, 10 ps: 1486 points and 7787 iterations against 1620 and 7338)
 SETTLE_TRTOL = 20              # the settle runs' truncation-error factor (ngspice's default 7 held the
                                # same run at 3.4 ps on average, 9150 iterations against 6783 at 20;
                                # the read from either state was the same to 0.001 points)
 DRIFT_MAX = 0.1                # percent points from the window's first half to its second: more
                                # fails the bench (not settled)
-STEPS_PER_CYCLE = 200
+STEPS_PER_CYCLE = 100          # 200 read the same duties 0.002 to 0.007 points higher (tt, 20 cycles)
 TMAX = 1 / (STEPS_PER_CYCLE * F_WINDOW[1])
 READ_STOP = MEAS_CYCLES / F_TARGET * F_WINDOW[1] / F_WINDOW[0] + 0.3e-9   # the read runs' length
 VREG_TAP = supply_bench.VREG_TAP
 DV_PROBE = 20e-3               # probe_b's vreg above probe_a's
 I_SWEEP = (0.2e-3, 8e-3, 0.05e-3)   # sfreg's load current sweep (A)
 PROBE_BANDS = supply_bench.PROBE_BANDS
-PROBE_STOP, PROBE_TMAX = supply_bench.PROBE_STOP, supply_bench.PROBE_TMAX
-PROBE_TAIL = 4e-9              # each probe copy's current is read over its whole cycles in the last 4 ns
-PROBE_SPLIT = 6e-9             # the probe's start run (at SETTLE_TMAX) ends here; the rest, at
-                               # PROBE_TMAX, holds what is read: the second half of each copy's edges
-                               # (over 14 ns that half begins after 7 ns even for a ring that starts
-                               # at once) and the last PROBE_TAIL. Codes found (signoff sim, tt / ss /
-                               # ff): 49/71, 62/59, 21/31, against 49/71, 62/58, 21/31 from one
-                               # run at PROBE_TMAX; doubled wire 49/75, 62/65, 21/32
+PROBE_TMAX = supply_bench.PROBE_TMAX
+PROBE_SPLIT = 6e-9             # the probe's start run (kicks, at SETTLE_TMAX) ends here
+PROBE_STOP = 9e-9              # the rest, at PROBE_TMAX, is what is read: frequency and current over
+                               # its whole cycles (at least PROBE_CYCLES). Read over 6 to 14 ns
+                               # instead (the second half of the edges before), the code moved by at
+                               # most 1 fine step (tt 49/70 against 49/71, doubled wire 49/75 alike);
+                               # a start run of 2 ns and a read to 5 ns moved it by 3
+PROBE_CYCLES = 3
 SPLIT = 8                      # seeds in the first run (the nominal copy rides with them)
 CLOAD_OUT, CLOAD_LOC = isf.CLOAD_OUT, isf.CLOAD_LOC
 OPTIONS = ".options klu method=trap abstol=1e-11"   # as the range bench: KLU for the kit cells,
                                                     # 10 pA for the 1024-fin switches
+SEEDS_OPTIONS = ".options rshunt=1e10"   # the seeds' decks: at ss, code 62/58, settle_b's operating
+                                        # point failed without it (singular at an off fine switch's
+                                        # node). 70 pA at most: under 1 mV on 1 fF in 11 ns
 
 
 class BenchError(RuntimeError):
@@ -327,7 +334,7 @@ def seeds_deck(name, hdr, cells, kit, band, fine, vreg, copies, state=None):
     lines = [f"* duty bench: {name} ({kind}), code {band}/{fine}, {len(copies)} copies", f".include {hdr}",
              f".include {cells}", f".include {kit}"]
     lines += [f".include {path}" for _, _, _, path in copies if path]
-    lines += [OPTIONS, "Vdd vdd 0 {vdd}", f"Vreg vreg 0 {vreg:.9g}",
+    lines += [OPTIONS, SEEDS_OPTIONS, "Vdd vdd 0 {vdd}", f"Vreg vreg 0 {vreg:.9g}",
               "* the kit's control buffers, shared by the copies (static levels, nominal devices)",
               isf.controls("vdd", band, fine, "c")]
     if state is None:
@@ -392,43 +399,38 @@ def reg_curve(folder, hdr, cells):
     return i, v
 
 
-def probe_frequency(e_start, e_rest, t_split):
-    """Frequency (Hz) over the second half of a probe copy's rising edges over the whole run (the
-    supply bench's reading: the ring leaves its metastable start in 3 to 8 ns; at least 16 edges),
-    from e_start (the start run's edges, only counted: its coarse step is not read) and e_rest (the
-    rest of the run's, from t_split on, its own time). Refuses fewer than 16 edges, and a second
-    half that begins in the start run."""
-    e_start = np.asarray(e_start, dtype=float)
-    e_rest = np.asarray(e_rest, dtype=float)
-    n = e_start.size + e_rest.size
-    if n < 16:
-        raise ValueError(f"{n} rising edges over the run, fewer than 16")
-    first = n // 2 - e_start.size
-    if first < 0 or e_rest.size - first < 2:
-        raise ValueError(f"the second half of the edges begins in the start run (edge {n // 2} of {n}, "
-                         f"{e_start.size} before {t_split:g} s)")
-    return float(measure.frequency(e_rest[first:]))
+def probe_reading(t, v, i, vreg, min_cycles=PROBE_CYCLES):
+    """(frequency Hz, mean current A drawn from the vreg source) of a probe copy over the whole cycles
+    of its p0 (rising edges at vreg/2) in a run that starts with the ring already running. i is the
+    vreg source's current (ngspice's sign: negative when the source delivers). Refuses fewer than
+    min_cycles whole cycles, a first cycle more than 1 % off the mean period (the ring still
+    starting), and a current that does not flow out of the source."""
+    t = np.asarray(t, dtype=float)
+    i = np.asarray(i, dtype=float)
+    e = measure.crossings(t, v, vreg / 2, "rise", min_count=2)
+    if e.size - 1 < min_cycles:
+        raise ValueError(f"{e.size - 1} whole cycles, fewer than {min_cycles}")
+    f = float(measure.frequency(e))
+    if abs((e[1] - e[0]) * f - 1) > 0.01:
+        raise ValueError(f"first cycle {(e[1] - e[0]) * 1e12:.1f} ps against a mean of {1e12 / f:.1f} ps: "
+                         "the ring is still starting")
+    if i.shape != t.shape or not np.isfinite(i).all():
+        raise ValueError("the current's samples do not match the time's")
+    m = (t >= e[0]) & (t <= e[-1])
+    current = -float(np.trapezoid(i[m], t[m]) / (t[m][-1] - t[m][0]))
+    if not current > 0:
+        raise ValueError(f"ring current {current:g} A")
+    return f, current
 
 
-def read_probe(start, rest, vreg):
-    """[(frequency Hz, mean vreg current A)] of each probe copy, from its start run and the rest."""
+def read_probe(rest, vreg):
+    """[(frequency Hz, mean vreg current A)] of each probe copy, from the run after its start."""
     out = []
-    t0, t = start["time"], rest["time"]
-    for j in range(len(PROBE_BANDS)):
+    for j, band in enumerate(PROBE_BANDS):
         try:
-            e0 = measure.crossings(t0, start[f"v(q{j}p0)"], vreg / 2, "rise", min_count=1)
-        except ValueError:
-            e0 = np.array([])                       # still at its start: no edge before the split
-        e = measure.crossings(t, rest[f"v(q{j}p0)"], vreg / 2, "rise", min_count=4)
-        f = probe_frequency(e0, e, PROBE_SPLIT)
-        e = e[e >= t[-1] - PROBE_TAIL]
-        if e.size < 3:
-            raise BenchError(f"probe band {PROBE_BANDS[j]}: fewer than 2 whole cycles in the last {PROBE_TAIL:g} s")
-        m = (t >= e[0]) & (t <= e[-1])
-        i = -float(np.trapezoid(rest[f"i(Vreg{j})"][m], t[m]) / (e[-1] - e[0]))
-        if not i > 0:
-            raise BenchError(f"probe band {PROBE_BANDS[j]}: ring current {i:g} A")
-        out.append((f, i))
+            out.append(probe_reading(rest["time"], rest[f"v(q{j}p0)"], rest[f"i(Vreg{j})"], vreg))
+        except ValueError as exc:
+            raise ValueError(f"band {band}: {exc}") from None
     return out
 
 
@@ -489,12 +491,12 @@ def main():
     va = VREG_TAP * cv["vdd"]
     vb = va + DV_PROBE
     def probe(name, v):
-        start = run(f"{name}_start", probe_deck(f"{name}_start", hdr, cells, kit, v), PROBE_SPLIT)
+        run(f"{name}_start", probe_deck(f"{name}_start", hdr, cells, kit, v), PROBE_SPLIT)
         state = check_state(folder / f"{name}_start_state.ic", [f"q{j}" for j in range(len(PROBE_BANDS))],
                             PROBE_SPLIT)
         rest = run(name, probe_deck(name, hdr, cells, kit, v, state), PROBE_STOP - PROBE_SPLIT)
         try:
-            return read_probe(start, rest, v)
+            return read_probe(rest, v)
         except ValueError as exc:
             raise BenchError(f"{name}: {exc}") from None
 

@@ -1,6 +1,8 @@
 """Tests of the duty bench (benches/duty.py): its measurement (settled_duty, worst): a known duty read
 right, a swapped edge caught, the worst seed picked in both orders, and missing, flat or garbled
-waveforms refused; and its mismatch netlists (seed_cells): one draw for every device of every instance."""
+waveforms refused; its probe reading (probe_reading): a known frequency and current read, a reversed
+current, a ring still starting and garbled input refused; and its mismatch netlists (seed_cells): one
+draw for every device of every instance."""
 
 import re
 import sys
@@ -66,12 +68,22 @@ def test_worst_over_seeds_in_both_orders():
 
 
 def test_too_few_cycles_fail():
-    t, v = clock(0.5, cycles=12)
+    t, v = clock(0.5, cycles=8)
     with pytest.raises(ValueError):
-        duty.settled_duty(t, v, VDD / 2, 0.0)
+        duty.settled_duty(t, v, VDD / 2, 0.0)     # 7 whole cycles
     t, v = clock(0.5, cycles=24)
     with pytest.raises(ValueError):
-        duty.settled_duty(t, v, VDD / 2, 10 * T)  # 14 cycles left
+        duty.settled_duty(t, v, VDD / 2, 17 * T)  # 6 cycles left
+    _, _, cycles, _ = duty.settled_duty(t, v, VDD / 2, 14 * T)
+    assert cycles == duty.MIN_CYCLES + 1
+
+
+def test_ten_cycles_read_a_known_duty():
+    t, v = clock(0.47, cycles=11, steps=100)
+    d, f, cycles, drift = duty.settled_duty(t, v, VDD / 2, 0.0)
+    assert cycles == 10
+    assert d == pytest.approx(47.0, abs=0.05) and f == pytest.approx(1 / T, rel=1e-4)
+    assert abs(drift) < 0.05
 
 
 def test_missing_flat_or_garbled_waveform_fails():
@@ -170,6 +182,7 @@ def test_settle_deck_kicks_each_ring_runs_coarse_and_keeps_its_state():
     assert step == pytest.approx(duty.SETTLE_TMAX, rel=1e-3) and cap == step
     assert stop == pytest.approx(duty.SETTLE, rel=1e-6)
     assert re.search(r"(?m)^\.options trtol=20$", deck)
+    assert re.search(r"(?m)^\.options rshunt=1e10$", deck)
     assert re.search(r"(?m)^wrnodev settle_a_state\.ic$", deck)
     assert ".include duty_s01.sp" in deck and "_state.ic\n.save" not in deck
 
@@ -180,10 +193,11 @@ def test_read_deck_starts_from_the_state_at_the_fine_step_without_kicks():
     assert re.search(r"(?m)^\.include settle_a_state\.ic$", deck)
     step, stop, cap = tran(deck)
     assert step == pytest.approx(duty.TMAX, rel=1e-3) and cap == step
-    assert step <= 1 / (200 * 4.2e9) * 1.001                     # 200 steps a cycle at 4.2 GHz
+    assert step <= 1 / (100 * 4.2e9) * 1.001                     # 100 steps a cycle at 4.2 GHz
     assert stop == pytest.approx(duty.READ_STOP, rel=1e-6)
     assert duty.READ_STOP * 3.8e9 >= duty.MIN_CYCLES + 2          # room for the cycles at 3.8 GHz
     assert "wrnodev" not in deck and "trtol" not in deck and "gminsteps" not in deck
+    assert re.search(r"(?m)^\.options rshunt=1e10$", deck)           # as in the settle run
     assert re.search(r"(?m)^\.save v\(vdd\) v\(nout0\) v\(np0\) v\(s01out0\) v\(s01p0\)$", deck)
 
 
@@ -240,27 +254,52 @@ def test_a_ring_that_stopped_before_the_end_of_the_settle_fails():
 
 
 # ------------------------------------------------------------------------------------------------
-# The probe in two runs: the start (counted only) and the rest (read)
+# The probe in two runs: the start (kicks, not read) and the rest (read)
 
-def test_probe_frequency_is_read_over_the_second_half_of_all_edges():
-    # 10 edges in the start run, then 30 in the rest at 4 GHz: the second half (edges 20..39) lies
-    # in the rest, from its 10th edge on; a rest that changes speed after that edge reads the later rate
-    e0 = 0.5e-9 + np.arange(10) * 0.5e-9                   # 2 GHz while starting (not read)
-    e1 = 0.1e-9 + np.arange(30) * 250e-12
-    assert duty.probe_frequency(e0, e1, 6e-9) == pytest.approx(4e9, rel=1e-9)
-    slow = np.concatenate([e1[:10], e1[9] + np.arange(1, 21) * 400e-12])   # 2.5 GHz from edge 10 on
-    assert duty.probe_frequency(e0, slow, 6e-9) == pytest.approx(2.5e9, rel=1e-9)
-    assert duty.probe_frequency([], e1, 6e-9) == pytest.approx(4e9, rel=1e-9)   # started late
+def probe_wave(f=4e9, cycles=12, vreg=0.45, amps=2e-3, first=None):
+    """p0 of a probe copy from its running state: a 0..vreg clock, and its vreg source's current
+    (-amps on average, with a ripple of whole cycles); first: the first cycle's length (s)."""
+    period = 1 / f
+    t, v = clock(0.5, cycles=cycles, period=period, steps=120)
+    v = v * vreg / VDD
+    if first is not None:
+        t = np.where(t < period, t * first / period, t + first - period)
+    i = -amps * (1 + 0.5 * np.sin(2 * np.pi * f * t))
+    return t, v, i
 
 
-def test_probe_frequency_refuses_few_edges_or_a_half_in_the_start_run():
-    e1 = np.arange(12) * 250e-12
+def test_probe_reads_frequency_and_current():
+    t, v, i = probe_wave(f=4e9, amps=2e-3)
+    f, current = duty.probe_reading(t, v, i, 0.45)
+    assert f == pytest.approx(4e9, rel=1e-5)
+    assert current == pytest.approx(2e-3, rel=1e-3)
+    t, v, i = probe_wave(f=1.4e9, cycles=5, amps=2.9e-3)
+    f, current = duty.probe_reading(t, v, i, 0.45)
+    assert f == pytest.approx(1.4e9, rel=1e-5) and current == pytest.approx(2.9e-3, rel=5e-3)
+
+
+def test_probe_refuses_a_reversed_current_a_ring_still_starting_or_garbage():
+    t, v, i = probe_wave()
     with pytest.raises(ValueError):
-        duty.probe_frequency(np.arange(3) * 1e-9, e1, 6e-9)         # 15 edges in all
+        duty.probe_reading(t, v, -i, 0.45)                        # current into the source
     with pytest.raises(ValueError):
-        duty.probe_frequency(np.arange(20) * 250e-12, e1, 6e-9)     # edge 16 of 32 is in the start
+        duty.probe_reading(t, v, np.zeros_like(i), 0.45)
+    t2, v2, i2 = probe_wave(first=325e-12)                        # first cycle 21 % long
     with pytest.raises(ValueError):
-        duty.probe_frequency([], [], 6e-9)
+        duty.probe_reading(t2, v2, i2, 0.45)
+    t3, v3, i3 = probe_wave(cycles=3)                             # 2 whole cycles
+    with pytest.raises(ValueError):
+        duty.probe_reading(t3, v3, i3, 0.45)
+    bad = i.copy()
+    bad[100] = np.nan
+    with pytest.raises(ValueError):
+        duty.probe_reading(t, v, bad, 0.45)
+    with pytest.raises(ValueError):
+        duty.probe_reading(t, v, i[:-3], 0.45)
+    with pytest.raises(ValueError):
+        duty.probe_reading(t, np.zeros_like(v), i, 0.45)          # no edges
+    with pytest.raises(KeyError):
+        duty.read_probe({"time": t, "v(q0p0)": v, "i(Vreg0)": i}, 0.45)   # bands 44.. missing
 
 
 def test_probe_decks_start_coarse_then_read_at_the_probe_step():
@@ -275,5 +314,4 @@ def test_probe_decks_start_coarse_then_read_at_the_probe_step():
     step, stop, _ = tran(rest)
     assert step == pytest.approx(duty.PROBE_TMAX, rel=1e-3)
     assert stop == pytest.approx(duty.PROBE_STOP - duty.PROBE_SPLIT, rel=1e-6)
-    assert duty.PROBE_STOP - duty.PROBE_SPLIT > duty.PROBE_TAIL
     assert "i(Vreg3)" in rest and re.search(r"(?m)^\.include probe_a_start_state\.ic$", rest)

@@ -100,6 +100,11 @@ committed) are named as `block/run`; a note that names no run was met while buil
 **Bench crashed on numpy 2.**
 - Symptom: `np.trapz` missing. Cause: numpy 2 removed it. Fix: `np.trapezoid`; a crash exits non-zero.
 
+**The duty bench's seeds deck found no operating point at ss** (duty bench, ss, settle_b at code 62/58).
+- Symptom: "Timestep too small; initial timepoint" before the first step; gmin stepping, source stepping and the transient operating point all failed, singular at an off fine switch's node (`xs15dco.xl0.nf2`). The same deck at 62/59 had passed.
+- Cause: the switch's node between its capacitor and the off device has no DC path but the device's leakage, and the search from scratch lost it for one seed at that code.
+- Fix: `.options rshunt=1e10` in the seeds' settle and read decks (70 pA at most, under a millivolt on a 1 fF node over the 11 ns of the two runs); the operating point then converged at once.
+
 ## Reference receiver (refrx)
 
 **First cut's jitter estimate 0.72 ps at tt.**
