@@ -2,12 +2,14 @@
 
 Cells: dco at the code nearest 4.0 GHz at the corner, obuf on p0 (`out` into the ADC's 100 fF clock
 load, `loc` into 3 fF, as the obuf bench has them) and matched dummy obufs on p1 and p2, loaded
-alike. Every control pin of the dco is driven by a kit BUFx2_ASAP7_75t_L on vdd (DC inputs through
-1 kohm, model/isf.py's `controls`). sfreg sets the ring's supply level, not its own devices: the
-rings run on an ideal vreg at sfreg's operating point for the nominal ring's current (runs reg and
-probe below); sfreg's 1 nF decoupling capacitor makes vreg all but ideal at 4 GHz. Left out: a
-seed's ring current differs from the nominal one by about as much as its frequency (up to 12 %),
-which would move a regulated vreg by up to about 4 mV (sfreg's 12 mV per mA of load at tt).
+alike. Every control pin of the dco is driven by a kit BUFx2_ASAP7_75t_L on vdd (DC inputs through 1
+kohm, model/isf.py's `controls`). In the seeds' decks a 0 is driven at CONTROL_LOW (1 mV) and every
+node has 1e10 ohm to ground (rshunt), for their operating point. sfreg sets the ring's supply level,
+not its own devices: the rings run on an ideal vreg at sfreg's operating point for the nominal
+ring's current (runs reg and probe below); sfreg's 1 nF decoupling capacitor makes vreg all but
+ideal at 4 GHz. Left out: a seed's ring current differs from the nominal one by about as much as its
+frequency (up to 12 %), which would move a regulated vreg by up to about 4 mV (sfreg's 12 mV per mA
+of load at tt).
 
 Mismatch: for each seed (1..16), numpy.random.default_rng(seed) draws one normal threshold offset
 of sigma VTH_SIGMA = 15 mV per device (BSIM-CMG instance parameter `delvtrand`), for every device
@@ -47,7 +49,7 @@ Runs (ngspice, one thread each, in this bench's run folder; at most two at once)
             the window is the whole of these runs.
 
 Measurement (`settled_duty`, model/measure.py): `out`'s rising and falling edges at half of vdd's
-mean, duty = high time over period over the whole cycles of seeds_a and seeds_b (at least 8), and
+mean, duty = high time over period over the whole cycles of seeds_a and seeds_b (at least 6), and
 the frequency over them; the same at p0 at vreg/2 (the ring's own duty, a diagnostic). `worst` picks
 the least and greatest duty over the seeds.
 
@@ -83,10 +85,12 @@ SEEDS = list(range(1, 17))
 VTH_SIGMA = obuf_bench.SIGMA   # 15 mV: the sigma that obuf's mismatch_cells draws with
 F_TARGET = supply_bench.F_TARGET
 F_WINDOW = (3.8e9, 4.2e9)      # the nominal copy must run near 4 GHz at the code found
-MIN_CYCLES = 8                 # the fewest whole cycles a duty is read over
-MEAS_CYCLES = 10               # cycles planned in the window (at 3.8 GHz: 2.9 ns). At tt from the
+MIN_CYCLES = 6                 # the fewest whole cycles a duty is read over
+MEAS_CYCLES = 8                # cycles planned in the window (read runs of 2.5 ns). At tt from the
                                # same state, 10 cycles at 100 steps moved each copy's duty by -0.009
-                               # to +0.000 points against 20 at 200 (least -0.005, greatest -0.003)
+                               # to +0.000 points against 20 at 200 (least -0.005, greatest -0.003);
+                               # at ss, 8 cycles against 10 moved the least by -0.007, the greatest
+                               # by +0.005
 SETTLE = 8e-9                  # from the operating point to the window: at ss, obuf's self-bias moved
                                # the worst seeds' duty by 0.1 points between 6 and 11 ns (0.12 of
                                # drift at SETTLE = 6 ns), settling with about 2.4 ns
@@ -112,12 +116,11 @@ DV_PROBE = 20e-3               # probe_b's vreg above probe_a's
 I_SWEEP = (0.2e-3, 8e-3, 0.05e-3)   # sfreg's load current sweep (A)
 PROBE_BANDS = supply_bench.PROBE_BANDS
 PROBE_TMAX = supply_bench.PROBE_TMAX
-PROBE_SPLIT = 6e-9             # the probe's start run (kicks, at SETTLE_TMAX) ends here
-PROBE_STOP = 9e-9              # the rest, at PROBE_TMAX, is what is read: frequency and current over
-                               # its whole cycles (at least PROBE_CYCLES). Read over 6 to 14 ns
-                               # instead (the second half of the edges before), the code moved by at
-                               # most 1 fine step (tt 49/70 against 49/71, doubled wire 49/75 alike);
-                               # a start run of 2 ns and a read to 5 ns moved it by 3
+PROBE_SPLIT = 4e-9             # the probe's start run (kicks, at SETTLE_TMAX) ends here
+PROBE_STOP = 7e-9              # the rest, at PROBE_TMAX, is what is read: frequency and current over
+                               # its whole cycles (at least PROBE_CYCLES). At tt the code came out
+                               # 49/70 from a start of 4 or of 6 ns (49/71 from the second half of
+                               # the edges over 14 ns before); a start of 2 ns gave 49/68
 PROBE_CYCLES = 3
 SPLIT = 8                      # seeds in the first run (the nominal copy rides with them)
 CLOAD_OUT, CLOAD_LOC = isf.CLOAD_OUT, isf.CLOAD_LOC
@@ -126,6 +129,9 @@ OPTIONS = ".options klu method=trap abstol=1e-11"   # as the range bench: KLU fo
 SEEDS_OPTIONS = ".options rshunt=1e10"   # the seeds' decks: at ss, code 62/58, settle_b's operating
                                         # point failed without it (singular at an off fine switch's
                                         # node). 70 pA at most: under 1 mV on 1 fF in 11 ns
+CONTROL_LOW = 1e-3             # the seeds' decks drive a control's 0 at 1 mV: at ss, 62/64 with
+                               # doubled wire, settle_a's operating point failed at a kit buffer's
+                               # input at exactly 0 V (as in the supply bench) and passed at 1 mV
 
 
 class BenchError(RuntimeError):
@@ -319,6 +325,21 @@ def probe_deck(name, hdr, cells, kit, vreg, state=None):
     return "\n".join(lines) + "\n" + control(name, PROBE_TMAX, PROBE_STOP - PROBE_SPLIT, vecs)
 
 
+def low_inputs(text, level):
+    """The control lines of model/isf.py's `controls` with each source at 0 V set to level (V).
+    Refuses a text that holds no source line at all."""
+    out, changed = [], 0
+    for line in text.split("\n"):
+        m = re.match(r"^(V\S+\s+\S+\s+0)\s+0$", line)
+        if m:
+            line = f"{m.group(1)} {level:g}"
+            changed += 1
+        out.append(line)
+    if not changed and re.search(r"(?m)^V\S+\s+\S+\s+0\s+\S+$", text) is None:
+        raise BenchError("no control sources in the text")
+    return "\n".join(out)
+
+
 def control(name, tmax, tstop, vectors, state=False):
     """The deck's .save, .tran and control block: only `vectors` are kept (and written to NAME.dat);
     state: the last time point's node voltages also go to NAME_state.ic (ngspice wrnodev)."""
@@ -336,7 +357,7 @@ def seeds_deck(name, hdr, cells, kit, band, fine, vreg, copies, state=None):
     lines += [f".include {path}" for _, _, _, path in copies if path]
     lines += [OPTIONS, SEEDS_OPTIONS, "Vdd vdd 0 {vdd}", f"Vreg vreg 0 {vreg:.9g}",
               "* the kit's control buffers, shared by the copies (static levels, nominal devices)",
-              isf.controls("vdd", band, fine, "c")]
+              low_inputs(isf.controls("vdd", band, fine, "c"), CONTROL_LOW)]
     if state is None:
         lines.append(f".options trtol={SETTLE_TRTOL:g}")
     vecs = ["v(vdd)"]

@@ -1,8 +1,8 @@
 """Tests of the duty bench (benches/duty.py): its measurement (settled_duty, worst): a known duty read
 right, a swapped edge caught, the worst seed picked in both orders, and missing, flat or garbled
 waveforms refused; its probe reading (probe_reading): a known frequency and current read, a reversed
-current, a ring still starting and garbled input refused; and its mismatch netlists (seed_cells): one
-draw for every device of every instance."""
+current, a ring still starting and garbled input refused; the seeds' decks' control lows at 1 mV;
+and its mismatch netlists (seed_cells): one draw for every device of every instance."""
 
 import re
 import sys
@@ -68,14 +68,15 @@ def test_worst_over_seeds_in_both_orders():
 
 
 def test_too_few_cycles_fail():
-    t, v = clock(0.5, cycles=8)
+    n = duty.MIN_CYCLES
+    t, v = clock(0.5, cycles=n)
     with pytest.raises(ValueError):
-        duty.settled_duty(t, v, VDD / 2, 0.0)     # 7 whole cycles
+        duty.settled_duty(t, v, VDD / 2, 0.0)               # n - 1 whole cycles
     t, v = clock(0.5, cycles=24)
     with pytest.raises(ValueError):
-        duty.settled_duty(t, v, VDD / 2, 17 * T)  # 6 cycles left
-    _, _, cycles, _ = duty.settled_duty(t, v, VDD / 2, 14 * T)
-    assert cycles == duty.MIN_CYCLES + 1
+        duty.settled_duty(t, v, VDD / 2, (24 - n + 0.1) * T)  # n - 1 cycles left
+    _, _, cycles, _ = duty.settled_duty(t, v, VDD / 2, (24 - n - 1 + 0.1) * T)
+    assert cycles == n
 
 
 def test_ten_cycles_read_a_known_duty():
@@ -315,3 +316,23 @@ def test_probe_decks_start_coarse_then_read_at_the_probe_step():
     assert step == pytest.approx(duty.PROBE_TMAX, rel=1e-3)
     assert stop == pytest.approx(duty.PROBE_STOP - duty.PROBE_SPLIT, rel=1e-6)
     assert "i(Vreg3)" in rest and re.search(r"(?m)^\.include probe_a_start_state\.ic$", rest)
+
+
+def test_control_lows_at_one_millivolt_highs_untouched():
+    from model import isf
+    text = isf.controls("vdd", 62, 64, "c")
+    low = duty.low_inputs(text, 1e-3)
+    zeros = len(re.findall(r"(?m)^V\S+ \S+ 0 0$", text))
+    assert zeros > 0
+    assert len(re.findall(r"(?m)^V\S+ \S+ 0 0\.001$", low)) == zeros
+    assert not re.search(r"(?m)^V\S+ \S+ 0 0$", low)
+    assert low.count("{vdd}") == text.count("{vdd}")
+    assert re.sub(r"(?m) 0\.001$", " 0", low) == text                # nothing else changed
+    with pytest.raises(duty.BenchError):
+        duty.low_inputs("* nothing here\nR1 a b 1k", 1e-3)
+
+
+def test_seeds_decks_drive_the_controls_low_at_one_millivolt():
+    deck = duty.seeds_deck("settle_a", "h.sp", "c.sp", "k.sp", 62, 64, 0.41, COPIES)
+    assert re.search(r"(?m)^Vcb0 cdb0 0 0\.001$", deck)           # band 62: bit 0 low
+    assert not re.search(r"(?m)^Vc\S+ \S+ 0 0$", deck)

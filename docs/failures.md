@@ -100,10 +100,10 @@ committed) are named as `block/run`; a note that names no run was met while buil
 **Bench crashed on numpy 2.**
 - Symptom: `np.trapz` missing. Cause: numpy 2 removed it. Fix: `np.trapezoid`; a crash exits non-zero.
 
-**The duty bench's seeds deck found no operating point at ss** (duty bench, ss, settle_b at code 62/58).
-- Symptom: "Timestep too small; initial timepoint" before the first step; gmin stepping, source stepping and the transient operating point all failed, singular at an off fine switch's node (`xs15dco.xl0.nf2`). The same deck at 62/59 had passed.
-- Cause: the switch's node between its capacitor and the off device has no DC path but the device's leakage, and the search from scratch lost it for one seed at that code.
-- Fix: `.options rshunt=1e10` in the seeds' settle and read decks (70 pA at most, under a millivolt on a 1 fF node over the 11 ns of the two runs); the operating point then converged at once.
+**The duty bench's seeds decks found no operating point at ss** (duty bench, ss: settle_b at code 62/58; settle_a at 62/64 with doubled wire).
+- Symptom: "Timestep too small; initial timepoint" before the first step; gmin stepping, source stepping and the transient operating point all failed. The same decks had passed at 62/59 and 62/65, so a probe that moves the code by one fine step can trip it.
+- Cause: at 62/58 the matrix was singular at an off fine switch's node (`xs15dco.xl0.nf2`), which has no DC path but the device's leakage. At 62/64 the search stopped at a kit control buffer's input (`csb0`), held at exactly 0 V through 1 kohm, as the supply bench found at ss.
+- Fix: the seeds' decks carry `.options rshunt=1e10` (70 pA at most, under a millivolt on a 1 fF node over the 11 ns of the two runs) and drive a control's 0 at 1 mV. With 1 mV, source stepping converged at 62/64; `gmin=1e-10` did not help.
 
 ## Reference receiver (refrx)
 
