@@ -32,9 +32,10 @@ bench's (R17); this bench measures only what its preset and the model's step run
           so that refrx, the detector and the dividers run; every later transistor run starts from its
           end state.
   pushing the ring alone at the code (model/isf.py's static deck): R14's pushing; beside the probe.
-  probe   transistors: the preset writes and the jump, to fb's first rising edge after the divider's
-          release. Its time, against the reference edge it meets, is the phase error at the start of
-          tracking; the split's transistor runs cancel it by delaying the reference in the first
+  probe   transistors, a branch of run twins forked just before the alignment (model/fork_run.py):
+          the twins' preset writes and jump (final gear), to fb's first rising edge after the
+          divider's release. Its time, against the reference edge it meets, is the phase error at the
+          start of tracking; the split's transistor runs cancel it by delaying the reference in the first
           cycle after the jump (a smooth shift at the sine's trough, far from its zero crossings), so
           they start in lock. The settling run's divider model is fitted to it.
   split path (default): settle beside the twins lock and step, each from the preset state:
@@ -87,6 +88,7 @@ import importlib.util
 import math
 import re
 import sys
+import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -412,11 +414,12 @@ def ref_source(shifts=(), switched=()):
     delay) delays its phase by `delay` seconds from `centre` on, in the two halves of shift_halves,
     each through a tanh of SHIFT_TAU, so the source stays smooth; centres lie at the sine's trough, a
     quarter period after a rising ref edge, and the second half at the next crest, a quarter period
-    before the next rising ref edge. The `switched` shifts are scaled by the node kstep's voltage (0 or
-    1, set by the twins' fork)."""
+    before the next rising ref edge. A `switched` shift (centre, delay, node) is scaled by the node's
+    voltage, which the twins' run sets while it is paused."""
     delay = "".join(f" + {d:.6g}*(0.5+0.5*tanh((time-{tc:.12g})/{SHIFT_TAU:g}))" for tc, d in shift_halves(shifts))
-    delay += "".join(f" + v(kstep)*{d:.6g}*(0.5+0.5*tanh((time-{tc:.12g})/{SHIFT_TAU:g}))"
-                     for tc, d in shift_halves(switched))
+    for tc0, d0, node in switched:
+        delay += "".join(f" + v({node})*{d:.6g}*(0.5+0.5*tanh((time-{tc:.12g})/{SHIFT_TAU:g}))"
+                         for tc, d in shift_halves([(tc0, d0)]))
     return f"Brin rin 0 v = 0.6*sin(6.283185307179586*{FREF:g}*(time - (0{delay})))"
 
 
@@ -962,24 +965,37 @@ def loop_run(folder, files, vdd, lib, name, writes, shifts, tstop, vectors, stat
     return load(folder, name), wall
 
 
-def twin_runs(folder, files, vdd, lib, writes, align, step, tstop, vectors, state):
-    """Runs lock and step as one ngspice run forked before the step (model/fork_run.py): the same deck
-    from the same state, with the reference shifts `align`, and `step` switched on in branch step
-    alone. The twins share every time point up to the fork, the logic's state included. Returns
-    {"lock": (data, wall), "step": (data, wall)}."""
+def twin_runs(folder, files, vdd, lib, writes, step, tstop, vectors, state, on_probe):
+    """Runs probe, lock and step as one ngspice run from the same state (model/fork_run.py). A probe
+    branch forked just before the alignment's shift runs to fb's first edge; on_probe(probe) then
+    gives the alignment (s) that the shared run takes before it goes on; the twins fork just before
+    the step, which branch step alone switches on. The twins share every time point up to that fork,
+    the logic's state included. Returns {"lock": (data, wall), "step": (data, wall)}."""
     lines = [f"Vrs s_rstb 0 {pwl([(0, 0), (0.1e-9, 0), (0.1e-9 + EDGE, vdd)])}",
              register_writes(writes, T_FIRST, vdd), cosim_block(lib, vdd, "ckdiv"), handover(writes, vdd),
-             "Vkstep kstep 0 dc 0", f".include {state}"]
-    deck = head("twins", files) + top(f"{vdd}", ref_source(align, switched=step)) + "\n".join(lines) + "\n"
-    deck += f".save {' '.join(vectors)}\n.tran {TMAX_LOOP:.4g} {tstop:.12g} 0 {TMAX_LOOP:.4g}\n.end\n"
-    # fork where the step's first half is still below 1e-17 of itself
+             "Valign kalign 0 dc 0", "Vkstep kstep 0 dc 0", f".include {state}"]
+    t_align = T_JUMP + T / 4
+    shifts = [(t_align, 1e-12, "kalign")] + [(tc, d, "kstep") for tc, d in step]
+    deck = head("twins", files) + top(f"{vdd}", ref_source(switched=shifts)) + "\n".join(lines) + "\n"
+    probe_vectors = ["v(ref)", "v(fb)", "v(vdd)", "v(xtop.rstb)"]
+    saved = list(dict.fromkeys(vectors + probe_vectors))
+    deck += f".save {' '.join(saved)}\n.tran {TMAX_LOOP:.4g} {tstop:.12g} 0 {TMAX_LOOP:.4g}\n.end\n"
+
+    def answer(fold):
+        probe = read_probe(load(fold, "probe"), vdd)
+        return [f"alter valign dc = {on_probe(probe) * 1e12:.6f}"]
+
+    # fork where a shift's first half is still below 1e-17 of itself
+    t_probe = t_align - 20 * SHIFT_TAU
     t_fork = min(tc for tc, _ in shift_halves(step)) - 20 * SHIFT_TAU
     t0 = time.time()
     spice.run_forked(deck, folder, "twins", t_fork, vectors,
                      {"lock": "alter vkstep dc = 0", "step": "alter vkstep dc = 1"}, stop_time=tstop,
-                     timeout=4 * 3600)
+                     timeout=4 * 3600, probe={"fork": t_probe, "until": T_JUMP + 1.6 * T, "vectors": probe_vectors,
+                                              "answer": answer})
     wall = time.time() - t0
-    print(f"# run twins: {wall:.0f} s of ngspice, {tstop * 1e9:.1f} ns, forked at {t_fork * 1e9:.2f} ns", flush=True)
+    print(f"# run twins: {wall:.0f} s of ngspice, {tstop * 1e9:.1f} ns, the probe forked at {t_probe * 1e9:.2f} ns "
+          f"and the twins at {t_fork * 1e9:.2f} ns", flush=True)
     return {"lock": (load(folder, "lock"), wall), "step": (load(folder, "step"), wall)}
 
 
@@ -1011,11 +1027,8 @@ def compare_errors(d, vdd, first, count):
     return ref_c, fb_e, phase_errors(ref_c, fb_e)
 
 
-def probe_run(folder, files, vdd, lib, state, band, fine, scale, frac=0):
-    """Transistors: fb's first rising edge after the release, against the reference edge it meets."""
-    tstop = T_JUMP + 1.6 * T
-    d, _ = loop_run(folder, files, vdd, lib, "probe", preset_writes(band, fine, True, scale, frac), [], tstop,
-                    ["v(ref)", "v(fb)", "v(vdd)", "v(xtop.rstb)"], state=state)
+def read_probe(d, vdd):
+    """fb's first rising edge after the divider's release, against the reference edge it meets."""
     t = d["time"]
     rel = measure.crossings(t, d["v(xtop.rstb)"], vdd / 2, "rise", min_count=1)
     rel = rel[rel > T_JUMP - T / 2]
@@ -1114,17 +1127,15 @@ def codes_at(d, at, vdd):
     return sum((np.interp(at, d["time"], d[f"v(c_f{i})"]) > vdd / 2).astype(int) << i for i in range(7))
 
 
-def split_path(folder, files, vdd, lib, state, vreg, band, fine, lsb, scale, law, f_meas, probe, frac=0, fine_m=None,
-               creep=None, kv=0.0, extra_writes=()):
-    """R10's split: settle (a) and the twins lock and step (b and c) side by side, each from the preset
-    state. Returns the figures and run lock's data (the model's detector and divider read it)."""
+def split_path(folder, files, vdd, lib, state, vreg, band, fine, lsb, scale, law, f_meas, pushing, frac=0,
+               fine_m=None, creep=None, extra_writes=()):
+    """R10's split: the twins lock and step (b and c), whose run measures the probe first, then settle
+    (a) beside them once the probe and `pushing` (a future of (kv, f)) are known, each from the preset
+    state. Returns the figures, run lock's data (the model's detector and divider read it), the probe
+    and the pushing."""
     fig = {"whole": 0}
-    # (a) settle: behavioural regulator, DCO and dividers; the law passes through f_meas at the measured
-    # code fine_m and at vreg (where f_meas was read); R14: the regulator creeps and the DCO pushes
-    params = law_params(law, fine if fine_m is None else fine_m, f_meas, vreg, probe, creep, kv)
     beh_files = [files[0], files[1], files[2], ROOT / "model/split_blocks.sp", split_top(folder)]
     t_end = T_JUMP + MAX_TRACK_CYCLES * T + T / 4
-    align = [(T_JUMP + T / 4, probe["e0"])]     # delays the reference onto fb's first edge
     # the twins stop at the last compare's ref edge (refrx's delay and the step after it) plus the T/2 at
     # which up and the code are read; run step's step after cycle STEP_PRE enters at compare STEP_PRE + 2
     t_twin = T_JUMP + (TWIN_CYCLES + 2) * T
@@ -1132,15 +1143,34 @@ def split_path(folder, files, vdd, lib, state, vreg, band, fine, lsb, scale, law
     writes = preset_writes(band, fine, False, scale, frac, extra_writes)
     sst = split_state(folder, state)
     vec = ["v(ref)", "v(fb)", "v(loc)", "v(vdd)"] + CONTROL_NETS
+    found, ready = {}, threading.Event()
+
+    # Delay the reference onto fb's first edge
+    def on_probe(probe):
+        found.update(probe)
+        ready.set()
+        return probe["e0"]
+
     with ThreadPoolExecutor(max_workers=2) as two:
+        f_twins = two.submit(twin_runs, folder, files, vdd, lib, writes, step, t_twin, vec + ["v(out)", "i(Vdd)"],
+                             state, on_probe)
+        while not ready.wait(2.0):
+            if f_twins.done():
+                f_twins.result()
+                raise BenchError("twins: the run ended without its probe")
+        print(f"# run probe (branch of run twins): fb's first edge {found['e0'] * 1e12:.1f} ps after its reference "
+              "edge", flush=True)
+        kv, f_push = pushing.result()
+        # (a) settle: behavioural regulator, DCO and dividers; the law passes through f_meas at the measured
+        # code fine_m and at vreg (where f_meas was read); R14: the regulator creeps and the DCO pushes
+        params = law_params(law, fine if fine_m is None else fine_m, f_meas, vreg, found, creep, kv)
         f_settle = two.submit(loop_run, folder, beh_files, vdd, lib, "settle",
                               preset_writes(band, fine, True, scale, frac, extra_writes), [], t_end,
                               ["v(ref)", "v(fb)", "v(vdd)", "v(o_lock)"] + CONTROL_NETS, state=sst,
                               top_name="pll_top_split", params=params, tmax=TMAX_SETTLE)
-        f_twins = two.submit(twin_runs, folder, files, vdd, lib, writes, align, step, t_twin,
-                             vec + ["v(out)", "i(Vdd)"], state)
         runs = {"settle": f_settle.result(), **f_twins.result()}
-    return judge_split(folder, runs, vdd, fine, frac, lsb, scale, params, t_end, fig), runs["lock"][0]
+    fig = judge_split(folder, runs, vdd, fine, frac, lsb, scale, params, t_end, fig)
+    return fig, runs["lock"][0], dict(found), (kv, f_push)
 
 
 def twin_response(e_step, e_twin, k_step, size):
@@ -1576,22 +1606,19 @@ def main(argv=None):
         # the transistor ring does at this code and corner
         t_c, v_c, t_end = creep_trace(traces)
         creep = fit_creep(t_c, v_c, t_end)
-        # the static pushing run and the probe, side by side (two ngspice runs, one thread each)
-        t0 = time.time()
-        with ThreadPoolExecutor(max_workers=2) as two:
-            f_pushing = two.submit(pushing_run, mb, Path(folder) / "pushing", vref, band, fine)
-            f_probe = two.submit(probe_run, folder, files, vdd, lib, state, band, fine_w, scale, frac)
-            (kv, f_push), probe = f_pushing.result(), f_probe.result()
-        print(f"# run pushing: {time.time() - t0:.0f} s, {kv * f_push / 1e9:.2f} MHz/mV at band {band} fine {fine}, vreg "
+        # the static pushing run beside the twins' run, whose probe branch comes first
+        with ThreadPoolExecutor(max_workers=1) as one:
+            f_pushing = one.submit(pushing_run, mb, Path(folder) / "pushing", vref, band, fine)
+            fig_split, d_lock, probe, (kv, f_push) = split_path(folder, files, vdd, lib, state, vref, band, fine_w,
+                                                                lsb, scale, law, f_meas, f_pushing, frac, fine_m=fine,
+                                                                creep=creep)
+        print(f"# run pushing: {kv * f_push / 1e9:.2f} MHz/mV at band {band} fine {fine}, vreg "
               f"{vref:.4f} V (the ring alone at {f_push / 1e9:.4f} GHz); creep over the start and hold runs: one pole "
               f"of {creep[1] * 1e9:.1f} ns to {creep[0]:.5f} V, {creep[2] * 1e3:+.4f} mV left at the split's start",
               flush=True)
         figures.update({"pushing_mhz_per_mv": kv * f_push / 1e9, "creep_tau_ns": creep[1] * 1e9,
                         "creep_left_mv": creep[2] * 1e3})
-        print(f"# run probe: fb's first edge {probe['e0'] * 1e12:.1f} ps after its reference edge", flush=True)
         figures["probe_err_ps"] = probe["e0"] * 1e12
-        fig_split, d_lock = split_path(folder, files, vdd, lib, state, vref, band, fine_w, lsb, scale, law, f_meas, probe, frac,
-                                       fine_m=fine, creep=creep, kv=kv)
         figures.update(fig_split)
         # the model's divider and detector read in run lock (transistors): loc's rise to fb's rise, the
         # window's mean phase error (the bang-bang loop settles where its detector balances), up's worst

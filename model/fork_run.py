@@ -2,8 +2,10 @@
 """ngspice run forked into twins"""
 
 import ctypes
+import json
 import os
 import sys
+import time
 
 PRINT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
 EXIT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_int, ctypes.c_bool, ctypes.c_bool, ctypes.c_int, ctypes.c_void_p)
@@ -40,6 +42,13 @@ class Session:
         if self.lib.ngSpice_Command(text.encode()) != 0 or self.quit is not None:
             raise RuntimeError(f"ngspice refused `{text}` (exit request {self.quit})")
 
+    def run_to(self, t, first=False):
+        """Run or resume until the first time point past t."""
+        self.cmd(f"stop when time > {t:.12g}")
+        self.cmd("run" if first else "resume")
+        # Clear the stop, or the next resume halts at once
+        self.cmd("delete all")
+
     def write_log(self, path):
         with open(path, "w") as f:
             f.write("\n".join(self.lines) + "\n")
@@ -54,55 +63,84 @@ def init_commands():
     return [ln.strip() for ln in open(path) if ln.strip() and not ln.lstrip().startswith("*")]
 
 
-def finish(ng, name, vectors):
-    ng.cmd("resume")
+def close(ng, name, vectors):
     ng.cmd(f"wrdata {name}.dat {' '.join(vectors)}")
     ng.cmd("let tend = time[length(time)-1]")
     ng.cmd("print tend")
     ng.cmd("rusage all")
 
 
+def branch(ng, name, body):
+    """Fork a child that runs body(ng), writes NAME.log and exits; returns its pid."""
+    pid = os.fork()
+    if pid == 0:
+        code = 0
+        try:
+            body(ng)
+        except RuntimeError as exc:
+            ng.lines.append(f"Error: {exc}")
+            code = 1
+        ng.write_log(f"{name}.log")
+        os._exit(code)
+    return pid
+
+
+def wait_for(path, timeout):
+    t0 = time.time()
+    while not os.path.isfile(path):
+        if time.time() - t0 > timeout:
+            raise RuntimeError(f"no {path} within {timeout} s")
+        time.sleep(0.5)
+    return [ln.strip() for ln in open(path) if ln.strip()]
+
+
 def main(argv):
-    if len(argv) < 4:
-        raise SystemExit("usage: fork_run.py DECK T_FORK VECTORS NAME=COMMAND [NAME=COMMAND ...]")
-    deck, t_fork, vectors = argv[0], float(argv[1]), argv[2].split(",")
-    branches = [a.split("=", 1) for a in argv[3:]]
-    if any(len(b) != 2 or not b[0] for b in branches):
-        raise SystemExit("each branch is NAME=COMMAND")
+    if len(argv) != 1:
+        raise SystemExit("usage: fork_run.py PLAN.json")
+    plan = json.load(open(argv[0]))
+    vectors = plan["vectors"]
     ng = Session()
     for line in init_commands() + ["set wr_singlescale", "set wr_vecnames"]:
         ng.cmd(line)
+    ng.cmd(f"source {plan['deck']}")
+    first = True
+
+    # Run a short probe branch, then take the commands its reading gives
+    probe = plan.get("probe")
+    if probe:
+        ng.run_to(probe["fork"], first=True)
+        first = False
+        ng.cmd("rusage all")
+        ng.write_log("fork_probe.log")
+
+        def probe_body(child):
+            child.run_to(probe["until"])
+            close(child, "probe", probe["vectors"])
+
+        pid = branch(ng, "probe", probe_body)
+        _, status = os.waitpid(pid, 0)
+        if status != 0:
+            print("fork_run: the probe branch failed", file=sys.stderr)
+            return 1
+        open("probe.done", "w").close()
+        for command in wait_for(probe["answer"], probe.get("timeout", 600)):
+            ng.cmd(command)
 
     # Run the shared part up to the fork
-    ng.cmd(f"source {deck}")
-    ng.cmd(f"stop when time > {t_fork:.12g}")
-    ng.cmd("run")
-    # Clear the stop, or every resume halts at once
-    ng.cmd("delete all")
+    ng.run_to(plan["fork"], first=first)
     ng.cmd("rusage all")
     ng.write_log("fork.log")
-    print(f"fork_run: forked at {t_fork:.4g} s", flush=True)
+    print(f"fork_run: forked at {plan['fork']:.4g} s", flush=True)
 
     # Resume each branch in its own process
     pids = {}
-    for name, command in branches:
-        pid = os.fork()
-        if pid == 0:
-            code = 0
-            try:
-                ng.cmd(command)
-                finish(ng, name, vectors)
-            except RuntimeError as exc:
-                ng.lines.append(f"Error: {exc}")
-                code = 1
-            ng.write_log(f"{name}.log")
-            os._exit(code)
-        pids[pid] = name
-    failed = []
-    for pid, name in pids.items():
-        _, status = os.waitpid(pid, 0)
-        if status != 0:
-            failed.append(name)
+    for name, command in plan["branches"].items():
+        def body(child, name=name, command=command):
+            child.cmd(command)
+            child.cmd("resume")
+            close(child, name, vectors)
+        pids[branch(ng, name, body)] = name
+    failed = [name for pid, name in pids.items() if os.waitpid(pid, 0)[1] != 0]
     if failed:
         print(f"fork_run: branch(es) {', '.join(failed)} failed", file=sys.stderr)
         return 1

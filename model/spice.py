@@ -14,11 +14,14 @@ total; a run whose count can't be read fails. A bench prints the total as `itera
 (`iteration_line()`), and a row of the project's own bounds it at every corner.
 """
 
+import json
 import os
 import re
+import signal
 import subprocess
 import sys
 import threading
+import time
 import tomllib
 from pathlib import Path
 
@@ -220,46 +223,79 @@ def run(deck_text, folder, name, stop_time=None, timeout=3600):
     return text
 
 
-def run_forked(deck_text, folder, name, t_fork, vectors, branches, stop_time, timeout=3600):
+def run_forked(deck_text, folder, name, t_fork, vectors, branches, stop_time, timeout=3600, probe=None):
     """Run FOLDER/NAME.sp (a deck with no .control block) to t_fork, then fork it into branches
     {branch: command} that each resume to the deck's end (model/fork_run.py), so that they share
     every time point before the fork. Each branch's log and data are BRANCH.log and BRANCH.dat.
 
-    Raises SpiceError as run() does, for any branch. The iterations counted are the shared part's
-    once and each branch's own after the fork."""
+    probe: optionally {"fork": t, "until": t, "vectors": [...], "answer": callback}: a branch forked at
+    probe["fork"] runs to probe["until"] and writes probe.dat; callback(folder) then returns the
+    commands that the shared run takes before it goes on to t_fork.
+
+    Raises SpiceError as run() does, for any part. The iterations counted are each part's own once."""
     folder = Path(folder)
     if _ENDC.search(deck_text):
         raise SpiceError(f"{name}: a forked deck takes no .control block")
     (folder / f"{name}.sp").write_text(deck_text)
+    for stale in ("probe.done", "probe.answer"):
+        (folder / stale).unlink(missing_ok=True)
+    plan = {"deck": f"{name}.sp", "vectors": list(vectors), "fork": t_fork, "branches": dict(branches)}
+    if probe:
+        plan["probe"] = {"fork": probe["fork"], "until": probe["until"], "vectors": list(probe["vectors"]),
+                         "answer": "probe.answer", "timeout": 600}
+    (folder / f"{name}.json").write_text(json.dumps(plan, indent=1))
     env = dict(os.environ) | _userinit(folder)
-    args = [sys.executable, str(ROOT / "model/fork_run.py"), f"{name}.sp", f"{t_fork:.12g}", ",".join(vectors)]
-    args += [f"{b}={c}" for b, c in branches.items()]
+    args = [sys.executable, str(ROOT / "model/fork_run.py"), f"{name}.json"]
+    out = open(folder / f"{name}.log", "w")
+    # its own session, so that a failure ends the forked branches with it
+    proc = subprocess.Popen(args, cwd=folder, env=env, stdout=out, stderr=subprocess.STDOUT, text=True,
+                            start_new_session=True)
+    t0 = time.time()
+
+    def check(part, stop):
+        text = (folder / f"{part}.log").read_text() if (folder / f"{part}.log").is_file() else None
+        if text is None:
+            raise SpiceError(f"{name}: no log {part}.log; see {folder / (name + '.log')}")
+        bad = [m.group(0) for m in _ERROR.finditer(text)]
+        if bad:
+            raise SpiceError(f"{name}: {part} failed: {bad[:3]}; see {folder / (part + '.log')}")
+        if stop is not None:
+            reached = last_time(text)
+            if reached is None or reached < stop * (1 - 1e-6):
+                raise SpiceError(f"{name}: {part} stopped at {reached} s of {stop} s")
+        return transient_iterations(text)
+
     try:
-        proc = subprocess.run(args, cwd=folder, env=env, capture_output=True, text=True, timeout=timeout)
-    except subprocess.TimeoutExpired as exc:
-        raise SpiceError(f"{name}: the forked run ran past {timeout} s") from exc
-    (folder / f"{name}.log").write_text(proc.stdout + proc.stderr)
-    logs = {}
-    for part in ["fork"] + list(branches):
-        path = folder / f"{part}.log"
-        if not path.is_file():
-            raise SpiceError(f"{name}: no log {path} (exit {proc.returncode}: {proc.stderr.strip()[-300:]})")
-        logs[part] = path.read_text()
-    bad = [m.group(0) for text in logs.values() for m in _ERROR.finditer(text)]
-    if proc.returncode != 0 or bad:
-        raise SpiceError(f"{name}: forked run failed (exit {proc.returncode}): {bad[:3]}; see {folder}")
-    for b in branches:
-        reached = last_time(logs[b])
-        if reached is None or reached < stop_time * (1 - 1e-6):
-            raise SpiceError(f"{name}: branch {b} stopped at {reached} s of {stop_time} s")
-    try:
-        shared = transient_iterations(logs["fork"])
-        own = [transient_iterations(logs[b]) - shared for b in branches]
-    except SpiceError as exc:
-        raise SpiceError(f"{name}: {exc}") from exc
-    if min(own) < 0:
-        raise SpiceError(f"{name}: a branch counted fewer iterations than the shared part")
-    count(shared + sum(own))
+        probe_own = 0
+        if probe:
+            while not (folder / "probe.done").is_file():
+                if proc.poll() is not None:
+                    raise SpiceError(f"{name}: the forked run ended before its probe (exit {proc.returncode})")
+                if time.time() - t0 > timeout:
+                    raise SpiceError(f"{name}: no probe within {timeout} s")
+                time.sleep(1)
+            shared0 = check("fork_probe", None)
+            probe_own = check("probe", probe["until"]) - shared0
+            commands = probe["answer"](folder)
+            (folder / "probe.answer.tmp").write_text("\n".join(commands) + "\n")
+            (folder / "probe.answer.tmp").rename(folder / "probe.answer")
+        try:
+            proc.wait(timeout=max(1.0, timeout - (time.time() - t0)))
+        except subprocess.TimeoutExpired as exc:
+            raise SpiceError(f"{name}: the forked run ran past {timeout} s") from exc
+        if proc.returncode != 0:
+            raise SpiceError(f"{name}: the forked run failed (exit {proc.returncode}); see {folder / (name + '.log')}")
+        shared = check("fork", None)
+        own = [check(b, stop_time) - shared for b in branches]
+    finally:
+        if proc.poll() is None:
+            os.killpg(proc.pid, signal.SIGKILL)
+            proc.wait()
+        out.close()
+    if min(own) < 0 or probe_own < 0:
+        raise SpiceError(f"{name}: a branch counted fewer iterations than the part before it")
+    count(shared + probe_own + sum(own))
+    logs = {b: (folder / f"{b}.log").read_text() for b in ["fork"] + list(branches)}
     return logs
 
 

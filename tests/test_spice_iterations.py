@@ -4,6 +4,7 @@ garbled line must fail) and summed over the runs of one process, and one real ng
 
 import shutil
 
+import numpy as np
 import pytest
 
 from model import spice
@@ -110,3 +111,28 @@ def test_a_forked_deck_takes_no_control_block(tmp_path):
     with pytest.raises(spice.SpiceError):
         spice.run_forked("t\nR1 a 0 1\n.control\ntran 1n 2n\n.endc\n.end\n", tmp_path, "x", 1e-9, ["v(a)"],
                          {"a": "alter r1 1"}, stop_time=2e-9)
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not on PATH (CI installs it)")
+def test_a_probe_branch_sets_what_the_shared_run_takes(tmp_path, monkeypatch):
+    deck = _rc_fork(tmp_path, monkeypatch).replace("Vk k 0 dc 0", "Vk k 0 dc 0\nVa q 0 dc 0").replace(
+        "B1 a 0 v = sin(6.283e9*time)", "B1 a 0 v = sin(6.283e9*time) + v(q)*(0.5+0.5*tanh((time-2e-9)/1e-10))")
+    seen = {}
+
+    def answer(folder):
+        d = spice.read_wrdata(folder / "probe.dat")
+        seen["end"] = float(d["time"][-1])
+        return ["alter va dc = 0.25"]
+
+    spice.run_forked(deck, tmp_path, "rcp", 4e-9, ["v(a)"], {"plain": "alter vk dc = 0"}, stop_time=6e-9,
+                     probe={"fork": 1e-9, "until": 1.5e-9, "vectors": ["v(a)"], "answer": answer})
+    assert 1.5e-9 <= seen["end"] < 1.6e-9
+    a = spice.read_wrdata(tmp_path / "plain.dat")
+    # the answer's 0.25 V from 2 ns on, and the probe's own iterations counted once
+    late = (a["time"] > 3e-9) & (a["time"] < 3.9e-9)
+    ref = np.sin(6.283e9 * a["time"][late])
+    assert np.allclose(a["v(a)"][late] - ref, 0.25, atol=1e-3)
+    n, runs = spice.iterations()
+    logs = {x: spice.transient_iterations((tmp_path / f"{x}.log").read_text())
+            for x in ("fork_probe", "probe", "fork", "plain")}
+    assert n == logs["fork"] + (logs["probe"] - logs["fork_probe"]) + (logs["plain"] - logs["fork"])

@@ -59,3 +59,19 @@ On the tt lock deck (50 ns): `trtol=14` gave the same 45,511 time points as the 
 reduces trtol to 1 for XSPICE devices, and 36,564 of the 42,029 steps sat on the 1.25 ps cap);
 `reltol=2e-3` cut iterations by 9.6 % but moved fb and loc edges by up to 1.0 ps, against the 0.05 ps
 accepted. Neither was taken.
+
+## Then: the probe as a branch of run twins
+
+The probe run (24.4 ns of the whole deck from the warm state, 200 to 364 s on the critical path) is
+now a branch of run twins: the twins' run stops 2 ns before the alignment's shift, forks a branch
+that runs to fb's first edge after the release (7.4 ns), and takes the alignment that the bench
+reads from it (`alter valign`) before it goes on to the twins' fork. The settle run starts once the
+probe is read and the pushing run, beside the twins, is done. The probe now jumps into the final gear
+with the twins' writes (it jumped into the high gear before); fb's first edge comes before the first
+decision moves the code, and the tt run read the same -97.9 ps.
+
+`signoff sim signoff/pll.toml loop --corner tt --out build/lp-tt` (2026-12-25, beside two other
+bench runs): the same preset and figures as the run above (locked, window 5 of 16 up, 3.80 ps pp,
+spur -62.0 dBc, step_err_pct 6.31 %); run twins 867 s of wall (shared part to the probe 99 s, probe
+branch 42 s, shared part to the twins' fork 321 s, branches 403 and 400 s), settle 230 s beside it;
+bench wall 1357 s; 2,568,162 iterations. ss and ff ran this form first in the clean-clone CI run.
