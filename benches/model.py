@@ -4,7 +4,7 @@
 Every fit comes from ngspice runs that this script makes at the corner through the corner's header
 and the cells' netlist (model/spice.py: $SIGNOFF_HEADER and $SIGNOFF_NETLIST under signoff), in its
 own run folder (build/runs/model/CORNER by hand). Nothing is cached or shared with other benches.
-At most two ngspice runs at once, one thread each.
+At most two ngspice or model runs at once, one thread each.
 
 Characterisation (transistors, schematic; the decks are the block benches' decks, imported). Every
 DCO-deck run but `start` starts at the regulator's operating point (en = 1, the gate filter at its DC
@@ -36,10 +36,11 @@ step is stated with its reason at its constant; cost is ngspice's transient iter
            as a resistive load: H(s) = [reg_gdc / (1 + s/wg) + reg_ghf] / (1 + s/wf) fitted (worst
            error in dB printed) and checked against the fine run's 100 MHz transient transfer.
   isf      model/isf.py's extraction at the fitted code and vreg: the twin alone (wave, from its start
-           kick), then from its last state the kick run (28 kicks a kind shared by 4 kicked copies,
-           200 steps a cycle) and, beside it, the static twins at vreg +/- 5 mV (the pushing dco_kv_per_v);
-           frozen-phase .noise and sfreg's .noise; model/budget.py turns it into the DCO's white FM
-           (dco_wfm_jit_s), its flicker FM and the regulator's noise.
+           kick), then from its last state the kick run (p0 and vreg, 28 kicks a kind shared by 4
+           kicked copies, 200 steps a cycle) and, beside it, the static twins at vreg +/- 5 mV (the
+           pushing dco_kv_per_v), then regac, chain and the noise runs below, one at a time, in the
+           worker that the static twins free; frozen-phase .noise and sfreg's .noise; model/budget.py
+           turns it into the DCO's white FM (dco_wfm_jit_s), its flicker FM and the regulator's noise.
   det      the detector bench's driven deck (benches/bbpd.py): cal places fb; main reads R1's pair
            (pd_tdec_s, ck's rise to q and qb settled, worst) and a 1 ps staircase of fb delays; fine
            steps 0.25 ps across the bracket it found, at 1 ps: pd_offset_s, the fb delay at which the
@@ -55,7 +56,8 @@ step is stated with its reason at its constant; cost is ngspice's transient iter
            (which clocks retime); obuf's out branch lies outside the loop (added to rj_ps).
 
 The model (model/rnm.py, the logic's reset values): lock_us (N = 16 from reset release, band search
-included), lock_us_3g0 (N = 12), lock_us_4g5 (N = 18); rj_ps; bw_mhz; R15's supply cases.
+included), lock_us_3g0 (N = 12), lock_us_4g5 (N = 18); rj_ps; bw_mhz; R15's supply cases. Two
+model runs at once, the 110 us noisy run and the 158 us supply case first.
 
 Prints `name = number` and `iterations = N` (its cost); exits non-zero when a simulation or a model run
 fails or a figure can't be read. A model run that ran to its end and did not lock (or lost lock) is a
@@ -1178,26 +1180,36 @@ def characterise(folder, files=None, corner=None, log=print, noise=True, after_l
     if not noise:
         return _characterise_plain(c, info, law, law_err, fine_err, b16, ffi, vreg0, i_load, tran_transfer, st,
                                    f_lo, f_hi, det, t_all, log)
-    # the ISF extraction at the 4 GHz code and vreg (two ngspice runs at once inside)
+    # the ISF extraction at the 4 GHz code and vreg (two ngspice runs at once inside); the blocks' runs
+    # go in the worker that the static twins free while the kick run goes on
     t0 = time.time()
     f16 = N_MAIN * FREF
     fine16 = int(np.clip(round(64 + (f16 - ffi[(b16, 64)]) / ((ffi[(b16, 127)] - ffi[(b16, 0)]) / 127)), 0, 127))
+    f_top = 1.1 * f_hi
+    blocks = {}
+
+    def beside(static):
+        t1 = time.time()
+        w = isf.load(c.folder / "isf" / "wave.dat")
+        ring_slope = _bench("refrx").slope_at(w["time"], w["v(tp0)"], vreg0 / 2, 4e-9)
+        blocks["reg"] = run_reg_ac(c, i_load, vreg0)
+        blocks["chain"] = run_chain(c, N_MAIN, f_top)
+        blocks["ref"] = run_refrx(c)
+        blocks["detn"] = run_det_noise(c, det["fb_slope_v_per_s"])
+        blocks["obn"] = run_obuf_noise(c, ring_slope, vreg0)
+        blocks["wall"] = time.time() - t1
+
     (c.folder / "isf").mkdir(exist_ok=True)
-    ex = isf.extract(c.folder / "isf", vreg0, b16, fine16, n_kicks=ISF_KICKS, n_phases=ISF_PHASES, workers=2,
-                     copies=ISF_COPIES, from_wave=True, t_first=ISF_T_FIRST, tail=ISF_TAIL,
-                     wave_tstop=ISF_WAVE_STOP, wave_tmax=1 / (f16 * ISF_STEPS), kick_tmax=1 / (f16 * ISF_STEPS),
-                     static_tstop=ISF_STATIC_STOP, static_tmax=1 / (f16 * ISF_STATIC_STEPS))
+    ex = isf.extract(c.folder / "isf", vreg0, b16, fine16, kinds=ISF_KINDS, n_kicks=ISF_KICKS,
+                     n_phases=ISF_PHASES, workers=2, copies=ISF_COPIES, from_wave=True, t_first=ISF_T_FIRST,
+                     tail=ISF_TAIL, wave_tstop=ISF_WAVE_STOP, wave_tmax=1 / (f16 * ISF_STEPS),
+                     kick_tmax=1 / (f16 * ISF_STEPS), static_tstop=ISF_STATIC_STOP,
+                     static_tmax=1 / (f16 * ISF_STATIC_STEPS), beside=beside)
     isf_wall = time.time() - t0
     log(f"# isf extraction: band {b16} fine {fine16}, {ex['f0_hz'] / 1e9:.4f} GHz ({isf_wall:.0f} s)")
-    w = isf.load(c.folder / "isf" / "wave.dat")
-    rx = _bench("refrx")
-    ring_slope = rx.slope_at(w["time"], w["v(tp0)"], vreg0 / 2, 4e-9)
 
-    t0 = time.time()
-    f_top = 1.1 * f_hi
-    (reg, reg_err, vreg_op, f_ac, h_ac), chain, ref, detn, obn = _run_par([
-        lambda: run_reg_ac(c, i_load, vreg0), lambda: run_chain(c, N_MAIN, f_top), lambda: run_refrx(c),
-        lambda: run_det_noise(c, det["fb_slope_v_per_s"]), lambda: run_obuf_noise(c, ring_slope, vreg0)])
+    (reg, reg_err, vreg_op, f_ac, h_ac), chain = blocks["reg"], blocks["chain"]
+    ref, detn, obn = blocks["ref"], blocks["detn"], blocks["obn"]
     if chain["count"] != N_MAIN or chain["count_top"] != N_MAIN:
         raise BenchError(f"chain: counted {chain['count']} at 4 GHz and {chain['count_top']} at "
                          f"{f_top / 1e9:.2f} GHz, not {N_MAIN}")
@@ -1205,7 +1217,7 @@ def characterise(folder, files=None, corner=None, log=print, noise=True, after_l
     tf_tran = tran_transfer(reg)
     log(f"# blocks: regulator fit worst {reg_err:.2f} dB, 100 MHz {20 * math.log10(tf_ac):.1f} dB (.ac fit) "
         f"against {20 * math.log10(tf_tran):.1f} dB (transient); chain {chain['count']}/{chain['count_top']} "
-        f"({time.time() - t0:.0f} s)")
+        f"({blocks['wall']:.0f} s, beside the kick run)")
 
     # the DCO's phase noise by source (model/budget.py on the extraction)
     fgrid = np.logspace(3, 9, budget.N_FREQ)
@@ -1269,6 +1281,9 @@ def _characterise_plain(c, info, law, law_err, fine_err, b16, ffi, vreg0, i_load
     return params, info
 
 
+ISF_KINDS = ("p0", "vreg")    # the ring node's and the supply's ISFs: the budget takes p1 and p2 from p0's by the
+                              # ring's symmetry, so p1's own kicks (4 of the kick run's 13 DCO copies) fed no
+                              # figure of this bench
 ISF_KICKS, ISF_PHASES = 28, 8       # 28: the budget resolves 6 harmonics, so no phase gap may reach pi / 6;
                                      # with 20 kicks one gap at ff was 0.546 rad
 ISF_COPIES = 4                # the 28 kicks of a kind shared by 4 kicked copies in one stretch (7 each, on an
@@ -1450,61 +1465,67 @@ def supply_asserts(text, count, t_from):
     return [t for _, t in found]
 
 
-def model_figures(params, folder, log=print):
-    """Run the model: lock times, the noisy run (rj, bandwidth), the supply cases. Returns (fig,
-    failed, lost): fig the figures; failed {name: reason} for runs that failed (the bench exits
-    non-zero); lost {name: reason} for runs that ran to their end and did not lock or hold lock
-    (NotLocked: the figure is left out and `name_locked` or `name_held` is 0)."""
+def model_figures(params, folder, log=print, workers=2):
+    """Run the model: lock times, the noisy run (rj, bandwidth), the supply cases, `workers` runs at
+    once (the noisy run and the 158 us supply case first). Returns (fig, failed, lost): fig the
+    figures; failed {name: reason} for runs that failed (the bench exits non-zero); lost {name:
+    reason} for runs that ran to their end and did not lock or hold lock (NotLocked: the figure is
+    left out and `name_locked` or `name_held` is 0). Each run's figures go in the order of the runs
+    below, whatever order they end in."""
     rnm = _rnm()
     rnm.build()
     folder = Path(folder)
-    fig, failed, lost = {}, {}, {}
 
-    def lock_run(n, name):
-        s, arr = rnm.run(params, {"n": n, "tstop_s": 8e-6, "seed": 1, "noise": 1}, folder / name,
-                         build_first=False)
-        if s.get("locked") != 1:
-            raise NotLocked(f"no lock in 8 us at N = {n} (final state {s.get('final_state')})")
-        return s["lock_time_s"] * 1e6
-
-    for n, key in ((16, "lock_us"), (12, "lock_us_3g0"), (18, "lock_us_4g5")):
+    def lock_run(n, key):
+        fig, failed, lost = {}, {}, {}
         try:
-            fig[key] = lock_run(n, f"lock_n{n}")
+            s, arr = rnm.run(params, {"n": n, "tstop_s": 8e-6, "seed": 1, "noise": 1}, folder / f"lock_n{n}",
+                             build_first=False)
+            if s.get("locked") != 1:
+                raise NotLocked(f"no lock in 8 us at N = {n} (final state {s.get('final_state')})")
+            fig[key] = s["lock_time_s"] * 1e6
         except NotLocked as exc:
             fig[key + "_locked"], lost[key] = 0, str(exc)
         except (BenchError, rnm.RnmError) as exc:
             failed[key] = str(exc).split("\n")[0][:300]
+        return fig, failed, lost, []
+
     # the noisy run in lock: a cold start (the search, FREQ and the gains that the logic scales from
     # the search's measure of the DCO's gain, rtl/pll_gain.sv), read from 2 us after lock for 100 us
-    try:
-        s, arr = rnm.run(params, {"n": N_MAIN, "tstop_s": 110e-6, "seed": 1, "noise": 1},
-                         folder / "noisy", build_first=False)
-        if s.get("locked") != 1 or not math.isfinite(s.get("lock_time_s", float("nan"))):
-            raise NotLocked("the noisy run did not lock")
-        band, fine = int(s["final_band"]), int(s["final_fine"])
-        t_from = s["t_release_s"] + s["lock_time_s"] + 2e-6
-        sel = arr["t_ref_s"] > t_from
-        if not held_lock(arr, t_from, N_MAIN):
-            raise NotLocked("the noisy run did not hold lock after 2 us in lock")
-        f0 = N_MAIN * params["fref_hz"]
-        rj_model = phase_noise_of_series(fb_edges(arr)[sel], f0)
-        sigma_t = float(np.std(arr["phase_err_s"][sel]))
-        fig["rj_model_ps"] = rj_model * 1e12
-        fig["sigma_det_ps"] = sigma_t * 1e12
-        lsb = float(law_freq(params, band, fine + 1) - law_freq(params, band, fine))
-        dt_lsb = lsb / f0 / params["fref_hz"]
-        kp_lo = float(s["final_kp_lo"]) / 8            # as the logic scaled it (Q5.3)
-        fig["kp_lo_eff"] = kp_lo
-        fig["bw_mhz"] = budget.bb_bandwidth(kp_lo, dt_lsb, sigma_t, params["fref_hz"]) / 1e6
-        fig["lsb_model_mhz"] = lsb / 1e6
-    except NotLocked as exc:
-        fig["rj_held"], lost["rj_model_ps"] = 0, str(exc)
-    except (BenchError, rnm.RnmError, ValueError) as exc:
-        failed["rj_model_ps"] = str(exc).split("\n")[0][:300]
+    def noisy_run():
+        fig, failed, lost = {}, {}, {}
+        try:
+            s, arr = rnm.run(params, {"n": N_MAIN, "tstop_s": 110e-6, "seed": 1, "noise": 1},
+                             folder / "noisy", build_first=False)
+            if s.get("locked") != 1 or not math.isfinite(s.get("lock_time_s", float("nan"))):
+                raise NotLocked("the noisy run did not lock")
+            band, fine = int(s["final_band"]), int(s["final_fine"])
+            t_from = s["t_release_s"] + s["lock_time_s"] + 2e-6
+            sel = arr["t_ref_s"] > t_from
+            if not held_lock(arr, t_from, N_MAIN):
+                raise NotLocked("the noisy run did not hold lock after 2 us in lock")
+            f0 = N_MAIN * params["fref_hz"]
+            rj_model = phase_noise_of_series(fb_edges(arr)[sel], f0)
+            sigma_t = float(np.std(arr["phase_err_s"][sel]))
+            fig["rj_model_ps"] = rj_model * 1e12
+            fig["sigma_det_ps"] = sigma_t * 1e12
+            lsb = float(law_freq(params, band, fine + 1) - law_freq(params, band, fine))
+            dt_lsb = lsb / f0 / params["fref_hz"]
+            kp_lo = float(s["final_kp_lo"]) / 8            # as the logic scaled it (Q5.3)
+            fig["kp_lo_eff"] = kp_lo
+            fig["bw_mhz"] = budget.bb_bandwidth(kp_lo, dt_lsb, sigma_t, params["fref_hz"]) / 1e6
+            fig["lsb_model_mhz"] = lsb / 1e6
+        except NotLocked as exc:
+            fig["rj_held"], lost["rj_model_ps"] = 0, str(exc)
+        except (BenchError, rnm.RnmError, ValueError) as exc:
+            failed["rj_model_ps"] = str(exc).split("\n")[0][:300]
+        return fig, failed, lost, []
+
     # R15's supply cases, noiseless, each from a cold start (locked by 4 us; the disturbance at 8 us).
     # The model's assertions are counted there, not fatal: a lock_window failure after the disturbance
     # is the lock the case lost (supply_asserts); anything else fails the run.
-    for name, dist in SUPPLY_CASES:
+    def supply_run(name, dist):
+        fig, failed, lost, notes = {}, {}, {}, []
         key = f"sup_{name}"
         try:
             hz = dist.get("vdd_sine_hz")
@@ -1532,11 +1553,30 @@ def model_figures(params, folder, log=print):
                 fig[key + "_lost_after_us"] = float((lost_at[0] - T_DISTURB) * 1e6) if lost_at.size else -1.0
                 fig[key + "_final_state"] = int(s["final_state"])
                 fig[key + "_final_fine"] = int(s["final_fine"])
-                log(f"# {key}: lock NOT held ({int(ok_e.sum())} finite phase errors after the disturbance; "
-                    f"final state {int(s['final_state'])}, fine {int(s['final_fine'])}; {len(lock_asserts)} "
-                    "lock_window assertion failures after it)")
+                notes.append(f"# {key}: lock NOT held ({int(ok_e.sum())} finite phase errors after the disturbance; "
+                             f"final state {int(s['final_state'])}, fine {int(s['final_fine'])}; {len(lock_asserts)} "
+                             "lock_window assertion failures after it)")
         except (BenchError, rnm.RnmError, ValueError, OSError, KeyError) as exc:
             failed[key] = str(exc).split("\n")[0][:300]
+        return fig, failed, lost, notes
+
+    # listed in the order of the printed figures; started longest first
+    jobs = [lambda n=n, key=key: lock_run(n, key)
+            for n, key in ((16, "lock_us"), (12, "lock_us_3g0"), (18, "lock_us_4g5"))]
+    jobs.append(noisy_run)
+    jobs += [lambda name=name, dist=dist: supply_run(name, dist) for name, dist in SUPPLY_CASES]
+    first = [3, 3 + 1 + [name for name, _ in SUPPLY_CASES].index("sine_10khz")]
+    order = first + [k for k in range(len(jobs)) if k not in first]
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futs = {k: pool.submit(jobs[k]) for k in order}
+        parts = [futs[k].result() for k in range(len(jobs))]
+    fig, failed, lost = {}, {}, {}
+    for f, fl, ls, notes in parts:
+        fig.update(f)
+        failed.update(fl)
+        lost.update(ls)
+        for line in notes:
+            log(line)
     return fig, failed, lost
 
 

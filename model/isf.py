@@ -464,11 +464,13 @@ def extract(folder, vreg, band=47, fine=85, kinds=("p0", "p1", "vreg"), n_kicks=
             q_frac=0.01, v_pulse=20e-3, width=3e-12, t_first=6e-9,
             noise=True, n_phases=24, workers=2, reuse=False, copies=1, from_wave=False,
             wave_tstop=8e-9, wave_tmax=0.5e-12, kick_tmax=1e-12, tail=3e-9,
-            static_tstop=20e-9, static_tmax=1e-12):
+            static_tstop=20e-9, static_tmax=1e-12, beside=None):
     """Kicks (one transient), static sensitivities and frozen-phase noise, two runs at a time.
     copies: kicked copies a kind sharing the n_kicks (kick_plan_split; 1: one copy, golden-ratio
     phases, kick_plan). from_wave: the kick and static runs start from the wave run's last state
     (twin_state), so t_first needs only T_LEAD of settled edges and a little for the release.
+    beside: a caller's job, called with the static run's analysis (analyse_static) in the worker
+    that the static run frees while the kick run goes on; it must run one process at a time.
     Writes FOLDER/isf.json and returns its content."""
     folder = Path(folder)
     # the twin alone first: its period spaces the kicks (a step of the true period spreads their
@@ -494,15 +496,27 @@ def extract(folder, vreg, band=47, fine=85, kinds=("p0", "p1", "vreg"), n_kicks=
     deck, tstop = kick_deck(folder, vreg, band, fine, kinds, times, q, v_pulse, width, tmax=kick_tmax,
                             tail=tail, copies=copies, ic=kic)
     sdeck = static_deck(folder, vreg, band, fine, tstop=static_tstop, tmax=static_tmax, ic=sic)
+    def static_result():
+        return analyse_static(load(folder / "static.dat"), vreg, 5e-3, 20e-3)
+
+    def after_static(fs):
+        fs.result()
+        return beside(static_result())
+
     if not (reuse and (folder / "kicks.dat").is_file() and (folder / "static.dat").is_file()):
         with ThreadPoolExecutor(max_workers=workers) as pool:
             fk = pool.submit(spice.run, deck, folder, "kicks", tstop, 3600)
             fs = pool.submit(spice.run, sdeck, folder, "static", static_tstop, 3600)
+            fb = pool.submit(after_static, fs) if beside else None
             fk.result()
             fs.result()
+            if fb:
+                fb.result()
+    elif beside:
+        beside(static_result())
     data = load(folder / "kicks.dat")
     res = analyse_kicks(data, vreg, kinds, times, q, v_pulse, width, t_first, copies=copies)
-    res["static"] = analyse_static(load(folder / "static.dat"), vreg, 5e-3, 20e-3)
+    res["static"] = static_result()
     res["band"], res["fine"], res["corner"] = band, fine, spice.corner_name()
     res["run"] = str(folder)
     res["kicks"] = {"n": n_kicks, "copies": copies, "spacing_cycles": spacing, "t_first_s": t_first,

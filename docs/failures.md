@@ -799,3 +799,11 @@ differ by 0.02 of a code), but a drift of the integral about 0.2 LSB below the h
 in both runs, where the dithered code drives the ring through the logic's bridges; at Ki = 3/256 LSB
 a cycle that walk is still running in cycles 17 to 32. Not probed further. Kept: the preset is
 interpolated between two measured codes (R25), and the window's up count stays the judge.
+
+## Model bench: lock at 3.0 GHz later than 4 us with doubled wire at tt (open)
+Symptom: with every wire load doubled at tt, the model's lock at N = 12 came at 4.022 us (lock_us_3g0,
+`signoff sim signoff/pll.toml model --corner tt`, 2026-12-25) against 3.446 us at the nominal load.
+The same 4.022 us was read from the unchanged bench's run of the same day, so it is not a bench
+change. No row reads lock_us_3g0 with doubled wire (lock_time_2x_wire reads N = 16, 3.702 us). The
+run ends in the same band (40) with fine 59 against 56 and the gain scale at 125 against 104. Cause:
+not probed. Fix: none yet.
