@@ -13,7 +13,7 @@ running value, and the 1 nF decap then settles through the follower with 4 ns (f
 about 100 ns to 0.1 mV at ss (runs of this deck from that point). So the ring's running vreg is
 found first with vreg held by an ideal source, which costs ring cycles, not decap time constants,
 and the staircase starts from a held run's last state with vreg set to it. Runs (ngspice, one
-thread each, in this bench's run folder, one at a time):
+thread each, in this bench's run folder, at most three at once):
 
   cal       vreg held at five levels 20 mV apart around 0.64 vdd (the follower's tap at tt), the
             ring at band 63 fine 127 (started by the start kick), then band 48 fine 0 at the middle
@@ -21,29 +21,26 @@ thread each, in this bench's run folder, one at a time):
             (V1, the level where it is zero) and the top code's frequency there; band 48 gives the
             second point of the planning law (1/f linear in the switched capacitance, a band about
             98 fine steps). The level steps' charge over their size gives vreg's capacitance.
-  pre0      band 0 fine 0: vreg held at V1 + 2 mV from the operating point (the gate filter's DC
-            value is taken there, 2.3 uV of gate a mV of vreg), then at V1. The two mean hold
-            currents give that code's running vreg by a secant; the run's last state (ngspice
-            wrnodev, the ring running at that code) starts the staircase, its vreg line set to that
-            root plus the ripple that vreg would show at that instant (from the hold current's last
-            period and vreg's capacitance).
-  run_k     the staircase with the real regulator (no hold): bands 0 to 63 at fine 0 and fine 127
-            in snake order (each step moves the fine code or the band code by one), in up to
-            MAX_GROUPS parts, run0 from pre0's state and each next part from the last one's end
-            state at the code it ended at, so the staircase is one transient in time. Each part
-            runs at 1/54 of its shortest period and at most PART_CAP (TMAX_CAP where one run's step
-            is that coarse); the bands are cut where the planned time points fall most
-            (chain_groups). The band nearest 4 GHz is also read at
-            fine 63, 64, 63 (the fine MSB step; the two reads of 63 cancel a linear drift) and
-            gives the ring's power.
+  pre_k     for each staircase (band group k, first code band a_k fine 0): vreg held at V1 + 2 mV
+            from the operating point (the gate filter's DC value is taken there, 2.3 uV of gate a mV
+            of vreg), then at V1. The two mean hold currents give that code's running vreg by a
+            secant; the run's last state (ngspice wrnodev, the ring running at that code) starts the
+            staircase, its vreg line set to that root plus the ripple that vreg would show at that
+            instant (from the hold current's last period and vreg's capacitance).
+  run_k     the staircase from that state with the real regulator (no hold): bands a_k to a_(k+1)
+            at fine 0 and fine 127 in snake order (each step moves the fine code or the band code
+            by one), at 1/54 of its shortest period and at most TMAX_CAP. With GROUP_RATIO as set,
+            one staircase covers bands 0 to 63 at every corner (see there). The band nearest 4 GHz
+            is also read at fine 63, 64, 63 (the fine MSB step; the two reads of 63 cancel a linear
+            drift) and gives the ring's power.
 
 A staircase step settles for SETTLE_MIN + SETTLE_FRAC periods (steps across a carry of the band
 bank longer, CARRY_SETTLE) and is then read over every whole cycle in its window, rising and falling
 edges of loc pooled, at half of vdd's mean in that window (R8; model/measure.py). A window with fewer
 whole cycles than it needs, or whose largest time step exceeds 1/50 of the period it measured, fails
 the bench. The staircase's vreg over its first read against the root it was started at is printed
-(vreg_start_err_mv); over VREG_START_TOL it fails the bench, as the figures rest on a start at the
-running vreg.
+(vreg_start_err_mv, the worst staircase); over VREG_START_TOL it fails the bench, as the figures rest
+on a start at the running vreg.
 
 Prints `name = number`: fmin_ghz (band 0, fine 0), fmax_ghz (band 63, fine 127), overlap_pct (least
 overlap of adjacent bands over the larger of their fine ranges, percent), bandN_lo_ghz and
@@ -60,6 +57,7 @@ reads them). Exits non-zero if any simulation fails or any figure can't be read.
 import re
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -114,24 +112,15 @@ CARRY_SETTLE = 3.0e-9
 CARRY_WINDOW = 2.15
 MSB_WINDOW = 6.65           # fine 63 / 64 / 63 (about 12 pooled cycles): the MSB step is about one LSB,
                             # 0.02 to 0.08 % of f
-MAX_GROUPS = 3              # the staircase runs in at most this many parts, one after another, each from the
-                            # last part's end state (one transient in time) and each at its own time step:
-                            # the bands are cut where the planned time points fall most. At tt the top code
-                            # needs 2.2 ps, yet bands 0 to 52 read at the 4 ps cap, so one run at 2.2 ps
-                            # spent 40 % of its points on bands that did not need them. The staircase starts
-                            # at band 0 fine 0 with every capacitor on. A bit that is off floats its
-                            # capacitor's bottom plate, whose level settles over several ns from wherever it
-                            # began: at the top code, started from the operating point with vreg held,
-                            # 8.530 GHz at 0.2 ns, 8.481 at 2 ns, 8.467 at 6 ns (tt). Starting at band 0 and
-                            # going on from the last part's state, every plate that floats starts grounded,
-                            # as after the loop's own band steps
-RUN_POINTS = 500            # a part's own cost in planned points (its operating point from the saved state)
-PART_CAP = 3e-12            # a cut staircase's parts step at most this (or the whole staircase's step, where
-                            # that is coarser, as at ss): parts at the 4 ps cap moved single bands' overlaps
-                            # by up to 2.2 points against the one run at 1.34 ps (ff, doubled wire), from
-                            # loc's sampled edges (TMAX_CAP's note: +-0.05 ps at 3 ps)
+GROUP_RATIO = 3.2           # largest over smallest time step in one staircase: one staircase at every
+                            # corner seen (tt 1.8, ff 3.0, ss 1.0), so that it starts at band 0 fine 0
+                            # with every capacitor on. A bit that is off floats its capacitor's bottom
+                            # plate, whose level settles over several ns from wherever it began: at the
+                            # top code, started from the operating point with vreg held, 8.530 GHz at
+                            # 0.2 ns, 8.481 at 2 ns, 8.467 at 6 ns (tt). Starting at band 0, every plate
+                            # that floats starts grounded, as after the loop's own band steps
 
-# Held runs (cal, pre0).
+# Held runs (cal, pre_k).
 VREG_GUESS = 0.64           # x vdd: the follower's tap (0.45 V at tt); levels around it
 CAL_LEVELS = (-40e-3, -20e-3, 0.0, 20e-3, 40e-3)
 CAL_TMAX = 3e-12            # 24 steps a cycle at the fastest top code seen (13.9 GHz, ff): enough for a
@@ -142,8 +131,8 @@ CAL_SECOND = (48, 0)        # second point of the planning law, at the middle le
 CAL_SECOND_LEN = 2.5e-9     # band 48 at ss: about 0.56 ns a period
 HELD_CYCLES = 1             # whole cycles (rising edges of loc) averaged at each held level, the last
                             # of the level: a held, noiseless ring repeats every cycle
-PRE_DELTA = 2e-3            # pre0's first level above V1: the secant's second point
-PRE_START = 2.5             # periods for the kicked ring to start in pre0 (band 0 at ss: 3.3 ns)
+PRE_DELTA = 2e-3            # pre_k's first level above V1: the secant's second point
+PRE_START = 2.5             # periods for the kicked ring to start in pre_k (band 0 at ss: 3.3 ns)
 SECANT_MAX = 6e-3           # a secant root further than this from V1 is not trusted
 VREG_START_TOL = 0.02e-3    # a staircase's vreg over its first read may sit at most this far from its
                             # root (band 0: 0.02 mV moves f by about 0.02 %, 1 % of its fine range)
@@ -457,77 +446,38 @@ def time_step(period, code):
     return min(TMAX_CAP, period(code) / STEPS_PER_CYCLE)
 
 
-def snake(bands, first_fine=0):
-    """Both fine ends of each band in turn, each step moving one code by one (the first band from
-    first_fine)."""
-    codes, up = [], first_fine == 0
-    for b in bands:
-        codes += [(b, 0), (b, FINE_MAX)] if up else [(b, FINE_MAX), (b, 0)]
-        up = not up
+def band_groups(period, ratio=GROUP_RATIO):
+    """Contiguous band groups [(a, b)], bands a..b inclusive; each group's last band is the next
+    one's first (every adjacent pair of bands in one run), the last ends at band 63. A group grows
+    while the time step of (a, fine 0) over that of (b, fine 127) stays within `ratio` (at least
+    two bands a group), so that a run at its fastest code's step wastes little on its slowest."""
+    if ratio <= 1:
+        raise BenchError("band groups: the ratio must exceed 1")
+    groups, a = [], 0
+    while a < BANDS - 1:
+        b = a + 1
+        while b < BANDS - 1 and time_step(period, (a, 0)) / time_step(period, (b + 1, FINE_MAX)) <= ratio:
+            b += 1
+        groups.append((a, b))
+        a = b
+    return groups
+
+
+def snake(bands):
+    codes = []
+    for i, b in enumerate(bands):
+        codes += [(b, 0), (b, FINE_MAX)] if i % 2 == 0 else [(b, FINE_MAX), (b, 0)]
     return codes
 
 
-def group_codes(a, b, b4, first_fine=0):
-    """The staircase of bands a up to b in snake order from (a, first_fine); where band b4 is this
+def group_codes(a, b, b4):
+    """The staircase of bands a up to b in snake order from (a, fine 0); where band b4 is this
     group's own (not its shared last band, unless that is 63), fine 63, 64, 63 follow its two codes."""
-    codes = snake(range(a, b + 1), first_fine)
+    codes = snake(range(a, b + 1))
     if a <= b4 < b or (b4 == b == BANDS - 1):
         at = 2 * (b4 - a) + 2
         codes[at:at] = [(b4, 63), (b4, 64), (b4, 63)]
     return codes
-
-
-def chain_parts(groups, b4):
-    """The codes of each part of a chained staircase: the first from band 0 fine 0, each next one
-    from the code the last one ended at."""
-    parts, first = [], 0
-    for a, b in groups:
-        codes = group_codes(a, b, b4, first)
-        parts.append(codes)
-        first = codes[-1][1]
-    return parts
-
-
-def part_step(codes, period, whole):
-    """A staircase part's time step: its fastest code's, at most PART_CAP or the whole staircase's
-    step `whole`, whichever is coarser."""
-    return min(min(time_step(period, c) for c in codes), max(PART_CAP, whole))
-
-
-def planned_points(codes, period, whole=TMAX_CAP):
-    """Time points a staircase part is planned to take: its length over its time step."""
-    _, end = plan(codes, period)
-    return end / part_step(codes, period, whole)
-
-
-def chain_groups(period, b4, max_groups=MAX_GROUPS, run_points=RUN_POINTS):
-    """Contiguous band groups [(a, b)] for a chained staircase, bands a..b inclusive, each group's last
-    band the next one's first, from band 0 to band 63: of the cuts into at most max_groups parts,
-    the one with the fewest planned time points (run_points more for each part after the first)."""
-    if max_groups < 1:
-        raise BenchError("chain groups: at least one part")
-    cuts = [()]
-    if max_groups >= 2:
-        cuts += [(k,) for k in range(1, BANDS - 1)]
-    if max_groups >= 3:
-        cuts += [(k, j) for k in range(1, BANDS - 2) for j in range(k + 1, BANDS - 1)]
-    known = {}
-    whole = min(time_step(period, c) for c in group_codes(0, BANDS - 1, b4))
-
-    def points(codes):
-        key = (codes[0], codes[-1], len(codes))
-        if key not in known:
-            known[key] = planned_points(codes, period, whole)
-        return known[key]
-
-    best = None
-    for cut in cuts:
-        ends = (0,) + cut + (BANDS - 1,)
-        groups = list(zip(ends[:-1], ends[1:]))
-        cost = sum(points(codes) for codes in chain_parts(groups, b4)) + run_points * len(cut)
-        if best is None or cost < best[0]:
-            best = (cost, groups)
-    return best[1]
 
 
 def carry_weight(prev, code):
@@ -645,8 +595,8 @@ def calibrate(bench):
 
 
 def pre_run(bench, k, code, period, v1, c_vreg):
-    """pre_k (the bench runs pre0, at band 0 fine 0): held at V1 + PRE_DELTA (the ring starts; the
-    operating point sets the gate filter there), then at V1. Returns the code's running vreg (secant of the two mean hold currents), its
+    """pre_k: held at V1 + PRE_DELTA (the ring starts; the operating point sets the gate filter there),
+    then at V1. Returns the code's running vreg (secant of the two mean hold currents), its
     frequency at V1 and the start state: the run's last state with vreg at the root plus the ripple
     that it would have at that instant (ripple_at_end)."""
     T = period(code) * 1.1                           # the cal's two-point law: within 3 % (pilot runs)
@@ -666,25 +616,18 @@ def pre_run(bench, k, code, period, v1, c_vreg):
     return {"root": root, "f": f_b, "start": start, "ripple": ripple}
 
 
-def stair_run(bench, k, codes, period, ic, whole, root=None):
-    """run_k: a staircase part from the saved state ic (pre_0's, or the last part's), the real
-    regulator on vreg, at part_step (whole: the whole staircase's step). Returns each code's
-    frequency, the run's data and plan, and (root given) its vreg over the first read against that
-    root."""
-    tmax = part_step(codes, period, whole)
+def stair_run(bench, k, codes, period, pre):
+    """run_k: the staircase from pre_k's state, the real regulator on vreg. Returns each code's
+    frequency, the run's data and plan, and its vreg over the first read against pre_k's root."""
+    tmax = min(time_step(period, c) for c in codes)
     windows = {i: MSB_WINDOW for i, c in enumerate(codes) if c[1] in (63, 64)}
     steps, end = plan(codes, period, windows)
     name = f"run{k}"
-    d = bench.run(name, [(t, c) for t, c, *_ in steps], end, tmax, ic=ic)
+    d = bench.run(name, [(t, c) for t, c, *_ in steps], end, tmax, ic=pre["start"])
     freq = [read_freq(d, a, b, f"{name} band {c[0]} fine {c[1]}", both=both)[0] for _, c, a, b, both in steps]
-    err = None
-    if root is not None:
-        _, _, a0, b0, _ = steps[0]
-        err = read_mean(d, "v(vreg)", a0, b0, f"{name} first read") - root
-    state = bench.folder / f"{name}_state.ic"
-    if not state.is_file():
-        raise BenchError(f"{name}: ngspice wrote no state file")
-    return {"steps": steps, "freq": freq, "d": d, "vreg_err": err, "tmax": tmax, "state": state}
+    _, _, a0, b0, _ = steps[0]
+    err = read_mean(d, "v(vreg)", a0, b0, f"{name} first read") - pre["root"]
+    return {"steps": steps, "freq": freq, "d": d, "vreg_err": err, "tmax": tmax}
 
 
 def read_mean(d, key, a, b, what):
@@ -706,18 +649,22 @@ def main():
 
     cal = calibrate(bench)
     law0 = period_law([(TOP, 1 / cal["f_top"]), (CAL_SECOND, 1 / cal["f_second"])])
-    pre = pre_run(bench, 0, (0, 0), law0, cal["v1"], cal["c_vreg"])
-    law = period_law([((0, 0), 1 / pre["f"]), (CAL_SECOND, 1 / cal["f_second"]), (TOP, 1 / cal["f_top"])])
-    b4 = min(range(BANDS), key=lambda b: abs(1 / law((b, 64)) - F_TARGET))
-    groups = chain_groups(law, b4)
-    whole = min(time_step(law, c) for c in group_codes(0, BANDS - 1, b4))
+    groups = band_groups(law0)
 
-    # each part from the last one's end state, at its own step
-    runs, ic = [], pre["start"]
-    for k, codes in enumerate(chain_parts(groups, b4)):
-        r = stair_run(bench, k, codes, law, ic, whole, pre["root"] if k == 0 else None)
-        runs.append(r)
-        ic = r["state"]
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        futs = [pool.submit(pre_run, bench, k, (a, 0), law0, cal["v1"], cal["c_vreg"])
+                for k, (a, _) in enumerate(groups)]
+        pres = [f.result() for f in futs]
+    anchors = {(a, 0): 1 / p["f"] for (a, _), p in zip(groups, pres)}
+    anchors.setdefault(CAL_SECOND, 1 / cal["f_second"])
+    anchors.setdefault(TOP, 1 / cal["f_top"])
+    law = period_law(list(anchors.items()))
+    b4 = min(range(BANDS), key=lambda b: abs(1 / law((b, 64)) - F_TARGET))
+
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        futs = [pool.submit(stair_run, bench, k, group_codes(a, b, b4), law, pres[k])
+                for k, (a, b) in enumerate(groups)]
+        runs = [f.result() for f in futs]
 
     # band ends from the group that owns the band (its last band is the next group's first);
     # each adjacent pair (j, j + 1) from the group that owns j, which holds both
@@ -749,7 +696,7 @@ def main():
     bm = int(np.argmin(np.abs((lo + hi) / 2 - F_TARGET)))
     bs = min(bm, BANDS - 2)
     step = ((lo[bs + 1] - lo[bs]) + (hi[bs + 1] - hi[bs])) / 2
-    worst_err = runs[0]["vreg_err"]
+    worst_err = max((r["vreg_err"] for r in runs), key=abs)
 
     out = []
     out.append(f"fmin_ghz = {lo[0] / 1e9:.4f}")
@@ -773,9 +720,9 @@ def main():
     out.append(f"vreg_cap_nf = {cal['c_vreg'] * 1e9:.4f}")
     out.append(f"vreg_start_err_mv = {worst_err * 1e3:.4f}")
     out.append(f"groups = {len(groups)}")
-    out.append(f"# staircase from running vreg {pre['root']:.5f} V, ripple at the start {pre['ripple'] * 1e3:.4f} mV; "
-               "parts (bands, time step ps): " + "; ".join(
-                   f"{a}-{b} {r['tmax'] * 1e12:.2f}" for (a, b), r in zip(groups, runs)))
+    out.append("# groups (bands, time step ps, running vreg V, ripple at the start mV): " + "; ".join(
+        f"{a}-{b} {r['tmax'] * 1e12:.2f} {p['root']:.5f} {p['ripple'] * 1e3:.4f}"
+        for (a, b), r, p in zip(groups, runs, pres)))
     for name, s in bench.secs.items():
         out.append(f"run_{name}_s = {s:.0f}")
     out.append(f"wall_s = {time.time() - t_wall:.0f}")

@@ -219,45 +219,22 @@ def check_groups(groups):
         assert c == b and b > a                       # each group's last band is the next one's first
 
 
-def test_chain_groups_one_part_when_every_code_is_at_the_cap():
+def test_band_groups_one_group_when_every_code_is_at_the_cap():
     slow = linear_law(60 * rb.TMAX_CAP, 400 * rb.TMAX_CAP)     # every code over 54 steps of the cap
-    assert rb.chain_groups(slow, 40) == [(0, 63)]
+    groups = rb.band_groups(slow)
+    assert groups == [(0, 63)]
 
 
-def test_chain_groups_cut_where_the_step_falls_and_save_points():
-    law = linear_law(118e-12, 714e-12)                # tt: 8.5 to 1.4 GHz
-    groups = rb.chain_groups(law, 49)
+def test_band_groups_bound_the_step_ratio():
+    law = linear_law(72e-12, 345e-12)                 # ff: 13.9 to 2.9 GHz
+    groups = rb.band_groups(law, 1.35)
     check_groups(groups)
-    assert 2 <= len(groups) <= rb.MAX_GROUPS
-    assert rb.time_step(law, (groups[0][1], rb.FINE_MAX)) == pytest.approx(rb.TMAX_CAP, rel=0.1)
-    parts = rb.chain_parts(groups, 49)
-    one = rb.planned_points(rb.group_codes(0, 63, 49), law)
-    assert sum(rb.planned_points(c, law) for c in parts) < 0.75 * one
-    assert rb.chain_groups(law, 49, max_groups=1) == [(0, 63)]
+    assert len(groups) > 2
+    for a, b in groups:
+        if b > a + 1:
+            assert rb.time_step(law, (a, 0)) / rb.time_step(law, (b, rb.FINE_MAX)) <= 1.35
     with pytest.raises(rb.BenchError):
-        rb.chain_groups(law, 49, max_groups=0)
-
-
-def test_part_step_keeps_parts_at_or_under_their_cap():
-    law = linear_law(118e-12, 714e-12)
-    whole = rb.time_step(law, rb.TOP)
-    slow = rb.group_codes(0, 10, 49)
-    assert rb.part_step(slow, law, whole) == pytest.approx(rb.PART_CAP)
-    assert rb.part_step(rb.group_codes(58, 63, 49), law, whole) == pytest.approx(whole)
-    assert rb.part_step(slow, law, rb.TMAX_CAP) == pytest.approx(rb.TMAX_CAP)     # ss: one run at the cap
-    assert rb.planned_points(slow, law, whole) > rb.planned_points(slow, law, rb.TMAX_CAP)
-
-
-def test_chain_parts_go_on_from_the_code_the_last_part_ended_at():
-    parts = rb.chain_parts([(0, 3), (3, 6), (6, 63)], 5)
-    assert parts[0][0] == (0, 0)
-    for last, part in zip(parts, parts[1:]):
-        assert part[0] == last[-1]
-    every = [c for part in parts for c in part if c[1] in (0, rb.FINE_MAX)]
-    for prev, code in zip(every, every[1:]):
-        assert prev == code or prev[0] == code[0] or (abs(prev[0] - code[0]) == 1 and prev[1] == code[1])
-    assert rb.snake([7, 8], 127) == [(7, 127), (7, 0), (8, 0), (8, 127)]
-    assert (5, 64) in parts[1] and (5, 64) not in parts[0]
+        rb.band_groups(law, 1.0)
 
 
 def test_group_codes_snake_up_from_fine_0_with_the_msb_reads():
