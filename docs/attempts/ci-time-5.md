@@ -5,7 +5,7 @@ the model bench (`benches/model.py`) without a change to the circuits, the logic
 equations or any row, and tried a cut of the range bench (`benches/range.py`). The model bench's
 change was taken; the range bench's was not, and that bench is as it was. The aim was half of the
 model bench's time and two thirds of the range bench's at every corner. The model bench reached 62 to
-71 % of its wall time (see below); the range bench's cut reached 44 to 62 % of its ngspice time at tt
+71 % of its wall time (see below); the range bench's cut reached 43 to 56 % of its ngspice time at tt
 and ff, but moved the band overlap by up to 2.2 points, so it was not kept.
 
 Runs: `signoff sim signoff/pll.toml BENCH --corner C -j 1` on 2026-12-25, one bench at a time (the
@@ -13,8 +13,8 @@ Runs: `signoff sim signoff/pll.toml BENCH --corner C -j 1` on 2026-12-25, one be
 same machine. The baselines are the unchanged benches: at tt the run folders of the profiling run of
 the same day (`signoff sim ... -j 6` beside seven other benches, so under a heavier load), at ss (model)
 and ff (model at 1x, range at both loads) runs of the unchanged benches here, and the CI record
-(`docs/runs/ci-2026-12-24-b.md`) and the README's table elsewhere. ngspice seconds are `Total analysis time` summed over a bench's decks.
-They move with the machine's load by 20 % or more between runs of the same deck (the tt kick run
+(`docs/runs/ci-2026-12-24-b.md`) and the README's table elsewhere. ngspice seconds are `Total
+analysis time` summed over a bench's decks. They move with the machine's load by 20 % or more between runs of the same deck (the tt kick run
 below took 169 s at 1x and 224 s at 2x with the same iterations), so the iterations are the firm
 figure.
 
@@ -22,10 +22,10 @@ figure.
 
 It does not take longer at ff. The unchanged bench at ff, run here, took 422 s of wall time and
 475 s of ngspice (347,084 iterations), less than at tt. CI's record of the same commit shows the
-same 347,084 iterations at ff, so the bench did the same work there. In CI the model bench runs
-under `nice -n 10` and the loop bench does not, so a model corner that runs beside the loop bench's
-transistor twins gets a small share of a core. Its 25.8 minutes came from that share, not from its
-runs (the doubled-wire run at ff took 7.8 minutes in the same CI run).
+same 347,084 iterations at ff, so the bench did the same work there. The likely cause, not checked
+against CI's own logs: in CI the model bench runs under `nice -n 10` and the loop bench does not, so
+a model corner that runs beside the loop bench's transistor twins gets a small share of a core. The
+25.8 minutes came from the bench's share of the machine, not from its runs (the doubled-wire run at ff took 7.8 minutes in the same CI run).
 
 ## Model bench
 
