@@ -31,30 +31,34 @@ list with reasons is `signoff/pending`. Runs were made with `signoff sim signoff
 
 | row (limit) | tt | ss | ff | run; kind |
 |---|---|---|---|---|
-| range_low: lowest band, fine 0 (<= 3.0 GHz) | 1.401 | 0.643 | 2.888 | range bench, `signoff sim signoff/pll.toml range --corner C`, 2026-12-24 (the bench that starts at the regulator's operating point); schematic |
+| range_low: lowest band, fine 0 (<= 3.0 GHz) | 1.401 | 0.643 | 2.888 | range bench in the clean-clone CI run of 2026-12-25 (`docs/runs/ci-2026-12-25.md`); schematic |
 | range_high: highest band, fine 127 (>= 4.5 GHz) | 8.457 | 4.553 | 13.795 | as above; schematic (doubled wire at ss: 4.516) |
 | band_overlap (>= 10 %) | 21.71 | 20.24 | 22.33 | as above; schematic |
-| random_jitter, 10 kHz to 100 MHz (<= 4 ps rms, tt) | 0.91 | (1.21) | (0.82) | model bench, `signoff sim signoff/pll.toml model --corner C`, 2026-12-24, after R24's gain scaling; **estimate** through the model |
-| supply_jitter, 10 mV at 100 MHz (<= 6 ps pp) | 0.785 | 0.951 | 1.047 | supply bench, `signoff sim ... supply --corner C`, 2026-12-24 (the bench with its runs cut), read against the no-ripple twin edge by edge; schematic |
-| supply_prediction (<= 25 %) | 3.7 | 4.5 | 4.3 | same runs; ISF prediction (estimate) against the transistor bench |
-| reference_spur, run lock's cycles 17 to 32, locked window only (<= -32 dBc) | -67.1 | -75.2 | -72.3 | loop bench in the third clean-clone CI run of 2026-12-24 (`docs/runs/ci-2026-12-24-c.md`), the final gear at the SCALE the part would run there (64, 30, 138); schematic |
-| lock_time, N = 16, band search and gain trials included (<= 4 us) | 3.702 | 3.446 | 3.702 | model bench, `signoff sim ... model --corner C`, 2026-12-24, after R24's gain trials; **model** (doubled wire: 3.702 / 3.446 / 3.446; N = 18: 3.958 / 3.85 / 3.702) |
+| random_jitter, 10 kHz to 100 MHz (<= 4 ps rms, tt) | 0.91 | (1.21) | (0.82) | model bench in the same CI run; **estimate** through the model |
+| supply_jitter, 10 mV at 100 MHz (<= 6 ps pp) | 0.792 | 0.932 | 1.040 | supply bench in the same CI run, read against the no-ripple twin edge by edge; schematic |
+| supply_prediction (<= 25 %) | 2.8 | 2.7 | 2.3 | same runs; ISF prediction (estimate) against the transistor bench |
+| reference_spur, run lock's cycles 17 to 32, locked window only (<= -32 dBc) | -62.0 | -68.3 | -61.7 | loop bench in the same CI run, the final gear at the SCALE the part would run there (65, 30, 140); schematic |
+| lock_time, N = 16, band search and gain trials included (<= 4 us) | 3.702 | 3.446 | 3.702 | model bench in the same CI run; **model** (doubled wire: 3.702 / 3.446 / 3.446; N = 18: 3.958 / 3.85 / 3.702) |
 | dco_fine_monotonic, project row (>= 0.5) | 0.954 | 0.908 | 0.955 | model bench's fine run, same runs; schematic |
-| logic bench: failed checks of 384 (0); reset test: unknown bits (0) | 5 (*missed*: late locks after R24's gain trials, `signoff/pending`); 0 | - | - | `python3 benches/logic.py`, 2026-12-24; **model** and RTL |
-| duty cycle, least and greatest over 16 mismatch seeds, 15 mV (50 +/- 4 %) | 48.71 / 52.49 | 48.00 / 53.11 | 49.15 / 52.26 | duty bench, `signoff sim ... duty --corner C`, 2026-12-24 (the bench with its runs cut); schematic |
-| logic's routed layout: setup / hold slack (>= 0 ns), routing violations (0) | 0.038 / 0.017 ns, 0 | - | - | flow bench in the clean-clone CI run of 2026-12-24 |
+| logic bench: failed checks of 384 (0); reset test: unknown bits (0) | 5 (*missed*: late locks after R24's gain trials, `signoff/pending`); 0 | - | - | logic bench in the same CI run; **model** and RTL |
+| duty cycle, least and greatest over 16 mismatch seeds, 15 mV (50 +/- 4 %) | 48.70 / 52.49 | 47.96 / 53.12 | 49.14 / 52.25 | duty bench in the same CI run; schematic |
+| logic's routed layout: setup / hold slack (>= 0 ns), routing violations (0) | 0.036 / 0.019 ns, 0 | - | - | flow bench in the same CI run |
 | power (<= 20 mW, tt) | 3.15 | (2.00) | (5.33) | loop bench in the same CI run, run lock's window; schematic |
-| lock on transistors (1) | 1: preset {73, 42} after 2 hold runs, SCALE 64; settle locked; window 6 of 16 up, 3.62 ps pp against 3 x 2.37 | 1: preset {89, 206} after 2 hold runs, SCALE 30; window 6 of 16 up, 4.42 against 3 x 2.41 | 1: preset {21, 167} in band 22 after 2 hold runs, SCALE 138; window 9 of 16 up, 4.22 against 3 x 2.38 | loop bench in the same CI run; schematic, logic co-simulated (settle: behavioural regulator and DCO with R14's creep and pushing) |
-| model_agreement: model's twins against the transistor twins on the 20 ps step (<= 20 %) | 11.5 | 6.5 | 8.2 | loop bench in the same CI run, the model's step run at the same SCALE; model against schematic |
-| cost: `BENCH.iterations` (bounds: loop 900k, model 400k, range 250k, supply 400k, duty 200k, sfreg 120k, bbpd / divider / obuf 80k, refrx 40k) | loop 2.83M (*missed*), model 349k, range 229k, supply 294k, duty 86k, sfreg 91k, bbpd 70k, divider 66k, obuf 62k, refrx 25k | loop 2.80M, model 380k, range 240k, supply 288k, duty 83k, sfreg 91k, bbpd 70k, divider 66k, obuf 65k, refrx 26k | loop 2.82M, model 347k, range 218k, supply 293k, duty 85k, sfreg 91k, bbpd 70k, divider 66k, obuf 60k, refrx 24k | each bench's `signoff sim` runs above (loop: the third clean-clone CI run of 2026-12-24) |
+| lock on transistors (1) | 1: preset {73, 41} after 2 hold runs, SCALE 65; settle locked; window 5 of 16 up, 3.80 ps pp against 3 x 2.40 | 1: preset {89, 205} after 2 hold runs, SCALE 30; window 6 of 16 up, 3.47 against 3 x 2.42 | 1: preset {21, 171} in band 22 after 2 hold runs, SCALE 140; window 7 of 16 up, 4.29 against 3 x 2.37 | loop bench in the same CI run; schematic, logic co-simulated (settle: behavioural regulator and DCO with R14's creep and pushing) |
+| model_agreement: model's twins against the transistor twins on the 20 ps step (<= 20 %) | 6.3 | 10.8 | 4.8 | loop bench in the same CI run, the model's step run at the same SCALE; model against schematic |
+| cost: `BENCH.iterations` (bounds: loop 900k, model 400k, range 250k, supply 400k, duty 200k, sfreg 120k, bbpd / divider / obuf 80k, refrx 40k) | loop 2.57M (*missed*), model 349k, range 229k, supply 242k, duty 41k, sfreg 49k, bbpd 71k, divider 66k, obuf 62k, refrx 25k | loop 2.55M, model 380k, range 240k, supply 237k, duty 40k, sfreg 49k, bbpd 72k, divider 66k, obuf 65k, refrx 26k | loop 2.55M, model 347k, range 218k, supply 245k, duty 41k, sfreg 54k, bbpd 71k, divider 66k, obuf 60k, refrx 24k | the same CI run |
 
 The loop bench runs the split of design review R10 (the whole transistor run is over 30 minutes a
 corner; it is `make loop-whole`, its records in `docs/runs/loop-whole.md`). It measures only what its
 preset and the model's step run need: run ends plans the code (the period model between the two end
-codes), run start settles the ring at it from the operating point, run hold measures the preset on
-the loop's own deck and step, and the transistor step run is two twins side by side (R10's run (c):
-run lock's last 16 cycles are the lock window, spur, power and the ten cycles of run (b); run step is
-its twin with the 20 ps step after cycle 14; the response is their difference).
+codes), run start settles the ring at it from the operating point, and the hold runs measure the
+preset at the loop's step; these three run on the deck less the blocks that idle there, and a short
+warm-up of the whole deck follows. The transistor step run is two twins (R10's run (c): run lock's
+last 16 cycles are the lock window, spur, power and the ten cycles of run (b); run step is its twin
+with the 20 ps step after cycle 14; the response is their difference). The twins are one ngspice run
+through ngspice's shared library (`model/fork_run.py`): it forks a probe branch that reads fb's
+first edge, takes the alignment from it, and forks the twins 2 ns before the step, so that they
+share every time point before it.
 `docs/lock-transient-tt.png` (generated by `benches/plot_lock.py`) is the whole transistor run of
 2026-12-21 at tt. The datasheet (`docs/datasheet.md`) holds each block's own figures, the model's
 and the logic's; its figures predate the benches' cost cuts of 2026-12-24. Missed budgets of the plan
@@ -64,24 +68,20 @@ and open review cases with no locked row are listed in `signoff/pending`.
 
 Cost is counted: every bench prints `iterations` (ngspice's transient Newton iterations over its runs
 at the corner; `rusage all` at the end of every deck, read by `model/spice.py`), in the table above.
-What costs is iterations times the size of the deck. The last clean-clone CI run (third of
-2026-12-24, `docs/runs/ci-2026-12-24-c.md`) took **62.2 minutes** and ended `SIGNOFF FAIL` on one
-fault that its pending list lacked (`pll:faults:logic_lockdet_no_slip`, added after it; a full run
-with it was not made). Its loop bench took 40.8 / 39.5 / 40.2 minutes at tt / ss / ff (2.83 / 2.80 /
-2.82 million iterations), CI's longest path; the other benches' figures a corner were not read from
-that run. From the run before it (second of 2026-12-24, `docs/runs/ci-2026-12-24-b.md`, 62.0
-minutes), whose benches other than loop, logic, model and flow are unchanged since: minutes a corner
-(tt / ss / ff) model 11.1 / 12.3 / 25.8, supply 14.4 / 13.7 / 13.9, duty 12.4 / 14.0 / 14.3, divider
-7.4 / 7.3 / 7.2, sfreg 4.2 / 4.2 / 4.4, range 4.0 / 4.2 / 3.7, bbpd 2.8 / 2.7 / 2.3, obuf about 1,
-refrx under 0.1, flow 15.1; the doubled-wire runs of range, supply, duty and model 7 to 20 each; the
-benches' ngspice time summed over their corners about 610 minutes (loop 195, supply 124, duty 113,
-model 84, range 49, divider 22, sfreg 13, bbpd 8, obuf 3). With eight bench corners at once, CI's
-length is about that sum over eight slots. The loop bench's counted cost by run, at tt: the settling
-run (behavioural DCO and dividers, 344 reference cycles at 2.4 ps) about 1.2 million, the two twins
-0.43 million each, ends, start, two hold runs, probe and pushing the rest.
+What costs is iterations times the size of the deck. The last clean-clone CI run
+(`docs/runs/ci-2026-12-25.md`) took **38.9 minutes** and ended `SIGNOFF OPEN`, with every open item
+in `signoff/pending`. Minutes a corner (tt / ss / ff, doubled wire in parentheses): loop 24.7 / 23.8 /
+24.4, model 6.9 (6.8) / 11.2 (6.9) / 13.4 (6.3), supply 7.3 (8.8) / 7.0 (8.6) / 7.1 (8.4), range 3.7
+(9.6) / 4.2 (10.2) / 3.5 (9.3), duty 3.9 (4.3) / 4.3 (4.3) / 3.5 (2.7), divider 3.9 / 3.8 / 3.6, sfreg
+2.4 / 2.3 / 2.7, bbpd 2.7 / 2.4 / 2.6, obuf 1.5 / 1.5 / 1.0, refrx under 0.1; flow 19.4 and logic 0.4
+once. The ngspice runs' own times sum to 483 minutes under CI's load (loop 231, model 69, supply 66,
+duty 45, range 40, divider 13, bbpd 8, sfreg 7, obuf 4), about 610 before the cuts recorded in
+`docs/attempts/ci-time-3.md` to `-7.md`. The loop bench's counted cost by run, at tt: the settling run
+(behavioural DCO and dividers, 344 reference cycles at 2.4 ps) about 1.23 million, the forked twins
+0.66 million with their probe, ends, start, two hold runs, warm and pushing the rest.
 
-CI's wall time on a clean clone is in `docs/runs/`; `ci_time` in `signoff/pending` holds it against
-the 30-minute aim. signoff runs the faults after every row, so the layout fault's flow run (16
+CI's wall time on a clean clone is in `docs/runs/`; `ci_budget` in `signoff/pending` holds it against
+the plan's 30 minutes with the four faults. signoff runs the faults after every row, so the layout fault's flow run (16
 minutes) and the fine DAC's fault (the model bench at every corner) are kept out of CI
 (`fault_layout`, `fault_circuit_a`).
 

@@ -66,24 +66,24 @@ load and its margin, is in `docs/margins.md` (generated from the same run).
 
 | row | figure | limit | tt | ss | ff | run and kind |
 |---|---|---|---|---|---|---|
-| range_low | lowest frequency, band 0 fine 0 | max 3.0 GHz | 1.4161 GHz | 0.6524 GHz | 2.9041 GHz | range bench; schematic |
-| range_high | highest frequency, band 63 fine 127 | min 4.5 GHz | 8.538 GHz | 4.614 GHz | 13.86 GHz | range bench; schematic |
-| band_overlap | least overlap of adjacent bands, share of a fine range | min 10 % | 22.30 % | 22.15 % | 20.86 % | range bench; schematic |
+| range_low | lowest frequency, band 0 fine 0 | max 3.0 GHz | 1.401 GHz | 0.643 GHz | 2.888 GHz | range bench in the clean-clone CI run of 2026-12-25; schematic |
+| range_high | highest frequency, band 63 fine 127 | min 4.5 GHz | 8.457 GHz | 4.553 GHz | 13.795 GHz | range bench in the clean-clone CI run of 2026-12-25; schematic |
+| band_overlap | least overlap of adjacent bands, share of a fine range | min 10 % | 21.71 % | 20.24 % | 22.33 % | range bench (same run); schematic |
 | random_jitter | integrated random jitter, 10 kHz to 100 MHz, rms (tt only) | max 4.0 ps | 0.91 ps | not bound (1.21) | not bound (0.82) | model bench (2026-12-24, after R24's gain scaling): the model's noisy run from a cold start (white FM of the ring from its ISFs, reference, detector and obuf lines from `.noise` at the corner, limit cycle and quantisation) RSS the ring's flicker FM, the regulator's noise and obuf's out branch; estimate through the model |
-| supply_jitter | supply-induced jitter, pp, 10 mV peak 100 MHz on vdd | max 6.0 ps | 0.782 ps | 0.939 ps | 1.039 ps | supply bench; schematic |
-| supply_prediction | \|predicted - simulated\| / simulated | max 25 % | 5.4 % | 2.1 % | 3.0 % | supply bench; ISF prediction (estimate) against the schematic figure of the same run |
-| reference_spur | reference spur, final gear, locked window only (R12): run lock's cycles 17 to 32 | max -32 dBc | -67.1 dBc | -75.2 dBc | -72.3 dBc | loop bench in the third clean-clone CI run of 2026-12-24, SCALE 64 / 30 / 138; schematic, logic co-simulated |
+| supply_jitter | supply-induced jitter, pp, 10 mV peak 100 MHz on vdd | max 6.0 ps | 0.792 ps | 0.932 ps | 1.040 ps | supply bench (same run); schematic |
+| supply_prediction | \|predicted - simulated\| / simulated | max 25 % | 2.8 % | 2.7 % | 2.3 % | supply bench (same run); ISF prediction (estimate) against the schematic figure of the same run |
+| reference_spur | reference spur, final gear, locked window only (R12): run lock's cycles 17 to 32 | max -32 dBc | -62.0 dBc | -68.3 dBc | -61.7 dBc | loop bench in the clean-clone CI run of 2026-12-25, SCALE 65 / 30 / 140; schematic, logic co-simulated |
 | lock_time | lock after reset release, band search included | max 4.0 us | 3.702 us | 3.446 us | 3.702 us | model bench (`signoff sim`, 2026-12-24, R24's gain trials included); model, cold start around the real logic |
-| lock_typical | closed loop on transistors reaches and holds lock (1), tt only | min 1 | 1: preset {73, 42} after 2 hold runs, SCALE 64; settle locked, flag agrees; ten 16 counts a cycle; window 6 of 16 up, 3.62 ps pp | not bound | not bound | loop bench (same run); schematic, logic co-simulated |
-| lock_every_corner | closed loop on transistors locks (1) | min 1 | 1 | 1: preset {89, 206}, SCALE 30; window 6 of 16 up, 4.42 ps pp against 3 x 2.41 | 1: preset {21, 167} in band 22, SCALE 138; window 9 of 16 up, 4.22 ps pp against 3 x 2.38 | loop bench (same run); schematic, logic co-simulated |
-| duty_low | output duty, least over the mismatch run (16 seeds, 15 mV) | min 46 % | 48.71 % | 48.00 % | 49.15 % | duty bench; schematic |
-| duty_high | output duty, greatest over the mismatch run | max 54 % | 52.49 % | 53.11 % | 52.26 % | duty bench; schematic |
+| lock_typical | closed loop on transistors reaches and holds lock (1), tt only | min 1 | 1: preset {73, 41} after 2 hold runs, SCALE 65; settle locked, flag agrees; ten 16 counts a cycle; window 5 of 16 up, 3.80 ps pp | not bound | not bound | loop bench (same run); schematic, logic co-simulated |
+| lock_every_corner | closed loop on transistors locks (1) | min 1 | 1 | 1: preset {89, 205}, SCALE 30; window 6 of 16 up, 3.47 ps pp against 3 x 2.42 | 1: preset {21, 171} in band 22, SCALE 140; window 7 of 16 up, 4.29 ps pp against 3 x 2.37 | loop bench (same run); schematic, logic co-simulated |
+| duty_low | output duty, least over the mismatch run (16 seeds, 15 mV) | min 46 % | 48.70 % | 47.96 % | 49.14 % | duty bench (CI run of 2026-12-25); schematic |
+| duty_high | output duty, greatest over the mismatch run | max 54 % | 52.49 % | 53.12 % | 52.25 % | duty bench (same run); schematic |
 | duty_samples | mismatch samples in the duty run | min 16 | 16 | 16 | 16 | same |
 | duty_sigma | sigma of the threshold offsets the duty run draws | min 15 mV | 15 | 15 | 15 | same (as set in the bench) |
 | power | power in lock at 4.0 GHz from vdd, all blocks as transistors (tt only) | max 20 mW | 3.15 mW | not bound (2.00) | not bound (5.33) | loop bench (same run), run lock's judged window; schematic, logic co-simulated |
-| model_agreement | model against transistors on the 20 ps step, mean absolute difference of 4-cycle block means | max 20 % | 11.5 % | 6.5 % | 8.2 % | loop bench (same run): the model fitted at the corner, its law moved onto the hold run's measured frequency and LSB, from the same preset and SCALE; model against schematic |
+| model_agreement | model against transistors on the 20 ps step, mean absolute difference of 4-cycle block means | max 20 % | 6.3 % | 10.8 % | 4.8 % | loop bench (CI run of 2026-12-25): the model fitted at the corner, its law moved onto the hold run's measured frequency and LSB, from the same preset and SCALE; model against schematic |
 | logic_bench, logic_checks, logic_reset | failed checks, checks, unknown bits after reset | max 0, min 20, max 0 | 5 (*missed*, late locks listed in `signoff/pending`), 384, 0 | - | - | logic bench and the Icarus reset test; model and RTL |
-| flow_setup, flow_hold | worst setup and hold slack of the routed logic, slow and fast corners, 5 % derate | min 0 ns | 0.0381 / 0.0171 ns | - | - | flow bench; routed layout |
+| flow_setup, flow_hold | worst setup and hold slack of the routed logic, slow and fast corners, 5 % derate | min 0 ns | 0.0355 / 0.0185 ns | - | - | flow bench (CI run of 2026-12-25); routed layout |
 | flow_routing | detailed-routing violations | max 0 | 0 | - | - | same |
 
 Notes on the rows:
@@ -107,15 +107,15 @@ Stretch rows (printed, gate nothing), same run:
 | row | limit | tt | ss | ff | run and kind |
 |---|---|---|---|---|---|
 | random_jitter_stretch | max 3.0 ps | 0.91 ps (estimate) | not bound | not bound | model bench; estimate through the model |
-| supply_jitter_20mv (20 mV peak) | max 6.0 ps | 1.559 ps | 1.897 ps | 2.073 ps | supply bench; schematic |
+| supply_jitter_20mv (20 mV peak) | max 6.0 ps | 1.579 ps | 1.886 ps | 2.083 ps | supply bench in the clean-clone CI run of 2026-12-25; schematic |
 | lock_whole_run | min 1 | no value (the split) | no value | no value | loop bench; the whole run is `make loop-whole` (records in `docs/runs/loop-whole.md`) |
-| lock_time_3g0, lock_time_4g5 | max 4.0 us | 3.446, 3.958 us | 3.446, 3.85 us | 3.702, 3.702 us | model bench (2026-12-24); model |
-| range_low_2x_wire (cwire 0.30 fF) | max 3.0 GHz | 1.416 GHz | 0.6523 GHz | 2.9036 GHz | range bench at doubled wire; schematic |
-| range_high_2x_wire | min 4.5 GHz | 8.475 GHz | 4.5732 GHz | 13.784 GHz | same |
-| band_overlap_2x_wire | min 10 % | 17.87 % | 17.64 % | 16.41 % | same |
-| supply_jitter_2x_wire | max 6.0 ps | 0.805 ps | no value ("Timestep too small" in the static run) | 1.052 ps | supply bench at doubled wire; schematic |
-| duty_low_2x_wire, duty_high_2x_wire | min 46 %, max 54 % | 48.68 / 52.48 % | 47.98 / 53.09 % | 49.13 / 52.25 % | duty bench at doubled wire; schematic |
-| lock_time_2x_wire | max 4.0 us | 3.702 us | 3.446 us | 3.446 us | model bench at doubled wire (2026-12-24); model |
+| lock_time_3g0, lock_time_4g5 | max 4.0 us | 3.446, 3.958 us | 3.446, 3.85 us | 3.702, 3.702 us | model bench (CI run of 2026-12-25); model |
+| range_low_2x_wire (cwire 0.30 fF) | max 3.0 GHz | 1.401 GHz | 0.643 GHz | 2.888 GHz | range bench at doubled wire (CI run of 2026-12-25); schematic |
+| range_high_2x_wire | min 4.5 GHz | 8.397 GHz | 4.516 GHz | 13.720 GHz | same |
+| band_overlap_2x_wire | min 10 % | 17.79 % | 17.04 % | 19.64 % | same |
+| supply_jitter_2x_wire | max 6.0 ps | 0.810 ps | 0.969 ps | 1.054 ps | supply bench at doubled wire (same run; its twin and 10 mV copies only); schematic |
+| duty_low_2x_wire, duty_high_2x_wire | min 46 %, max 54 % | 48.67 / 52.48 % | 47.97 / 53.09 % | 49.12 / 52.25 % | duty bench at doubled wire (same run); schematic |
+| lock_time_2x_wire | max 4.0 us | 3.702 us | 3.446 us | 3.446 us | model bench at doubled wire (same run); model |
 
 ## 4. The blocks' own figures
 
