@@ -73,9 +73,9 @@ Figures (printed as `name = number`):
                 before the step; from an unlocked window it is printed as spur_unlocked_dbc only.
   power_mw      power from vdd (every block and the control buffers) over the same cycles.
   step_*        the 20 ps phase-step response (runs step and lock), and step_err_pct: the model's response
-                (its twins) from the same preset through the same step, against the transistors': the mean
+                (its twins) from the same preset through the same step, against the transistors': the summed
                 absolute difference of 4-cycle block means over the cycles after the step, in % of the
-                step (model_agreement).
+                transistors' own correction over the same blocks (model_agreement, R26).
   preset_settled  1 when the last hold run's two frequency windows at each code agree within Ki_lo x LSB
                 a cycle (R13); locked needs it.
   iterations    ngspice's transient iterations over every run of the bench (row loop_iterations).
@@ -598,22 +598,30 @@ def linear_step(size, t_lsb, kp, ki, n_pre, n_post, latency=LATENCY_CYCLES):
 
 
 def step_err_pct(r_tr, r_model, block=4):
-    """loop.step_err_pct: the model's step response against the transistors', over the cycles after the
-    step: both responses in units of the step (the error less its mean before the step, over the step's
-    size; -1 at the step, 0 when pulled back), averaged over blocks of `block` cycles (the bang-bang
-    limit cycle's period at one cycle of latency, so the blocks read the response, not the limit
-    cycle's dither), and the mean absolute difference of the block means, in percent of the step.
-    Both series start at the first cycle after the step; the shorter sets the length (at least one
-    block). ValueError for non-finite values or fewer than `block` cycles."""
+    """loop.step_err_pct (R26): the model's correction against the transistors', in percent of the
+    transistors' own correction. Both responses are in units of the step, from the first cycle after
+    it (-1 at the step, 0 when pulled back); the correction is 1 + r, the share of the step pulled back.
+    Both are averaged over blocks of `block` cycles (the limit cycle's period at one cycle of latency,
+    so the blocks read the response, not the dither), and the figure is the sum of the blocks'
+    absolute differences over the sum of the transistors' block corrections. A model with no loop, or
+    with half or twice the correction, reads 100, 50 and 100 %. ValueError for series that are not
+    finite, not of one length or shorter than a block, and for transistors that pulled back less
+    than a tenth of the step on average."""
     a, b = np.asarray(r_tr, float), np.asarray(r_model, float)
     if a.ndim != 1 or b.ndim != 1 or not (np.all(np.isfinite(a)) and np.all(np.isfinite(b))):
         raise ValueError("step error: responses must be finite series")
-    n = (min(len(a), len(b)) // block) * block
+    if len(a) != len(b):
+        raise ValueError(f"step error: {len(a)} transistor cycles against {len(b)} of the model")
+    n = (len(a) // block) * block
     if n < block:
         raise ValueError(f"step error: fewer than {block} cycles after the step")
     ma = a[:n].reshape(-1, block).mean(axis=1)
     mb = b[:n].reshape(-1, block).mean(axis=1)
-    return float(100 * np.mean(np.abs(ma - mb)))
+    own = np.sum(1 + ma)
+    if own < 0.1 * len(ma):
+        raise ValueError(f"step error: the transistors pulled back {own / len(ma):.3f} of the step on average, "
+                         "too little to compare a correction with")
+    return float(100 * np.sum(np.abs(ma - mb)) / own)
 
 
 # --- runs --------------------------------------------------------------------------------------
@@ -1433,8 +1441,8 @@ def model_step(mb, params, band, fine, frac, scale, folder):
         f"{k + 1},{e_m[k]:.6e},{e_mt[k]:.6e},{(rel_m[k - k_m] if k >= k_m else 0.0):.5f}" for k in range(len(e_m))]
     (Path(folder) / "step_model.csv").write_text("\n".join(rows) + "\n")
     print(f"# model step: the model's twins (model, fitted at the corner) against runs step and lock (schematic): "
-          f"{err:.1f} % of the step, mean absolute difference of 4-cycle block means over the "
-          f"{post} cycles after the step; the model's step after its compare {k_m} (the transistors' after "
+          f"{err:.1f} % of the transistors' own correction (4-cycle block means over the "
+          f"{post} cycles after the step); the model's step after its compare {k_m} (the transistors' after "
           f"{k0}), its limit cycle {mis * 1e12:.2f} ps rms from theirs over the {ALIGN_SPAN} compares before; "
           f"model back within half a step after {half_m} cycles", flush=True)
     return {"step_err_pct": err, "step_model_half_cycles": half_m, "step_model_at": k_m,

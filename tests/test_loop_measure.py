@@ -252,16 +252,34 @@ def test_linear_step_slews_at_kp_and_comes_back():
     assert e[-1] > e[9] + 15e-12                                    # and most of the way back in 32 cycles
 
 
-def test_step_err_pct_known_answer_factor_two_and_sign():
-    r = -0.9 ** np.arange(32)
+def _linear_response(kp, ki, latency=loop.LATENCY_CYCLES, size=20e-12, t_lsb=1.58e-12, n_pre=14, n_post=17):
+    step = loop.linear_step(size, t_lsb, kp, ki, n_pre, n_post, latency)
+    twin = loop.linear_step(0.0, t_lsb, kp, ki, n_pre, n_post, latency)
+    return ((step - twin) / size)[n_pre + 1:]
+
+
+def test_step_err_pct_known_answer_over_the_own_correction():
+    r = -0.9 ** np.arange(16)
+    own = np.sum(1 + r.reshape(4, 4).mean(1))
     assert loop.step_err_pct(r, r) == pytest.approx(0.0)
-    assert loop.step_err_pct(r + 0.1, r) == pytest.approx(10.0)     # an offset of a tenth of the step
-    assert loop.step_err_pct(r, 2 * r) == pytest.approx(100 * np.mean(np.abs(r.reshape(8, 4).mean(1))))
-    assert loop.step_err_pct(r, 2 * r) > 20                          # a factor 2 is caught
-    assert loop.step_err_pct(r, -r) == pytest.approx(2 * loop.step_err_pct(r, 0 * r))   # a swapped sign: twice the response
-    assert loop.step_err_pct(r, -r) > 50
-    dither = r + np.tile([0.1, 0.1, -0.1, -0.1], 8)                  # the limit cycle's dither averages out
+    assert loop.step_err_pct(r, -np.ones(16)) == pytest.approx(100.0)            # no loop at all
+    assert loop.step_err_pct(r, -1 + 2 * (1 + r)) == pytest.approx(100.0)        # twice the correction
+    assert loop.step_err_pct(r, -1 + 0.5 * (1 + r)) == pytest.approx(50.0)       # half
+    assert loop.step_err_pct(r, -1 + 1.1 * (1 + r)) == pytest.approx(10.0)       # 10 % too strong
+    assert loop.step_err_pct(r + 0.05, r) == pytest.approx(100 * 4 * 0.05 / (own + 4 * 0.05))
+    dither = r + np.tile([0.1, 0.1, -0.1, -0.1], 4)                             # the dither averages out
     assert loop.step_err_pct(dither, r) == pytest.approx(0.0, abs=1e-12)
+
+
+def test_step_err_pct_catches_the_linear_loops_faults():
+    kp, ki = 0.375, 3 / 256
+    r = _linear_response(kp, ki)
+    assert loop.step_err_pct(r, r) < 2
+    assert loop.step_err_pct(r, _linear_response(2 * kp, 2 * ki)) > 20
+    assert loop.step_err_pct(r, _linear_response(kp / 2, ki / 2)) > 20
+    assert loop.step_err_pct(r, _linear_response(0.0, 0.0)) > 20
+    assert loop.step_err_pct(r, _linear_response(kp, ki, latency=loop.LATENCY_CYCLES + 1)) > 20
+    assert 5 < loop.step_err_pct(r, -1 + 1.1 * (1 + r)) < 15
 
 
 def test_step_err_pct_garbled_input_fails():
@@ -271,6 +289,10 @@ def test_step_err_pct_garbled_input_fails():
         loop.step_err_pct(np.zeros(3), np.zeros(3))
     with pytest.raises(ValueError):
         loop.step_err_pct(np.zeros((4, 4)), np.zeros(16))
+    with pytest.raises(ValueError):
+        loop.step_err_pct(np.zeros(16), np.zeros(12))                       # unequal lengths
+    with pytest.raises(ValueError):
+        loop.step_err_pct(-np.ones(16), -np.ones(16))                       # nothing pulled back
 
 
 # ---- R13's preset check and the model's law scale (R17: the calibration is the model's) ----------
