@@ -74,14 +74,18 @@ def branch(ng, name, body):
     """Fork a child that runs body(ng), writes NAME.log and exits; returns its pid."""
     pid = os.fork()
     if pid == 0:
-        code = 0
+        # Never return into the parent's code from the child
+        code = 1
         try:
             body(ng)
-        except RuntimeError as exc:
+            code = 0
+        except Exception as exc:
             ng.lines.append(f"Error: {exc}")
-            code = 1
-        ng.write_log(f"{name}.log")
-        os._exit(code)
+        finally:
+            try:
+                ng.write_log(f"{name}.log")
+            finally:
+                os._exit(code)
     return pid
 
 
