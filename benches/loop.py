@@ -23,11 +23,12 @@ bench's (R17); this bench measures only what its preset and the model's step run
   start   transistors, controls held: from the operating point with the regulator on and the ring
           kicked, the planned code less or plus 16 held for 100 ns while vreg settles, then the planned
           code for 20 ns, at 2.5 ps; the two plan the hold run's code (the local LSB over 16 codes).
-  hold    transistors, on run start's reduced deck: from the previous run's state, a code held for 40 ns,
-          then the code above it for 32 ns, at the loop's step (1.25 ps); each code's last two 10 ns windows give its frequency
-          (R13: settled when they agree within Ki_lo x LSB a cycle) and the two give the local LSB;
-          another hold run follows only when N x fref lies more than 4 codes outside them or the
-          windows disagree (at most three). The integral's fraction is set from the last one.
+  hold    transistors, on run start's reduced deck: from the previous run's state, a code held for
+          40 ns, then the code above it for 32 ns, at the loop's step (1.25 ps); each code's last two
+          10 ns windows give its frequency (R13: settled when they agree within Ki_lo x LSB a cycle)
+          and the two give the local LSB; another hold run follows when N x fref lies outside the
+          pair (R25: interpolated, never extrapolated) or the windows disagree (at most three). The
+          integral's fraction is set from the last one.
   warm    the whole deck from the last hold run's state, its upper code held for two reference cycles,
           so that refrx, the detector and the dividers run; every later transistor run starts from its
           end state.
@@ -311,8 +312,9 @@ START_IDLE = ("refrx", "bbpd", "div2", "divn", "retime")
 
 def start_top(folder):
     """Run start's top level: spice/pll_top.sp less the START_IDLE blocks, loc loaded with 3 fF, written
-    in the run folder as pll_top_start. The node names are the whole deck's, so the hold run (whole
-    deck) starts from its state; the left-out blocks' nodes start there from their operating point."""
+    in the run folder as pll_top_start, for runs start and hold. The node names are the whole deck's,
+    so run warm (whole deck) starts from their state; the left-out blocks' nodes start there from their
+    operating point."""
     out, dropped = [], 0
     for line in (ROOT / "spice/pll_top.sp").read_text().split("\n"):
         words = line.split()
