@@ -69,10 +69,10 @@ and open review cases with no locked row are listed in `signoff/pending`.
 Cost is counted: every bench prints `iterations` (ngspice's transient Newton iterations over its runs
 at the corner; `rusage all` at the end of every deck, read by `model/spice.py`), in the table above.
 What costs is iterations times the size of the deck. The last clean-clone CI run
-(`docs/runs/ci-2026-12-25-b.md`) took **43.6 minutes**, the one before it (`docs/runs/ci-2026-12-25.md`)
-**38.9 minutes** for the same work to the last iteration; both ended `SIGNOFF OPEN`, with every open
-item in `signoff/pending` (`ci_time` holds the 40-minute bound). The figures below are the first
-run's. Minutes a corner (tt / ss / ff, doubled wire in parentheses): loop 24.7 / 23.8 /
+(`docs/runs/ci-2026-12-25-c.md`) took **38.5 minutes**; the two before it took 38.9 and 43.6 minutes
+for the same work to the last iteration (`docs/runs/ci-2026-12-25.md`, `-b.md`). All three ended
+`SIGNOFF OPEN`, with every open item in `signoff/pending` (`ci_time` holds the 40-minute bound, met
+with no margin). The figures below are the first run's. Minutes a corner (tt / ss / ff, doubled wire in parentheses): loop 24.7 / 23.8 /
 24.4, model 6.9 (6.8) / 11.2 (6.9) / 13.4 (6.3), supply 7.3 (8.8) / 7.0 (8.6) / 7.1 (8.4), range 3.7
 (9.6) / 4.2 (10.2) / 3.5 (9.3), duty 3.9 (4.3) / 4.3 (4.3) / 3.5 (2.7), divider 3.9 / 3.8 / 3.6, sfreg
 2.4 / 2.3 / 2.7, bbpd 2.7 / 2.4 / 2.6, obuf 1.5 / 1.5 / 1.0, refrx under 0.1; flow 19.4 and logic 0.4
