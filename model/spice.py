@@ -209,18 +209,26 @@ def run(deck_text, folder, name, stop_time=None, timeout=3600):
         raise SpiceError(f"{name}: ngspice ran past {timeout} s") from exc
     text = proc.stdout + proc.stderr
     log.write_text(text)
+    if proc.returncode != 0:
+        raise SpiceError(f"{name}: ngspice failed (exit {proc.returncode}); see {log}")
+    count(_judged(text, name, log, stop_time))
+    return text
+
+
+def _judged(text, name, log, stop_time):
+    """A run's log judged: no error line, (with stop_time) the transient reached it, and its transient
+    iterations, which are returned. Raises SpiceError otherwise."""
     bad = [m.group(0) for m in _ERROR.finditer(text)]
-    if proc.returncode != 0 or bad:
-        raise SpiceError(f"{name}: ngspice failed (exit {proc.returncode}): {bad[:3]}; see {log}")
+    if bad:
+        raise SpiceError(f"{name}: ngspice failed: {bad[:3]}; see {log}")
     if stop_time is not None:
         reached = last_time(text)
         if reached is None or reached < stop_time * (1 - 1e-6):
             raise SpiceError(f"{name}: transient stopped at {reached} s of {stop_time} s; see {log}")
     try:
-        count(transient_iterations(text))
+        return transient_iterations(text)
     except SpiceError as exc:
         raise SpiceError(f"{name}: {exc}; see {log}") from exc
-    return text
 
 
 def run_forked(deck_text, folder, name, t_fork, vectors, branches, stop_time, timeout=3600, probe=None):
@@ -237,8 +245,9 @@ def run_forked(deck_text, folder, name, t_fork, vectors, branches, stop_time, ti
     if _ENDC.search(deck_text):
         raise SpiceError(f"{name}: a forked deck takes no .control block")
     (folder / f"{name}.sp").write_text(deck_text)
-    for stale in ("probe.done", "probe.answer"):
-        (folder / stale).unlink(missing_ok=True)
+    # Clear a previous run's parts, so that no old log is read as this run's
+    for part in ["probe.done", "probe.answer", "fork_probe.log", "probe.log", "fork.log"] + [f"{b}.log" for b in branches]:
+        (folder / part).unlink(missing_ok=True)
     plan = {"deck": f"{name}.sp", "vectors": list(vectors), "fork": t_fork, "branches": dict(branches)}
     if probe:
         plan["probe"] = {"fork": probe["fork"], "until": probe["until"], "vectors": list(probe["vectors"]),
@@ -253,17 +262,10 @@ def run_forked(deck_text, folder, name, t_fork, vectors, branches, stop_time, ti
     t0 = time.time()
 
     def check(part, stop):
-        text = (folder / f"{part}.log").read_text() if (folder / f"{part}.log").is_file() else None
-        if text is None:
+        log = folder / f"{part}.log"
+        if not log.is_file():
             raise SpiceError(f"{name}: no log {part}.log; see {folder / (name + '.log')}")
-        bad = [m.group(0) for m in _ERROR.finditer(text)]
-        if bad:
-            raise SpiceError(f"{name}: {part} failed: {bad[:3]}; see {folder / (part + '.log')}")
-        if stop is not None:
-            reached = last_time(text)
-            if reached is None or reached < stop * (1 - 1e-6):
-                raise SpiceError(f"{name}: {part} stopped at {reached} s of {stop} s")
-        return transient_iterations(text)
+        return _judged(log.read_text(), f"{name} ({part})", log, stop)
 
     try:
         probe_own = 0
