@@ -812,3 +812,16 @@ The same 4.022 us was read from the unchanged bench's run of the same day, so it
 change. No row reads lock_us_3g0 with doubled wire (lock_time_2x_wire reads N = 16, 3.702 us). The
 run ends in the same band (40) with fine 59 against 56 and the gain scale at 125 against 104. Cause:
 not probed. Fix: none yet.
+
+## Loop bench: a forked branch halted at once on resume
+Symptom: in the first trial of the forked twins (ngspice's shared library), each branch stopped at
+the fork time again right after `resume`, and its data ended there. Cause: a `stop when time > T`
+stays armed after it fires, so it fires again on the next time point. Fix: `model/fork_run.py` clears
+it (`delete all`) after every stop, before any branch resumes.
+
+## Loop bench: the split's settle run had no operating point from the reduced deck
+Symptom: with the hold runs on the deck less refrx, the detector and the dividers, the settle run
+stopped at its operating point at every corner (attempt ci-time-1). Cause: those blocks' nodes were
+not in the hold state, so refrx's output sat at its trip point and the detector's latch had no unique
+point. Fix: run warm, 8 ns of the whole deck from the last hold state, and every later run starts
+from its end state (attempt ci-time-7).
