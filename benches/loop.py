@@ -54,11 +54,12 @@ bench's (R17); this bench measures only what its preset and the model's step run
   whole path (--whole): one transistor run from the preset codes: the high gear for HI_LEN cycles, the
           final gear for LO_CYCLES, then the 20 ps step and STEP_AFTER cycles. Timed (loop_wall_s).
   model   the real-number model (model/rnm.py around the logic) from the same preset, its twins alike
-          with and without the step; its law from run ends moved onto run hold's frequency and LSB,
+          with and without the step; its law from run ends moved onto run lock's frequency and LSB,
           its regulator from an .ac of sfreg at the corner, its divider delay and detector (balance
-          point and decision time) read in run lock; noiseless, vdd held (step_err_pct). Its step comes
-          after the compare where its twin without the step is on its limit cycle as the transistors
-          were over the four compares before theirs (align_step; up to 4 before or 6 after theirs).
+          point and decision time) read in run lock; noiseless, vdd held (step_err_pct). Its law is the
+          one run lock's loop runs before the step (lock_law), and its twins start from run lock's state
+          at the step: its logic takes run lock's decisions up to the step (replay_decisions, the codes
+          checked) and its phase is run lock's over the four compares before it.
 
 Figures (printed as `name = number`):
   locked        split: 1 when run settle's measured fb-to-ref edge times settle (the phase error's
@@ -1366,89 +1367,134 @@ def local_law(mb, params, band, fine, f_c, lsb, iters=8):
     raise ValueError(f"local law: not fitted to f {f_c:.6g} and LSB {lsb:.6g} in {iters} steps")
 
 
-ALIGN_SPAN = 4                # compares before the step that place the model's step on its limit cycle
-ALIGN_FROM, ALIGN_TO = -4, 6  # the model's step may come this many compares before or after run step's
+LAW_FROM = 5                 # run lock's compares from this one to the step give the model's law: the
+                             # first four carry refrx's start (ref's period 0.4 to 1.1 ps short at
+                             # compare 1, within 0.05 ps by compare 5; CI run of 2026-12-25)
 
 
-def align_step(e_model, e_tr, k_tr, span=ALIGN_SPAN, lo=ALIGN_FROM, hi=ALIGN_TO):
-    """The compare index k_m (the model's step after k_m compares) at which the model's run without the
-    step is on its limit cycle where the transistors were before their step at k_tr: the least sum of
-    squared differences between e_model[k_m - span:k_m] and e_tr[k_tr - span:k_tr], over k_m from k_tr +
-    lo to k_tr + hi (ties: the nearest to k_tr, then the earlier). Only compares before each step enter:
-    the responses after it play no part in the choice. Returns (k_m, rms difference over the span, s).
-    ValueError for non-finite compares in the spans, or too few compares for the range."""
-    a, b = np.asarray(e_model, float), np.asarray(e_tr, float)
-    if a.ndim != 1 or b.ndim != 1 or span < 2 or lo > 0 or hi < 0:
-        raise ValueError("align step: two series, a span of at least 2 and a range about k_tr are needed")
-    if k_tr - span < 0 or k_tr > len(b) or k_tr + lo - span < 0 or k_tr + hi > len(a):
-        raise ValueError(f"align step: compares {k_tr + lo - span} to {k_tr + hi} of the model and "
-                         f"{k_tr - span} to {k_tr} of the transistors are needed")
-    ref = b[k_tr - span:k_tr]
-    if not np.all(np.isfinite(ref)):
-        raise ValueError("align step: a transistor compare before the step is not finite")
-    best = None
-    for k in sorted(range(k_tr + lo, k_tr + hi + 1), key=lambda k: (abs(k - k_tr), k)):
-        seg = a[k - span:k]
-        if not np.all(np.isfinite(seg)):
-            raise ValueError(f"align step: a model compare before candidate {k} is not finite")
-        cost = float(np.sum((seg - ref) ** 2))
-        if best is None or cost < best[1]:
-            best = (k, cost)
-    return best[0], math.sqrt(best[1] / span)
+def lock_law(e, codes, fine, lsb_hold, first=LAW_FROM, last=STEP_PRE + 1):
+    """The DCO's frequency at `fine` and its LSB as the locked loop runs them, from run lock's phase
+    errors e (s) and fine codes (the code each compare's edge set) at compares `first` to `last`
+    (1-based, all before the step): each cycle's change of the error against the code it ran on, de_k
+    = -t_lsb (code_k - x), least squares; then LSB = t_lsb N fref^2 and f(fine) = N fref + LSB (fine -
+    x). Read against ref's own edges, so ref's drift is folded into f. Returns (f, LSB, x, rms of the
+    fit, s). ValueError for fewer than two codes in the cycles, input that is not finite, and an LSB
+    outside half to twice lsb_hold (run hold's)."""
+    e, codes = np.asarray(e, float), np.asarray(codes, float)
+    if e.ndim != 1 or e.shape != codes.shape or not (np.all(np.isfinite(e)) and np.all(np.isfinite(codes))):
+        raise ValueError("lock law: phase errors and codes must be finite series of one length")
+    if first < 1 or last > len(e) or last - first < 3:
+        raise ValueError(f"lock law: compares {first} to {last} of {len(e)} can't be read")
+    de = np.diff(e[first - 1:last])
+    c = codes[first - 1:last - 1]
+    if np.unique(c).size < 2:
+        raise ValueError(f"lock law: one code only ({int(c[0])}) in compares {first} to {last}")
+    slope, icpt = np.polyfit(c, de, 1)
+    t_lsb = -slope
+    lsb = t_lsb * N * FREF * FREF
+    if not 0.5 * lsb_hold <= lsb <= 2 * lsb_hold:
+        raise ValueError(f"lock law: an LSB of {lsb / 1e6:.3f} MHz against {lsb_hold / 1e6:.3f} MHz held")
+    x = icpt / t_lsb
+    rms = float(np.sqrt(np.mean((de - (icpt + slope * c)) ** 2)))
+    return N * FREF + lsb * (fine - x), float(lsb), float(x), rms
+
+
+def pi_codes(fine, frac, scale, ups, first_up=0):
+    """The fine codes the logic's final gear drives from the preset {fine, frac} at the gain scale r
+    (rtl/pll_pi.sv): at each edge integral += s Ki, word = integral + s Kp, clamped, and the word's
+    fraction into a first-order delta-sigma modulator (its carry added to the code), s = +1 for a
+    decision of 1 (fb late). Code k is the one compare k's edge sets, from the decision before it:
+    first_up at the jump's edge, then ups[0], ups[1], ... (len(ups) + 1 codes)."""
+    kp = round(scaled_gain(KP_LO, scale) * 256)
+    ki = round(scaled_gain(KI_LO, scale) * 256)
+    top = (1 << 15) - 1
+    integ, acc, codes = fine * 256 + frac, 0, []
+    for u in [first_up, *ups]:
+        sign = 1 if u == 1 else -1
+        integ = min(top, max(0, integ + sign * ki))
+        word = min(top, max(0, integ + sign * kp))
+        total = acc + (word & 255)
+        codes.append(min(127, (word >> 8) + (total >> 8)))
+        acc = total & 255
+    return codes
+
+
+def replay_decisions(ups, codes, fine, frac, scale, most=4):
+    """The decisions the logic took at compares 1 to len(ups), from the detector's levels as read (1,
+    0, or -1 where undecided) and the fine codes it then drove (codes[k] at compare k + 1, one more than
+    ups): every undecided one is taken as the 0 or 1 with which pi_codes gives those codes. ValueError
+    when no choice, or more than one, gives them (a decided run whose codes the replay misses included),
+    or for more than `most` undecided."""
+    ups, codes = [int(u) for u in ups], [int(c) for c in codes]
+    if len(codes) != len(ups) + 1 or any(u not in (-1, 0, 1) for u in ups):
+        raise ValueError("replay: decisions (1, 0 or -1) and one code more are needed")
+    open_ = [k for k, u in enumerate(ups) if u < 0]
+    if len(open_) > most:
+        raise ValueError(f"replay: {len(open_)} undecided compares, at most {most} are resolved")
+    found = []
+    for bits in range(1 << len(open_)):
+        trial = list(ups)
+        for j, k in enumerate(open_):
+            trial[k] = (bits >> j) & 1
+        if pi_codes(fine, frac, scale, trial) == codes:
+            found.append(trial)
+    if len(found) != 1:
+        raise ValueError(f"replay: {len(found)} choices of the undecided compares {[k + 1 for k in open_]} "
+                         "give the codes the logic drove")
+    return found[0]
 
 
 def model_step(mb, params, band, fine, frac, scale, folder):
-    """loop.step_err_pct: the model's response to run step's 20 ps reference step, from the same preset,
-    read as the transistors' is, the difference of twins alike but for the step (the model's step_response
-    with the step and without it), against the transistors' (step.csv in the folder); `params` are the
-    model's, already moved onto the bench's measured frequency and LSB (`local_law`).
+    """loop.step_err_pct: the model's response to run step's 20 ps reference step, read as the
+    transistors' is, the difference of twins alike but for the step, against the transistors' (step.csv
+    in the folder); `params` are the model's, with the law the locked loop runs (`lock_law`).
 
-    The model's step is placed on its limit cycle where the transistors' came (align_step, from the
-    compares before the steps alone): 15 cycles after the jump, which side of the detector's offset a
-    bang-bang loop's phase lies on turns on a tenth of a ps, and that phase at the step moves the whole
-    response by up to the limit cycle's size (at ss 6.9 ps peak to peak, a third of the step). With
-    both steps after compare 15 the ss run read 26.5 %: the transistors were on an up move at their
-    step and the model on a down move, and the model then pulled back along the same slope (1.52 against
-    1.54 ps a cycle) about three cycles later (loop bench at ss, clean-clone CI run of 2026-12-24)."""
+    The model's twins start from the transistors' state at the step: their logic takes the decisions
+    run lock's detector took at every compare before the step (replay_decisions, from up and the
+    codes), so the integral, its fraction and the modulator are the transistors' there (the fine codes
+    are checked), and the reference is shifted so that the model's phase over the last four compares
+    before the step is run lock's. From the step on the model decides for itself. Placed on its own
+    limit cycle instead, the model's integral sat up to 0.1 LSB from the transistors' at ff, and the
+    pull-back after the step turns on it (loop bench, CI run of 2026-12-25)."""
     rows = (Path(folder) / "step.csv").read_text().splitlines()
-    if not rows or not rows[0].startswith("compare,ref_edge_s,phase_error_s,twin_phase_error_s,response_steps"):
+    if not rows or not rows[0].startswith("compare,ref_edge_s,phase_error_s,twin_phase_error_s,response_steps,up,fine"):
         raise BenchError("model step: step.csv from runs step and lock is missing or garbled")
-    e_tr = np.array([float(r.split(",")[2]) for r in rows[1:]])
-    e_tw = np.array([float(r.split(",")[3]) for r in rows[1:]])
+    try:
+        cols = np.array([[float(x) for x in r.split(",")[:7]] for r in rows[1:]])
+    except ValueError:
+        raise BenchError("model step: step.csv holds a value that is not a number") from None
+    if cols.ndim != 2 or cols.shape[0] != TWIN_CYCLES or cols.shape[1] != 7:
+        raise BenchError(f"model step: step.csv holds {cols.shape[0] if cols.ndim == 2 else 0} compares, not {TWIN_CYCLES}")
+    e_tr, e_tw, ups, codes = cols[:, 2], cols[:, 3], cols[:, 5].astype(int), cols[:, 6].astype(int)
     k0 = STEP_PRE + 1
     post = len(e_tr) - k0
     rel_tr = twin_response(e_tr, e_tw, k0, STEP_PS * 1e-12)[0]
-    # the model's twin without the step, long enough for every candidate step; then its step twin
-    e_mt = np.asarray(mb.step_response(params, band, fine, frac, 0.0, k0 + ALIGN_TO, post,
-                                       folder=Path(folder) / "model_twin", n=N, scale=scale), float)
     try:
-        k_m, mis = align_step(e_mt, e_tr, k0)
+        decide = replay_decisions(ups[:k0], codes[:k0 + 1], fine, frac, scale)
     except ValueError as exc:
         raise BenchError(f"model step: {exc}") from None
-    e_m = np.asarray(mb.step_response(params, band, fine, frac, STEP_PS * 1e-12, k_m, post,
-                                      folder=Path(folder) / "model_step", n=N, scale=scale), float)
-    e_mt = e_mt[:k_m + post]
-    # the model's first compares after the jump may have no fb edge near them (nan) in both twins alike;
-    # every compare from the step on must be finite
-    if not (np.all(np.isfinite(e_m[k_m:])) and np.all(np.isfinite(e_mt[k_m:]))):
-        raise BenchError("model step: a compare after the step has no fb edge near it in the model")
-    pre = np.isfinite(e_m[:k_m]) & np.isfinite(e_mt[:k_m])
-    if pre.sum() < 2:
-        raise BenchError("model step: fewer than two finite compares before the step")
+    runs = {}
+    for name, size in (("model_twin", 0.0), ("model_step", STEP_PS * 1e-12)):
+        runs[name] = np.asarray(mb.replayed_step(params, band, fine, frac, size, decide, codes[:k0], e_tw[:k0], post,
+                                                 folder=Path(folder) / name, n=N, scale=scale), float)
+    e_m, e_mt = runs["model_step"], runs["model_twin"]
+    if not (np.all(np.isfinite(e_m[k0 - 1:])) and np.all(np.isfinite(e_mt[k0 - 1:]))):
+        raise BenchError("model step: a compare from the step on has no fb edge near it in the model")
+    # the first compares after the jump can lie before the reference's shift is undone (both twins alike)
     e_m2 = np.where(np.isfinite(e_m), e_m, 0.0)
     e_mt2 = np.where(np.isfinite(e_mt), e_mt, 0.0)
-    rel_m, half_m, _ = twin_response(e_m2, e_mt2, k_m, STEP_PS * 1e-12)
+    rel_m, half_m, _ = twin_response(e_m2, e_mt2, k0, STEP_PS * 1e-12)
     err = step_err_pct(rel_tr, rel_m)
+    mis = float(np.sqrt(np.mean((e_mt[LAW_FROM - 1:k0] - e_tw[LAW_FROM - 1:k0]) ** 2)))
     rows = ["compare,model_phase_error_s,model_twin_phase_error_s,model_response_steps"] + [
-        f"{k + 1},{e_m[k]:.6e},{e_mt[k]:.6e},{(rel_m[k - k_m] if k >= k_m else 0.0):.5f}" for k in range(len(e_m))]
+        f"{k + 1},{e_m[k]:.6e},{e_mt[k]:.6e},{(rel_m[k - k0] if k >= k0 else 0.0):.5f}" for k in range(len(e_m))]
     (Path(folder) / "step_model.csv").write_text("\n".join(rows) + "\n")
     print(f"# model step: the model's twins (model, fitted at the corner) against runs step and lock (schematic): "
-          f"{err:.1f} % of the transistors' own correction (4-cycle block means over the "
-          f"{post} cycles after the step); the model's step after its compare {k_m} (the transistors' after "
-          f"{k0}), its limit cycle {mis * 1e12:.2f} ps rms from theirs over the {ALIGN_SPAN} compares before; "
-          f"model back within half a step after {half_m} cycles", flush=True)
-    return {"step_err_pct": err, "step_model_half_cycles": half_m, "step_model_at": k_m,
-            "step_model_align_ps": mis * 1e12}
+          f"{err:.1f} % of the transistors' own correction (4-cycle block means over the {post} cycles after the "
+          f"step); both from run lock's state at the step (its {k0} decisions replayed, codes checked), the model's "
+          f"phase {mis * 1e12:.2f} ps rms from run lock's over compares {LAW_FROM} to {k0}; model back within half a "
+          f"step after {half_m} cycles", flush=True)
+    return {"step_err_pct": err, "step_model_half_cycles": half_m, "step_model_phase_rms_ps": mis * 1e12}
 
 
 def ends_run(mb, folder, files):
@@ -1480,8 +1526,8 @@ def period_law(f_lo, f_hi):
 def model_params(mb, c, ends, band, fine, f_c, lsb, vreg, div_delay, pd_offset, pd_tdec):
     """The model's parameters for its step run at this corner, from this bench's own runs: the DCO law
     1/f = p0 + p1 x, x = (63 - band) + rf (127 - fine) through run ends' two codes (the period model's
-    straight line, rf of a band 1.3 fine ranges wide), then moved onto run hold's frequency and LSB at
-    the preset code (local_law), with no pushing (dco_kv_per_v = 0: vdd is held in the step runs); the
+    straight line, rf of a band 1.3 fine ranges wide), then moved onto f_c and lsb at the preset code
+    (local_law: run lock's, from lock_law), with no pushing (dco_kv_per_v = 0: vdd is held in the step runs); the
     regulator's vdd -> vreg transfer from its .ac at the ring's current (interpolated in frequency between
     run ends' two codes to f_c) and its settled vreg from run hold (vdd is held: the transfer multiplies a
     zero input); the divider's delay, the detector's balance point and decision time read in run lock;
@@ -1637,9 +1683,17 @@ def main(argv=None):
         div_delay = divider_delay(edges(d_lock, "v(loc)", vdd, min_count=N), edges(d_lock, "v(fb)", vdd))
         pd_tdec = decision_delay(d_lock["time"], d_lock["v(up)"], ref_l, vdd)
         pd_offset = figures["window_phase_err_mean_ps"] * 1e-12
-        # model_agreement: the model at this corner, its law moved onto this bench's measured frequency
-        # and LSB (the last hold run's), from the same preset, through the same 20 ps step
-        params_k, reg_err = model_params(mb, c, ends, band, fine, f_b, lsb, vref, div_delay, pd_offset, pd_tdec)
+        # model_agreement: the model at this corner, its law moved onto the frequency and LSB that run
+        # lock's loop runs before the step, from the transistors' state at the step, through the same step.
+        # Run hold's static LSB includes the regulator's answer to each code's load, which a code held
+        # for one reference cycle does not see: 3.44 MHz held against 3.25 in the loop at ss
+        ref_k, _, e_k = compare_errors(d_lock, vdd, 1, TWIN_CYCLES)
+        f_k, lsb_k, x_k, rms_k = lock_law(e_k, codes_at(d_lock, ref_k + T / 2, vdd), fine, lsb)
+        print(f"# model law (run lock, compares {LAW_FROM} to {STEP_PRE + 1}): {f_k / 1e9:.6f} GHz at fine {fine}, LSB "
+              f"{lsb_k / 1e6:.4f} MHz, N x fref at code {x_k:.3f} (run hold: {f_b / 1e9:.6f} GHz, {lsb / 1e6:.4f} MHz), "
+              f"fit {rms_k * 1e12:.3f} ps rms", flush=True)
+        figures.update({"model_f_ghz": f_k / 1e9, "model_lsb_mhz": lsb_k / 1e6, "model_x": x_k})
+        params_k, reg_err = model_params(mb, c, ends, band, fine, f_k, lsb_k, vref, div_delay, pd_offset, pd_tdec)
         print(f"# model: divider delay {div_delay * 1e12:.2f} ps, detector balance {pd_offset * 1e12:.2f} ps and decision "
               f"{pd_tdec * 1e12:.1f} ps (run lock); regulator .ac fit worst {reg_err:.2f} dB", flush=True)
         figures.update({"model_div_delay_ps": div_delay * 1e12, "model_pd_offset_ps": pd_offset * 1e12,

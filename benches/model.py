@@ -1410,6 +1410,56 @@ def step_response(params, band, fine, frac, step_s, pre_cycles, post_cycles, fol
     return e
 
 
+def replayed_step(params, band, fine, frac, step_s, decide, codes, align_to, post_cycles, folder=None, n=N_MAIN,
+                  scale=64, span=4):
+    """The model's phase errors (s) at compares 1 to len(decide) + post_cycles after a jump to the final
+    gear from the preset (band, fine, frac), with the detector's decisions at compares 1 to len(decide)
+    forced to `decide` (1 = fb late) and a reference phase step of step_s after the last of them.
+    Compare k is the k-th reference edge after the one that takes the jump, as in the loop bench. The
+    logic then holds another run's state at the step, and the fine codes it drives at those compares
+    must be `codes` (BenchError otherwise). A first run reads the model's own errors; the second
+    shifts the reference, just after the jump, by their mean difference from `align_to` (another
+    run's errors at the compares before the step) over the last `span` of them, so that the model's
+    phase at the step is that run's."""
+    rnm = _rnm()
+    pre = len(decide)
+    decide, codes, align_to = (np.asarray(x) for x in (decide, codes, align_to))
+    if pre < span or codes.shape != (pre,) or align_to.shape != (pre,) or not np.all((decide == 0) | (decide == 1)):
+        raise BenchError(f"replayed step: {pre} decisions (0 or 1), as many codes and errors, at least {span}, are needed")
+    if not np.all(np.isfinite(align_to)):
+        raise BenchError("replayed step: an error to align on is not finite")
+    T = 1 / params["fref_hz"]
+    t_edge = rnm.REF_T0_S + math.ceil((20e-9 - rnm.REF_T0_S) * params["fref_hz"]) * T + (JUMP_EDGE - 1) * T
+    t_step = t_edge + (pre + 0.75) * T
+    tstop = t_edge + (pre + post_cycles + 3) * T
+    folder = Path(folder or ROOT / "build/runs/model/replayed_step")
+    forced = [f"@{JUMP_EDGE + k + 1} {int(u)}" for k, u in enumerate(decide)]
+    shift = 0.0
+    for attempt in ("align", "step"):
+        extra = {"decide": forced}
+        if attempt == "step":
+            extra.update({"ref_phase_step_s": step_s, "ref_phase_step_t_s": t_step,
+                          "ref_align_s": shift, "ref_align_t_s": t_edge + T / 4})
+        case = preset_case(n, band, fine, frac, False, tstop, scale=scale, **extra)
+        _, arr = rnm.run(params, case, folder / attempt)
+        sel = np.flatnonzero(arr["t_ref_s"] > t_edge + T / 2)[:pre + post_cycles]
+        if sel.size < pre + post_cycles:
+            raise BenchError(f"replayed step: {sel.size} compares after the jump, {pre + post_cycles} needed")
+        if abs(arr["t_ref_s"][sel[0]] - (t_edge + T)) > T / 4:
+            raise BenchError("replayed step: the first compare is not the edge after the jump's")
+        got = arr["fine"][sel[:pre]].astype(int)
+        if not np.array_equal(got, codes):
+            k = int(np.flatnonzero(got != codes)[0])
+            raise BenchError(f"replayed step: the model drove code {got[k]} at compare {k + 1}, the run it "
+                             f"replays {codes[k]}")
+        e = arr["phase_err_s"][sel]
+        if not np.all(np.isfinite(e[pre - span:pre])):
+            raise BenchError("replayed step: no fb edge near a compare before the step")
+        if attempt == "align":
+            shift = float(np.mean(e[pre - span:pre] - align_to[pre - span:]))
+    return e
+
+
 SUPPLY_CASES = (("step_p10mv", {"vdd_step_mv": 10.0}), ("step_m10mv", {"vdd_step_mv": -10.0}),
                 ("ramp_10mv_10us", {"vdd_ramp_mv": 10.0, "vdd_ramp_dur_s": 10e-6}),
                 ("sine_10khz", {"vdd_sine_mv": 10.0, "vdd_sine_hz": 1e4}),

@@ -11,6 +11,9 @@
 // an fb edge that reaches the pins before ck reads as on time, and the loop locks with fb that much
 // early). pd_sigma_s is the detector's input-referred timing noise, rms.
 //
+// A forced decision (force_on, set by the plusarg top from the case's `decide` lines) replaces !fb
+// at t_th with force_up: a run started from another run's decisions, whose logic state it then holds.
+//
 // The reference source announces each rising edge's time half a period ahead (t_next_rise, valid
 // from ref's falling edge before it), so the decision can fall before t_ref when the offset is
 // negative.
@@ -27,6 +30,7 @@ module bbpd_rnm (
   real    pd_offset_s, pd_tdec_s, pd_sigma_s;
   integer seed = 2;
   logic   ready = 1'b0;
+  logic   force_on = 1'b0, force_up = 1'b0;
 
   real    t_ref, t_th, t_now;
   logic   q_next;
@@ -44,7 +48,7 @@ module bbpd_rnm (
     t_now = $realtime * 1.0e-12;
     if (t_th < t_now) $fatal(1, "bbpd_rnm: decision time %g s lies before now (%g s)", t_th, t_now);
     #((t_th - t_now) * 1.0e12);
-    q_next = !fb;
+    q_next = force_on ? force_up : !fb;
     t_now = $realtime * 1.0e-12;
     if (t_ref + pd_tdec_s > t_now) #((t_ref + pd_tdec_s - t_now) * 1.0e12);
     up = q_next;

@@ -13,6 +13,8 @@
 //                       K-th reference rising edge after the release, K >= 1) or a time in s (the
 //                       first rising edge after it); ADDR and DATA decimal or 0x hex. One write a
 //                       reference cycle, in the order given when several fall due together.
+//             decide = @K UP     the detector's decision for the K-th reference rising edge after
+//                                the release, forced to UP (0 or 1); as many lines as needed
 //             dco_shift_x, dco_shift_t_s          the knob and the time it is set (0)
 //             dco_offset_hz, dco_offset_t_s       the same
 //             dco_dead                            0 or 1, from the start
@@ -52,6 +54,9 @@ module pll_rnm;
   int     w_addr [0:NW-1];
   int     w_data [0:NW-1];
   bit     w_done [0:NW-1];
+  localparam int ND = 256;
+  bit     d_set [1:ND];
+  bit     d_up  [1:ND];
   bit     got_n = 0, got_tstop = 0, got_seed = 0, got_noise = 0;
 
   // index of a case setting's name, -1 if unknown (write is handled apart)
@@ -115,7 +120,7 @@ module pll_rnm;
       if (s.len() == 0) continue;
       core.split_line(s, name, value, ok);
       if (!ok) $fatal(1, "%s:%0d: not a `name = value` line: '%s'", fname, lineno, s);
-      if (name != "write") begin
+      if (name != "write" && name != "decide") begin
         k = case_index(name);
         if (k < 0) $fatal(1, "%s:%0d: unknown case setting '%s'", fname, lineno, name);
         if (seen[k] === 1'b1) $fatal(1, "%s:%0d: '%s' given twice", fname, lineno, name);
@@ -143,6 +148,16 @@ module pll_rnm;
         if (!ok || d < 0 || d > 255) $fatal(1, "%s:%0d: bad data '%s'", fname, lineno, t3);
         w_addr[n_writes] = a; w_data[n_writes] = d; w_done[n_writes] = 0;
         n_writes++;
+      end else if (name == "decide") begin
+        t1 = ""; t2 = ""; rest = "";
+        n = $sscanf(value, "%s %s %s", t1, t2, rest);
+        if (n != 2 || t1[0] != "@") $fatal(1, "%s:%0d: decide needs @K UP: '%s'", fname, lineno, value);
+        parse_int(t1.substr(1, t1.len() - 1), k, ok);
+        if (!ok || k < 1 || k > ND) $fatal(1, "%s:%0d: bad edge '%s' (1 to %0d)", fname, lineno, t1, ND);
+        if (d_set[k] === 1'b1) $fatal(1, "%s:%0d: edge %0d decided twice", fname, lineno, k);
+        parse_int(t2, d, ok);
+        if (!ok || d > 1) $fatal(1, "%s:%0d: bad decision '%s'", fname, lineno, t2);
+        d_set[k] = 1; d_up[k] = d[0];
       end else case (k)
         0: begin
           n_div = int'(x); got_n = 1;
@@ -238,6 +253,12 @@ module pll_rnm;
         end
       end
     end
+  end
+
+  // ---- forced decisions: set for the next rising edge, read at the detector's decision ----
+  always @(negedge ref_clk) begin
+    core.u_pd.force_on = rstb && edges_after + 1 <= ND && d_set[edges_after + 1] === 1'b1;
+    core.u_pd.force_up = core.u_pd.force_on && d_up[edges_after + 1];
   end
 
   // ---- stop ----

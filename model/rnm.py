@@ -36,7 +36,7 @@ PARAM_NAMES = (
 )
 CASE_REQUIRED = ("n", "tstop_s", "seed", "noise")
 CASE_OPTIONAL = (
-    "rstb_release_s", "asserts_expected", "write",
+    "rstb_release_s", "asserts_expected", "write", "decide",
     "dco_shift_x", "dco_shift_t_s", "dco_offset_hz", "dco_offset_t_s", "dco_dead",
     "ref_phase_step_s", "ref_phase_step_t_s", "ref_freq_ppm", "ref_freq_t_s",
     "vdd_step_mv", "vdd_step_t_s", "vdd_ramp_mv", "vdd_ramp_t0_s", "vdd_ramp_dur_s",
@@ -44,6 +44,7 @@ CASE_OPTIONAL = (
 )
 LOG_COLUMNS = ("t_ref_s", "phase_err_s", "up", "state", "lock", "error", "band", "fine",
                "vreg_v", "f_dco_hz")
+REPEATED = ("write", "decide")   # case settings given once a line, as many as needed
 REF_T0_S = 2.0e-9          # pll_rnm_core's first reference edge
 
 
@@ -63,10 +64,10 @@ def read_kv(path) -> dict:
         name, value = (x.strip() for x in s.split("=", 1))
         if not name or not value:
             raise RnmError(f"{path}:{lineno}: empty name or value: {s!r}")
-        if name in out and name != "write":
+        if name in out and name not in REPEATED:
             raise RnmError(f"{path}:{lineno}: {name} given twice")
-        if name == "write":
-            out.setdefault("write", []).append(value)
+        if name in REPEATED:
+            out.setdefault(name, []).append(value)
         else:
             out[name] = value
     return out
@@ -116,9 +117,9 @@ def _fmt(v) -> str:
 def write_kv(path, values: dict) -> None:
     lines = []
     for name, v in values.items():
-        if name == "write":
+        if name in REPEATED:
             for w in v:
-                lines.append(f"write = {' '.join(_fmt(x) for x in w) if isinstance(w, (tuple, list)) else w}")
+                lines.append(f"{name} = {' '.join(_fmt(x) for x in w) if isinstance(w, (tuple, list)) else w}")
         else:
             lines.append(f"{name} = {_fmt(v)}")
     Path(path).write_text("\n".join(lines) + "\n")
@@ -174,7 +175,8 @@ def run(params: dict, case: dict, folder, build_first: bool = True):
     """One model run in `folder` -> (summary, per-cycle arrays).
 
     params: every name of PARAM_NAMES; case: CASE_REQUIRED and any of CASE_OPTIONAL (write: a
-    list of (when, addr, data) or 'WHEN ADDR DATA' strings; when = '@K' or a time in s)."""
+    list of (when, addr, data) or 'WHEN ADDR DATA' strings; when = '@K' or a time in s; decide: a
+    list of '@K UP' strings, the detector's decision at edge K forced)."""
     p = check_params(params)
     case = dict(case)
     _check_case(case)

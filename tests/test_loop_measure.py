@@ -557,53 +557,96 @@ def test_divider_delay_reads_loc_to_fb():
         loop.divider_delay(loc[::4], fb + 0.5e-9)                # further than a DCO period
 
 
-# the model's step placed on its limit cycle where the transistors' came (align_step)
-CYCLE = np.array([-1.2, -1.9, -2.6, 0.4]) * 1e-12      # a dither: three down moves, one up
+# the model's law read in run lock, and the logic's state replayed from its decisions
+def _law_run(codes, t_lsb, x, e0=0.3e-12):
+    e = [e0]
+    for c in codes[:-1]:
+        e.append(e[-1] - t_lsb * (c - x))
+    return np.array(e)
 
 
-def _dither(n, shift):
-    return np.array([CYCLE[(k + shift) % 4] for k in range(n)])
+LSB_TT = 1.5e6
+T_LSB_TT = LSB_TT / (loop.N * loop.FREF ** 2)           # 1.5 ps of fb a cycle for one LSB
 
 
-def test_align_step_finds_the_compare_where_the_limit_cycles_agree():
-    e_tr = _dither(32, 0)
-    e_m = _dither(40, 2)                 # the model's cycle two compares ahead of the transistors'
-    k, mis = loop.align_step(e_m, e_tr, 15)
-    assert (k - 15) % 4 == 2 and -4 <= k - 15 <= 6       # e_m[k - j] == e_tr[15 - j]
-    assert k == 13                       # 13 and 17 agree alike, as near: the earlier
-    assert mis == pytest.approx(0.0, abs=1e-18)
+def test_lock_law_reads_the_loops_own_frequency_and_lsb():
+    codes = np.array([72, 74, 73, 74, 74, 73, 74, 73, 73, 73, 73, 73, 72, 73, 74, 73])
+    e = _law_run(codes, T_LSB_TT, 73.05)
+    f, lsb, x, rms = loop.lock_law(e, codes, 73, 1.566e6)
+    assert lsb == pytest.approx(LSB_TT, rel=1e-9) and x == pytest.approx(73.05, abs=1e-9)
+    assert f == pytest.approx(4e9 - 0.05 * LSB_TT, abs=1.0)   # a code below N x fref: slow
+    assert rms == pytest.approx(0.0, abs=1e-18)
+    # a higher code reads faster at a twice as large LSB
+    f2, lsb2, _, _ = loop.lock_law(_law_run(codes, 2 * T_LSB_TT, 73.05), codes, 74, 1.566e6)
+    assert lsb2 == pytest.approx(2 * LSB_TT, rel=1e-9) and f2 == pytest.approx(4e9 + 0.95 * 2 * LSB_TT, abs=1.0)
 
 
-def test_align_step_picks_the_least_difference_whichever_comes_first():
-    e_tr = _dither(32, 0)
-    for off in (1, 3):                   # the better match after and before k_tr, in both orders
-        e_m = _dither(40, 0) + 0.5e-12   # aligned at 15 but 0.5 ps off
-        good = 15 + off if off == 1 else 15 - off
-        e_m[good - 4:good] = e_tr[11:15]  # an exact match at `good`
-        k, mis = loop.align_step(e_m, e_tr, 15)
-        assert k == good and mis == pytest.approx(0.0, abs=1e-18)
+def test_lock_law_skips_the_start_and_the_step():
+    codes = np.array([72, 74, 73, 74, 74, 73, 74, 73, 73, 73, 73, 73, 72, 73, 74, 73, 72, 72])
+    e = _law_run(codes, T_LSB_TT, 73.05)
+    e2 = e.copy()
+    e2[:3] += np.array([3e-12, -2e-12, 1e-12])          # refrx's start, compares 1 to 3
+    e2[loop.STEP_PRE + 1:] -= 20e-12                    # the step, after compare 15
+    assert loop.lock_law(e2, codes, 73, 1.566e6)[:3] == pytest.approx(loop.lock_law(e, codes, 73, 1.566e6)[:3])
+    e2[loop.LAW_FROM] += 1e-12                          # a compare inside the span does count
+    assert loop.lock_law(e2, codes, 73, 1.566e6)[2] != pytest.approx(73.05, abs=1e-3)
 
 
-def test_align_step_uses_only_compares_before_the_steps():
-    e_tr = _dither(32, 0)
-    e_m = _dither(40, 1)
-    e_m2, e_tr2 = e_m.copy(), e_tr.copy()
-    e_m2[15 + 6:] += 50e-12              # past the last candidate's span
-    e_tr2[15:] -= 20e-12                 # the transistors' response after their step
-    assert loop.align_step(e_m, e_tr, 15) == loop.align_step(e_m2, e_tr2, 15)
-    e_m2[12] += 1e-12                    # a compare inside the spans does count
-    assert loop.align_step(e_m2, e_tr2, 15) != loop.align_step(e_m, e_tr, 15)
-
-
-@pytest.mark.parametrize("e_m, e_tr, k", [
-    (_dither(40, 0), _dither(32, 0), 3),                 # too few compares before the step
-    (_dither(18, 0), _dither(32, 0), 15),                # the model too short for the last candidate
-    (np.where(np.arange(40) == 12, np.nan, _dither(40, 0)), _dither(32, 0), 15),   # a garbled model compare
-    (_dither(40, 0), np.where(np.arange(32) == 13, np.nan, _dither(32, 0)), 15),   # a garbled transistor one
+@pytest.mark.parametrize("codes, t_lsb, hold", [
+    (np.full(16, 73), T_LSB_TT, 1.566e6),                                # one code: no LSB
+    (np.array([72, 74, 73, 74] * 4), -T_LSB_TT, 1.566e6),                # a higher code slower: refused
+    (np.array([72, 74, 73, 74] * 4), T_LSB_TT, 3.2e6),                   # half run hold's LSB
+    (np.array([72, 74, 73, 74] * 4), T_LSB_TT, 0.7e6),                   # twice it
 ])
-def test_align_step_refuses_short_or_garbled_input(e_m, e_tr, k):
+def test_lock_law_refuses_what_it_cannot_read(codes, t_lsb, hold):
     with pytest.raises(ValueError):
-        loop.align_step(e_m, e_tr, k)
+        loop.lock_law(_law_run(codes, t_lsb, 73.05), codes, 73, hold)
+
+
+def test_lock_law_refuses_garbled_or_short_input():
+    codes = np.array([72, 74, 73, 74] * 4)
+    e = _law_run(codes, T_LSB_TT, 73.05)
+    with pytest.raises(ValueError):
+        loop.lock_law(np.where(np.arange(16) == 7, np.nan, e), codes, 73, 1.566e6)
+    with pytest.raises(ValueError):
+        loop.lock_law(e[:10], codes[:10], 73, 1.566e6)
+    with pytest.raises(ValueError):
+        loop.lock_law(e, codes[:15], 73, 1.566e6)
+
+
+# the co-simulated logic in the loop bench at tt (CI run of 2026-12-25): preset {73, 41}, r = 65, and
+# the decisions and fine codes of run lock's first 16 compares
+TT_UPS = [1, 1, 1, 1, 1, 1, 1, 0, 0, 0, 0, 0, 0, 1, 1, 1]
+TT_CODES = [72, 74, 73, 74, 74, 73, 74, 73, 73, 73, 73, 73, 72, 73, 74, 73]
+
+
+def test_pi_codes_drive_what_the_logic_drove():
+    assert loop.pi_codes(73, 41, 65, TT_UPS[:15]) == TT_CODES
+    # no fraction, r = 64 (Kp 96/256, Ki 3/256): the words 72.613 then 73.375, 73.387, 73.398 (late) or
+    # 72.602, 72.590, 72.578 (early), their fractions carried by the modulator
+    assert loop.pi_codes(73, 0, 64, [1, 1, 1]) == [72, 73, 74, 73]
+    assert loop.pi_codes(73, 0, 64, [0, 0, 0]) == [72, 73, 72, 73]
+
+
+def test_replay_resolves_an_undecided_compare_from_the_codes():
+    for k in (7, 13):                                  # a late and an early decision read as undecided
+        ups = list(TT_UPS[:15])
+        ups[k] = -1
+        assert loop.replay_decisions(ups, TT_CODES, 73, 41, 65) == TT_UPS[:15]
+
+
+def test_replay_refuses_codes_it_cannot_give():
+    with pytest.raises(ValueError):
+        loop.replay_decisions(TT_UPS[:15], TT_CODES[:-1] + [75], 73, 41, 65)     # decided, codes missed
+    with pytest.raises(ValueError):
+        loop.replay_decisions([-1] * 15, TT_CODES, 73, 41, 65)                  # too many undecided
+    ups = list(TT_UPS[:15])
+    ups[14] = -1                                        # the last decision sets the 16th code only
+    assert loop.replay_decisions(ups, TT_CODES, 73, 41, 65)[14] == 1
+    with pytest.raises(ValueError):
+        loop.replay_decisions(TT_UPS[:15], TT_CODES[:15], 73, 41, 65)           # one code short
+    with pytest.raises(ValueError):
+        loop.replay_decisions(TT_UPS[:14] + [2], TT_CODES, 73, 41, 65)          # not a decision
 
 
 # ---- the gain scale the bench writes (R22) ----------------------------------------------------------

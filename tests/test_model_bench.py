@@ -305,3 +305,32 @@ def test_ripple_transfer_refuses_short_or_garbled_input():
         mb.ripple_transfer(t, v, v, 0.0, 100e6, -1.0)
     with pytest.raises(mb.BenchError):                  # no sine on the input
         mb.ripple_transfer(t, v, np.zeros_like(t), 0.0, 100e6, 8e-9)
+
+
+def test_replayed_step_holds_the_decisions_and_the_phase_given(tmp_path):
+    """replayed_step: the logic drives the codes the forced decisions give (tests/cases' tt parameters,
+    preset {49, 28}, 0.24 LSB below 4 GHz), the model's phase over the four compares before the step lands on the errors
+    given, and moves with them; a code the decisions can't give is refused."""
+    import shutil
+    import sys
+    if shutil.which("iverilog") is None:
+        pytest.skip("needs Icarus")
+    sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+    import loop
+    from model import rnm
+    params = rnm.read_params(Path(__file__).resolve().parent / "cases/model_params_tt.txt")
+    params["dco_kv_per_v"] = 0.0             # vdd held, as in the loop bench: the regulator's start plays no part
+    ups = [1, 1, 1, 1, 1, 1, 1, 0, 0, 0, 0, 0, 0, 1, 1]
+    codes = loop.pi_codes(28, 0, 64, ups)[:15]
+    target = np.linspace(1e-12, -2e-12, 15)
+    e = mb.replayed_step(params, 49, 28, 0, 0.0, ups, codes, target, 4, folder=tmp_path / "a")
+    assert len(e) == 19 and np.mean(e[11:15]) == pytest.approx(np.mean(target[11:]), abs=0.05e-12)
+    e2 = mb.replayed_step(params, 49, 28, 0, 20e-12, ups, codes, target + 3e-12, 4, folder=tmp_path / "b")
+    assert np.mean(e2[11:15] - e[11:15]) == pytest.approx(3e-12, abs=0.05e-12)
+    assert e2[15] - e[15] == pytest.approx(3e-12 - 20e-12, abs=0.5e-12)     # the step after compare 15
+    bad = list(codes)
+    bad[9] += 1
+    with pytest.raises(mb.BenchError):
+        mb.replayed_step(params, 49, 28, 0, 0.0, ups, bad, target, 4, folder=tmp_path / "c")
+    with pytest.raises(mb.BenchError):
+        mb.replayed_step(params, 49, 28, 0, 0.0, ups[:3], codes[:3], target[:3], 4, folder=tmp_path / "d")

@@ -296,3 +296,32 @@ def test_scale_register_through_the_write_file(tmp_path):
     assert s["final_scale"] == 64
     with pytest.raises(rnm.RnmError):
         rnm.run(params, _short_case(write=["@5 0x20 1"]), tmp_path / "w20")
+
+
+def test_forced_decisions_reach_the_logic(tmp_path):
+    """`decide = @K UP` sets the detector's decision at the K-th edge after the release (1 and 0 both,
+    against what the detector would say), and the detector decides for itself on every other edge."""
+    params = rnm.read_params(PARAMS_TT)
+    base = _short_case(tstop_s=320e-9, write=["@37 0x9 0", "@38 0x2 49", "@39 0x3 28", "@40 0x0 1"])
+    _, a0 = rnm.run(params, base, tmp_path / "own")
+    t_edge = 22e-9 + 4e-9 * (np.arange(1, 76) - 1)           # edge K after the release at 20 ns
+    own = {k: int(a0["up"][np.argmin(np.abs(a0["t_ref_s"] - t_edge[k - 1]))]) for k in range(41, 61)}
+    forced = {k: 1 - own[k] if k % 3 else own[k] for k in range(41, 53)}
+    _, a1 = rnm.run(params, dict(base, decide=[f"@{k} {u}" for k, u in forced.items()]), tmp_path / "forced")
+    got = {k: int(a1["up"][np.argmin(np.abs(a1["t_ref_s"] - t_edge[k - 1]))]) for k in range(41, 61)}
+    assert all(got[k] == u for k, u in forced.items())
+    assert any(own[k] != forced[k] for k in forced) and 0 in forced.values() and 1 in forced.values()
+    assert np.array_equal(a0["up"][a0["t_ref_s"] < 180e-9], a1["up"][a1["t_ref_s"] < 180e-9])
+
+
+@pytest.mark.parametrize("line", ["41 1", "@41 2", "@0 1", "@41", "@41 1 0"])
+def test_garbled_forced_decision_fails(tmp_path, line):
+    params = rnm.read_params(PARAMS_TT)
+    with pytest.raises(rnm.RnmError):
+        rnm.run(params, _short_case(decide=[line]), tmp_path / "bad")
+
+
+def test_a_forced_decision_given_twice_fails(tmp_path):
+    params = rnm.read_params(PARAMS_TT)
+    with pytest.raises(rnm.RnmError):
+        rnm.run(params, _short_case(decide=["@41 1", "@41 0"]), tmp_path / "twice")
