@@ -1399,6 +1399,30 @@ def lock_law(e, codes, fine, lsb_hold, first=LAW_FROM, last=STEP_PRE + 1):
     return N * FREF + lsb * (fine - x), float(lsb), float(x), rms
 
 
+def detector_balance(e, ups, first=2):
+    """The detector's balance points in a locked run, from its phase errors e (s) and decisions ups (1 =
+    fb late) at compares `first` on, each read after the decision before it: after a 0, the point
+    half way between the latest error still read early and the earliest read late, and after a 1
+    alike. Returns (offset, hysteresis): their mean, and the first less the second, at least 0.
+    ValueError for a decision other than 0 or 1 (an undecided compare included), errors that are not
+    finite, and a run in which either kind of decision never followed both itself and the other."""
+    e, ups = np.asarray(e, float), np.asarray(ups)
+    if e.ndim != 1 or e.shape != ups.shape or not np.all(np.isfinite(e)) or first < 1 or len(e) - first < 4:
+        raise ValueError("detector balance: finite errors, one decision each, and a few compares are needed")
+    if not np.all((ups == 0) | (ups == 1)):
+        raise ValueError("detector balance: a decision is not 0 or 1")
+    k = np.arange(first, len(e))
+    points = []
+    for before in (0, 1):
+        kb = k[ups[k - 1] == before]
+        early, late = e[kb][ups[kb] == 0], e[kb][ups[kb] == 1]
+        if early.size == 0 or late.size == 0:
+            raise ValueError(f"detector balance: after a decision of {before}, the run never decided "
+                             f"{'late' if late.size == 0 else 'early'}")
+        points.append((early.max() + late.min()) / 2)
+    return float(np.mean(points)), float(max(0.0, points[0] - points[1]))
+
+
 def pi_codes(fine, frac, scale, ups, first_up=0):
     """The fine codes the logic's final gear drives from the preset {fine, frac} at the gain scale r
     (rtl/pll_pi.sv): at each edge integral += s Ki, word = integral + s Kp, clamped, and the word's
@@ -1523,14 +1547,14 @@ def period_law(f_lo, f_hi):
     return {"dco_p0_s": 1 / f_hi, "dco_p1_s": (1 / f_lo - 1 / f_hi) / (63 + 127 * rf), "dco_p2_s": 0.0, "dco_rf": rf}
 
 
-def model_params(mb, c, ends, band, fine, f_c, lsb, vreg, div_delay, pd_offset, pd_tdec):
+def model_params(mb, c, ends, band, fine, f_c, lsb, vreg, div_delay, pd_offset, pd_tdec, pd_hyst=0.0):
     """The model's parameters for its step run at this corner, from this bench's own runs: the DCO law
     1/f = p0 + p1 x, x = (63 - band) + rf (127 - fine) through run ends' two codes (the period model's
     straight line, rf of a band 1.3 fine ranges wide), then moved onto f_c and lsb at the preset code
     (local_law: run lock's, from lock_law), with no pushing (dco_kv_per_v = 0: vdd is held in the step runs); the
     regulator's vdd -> vreg transfer from its .ac at the ring's current (interpolated in frequency between
     run ends' two codes to f_c) and its settled vreg from run hold (vdd is held: the transfer multiplies a
-    zero input); the divider's delay, the detector's balance point and decision time read in run lock;
+    zero input); the divider's delay, the detector's balance points and decision time read in run lock;
     no noise (the step runs are noiseless). Returns (params, regulator fit's worst dB)."""
     (f_lo, i_lo), (f_hi, i_hi) = ends[(0, 0)], ends[(63, 127)]
     i_load = i_lo + (i_hi - i_lo) * (f_c - f_lo) / (f_hi - f_lo)
@@ -1543,7 +1567,8 @@ def model_params(mb, c, ends, band, fine, f_c, lsb, vreg, div_delay, pd_offset, 
               # the divider counts right to 1.1 x the fastest code (the divider bench's rows); the step
               # runs stay within a few MHz of N x fref
               "div_delay_s": div_delay, "div_fmax_hz": 1.1 * f_hi, "cnt_fmax_hz": mb.cnt_fmax(),
-              "pd_offset_s": pd_offset, "pd_tdec_s": pd_tdec, "pd_sigma_s": 0.0, "ref_jit_s": 0.0}
+              "pd_offset_s": pd_offset, "pd_tdec_s": pd_tdec, "pd_sigma_s": 0.0, "pd_hyst_s": pd_hyst,
+              "ref_jit_s": 0.0}
     return local_law(mb, params, band, fine, f_c, lsb), reg_err
 
 
@@ -1677,27 +1702,35 @@ def main(argv=None):
         figures["probe_err_ps"] = probe["e0"] * 1e12
         figures.update(fig_split)
         # the model's divider and detector read in run lock (transistors): loc's rise to fb's rise, the
-        # window's mean phase error (the bang-bang loop settles where its detector balances), up's worst
-        # decision time after a reference edge
+        # detector's balance points, up's worst decision time after a reference edge
         ref_l = compare_edges(ref_edges_of(d_lock), 1, TWIN_CYCLES)
         div_delay = divider_delay(edges(d_lock, "v(loc)", vdd, min_count=N), edges(d_lock, "v(fb)", vdd))
         pd_tdec = decision_delay(d_lock["time"], d_lock["v(up)"], ref_l, vdd)
-        pd_offset = figures["window_phase_err_mean_ps"] * 1e-12
+        # The detector decides with hysteresis: after a 0 it turns late only at 1.1 ps and after a 1 early
+        # only at -0.8 ps at ff (run lock, CI run of 2026-12-25), so it is read at both points; a run that
+        # never gives both falls back to the window's mean error and no hysteresis
+        ref_k, _, e_k = compare_errors(d_lock, vdd, 1, TWIN_CYCLES)
+        try:
+            pd_offset, pd_hyst = detector_balance(e_k, up_levels(d_lock["time"], d_lock["v(up)"], ref_l, vdd))
+        except ValueError as exc:
+            pd_offset, pd_hyst = figures["window_phase_err_mean_ps"] * 1e-12, 0.0
+            print(f"# model detector: {exc}; its balance point is the window's mean error, no hysteresis", flush=True)
         # model_agreement: the model at this corner, its law moved onto the frequency and LSB that run
         # lock's loop runs before the step, from the transistors' state at the step, through the same step.
         # Run hold's static LSB includes the regulator's answer to each code's load, which a code held
         # for one reference cycle does not see: 3.44 MHz held against 3.25 in the loop at ss
-        ref_k, _, e_k = compare_errors(d_lock, vdd, 1, TWIN_CYCLES)
         f_k, lsb_k, x_k, rms_k = lock_law(e_k, codes_at(d_lock, ref_k + T / 2, vdd), fine, lsb)
         print(f"# model law (run lock, compares {LAW_FROM} to {STEP_PRE + 1}): {f_k / 1e9:.6f} GHz at fine {fine}, LSB "
               f"{lsb_k / 1e6:.4f} MHz, N x fref at code {x_k:.3f} (run hold: {f_b / 1e9:.6f} GHz, {lsb / 1e6:.4f} MHz), "
               f"fit {rms_k * 1e12:.3f} ps rms", flush=True)
         figures.update({"model_f_ghz": f_k / 1e9, "model_lsb_mhz": lsb_k / 1e6, "model_x": x_k})
-        params_k, reg_err = model_params(mb, c, ends, band, fine, f_k, lsb_k, vref, div_delay, pd_offset, pd_tdec)
-        print(f"# model: divider delay {div_delay * 1e12:.2f} ps, detector balance {pd_offset * 1e12:.2f} ps and decision "
-              f"{pd_tdec * 1e12:.1f} ps (run lock); regulator .ac fit worst {reg_err:.2f} dB", flush=True)
+        params_k, reg_err = model_params(mb, c, ends, band, fine, f_k, lsb_k, vref, div_delay, pd_offset, pd_tdec,
+                                         pd_hyst)
+        print(f"# model: divider delay {div_delay * 1e12:.2f} ps, detector balance {pd_offset * 1e12:.2f} ps with "
+              f"{pd_hyst * 1e12:.2f} ps of hysteresis and decision {pd_tdec * 1e12:.1f} ps (run lock); regulator .ac fit "
+              f"worst {reg_err:.2f} dB", flush=True)
         figures.update({"model_div_delay_ps": div_delay * 1e12, "model_pd_offset_ps": pd_offset * 1e12,
-                        "model_pd_tdec_ps": pd_tdec * 1e12})
+                        "model_pd_hyst_ps": pd_hyst * 1e12, "model_pd_tdec_ps": pd_tdec * 1e12})
         figures.update(model_step(mb, params_k, band, fine_w, frac, scale, folder))
         figures["locked"] = int(figures["locked"] == 1 and settled)
     figures["bench_wall_s"] = time.time() - t_all

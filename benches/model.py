@@ -1229,7 +1229,7 @@ def characterise(folder, files=None, corner=None, log=print, noise=True, after_l
     params = {"fref_hz": FREF, "vdd_v": vdd, **law, "dco_kv_per_v": kv, "dco_vreg0_v": vreg0,
               "dco_wfm_jit_s": wfm, "reg_vreg0_v": vreg0, **reg, "reg_tstart_s": st["reg_tstart_s"],
               "div_delay_s": chain["div_delay_s"], "div_fmax_hz": f_top, "cnt_fmax_hz": cnt_fmax(),
-              "pd_offset_s": det["pd_offset_s"], "pd_tdec_s": det["pd_tdec_s"], "pd_sigma_s": pd_sigma,
+              "pd_offset_s": det["pd_offset_s"], "pd_tdec_s": det["pd_tdec_s"], "pd_sigma_s": pd_sigma, "pd_hyst_s": 0.0,
               "ref_jit_s": ref["ref_jit_s"]}
     info.update({"law_worst_pct": law_err * 100, "law_fine_worst_pct": fine_err * 100, "band_4g": b16,
                  "fine_4g": fine16, "lsb_mhz": (ffi[(b16, 127)] - ffi[(b16, 0)]) / 127 / 1e6,
@@ -1268,7 +1268,7 @@ def _characterise_plain(c, info, law, law_err, fine_err, b16, ffi, vreg0, i_load
     params = {"fref_hz": FREF, "vdd_v": c.vdd, **law, "dco_kv_per_v": 0.0, "dco_vreg0_v": vreg0,
               "dco_wfm_jit_s": 0.0, "reg_vreg0_v": vreg0, **reg, "reg_tstart_s": t_start,
               "div_delay_s": chain["div_delay_s"], "div_fmax_hz": f_top, "cnt_fmax_hz": cnt_fmax(),
-              "pd_offset_s": det["pd_offset_s"], "pd_tdec_s": det["pd_tdec_s"], "pd_sigma_s": 0.0,
+              "pd_offset_s": det["pd_offset_s"], "pd_tdec_s": det["pd_tdec_s"], "pd_sigma_s": 0.0, "pd_hyst_s": 0.0,
               "ref_jit_s": 0.0}
     info.update({"law_worst_pct": law_err * 100, "law_fine_worst_pct": fine_err * 100, "band_4g": b16,
                  "lsb_mhz": (ffi[(b16, 127)] - ffi[(b16, 0)]) / 127 / 1e6, "f_lo_ghz": f_lo / 1e9,

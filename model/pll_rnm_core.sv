@@ -13,7 +13,7 @@
 // after them); a bench must load them at time 0.
 //   fref_hz vdd_v | dco_rf dco_p0_s dco_p1_s dco_p2_s dco_kv_per_v dco_vreg0_v dco_wfm_jit_s |
 //   reg_vreg0_v reg_gdc reg_fg_hz reg_ghf reg_ff_hz reg_tstart_s | div_delay_s div_fmax_hz
-//   cnt_fmax_hz | pd_offset_s pd_tdec_s pd_sigma_s | ref_jit_s
+//   cnt_fmax_hz | pd_offset_s pd_tdec_s pd_sigma_s pd_hyst_s | ref_jit_s
 // Each is documented in the header of the model that uses it; fref_hz and ref_jit_s here.
 //
 // Reference source: rising edges at t_k = REF_T0 + sum of periods 1 / (fref_hz (1 + ppm 1e-6)),
@@ -147,7 +147,7 @@ module pll_rnm_core (
   );
 
   // ==== parameters ===============================================================================
-  localparam int NPAR = 22;
+  localparam int NPAR = 23;
   logic [NPAR-1:0] got = '0;
   logic params_ok = 1'b0;
 
@@ -172,6 +172,7 @@ module pll_rnm_core (
       16: u_div.div_fmax_hz = v;      17: u_div.cnt_fmax_hz = v;
       18: u_pd.pd_offset_s = v;       19: u_pd.pd_tdec_s = v;
       20: u_pd.pd_sigma_s = v;        21: ref_jit_s = v;
+      22: u_pd.pd_hyst_s = v;
       default: $fatal(1, "pll_rnm_core: parameter index %0d", i);
     endcase
   endtask
@@ -184,7 +185,7 @@ module pll_rnm_core (
       9: s = "reg_vreg0_v"; 10: s = "reg_gdc"; 11: s = "reg_fg_hz"; 12: s = "reg_ghf";
       13: s = "reg_ff_hz"; 14: s = "reg_tstart_s"; 15: s = "div_delay_s"; 16: s = "div_fmax_hz";
       17: s = "cnt_fmax_hz"; 18: s = "pd_offset_s"; 19: s = "pd_tdec_s"; 20: s = "pd_sigma_s";
-      21: s = "ref_jit_s"; default: s = "?";
+      21: s = "ref_jit_s"; 22: s = "pd_hyst_s"; default: s = "?";
     endcase
     return s;
   endfunction
@@ -285,6 +286,8 @@ module pll_rnm_core (
     if (!(u_pd.pd_tdec_s >= 0.0 && u_pd.pd_tdec_s < 0.25 / fref_hz))
                                         $fatal(1, "pd_tdec_s must lie in 0 .. a quarter reference period");
     if (!(u_pd.pd_sigma_s >= 0.0))      $fatal(1, "pd_sigma_s must be >= 0");
+    if (!(u_pd.pd_hyst_s >= 0.0 && u_pd.pd_hyst_s < 0.25 / fref_hz))
+                                        $fatal(1, "pd_hyst_s must lie in 0 .. a quarter reference period");
     if (!(ref_jit_s >= 0.0))            $fatal(1, "ref_jit_s must be >= 0");
   endtask
 

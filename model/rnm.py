@@ -31,7 +31,7 @@ PARAM_NAMES = (
     "dco_rf", "dco_p0_s", "dco_p1_s", "dco_p2_s", "dco_kv_per_v", "dco_vreg0_v", "dco_wfm_jit_s",
     "reg_vreg0_v", "reg_gdc", "reg_fg_hz", "reg_ghf", "reg_ff_hz", "reg_tstart_s",
     "div_delay_s", "div_fmax_hz", "cnt_fmax_hz",
-    "pd_offset_s", "pd_tdec_s", "pd_sigma_s",
+    "pd_offset_s", "pd_tdec_s", "pd_sigma_s", "pd_hyst_s",
     "ref_jit_s",
 )
 CASE_REQUIRED = ("n", "tstop_s", "seed", "noise")

@@ -614,6 +614,47 @@ def test_lock_law_refuses_garbled_or_short_input():
         loop.lock_law(e, codes[:15], 73, 1.566e6)
 
 
+def _hysteretic(e, rise, fall, first_up=0):
+    ups, prev = [], first_up
+    for x in e:
+        prev = int(x > (rise if prev == 0 else fall))
+        ups.append(prev)
+    return np.array(ups)
+
+
+# a locked run's errors with points just either side of 0.95 ps (after a 0) and -0.45 ps (after a 1)
+E_DITHER = np.array([0.5, 0.9, 1.0, -0.4, -0.5, 0.9, 1.2, 0.0, -0.4, -0.9, 0.3, 0.9, 1.5, 0.2, -0.4, -1.2,
+                     0.9, 1.0, 0.3, -0.5, 0.2, 0.3, 1.1, -0.3, -0.6, 0.24, 0.26, -0.3, 0.24, 0.26]) * 1e-12
+
+
+def test_detector_balance_reads_both_points():
+    ups = _hysteretic(E_DITHER, 0.95e-12, -0.45e-12)     # 0 -> 1 past 0.95 ps, 1 -> 0 below -0.45 ps
+    off, hyst = loop.detector_balance(E_DITHER, ups)
+    assert off == pytest.approx(0.25e-12, abs=1e-16) and hyst == pytest.approx(1.4e-12, abs=1e-16)
+    # without hysteresis it reads none, at the same point
+    off0, hyst0 = loop.detector_balance(E_DITHER, _hysteretic(E_DITHER, 0.25e-12, 0.25e-12))
+    assert off0 == pytest.approx(0.25e-12, abs=0.02e-12) and hyst0 == pytest.approx(0.0, abs=0.05e-12)
+    # the points swapped (a decision that tends to change) read as no hysteresis, not a negative one
+    assert loop.detector_balance(E_DITHER, _hysteretic(E_DITHER, -0.45e-12, 0.95e-12))[1] == 0.0
+    # the errors' sign turned over moves the balance to the other side
+    assert loop.detector_balance(-E_DITHER, _hysteretic(-E_DITHER, 0.45e-12, -0.95e-12))[0] == \
+        pytest.approx(-0.25e-12, abs=1e-16)
+
+
+def test_detector_balance_refuses_what_it_cannot_read():
+    ups = _hysteretic(E_DITHER, 0.95e-12, -0.45e-12)
+    with pytest.raises(ValueError):
+        loop.detector_balance(E_DITHER, np.where(np.arange(30) == 9, -1, ups))      # undecided
+    with pytest.raises(ValueError):
+        loop.detector_balance(np.where(np.arange(30) == 9, np.nan, E_DITHER), ups)   # garbled
+    with pytest.raises(ValueError):
+        loop.detector_balance(E_DITHER, ups[:29])                                     # one short
+    with pytest.raises(ValueError):
+        loop.detector_balance(E_DITHER, np.array([0, 1] * 15))     # a 0 never followed by a 0
+    with pytest.raises(ValueError):
+        loop.detector_balance(E_DITHER, np.zeros(30, int))         # one decision only
+
+
 # the co-simulated logic in the loop bench at tt (CI run of 2026-12-25): preset {73, 41}, r = 65, and
 # the decisions and fine codes of run lock's first 16 compares
 TT_UPS = [1, 1, 1, 1, 1, 1, 1, 0, 0, 0, 0, 0, 0, 1, 1, 1]

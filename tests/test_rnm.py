@@ -102,6 +102,14 @@ def test_detector_offset_sign(units_vvp):
     assert (s["up_early2_offset_m3"], s["up_early4_offset_m3"]) == (1, 0)
 
 
+def test_detector_hysteresis(units_vvp):
+    s = unit(units_vvp, "bbpd")
+    # offset 1 ps, hysteresis 2 ps: after a 0 the flip point is 2 ps late, after a 1 it is 0 ps
+    assert s["hyst_start"] == 0
+    assert (s["hyst_from0_late1p5"], s["hyst_from0_late2p5"]) == (0, 1)
+    assert (s["hyst_from1_late0p5"], s["hyst_from1_early0p5"]) == (1, 0)
+
+
 def test_detector_decision_time(units_vvp):
     s = unit(units_vvp, "bbpd")
     assert s["t_decision_s"] == pytest.approx(s["pd_tdec_s"], abs=1e-15)

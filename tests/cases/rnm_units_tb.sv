@@ -153,6 +153,14 @@ module rnm_units_tb;
       u_pd.pd_offset_s = -3e-12;
       pd_cycle(-2e-12); $display("up_early2_offset_m3 = %0d", up);
       pd_cycle(-4e-12); $display("up_early4_offset_m3 = %0d", up);
+      // hysteresis 2 ps about an offset of 1 ps: 0 -> 1 past 2 ps late, 1 -> 0 before 0 ps
+      u_pd.pd_offset_s = 1e-12; u_pd.pd_hyst_s = 2e-12;
+      pd_cycle(-5e-12);  $display("hyst_start = %0d", up);
+      pd_cycle(1.5e-12); $display("hyst_from0_late1p5 = %0d", up);
+      pd_cycle(2.5e-12); $display("hyst_from0_late2p5 = %0d", up);
+      pd_cycle(0.5e-12); $display("hyst_from1_late0p5 = %0d", up);
+      pd_cycle(-0.5e-12); $display("hyst_from1_early0p5 = %0d", up);
+      u_pd.pd_hyst_s = 0.0;
       // decision time: up changes pd_tdec_s after ref's rising edge
       u_pd.pd_offset_s = 0.0;
       pd_cycle(-5e-12);                     // up = 0

@@ -825,3 +825,18 @@ stopped at its operating point at every corner (attempt ci-time-1). Cause: those
 not in the hold state, so refrx's output sat at its trip point and the detector's latch had no unique
 point. Fix: run warm, 8 ns of the whole deck from the last hold state, and every later run starts
 from its end state (attempt ci-time-7).
+
+## The model's step answered a compare late at tt and four early at ff
+
+Symptom: model_agreement read 48.7 / 84.9 / 19.4 % at tt / ss / ff in the clean-clone CI run of
+2026-12-25 (row at most 20 %).
+
+Cause: three differences between the model and the transistor loop. The model's law came from run
+hold, whose LSB includes the regulator's answer to a held code (3.44 MHz at ss against 3.25 MHz in
+the loop) and whose frequency leaves out refrx's drift. The model reached the step from its own
+decisions, with its integral up to 0.1 LSB from the transistors'. Its detector had one balance point,
+where the transistor detector shows 0.8 to 1.8 ps of hysteresis.
+
+Fix: the law fitted in run lock before the step; the model's twins take run lock's decisions up to
+the step (the codes checked) and its phase there; the detector's two balance points read in run lock.
+Recomputed on that run's twins: 7.3 / 8.2 / 6.1 %.

@@ -22,6 +22,7 @@ package on `sys.path`).
 | pd_offset_s, pd_tdec_s | det (the detector bench's cal and main decks) | staircase flip point; worst decision time |
 | dco_wfm_jit_s | isf + model/budget.py | white-FM part of the ring's phase noise: sigma = sqrt(S_phi f^2 / (2 f0^3)) |
 | ref_jit_s | refrx (its bench's deck and estimate) | noise at n2 over s2's gain, over n1's slope |
+| pd_hyst_s | none here (0); the loop bench reads it in its run lock | the detector bench's staircase moves one way only |
 | pd_sigma_s | detnoise, obufnoise (.noise at the trip point) | input-referred noise up to the first stage's bandwidth over the input's slope; detector RSS obuf's loc branch |
 
 ## Random jitter (R16)

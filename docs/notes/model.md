@@ -37,7 +37,8 @@ Each model's header states its equations; in short:
   Above div_fmax_hz div2 drops every second edge; above cnt_fmax_hz the logic's copy of ckdiv
   passes one rising edge in four (a count there reads a quarter of the rate: "too slow", the
   direction that would mislead a search).
-- Detector: for each ref rise t_ref, up = 1 when fb is low at t_ref + pd_offset_s + pd_sigma_s n;
+- Detector: for each ref rise t_ref, up = 1 when fb is low at t_ref + pd_offset_s -/+ pd_hyst_s / 2
+  + pd_sigma_s n (- after a decision of 1, + after a 0);
   up changes at t_ref + pd_tdec_s; the source announces each rise half a period early.
 
 ## Case files and knobs
