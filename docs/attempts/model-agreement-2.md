@@ -4,7 +4,7 @@ The row: loop.step_err_pct at most 20 % at tt, ss and ff, the model's response t
 20 ps reference step against the transistors' (the twins' difference, 4-cycle block means, over the
 transistors' own correction).
 
-What it read before (loop bench, clean-clone CI run of 2026-12-25): 48.7 / 84.9 / 19.4 % at tt / ss / ff.
+What it read before (loop bench, fourth clean-clone CI run of 2026-12-25): 48.7 / 84.9 / 19.4 % at tt / ss / ff.
 
 Cause, read from that run's step.csv: after the step the step twin decides "early" in all 16 cycles,
 so its pull-back is set by the DCO's frequency at the codes it drives and by the integral's state at

@@ -1,6 +1,6 @@
 # model_agreement, attempt 3: the model's twins started from the transistors' state at the step
 
-Before (CI run of 2026-12-25): 48.7 / 84.9 / 19.4 % at tt / ss / ff; attempt 2 alone: 53.9 / 44.1 / 35.2 %.
+Before (fourth clean-clone CI run of 2026-12-25): 48.7 / 84.9 / 19.4 % at tt / ss / ff; attempt 2 alone: 53.9 / 44.1 / 35.2 %.
 
 Cause: the logic is the same RTL in both, so its state at the step (integral, fraction, modulator)
 is fixed by the preset and the decisions before the step. Replaying run lock's 15 decisions through

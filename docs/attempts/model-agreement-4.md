@@ -1,6 +1,6 @@
 # model_agreement, attempt 4: the detector's hysteresis
 
-Before (attempts 2 and 3 on the CI run of 2026-12-25): 19.9 / 28.2 / 20.9 % at tt / ss / ff.
+Before (attempts 2 and 3 on the fourth clean-clone CI run of 2026-12-25): 19.9 / 28.2 / 20.9 % at tt / ss / ff.
 
 Cause: with the step twins in agreement, what is left lies in the twins without the step. Read in
 run lock, the transistor detector does not flip at one phase error. After a decision of 0 it turns
@@ -40,3 +40,14 @@ the cycles the figure compares (as the window's mean error that set the old bala
 from the 15 compares before the step alone, tt reads 19.9 % (-1.68 ps, 0.88 ps) and ff 6.1 %, and ss
 can't be read (its detector never turned late after a 0 before the step). A blind check needs the
 hysteresis from a run of its own, such as the detector bench's staircase run in both directions.
+
+The committed loop bench, run at tt on this revision (`signoff sim signoff/pll.toml loop --corner tt`,
+2026-12-25, 25 minutes), printed step_err_pct = 7.35 % (model against schematic) with every transistor
+figure as in the CI run (locked, spur -62.0 dBc, power 3.15 mW, 2,568,162 iterations); the model's
+law 3.999919 GHz at fine 73 with an LSB of 1.4996 MHz, its detector at -1.45 ps with 1.31 ps of
+hysteresis.
+
+The model bench on this revision (`signoff sim signoff/pll.toml model --corner tt`, 2026-12-25), its
+detector at pd_hyst_s = 0, printed every figure of the CI run's table again: random jitter 0.910 ps,
+lock time 3.702 / 3.446 / 3.958 us (N = 16, 3.0 and 4.5 GHz) and 3.702 us at doubled wire, fine DAC
+0.954, final gear bandwidth 19.41 MHz (open before, as before), 349,082 iterations.
