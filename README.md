@@ -45,7 +45,7 @@ list with reasons is `signoff/pending`. Runs were made with `signoff sim signoff
 | logic's routed layout: setup / hold slack (>= 0 ns), routing violations (0) | 0.036 / 0.019 ns, 0 | - | - | flow bench in the same CI run |
 | power (<= 20 mW, tt) | 3.15 | (2.00) | (5.33) | loop bench in the same CI run, run lock's window; schematic |
 | lock on transistors (1) | 1: preset {73, 41} after 2 hold runs, SCALE 65; settle locked; window 5 of 16 up, 3.80 ps pp against 3 x 2.40 | 1: preset {89, 205} after 2 hold runs, SCALE 30; window 6 of 16 up, 3.47 against 3 x 2.42 | 1: preset {21, 171} in band 22 after 2 hold runs, SCALE 140; window 7 of 16 up, 4.29 against 3 x 2.37 | loop bench in the same CI run; schematic, logic co-simulated (settle: behavioural regulator and DCO with R14's creep and pushing) |
-| model_agreement: model's correction against the transistors' own on the 20 ps step (<= 20 %, R26) | 7.3 | 8.2 | 6.1 | the loop bench at tt (its own run of this revision); ss and ff recomputed on the fourth CI run of 2026-12-25's twins with this revision's model step (48.7 / 84.9 / 19.4 with the model before); model against schematic |
+| model_agreement: model's correction against the transistors' own on the 20 ps step (<= 20 %, R26) | 7.3 | 8.2 | 6.1 | the loop bench at tt and ss (its own runs of this revision); ff recomputed on the fourth CI run of 2026-12-25's twins with this revision's model step (48.7 / 84.9 / 19.4 with the model before); model against schematic |
 | cost: `BENCH.iterations` (bounds: loop 900k, model 400k, range 250k, supply 400k, duty 200k, sfreg 120k, bbpd / divider / obuf 80k, refrx 40k) | loop 2.57M (*missed*), model 349k, range 229k, supply 242k, duty 41k, sfreg 49k, bbpd 71k, divider 66k, obuf 62k, refrx 25k | loop 2.55M, model 380k, range 240k, supply 237k, duty 40k, sfreg 49k, bbpd 72k, divider 66k, obuf 65k, refrx 26k | loop 2.55M, model 347k, range 218k, supply 245k, duty 41k, sfreg 54k, bbpd 71k, divider 66k, obuf 60k, refrx 24k | the same CI run |
 
 The loop bench runs the split of design review R10 (the whole transistor run is over 30 minutes a

@@ -41,11 +41,10 @@ from the 15 compares before the step alone, tt reads 19.9 % (-1.68 ps, 0.88 ps) 
 can't be read (its detector never turned late after a 0 before the step). A blind check needs the
 hysteresis from a run of its own, such as the detector bench's staircase run in both directions.
 
-The committed loop bench, run at tt on this revision (`signoff sim signoff/pll.toml loop --corner tt`,
-2026-12-25, 25 minutes), printed step_err_pct = 7.35 % (model against schematic) with every transistor
-figure as in the CI run (locked, spur -62.0 dBc, power 3.15 mW, 2,568,162 iterations); the model's
-law 3.999919 GHz at fine 73 with an LSB of 1.4996 MHz, its detector at -1.45 ps with 1.31 ps of
-hysteresis.
+The committed loop bench, run at tt and ss on this revision (`signoff sim signoff/pll.toml loop
+--corner tt` and `--corner ss`, 2026-12-25, 25 minutes each), printed step_err_pct = 7.35 % and 8.21 %
+(model against schematic) with every transistor figure as in the CI run (locked; spur -62.0 and -68.3
+dBc; power 3.15 and 2.00 mW; 2,568,162 and 2,554,235 iterations). ff was not run on this revision.
 
 The model bench on this revision (`signoff sim signoff/pll.toml model --corner tt`, 2026-12-25), its
 detector at pd_hyst_s = 0, printed every figure of the CI run's table again: random jitter 0.910 ps,
