@@ -28,6 +28,11 @@ cycle's end:
            copy's against the nominal copy's is its timing offset. A fine staircase whose decisions
            turn more than once near the flip gives the band from its first turn to its last
            (flip_band): its centre is the flip, and the worst offset takes each band's far end.
+  resolve  the retime-driven detector once more, its fb placed about its own fine flip point, RESOLVE_PS
+           either side (late, early, late, ... from the widest in), each case after the opposite
+           decision so that q has to change: ck's rise to q and qb within 10 % of their rails for
+           good, and tau_ps, the slope of that time against ln(1 / |fb delay - balance|), the balance
+           fitted with it.
 A staircase climbs one way only, so each flip is read with an early decision in the cycle before,
 as the single long staircase of 0.125 ps steps that this replaced read it; the two-stage staircase
 reads the same points in 23 cycles in place of 81 (and 49 for the retime-driven one).
@@ -78,6 +83,10 @@ BENCH_TMAX = 2e-12          # s, max time step of the cal, main and coarse runs,
 T_FINE = T_FAST             # s, the fine run's cycle: with 0.5 ns cycles the offsets at ss read 0.620 /
                             # 0.336 ps and the source-driven flip moved by 0.13 ps (the detector does
                             # not reset alike in a 0.25 ns low phase)
+RESOLVE_PS = (10, 3, 1, 0.3, 0.1, 0.03, 0.01)   # ps, resolve cases' distance from the balance, each side
+RAIL_BAND = 0.1             # a decided level: within this share of vdd of a rail
+SIDE_TOL = 0.125e-12        # s, a case farther than this from the fine flip must decide its own side
+                            # (the flip is read to half a fine step; the two steps add their own bias)
 VDD = 0.7                   # V, the corner's (set in run_all)
 
 
@@ -222,6 +231,98 @@ def flip_band(dec, deltas):
 def flip_index(dec):
     """The index of the first cycle of a staircase's final decision (flip_point's checks apply)."""
     return int(round(flip_point(dec, np.arange(len(dec), dtype=float)) + 0.5))
+
+
+def settle_time(t, q, qb, vdd, t_edge, t_end):
+    """From t_edge to t_end: (time, moved). time is the delay from t_edge until q and qb both sit within
+    RAIL_BAND x vdd of opposite rails for good (interpolated); moved is whether either left that band at
+    all. A pair still out of the band at t_end is undecided and reads t_end - t_edge. A pair that never
+    left reads 0: it kept the last decision, which tells nothing of the latch's speed."""
+    t, q, qb = (np.asarray(x, float) for x in (t, q, qb))
+    k = (t >= t_edge) & (t <= t_end)
+    if k.sum() < 2 or not (np.isfinite(q[k]).all() and np.isfinite(qb[k]).all()):
+        raise ValueError(f"no usable samples of q and qb from {t_edge * 1e9:.4f} to {t_end * 1e9:.4f} ns")
+    t, q, qb = t[k], q[k], qb[k]
+    band = RAIL_BAND * vdd
+    # distance outside the band: positive while out, negative inside
+    out = np.maximum(np.minimum(q, vdd - q), np.minimum(qb, vdd - qb)) - band
+    bad = (out > 0) | ((q > vdd / 2) == (qb > vdd / 2))
+    if not bad.any():
+        return 0.0, False
+    i = int(np.flatnonzero(bad)[-1])
+    if i == len(t) - 1:
+        return t_end - t_edge, True
+    frac = out[i] / (out[i] - out[i + 1]) if out[i] > 0 > out[i + 1] else 1.0
+    return float(t[i] + frac * (t[i + 1] - t[i]) - t_edge), True
+
+
+def fit_regeneration(delays, times, late, moved, window):
+    """The regeneration time constant of a set of resolve cases, both sides pooled in one fit:
+    time = t0 + tau ln(1 ps / |delay - balance|), with the balance searched between the latest case
+    decided early and the earliest decided late. delays: each case's fb delay after ck (s); times:
+    its settle_time (s); late: its decision (1 = late); moved: whether q or qb left the rail band
+    (a case that kept its last level has no time and is left out of the fit). Refuses a missing or
+    non-finite case, an undecided one (a time of window or more), decisions that do not split at one
+    delay, and fewer than two timed cases a side. Returns tau, t0, balance, rms (s), n (cases fitted)
+    and nearest (the least |delay - balance| fitted)."""
+    x, tm = np.asarray(delays, float), np.asarray(times, float)
+    late, moved = np.asarray(late), np.asarray(moved, bool)
+    if not (x.shape == tm.shape == late.shape == moved.shape) or x.ndim != 1 or x.size < 4:
+        raise ValueError("resolve fit: delays, times, decisions and moves must be equal lists of 4 or more")
+    if not (np.isfinite(x).all() and np.isfinite(tm).all()):
+        raise ValueError("resolve fit: a case's delay or time is not a number")
+    if not np.isin(late, (0, 1)).all():
+        raise ValueError(f"resolve fit: decisions must be 0 or 1, got {late.tolist()}")
+    slow = tm >= window
+    if slow.any():
+        raise ValueError(f"resolve fit: {int(slow.sum())} case(s) undecided after {window * 1e12:.0f} ps, at "
+                         + ", ".join(f"{d * 1e12:+.4f}" for d in x[slow]) + " ps")
+    early_x, late_x = x[late == 0], x[late == 1]
+    if early_x.size == 0 or late_x.size == 0 or early_x.max() >= late_x.min():
+        raise ValueError("resolve fit: the decisions do not split at one fb delay")
+    lo, hi = float(early_x.max()), float(late_x.min())
+    for side, name in ((0, "early"), (1, "late")):
+        if (moved & (late == side)).sum() < 2:
+            raise ValueError(f"resolve fit: fewer than two timed cases decided {name}")
+    x, tm = x[moved], tm[moved]
+
+    def solve(x0):
+        u = np.log(1e-12 / np.abs(x - x0))
+        a = np.vstack([np.ones_like(u), u]).T
+        coef, *_ = np.linalg.lstsq(a, tm, rcond=None)
+        return float(np.sum((a @ coef - tm) ** 2)), coef
+
+    # balance: a grid across the bracket, then the best cell narrowed by thirds
+    grid = lo + (hi - lo) * (np.arange(1, 400) / 400)
+    sse = [solve(g)[0] for g in grid]
+    j = int(np.argmin(sse))
+    a, b = grid[max(j - 1, 0)], grid[min(j + 1, len(grid) - 1)]
+    for _ in range(60):
+        m1, m2 = a + (b - a) / 3, b - (b - a) / 3
+        if solve(m1)[0] < solve(m2)[0]:
+            b = m2
+        else:
+            a = m1
+    x0 = 0.5 * (a + b)
+    err, (t0, tau) = solve(x0)
+    return dict(tau=float(tau), t0=float(t0), balance=float(x0), rms=float(np.sqrt(err / x.size)), n=int(x.size),
+                nearest=float(np.abs(x - x0).min()))
+
+
+def side_check(offsets, late, tol=SIDE_TOL):
+    """Each resolve case placed more than tol from the fine flip (offsets: set delay less the flip, s)
+    must decide its own side (late for a positive offset). A detector whose decision rests on the last
+    one moves its balance by more than that and is refused."""
+    off, late = np.asarray(offsets, float), np.asarray(late)
+    wrong = (np.abs(off) > tol) & ((off > 0) != (late == 1))
+    if wrong.any():
+        raise ValueError("resolve: decided against its side at " + ", ".join(f"{o * 1e12:+.3f}" for o in off[wrong])
+                         + " ps from the fine flip (the balance follows the last decision)")
+
+
+def resolve_name(side, m):
+    """The printed name of a resolve case: resolve_late_0p3_ps for fb 0.3 ps late of the balance."""
+    return f"resolve_{'late' if side > 0 else 'early'}_{f'{m:g}'.replace('.', 'p')}_ps"
 
 
 def copies_deck(folder, name, plans, d_ref, d_fb, edge_fb, tmax):
@@ -395,6 +496,8 @@ def run_all():
         fbe = np.full(n, np.nan)                                 # copy r's warm-up fb may be missing
         fbe[1:] = at_marks(measure.crossings(t, w[fb_node], vth, "rise", min_count=n - 1), marks[1:])
         dq = decisions(t, w[q_node], vth, marks, periods)
+        if s == "r":
+            placed_r = (fbe - ck)[i_st]
         try:
             flips[s], bands[s] = flip_band(dq[i_st], (fbe - ck)[i_st])
         except ValueError as exc:
@@ -414,17 +517,80 @@ def run_all():
     out["offset_step_ps"] = FINE_STEP * 1e12
     out["samples"] = len(SEEDS)
     out["vth_sigma_mv"] = SIGMA_VT * 1e3
+
+    # resolve: the retime-driven detector about its own flip, placed in the fine run's set delays (its
+    # measured delays less their mean placement error there)
+    r_set = np.array([d for _, d in plans["r"]])[i_st]
+    r_placed = np.array(placed_r)
+    balance_set = flips["r"] - float(np.mean(r_placed - r_set))
+    offsets = [side * m * 1e-12 for m in RESOLVE_PS for side in (1, -1)]
+    cycles = [(T_FAST, -LATE)] + [(T_FAST, balance_set + o) for o in offsets]
+    text, stop, marks = driven_deck(folder, "resolve", cycles, d_ref, d_fb, tmax=BENCH_TMAX, end="read")
+    spice.run(text, folder, "resolve", stop_time=stop)
+    w = spice.read_wrdata(folder / "resolve.txt")
+    t = w["time"]
+    vth = measure.half_supply(w["v(vdd)"], t)
+    n = len(cycles)
+    ck = at_marks(measure.crossings(t, w["v(ck)"], vth, "rise", min_count=n), marks)
+    fbe = np.full(n, np.nan)
+    fbe[1:] = at_marks(measure.crossings(t, w["v(fb)"], vth, "rise", min_count=n - 1), marks[1:])
+    dec = decisions(t, w["v(q)"], vth, marks, [T for T, _ in cycles])
+    window = T_FAST / 2
+    times, moved = [], []
+    for k in range(1, n):
+        tk, mk = settle_time(t, w["v(q)"], w["v(qb)"], 2 * vth, ck[k], min(marks[k] + window, t[-1]))
+        times.append(tk)
+        moved.append(mk)
+    times = np.array(times)
+    for o, tk, dk, mk, x in zip(offsets, times, dec[1:], moved, (fbe - ck)[1:]):
+        name = resolve_name(o, abs(o) * 1e12)
+        out[name] = tk * 1e12
+        print(f"# resolve: {name[8:-3]}: fb {x * 1e12:+.4f} ps (set {(balance_set + o) * 1e12:+.4f}), q = {dk}, "
+              f"{'settled' if mk else 'kept its level'} {tk * 1e12:.1f} ps after ck", flush=True)
+    out["resolve_max_ps"] = float(times.max()) * 1e12
+    out["resolve_kept"] = int(len(moved) - sum(moved))
+    out["resolve_window_ps"] = window * 1e12
+    try:
+        side_check(offsets, dec[1:])
+        fit = fit_regeneration((fbe - ck)[1:], times, dec[1:], moved, window)
+    except ValueError as exc:
+        out["resolve_valid"] = 0
+        raise FigureError(str(exc), out) from None
+    out["resolve_valid"] = 1
+    out["tau_ps"] = fit["tau"] * 1e12
+    out["resolve_t0_ps"] = fit["t0"] * 1e12
+    out["resolve_balance_ps"] = fit["balance"] * 1e12
+    out["resolve_nearest_ps"] = fit["nearest"] * 1e12
+    out["resolve_fit_rms_ps"] = fit["rms"] * 1e12
+    out["resolve_fitted"] = fit["n"]
     return out
+
+
+class FigureError(ValueError):
+    """A figure that can't be read, with the figures read before it (printed, then the bench fails)."""
+
+    def __init__(self, message, figures):
+        super().__init__(message)
+        self.figures = figures
+
+
+def print_figures(out):
+    for k, v in out.items():
+        print(f"{k} = {v:.6g}" if isinstance(v, float) else f"{k} = {v}")
 
 
 def main():
     try:
         out = run_all()
+    except FigureError as exc:
+        print_figures(exc.figures)
+        print(spice.iteration_line())
+        print(f"bbpd bench failed: {exc}", file=sys.stderr)
+        return 1
     except (spice.SpiceError, ValueError, KeyError, OSError) as exc:
         print(f"bbpd bench failed: {exc}", file=sys.stderr)
         return 1
-    for k, v in out.items():
-        print(f"{k} = {v:.6g}" if isinstance(v, float) else f"{k} = {v}")
+    print_figures(out)
     print(spice.iteration_line())
     return 0
 

@@ -536,12 +536,15 @@ def step_response(e, k_step, size, pre_from=0):
     return rel, half_cycles, tail_mean
 
 
+VALID_LOW, VALID_HIGH = 0.3, 0.7   # a logic input's valid levels, in shares of vdd
+
+
 def up_decisions(t, v_up, ref_edges, vdd):
     """The detector's decision at each reference edge: v(up) read 50 ps before ref's falling edge, half
-    a period after the rising one, where the logic samples it (its bridge's threshold is vdd/2):
-    1 = fb late. ValueError for a level within 5 % of vdd of vdd/2 there (undecided) or an edge outside
-    the saved time. (Read a quarter period after the edge, up was still within vdd/4 of vdd/2 in a
-    settle run at ss, near zero phase error: the detector's latch resolving slowly.)"""
+    a period after the rising one, where the logic samples it: 1 = fb late. ValueError for a level
+    between 0.3 and 0.7 vdd there (undecided: not a valid logic level, though the co-simulation
+    bridge would read it against vdd/2) or an edge outside the saved time. (At ss a settle run's up
+    stayed at 0.29 to 0.30 V for a whole half period near zero phase error.)"""
     ups = up_levels(t, v_up, ref_edges, vdd)
     if np.any(ups < 0):
         raise ValueError("decisions: an undecided level of up")
@@ -549,8 +552,8 @@ def up_decisions(t, v_up, ref_edges, vdd):
 
 
 def up_levels(t, v_up, ref_edges, vdd):
-    """up_decisions for a listing of every compare: 1, 0, or -1 where the level was undecided (within
-    5 % of vdd of vdd/2 where the logic samples it, or not a number). Judged windows use up_decisions,
+    """up_decisions for a listing of every compare: 1, 0, or -1 where the level was undecided (between
+    0.3 and 0.7 vdd where the logic samples it, or not a number). Judged windows use up_decisions,
     which refuses an undecided level; a compare outside them is listed, not judged. ValueError for an
     edge outside the saved time."""
     t, v_up, ref_edges = (np.asarray(x, float) for x in (t, v_up, ref_edges))
@@ -558,8 +561,8 @@ def up_levels(t, v_up, ref_edges, vdd):
     if len(at) == 0 or at[0] < t[0] or at[-1] > t[-1]:
         raise ValueError("decisions: reference edges outside the run")
     v = np.interp(at, t, v_up)
-    undecided = (np.abs(v - vdd / 2) < 0.05 * vdd) | ~np.isfinite(v)
-    return np.where(undecided, -1, (v > vdd / 2).astype(int))
+    undecided = ((v > VALID_LOW * vdd) & (v < VALID_HIGH * vdd)) | ~np.isfinite(v)
+    return np.where(undecided, -1, (v >= VALID_HIGH * vdd).astype(int))
 
 
 def lock_window(e, ups, n_slip, limit_pp):
@@ -1103,8 +1106,14 @@ def judge_settle(d, t_jump, t_end, lsb, vdd, scale):
         if inside[i:last].all():
             settle_t = ref_e[i] - t_jump
             break
+    # every compare from the jump on, for the listing: an invalid level of up anywhere in the run
+    every = ref_e[(ref_e >= t_jump) & (ref_e + T / 2 <= t[-1])]
+    bad = every[up_levels(t, d["v(up)"], every, vdd) < 0] if every.size else every
+    if bad.size:
+        print(f"# settle: up undecided where the logic samples it at {bad.size} of {every.size} compares, at "
+              + ", ".join(f"{x * 1e9:.2f}" for x in bad[:12]) + " ns", flush=True)
     return dict(e_pp=e_pp, e_mean=center, limit_pp=limit_pp, n_slip=n_slip, lock_flag=lock_flag,
-                measured=measured, settle_t=settle_t, n_up=win["n_up"])
+                measured=measured, settle_t=settle_t, n_up=win["n_up"], n_undecided=int(bad.size))
 
 
 def limit_cycle_pp(lsb, scale=64):
@@ -1253,6 +1262,7 @@ def judge_split(folder, runs, vdd, fine, frac, lsb, scale, params, t_end, fig=No
     fig.update({"settle_locked": int(j["measured"] and j["lock_flag"]), "settle_phase_err_pp_ps": j["e_pp"] * 1e12,
                 "settle_phase_err_mean_ps": j["e_mean"] * 1e12, "settle_limit_cycle_pp_ps": j["limit_pp"] * 1e12,
                 "settle_slips": j["n_slip"], "settle_up_count": j["n_up"], "settle_lock_flag": int(j["lock_flag"]),
+                "settle_up_undecided": j["n_undecided"],
                 "settle_start_err_ps": e_start * 1e12,
                 "settle_ns": j["settle_t"] * 1e9 if j["settle_t"] is not None else -1, "settle_wall_s": wall_a})
     fig.update({k: v for k, v in params.items() if k != "beh_vreg"})
@@ -1515,7 +1525,8 @@ def whole_path(folder, files, vdd, lib, state, band, fine, lsb, scale, frac=0):
     return {"locked": int(j["measured"] and j["lock_flag"]), "whole": 1, "spur_dbc": spur, "power_mw": power * 1e3,
             "phase_err_pp_ps": j["e_pp"] * 1e12, "phase_err_mean_ps": j["e_mean"] * 1e12,
             "limit_cycle_pp_ps": j["limit_pp"] * 1e12, "slips": j["n_slip"], "lock_flag": int(j["lock_flag"]),
-            "settle_ns": j["settle_t"] * 1e9 if j["settle_t"] is not None else -1, "loop_wall_s": wall}
+            "settle_ns": j["settle_t"] * 1e9 if j["settle_t"] is not None else -1, "up_undecided": j["n_undecided"],
+            "loop_wall_s": wall}
 
 
 def main(argv=None):

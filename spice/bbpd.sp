@@ -10,7 +10,7 @@
 * Sense: while ck is low every node of the StrongARM is precharged to vdd and both SR inputs sit
 * high (the latch holds the last decision). At ck's rising edge the tail turns on; the input device
 * with the higher gate (d, buffered to di, when fb is low) discharges its own side first, so that
-* side's output (sp) falls and sets q = nand(sp, qb) = 1. With d = fbb, db = fb: fb low at the edge
+* side's output (sp) falls and sets q = nand(spb, qb) = 1. With d = fbb, db = fb: fb low at the edge
 * gives q = 1.
 * Devices: nmos_lvt / pmos_lvt, l = 20 nm (the kit's drawn length). Mismatch is drawn per device, so
 * each input device is four parallel 2-fin devices: their threshold errors average (sigma / 2), as a
@@ -50,6 +50,16 @@ Ndb1 pr dbi t vss nmos_lvt l=20n nfin=2      $ the same on dbi
 Ndb2 pr dbi t vss nmos_lvt l=20n nfin=2
 Ndb3 pr dbi t vss nmos_lvt l=20n nfin=2
 Ndb4 pr dbi t vss nmos_lvt l=20n nfin=2
+* regeneration tails: the pair's drains to ground once the pair has steered, on ckd (ck through two
+* inverters). fb's own edge reaches di/dbi a few ps after ck, so near the balance the side that began
+* to fall loses its input device; without these the latch's nmos then had no source current and its
+* output floated part-way down for the whole half period.
+Nkn1 ckn ck vss vss nmos_lvt l=20n nfin=1     $ 1 fin each: about 15 ps to ckd at ss, after the pair
+Nkp1 ckn ck vdd vdd pmos_lvt l=20n nfin=1     $ has steered
+Nkn2 ckd ckn vss vss nmos_lvt l=20n nfin=1
+Nkp2 ckd ckn vdd vdd pmos_lvt l=20n nfin=1
+Nes ps ckd vss vss nmos_lvt l=20n nfin=2      $ as the latch nmos: the latch regenerates on its own tail
+Ner pr ckd vss vss nmos_lvt l=20n nfin=2      $ as Nes
 * cross-coupled latch: sp on the d side, rp on the db side
 Nls sp rp ps vss nmos_lvt l=20n nfin=2       $ 2 fins: regeneration time constant of a few ps at ss
 Nlr rp sp pr vss nmos_lvt l=20n nfin=2       $ as Nls
@@ -60,14 +70,25 @@ Npc1 sp ck vdd vdd pmos_lvt l=20n nfin=1     $ 1 fin: a half period of ref (2 ns
 Npc2 rp ck vdd vdd pmos_lvt l=20n nfin=1     $ as Npc1
 Npc3 ps ck vdd vdd pmos_lvt l=20n nfin=1     $ as Npc1
 Npc4 pr ck vdd vdd pmos_lvt l=20n nfin=1     $ as Npc1
-* NAND SR latch: q = nand(sp, qb), qb = nand(rp, q)
-Npq1 q sp vdd vdd pmos_lvt l=20n nfin=1      $ 1-fin pull-ups: q drives the cross gate and the logic's input
+* buffers between the latch and the SR latch: spb = sp, rpb = rp. A NAND input loads its driver by an
+* amount that depends on the other input, so sp and rp straight into the SR latch saw loads set by the
+* last decision, and the balance moved by 0.4 ps with it at ss. An inverter's input does not.
+Nsn1 spn sp vss vss nmos_lvt l=20n nfin=1     $ 1 fin: the least load on sp and rp
+Nsp1 spn sp vdd vdd pmos_lvt l=20n nfin=1
+Nsn2 spb spn vss vss nmos_lvt l=20n nfin=1
+Nsp2 spb spn vdd vdd pmos_lvt l=20n nfin=1
+Nrn1 rpn rp vss vss nmos_lvt l=20n nfin=1     $ the same on rp
+Nrp1 rpn rp vdd vdd pmos_lvt l=20n nfin=1
+Nrn2 rpb rpn vss vss nmos_lvt l=20n nfin=1
+Nrp2 rpb rpn vdd vdd pmos_lvt l=20n nfin=1
+* NAND SR latch: q = nand(spb, qb), qb = nand(rpb, q)
+Npq1 q spb vdd vdd pmos_lvt l=20n nfin=1     $ 1-fin pull-ups: q drives the cross gate and the logic's input
 Npq2 q qb vdd vdd pmos_lvt l=20n nfin=1      $ as Npq1
-Nnq1 q sp a vss nmos_lvt l=20n nfin=2        $ 2 fins in the 2-high stack: q falls as fast as it rises
+Nnq1 q spb a vss nmos_lvt l=20n nfin=2       $ 2 fins in the 2-high stack: q falls as fast as it rises
 Nnq2 a qb vss vss nmos_lvt l=20n nfin=2      $ as Nnq1
-Npqb1 qb rp vdd vdd pmos_lvt l=20n nfin=1    $ mirror of q's gate, so sp and rp see equal loads
+Npqb1 qb rpb vdd vdd pmos_lvt l=20n nfin=1   $ mirror of q's gate
 Npqb2 qb q vdd vdd pmos_lvt l=20n nfin=1     $ as Npq2
-Nnqb1 qb rp b vss nmos_lvt l=20n nfin=2      $ as Nnq1
+Nnqb1 qb rpb b vss nmos_lvt l=20n nfin=2     $ as Nnq1
 Nnqb2 b q vss vss nmos_lvt l=20n nfin=2      $ as Nnq2
 Cdx dx vss {cwire*kc}
 Cdbx dbx vss {cwire*kc}
@@ -80,6 +101,12 @@ Csp sp vss {cwire*kc}
 Crp rp vss {cwire*kc}
 Ca a vss {cwire*kc}
 Cb b vss {cwire*kc}
+Cckn ckn vss {cwire*kc}
+Cckd ckd vss {cwire*kc}
+Cspn spn vss {cwire*kc}
+Cspb spb vss {cwire*kc}
+Crpn rpn vss {cwire*kc}
+Crpb rpb vss {cwire*kc}
 Cq q vss {cwire*kc}
 Cqb qb vss {cwire*kc}
 .ends bbpd

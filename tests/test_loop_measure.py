@@ -440,10 +440,10 @@ def test_up_levels_list_an_undecided_compare_that_up_decisions_refuses():
     t = np.linspace(0, 10 * T, 2001)
     ref = T * np.arange(1, 9)
     level = np.where((t // T) % 2 == 1, 0.7, 0.0)
-    # the fourth compare's sampling point (ref + T/2 - 50 ps) held at 0.33 V: within 5 % of 0.35 V
+    # the fourth compare's sampling point (ref + T/2 - 50 ps) held at 0.35 vdd: not a valid logic level
     k = 3
     mid = (t > ref[k] + T / 4) & (t < ref[k] + 3 * T / 4)
-    level = np.where(mid, 0.33, level)
+    level = np.where(mid, 0.35 * 0.7, level)
     assert loop.up_levels(t, level, ref, 0.7).tolist() == [1, 0, 1, -1, 1, 0, 1, 0]
     with pytest.raises(ValueError):
         loop.up_decisions(t, level, ref, 0.7)
@@ -451,6 +451,21 @@ def test_up_levels_list_an_undecided_compare_that_up_decisions_refuses():
     assert loop.up_decisions(t, level, ref[4:], 0.7).tolist() == [1, 0, 1, 0]
     with pytest.raises(ValueError):
         loop.up_levels(t, level, ref + 5 * T, 0.7)
+
+
+@pytest.mark.parametrize("share, expect", [(0.25, 0), (0.29, 0), (0.31, -1), (0.35, -1), (0.5, -1), (0.65, -1),
+                                           (0.69, -1), (0.71, 1), (0.75, 1)])
+def test_up_levels_band_is_the_logics_valid_levels(share, expect):
+    t = np.linspace(0, 10 * T, 2001)
+    ref = T * np.arange(1, 5)
+    vdd = 0.665
+    print(f"up at {share} vdd where the logic samples it reads {expect}")
+    assert loop.up_levels(t, np.full_like(t, share * vdd), ref, vdd).tolist() == [expect] * 4
+    if expect < 0:
+        with pytest.raises(ValueError):
+            loop.up_decisions(t, np.full_like(t, share * vdd), ref, vdd)
+    else:
+        assert loop.up_decisions(t, np.full_like(t, share * vdd), ref, vdd).tolist() == [expect] * 4
 
 
 # --- planning the preset (run ends, start, hold) ----------------------------------------------
