@@ -56,7 +56,7 @@ CELLS = ["bbpd", "retime"]
 KIT = ["INVx2_ASAP7_75t_L", "BUFx2_ASAP7_75t_L"]
 EDGE = 20e-12               # s, source edges (0-100 %)
 T_REF = 4e-9                # s, 250 MHz
-T_FAST = 1e-9               # s, staircase cycles (1 GHz: the detector resets in well under 0.5 ns)
+T_FAST = 1e-9               # s, cal, main's warm-up and resolve cycles (1 GHz)
 LATE = 5e-12                # s, R1 cases
 STAIR = np.round(np.arange(-4.0, 4.0001, 1.0), 4) * 1e-12   # coarse staircase: the flips
                             # read -1.8 to +1.1 ps over the corners, the copies within 0.7 ps of theirs
@@ -80,10 +80,12 @@ BENCH_TMAX = 2e-12          # s, max time step of the cal, main and coarse runs,
                             # are only bounds for the fine run); 3, 4, 5 and 10 ps each stopped with
                             # "Timestep too small" at ck or refs (the kit inverter's nodes), at an
                             # edge or in a static stretch, with trap and with gear
-T_FINE = T_FAST             # s, the fine run's cycle: with 0.5 ns cycles the offsets at ss read 0.620 /
-                            # 0.336 ps and the source-driven flip moved by 0.13 ps (the detector does
-                            # not reset alike in a 0.25 ns low phase)
-RESOLVE_PS = (10, 3, 1, 0.3, 0.1, 0.03, 0.01)   # ps, resolve cases' distance from the balance, each side
+T_FINE = 0.75e-9            # s, the coarse and fine runs' cycle: ck high for HIGH_STAIR, then low for
+HIGH_STAIR = 0.25e-9        # 0.5 ns as in a 1 GHz cycle. The latch decides in under 60 ps at ss, so
+                            # only the precharge needs the time: with 0.5 ns cycles (0.25 ns low) the
+                            # offsets at ss read 0.620 / 0.336 ps against 0.505 / 0.293 and the
+                            # source-driven flip moved by 0.13 ps
+RESOLVE_PS = (10, 1, 0.3, 0.1, 0.01)   # ps, resolve cases' distance from the balance, each side
 RAIL_BAND = 0.1             # a decided level: within this share of vdd of a rail
 SIDE_TOL = 0.125e-12        # s, a case farther than this from the fine flip must decide its own side
                             # (the flip is read to half a fine step; the two steps add their own bias)
@@ -101,18 +103,20 @@ def ramp_pwl(events, v0, edge=EDGE):
 
 
 def schedule(cycles, d_ref, d_fb, t0=0.5e-9):
-    """Source events for a list of (period, delta) cycles. ck rises at c_k = t0 + sum of periods;
-    fb rises at c_k + delta and falls at c_k + T/2. d_ref, d_fb: delays from the source edge's
+    """Source events for a list of (period, delta) or (period, delta, high) cycles. ck rises at
+    c_k = t0 + sum of periods and falls high later (T/2 if not given); fb rises at c_k + delta and
+    falls with ck. d_ref, d_fb: delays from the source edge's
     middle to the pin edge (ck, fb). Returns (ref source events, loc source events, d source events,
     list of c_k)."""
     ref, loc, dat, marks = [], [], [], []
     c = t0
-    for T, delta in cycles:
+    for T, delta, *high in cycles:
+        high = high[0] if high else T / 2
         marks.append(c)
-        ref += [c - d_ref, c + T / 2 - d_ref]             # ck = not(ref source)
-        for t in (c + delta, c + T / 2):                  # fb rise, fb fall
+        ref += [c - d_ref, c + high - d_ref]              # ck = not(ref source)
+        for t in (c + delta, c + high):                   # fb rise, fb fall
             loc += [t - d_fb, t - d_fb + LOC_HIGH]        # loc = not(loc source)
-        dat += [c + delta - T_SETUP, c + T / 2 - T_SETUP]
+        dat += [c + delta - T_SETUP, c + high - T_SETUP]
         c += T
     return ref, loc, dat, marks, c
 
@@ -330,7 +334,7 @@ def copies_deck(folder, name, plans, d_ref, d_fb, edge_fb, tmax):
     plans maps a copy (0 the nominal, s a seed, "r" the retime-driven detector, which may be left
     out) to its list of (period, delta). Source-driven copies get their own fb/fbb pair (the retime's
     edge); copy r is driven_deck's circuit (kit cells and retime on sources placed for its own deltas)."""
-    periods = [T for T, _ in plans[0]]
+    periods = [c[0] for c in plans[0]]
     ref, _, _, marks, _ = schedule(plans[0], d_ref, 0.0)
     mm = mismatch_cells(folder, len(SEEDS))
     text = head(folder, f"detector: each copy on its own fb-delay staircase ({name})")
@@ -339,8 +343,8 @@ def copies_deck(folder, name, plans, d_ref, d_fb, edge_fb, tmax):
     vecs = ["v(vdd)", "v(ck0)"]
     for s in [0] + SEEDS:
         ev = []
-        for (T, delta), c in zip(plans[s], marks):
-            ev += [c + delta, c + T / 2]
+        for (T, delta, *high), c in zip(plans[s], marks):
+            ev += [c + delta, c + (high[0] if high else T / 2)]
         text += (f"Xck{s} 0 vdd refs ck{s} INVx2_ASAP7_75t_L\n"
                  f"Vfb{s} fb{s} 0 PWL({ramp_pwl(ev, 0, edge_fb)})\nVfbb{s} fbb{s} 0 PWL({ramp_pwl(ev, 1, edge_fb)})\n"
                  f"Xp{s} ck{s} fbb{s} fb{s} q{s} qb{s} vpd 0 " + ("bbpd" if s == 0 else f"bbpd_s{s}") + "\n")
@@ -348,7 +352,7 @@ def copies_deck(folder, name, plans, d_ref, d_fb, edge_fb, tmax):
     nodeset = " ".join(f"v(q{s})=0 v(qb{s})={VDD}" for s in [0] + SEEDS)
     if "r" in plans:
         _, loc, dat, marks_r, _ = schedule(plans["r"], d_ref, d_fb)
-        if [T for T, _ in plans["r"]] != periods or not np.allclose(marks_r, marks):
+        if [c[0] for c in plans["r"]] != periods or not np.allclose(marks_r, marks):
             raise ValueError("the retime-driven copy's cycles differ from the others'")
         text += ("Xckr 0 vdd refs ckr INVx2_ASAP7_75t_L\n"
                  f"Vloc locs 0 PWL({ramp_pwl(loc, 1)})\nXloc 0 vdd locs loc INVx2_ASAP7_75t_L\n"
@@ -395,7 +399,7 @@ def run_all():
     # The two runs side by side.
     r1 = [(T_REF, LATE), (T_REF, -LATE)]
     cycles = [(T_FAST, -LATE)] + r1
-    coarse = [(T_FAST, -LATE)] + [(T_FAST, d) for _, d in r1] + [(T_FAST, d) for d in STAIR]
+    coarse = [(T_FINE, d, HIGH_STAIR) for d in [-LATE] + [d for _, d in r1] + list(STAIR)]
     decks = {"main": driven_deck(folder, "main", cycles, d_ref, d_fb, tmax=BENCH_TMAX, end="cycle"),
              "coarse": copies_deck(folder, "coarse", {s: coarse for s in [0] + SEEDS + ["r"]}, d_ref, d_fb,
                                    edge_fb, BENCH_TMAX)}
@@ -480,7 +484,7 @@ def run_all():
     plans = {}
     for s, k in bracket.items():
         lo = coarse[k - 1][1]
-        plans[s] = [(T_FINE, -LATE)] + [(T_FINE, lo + j * FINE_STEP) for j in FINE_J]
+        plans[s] = [(T_FINE, -LATE, HIGH_STAIR)] + [(T_FINE, lo + j * FINE_STEP, HIGH_STAIR) for j in FINE_J]
     text, stop, marks = copies_deck(folder, "fine", plans, d_ref, d_fb, edge_fb, TMAX)
     spice.run(text, folder, "fine", stop_time=stop)
     w = spice.read_wrdata(folder / "fine.txt")
@@ -520,7 +524,7 @@ def run_all():
 
     # resolve: the retime-driven detector about its own flip, placed in the fine run's set delays (its
     # measured delays less their mean placement error there)
-    r_set = np.array([d for _, d in plans["r"]])[i_st]
+    r_set = np.array([c[1] for c in plans["r"]])[i_st]
     r_placed = np.array(placed_r)
     balance_set = flips["r"] - float(np.mean(r_placed - r_set))
     offsets = [side * m * 1e-12 for m in RESOLVE_PS for side in (1, -1)]

@@ -127,6 +127,19 @@ committed) are named as `block/run`; a note that names no run was met while buil
 - Cause: the StrongARM decides about 9 ps after ck crosses vdd/2, when fb's 8 ps edge has already crossed.
 - Fix: two inverters before the pair on each input, sized to match the lag; zero-phase point now -1.8 to +0.3 ps over the corners (`bbpd/tt`, `ss`, `ff`).
 
+**The detector did not always decide (design review R28).**
+- Symptom: at ss the loop's `up` sat at 0.19 to 0.30 V for a whole half period of ref near zero phase error.
+  The detector bench's resolve case reproduced it at every corner: fb 0.3 ps early of the balance, after a
+  late decision, read late again, and at ss fb 0.3 ps late took 106 ps to settle.
+- Cause: fb's own edge reaches the pair through the input buffers a few ps after ck, so near the balance
+  the side that began to fall loses its input device. The latch nmos on that side then has no source
+  current and its output floats part-way down for the rest of the half period. The balance also moved
+  by 0.4 ps (ss) to over 1 ps (ff) with the last decision, because a NAND input loads its driver
+  according to the other input's state.
+- Fix: regeneration tails from the pair's drains to ground on ck delayed by two inverters, and an
+  inverter pair between each latch output and the SR latch. tau_ps now reads 2.4 / 1.5 / 1.2 ps at
+  ss / tt / ff (`bbpd/ss`, `tt`, `ff`; attempts bbpd-tau-1 to -3).
+
 **Offset copies on one clock driver.**
 - Symptom: in the offset run the nominal copy read fb 5 ps late as early, though the single-copy run read it right.
 - Cause: nine copies on one kit inverter slowed ck's edge. Fix: each copy has its own kit inverter on ck.
