@@ -152,8 +152,10 @@ its severity, the fix or the reason for none, and the test or run that covers it
    * - R28
      - At ss and -40 C the detector's output hung between the rails for half a period.
      - high
-     - Not fixed yet.
-     - ``bbpd_metastability`` pending
+     - Regeneration tails on a delayed ck, so the latch regenerates whatever the input does, and
+       buffers between the latch and the SR latch, so the balance no longer follows the last
+       decision; the loop bench's undecided band at the logic's valid levels (0.3 to 0.7 vdd).
+     - Row ``bbpd_tau`` (<= 40 ps): 1.37 / 2.34 / 1.09 ps; ``tests/test_bbpd_measure.py``, ``tests/test_loop_measure.py``
    * - R29
      - Two of the four faults are not in CI.
      - medium

@@ -97,10 +97,9 @@ Notes on the rows:
   sample would reach past 46 to 54 (the 16 fixed seeds all pass; duty bench, ss).
 - Power: the blocks' own power figures are in section 4; their sum is not the row's figure (the
   control buffers, the logic, the dummy buffers' loads and loc's gate load are outside them).
-- The detector's decision at ss: in 1 of 69 compares of run step and 1 of 344 cycles of run settle
-  the detector's output hung near vdd/2 for the whole high half of ref, near zero effective phase
-  error; the logic read it through its bridge's single threshold. In silicon that input would be
-  metastable: listed open (`bbpd_metastability`), not designed out yet.
+- The detector's decision near zero phase error: before the regeneration tails, its output hung
+  between 0.19 and 0.30 V for a whole half period of ref in the loop's runs at ss. The loop bench
+  now reads any level between 0.3 and 0.7 vdd where the logic samples it as undecided, in every run.
 
 Stretch rows (printed, gate nothing), same run:
 
@@ -235,19 +234,30 @@ The 0.3 ps budget is missed at ff (open; design failures document, reference rec
 
 ### 4.5 Detector (bbpd)
 
-Detector bench (cells bbpd and retime), runs `bbpd/tt`, `bbpd/ss`, `bbpd/ff`; schematic.
+A StrongARM latch clocked by ref, with two inverters in front of each input, regeneration tails on ck
+delayed by two inverters, and an inverter pair between each latch output and the NAND SR latch that
+drives `up`. Detector bench (cells bbpd and retime), runs `build/bbpd_tt`, `bbpd_ss`, `bbpd_ff`
+(2026-12-25); schematic.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
 | fb 5 ps late: q (project row min 1) | 1 | 1 | 1 |
 | fb 5 ps early: q (project row max 0) | 0 | 0 | 0 |
-| decision time, worst (ps; project row max 150) | 28.0 | 35.1 | 23.7 |
-| offset, 8 seeds of 15 mV, worst (ps; project row max 1.0) | 0.38 | 0.50 | 0.50 |
-| offset, 8 seeds, rms (ps) | 0.25 | 0.29 | 0.20 |
-| zero-phase point, retime-driven (ps) | -1.26 | -1.77 | +0.28 |
-| zero-phase point, source-driven (ps) | -0.07 | -0.58 | +1.09 |
-| power at 250 MHz, q toggling every cycle (mW) | 0.00055 | 0.00047 | 0.00082 |
-| fb edge 10-90% at the pins (ps) | 10.0 | 11.3 | 9.9 |
+| decision time, worst (ps; project row max 150) | 37.7 | 47.8 | 31.2 |
+| regeneration time constant tau (ps; project row max 40) | 1.37 | 2.34 | 1.09 |
+| slowest resolve case, 10 to 0.01 ps from the balance (ps) | 42.5 | 58.2 | 37.9 |
+| offset, 8 seeds of 15 mV, worst (ps; project row max 1.0) | 0.25 | 0.25 | 0.25 |
+| offset, 8 seeds, rms (ps) | 0.18 | 0.19 | 0.16 |
+| zero-phase point, retime-driven (ps) | -2.37 | -2.96 | -2.33 |
+| zero-phase point, source-driven (ps) | -1.54 | -1.95 | -1.44 |
+| power at 250 MHz, q toggling every cycle (mW) | 0.00086 | 0.00075 | 0.00120 |
+| fb edge 10-90% at the pins (ps) | 10.3 | 11.5 | 10.1 |
+
+The resolve case places fb from 10 ps down to 0.01 ps either side of the detector's balance, each
+case after the opposite decision, and fits the settle time against ln(1 / |fb - balance|). A case
+that keeps the last level gives no time and is left out. At tt the 0.1 and 0.01 ps cases all fell
+on the early side of the resolve run's own balance, so the nearest fitted case there lies 0.115 ps
+from it (ss 0.030, ff 0.010).
 
 ### 4.6 Dividers (div2, divn, retime)
 
@@ -481,8 +491,6 @@ and gates.
 
 - A whole clean-clone CI with the loop bench's fix: at ss its figures were read again by hand from
   the CI run's saved waveforms (`docs/runs/ci-2026-12-23-b.md`).
-- The detector's decision near zero phase error at ss, -40 C: it hung near vdd/2 for a half period
-  in 2 of about 410 cycles (`bbpd_metastability`).
 - The fine DAC's fault (`fault_circuit_a`) and the layout fault (`fault_layout`) are built and were
   caught on patched copies by hand; neither runs in CI (its time limit).
 - R15's fine range for a settled 10 mV step and the 1 MHz supply sine; the final gear's bandwidth
