@@ -62,7 +62,7 @@ T_REF = 4e-9                # s, 250 MHz
 T_FAST = 1e-9               # s, cal, main's warm-up and resolve cycles (1 GHz)
 LATE = 5e-12                # s, R1 cases
 STAIR = np.round(np.arange(-4.0, 4.0001, 1.0), 4) * 1e-12   # coarse staircase: the flips
-                            # read -1.8 to +1.1 ps over the corners, the copies within 0.7 ps of theirs
+                            # read -3.0 to -1.4 ps over the corners, the copies within 0.4 ps of theirs
 FINE_STEP = 0.125e-12       # s, fine staircase step: each flip point read to half of it
 FINE_J = range(-2, 11)      # fine levels: the coarse 1 ps bracket in 0.125 ps steps, two beyond each end
                             # (a flip read at tt lay 0.02 ps inside its coarse bracket's lower end, and the

@@ -185,8 +185,8 @@ DET_FINE_TMAX = 1e-12         # (the detector bench: offsets at ss 0.505 ps wors
 DET_CAL_CYCLES = 3            # the detector's calibration: its cycles repeat to the femtosecond after the
                               # first (baseline det runs), so two read cycles place fb as five did
 DET_COARSE = np.round(np.arange(-4.0, 4.0001, 1.0), 4) * 1e-12   # the flip point: a 1 ps staircase over
-DET_FINE_STEP = 0.25e-12      # -4 to +4 ps brackets it (the detector bench's range: the flips read -1.8 to
-                              # +1.1 ps over the corners), then the fine run steps 0.25 ps from one step
+DET_FINE_STEP = 0.25e-12      # -4 to +4 ps brackets it (the detector bench's range: the flips read -3.0 to
+                              # -1.4 ps over the corners), then the fine run steps 0.25 ps from one step
                               # below the bracket to one above (the old single staircase: 0.25 ps over -6 to
                               # +6 ps, 49 cycles at 1 ps; now 9 at 2 ps and 7 at 1 ps)
 CHAIN_COUNT = 2               # fb periods counted at 4 GHz after one to settle (the divider bench counts 3):
