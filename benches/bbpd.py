@@ -20,14 +20,16 @@ cycle's end:
            per-device threshold errors (BSIM-CMG delvtrand, 15 mV sigma, fixed seeds, drawn here),
            each with its own kit inverter on ck and, but for the retime-driven one, its own fb/fbb
            pair from sources with the retime's measured edge time; in 0.75 ns cycles (ck high for
-           0.25 ns) one warm-up cycle, the R1 cases and a coarse staircase of fb delays from -4 to +4 ps in 1 ps steps. Each copy
-           must read the R1 cases apart; the staircase brackets each flip point within 1 ps.
+           0.25 ns) one warm-up cycle, the R1 cases and a coarse staircase of fb delays from -4 to
+           +4 ps in 1 ps steps. Each copy must read the R1 cases apart; the staircase brackets each
+           flip point within 1 ps.
   fine     every copy on its own staircase of 0.125 ps steps across its coarse bracket (two steps
-           beyond each end), after one early warm-up cycle, in the coarse run's cycles: each flip point to 0.0625 ps. The
-           retime-driven detector's is the systematic offset with the real driver; each mismatch
-           copy's against the nominal copy's is its timing offset. A fine staircase whose decisions
-           turn more than once near the flip gives the band from its first turn to its last
-           (flip_band): its centre is the flip, and the worst offset takes each band's far end.
+           beyond each end), after one early warm-up cycle, in the coarse run's cycles: each flip
+           point to 0.0625 ps. The retime-driven detector's is the systematic offset with the real
+           driver; each mismatch copy's against the nominal copy's is its timing offset. A fine
+           staircase whose decisions turn more than once near the flip gives the band from its
+           first turn to its last (flip_band): its centre is the flip, and the worst offset takes
+           each band's far end.
   resolve  the retime-driven detector once more at 1 GHz, its fb placed about its own fine flip point,
            RESOLVE_PS either side (late, early, late, ... from the widest in), each case after the
            opposite decision so that q has to change: ck's rise to q and qb within 10 % of their
