@@ -47,4 +47,30 @@ the 1 GHz cycles' precharge. At ss this read the same figures to 0.014 ps (syste
 against -2.9639 ps, offset worst 0.2519 against 0.2529 ps, rms 0.1927 against 0.1933 ps). The
 resolve cases were cut from seven distances to five (10, 1, 0.3, 0.1 and 0.01 ps).
 
+## The loop and the model with this detector
+
+Loop bench (`signoff sim signoff/pll.toml loop --corner C --out build/loop_C`, 2026-12-25; schematic,
+R10's split, the logic co-simulated), against the clean-clone CI run of 2026-12-25:
+
+| figure | tt | ss | CI tt / ss |
+|---|---|---|---|
+| locked | 1 | 1 | 1 / 1 |
+| lock window, cycles 17 to 32 | 6 of 16 up, 2.48 ps pp against 3 x 2.40 | 6 of 16 up, 3.41 against 3 x 2.42 | 5 of 16, 3.80 / 6 of 16, 3.47 |
+| undecided compares (0.3 to 0.7 vdd at the sample), settle / lock | 0 / 0 | 0 / 0 | not read at this band |
+| reference spur (dBc) | -64.9 | -63.2 | -62.0 / -68.3 |
+| power (mW) | 3.15 | 2.00 | 3.15 / 2.00 |
+| step_err_pct (row max 20, missed before) | 80.8 | 132.4 | 48.7 / 84.9 |
+| detector balance / decision in run lock (ps) | -2.32 / 40.9 | -3.74 / 60.7 | |
+| iterations | 2,570,150 | 2,558,338 | 2,568,162 / 2,554,235 |
+
+FF_LOOP
+
+Model bench at tt (`build/model_tt`; model, the blocks measured at the corner): lock_us 3.702,
+lock_us_3g0 3.446, lock_us_4g5 3.702 us (CI 3.702 / 3.446 / 3.958), rj_ps 0.893 (0.910), bw_mhz 19.65
+(19.41), iterations 348,786 (349k), the detector read at -2.55 ps and 37.5 ps. The supply cases that
+lost lock before (the 10 mV steps and the 1 MHz sine) still lose it.
+
+The model's step error grew at both corners. It was already over its row, and the model is not
+mended here.
+
 Kept.
