@@ -100,7 +100,7 @@ Notes on the rows:
 - The detector's decision near zero phase error: before the regeneration tails, its output hung
   between 0.19 and 0.30 V for a whole half period of ref in the loop's runs at ss. The loop bench
   now reads any level between 0.3 and 0.7 vdd where the logic samples it as undecided, in every run.
-  With the regeneration tails no compare was undecided in the loop bench's runs at tt and ss
+  With the regeneration tails no compare was undecided in the loop bench's runs at tt, ss and ff
   (2026-12-25; settle run and run lock alike).
 
 Stretch rows (printed, gate nothing), same run:

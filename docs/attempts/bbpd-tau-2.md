@@ -63,14 +63,16 @@ R10's split, the logic co-simulated), against the clean-clone CI run of 2026-12-
 | detector balance / decision in run lock (ps) | -2.32 / 40.9 | -3.74 / 60.7 | |
 | iterations | 2,570,150 | 2,558,338 | 2,568,162 / 2,554,235 |
 
-FF_LOOP
+At ff (`build/loop_ff`): locked 1, 6 of 16 up, 1.70 ps pp against 3 x 2.37, no undecided compare,
+spur -69.4 dBc (CI -61.7), power 5.33 mW (5.33), step_err_pct 72.4 % (CI 19.4 %, which met the
+row there), detector balance -2.72 ps and decision 35.5 ps in run lock, 2,553,815 iterations.
 
 Model bench at tt (`build/model_tt`; model, the blocks measured at the corner): lock_us 3.702,
 lock_us_3g0 3.446, lock_us_4g5 3.702 us (CI 3.702 / 3.446 / 3.958), rj_ps 0.893 (0.910), bw_mhz 19.65
 (19.41), iterations 348,786 (349k), the detector read at -2.55 ps and 37.5 ps. The supply cases that
 lost lock before (the 10 mV steps and the 1 MHz sine) still lose it.
 
-The model's step error grew at both corners. It was already over its row, and the model is not
-mended here.
+The model's step error grew at every corner, and at ff it now misses the row it met before. The row
+was already open at tt and ss, and the model is not mended here.
 
 Kept.
