@@ -19,15 +19,25 @@ cycle's end:
   coarse   beside main: the retime-driven detector again, the nominal detector and SEEDS copies with
            per-device threshold errors (BSIM-CMG delvtrand, 15 mV sigma, fixed seeds, drawn here),
            each with its own kit inverter on ck and, but for the retime-driven one, its own fb/fbb
-           pair from sources with the retime's measured edge time; at 1 GHz one warm-up cycle, the
-           R1 cases and a coarse staircase of fb delays from -4 to +4 ps in 1 ps steps. Each copy
-           must read the R1 cases apart; the staircase brackets each flip point within 1 ps.
+           pair from sources with the retime's measured edge time; in 0.75 ns cycles (ck high for
+           0.25 ns) one warm-up cycle, the R1 cases and a coarse staircase of fb delays from -4 to
+           +4 ps in 1 ps steps. Each copy must read the R1 cases apart; the staircase brackets each
+           flip point within 1 ps.
   fine     every copy on its own staircase of 0.125 ps steps across its coarse bracket (two steps
-           beyond each end), after one early warm-up cycle: each flip point to 0.0625 ps. The
-           retime-driven detector's is the systematic offset with the real driver; each mismatch
-           copy's against the nominal copy's is its timing offset. A fine staircase whose decisions
-           turn more than once near the flip gives the band from its first turn to its last
-           (flip_band): its centre is the flip, and the worst offset takes each band's far end.
+           beyond each end), after one early warm-up cycle, in the coarse run's cycles: each flip
+           point to 0.0625 ps. The retime-driven detector's is the systematic offset with the real
+           driver; each mismatch copy's against the nominal copy's is its timing offset. A fine
+           staircase whose decisions turn more than once near the flip gives the band from its
+           first turn to its last (flip_band): its centre is the flip, and the worst offset takes
+           each band's far end.
+  resolve  the retime-driven detector once more at 1 GHz, its fb placed about its own fine flip point,
+           RESOLVE_PS either side (late, early, late, ... from the widest in), each case after the
+           opposite decision so that q has to change: ck's rise to q and qb within 10 % of their
+           rails for good, within the half period, and tau_ps, the slope of that time against
+           ln(1 / |fb delay - balance|), the balance fitted with it (fit_regeneration). A case that
+           keeps its last level tells nothing of the latch's speed and is left out of the fit; one
+           placed over SIDE_TOL from the flip that decides against its side, or one still undecided
+           at the half period, fails the bench after its figures are printed.
 A staircase climbs one way only, so each flip is read with an early decision in the cycle before,
 as the single long staircase of 0.125 ps steps that this replaced read it; the two-stage staircase
 reads the same points in 23 cycles in place of 81 (and 49 for the retime-driven one).
@@ -51,10 +61,10 @@ CELLS = ["bbpd", "retime"]
 KIT = ["INVx2_ASAP7_75t_L", "BUFx2_ASAP7_75t_L"]
 EDGE = 20e-12               # s, source edges (0-100 %)
 T_REF = 4e-9                # s, 250 MHz
-T_FAST = 1e-9               # s, staircase cycles (1 GHz: the detector resets in well under 0.5 ns)
+T_FAST = 1e-9               # s, cal, main's warm-up and resolve cycles (1 GHz)
 LATE = 5e-12                # s, R1 cases
 STAIR = np.round(np.arange(-4.0, 4.0001, 1.0), 4) * 1e-12   # coarse staircase: the flips
-                            # read -1.8 to +1.1 ps over the corners, the copies within 0.7 ps of theirs
+                            # read -3.0 to -1.4 ps over the corners, the copies within 0.4 ps of theirs
 FINE_STEP = 0.125e-12       # s, fine staircase step: each flip point read to half of it
 FINE_J = range(-2, 11)      # fine levels: the coarse 1 ps bracket in 0.125 ps steps, two beyond each end
                             # (a flip read at tt lay 0.02 ps inside its coarse bracket's lower end, and the
@@ -75,9 +85,15 @@ BENCH_TMAX = 2e-12          # s, max time step of the cal, main and coarse runs,
                             # are only bounds for the fine run); 3, 4, 5 and 10 ps each stopped with
                             # "Timestep too small" at ck or refs (the kit inverter's nodes), at an
                             # edge or in a static stretch, with trap and with gear
-T_FINE = T_FAST             # s, the fine run's cycle: with 0.5 ns cycles the offsets at ss read 0.620 /
-                            # 0.336 ps and the source-driven flip moved by 0.13 ps (the detector does
-                            # not reset alike in a 0.25 ns low phase)
+T_FINE = 0.75e-9            # s, the coarse and fine runs' cycle: ck high for HIGH_STAIR, then low for
+HIGH_STAIR = 0.25e-9        # 0.5 ns as in a 1 GHz cycle. The latch decides in under 60 ps at ss, so
+                            # only the precharge needs the time: with 0.5 ns cycles (0.25 ns low) the
+                            # offsets at ss read 0.620 / 0.336 ps against 0.505 / 0.293 and the
+                            # source-driven flip moved by 0.13 ps
+RESOLVE_PS = (10, 1, 0.3, 0.1, 0.01)   # ps, resolve cases' distance from the balance, each side
+RAIL_BAND = 0.1             # a decided level: within this share of vdd of a rail
+SIDE_TOL = 0.125e-12        # s, a case farther than this from the fine flip must decide its own side
+                            # (the flip is read to half a fine step; the two steps add their own bias)
 VDD = 0.7                   # V, the corner's (set in run_all)
 
 
@@ -92,18 +108,20 @@ def ramp_pwl(events, v0, edge=EDGE):
 
 
 def schedule(cycles, d_ref, d_fb, t0=0.5e-9):
-    """Source events for a list of (period, delta) cycles. ck rises at c_k = t0 + sum of periods;
-    fb rises at c_k + delta and falls at c_k + T/2. d_ref, d_fb: delays from the source edge's
+    """Source events for a list of (period, delta) or (period, delta, high) cycles. ck rises at
+    c_k = t0 + sum of periods and falls high later (T/2 if not given); fb rises at c_k + delta and
+    falls with ck. d_ref, d_fb: delays from the source edge's
     middle to the pin edge (ck, fb). Returns (ref source events, loc source events, d source events,
     list of c_k)."""
     ref, loc, dat, marks = [], [], [], []
     c = t0
-    for T, delta in cycles:
+    for T, delta, *high in cycles:
+        high = high[0] if high else T / 2
         marks.append(c)
-        ref += [c - d_ref, c + T / 2 - d_ref]             # ck = not(ref source)
-        for t in (c + delta, c + T / 2):                  # fb rise, fb fall
+        ref += [c - d_ref, c + high - d_ref]              # ck = not(ref source)
+        for t in (c + delta, c + high):                   # fb rise, fb fall
             loc += [t - d_fb, t - d_fb + LOC_HIGH]        # loc = not(loc source)
-        dat += [c + delta - T_SETUP, c + T / 2 - T_SETUP]
+        dat += [c + delta - T_SETUP, c + high - T_SETUP]
         c += T
     return ref, loc, dat, marks, c
 
@@ -224,12 +242,104 @@ def flip_index(dec):
     return int(round(flip_point(dec, np.arange(len(dec), dtype=float)) + 0.5))
 
 
+def settle_time(t, q, qb, vdd, t_edge, t_end):
+    """From t_edge to t_end: (time, moved). time is the delay from t_edge until q and qb both sit within
+    RAIL_BAND x vdd of opposite rails for good (interpolated); moved is whether either left that band at
+    all. A pair still out of the band at t_end is undecided and reads t_end - t_edge. A pair that never
+    left reads 0: it kept the last decision, which tells nothing of the latch's speed."""
+    t, q, qb = (np.asarray(x, float) for x in (t, q, qb))
+    k = (t >= t_edge) & (t <= t_end)
+    if k.sum() < 2 or not (np.isfinite(q[k]).all() and np.isfinite(qb[k]).all()):
+        raise ValueError(f"no usable samples of q and qb from {t_edge * 1e9:.4f} to {t_end * 1e9:.4f} ns")
+    t, q, qb = t[k], q[k], qb[k]
+    band = RAIL_BAND * vdd
+    # distance outside the band: positive while out, negative inside
+    out = np.maximum(np.minimum(q, vdd - q), np.minimum(qb, vdd - qb)) - band
+    bad = (out > 0) | ((q > vdd / 2) == (qb > vdd / 2))
+    if not bad.any():
+        return 0.0, False
+    i = int(np.flatnonzero(bad)[-1])
+    if i == len(t) - 1:
+        return t_end - t_edge, True
+    frac = out[i] / (out[i] - out[i + 1]) if out[i] > 0 > out[i + 1] else 1.0
+    return float(t[i] + frac * (t[i + 1] - t[i]) - t_edge), True
+
+
+def fit_regeneration(delays, times, late, moved, window):
+    """The regeneration time constant of a set of resolve cases, both sides pooled in one fit:
+    time = t0 + tau ln(1 ps / |delay - balance|), with the balance searched between the latest case
+    decided early and the earliest decided late. delays: each case's fb delay after ck (s); times:
+    its settle_time (s); late: its decision (1 = late); moved: whether q or qb left the rail band
+    (a case that kept its last level has no time and is left out of the fit). Refuses a missing or
+    non-finite case, an undecided one (a time of window or more), decisions that do not split at one
+    delay, and fewer than two timed cases a side. Returns tau, t0, balance, rms (s), n (cases fitted)
+    and nearest (the least |delay - balance| fitted)."""
+    x, tm = np.asarray(delays, float), np.asarray(times, float)
+    late, moved = np.asarray(late), np.asarray(moved, bool)
+    if not (x.shape == tm.shape == late.shape == moved.shape) or x.ndim != 1 or x.size < 4:
+        raise ValueError("resolve fit: delays, times, decisions and moves must be equal lists of 4 or more")
+    if not (np.isfinite(x).all() and np.isfinite(tm).all()):
+        raise ValueError("resolve fit: a case's delay or time is not a number")
+    if not np.isin(late, (0, 1)).all():
+        raise ValueError(f"resolve fit: decisions must be 0 or 1, got {late.tolist()}")
+    slow = tm >= window
+    if slow.any():
+        raise ValueError(f"resolve fit: {int(slow.sum())} case(s) undecided after {window * 1e12:.0f} ps, at "
+                         + ", ".join(f"{d * 1e12:+.4f}" for d in x[slow]) + " ps")
+    early_x, late_x = x[late == 0], x[late == 1]
+    if early_x.size == 0 or late_x.size == 0 or early_x.max() >= late_x.min():
+        raise ValueError("resolve fit: the decisions do not split at one fb delay")
+    lo, hi = float(early_x.max()), float(late_x.min())
+    for side, name in ((0, "early"), (1, "late")):
+        if (moved & (late == side)).sum() < 2:
+            raise ValueError(f"resolve fit: fewer than two timed cases decided {name}")
+    x, tm = x[moved], tm[moved]
+
+    def solve(x0):
+        u = np.log(1e-12 / np.abs(x - x0))
+        a = np.vstack([np.ones_like(u), u]).T
+        coef, *_ = np.linalg.lstsq(a, tm, rcond=None)
+        return float(np.sum((a @ coef - tm) ** 2)), coef
+
+    # balance: a grid across the bracket, then the best cell narrowed by thirds
+    grid = lo + (hi - lo) * (np.arange(1, 400) / 400)
+    sse = [solve(g)[0] for g in grid]
+    j = int(np.argmin(sse))
+    a, b = grid[max(j - 1, 0)], grid[min(j + 1, len(grid) - 1)]
+    for _ in range(60):
+        m1, m2 = a + (b - a) / 3, b - (b - a) / 3
+        if solve(m1)[0] < solve(m2)[0]:
+            b = m2
+        else:
+            a = m1
+    x0 = 0.5 * (a + b)
+    err, (t0, tau) = solve(x0)
+    return dict(tau=float(tau), t0=float(t0), balance=float(x0), rms=float(np.sqrt(err / x.size)), n=int(x.size),
+                nearest=float(np.abs(x - x0).min()))
+
+
+def side_check(offsets, late, tol=SIDE_TOL):
+    """Each resolve case placed more than tol from the fine flip (offsets: set delay less the flip, s)
+    must decide its own side (late for a positive offset). A detector whose decision rests on the last
+    one moves its balance by more than that and is refused."""
+    off, late = np.asarray(offsets, float), np.asarray(late)
+    wrong = (np.abs(off) > tol) & ((off > 0) != (late == 1))
+    if wrong.any():
+        raise ValueError("resolve: decided against its side at " + ", ".join(f"{o * 1e12:+.3f}" for o in off[wrong])
+                         + " ps from the fine flip (the balance follows the last decision)")
+
+
+def resolve_name(side, m):
+    """The printed name of a resolve case: resolve_late_0p3_ps for fb 0.3 ps late of the balance."""
+    return f"resolve_{'late' if side > 0 else 'early'}_{f'{m:g}'.replace('.', 'p')}_ps"
+
+
 def copies_deck(folder, name, plans, d_ref, d_fb, edge_fb, tmax):
     """Each copy on its own staircase of fb delays, all on one ref source and the same cycle times:
     plans maps a copy (0 the nominal, s a seed, "r" the retime-driven detector, which may be left
     out) to its list of (period, delta). Source-driven copies get their own fb/fbb pair (the retime's
     edge); copy r is driven_deck's circuit (kit cells and retime on sources placed for its own deltas)."""
-    periods = [T for T, _ in plans[0]]
+    periods = [c[0] for c in plans[0]]
     ref, _, _, marks, _ = schedule(plans[0], d_ref, 0.0)
     mm = mismatch_cells(folder, len(SEEDS))
     text = head(folder, f"detector: each copy on its own fb-delay staircase ({name})")
@@ -238,8 +348,8 @@ def copies_deck(folder, name, plans, d_ref, d_fb, edge_fb, tmax):
     vecs = ["v(vdd)", "v(ck0)"]
     for s in [0] + SEEDS:
         ev = []
-        for (T, delta), c in zip(plans[s], marks):
-            ev += [c + delta, c + T / 2]
+        for (T, delta, *high), c in zip(plans[s], marks):
+            ev += [c + delta, c + (high[0] if high else T / 2)]
         text += (f"Xck{s} 0 vdd refs ck{s} INVx2_ASAP7_75t_L\n"
                  f"Vfb{s} fb{s} 0 PWL({ramp_pwl(ev, 0, edge_fb)})\nVfbb{s} fbb{s} 0 PWL({ramp_pwl(ev, 1, edge_fb)})\n"
                  f"Xp{s} ck{s} fbb{s} fb{s} q{s} qb{s} vpd 0 " + ("bbpd" if s == 0 else f"bbpd_s{s}") + "\n")
@@ -247,7 +357,7 @@ def copies_deck(folder, name, plans, d_ref, d_fb, edge_fb, tmax):
     nodeset = " ".join(f"v(q{s})=0 v(qb{s})={VDD}" for s in [0] + SEEDS)
     if "r" in plans:
         _, loc, dat, marks_r, _ = schedule(plans["r"], d_ref, d_fb)
-        if [T for T, _ in plans["r"]] != periods or not np.allclose(marks_r, marks):
+        if [c[0] for c in plans["r"]] != periods or not np.allclose(marks_r, marks):
             raise ValueError("the retime-driven copy's cycles differ from the others'")
         text += ("Xckr 0 vdd refs ckr INVx2_ASAP7_75t_L\n"
                  f"Vloc locs 0 PWL({ramp_pwl(loc, 1)})\nXloc 0 vdd locs loc INVx2_ASAP7_75t_L\n"
@@ -294,7 +404,7 @@ def run_all():
     # The two runs side by side.
     r1 = [(T_REF, LATE), (T_REF, -LATE)]
     cycles = [(T_FAST, -LATE)] + r1
-    coarse = [(T_FAST, -LATE)] + [(T_FAST, d) for _, d in r1] + [(T_FAST, d) for d in STAIR]
+    coarse = [(T_FINE, d, HIGH_STAIR) for d in [-LATE] + [d for _, d in r1] + list(STAIR)]
     decks = {"main": driven_deck(folder, "main", cycles, d_ref, d_fb, tmax=BENCH_TMAX, end="cycle"),
              "coarse": copies_deck(folder, "coarse", {s: coarse for s in [0] + SEEDS + ["r"]}, d_ref, d_fb,
                                    edge_fb, BENCH_TMAX)}
@@ -379,7 +489,7 @@ def run_all():
     plans = {}
     for s, k in bracket.items():
         lo = coarse[k - 1][1]
-        plans[s] = [(T_FINE, -LATE)] + [(T_FINE, lo + j * FINE_STEP) for j in FINE_J]
+        plans[s] = [(T_FINE, -LATE, HIGH_STAIR)] + [(T_FINE, lo + j * FINE_STEP, HIGH_STAIR) for j in FINE_J]
     text, stop, marks = copies_deck(folder, "fine", plans, d_ref, d_fb, edge_fb, TMAX)
     spice.run(text, folder, "fine", stop_time=stop)
     w = spice.read_wrdata(folder / "fine.txt")
@@ -395,6 +505,8 @@ def run_all():
         fbe = np.full(n, np.nan)                                 # copy r's warm-up fb may be missing
         fbe[1:] = at_marks(measure.crossings(t, w[fb_node], vth, "rise", min_count=n - 1), marks[1:])
         dq = decisions(t, w[q_node], vth, marks, periods)
+        if s == "r":
+            placed_r = (fbe - ck)[i_st]
         try:
             flips[s], bands[s] = flip_band(dq[i_st], (fbe - ck)[i_st])
         except ValueError as exc:
@@ -414,17 +526,80 @@ def run_all():
     out["offset_step_ps"] = FINE_STEP * 1e12
     out["samples"] = len(SEEDS)
     out["vth_sigma_mv"] = SIGMA_VT * 1e3
+
+    # resolve: the retime-driven detector about its own flip, placed in the fine run's set delays (its
+    # measured delays less their mean placement error there)
+    r_set = np.array([c[1] for c in plans["r"]])[i_st]
+    r_placed = np.array(placed_r)
+    balance_set = flips["r"] - float(np.mean(r_placed - r_set))
+    offsets = [side * m * 1e-12 for m in RESOLVE_PS for side in (1, -1)]
+    cycles = [(T_FAST, -LATE)] + [(T_FAST, balance_set + o) for o in offsets]
+    text, stop, marks = driven_deck(folder, "resolve", cycles, d_ref, d_fb, tmax=BENCH_TMAX, end="read")
+    spice.run(text, folder, "resolve", stop_time=stop)
+    w = spice.read_wrdata(folder / "resolve.txt")
+    t = w["time"]
+    vth = measure.half_supply(w["v(vdd)"], t)
+    n = len(cycles)
+    ck = at_marks(measure.crossings(t, w["v(ck)"], vth, "rise", min_count=n), marks)
+    fbe = np.full(n, np.nan)
+    fbe[1:] = at_marks(measure.crossings(t, w["v(fb)"], vth, "rise", min_count=n - 1), marks[1:])
+    dec = decisions(t, w["v(q)"], vth, marks, [T for T, _ in cycles])
+    window = T_FAST / 2
+    times, moved = [], []
+    for k in range(1, n):
+        tk, mk = settle_time(t, w["v(q)"], w["v(qb)"], 2 * vth, ck[k], min(marks[k] + window, t[-1]))
+        times.append(tk)
+        moved.append(mk)
+    times = np.array(times)
+    for o, tk, dk, mk, x in zip(offsets, times, dec[1:], moved, (fbe - ck)[1:]):
+        name = resolve_name(o, abs(o) * 1e12)
+        out[name] = tk * 1e12
+        print(f"# resolve: {name[8:-3]}: fb {x * 1e12:+.4f} ps (set {(balance_set + o) * 1e12:+.4f}), q = {dk}, "
+              f"{'settled' if mk else 'kept its level'} {tk * 1e12:.1f} ps after ck", flush=True)
+    out["resolve_max_ps"] = float(times.max()) * 1e12
+    out["resolve_kept"] = int(len(moved) - sum(moved))
+    out["resolve_window_ps"] = window * 1e12
+    try:
+        side_check(offsets, dec[1:])
+        fit = fit_regeneration((fbe - ck)[1:], times, dec[1:], moved, window)
+    except ValueError as exc:
+        out["resolve_valid"] = 0
+        raise FigureError(str(exc), out) from None
+    out["resolve_valid"] = 1
+    out["tau_ps"] = fit["tau"] * 1e12
+    out["resolve_t0_ps"] = fit["t0"] * 1e12
+    out["resolve_balance_ps"] = fit["balance"] * 1e12
+    out["resolve_nearest_ps"] = fit["nearest"] * 1e12
+    out["resolve_fit_rms_ps"] = fit["rms"] * 1e12
+    out["resolve_fitted"] = fit["n"]
     return out
+
+
+class FigureError(ValueError):
+    """A figure that can't be read, with the figures read before it (printed, then the bench fails)."""
+
+    def __init__(self, message, figures):
+        super().__init__(message)
+        self.figures = figures
+
+
+def print_figures(out):
+    for k, v in out.items():
+        print(f"{k} = {v:.6g}" if isinstance(v, float) else f"{k} = {v}")
 
 
 def main():
     try:
         out = run_all()
+    except FigureError as exc:
+        print_figures(exc.figures)
+        print(spice.iteration_line())
+        print(f"bbpd bench failed: {exc}", file=sys.stderr)
+        return 1
     except (spice.SpiceError, ValueError, KeyError, OSError) as exc:
         print(f"bbpd bench failed: {exc}", file=sys.stderr)
         return 1
-    for k, v in out.items():
-        print(f"{k} = {v:.6g}" if isinstance(v, float) else f"{k} = {v}")
+    print_figures(out)
     print(spice.iteration_line())
     return 0
 
