@@ -142,8 +142,10 @@ its severity, the fix or the reason for none, and the test or run that covers it
    * - R26
      - ``step_err_pct`` can't catch a factor of 2: no loop reads 18.7 %.
      - high
-     - The figure is the model's correction over the transistors' own.
-     - ``tests/test_loop_measure.py``; ``model_agreement`` pending (48.7 / 84.9 / 19.4 %), the model not mended yet
+     - The figure is the model's correction over the transistors' own. The model's law is read in
+       the locked loop, its twins replay the transistors' decisions up to the step, and its detector
+       has the hysteresis read in run lock.
+     - ``tests/test_loop_measure.py``; ``model_agreement`` at every corner (loop bench)
    * - R27
      - The final gear's bandwidth had no row; 22 MHz at ff.
      - high
@@ -159,7 +161,8 @@ its severity, the fix or the reason for none, and the test or run that covers it
    * - R29
      - Two of the four faults are not in CI.
      - medium
-     - Not fixed yet: with them CI passes 40 minutes.
+     - The flow runs OpenROAD on every core it may use. Both faults are still out of CI: with them
+       it would pass 40 minutes.
      - ``fault_circuit_a`` and ``fault_layout`` pending
    * - R30
      - CI's cost is about 610 ngspice minutes, hours on a 2-core machine.
