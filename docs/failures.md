@@ -214,6 +214,11 @@ committed) are named as `block/run`; a note that names no run was met while buil
 - Cause: every return to SEARCH was counted, so the third write to N flags ERROR.
 - Open: count only consecutive failed attempts, clear on lock and on a write to N; in the sequencer, not built.
 
+**A final gear of 5/32 LSB with a slew gear did not hold the transistor loop's lock window** (attempt 6 of final_gear_bandwidth, loop bench at tt, ss and ff, 2026-12-25; not kept).
+- Symptom: with Kp_lo 5/32 LSB, Ki_lo 1/256 and a slew gear (Kp and Ki x 8 after 12 decisions of one sign) the model's bandwidth met 12.5 MHz and the logic bench passed, but run lock's window spread 6.8 / 7.8 / 4.1 ps against 3 x 1.0 ps at tt / ss / ff, and at ss all 16 decisions had one sign.
+- Cause: not found. The lock bound scales with Kp_lo while the window's spread did not shrink with it.
+- Fix: none kept; the final gear stays at 3/8 LSB and final_gear_bandwidth stays open (docs/attempts/final-gear-bandwidth-6.md).
+
 ## Measurement code (model/measure.py)
 
 **Kick at an edge.**
