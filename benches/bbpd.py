@@ -37,7 +37,8 @@ cycle's end:
            ln(1 / |fb delay - balance|), the balance fitted with it (fit_regeneration). A case that
            keeps its last level tells nothing of the latch's speed and is left out of the fit; one
            placed over SIDE_TOL from the flip that decides against its side, or one still undecided
-           at the half period, fails the bench after its figures are printed.
+           at the half period, leaves tau_ps unprinted (resolve_valid = 0), so the row bbpd_tau
+           fails with no value while the other figures stand.
 A staircase climbs one way only, so each flip is read with an early decision in the cycle before,
 as the single long staircase of 0.125 ps steps that this replaced read it; the two-stage staircase
 reads the same points in 23 cycles in place of 81 (and 49 for the retime-driven one).
@@ -559,12 +560,16 @@ def run_all():
     out["resolve_max_ps"] = float(times.max()) * 1e12
     out["resolve_kept"] = int(len(moved) - sum(moved))
     out["resolve_window_ps"] = window * 1e12
+    # A detector that decides against its side, or whose cases can't be fitted, prints no tau_ps, so
+    # the row bbpd_tau fails with no value while the other rows keep theirs (the swapped-pins fault
+    # must fail bbpd_sense_late, not stop the bench).
     try:
         side_check(offsets, dec[1:])
         fit = fit_regeneration((fbe - ck)[1:], times, dec[1:], moved, window)
     except ValueError as exc:
         out["resolve_valid"] = 0
-        raise FigureError(str(exc), out) from None
+        print(f"# resolve: no tau_ps: {exc}", flush=True)
+        return out
     out["resolve_valid"] = 1
     out["tau_ps"] = fit["tau"] * 1e12
     out["resolve_t0_ps"] = fit["t0"] * 1e12
@@ -575,14 +580,6 @@ def run_all():
     return out
 
 
-class FigureError(ValueError):
-    """A figure that can't be read, with the figures read before it (printed, then the bench fails)."""
-
-    def __init__(self, message, figures):
-        super().__init__(message)
-        self.figures = figures
-
-
 def print_figures(out):
     for k, v in out.items():
         print(f"{k} = {v:.6g}" if isinstance(v, float) else f"{k} = {v}")
@@ -591,11 +588,6 @@ def print_figures(out):
 def main():
     try:
         out = run_all()
-    except FigureError as exc:
-        print_figures(exc.figures)
-        print(spice.iteration_line())
-        print(f"bbpd bench failed: {exc}", file=sys.stderr)
-        return 1
     except (spice.SpiceError, ValueError, KeyError, OSError) as exc:
         print(f"bbpd bench failed: {exc}", file=sys.stderr)
         return 1
