@@ -168,7 +168,7 @@ its severity, the fix or the reason for none, and the test or run that covers it
      - CI's cost is about 610 ngspice minutes, hours on a 2-core machine.
      - high
      - Reduced-deck holds, forked twins, shorter reads in supply, duty, model and the block benches.
-     - CI of 2026-12-25: 38.9 minutes, 483 ngspice minutes; ``ci_budget`` pending
+     - CI of 2026-12-25, sixth: 41.5 minutes; ``ci_time`` and ``ci_budget`` pending
    * - Case 1
      - A settled 10 mV shift of the rail needs about 106 fine codes; FREQ can leave 14.
      - high

@@ -31,22 +31,23 @@ list with reasons is `signoff/pending`. Runs were made with `signoff sim signoff
 
 | row (limit) | tt | ss | ff | run; kind |
 |---|---|---|---|---|
-| range_low: lowest band, fine 0 (<= 3.0 GHz) | 1.401 | 0.643 | 2.888 | range bench in the clean-clone CI run of 2026-12-25 (`docs/runs/ci-2026-12-25.md`); schematic |
+| range_low: lowest band, fine 0 (<= 3.0 GHz) | 1.401 | 0.643 | 2.888 | range bench in the clean-clone CI run of 2026-12-25, sixth (`docs/runs/ci-2026-12-25-f.md`); schematic |
 | range_high: highest band, fine 127 (>= 4.5 GHz) | 8.457 | 4.553 | 13.795 | as above; schematic (doubled wire at ss: 4.516) |
 | band_overlap (>= 10 %) | 21.71 | 20.24 | 22.33 | as above; schematic |
-| random_jitter, 10 kHz to 100 MHz (<= 4 ps rms, tt) | 0.91 | (1.21) | (0.82) | model bench in the same CI run; **estimate** through the model |
+| random_jitter, 10 kHz to 100 MHz (<= 4 ps rms, tt) | 0.89 | (1.19) | (0.82) | model bench in the same CI run; **estimate** through the model |
 | supply_jitter, 10 mV at 100 MHz (<= 6 ps pp) | 0.792 | 0.932 | 1.040 | supply bench in the same CI run, read against the no-ripple twin edge by edge; schematic |
 | supply_prediction (<= 25 %) | 2.8 | 2.7 | 2.3 | same runs; ISF prediction (estimate) against the transistor bench |
-| reference_spur, run lock's cycles 17 to 32, locked window only (<= -32 dBc) | -62.0 | -68.3 | -61.7 | loop bench in the same CI run, the final gear at the SCALE the part would run there (65, 30, 140); schematic |
-| lock_time, N = 16, band search and gain trials included (<= 4 us) | 3.702 | 3.446 | 3.702 | model bench in the same CI run; **model** (doubled wire: 3.702 / 3.446 / 3.446; N = 18: 3.958 / 3.85 / 3.702) |
+| reference_spur, run lock's cycles 17 to 32, locked window only (<= -32 dBc) | -64.9 | -63.2 | -69.4 | loop bench in the same CI run, the final gear at the SCALE the part would run there (65, 30, 140); schematic |
+| lock_time, N = 16, band search and gain trials included (<= 4 us) | 3.702 | 3.702 | 3.446 | model bench in the same CI run; **model** (doubled wire: 3.702 / 3.702 / 3.446; N = 18: 3.702 / 3.85 / 3.702) |
 | dco_fine_monotonic, project row (>= 0.5) | 0.954 | 0.908 | 0.955 | model bench's fine run, same runs; schematic |
 | logic bench: failed checks of 384 (0); reset test: unknown bits (0) | 5 (*missed*: late locks after R24's gain trials, `signoff/pending`); 0 | - | - | logic bench in the same CI run; **model** and RTL |
 | duty cycle, least and greatest over 16 mismatch seeds, 15 mV (50 +/- 4 %) | 48.70 / 52.49 | 47.96 / 53.12 | 49.14 / 52.25 | duty bench in the same CI run; schematic |
 | logic's routed layout: setup / hold slack (>= 0 ns), routing violations (0) | 0.036 / 0.019 ns, 0 | - | - | flow bench in the same CI run |
 | power (<= 20 mW, tt) | 3.15 | (2.00) | (5.33) | loop bench in the same CI run, run lock's window; schematic |
-| lock on transistors (1) | 1: preset {73, 41} after 2 hold runs, SCALE 65; settle locked; window 5 of 16 up, 3.80 ps pp against 3 x 2.40 | 1: preset {89, 205} after 2 hold runs, SCALE 30; window 6 of 16 up, 3.47 against 3 x 2.42 | 1: preset {21, 171} in band 22 after 2 hold runs, SCALE 140; window 7 of 16 up, 4.29 against 3 x 2.37 | loop bench in the same CI run; schematic, logic co-simulated (settle: behavioural regulator and DCO with R14's creep and pushing) |
-| model_agreement: model's correction against the transistors' own on the 20 ps step (<= 20 %, R26) | 7.3 | 8.2 | 6.1 | the loop bench at tt and ss (its own runs of this revision); ff recomputed on the fourth CI run of 2026-12-25's twins with this revision's model step (48.7 / 84.9 / 19.4 with the model before); model against schematic |
-| cost: `BENCH.iterations` (bounds: loop 900k, model 400k, range 250k, supply 400k, duty 200k, sfreg 120k, bbpd / divider / obuf 80k, refrx 40k) | loop 2.57M (*missed*), model 349k, range 229k, supply 242k, duty 41k, sfreg 49k, bbpd 71k, divider 66k, obuf 62k, refrx 25k | loop 2.55M, model 380k, range 240k, supply 237k, duty 40k, sfreg 49k, bbpd 72k, divider 66k, obuf 65k, refrx 26k | loop 2.55M, model 347k, range 218k, supply 245k, duty 41k, sfreg 54k, bbpd 71k, divider 66k, obuf 60k, refrx 24k | the same CI run |
+| lock on transistors (1) | 1: preset {73, 41} after 2 hold runs, SCALE 65; settle locked; window 6 of 16 up, 2.48 ps pp against 3 x 2.40 | 1: preset {89, 205} after 2 hold runs, SCALE 30; window 6 of 16 up, 3.41 against 3 x 2.42 | 1: preset {21, 171} in band 22 after 2 hold runs, SCALE 140; window 6 of 16 up, 1.70 against 3 x 2.37 | loop bench in the same CI run; schematic, logic co-simulated (settle: behavioural regulator and DCO with R14's creep and pushing) |
+| model_agreement: model's correction against the transistors' own on the 20 ps step (<= 20 %) | 6.1 | 22.8 (*missed*) | 7.1 | loop bench in the same CI run (48.7 / 84.9 / 19.4 before the model's mend); model against schematic |
+| bbpd_tau, project row: the detector's regeneration time constant (<= 40 ps) | 1.37 | 2.34 | 1.09 | detector bench in the same CI run (slowest of its resolve cases 42.5 / 58.2 / 37.9 ps); schematic |
+| cost: `BENCH.iterations` (bounds: loop 900k, model 400k, range 250k, supply 400k, duty 200k, sfreg 120k, bbpd / divider / obuf 80k, refrx 40k) | loop 2.57M (*missed*), model 349k, range 229k, supply 242k, duty 41k, sfreg 49k, bbpd 75k, divider 66k, obuf 62k, refrx 25k | loop 2.56M, model 380k, range 240k, supply 237k, duty 40k, sfreg 49k, bbpd 77k, divider 66k, obuf 65k, refrx 26k | loop 2.55M, model 347k, range 218k, supply 245k, duty 41k, sfreg 54k, bbpd 75k, divider 66k, obuf 60k, refrx 24k | the same CI run |
 
 The loop bench runs the split of design review R10 (the whole transistor run is over 30 minutes a
 corner; it is `make loop-whole`, its records in `docs/runs/loop-whole.md`). It measures only what its
@@ -69,23 +70,22 @@ and open review cases with no locked row are listed in `signoff/pending`.
 Cost is counted: every bench prints `iterations` (ngspice's transient Newton iterations over its runs
 at the corner; `rusage all` at the end of every deck, read by `model/spice.py`), in the table above.
 What costs is iterations times the size of the deck. The last clean-clone CI run
-(`docs/runs/ci-2026-12-25-c.md`) took **38.5 minutes**; the two before it took 38.9 and 43.6 minutes
-for the same work to the last iteration (`docs/runs/ci-2026-12-25.md`, `-b.md`). All three ended
-`SIGNOFF OPEN`, with every open item in `signoff/pending` (`ci_time` holds the 40-minute bound, met
-with no margin). The figures below are the first run's. Minutes a corner (tt / ss / ff, doubled wire in parentheses): loop 24.7 / 23.8 /
-24.4, model 6.9 (6.8) / 11.2 (6.9) / 13.4 (6.3), supply 7.3 (8.8) / 7.0 (8.6) / 7.1 (8.4), range 3.7
-(9.6) / 4.2 (10.2) / 3.5 (9.3), duty 3.9 (4.3) / 4.3 (4.3) / 3.5 (2.7), divider 3.9 / 3.8 / 3.6, sfreg
-2.4 / 2.3 / 2.7, bbpd 2.7 / 2.4 / 2.6, obuf 1.5 / 1.5 / 1.0, refrx under 0.1; flow 19.4 and logic 0.4
-once. The ngspice runs' own times sum to 483 minutes under CI's load (loop 231, model 69, supply 66,
-duty 45, range 40, divider 13, bbpd 8, sfreg 7, obuf 4), about 610 before the cuts recorded in
-`docs/attempts/ci-time-3.md` to `-7.md`. The loop bench's counted cost by run, at tt: the settling run
-(behavioural DCO and dividers, 344 reference cycles at 2.4 ps) about 1.23 million, the forked twins
-0.66 million with their probe, ends, start, two hold runs, warm and pushing the rest.
+(`docs/runs/ci-2026-12-25-f.md`) took **41.5 minutes**, over the 40-minute bound, and ended `SIGNOFF OPEN`, with every open item
+in `signoff/pending`. Its spec phase took 39.3 minutes, 39.9 in the run before it (`-e.md`), which did
+the same work to the last iteration. The day's earlier runs, before the regenerating detector and
+its resolve case, took 38.5 to 43.6 minutes (`ci_time` holds the 40-minute bound). Minutes a corner
+in the run before it (tt / ss / ff, doubled wire in parentheses): loop 26.6 / 25.6 / 26.6, model 7.0
+(7.0) / 14.8 (6.9) / 17.1 (5.2), supply 7.6 (9.1) / 7.2 (8.1) / 7.5 (7.8), range 4.1 (14.0) / 4.2
+(14.4) / 3.6 (10.2), duty 3.6 (5.2) / 4.0 (4.0) / 3.3 (3.8), divider 3.2 / 3.4 / 3.0, sfreg 2.4 / 2.4 /
+2.6, bbpd 2.8 / 2.9 / 2.7, obuf 1.0 / 1.1 / 0.9, refrx under 0.1; flow 22.9 (OpenROAD on every core)
+and logic 0.4 once. The loop bench's counted cost by run, at tt: the settling run (behavioural DCO and
+dividers, 344 reference cycles at 2.4 ps) about 1.23 million, the forked twins 0.68 million with their
+probe, ends, start, two hold runs, warm and pushing the rest.
 
 CI's wall time on a clean clone is in `docs/runs/`; `ci_time` in `signoff/pending` holds it against
-the 40-minute bound and `ci_budget` against the plan's 30 minutes with the four faults. signoff runs the faults after every row, so the layout fault's flow run (16
-minutes) and the fine DAC's fault (the model bench at every corner) are kept out of CI
-(`fault_layout`, `fault_circuit_a`).
+the 40-minute bound and `ci_budget` against the plan's 30 minutes with the four faults. signoff runs
+the faults after every row, so the layout fault's flow run and the fine DAC's fault (the model bench
+at every corner) are kept out of CI (`fault_layout`, `fault_circuit_a`).
 
 ![lock transient at tt](docs/lock-transient-tt.png)
 

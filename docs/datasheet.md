@@ -81,7 +81,7 @@ load and its margin, is in `docs/margins.md` (generated from the same run).
 | duty_samples | mismatch samples in the duty run | min 16 | 16 | 16 | 16 | same |
 | duty_sigma | sigma of the threshold offsets the duty run draws | min 15 mV | 15 | 15 | 15 | same (as set in the bench) |
 | power | power in lock at 4.0 GHz from vdd, all blocks as transistors (tt only) | max 20 mW | 3.15 mW | not bound (2.00) | not bound (5.33) | loop bench (same run), run lock's judged window; schematic, logic co-simulated |
-| model_agreement | model's correction against the transistors' own on the 20 ps step (R26): summed absolute difference of 4-cycle block means over the transistors' summed block corrections | max 20 % | 7.3 % | 8.2 % | 6.1 % | loop bench: tt and ss from its own runs of this revision (7.35 and 8.21 %), ff recomputed with this revision's model step on the twins of the fourth CI run of 2026-12-25 (the same twins as the second and third to the last digit), which printed 48.7 / 84.9 / 19.4 % with the model before; the model fitted at the corner, its law and detector (two balance points) read in run lock, its twins from run lock's state at the step; model against schematic |
+| model_agreement | model's correction against the transistors' own on the 20 ps step: summed absolute difference of 4-cycle block means over the transistors' summed block corrections | max 20 % | 6.1 % | 22.8 % (missed) | 7.1 % | loop bench in the clean-clone CI run of 2026-12-25, sixth (`docs/runs/ci-2026-12-25-f.md`), with the regenerating detector; the model fitted at the corner, its law and detector read in run lock, its twins from run lock's state at the step; model against schematic (48.7 / 84.9 / 19.4 % with the model before its mend) |
 | logic_bench, logic_checks, logic_reset | failed checks, checks, unknown bits after reset | max 0, min 20, max 0 | 5 (*missed*, late locks listed in `signoff/pending`), 384, 0 | - | - | logic bench and the Icarus reset test; model and RTL |
 | flow_setup, flow_hold | worst setup and hold slack of the routed logic, slow and fast corners, 5 % derate | min 0 ns | 0.0355 / 0.0185 ns | - | - | flow bench (CI run of 2026-12-25); routed layout |
 | flow_routing | detailed-routing violations | max 0 | 0 | - | - | same |
