@@ -1,5 +1,5 @@
 """Model bench: the blocks measured at one corner, the real-number model fitted to them and run
-(signoff command bench `model`; the loop bench imports characterise, calibration and step_response).
+(signoff command bench `model`; the loop bench imports characterise, calibration and replayed_step).
 
 Every fit comes from ngspice runs that this script makes at the corner through the corner's header
 and the cells' netlist (model/spice.py: $SIGNOFF_HEADER and $SIGNOFF_NETLIST under signoff), in its
@@ -1371,43 +1371,6 @@ def preset_case(n, band, fine, frac, high_gear, tstop, seed=1, noise=0, scale=64
     case = {"n": n, "tstop_s": tstop, "seed": seed, "noise": noise, "write": writes}
     case.update(extra)
     return case
-
-
-def step_response(params, band, fine, frac, step_s, pre_cycles, post_cycles, folder=None, n=N_MAIN, scale=64):
-    """The model's phase errors (s, + = fb late) at the reference edges after a jump to the final gear
-    from the preset (band, fine, frac) at the gain scale `scale`, with a reference phase step of step_s (reference delayed)
-    after cycle pre_cycles: pre_cycles + post_cycles values, the first at the jump's first compare.
-    The shape of the loop bench's run step (20 ps after cycle 8 of 40)."""
-    rnm = _rnm()
-    t_rel = 20e-9
-    t_jump = rnm.REF_T0_S + math.ceil((t_rel - rnm.REF_T0_S) * params["fref_hz"]) / params["fref_hz"] \
-        + JUMP_EDGE / params["fref_hz"]
-    T = 1 / params["fref_hz"]
-    t_step = t_jump + (pre_cycles + 0.75) * T
-    tstop = t_jump + (pre_cycles + post_cycles + 3) * T
-    folder = Path(folder or ROOT / "build/runs/model/step")
-    # Started in lock, as the loop bench's run step is (it delays the reference onto fb's first edge):
-    # the divider restarts at the jump at whatever phase the DCO has, so a first run reads fb's error
-    # at the first compare after the jump, and the second shifts the reference by that error from a
-    # quarter period after the jump (before the first compare), then steps it by step_s.
-    e_first = None
-    for attempt in ("align", "step"):
-        extra = {}
-        if attempt == "step":
-            extra = {"ref_phase_step_s": step_s, "ref_phase_step_t_s": t_step,
-                     "ref_align_s": e_first, "ref_align_t_s": t_jump + T / 4}
-        case = preset_case(n, band, fine, frac, False, tstop, scale=scale, **extra)
-        _, arr = rnm.run(params, case, folder / attempt)
-        sel = np.flatnonzero(arr["t_ref_s"] > t_jump + T / 2)
-        if sel.size < pre_cycles + post_cycles:
-            raise BenchError(f"step response: {sel.size} compares after the jump, {pre_cycles + post_cycles} needed")
-        e = arr["phase_err_s"][sel[:pre_cycles + post_cycles]]
-        if attempt == "align":
-            first = e[:4][np.isfinite(e[:4])]
-            if first.size == 0 or abs(first[0]) > T / 4:
-                raise BenchError("step response: no fb edge near the first compares after the jump")
-            e_first = float(first[0])
-    return e
 
 
 def replayed_step(params, band, fine, frac, step_s, decide, codes, align_to, post_cycles, folder=None, n=N_MAIN,

@@ -4,8 +4,8 @@
 as the command bench `model` once `signoff/pll.toml` names it. Every fit comes from runs the script
 makes at the corner; the decks are the block benches' own (range, bbpd, divider, refrx), imported.
 The loop bench imports `characterise(folder, files, corner) -> (params, info)`,
-`calibration(params, n) -> (band, fine, frac)` and `step_response(params, band, fine, frac, step_s,
-pre_cycles, post_cycles)`; load the file by path (`importlib`: its name would hide the `model`
+`calibration(params, n) -> (band, fine, frac)` and `replayed_step(params, band, fine, frac, step_s,
+decide, codes, align_to, post_cycles)`; load the file by path (`importlib`: its name would hide the `model`
 package on `sys.path`).
 
 ## What it fits, and from which run
