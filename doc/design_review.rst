@@ -145,11 +145,12 @@ its severity, the fix or the reason for none, and the test or run that covers it
      - The figure is the model's correction over the transistors' own. The model's law is read in
        the locked loop, its twins replay the transistors' decisions up to the step, and its detector
        has the hysteresis read in run lock.
-     - ``tests/test_loop_measure.py``; ``model_agreement`` at every corner (loop bench)
+     - ``tests/test_loop_measure.py``; ``model_agreement`` in CI 6.1 / 22.8 / 7.1 %, pending at ss
    * - R27
      - The final gear's bandwidth had no row; 22 MHz at ff.
      - high
-     - Row ``final_gear_bandwidth`` (<= 12.5 MHz); the gains not changed yet.
+     - Row ``final_gear_bandwidth`` (<= 12.5 MHz). A slew gear with a smaller final gear met it in the
+       model but lost the transistor loop's lock window, so it was not kept (attempts 4 to 6).
      - model bench ``bw_mhz``; pending
    * - R28
      - At ss and -40 C the detector's output hung between the rails for half a period.
