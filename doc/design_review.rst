@@ -105,15 +105,17 @@ its severity, the fix or the reason for none, and the test or run that covers it
      - Not fixed yet: the tracking bank.
      - ``dc_supply_step`` pending
    * - R19
-     - The regulator settles on the start copy, and its gate leaks.
+     - The regulator settles on the start copy, and its gate leaks, so the loop loses lock and
+       searches again while the gate settles after the start.
      - medium
      - Not fixed yet.
-     - none yet
+     - ``regulator_settling`` pending
    * - R20
-     - Per-device mismatch at the range ends is not run.
+     - With 15 mV per device, the top code at ss falls below 4.5 GHz and the bottom code at ff
+       rises above 3.0 GHz in part of the samples.
      - medium
      - Not fixed yet.
-     - none yet
+     - ``range_mismatch`` pending
    * - R21
      - Supply ripple from 100 kHz to 10 MHz loses lock.
      - high

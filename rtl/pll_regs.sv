@@ -14,7 +14,8 @@
 //   0x5   KI_HI     [7:0]  0x40 = 0.25    high-gear Ki, fine LSBs at r = 64, Q0.8
 //   0x6   KP_LO     [7:0]  0x03 = 0.375   final-gear Kp at r = 64, Q5.3
 //   0x7   KI_LO     [7:0]  0x03 = 3/256   final-gear Ki at r = 64, Q0.8
-//   0x8   HI_LEN    [7:0]  128            high-gear length, ref cycles (0: straight to the final gear)
+//   0x8   HI_LEN    [7:0]  128            high-gear length, ref cycles; 0 skips the high gear, and
+//                                         the loop then fails to lock (ERROR at ss in the model)
 //   0x9   FRAC      [7:0]  0              the integral's fraction loaded with FINE, Q0.8 (R13)
 //   0xA   STATUS    ro     -              [2:0] state, [3] lock, [4] error
 //   0xB   BAND_NOW  ro     -              [5:0] the band code driven now

@@ -31,8 +31,8 @@ list with reasons is `signoff/pending`. Runs were made with `signoff sim signoff
 
 | row (limit) | tt | ss | ff | run; kind |
 |---|---|---|---|---|
-| range_low: lowest band, fine 0 (<= 3.0 GHz) | 1.401 | 0.643 | 2.888 | range bench in the clean-clone CI run of 2026-12-25, sixth (`docs/runs/ci-2026-12-25-f.md`); schematic |
-| range_high: highest band, fine 127 (>= 4.5 GHz) | 8.457 | 4.553 | 13.795 | as above; schematic (doubled wire at ss: 4.516) |
+| range_low: lowest band, fine 0 (<= 3.0 GHz) | 1.401 | 0.643 | 2.888 | range bench in the clean-clone CI run of 2026-12-25, sixth (`docs/runs/ci-2026-12-25-f.md`); schematic; no mismatch; with the specification's 15 mV per device the range is not covered at ss's top and ff's bottom (design review R20) |
+| range_high: highest band, fine 127 (>= 4.5 GHz) | 8.457 | 4.553 | 13.795 | as above; schematic (doubled wire at ss: 4.516); no mismatch; with the specification's 15 mV per device the range is not covered at ss's top and ff's bottom (design review R20) |
 | band_overlap (>= 10 %) | 21.71 | 20.24 | 22.33 | as above; schematic |
 | random_jitter, 10 kHz to 100 MHz (<= 4 ps rms, tt) | 0.89 | (1.19) | (0.82) | model bench in the same CI run; **estimate** through the model |
 | supply_jitter, 10 mV at 100 MHz (<= 6 ps pp) | 0.792 | 0.932 | 1.040 | supply bench in the same CI run, read against the no-ripple twin edge by edge; schematic |

@@ -66,8 +66,8 @@ load and its margin, is in `docs/margins.md` (generated from the same run).
 
 | row | figure | limit | tt | ss | ff | run and kind |
 |---|---|---|---|---|---|---|
-| range_low | lowest frequency, band 0 fine 0 | max 3.0 GHz | 1.401 GHz | 0.643 GHz | 2.888 GHz | range bench in the clean-clone CI run of 2026-12-25; schematic |
-| range_high | highest frequency, band 63 fine 127 | min 4.5 GHz | 8.457 GHz | 4.553 GHz | 13.795 GHz | range bench in the clean-clone CI run of 2026-12-25; schematic |
+| range_low | lowest frequency, band 0 fine 0 | max 3.0 GHz | 1.401 GHz | 0.643 GHz | 2.888 GHz | range bench in the clean-clone CI run of 2026-12-25; schematic; no mismatch; with the specification's 15 mV per device the range is not covered at ss's top and ff's bottom (design review R20) |
+| range_high | highest frequency, band 63 fine 127 | min 4.5 GHz | 8.457 GHz | 4.553 GHz | 13.795 GHz | range bench in the clean-clone CI run of 2026-12-25; schematic; no mismatch; with the specification's 15 mV per device the range is not covered at ss's top and ff's bottom (design review R20) |
 | band_overlap | least overlap of adjacent bands, share of a fine range | min 10 % | 21.71 % | 20.24 % | 22.33 % | range bench (same run); schematic |
 | random_jitter | integrated random jitter, 10 kHz to 100 MHz, rms (tt only) | max 4.0 ps | 0.91 ps | not bound (1.21) | not bound (0.82) | model bench (2026-12-24, after R24's gain scaling): the model's noisy run from a cold start (white FM of the ring from its ISFs, reference, detector and obuf lines from `.noise` at the corner, limit cycle and quantisation) RSS the ring's flicker FM, the regulator's noise and obuf's out branch; estimate through the model |
 | supply_jitter | supply-induced jitter, pp, 10 mV peak 100 MHz on vdd | max 6.0 ps | 0.792 ps | 0.932 ps | 1.040 ps | supply bench (same run); schematic |
@@ -286,22 +286,37 @@ whole chain was counted at 9.9 GHz only.
 
 ### 4.7 Supply bench (sfreg + dco + obuf on a rippled vdd)
 
-Supply bench, runs `supply/tt`, `supply/ss`, `supply/ff`; 10 mV peak at 100 MHz unless marked.
+Supply bench, runs `supply/tt`, `supply/ss`, `supply/ff`; 10 mV peak at 100 MHz unless marked. The
+jitter rows and the prediction's error are the clean-clone CI run of 2026-12-25 that section 3 cites
+(`docs/runs/ci-2026-12-25.md`). The code, prediction, control-rail and twin rows, which the CI
+records do not keep, are the `signoff sim` runs of the same bench on 2026-12-25
+(`docs/attempts/ci-time-3.md`, column "kept"), whose jitter and prediction-error figures equal that CI
+run's.
 
 | figure | tt | ss | ff | kind |
 |---|---|---|---|---|
+| code (band / fine) | 49/72 | 62/76 | 21/68 | schematic |
+| supply-induced jitter, pp, read against the no-ripple twin edge by edge | 0.792 ps | 0.932 ps | 1.040 ps | schematic |
+| same, 20 mV peak | 1.579 ps | 1.886 ps | 2.083 ps | schematic |
+| no-ripple twin's own TIE, pp (the DCO's slow settling over the window) | 0.141 ps | 0.165 ps | 0.019 ps | schematic |
+| prediction (phasor sum) | 0.815 ps | 0.908 ps | 1.015 ps | estimate |
+| prediction's error, \|predicted - simulated\| / simulated | 2.8 % | 2.7 % | 2.3 % | estimate against schematic |
+| control term, ripple on the control buffers' rail alone | 0.013 ps | 0.069 ps | 0.001 ps | schematic |
+
+The prediction's terms and the sensitivities below are from the bench's earlier runs, made before
+the DCO's last change and before the regulator's gate filter and start copy; the later records do
+not keep them.
+
+| figure, earlier runs | tt | ss | ff | kind |
+|---|---|---|---|---|
 | code (band / fine), frequency | 49/46, 4.028 GHz | 62/53, 3.983 GHz | 21/57, 3.991 GHz | schematic |
-| supply-induced jitter, pp | 0.465 ps | 0.908 ps | 0.496 ps | schematic |
-| same, 20 mV peak | 1.215 ps | 2.067 ps | 0.951 ps | schematic |
-| numerical floor (no-ripple twin) | 0.018 ps | 0.017 ps | 0.011 ps | schematic |
-| prediction (phasor sum) | 0.456 ps | 0.869 ps | 0.431 ps | estimate |
 | ring term / obuf term / control term | 0.549 / 0.893 / 0.012 ps | 0.327 / 1.143 / 0.063 ps | 0.918 / 0.744 / 0.001 ps | estimate |
-| control term, ripple on the control buffers' rail alone | 0.025 ps | 0.072 ps | 0.011 ps | schematic |
 | vreg ISF, DC term | 25.66 MHz/mV | 38.89 MHz/mV | 16.17 MHz/mV | schematic pulses |
 | obuf delay sensitivity at 100 MHz | 44.6 fs/mV at 130 deg | 57.1 fs/mV at 146 deg | 37.2 fs/mV at 124 deg | schematic |
 | vreg | 0.4503 V | 0.4117 V | 0.4952 V | schematic |
 
-The ring and obuf terms partly cancel at every corner, so the total is below the larger term.
+In those runs the ring and obuf terms partly cancelled at every corner, so the total was below the
+larger term.
 
 ### 4.8 Logic (rtl/, SystemVerilog; logic bench and reset test, model)
 
@@ -400,7 +415,9 @@ Supply behaviour across frequency (R15; model, noiseless, 10 mV, pp jitter of fb
 `docs/supply-jitter-vs-ripple.png` is drawn by `benches/plot_supply.py` from the same run's bench
 logs. The settled steps and the 1 MHz sine lose lock because the fine range has too little room and
 the follower's high-frequency feedthrough times the pushing moves the ring faster than the final
-gear's integral slews (`dc_supply_step`, `supply_tracking` in `signoff/pending`). The 10 MHz sine
+gear's integral slews (`dc_supply_step`, `supply_tracking` in `signoff/pending`). A temperature
+change after lock also runs the fine code to a rail, and the loop then loses lock and searches again
+(design review R18). The 10 MHz sine
 sits near the final gear's bandwidth, where the loop follows the ring's pushed frequency with a
 lag: 40 to 59 ps pp of fb.
 
@@ -422,7 +439,7 @@ the register block's own header (`rtl/pll_regs.sv`), which the logic bench exerc
 | 0x5 | KI_HI | [7:0] | 0x40 (0.25 LSB) | high-gear Ki at SCALE = 64, Q0.8 |
 | 0x6 | KP_LO | [7:0] | 0x03 (0.375 LSB) | final-gear Kp at SCALE = 64, Q5.3 |
 | 0x7 | KI_LO | [7:0] | 0x03 (3/256 LSB) | final-gear Ki at SCALE = 64, Q0.8 |
-| 0x8 | HI_LEN | [7:0] | 128 | high-gear length in ref cycles (0: straight to the final gear) |
+| 0x8 | HI_LEN | [7:0] | 128 | high-gear length in ref cycles; 0 skips the high gear, and the loop then fails to lock (ERROR at ss in the model) |
 | 0x9 | FRAC | [7:0] | 0 | the integral's fraction loaded with FINE, Q0.8 |
 | 0xA | STATUS | ro | - | [2:0] state (0 RESET, 1 REG_ON, 2 SEARCH, 3 FREQ, 4 TRACK_HI, 5 TRACK_LO, 7 ERROR), [3] lock, [4] error |
 | 0xB | BAND_NOW | ro | - | [5:0] the band driven now |
@@ -449,6 +466,10 @@ N = 16 read 2.89 to 3.15 us over tt, ss and ff (clean-clone CI run of 2026-12-23
 lost on a slip, on an up count outside 32 +/- 24 in a window, or on the integral at a rail; the loop
 then restarts at SEARCH. A write to NSEL restarts at SEARCH. ERROR (STATUS[4], CAUSE) is left only by
 a write to NSEL or by reset.
+
+The regulator's gate filter settles from the start copy's level for about a millisecond after REG_ON
+(375 us time constant). vreg's move in that time can exceed the fine code's room, so the lock flag
+can drop and the loop search again (design review R19, not fixed).
 
 ![cold start from reset release at N = 16, tt, model](lock-from-reset-tt.png)
 
@@ -501,4 +522,5 @@ and gates.
 
 Open design failures (the DCO's LSB and band ratio, sfreg's vreg spread, obuf's supply share at ss,
 refrx's added jitter at ff, the lock detector's blindness to slips, a settled 10 mV supply step) are
-in the design failures document.
+in the design failures document. A temperature change after lock also runs the fine code to a rail,
+and the loop then loses lock and searches again (design review R18).

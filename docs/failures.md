@@ -858,3 +858,36 @@ where the transistor detector shows 0.8 to 1.8 ps of hysteresis.
 Fix: the law fitted in run lock before the step; the model's twins take run lock's decisions up to
 the step (the codes checked) and its phase there; the detector's two balance points read in run lock.
 Recomputed on that run's twins: 7.3 / 8.2 / 6.1 %.
+
+## Range: the range ends with the specification's mismatch (open)
+Symptom: with the specification's mismatch (15 mV sigma threshold offset a device, on every gate of
+sfreg and dco as pll_top joins them with obuf and its dummies), the top code (band 63, fine 127) at
+ss falls below 4.5 GHz and the bottom code (band 0, fine 0) at ff rises above 3.0 GHz in part of the
+samples. Cause: the range bench's ends have 1.2 % of margin at ss's top (4.553 GHz) and 3.7 % at
+ff's bottom (2.888 GHz; clean-clone CI run of 2026-12-25, sixth), read with no mismatch, while the
+follower, its replica and each ring device are single instances, so one draw each moves vreg and the
+ring by more than those margins. Fix: not made (design review R20; `range_mismatch` in
+`signoff/pending`).
+
+## Regulator: lock lost while the gate settles after the start (open)
+Symptom: after REG_ON's fast start the loop locks (about 3.7 us, model bench) and then, while the
+regulator's gate settles, loses lock and searches again; each new search sweeps the output over the
+band bank. Cause: the fast start charges the 50 pF gate filter from the 8 x start copy for 25
+reference cycles; the gate then settles to the divider's own level less its leakage drop through
+7.5 Mohm, with Rf Cf = 375 us (times kr kc). The start copy's replica and the divider's are separate
+devices and the leakage drop is not copied, so the gate starts away from where it settles, further
+with mismatch; vreg follows the gate, and its move can exceed the fine code's room after FREQ, where
+only the fine code tracks. Fix: not made (design review R19; `regulator_settling` in
+`signoff/pending`).
+
+## Loop: a temperature change after lock runs the fine code to a rail (open)
+Symptom: after lock, a change of the die's temperature moves the fine code that holds the target
+until it reaches a rail; the loop then loses lock and searches again. Cause: the band is fixed after
+FREQ and only the fine code tracks, and FREQ can end with the fine code anywhere in 15 to 113. Fix:
+not made (design review R18: the tracking bank).
+
+## Logic: HI_LEN = 0 does not lock (open)
+Symptom: with HI_LEN written 0 before the search, the model around the logic ends in ERROR after
+three failed attempts at ss, and at tt locks late or ends in ERROR, where the reset value locks.
+Cause: the final gear alone does not pull in FREQ's residual. Fix: none; no requirement binds
+HI_LEN = 0, and the register map says that 0 skips the high gear and the loop then fails to lock.

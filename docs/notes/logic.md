@@ -44,7 +44,7 @@ with Icarus. Yosys reads it with `read_slang` and `synth -top pll_ctrl` maps it 
 | 0x5 | KI_HI | Q0.8 | 0x40 = 0.25 LSB | Kp_hi / 32 |
 | 0x6 | KP_LO | Q5.3 | 0x03 = 0.375 LSB | final-gear bandwidth 8.9 MHz at the largest LSB, 1.5 MHz (below) |
 | 0x7 | KI_LO | Q0.8 | 0x03 = 3/256 LSB | Kp_lo / 32 (architecture section 5: Ki <= Kp/32) |
-| 0x8 | HI_LEN | [7:0] | 128 cycles (0.51 us) | pulls in half a fb period of phase (below); 0 skips the high gear |
+| 0x8 | HI_LEN | [7:0] | 128 cycles (0.51 us) | pulls in half a fb period of phase (below); 0 skips the high gear, and the loop then fails to lock (ERROR at ss in the model) |
 | 0x9-0xF | | | | reserved: lock-window thresholds, error and state read-back (later) |
 
 Kp is Q5.3 (1/8 LSB steps up to 31.875 LSB), so the final gear's Kp can be a fraction of an LSB;
