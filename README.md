@@ -70,9 +70,10 @@ and open review cases with no locked row are listed in `signoff/pending`.
 Cost is counted: every bench prints `iterations` (ngspice's transient Newton iterations over its runs
 at the corner; `rusage all` at the end of every deck, read by `model/spice.py`), in the table above.
 What costs is iterations times the size of the deck. The last clean-clone CI run
-(`docs/runs/ci-2026-12-25-f.md`) took **41.5 minutes**, over the 40-minute bound, and ended `SIGNOFF OPEN`, with every open item
-in `signoff/pending`. Its spec phase took 39.3 minutes, 39.9 in the run before it (`-e.md`), which did
-the same work to the last iteration. The day's earlier runs, before the regenerating detector and
+(`docs/runs/ci-2026-12-25-g.md`) took **53.6 minutes**, over the 40-minute bound, and ended `SIGNOFF OPEN`, with every open item
+in `signoff/pending`; it did the same work to the last iteration as the sixth (`-f.md`), which took
+41.5 minutes, every bench 30 to 40 % slower. The sixth's spec phase took 39.3 minutes, 39.9 in the
+run before it (`-e.md`), which did the same work. The day's earlier runs, before the regenerating detector and
 its resolve case, took 38.5 to 43.6 minutes (`ci_time` holds the 40-minute bound). Minutes a corner
 in the run before it (tt / ss / ff, doubled wire in parentheses): loop 26.6 / 25.6 / 26.6, model 7.0
 (7.0) / 14.8 (6.9) / 17.1 (5.2), supply 7.6 (9.1) / 7.2 (8.1) / 7.5 (7.8), range 4.1 (14.0) / 4.2

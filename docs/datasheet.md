@@ -286,37 +286,26 @@ whole chain was counted at 9.9 GHz only.
 
 ### 4.7 Supply bench (sfreg + dco + obuf on a rippled vdd)
 
-Supply bench, runs `supply/tt`, `supply/ss`, `supply/ff`; 10 mV peak at 100 MHz unless marked. The
-jitter rows and the prediction's error are the clean-clone CI run of 2026-12-25 that section 3 cites
-(`docs/runs/ci-2026-12-25.md`). The code, prediction, control-rail and twin rows, which the CI
-records do not keep, are the `signoff sim` runs of the same bench on 2026-12-25
-(`docs/attempts/ci-time-3.md`, column "kept"), whose jitter and prediction-error figures equal that CI
-run's.
+Supply bench in the clean-clone CI run of 2026-12-25, seventh (`docs/runs/ci-2026-12-25-g.md`); 10 mV
+peak at 100 MHz unless marked. Its jitter and prediction-error figures equal those of the day's
+first CI run, which section 3 cites.
 
 | figure | tt | ss | ff | kind |
 |---|---|---|---|---|
-| code (band / fine) | 49/72 | 62/76 | 21/68 | schematic |
+| code (band / fine), frequency | 49/72, 4.026 GHz | 62/76, 4.005 GHz | 21/68, 3.977 GHz | schematic |
 | supply-induced jitter, pp, read against the no-ripple twin edge by edge | 0.792 ps | 0.932 ps | 1.040 ps | schematic |
 | same, 20 mV peak | 1.579 ps | 1.886 ps | 2.083 ps | schematic |
 | no-ripple twin's own TIE, pp (the DCO's slow settling over the window) | 0.141 ps | 0.165 ps | 0.019 ps | schematic |
 | prediction (phasor sum) | 0.815 ps | 0.908 ps | 1.015 ps | estimate |
 | prediction's error, \|predicted - simulated\| / simulated | 2.8 % | 2.7 % | 2.3 % | estimate against schematic |
+| ring term / obuf term / control term | 0.627 / 0.893 / 0.011 ps | 0.419 / 1.140 / 0.063 ps | 0.916 / 0.743 / 0.001 ps | estimate |
 | control term, ripple on the control buffers' rail alone | 0.013 ps | 0.069 ps | 0.001 ps | schematic |
+| vreg ISF, DC term | 25.99 MHz/mV | 40.01 MHz/mV | 16.26 MHz/mV | schematic pulses |
+| obuf delay sensitivity at 100 MHz | 44.7 fs/mV at 129 deg | 57.0 fs/mV at 146 deg | 37.1 fs/mV at 124 deg | schematic |
+| vreg | 0.4486 V | 0.4102 V | 0.4938 V | schematic |
 
-The prediction's terms and the sensitivities below are from the bench's earlier runs, made before
-the DCO's last change and before the regulator's gate filter and start copy; the later records do
-not keep them.
-
-| figure, earlier runs | tt | ss | ff | kind |
-|---|---|---|---|---|
-| code (band / fine), frequency | 49/46, 4.028 GHz | 62/53, 3.983 GHz | 21/57, 3.991 GHz | schematic |
-| ring term / obuf term / control term | 0.549 / 0.893 / 0.012 ps | 0.327 / 1.143 / 0.063 ps | 0.918 / 0.744 / 0.001 ps | estimate |
-| vreg ISF, DC term | 25.66 MHz/mV | 38.89 MHz/mV | 16.17 MHz/mV | schematic pulses |
-| obuf delay sensitivity at 100 MHz | 44.6 fs/mV at 130 deg | 57.1 fs/mV at 146 deg | 37.2 fs/mV at 124 deg | schematic |
-| vreg | 0.4503 V | 0.4117 V | 0.4952 V | schematic |
-
-In those runs the ring and obuf terms partly cancelled at every corner, so the total was below the
-larger term.
+At tt and ss the ring and obuf terms partly cancel, so the total is below the larger term; at ff it
+lies between the larger term and the two terms' sum.
 
 ### 4.8 Logic (rtl/, SystemVerilog; logic bench and reset test, model)
 
