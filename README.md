@@ -75,7 +75,7 @@ in `signoff/pending`; it did the same work to the last iteration as the sixth (`
 41.5 minutes, every bench 30 to 40 % slower. The sixth's spec phase took 39.3 minutes, 39.9 in the
 run before it (`-e.md`), which did the same work. The day's earlier runs, before the regenerating detector and
 its resolve case, took 38.5 to 43.6 minutes (`ci_time` holds the 40-minute bound). Minutes a corner
-in the run before it (tt / ss / ff, doubled wire in parentheses): loop 26.6 / 25.6 / 26.6, model 7.0
+in the fifth run (`-e.md`; tt / ss / ff, doubled wire in parentheses): loop 26.6 / 25.6 / 26.6, model 7.0
 (7.0) / 14.8 (6.9) / 17.1 (5.2), supply 7.6 (9.1) / 7.2 (8.1) / 7.5 (7.8), range 4.1 (14.0) / 4.2
 (14.4) / 3.6 (10.2), duty 3.6 (5.2) / 4.0 (4.0) / 3.3 (3.8), divider 3.2 / 3.4 / 3.0, sfreg 2.4 / 2.4 /
 2.6, bbpd 2.8 / 2.9 / 2.7, obuf 1.0 / 1.1 / 0.9, refrx under 0.1; flow 22.9 (OpenROAD on every core)
